@@ -1,0 +1,32 @@
+PYTHON ?= python3
+CONFIG := signoff/overquadclock.toml
+LOOP_RUN := build/signoff/overquadclock.sim.loop/spec/loop/tt
+
+.PHONY: setup loop test unit signoff pending pump-check clean
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# closed loop on transistors at tt, and its lock-transient plot
+loop: setup
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) -m plots.lock $(LOOP_RUN) doc/lock_transient.png \
+		--label "closed loop on transistors, tt, 100 ps phase step (signoff sim loop --corner tt)"
+
+test: setup unit signoff pending
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "pending (signoff/pending):"
+	@cat signoff/pending
+
+pump-check:
+	bash benches/pump_check.sh build/pump_check
+
+clean:
+	rm -rf build

@@ -1,0 +1,93 @@
+"""Writing and running ngspice decks in a bench's run folder."""
+
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+
+# levels above the leaf cells, included by every deck that needs them
+PARENTS = ["vco", "div16", "ripple", "refbuf", "overquadclock"]
+MODELLED = ("vco", "div2q", "div16")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner a bench runs at, from the environment signoff sets."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SimulationError("not set: " + ", ".join(missing))
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.folder = os.environ["SIGNOFF_DIR"]
+        self.name = os.environ.get("SIGNOFF_CORNER", "")
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.models = [name for name in os.environ.get("OVERQUADCLOCK_MODELS", "").split(",") if name]
+        unknown = set(self.models) - set(MODELLED)
+        if unknown:
+            raise SimulationError("no behavioural model of " + ", ".join(sorted(unknown)))
+        os.makedirs(self.folder, exist_ok=True)
+        write_spiceinit(self.folder)
+
+    def includes(self):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        for name in self.models:
+            lines.append(f".include {os.path.join(ROOT, 'behavioural', name + '.spice')}")
+        for name in PARENTS:
+            if name not in self.models:
+                lines.append(f".include {os.path.join(ROOT, 'circuits', name + '.spice')}")
+        return "\n".join(lines)
+
+
+def write_spiceinit(folder):
+    osdi = os.path.join(KIT, "libs.tech", "ngspice", "osdi")
+    models = os.path.join(KIT, "libs.tech", "ngspice", "models")
+    lines = [f"setcs sourcepath = ( $sourcepath {models} )"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        path = os.path.join(osdi, name)
+        if not os.path.exists(path):
+            raise SimulationError(f"missing {path}")
+        lines.append(f"osdi '{path}'")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+RESULT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b")
+FAILURE = re.compile(r"(^|\s)(error|fatal|singular matrix|timestep too small|no such vector|failed)", re.IGNORECASE)
+
+
+def run(corner, name, body, results=()):
+    """Run one deck and return the named results it printed.
+
+    Any ngspice error, a failed measure or a missing result raises, so that a
+    bench never reports a figure from a run that went wrong.
+    """
+    deck = os.path.join(corner.folder, name + ".sp")
+    log = os.path.join(corner.folder, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(f"{name}\n{corner.includes()}\n{body}\n.end\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.path.dirname(KIT))
+    completed = subprocess.run(["ngspice", "-b", deck], cwd=corner.folder, env=environment,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with open(log, "w") as handle:
+        handle.write(completed.stdout)
+    if completed.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {completed.returncode}, see {log}")
+    found = {}
+    for line in completed.stdout.splitlines():
+        if FAILURE.search(line) and "ngspice" not in line.lower():
+            raise SimulationError(f"{deck}: {line.strip()}")
+        match = RESULT.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [key for key in results if key.lower() not in found]
+    if missing:
+        raise SimulationError(f"{deck}: no result for {', '.join(missing)}, see {log}")
+    return {key: found[key.lower()] for key in results}

@@ -1,0 +1,212 @@
+"""Steps that the loop and power benches share: each bench runs them itself."""
+
+import os
+
+import numpy as np
+
+from benches import spice
+from measure import edges, waveform
+
+REFERENCE_HZ = 250e6
+DIVIDE = 32
+TARGET_HZ = REFERENCE_HZ * DIVIDE
+STEP = "2.5p"
+VCTRL_MID = 0.6
+
+
+def band_sources(code, vdd):
+    return "\n".join(f"vband{bit} band{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
+
+
+def tank_kick(prefix=""):
+    # an unbalanced start so the oscillation builds in a few ns
+    return f"v({prefix}tankp)=0.75 v({prefix}tankn)=0.45"
+
+
+def core_deck(corner, code, vctrl, stop, step, filt=None, netlist="", control=""):
+    """Bias, amplitude loop, oscillator and quadrature divider, loaded as in the IP."""
+    vdd = corner.vdd
+    preset = f" v(xaac.filt)={filt}" if filt is not None else ""
+    return f"""
+.options method=trap
+vdd vdd 0 {vdd}
+vpd pd 0 0
+ven en 0 {vdd}
+vvctrl vctrl 0 {vctrl}
+{band_sources(code, vdd)}
+xptat vdd 0 pd ib_vco ib_aac ib_cml0 ib_cml1 ib_cml2 ptat
+xaac vdd 0 ib_aac ib_vco en tankp tankn vtail aac
+xvco vdd 0 vtail vctrl band4 band3 band2 band1 band0 en tankp tankn vco
+xdiv2q vdd 0 ib_cml0 en tankp tankn i ib_ q qb ck0 ck90 ck180 ck270 div2q
+vsink1 ib_cml1 0 0.5
+vsink2 ib_cml2 0 0.5
+xwtankp tankp 0 cparasitic c=10f
+xwtankn tankn 0 cparasitic c=10f
+xwvtail vtail 0 cparasitic c=5f
+xli i 0 cparasitic c=20f
+xlib ib_ 0 cparasitic c=20f
+xlq q 0 cparasitic c=20f
+xlqb qb 0 cparasitic c=20f
+xl0 ck0 0 cparasitic c=10f
+xl90 ck90 0 cparasitic c=10f
+xl180 ck180 0 cparasitic c=10f
+xl270 ck270 0 cparasitic c=10f
+.ic {tank_kick()}{preset}
+{netlist}
+.control
+set num_threads=1
+set wr_singlescale
+set numdgt=12
+tran {step} {stop}
+wrdata tank.txt v(tankp,tankn)
+{control}
+.endc
+"""
+
+
+def tank_frequency(corner, name, settle):
+    table = waveform.read_table(os.path.join(corner.folder, "tank.txt"), ["tank"])
+    os.replace(os.path.join(corner.folder, "tank.txt"), os.path.join(corner.folder, name + ".tank.txt"))
+    rising = edges.crossings(table["time"], table["tank"], 0.0, "rise")
+    rising = rising[rising > settle]
+    late = table["time"] > settle
+    amplitude = 0.5 * (np.max(table["tank"][late]) - np.min(table["tank"][late]))
+    return edges.frequency(rising), amplitude
+
+
+def settle_amplitude(corner, code=16):
+    """Let the amplitude loop settle once and return its held node and vtail."""
+    body = core_deck(corner, code, VCTRL_MID, "400n", "6p", control="""
+meas tran filt find v(xaac.filt) at=399n
+meas tran vtail find v(vtail) at=399n
+let tank = v(tankp) - v(tankn)
+meas tran early max tank from=340n to=350n
+meas tran late max tank from=389n to=399n
+print filt vtail early late""")
+    found = spice.run(corner, "settle", body, ["filt", "vtail", "early", "late"])
+    if abs(found["late"] - found["early"]) > 0.02 * found["late"]:
+        raise spice.SimulationError(f"amplitude still moving at 400 ns: {found['early']:.3f} then {found['late']:.3f} V")
+    return found
+
+
+def core_frequency(corner, code, vctrl, filt):
+    name = f"core_b{code:02d}_v{int(round(vctrl * 1000)):03d}"
+    spice.run(corner, name, core_deck(corner, code, vctrl, "6n", STEP, filt))
+    return tank_frequency(corner, name, 2e-9)[0]
+
+
+def search_band(corner, filt):
+    """The band the logic's search would choose, at vctrl held at mid-supply."""
+    measured = {}
+
+    def frequency(code):
+        if code not in measured:
+            measured[code] = core_frequency(corner, code, VCTRL_MID, filt)
+        return measured[code]
+
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        # more capacitance lowers the frequency: keep the bit while still above target
+        if frequency(code | bit) > TARGET_HZ:
+            code |= bit
+    candidates = [c for c in (code, code + 1) if c < 32]
+    best = min(candidates, key=lambda c: abs(frequency(c) - TARGET_HZ))
+    return best, measured
+
+
+def lock_voltage(corner, code, filt):
+    low, high = 0.45, 0.75
+    f_low = core_frequency(corner, code, low, filt)
+    f_high = core_frequency(corner, code, high, filt)
+    gain = (f_high - f_low) / (high - low)
+    if gain <= 0:
+        raise spice.SimulationError(f"band {code}: the oscillator gain is not positive ({gain:.3g} Hz/V)")
+    estimate = low + (TARGET_HZ - f_low) / gain
+    if not 0.3 <= estimate <= 0.9:
+        raise spice.SimulationError(f"band {code}: lock voltage {estimate:.3f} V is outside 0.3 to 0.9 V")
+    return estimate, gain
+
+
+def pll_deck(corner, code, vlock, filt, stop, reference_delay, enable_at, probes, step=STEP):
+    """The whole PLL on transistors, precharged to vlock, outputs loaded."""
+    vdd = corner.vdd
+    period = 1 / REFERENCE_HZ
+    edge = 100e-12
+    if enable_at is None:
+        enable = f"vcpen cp_en 0 0"
+    else:
+        enable = f"vcpen cp_en 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 50e-12:.6e} {vdd})"
+    # serializer pins; cmldrv carries the 200 um route itself
+    loads = "\n".join(f"xpin{pin} {pin} 0 cparasitic c=40f" for pin in ("iop", "ion", "qop", "qon"))
+    counts = " ".join(f"count{bit}" for bit in range(11, -1, -1))
+    count_loads = "\n".join(f"xlc{bit} count{bit} 0 cparasitic c=5f" for bit in range(12))
+    return f"""
+.options method=trap
+vdd vdd 0 {vdd}
+vsource source 0 pulse(0 {vdd} {reference_delay:.6e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})
+rsource source ref_in 50
+vrefen ref_en 0 {vdd}
+vpd pd 0 0
+vvcoen vco_en 0 {vdd}
+vdiven div_en 0 {vdd}
+{enable}
+vpreset cp_preset 0 0
+vrstn fb_rstn 0 {vdd}
+vgate cnt_gate 0 0
+vclr cnt_clr 0 0
+{band_sources(code, vdd)}
+xpll vdd 0 ref_in ref_en pd vco_en div_en cp_en cp_preset band4 band3 band2 band1 band0
++ fb_rstn cnt_gate cnt_clr clk {counts} vctrl iop ion qop qon overquadclock
+{loads}
+xlclk clk 0 cparasitic c=20f
+{count_loads}
+.ic v(vctrl)={vlock:.5f} v(xpll.xlf.mid)={vlock:.5f} v(xpll.xaac.filt)={filt:.5f} {tank_kick('xpll.')}
+.control
+set num_threads=1
+set wr_singlescale
+set numdgt=12
+tran {step} {stop:.6e}
+wrdata pll.txt {' '.join(probes)}
+.endc
+"""
+
+
+def align(corner, code, vlock, filt, gain):
+    """Runs the whole PLL with the pump off: trims the lock voltage, then finds the feedback edges."""
+    probes = ["v(xpll.tankp,xpll.tankn)", "v(xpll.ref)", "v(xpll.fb)"]
+    delay = 0.5e-9
+    for attempt in ("trim", "edges"):
+        name = "align_" + attempt
+        spice.run(corner, name, pll_deck(corner, code, vlock, filt, 16e-9, delay, None, probes))
+        table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["tank", "ref", "fb"])
+        os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, name + ".txt"))
+        rising = edges.crossings(table["time"], table["tank"], 0.0, "rise")
+        frequency = edges.frequency(rising[rising > 3e-9])
+        if attempt == "trim":
+            vlock += (TARGET_HZ - frequency) / gain
+    feedback = edges.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
+    reference = edges.crossings(table["time"], table["ref"], corner.vdd / 2, "rise")
+    if len(feedback) < 3 or len(reference) < 1:
+        raise spice.SimulationError("the dividers or the reference buffer gave too few edges in 16 ns")
+    return {"vlock": vlock, "frequency": frequency, "feedback": feedback,
+            "reference": reference[0], "delay": delay}
+
+
+def start(corner):
+    """Band, lock voltage and edge timing for a 250 MHz reference at this corner."""
+    settled = settle_amplitude(corner)
+    code, searched = search_band(corner, settled["filt"])
+    vlock, gain = lock_voltage(corner, code, settled["filt"])
+    aligned = align(corner, code, vlock, settled["filt"], gain)
+    aligned.update(code=code, gain=gain, filt=settled["filt"], searched=searched)
+    first, second = aligned["feedback"][:2]
+    # pump on between the first two feedback edges, reference 100 ps ahead of the second
+    aligned["enable_at"] = 0.5 * (first + second)
+    aligned["reference_delay"] = aligned["delay"] + (second - 100e-12 - aligned["reference"])
+    aligned["phase_step_at"] = second
+    return aligned
+
+
+def describe(state):
+    return (f"band {state['code']}, gain {state['gain'] / 1e6:.1f} MHz/V, lock voltage {state['vlock']:.4f} V, "
+            f"frequency there {state['frequency'] / 1e9:.5f} GHz, held amplitude node {state['filt']:.4f} V")
