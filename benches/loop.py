@@ -6,7 +6,7 @@ import numpy as np
 from benches import spice, steps
 from measure import edges, waveform
 
-RUN_AFTER_STEP = 600e-9
+RUN_AFTER_STEP = 300e-9
 TAIL = 2e-9
 
 
@@ -18,7 +18,7 @@ def main():
     stop = state["phase_step_at"] + RUN_AFTER_STEP + TAIL
     probes = ["v(xpll.ref)", "v(xpll.fb)", "v(vctrl)"]
     body = steps.pll_deck(corner, state["code"], state["vlock"], state["filt"], stop,
-                          state["reference_delay"], state["enable_at"], probes)
+                          state["reference_delay"], True, probes)
     spice.run(corner, "loop", body)
     table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["ref", "fb", "vctrl"])
     os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, "loop.txt"))

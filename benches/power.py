@@ -4,7 +4,7 @@ import sys
 from benches import spice, steps
 from measure import supply, waveform
 
-SETTLE_AFTER_ENABLE = 24e-9
+SETTLE = 24e-9
 WINDOW = 16e-9
 
 
@@ -13,9 +13,9 @@ def main():
     state = steps.start(corner)
     print("power: " + steps.describe(state), file=sys.stderr)
 
-    start = state["enable_at"] + SETTLE_AFTER_ENABLE
+    start = state["phase_step_at"] + SETTLE
     body = steps.pll_deck(corner, state["code"], state["vlock"], state["filt"], start + WINDOW,
-                          state["reference_delay"], state["enable_at"], ["i(vdd)"])
+                          state["reference_delay"], True, ["i(vdd)"])
     spice.run(corner, "power", body)
     table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["current"])
     power = supply.mean_power(table["time"], table["current"], corner.vdd, start, start + WINDOW)

@@ -12,6 +12,7 @@ DIVIDE = 32
 TARGET_HZ = REFERENCE_HZ * DIVIDE
 STEP = "2.5p"
 VCTRL_MID = 0.6
+RELEASE = 1e-9
 
 
 def band_sources(code, vdd):
@@ -23,10 +24,23 @@ def tank_kick(prefix=""):
     return f"v({prefix}tankp)=0.75 v({prefix}tankn)=0.45"
 
 
-def core_deck(corner, code, vctrl, stop, step, filt=None, netlist="", control=""):
+DIVIDER = """xdiv2q vdd 0 ib_cml0 en tankp tankn i ib_ q qb ck0 ck90 ck180 ck270 div2q
+xli i 0 cparasitic c=20f
+xlib ib_ 0 cparasitic c=20f
+xlq q 0 cparasitic c=20f
+xlqb qb 0 cparasitic c=20f
+xl0 ck0 0 cparasitic c=10f
+xl90 ck90 0 cparasitic c=10f
+xl180 ck180 0 cparasitic c=10f
+xl270 ck270 0 cparasitic c=10f"""
+# div2q's clock inputs alone, for the settling run
+DIVIDER_INPUTS = "xdivp tankp 0 cparasitic c=15f\nxdivn tankn 0 cparasitic c=15f\nvsink0 ib_cml0 0 0.5"
+
+
+def core_deck(corner, code, vctrl, stop, step, filt=None, netlist="", control="", divider=DIVIDER):
     """Bias, amplitude loop, oscillator and quadrature divider, loaded as in the IP."""
     vdd = corner.vdd
-    preset = f" v(xaac.filt)={filt}" if filt is not None else ""
+    preset = "" if filt is None else f" v(xaac.filt)={filt[0]:.5f} v(xaac.ref)={filt[1]:.5f}"
     return f"""
 .options method=trap
 vdd vdd 0 {vdd}
@@ -37,20 +51,12 @@ vvctrl vctrl 0 {vctrl}
 xptat vdd 0 pd ib_vco ib_aac ib_cml0 ib_cml1 ib_cml2 ptat
 xaac vdd 0 ib_aac ib_vco en tankp tankn vtail aac
 xvco vdd 0 vtail vctrl band4 band3 band2 band1 band0 en tankp tankn vco
-xdiv2q vdd 0 ib_cml0 en tankp tankn i ib_ q qb ck0 ck90 ck180 ck270 div2q
+{divider}
 vsink1 ib_cml1 0 0.5
 vsink2 ib_cml2 0 0.5
 xwtankp tankp 0 cparasitic c=10f
 xwtankn tankn 0 cparasitic c=10f
 xwvtail vtail 0 cparasitic c=5f
-xli i 0 cparasitic c=20f
-xlib ib_ 0 cparasitic c=20f
-xlq q 0 cparasitic c=20f
-xlqb qb 0 cparasitic c=20f
-xl0 ck0 0 cparasitic c=10f
-xl90 ck90 0 cparasitic c=10f
-xl180 ck180 0 cparasitic c=10f
-xl270 ck270 0 cparasitic c=10f
 .ic {tank_kick()}{preset}
 {netlist}
 .control
@@ -75,17 +81,26 @@ def tank_frequency(corner, name, settle):
 
 
 def settle_amplitude(corner, code=16):
-    """Let the amplitude loop settle once and return its held node and vtail."""
-    body = core_deck(corner, code, VCTRL_MID, "400n", "6p", control="""
-meas tran filt find v(xaac.filt) at=399n
-meas tran vtail find v(vtail) at=399n
+    """Let the amplitude loop settle once and return its held node and vtail.
+
+    div2q's edges hold the time step near 2 ps, so this run carries its clock
+    inputs as capacitance; only the held voltages are kept, and the short
+    decks that follow have div2q itself.
+    """
+    body = core_deck(corner, code, VCTRL_MID, "250n", "6p", divider=DIVIDER_INPUTS,
+                     control="""
+meas tran filt find v(xaac.filt) at=249n
+meas tran ref find v(xaac.ref) at=249n
+meas tran vtail find v(vtail) at=249n
 let tank = v(tankp) - v(tankn)
-meas tran early max tank from=340n to=350n
-meas tran late max tank from=389n to=399n
-print filt vtail early late""")
-    found = spice.run(corner, "settle", body, ["filt", "vtail", "early", "late"])
+meas tran early max tank from=200n to=210n
+meas tran late max tank from=239n to=249n
+print filt ref vtail early late""")
+    found = spice.run(corner, "settle", body, ["filt", "ref", "vtail", "early", "late"])
     if abs(found["late"] - found["early"]) > 0.02 * found["late"]:
-        raise spice.SimulationError(f"amplitude still moving at 400 ns: {found['early']:.3f} then {found['late']:.3f} V")
+        raise spice.SimulationError(f"amplitude still moving at 250 ns: {found['early']:.3f} then {found['late']:.3f} V")
+    # the held node and the replica that its capacitor returns to
+    found["held"] = (found["filt"], found["ref"])
     return found
 
 
@@ -127,15 +142,16 @@ def lock_voltage(corner, code, filt):
     return estimate, gain
 
 
-def pll_deck(corner, code, vlock, filt, stop, reference_delay, enable_at, probes, step=STEP):
-    """The whole PLL on transistors, precharged to vlock, outputs loaded."""
+def pll_deck(corner, code, vlock, filt, stop, reference_delay, pump, probes, step=STEP):
+    """The whole PLL on transistors, precharged to vlock, outputs loaded.
+
+    The reference source stays low until reference_delay, and div16 is held in
+    reset until RELEASE, so the detector sees no edge before both run.
+    """
     vdd = corner.vdd
     period = 1 / REFERENCE_HZ
     edge = 100e-12
-    if enable_at is None:
-        enable = f"vcpen cp_en 0 0"
-    else:
-        enable = f"vcpen cp_en 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 50e-12:.6e} {vdd})"
+    enable = f"vcpen cp_en 0 {vdd if pump else 0}"
     # serializer pins; cmldrv carries the 200 um route itself
     loads = "\n".join(f"xpin{pin} {pin} 0 cparasitic c=40f" for pin in ("iop", "ion", "qop", "qon"))
     counts = " ".join(f"count{bit}" for bit in range(11, -1, -1))
@@ -151,7 +167,8 @@ vvcoen vco_en 0 {vdd}
 vdiven div_en 0 {vdd}
 {enable}
 vpreset cp_preset 0 0
-vrstn fb_rstn 0 {vdd}
+* reset through the operating point, where the tspc stages have no state
+vrstn fb_rstn 0 pwl(0 0 {RELEASE:.3e} 0 {RELEASE + 50e-12:.3e} {vdd})
 vgate cnt_gate 0 0
 vclr cnt_clr 0 0
 {band_sources(code, vdd)}
@@ -160,7 +177,7 @@ xpll vdd 0 ref_in ref_en pd vco_en div_en cp_en cp_preset band4 band3 band2 band
 {loads}
 xlclk clk 0 cparasitic c=20f
 {count_loads}
-.ic v(vctrl)={vlock:.5f} v(xpll.xlf.mid)={vlock:.5f} v(xpll.xaac.filt)={filt:.5f} {tank_kick('xpll.')}
+.ic v(vctrl)={vlock:.5f} v(xpll.xlf.mid)={vlock:.5f} v(xpll.xaac.filt)={filt[0]:.5f} v(xpll.xaac.ref)={filt[1]:.5f} {tank_kick('xpll.')}
 .control
 set num_threads=1
 set wr_singlescale
@@ -177,7 +194,7 @@ def align(corner, code, vlock, filt, gain):
     delay = 0.5e-9
     for attempt in ("trim", "edges"):
         name = "align_" + attempt
-        spice.run(corner, name, pll_deck(corner, code, vlock, filt, 16e-9, delay, None, probes))
+        spice.run(corner, name, pll_deck(corner, code, vlock, filt, 20e-9, delay, False, probes))
         table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["tank", "ref", "fb"])
         os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, name + ".txt"))
         rising = edges.crossings(table["time"], table["tank"], 0.0, "rise")
@@ -187,7 +204,7 @@ def align(corner, code, vlock, filt, gain):
     feedback = edges.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
     reference = edges.crossings(table["time"], table["ref"], corner.vdd / 2, "rise")
     if len(feedback) < 3 or len(reference) < 1:
-        raise spice.SimulationError("the dividers or the reference buffer gave too few edges in 16 ns")
+        raise spice.SimulationError("the dividers or the reference buffer gave too few edges in 20 ns")
     return {"vlock": vlock, "frequency": frequency, "feedback": feedback,
             "reference": reference[0], "delay": delay}
 
@@ -195,18 +212,19 @@ def align(corner, code, vlock, filt, gain):
 def start(corner):
     """Band, lock voltage and edge timing for a 250 MHz reference at this corner."""
     settled = settle_amplitude(corner)
-    code, searched = search_band(corner, settled["filt"])
-    vlock, gain = lock_voltage(corner, code, settled["filt"])
-    aligned = align(corner, code, vlock, settled["filt"], gain)
-    aligned.update(code=code, gain=gain, filt=settled["filt"], searched=searched)
-    first, second = aligned["feedback"][:2]
-    # pump on between the first two feedback edges, reference 100 ps ahead of the second
-    aligned["enable_at"] = 0.5 * (first + second)
-    aligned["reference_delay"] = aligned["delay"] + (second - 100e-12 - aligned["reference"])
-    aligned["phase_step_at"] = second
+    code, searched = search_band(corner, settled["held"])
+    vlock, gain = lock_voltage(corner, code, settled["held"])
+    aligned = align(corner, code, vlock, settled["held"], gain)
+    aligned.update(code=code, gain=gain, filt=settled["held"], searched=searched)
+    # the first reference edge 100 ps ahead of the first feedback edge after release
+    first = aligned["feedback"][0]
+    aligned["reference_delay"] = aligned["delay"] + (first - 100e-12 - aligned["reference"])
+    aligned["phase_step_at"] = first
+    if aligned["reference_delay"] <= 0:
+        raise spice.SimulationError("the first feedback edge comes too early to place the phase step")
     return aligned
 
 
 def describe(state):
     return (f"band {state['code']}, gain {state['gain'] / 1e6:.1f} MHz/V, lock voltage {state['vlock']:.4f} V, "
-            f"frequency there {state['frequency'] / 1e9:.5f} GHz, held amplitude node {state['filt']:.4f} V")
+            f"frequency there {state['frequency'] / 1e9:.5f} GHz, held amplitude nodes {state['filt'][0]:.4f} and {state['filt'][1]:.4f} V")

@@ -1,0 +1,65 @@
+.subckt aac vdd vss ib ibtail en tankp tankn vtail
+* enable inverter
+xinvp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic inverter
+xinvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic inverter
+
+* bias inputs
+* the series switches open in standby, so the ptat outputs stop instead of
+* pouring into switches to vss; they are wide because their source sits near 0.5 v
+xinib ib en nbias vss sg13_lv_nmos w=4u l=0.13u ng=1 $ under 30 mv drop at slow and cold
+xdib nbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2 $ unit, 10 ua, w/l 4 for low saturation voltage
+xinbt ibtail en ntail vss sg13_lv_nmos w=4u l=0.13u ng=1 $ under 30 mv drop at slow and cold
+xdibt ntail ntail vss vss sg13_lv_nmos w=4u l=1u ng=2 $ unit, 10 ua
+xoffnb nbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch
+xoffnt ntail enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch
+
+* pmos bias
+xsnp pbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2 $ unit
+xdp pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ unit, w/l 8 leaves the injector 0.1 v of headroom
+xoffpb pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ switch
+
+* rectifier and c-r-c filter
+xrec1 vdd tankp rect vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ about 4 ff on the tank with the taps
+xrec2 vdd tankn rect vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ about 4 ff on the tank with the taps
+xsrec rect nbias vss vss sg13_lv_nmos w=4u l=1u ng=2 $ unit
+xc1 rect vss cap_cmim w=11.5u l=11.5u $ 0.2 pf, ripple at twice the tank frequency
+xrrec rect mid vss rppd w=0.5u l=125u b=0 $ 65 kohm, 65 ns with c2
+xhold mid en filt vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, little charge injection into c2
+* c2 returns to the replica output rather than vss, so the held charge is the
+* amplitude error alone and a tank common-mode shift reaches both amplifier
+* inputs at once; a bench that presets filt by .ic must preset ref too
+xc2 filt ref cap_cmim w=25.8u l=25.8u $ 1 pf, dominant pole near 2.4 mhz
+
+* reference, a replica follower on the tank common mode raised by iref rref
+xtapp tankp cm vss rppd w=0.5u l=38u b=0 $ 20 kohm, about 1 % of the tank loss
+xtapn tankn cm vss rppd w=0.5u l=38u b=0 $ 20 kohm, about 1 % of the tank loss
+xrref cm refgate vss rppd w=0.5u l=23u b=0 $ 12 kohm, with the taps sets 0.3 v peak a side
+xinj refgate pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ unit
+xcg refgate vss cap_cmim w=8.2u l=8.2u $ 0.1 pf, 3 ns against the common-mode ripple
+xrep vdd refgate ref vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ copy of one rectifier device
+xsrep ref nbias vss vss sg13_lv_nmos w=4u l=1u ng=2 $ unit
+
+* error amplifier, first stage
+xta1 tail1 pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ unit
+xpa outf filt tail1 vdd sg13_lv_pmos w=8u l=0.25u ng=2 $ w/l 32, near weak inversion for gain
+xpb outr ref tail1 vdd sg13_lv_pmos w=8u l=0.25u ng=2 $ w/l 32, near weak inversion for gain
+xrla outf vss vss rppd w=0.5u l=96u b=0 $ 50 kohm, stage gain about 5
+xrlb outr vss vss rppd w=0.5u l=96u b=0 $ 50 kohm, stage gain about 5
+
+* error amplifier, second stage
+xta2 tail2 pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 $ two units
+xqa steer outf tail2 vdd sg13_lv_pmos w=8u l=0.25u ng=2 $ w/l 32, as the first stage
+xqb vss outr tail2 vdd sg13_lv_pmos w=8u l=0.25u ng=2 $ w/l 32, as the first stage
+xdst steer steer vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ mirror input
+xsub vtail steer vss vss sg13_lv_nmos w=8u l=0.5u ng=4 $ four times, takes 0 to 80 ua from the base
+
+* ptat base into the tail diode
+* eight times ibtail flows into the tail diode, so the start-up and largest
+* tail current is ptat; the error amplifier takes back what the amplitude allows
+xsbt ptail ntail vss vss sg13_lv_nmos w=4u l=1u ng=2 $ unit
+xdpt ptail ptail vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ unit, short for a fast restart
+xoffpt ptail en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ switch
+xbase vtail ptail vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 $ eight units, 80 ua
+xdtail vtail vtail vss vss sg13_lv_nmos w=3u l=0.5u ng=1 $ a thirty-second of the 96 um vco tail
+xofft vtail enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ tail off in standby
+.ends aac

@@ -1,0 +1,14 @@
+.subckt lf vdd vss vctrl
+* r1, 13 kohm as two segments of the pump's reference resistor unit
+xr1a vctrl r1 vss rppd w=1u l=25u b=0
+xr1b r1 mid vss rppd w=1u l=25u b=0
+
+* c1, 24 pF in four plates
+xc1a mid vss cap_cmim w=63.2u l=63.2u
+xc1b mid vss cap_cmim w=63.2u l=63.2u
+xc1c mid vss cap_cmim w=63.2u l=63.2u
+xc1d mid vss cap_cmim w=63.2u l=63.2u
+
+* c2, 0.9 pF
+xc2 vctrl vss cap_cmim w=24.44u l=24.44u
+.ends lf
