@@ -7,11 +7,11 @@ LOOP_RUN := build/signoff/overquadclock.sim.loop/spec/loop/tt
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# closed loop on transistors at tt, and its lock-transient plot
+# closed loop at tt, and the lock-transient plot of its settling run
 loop: setup
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m plots.lock $(LOOP_RUN) doc/lock_transient.png \
-		--label "closed loop on transistors, tt, 100 ps phase step (signoff sim loop --corner tt)"
+		--label "settling run at tt, behavioural oscillator and dividers fitted at tt, 100 ps phase step (signoff sim loop --corner tt)"
 
 test: setup unit signoff pending
 

@@ -1,5 +1,6 @@
 .subckt div16 vdd vss clk rstn fb
-bclock clock_in vss v = v(clk) - v(vdd)/2
+* rstn low stops the count, so no edge reaches fb before the release
+bclock clock_in vss v = (v(rstn) > v(vdd)/2) * (v(clk) - v(vdd)/2) - (v(rstn) <= v(vdd)/2) * 0.5
 acompare [clock_in] [clock] compare
 .model compare adc_bridge(in_low=-0.01 in_high=0.01 rise_delay=1e-12 fall_delay=1e-12)
 adivide clock divided divide

@@ -29,19 +29,23 @@ class Corner:
         self.folder = os.environ["SIGNOFF_DIR"]
         self.name = os.environ.get("SIGNOFF_CORNER", "")
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.models = [name for name in os.environ.get("OVERQUADCLOCK_MODELS", "").split(",") if name]
-        unknown = set(self.models) - set(MODELLED)
-        if unknown:
-            raise SimulationError("no behavioural model of " + ", ".join(sorted(unknown)))
         os.makedirs(self.folder, exist_ok=True)
         write_spiceinit(self.folder)
 
-    def includes(self):
-        lines = [f".include {self.header}", f".include {self.netlist}"]
-        for name in self.models:
-            lines.append(f".include {os.path.join(ROOT, 'behavioural', name + '.spice')}")
+    def includes(self, models=()):
+        """Includes for a deck; models maps a block to the behavioural file that stands in for it.
+
+        ngspice keeps the first definition of a subcircuit and ignores a later
+        one, so a behavioural model goes ahead of the transistor netlist.
+        """
+        unknown = set(models) - set(MODELLED)
+        if unknown:
+            raise SimulationError("no behavioural model of " + ", ".join(sorted(unknown)))
+        lines = [f".include {self.header}"]
+        lines += [f".include {path}" for path in models.values()] if models else []
+        lines.append(f".include {self.netlist}")
         for name in PARENTS:
-            if name not in self.models:
+            if name not in models:
                 lines.append(f".include {os.path.join(ROOT, 'circuits', name + '.spice')}")
         return "\n".join(lines)
 
@@ -63,7 +67,11 @@ RESULT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+
 FAILURE = re.compile(r"(^|\s)(error|fatal|singular matrix|timestep too small|no such vector|failed)", re.IGNORECASE)
 
 
-def run(corner, name, body, results=()):
+def model_file(name):
+    return os.path.join(ROOT, "behavioural", name + ".spice")
+
+
+def run(corner, name, body, results=(), models=None):
     """Run one deck and return the named results it printed.
 
     Any ngspice error, a failed measure or a missing result raises, so that a
@@ -72,7 +80,7 @@ def run(corner, name, body, results=()):
     deck = os.path.join(corner.folder, name + ".sp")
     log = os.path.join(corner.folder, name + ".log")
     with open(deck, "w") as handle:
-        handle.write(f"{name}\n{corner.includes()}\n{body}\n.end\n")
+        handle.write(f"{name}\n{corner.includes(models or {})}\n{body}\n.end\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.path.dirname(KIT))
     completed = subprocess.run(["ngspice", "-b", deck], cwd=corner.folder, env=environment,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -82,7 +90,7 @@ def run(corner, name, body, results=()):
         raise SimulationError(f"{deck}: ngspice exited with {completed.returncode}, see {log}")
     found = {}
     for line in completed.stdout.splitlines():
-        if FAILURE.search(line) and "ngspice" not in line.lower():
+        if FAILURE.search(line) and "ngspice" not in line.lower() and "redefinition of .subckt" not in line:
             raise SimulationError(f"{deck}: {line.strip()}")
         match = RESULT.match(line)
         if match:

@@ -1,6 +1,7 @@
 """Steps that the loop and power benches share: each bench runs them itself."""
 
 import os
+import re
 
 import numpy as np
 
@@ -188,34 +189,24 @@ wrdata pll.txt {' '.join(probes)}
 """
 
 
-def align(corner, code, vlock, filt, gain):
-    """Runs the whole PLL with the pump off: trims the lock voltage, then finds the feedback edges."""
+def align(corner, code, vlock, filt):
+    """Runs the whole PLL with the pump off and finds its feedback edges."""
     probes = ["v(xpll.tankp,xpll.tankn)", "v(xpll.ref)", "v(xpll.fb)"]
     delay = 0.5e-9
-    for attempt in ("trim", "edges"):
-        name = "align_" + attempt
-        spice.run(corner, name, pll_deck(corner, code, vlock, filt, 20e-9, delay, False, probes))
-        table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["tank", "ref", "fb"])
-        os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, name + ".txt"))
-        rising = edges.crossings(table["time"], table["tank"], 0.0, "rise")
-        frequency = edges.frequency(rising[rising > 3e-9])
-        if attempt == "trim":
-            vlock += (TARGET_HZ - frequency) / gain
+    spice.run(corner, "align", pll_deck(corner, code, vlock, filt, 20e-9, delay, False, probes))
+    table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["tank", "ref", "fb"])
+    os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, "align.txt"))
+    rising = edges.crossings(table["time"], table["tank"], 0.0, "rise")
+    frequency = edges.frequency(rising[rising > 3e-9])
     feedback = edges.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
     reference = edges.crossings(table["time"], table["ref"], corner.vdd / 2, "rise")
     if len(feedback) < 3 or len(reference) < 1:
         raise spice.SimulationError("the dividers or the reference buffer gave too few edges in 20 ns")
-    return {"vlock": vlock, "frequency": frequency, "feedback": feedback,
-            "reference": reference[0], "delay": delay}
+    return place_step({"vlock": vlock, "frequency": frequency, "feedback": feedback,
+                       "reference": reference[0], "delay": delay})
 
 
-def start(corner):
-    """Band, lock voltage and edge timing for a 250 MHz reference at this corner."""
-    settled = settle_amplitude(corner)
-    code, searched = search_band(corner, settled["held"])
-    vlock, gain = lock_voltage(corner, code, settled["held"])
-    aligned = align(corner, code, vlock, settled["held"], gain)
-    aligned.update(code=code, gain=gain, filt=settled["held"], searched=searched)
+def place_step(aligned):
     # the first reference edge 100 ps ahead of the first feedback edge after release
     first = aligned["feedback"][0]
     aligned["reference_delay"] = aligned["delay"] + (first - 100e-12 - aligned["reference"])
@@ -225,6 +216,78 @@ def start(corner):
     return aligned
 
 
+def start(corner):
+    """Band, lock voltage and edge timing for a 250 MHz reference at this corner."""
+    settled = settle_amplitude(corner)
+    code, searched = search_band(corner, settled["held"])
+    vlock, gain = lock_voltage(corner, code, settled["held"])
+    aligned = align(corner, code, vlock, settled["held"])
+    aligned.update(code=code, gain=gain, filt=settled["held"], searched=searched)
+    return aligned
+
+
 def describe(state):
     return (f"band {state['code']}, gain {state['gain'] / 1e6:.1f} MHz/V, lock voltage {state['vlock']:.4f} V, "
-            f"frequency there {state['frequency'] / 1e9:.5f} GHz, held amplitude nodes {state['filt'][0]:.4f} and {state['filt'][1]:.4f} V")
+            f"frequency there in the whole PLL {state['frequency'] / 1e9:.5f} GHz, "
+            f"held amplitude nodes {state['filt'][0]:.4f} and {state['filt'][1]:.4f} V")
+
+
+def fitted_models(corner, state):
+    """Behavioural oscillator fitted to this corner's short decks, and the divider models."""
+    searched = state["searched"]
+    codes = sorted(searched)
+    step = (searched[codes[0]] - searched[codes[-1]]) / (codes[-1] - codes[0])
+    at_mid = TARGET_HZ + state["gain"] * (VCTRL_MID - state["vlock"])
+    with open(spice.model_file("vco")) as handle:
+        text = handle.read()
+    law = f"+ ftop={at_mid + state['code'] * step:.6e} fstep={step:.6e} kvco={state['gain']:.6e}"
+    fitted = re.sub(r"^\+ ftop=\S+ fstep=\S+ kvco=\S+", law, text, count=1, flags=re.MULTILINE)
+    if fitted == text:
+        raise spice.SimulationError("the behavioural oscillator has no frequency law to fit")
+    path = os.path.join(corner.folder, "vco_fitted.spice")
+    with open(path, "w") as handle:
+        handle.write(fitted)
+    return {"vco": path, "div2q": spice.model_file("div2q"), "div16": spice.model_file("div16")}
+
+
+def path_deck(corner, code, vlock, stop, reference_delay, pump, probes):
+    """The loop's own path: reference buffer, detector, pump and filter on transistors,
+    with the behavioural oscillator and dividers."""
+    vdd = corner.vdd
+    period = 1 / REFERENCE_HZ
+    edge = 100e-12
+    return f"""
+.options method=trap
+vdd vdd 0 {vdd}
+vsource source 0 pulse(0 {vdd} {reference_delay:.6e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})
+rsource source ref_in 50
+vrefen ref_en 0 {vdd}
+ven en 0 {vdd}
+vcpen cp_en 0 {vdd if pump else 0}
+vpreset cp_preset 0 0
+{band_sources(code, vdd)}
+xrefbuf vdd 0 ref_in ref_en ref clk refbuf
+xpfd vdd 0 ref fb cp_en up upb dn dnb pfd
+xcp vdd 0 cp_en cp_preset up upb dn dnb vctrl cp
+xlf vdd 0 vctrl lf
+xvco vdd 0 vtail vctrl band4 band3 band2 band1 band0 en tankp tankn vco
+xdiv2q vdd 0 ib en tankp tankn i ib_ q qb ck0 ck90 ck180 ck270 div2q
+vrstn fb_rstn 0 pwl(0 0 {RELEASE:.3e} 0 {RELEASE + 50e-12:.3e} {vdd})
+xdiv16 vdd 0 ck0 fb_rstn fb div16
+xwvctrl vctrl 0 cparasitic c=20f
+xwref ref 0 cparasitic c=10f
+xwfb fb 0 cparasitic c=10f
+xwup up 0 cparasitic c=5f
+xwupb upb 0 cparasitic c=5f
+xwdn dn 0 cparasitic c=5f
+xwdnb dnb 0 cparasitic c=5f
+xlclk clk 0 cparasitic c=20f
+.ic v(vctrl)={vlock:.5f} v(xlf.mid)={vlock:.5f}
+.control
+set num_threads=1
+set wr_singlescale
+set numdgt=12
+tran {STEP} {stop:.6e}
+wrdata pll.txt {' '.join(probes)}
+.endc
+"""
