@@ -106,3 +106,48 @@ says plainly where that test is not built yet.
      - Lock needs three windows within ±1 count, loss two outside. The
        fine-range margin of R1 keeps the loop off the rails.
      - Logic bench case with a loop stuck 10 MHz off. Not built yet.
+   * - D1
+     - At slow and 1.14 V the search leaves up to half a step plus one count
+       (31 MHz) at vctrl 0.6 V. A PLL enabled at -40 °C and warmed to 105 °C
+       while tracking drifts by about 0.5 % (40 MHz), which can run vctrl to
+       a rail with the band held. Every sign-off corner searches and runs at
+       one temperature, so no row sees it.
+     - serious
+     - The fine range must cover the drift as well as the search residue.
+       Kvco and Icp·R1 follow from the measured drift, and a model run
+       searches at each temperature end and must hold lock at the other.
+     - Not built yet: needs the model and the logic; listed as drift_hold in
+       the pending list. The oscillator's drift at a fixed band is measured
+       with the vco tuning bench.
+   * - D2
+     - Release of div16 and the detector has no defined edge. A div16
+       cleared to zero gives its first feedback edge after 8 clocks, 2 ns
+       early, and the pump pulls vctrl down for 2 ns (0.9 V on 0.9 pF).
+     - serious
+     - Both releases are retimed on ref in a circuit; the detector ignores an
+       edge that arrives while en is low, and div16 gives its first rising fb
+       edge on the 16th clock after release.
+     - div16 and pfd are built to that rule (first fb edge on the 16th clk
+       edge; an edge during en low is ignored). The retiming circuit is not
+       built yet; listed as release_retiming. The loop benches release div16
+       1 ns into the run and give the first reference edge 100 ps before the
+       first feedback edge, as the retimed release will.
+   * - D3
+     - Standby freezes the lock detector with locked high, so software that
+       polls locked after leaving standby reads 1 before the oscillator has
+       restarted.
+     - serious
+     - Entering standby clears locked and its window counters without
+       setting the sticky loss bit; lock needs three new good windows after
+       release, and the C test checks that locked is low in standby.
+     - Not built yet (logic and C code); listed as locked_in_standby.
+   * - D4
+     - TSPC stages keep state on floating nodes. The upper ripple stages see
+       no clock edge for 128 to 260 ns in a window, and leakage at fast
+       devices and 105 °C can flip a bit before the count is read.
+     - serious
+     - The slower ripple stages use a TSPC cell with weak keepers
+       (tspc_hold); the first stage stays a plain TSPC cell for speed.
+     - One full 64-cycle window with the read afterwards, at fast devices and
+       105 °C and at slow, run outside CI on the ripple counter; see the
+       design notes.
