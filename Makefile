@@ -11,7 +11,7 @@ setup:
 loop: setup
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m plots.lock $(LOOP_RUN) doc/lock_transient.png \
-		--label "settling run at tt, behavioural oscillator and dividers fitted at tt, 100 ps phase step (signoff sim loop --corner tt)"
+		--label "loop bench at tt, settling run (signoff sim loop --corner tt)"
 
 test: setup unit signoff pending
 

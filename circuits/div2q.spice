@@ -1,6 +1,6 @@
 .subckt div2q_latch vdd vss clock bias d db q qb
-* The track tail is the clock device. Its gate swings class AB about the mirror bias, so the stack
-* has two devices under the load. The hold tail is biased only, which halves the tank load.
+* the track tail is the clock device and swings class ab about the mirror bias, so only two devices
+* stand under the load. the hold tail is biased only, which halves the tank load.
 xtrack track clock vss vss sg13_lv_nmos w=12u l=0.13u ng=6 $ sized to the 20 ff input budget per clock side
 xhold hold bias vss vss sg13_lv_nmos w=12u l=0.13u ng=6 $ keeps the cross pair gain above one at slow
 
@@ -21,8 +21,8 @@ xinn amp inn tail vss sg13_lv_nmos w=4u l=0.13u ng=2 $ small to spare the latch 
 xmirror mirror mirror vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ headroom for the input pair at slow
 xsource amp mirror vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ matches the mirror diode
 
-* Each stage pair is ac coupled and centered on its own trip point by a feedback resistor, so duty and
-* phase do not depend on the mirror output level, which moves about 0.2 v over the corners.
+* each stage pair is ac coupled and centered on its own trip point by a feedback resistor, so duty and
+* phase do not follow the mirror output level, which moves about 0.2 v over the corners.
 xfoot foot en vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ cuts the self biased stages in standby
 
 * first stage pair
@@ -56,7 +56,7 @@ xpassp bias enb ib vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ passes the bias at slow 
 xoff bias enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pulls every tail gate low in standby
 xdecouple bias vss cap_cmim w=10u l=10u $ 150 ff soaks the clock kickback through the bias resistors
 
-* The tank drives only the track tails. The bottom plate of each coupling cap faces the tail gate,
+* the tank drives only the track tails. the bottom plate of each coupling cap faces the tail gate,
 * so its parasitic does not add to the tank load.
 xcouplep ckp clockp cap_cmim w=10u l=10u $ 150 ff, 0.85 of the tank swing reaches the gate
 xcouplen ckn clockn cap_cmim w=10u l=10u $ 150 ff, 0.85 of the tank swing reaches the gate

@@ -4,7 +4,7 @@ xbank vdd vss band4 band3 band2 band1 band0 tankp tankn capbank
 xfix tankp tankn cap_cmim w=4u l=4u $ trims the top band to 8.6 ghz
 
 * cross-coupled pairs
-* both pairs are wide and near threshold so that the tail keeps about 0.25 v
+* both pairs are wide and near threshold so that the tail keeps about 0.3 v
 * at 1.14 v; their capacitance takes the place of a fixed tank capacitor
 xmnp tankp tankn tail vss sg13_lv_nmos w=72u l=0.25u ng=36 $ l = 0.25 um, most current per area at low vgs
 xmnn tankn tankp tail vss sg13_lv_nmos w=72u l=0.25u ng=36 $ l = 0.25 um, most current per area at low vgs

@@ -49,6 +49,18 @@ Pump enabled in the middle of the run
    feedback edge after div16's release, so the detector sees no edge before
    that pair.
 
+Detector came up pumping down
+   With the detector's en tied to cp_en, high through the operating point,
+   the detector's latches came up with DN set. The first whole sign-off run
+   showed vctrl falling from its 0.6146 V precharge to 0.015 V before the
+   first reference edge at tt; the loop then counted 33 VCO cycles in its
+   first feedback period while vctrl recovered, and the bench refused to give
+   a lock figure. Forcing up and dn low by .ic did not hold, because the
+   latches regenerate. The detector's en is now wired to fb_rstn, so it is
+   released together with div16 as the plan intends, while cp_en brings up
+   the pump's bias beforehand (it needs 44 to 95 ns). With that wiring vctrl
+   holds its precharge through the first 6 ns of the whole PLL.
+
 Amplitude settling run too slow
    The settling run of the amplitude loop took 25 minutes for 400 ns: the
    oscillator and div2q hold the time step near 2 ps. The amplitude loop
@@ -62,3 +74,273 @@ Route resistance in the output driver
    Rparasitic, which the sign-off netlister does not accept in a cell. The
    route is now carried as 40 fF a side, capacitance only, which is also how
    the drawn layout will be extracted.
+
+Detector, pump and filter
+-------------------------
+
+Replica trim loop on the pump
+   A trim loop that matched the up and down currents through a replica node
+   lagged behind fast moves of vctrl, and its saturated amplifier pulled the
+   down bias about 10 % low, so the pump gain at ±100 ps was about 2.5 times
+   too high and the dump node ran to the rail. The loop was removed; matching
+   now comes from cascoded NMOS sinks, switch replicas in both reference
+   diodes and a down copy 1.6 % narrower.
+
+NMOS sink current rose with its drain voltage
+   The lv NMOS sink gained 9 to 11 % from 0.3 to 0.6 V across it, even at
+   L = 1 to 4 um. A wide 0.3 um cascode with a low-voltage bias now holds the
+   sink drain near 0.15 V.
+
+Offset of the V-I amplifier
+   An 8 to 36 mV systematic offset spread Icp·R1 over -3.8 to +5.6 % across
+   process and temperature, and at ff and 105 °C one input device was close to
+   triode. Longer pass, copy, input and load devices (2 um) bring the spread
+   to ±1.6 % at 1.2 V.
+
+Reset pulse of the detector
+   With a reset pulse near 120 ps the later output pulse collapsed for large
+   phase errors and the charge at ±100 ps doubled: the five-stage output
+   chain filters pulses under about 130 ps with these gates. The reset pulse
+   is about 180 ps at tt (124 to 253 ps over the corners).
+
+Static offset of the detector
+   The two switches on vctrl were driven through paths with different edge
+   shapes, which gave -8 fC a cycle, about 20 ps of static phase error. A pass
+   gate ahead of the up chain, an inverter ahead of the down chain and one
+   trimmed inverter bring the offset to -0.1 ps.
+
+Standby current of the pump
+   In standby the V-I amplifier's mirror, and then its input pair with both
+   inputs at the rails, fed 30 and then 72 uA into the gate pull-down. A PMOS
+   switch now cuts the amplifier's supply, and standby draws 26 to 67 nA.
+
+Slow start of the pump
+   The pump took 200 to 300 ns to reach its current after en, because 8.5 pF
+   on the up reference node charged from 30 uA and 1 pF of cascode gates from
+   3.8 uA. Doubling the reference branch and quadrupling the cascode bias
+   branch bring it to 44 to 95 ns.
+
+Oscillator
+----------
+
+Varactor stalls the transient
+   The kit's rfmode=1 NMOS, used as the MOS varactor because the
+   accumulation varactor stops a transient above 50 °C, stops some runs with
+   a time step too small at the vctrl source or the coupling MIM's inner node
+   under trap at the default truncation tolerance. In the tuning bench,
+   trtol=1 gave no failure in about 1,100 runs at about 10 % more CPU; gmin,
+   reltol, rshunt and xmu changes were erratic. The sign-off benches still run
+   at the default tolerance, which is what stopped the fast corner (see the
+   start-up failure above).
+
+Large start kick pulls the frequency
+   A ±0.2 V .ic on the tank put about 140 mA into the coil at t = 0 and
+   stepped the common mode into the varactor bias nodes, whose 4 to 18 ns
+   recovery made the frequency creep 9 MHz. The tuning bench starts at ±24 mV
+   about the oscillating common mode (0.83 V at tt, 0.75 V at slow, 0.92 V at
+   fast) and settles within 1 ns. The sign-off benches still start at 0.75 and
+   0.45 V; their short decks read about 22 MHz low at tt, and the whole PLL ran
+   27 MHz above the lock voltage that they predicted.
+
+Headroom at 1.14 V
+   With 24/0.18 NMOS and 48/0.13 PMOS pairs the tail had 0.05 V across it
+   and the peak was 0.17 V at slow. The pairs are now 72/0.25 (L = 0.25 um
+   gives the most current at low gate drive) and 208/0.13, and their
+   capacitance replaced a 250 fF fixed MIM. The wide pairs make the frequency
+   follow the amplitude (about -0.95 MHz per mV) and the temperature (-88 to
+   -152 MHz from -40 to 105 °C at band 10000, vctrl 0.6 V), both noted in the
+   design review.
+
+Varactor gain off centre
+   With the varactor gates at vdd the C-V step sat at 0.69 V and moved with
+   vdd; at fast the half-range gains split to 75 and 199 MHz/V. Two segments a
+   side, L = 0.25 um biased at vdd and L = 0.18 um at 0.67 vdd, centre it, and
+   every half-range gain is inside 140 MHz/V ±25 % at all three corners in the
+   tuning bench.
+
+Resistor bias on the bank switches
+   A 100 kOhm rppd on each switch node added about 9 fF and nearly halved
+   the unit's on/off capacitance ratio. Each switch node is held by a weak
+   inverter of its own bit instead, so an off switch sees -1.2 V gate to
+   source.
+
+Bias and amplitude loop
+-----------------------
+
+PTAT start-up stuck on at cold
+   The start-up leak (0.5/20 um) sank 4 to 5 uA, more than the one-unit copy
+   of the core current, so the start-up device stayed on: the current was the
+   same at -40 and 27 °C and moved ±8 % with the supply. A two-unit copy and a
+   0.3/30 um leak fix it; the output is 7.87, 10.03 and 12.70 uA at -40, 27
+   and 105 °C (tt, 1.2 V).
+
+PTAT power-down leakage
+   M2 (80 um) leaked 1.35 uA through Rb with its gate at vss at fast devices
+   and 105 °C. A switch that opens M2's drain brings it to 23 nA.
+
+Amplitude loop too slow
+   The tank common mode moves about -60 mV per mA of tail current. It reached
+   the reference at once but the held node only through the filter, which
+   cancelled half the loop gain, and the first stage had a gain of 1.8; the
+   amplitude was still 0.77 V at 300 ns. C2 now returns to the replica output
+   (ref), and the pairs are W/L 32 with 50 kOhm loads. With the real
+   oscillator it settles in 92 ns at tt and 160 ns at slow, after C2 was also
+   cut from 2 to 1 pF for the slow corner.
+
+Presetting the held node alone
+   C2 holds filt - ref. A bench that preset filt alone took ref from the tank's
+   forced common mode, so the held difference was wrong and the oscillator
+   stopped for about 100 ns. The benches preset both nodes.
+
+Slow restart after standby
+   vtail took 20 to 25 ns to return because the gate of the x8 base mirror
+   (32 um2 from 10 uA) was slow. 2/0.5 um units bring it to 4 ns.
+
+Amplitude 20 % low at slow
+   1 um NMOS input switches dropped 0.5 V with body effect and pushed the PTAT
+   outputs into triode (6.7 of 8.6 uA delivered), and the injector PMOS lost
+   10 to 20 % in triode. 4 um switches, a W/L 8 injector at L = 1 um, W/L 4
+   sinks and rebalanced resistors restore it.
+
+Amplitude over temperature (stretch, open)
+   The set point is a PTAT current through an rppd ratio, so the amplitude
+   follows absolute temperature: -14.0/+8.5 % at tt, -19.2/+15.1 % at slow and
+   -8.9/+6.1 % at fast over -40 to 105 °C (schematic runs outside CI). The
+   stretch goal of ±10 % is met at fast only; a CTAT part in the set point,
+   such as a fraction of a Vgs, would flatten it.
+
+Quadrature divider
+------------------
+
+Three devices under the load
+   A latch of tail, clock pair and data pair left the tail at 60 to 100 mV,
+   in triode, at 1.14 V and slow devices, and the latch gain fell below one,
+   so it never divided. The track tail is now itself the clock device, driven
+   from the tank through 150 fF and biased from the mirror through 10 kOhm,
+   and the hold tail runs from the mirror alone.
+
+Input capacitance of clocked tails
+   Clocking both tails needed about 24 um of clocked device a side, 28 to
+   34 fF on the tank. With only the track tail clocked it is 18.8 to 19.6 fF.
+
+Latch gain at balance
+   At 0.3 V swing the latch needed gm/Id above about 7. The swing is now 0.4
+   to 0.5 V and a narrow (0.2 um) reference diode raises the bias density.
+
+CML-to-CMOS converters stuck at slow
+   Self-biased inverters had about 0.1 V of overdrive at their switching point
+   at slow devices, a gain near one at 4.75 GHz, and the CML common-mode
+   ripple pushed the duty cycle to 39 to 63 %. Each converter is now a
+   differential mirror amplifier followed by two AC-coupled, self-biased
+   inverter pairs (PMOS to NMOS width 2:1). A DC-coupled version stuck at
+   typical or fast because the amplifier's output level moves 0.2 V over the
+   corners, and a cross-coupled PMOS version either latched or lost its level.
+
+Held state leaking away
+   A DC share in the track tail, added to raise the free-running frequency,
+   leaked the held state, and at slow devices with best-case passives at
+   7 GHz the divider stalled balanced. It was removed.
+
+Converters slow to settle
+   The AC-coupled stages take 8 to 10 ns to settle at slow devices, and 10 ns
+   runs showed false quadrature errors of up to 4°. Phases are taken from 10
+   to 18 ns.
+
+TSPC dividers and ripple counter
+--------------------------------
+
+TSPC output too weak to clock the next stage
+   The TSPC cell toggled at 5.5 GHz alone at slow devices, but its output
+   would not clock a following stage above about 4.75 GHz: the precharged node
+   discharged late and the output spent too little of each cycle high. A
+   2 um evaluate stack and a 1.5 um pull-up on the state node give 5.75 GHz
+   with the next stage attached.
+
+Ripple stage 1 at 4.75 GHz and slow
+   The small q inverter, loaded by the count output, gave a carry of only
+   0.86 V high for 120 ps. Skewed output inverters (q 0.8/0.6 um, qb 2.0/0.8
+   um) bring the carry back to 50 % duty.
+
+Clock gate
+   A NOR fed from a buffered clock gave 60 to 75 ps edges at slow and stage 0
+   divided by 3; the gate is now a NAND and an inverter, with the clock input
+   inverter sized as one TSPC clock pin. The NAND's weak PMOS gave 143/67 ps
+   of gated-clock duty at slow; it is now 3 um.
+
+Bit lost after the window closed
+   In the first full 64-cycle window at fast devices and 105 °C, bit 11 flipped
+   about 100 ns after the gate closed: with the clock stopped high and the
+   state at 0, PMOS leakage raised the first node to 0.37 V, the precharged
+   node drooped, and the state rose far enough to clock the next bit. Stages 1
+   to 11 now use tspc_hold, a TSPC cell with weak keepers on the first node,
+   both sides of the precharged node and the state node. With it the full
+   window (256 ns at 4.0 GHz, then 100 ns held) reads 1024 for 1024 edges at
+   fast devices, 105 °C and 1.26 V, and 1023 at slow (schematic runs outside
+   CI, about 800 CPU seconds each). A plain TSPC stage with its clock stopped
+   low, as stage 0 is, flips after 400 to 700 ns there, which is longer than
+   the count is held.
+
+Runt on the gated clock (open)
+   At slow devices and 4.75 GHz, 2 of 10 gate timings a tenth of a clock
+   period apart gave a partial pulse on the gated clock (0.77 V for 41 ps at
+   the window's start, 0.58 V for 9 ps at its end). A gate edge near the
+   sampling edge leaves the first retiming stage part way for a whole cycle,
+   since a TSPC stage has no regenerative loop. Every count in that sweep was
+   still within one. A cross-coupled pair on the first stage, a flip-flop and
+   latch gate, and a latch clocked from the pin were tried and each failed at
+   slow, because the block's internal clock edges (55 to 75 ps) leave too
+   little of a 105 ps half cycle. The two-flip-flop gate stands, and a static
+   master-slave synchroniser with a clock buffer of its own is the next step.
+
+Output driver
+-------------
+
+First cut too large and too weak
+   A 10 um pair at 2.8 mA into 200 ohm loaded the divider with 19 fF a side
+   and gave only 0.32 V at tt. The pair is now 6.6 um with 425 ohm loads.
+
+No headroom for the tail
+   With the input common mode at vdd - 0.15 V and the pair width capped by the
+   input capacitance, the tail has 0.09 to 0.3 V across it and runs in triode
+   at slow (1.7 mA instead of 2.4 mA). The tail is wide (300 um at 0.3 um) and
+   the swing still passes at slow, 0.341 V peak-to-peak a side at 4.1 GHz.
+   More current made slow worse, so each driver uses about 1.7 mA.
+
+Mirror ratio of a narrow diode
+   A 1 um diode against 11 um tail fingers gave 1.29 times the width ratio,
+   because narrow devices are weaker per um. The diode is 2 um and the ratio
+   was set by simulation.
+
+Bringing up the loop
+--------------------
+
+The loop was first closed in a working copy with the behavioural oscillator
+and dividers and throwaway stand-ins for the detector, pump and filter, which
+were still being designed (none of them is kept). It locked with a 99 ps
+first error settling to 4.6 ps over 600 ns. The dividers on transistors were
+then swapped in with the behavioural oscillator; that 600 ns run had used over
+70 CPU minutes when it was stopped to free the machine for the sign-off run,
+so that step has no result.
+
+Whole-PLL run too slow for a settling run
+   The whole PLL on transistors, about 700 PSP devices, advances 10 to 15 CPU
+   seconds a simulated ns at 2.5 ps steps, so 600 ns would take more than two
+   hours a corner. As the specification provides for runs over 30 minutes,
+   the loop bench settles the loop with the oscillator and dividers as
+   behavioural models fitted to the corner's own short decks (band frequency
+   and oscillator gain), the detector, pump, filter and reference buffer on
+   transistors, and then runs ten reference cycles of the whole PLL on
+   transistors from the same preset state and phase step, which must show 32
+   VCO cycles in every feedback period and a correction of the right sign.
+
+Start-up failure at the fast corner
+   At the fast corner the amplitude settling run stopped 0.29 ns after start
+   with a time step too small at the vctrl source. The run starts the
+   oscillation with an unbalanced .ic on the tank (0.75 and 0.45 V), and the
+   varactor stall described under the oscillator is the likely cause. In a
+   5 ns test, a 50 ps, 2 mA current pulse across the tank instead of the .ic
+   starts cleanly at fast, tt and slow (0.93, 0.91 and 0.84 V differential
+   peak at 5 ns), and the tuning bench's small kick with trtol=1 ran about
+   1,100 points without a stall. Neither change is in the sign-off benches
+   yet, because each must first pass a whole sign-off run, so the fast corner
+   has no range, overlap or lock figure yet.

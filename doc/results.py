@@ -28,18 +28,63 @@ def worst(values, row):
     return values[0]
 
 
-def table(limits_path, report_path, values_path, run_name):
+def read_values(path):
+    measured = {}
+    if os.path.exists(path):
+        with open(path) as handle:
+            for line in csv.DictReader(handle):
+                measured.setdefault(line["row"], []).append(
+                    (float(line["value"]), line["where"], line["netlist"]))
+    return measured
+
+
+SOURCES = {
+    "loop.lock_error_ps": "schematic: settling run with the oscillator and dividers behavioural, fitted at the "
+                          "corner, the rest on transistors; ten cycles of the whole PLL on transistors",
+}
+
+
+def printed_values(spec_folder, figure, corners=None):
+    """Per-corner figures a bench printed, for rows that signoff left out of values.csv."""
+    bench, name = figure.split(".", 1)
+    found = []
+    folder = os.path.join(spec_folder, bench)
+    if not os.path.isdir(folder):
+        return found
+    for corner in sorted(os.listdir(folder)):
+        if corners and corner not in corners:
+            continue
+        log = os.path.join(folder, corner, "command.log")
+        if not os.path.exists(log):
+            continue
+        with open(log) as handle:
+            for line in handle:
+                parts = line.split("=")
+                if len(parts) == 2 and parts[0].strip() == name:
+                    found.append((float(parts[1]), corner, "schematic"))
+    return found
+
+
+def table(limits_path, report_path, values_path, run_name, later=()):
     with open(limits_path, "rb") as handle:
         rows = tomllib.load(handle)["spec"]
     with open(report_path) as handle:
         report = json.load(handle)
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
-    measured = {}
-    if os.path.exists(values_path):
-        with open(values_path) as handle:
-            for line in csv.DictReader(handle):
-                measured.setdefault(line["row"], []).append(
-                    (float(line["value"]), line["where"], line["netlist"]))
+    measured = read_values(values_path)
+    for row in rows:
+        if row["name"] not in measured:
+            printed = printed_values(os.path.dirname(values_path), row["figure"], row.get("corners"))
+            if printed:
+                measured[row["name"]] = printed
+    runs = {name: run_name for name in measured}
+    # a later run of one bench at one corner replaces that row's figure there
+    for path, name in later:
+        for row, values in read_values(path).items():
+            corners = {value[1] for value in values}
+            kept = [value for value in measured.get(row, []) if value[1] not in corners]
+            measured[row] = kept + values
+            runs[row] = name if not kept else f"{name} ({', '.join(sorted(corners))}); {run_name} (others)"
 
     lines = ["| row | limit | figure | status | source | run |", "|---|---|---|---|---|---|"]
     for row in rows:
@@ -52,14 +97,18 @@ def table(limits_path, report_path, values_path, run_name):
             value, where, netlist = worst(measured[name], row)
             corners = ", ".join(sorted({entry[1] for entry in measured[name]}))
             figure = f"{value:g} {row.get('unit', '')} at {where} (of {corners})".replace("  ", " ")
-            source = "transistors, " + netlist
+            source = SOURCES.get(row["figure"], "transistors, " + netlist)
         else:
             figure = "not measured"
             source = "none"
         reason = item.get("pending")
         if reason:
             status += f": pending, {reason}"
-        lines.append(f"| {name} | {limit_text(row)} | {figure} | {status} | {source} | {run_name} |")
+        if name in runs and runs[name] != run_name:
+            value = worst(measured[name], row)[0]
+            inside = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+            status = "met" if inside else "not met"
+        lines.append(f"| {name} | {limit_text(row)} | {figure} | {status} | {source} | {runs.get(name, run_name)} |")
     return "\n".join(lines)
 
 
@@ -69,10 +118,12 @@ def main():
     parser.add_argument("--limits", default="signoff/overquadclock.limits.toml")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--run", required=True, help="names the run that made the figures")
+    parser.add_argument("--later", nargs=2, action="append", default=[], metavar=("VALUES_CSV", "RUN"),
+                        help="values.csv of a later signoff sim run, and its name")
     arguments = parser.parse_args()
 
     text = table(arguments.limits, os.path.join(arguments.build, "report.json"),
-                 os.path.join(arguments.build, "spec", "values.csv"), arguments.run)
+                 os.path.join(arguments.build, "spec", "values.csv"), arguments.run, arguments.later)
     with open(arguments.readme) as handle:
         readme = handle.read()
     if BEGIN not in readme or END not in readme:

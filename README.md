@@ -24,9 +24,20 @@ bring-up code complete the IP; both are still to come.
 
 ## Results
 
-Every figure below comes from the last whole `signoff run signoff/overquadclock.toml`,
-simulated on the schematic transistors (no block is drawn yet). Rows of the model, the
-logic and the flow have no figure yet; they stand in `signoff/pending` with their reasons.
+The table is written by `doc/results.py` from the last whole `signoff run
+signoff/overquadclock.toml` (a clean-clone CI run on 2026-12-20), and from later
+`signoff sim` runs of single benches where a row names one. Every figure is from the
+schematic (transistors and the kit's passives, with estimated wire loads); nothing is drawn
+or extracted yet, and no row comes from the model, which is not built. Rows without a
+figure stand in `signoff/pending` with their reasons.
+
+The loop rows come from two runs at each corner, because the whole PLL on transistors takes
+more than two hours a corner for a 600 ns settling run here (see doc/bench_times.rst): a
+settling run with the oscillator and dividers as behavioural models fitted to the corner's
+own short decks and every other block of the loop on transistors, and ten reference cycles
+of the whole PLL on transistors from the same preset state and 100 ps phase step, which must
+show 32 VCO cycles in each feedback period and a first correction of the right sign. The
+figure is the settling run's largest phase error over its last 16 reference cycles.
 
 <!-- results: written by doc/results.py from the last signoff run; do not edit by hand -->
 <!-- end of results -->
@@ -45,6 +56,10 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 every row against the specification's limits. Only a run whose last line is SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 It also needs ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
+
+Plots: doc/tuning.png (band ranges at tt and slow), doc/lock_transient.png (the settling
+run at tt) and doc/lock_transient_slow.png (at slow). The design review, the design notes,
+the pump check and the bench times are in doc/.
 
 ## Layout of the repository
 
