@@ -267,7 +267,7 @@ vcpen cp_en 0 {vdd if pump else 0}
 vpreset cp_preset 0 0
 {band_sources(code, vdd)}
 xrefbuf vdd 0 ref_in ref_en ref clk refbuf
-xpfd vdd 0 ref fb fb_rstn up upb dn dnb pfd
+xpfd vdd 0 ref fb cp_en up upb dn dnb pfd
 xcp vdd 0 cp_en cp_preset up upb dn dnb vctrl cp
 xlf vdd 0 vctrl lf
 xvco vdd 0 vtail vctrl band4 band3 band2 band1 band0 en tankp tankn vco

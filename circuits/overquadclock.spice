@@ -24,9 +24,7 @@ xdummy270 vdd vss ck270 fb_rstn dummy270 dummy270b tspc
 
 * reference, detector, pump and filter
 xrefbuf vdd vss ref_in ref_en ref clk refbuf
-* the detector is released with div16; the pump's bias comes on earlier with
-* cp_en, because it needs 44 to 95 ns to reach its current
-xpfd vdd vss ref fb fb_rstn up upb dn dnb pfd
+xpfd vdd vss ref fb cp_en up upb dn dnb pfd
 xcp vdd vss cp_en cp_preset up upb dn dnb vctrl cp
 xlf vdd vss vctrl lf
 

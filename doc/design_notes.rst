@@ -49,17 +49,26 @@ Pump enabled in the middle of the run
    feedback edge after div16's release, so the detector sees no edge before
    that pair.
 
-Detector came up pumping down
-   With the detector's en tied to cp_en, high through the operating point,
-   the detector's latches came up with DN set. The first whole sign-off run
-   showed vctrl falling from its 0.6146 V precharge to 0.015 V before the
-   first reference edge at tt; the loop then counted 33 VCO cycles in its
-   first feedback period while vctrl recovered, and the bench refused to give
-   a lock figure. Forcing up and dn low by .ic did not hold, because the
-   latches regenerate. The detector's en is now wired to fb_rstn, so it is
-   released together with div16 as the plan intends, while cp_en brings up
-   the pump's bias beforehand (it needs 44 to 95 ns). With that wiring vctrl
-   holds its precharge through the first 6 ns of the whole PLL.
+Detector came up pumping down (open)
+   The detector's en is wired to cp_en, high through the operating point, and
+   the detector's latches came up with DN set. The whole sign-off run showed
+   vctrl falling from its 0.6146 V precharge to 0.015 V before the first
+   reference edge at tt; the loop then counted 33 VCO cycles in its first
+   feedback period while vctrl recovered, and the bench rightly gave no lock
+   figure. Forcing up and dn low by .ic did not hold, because the latches
+   regenerate. The fix is to wire the detector's en to fb_rstn, so that it is
+   released with div16 as the plan intends while cp_en brings up the pump's
+   bias beforehand (it needs 44 to 95 ns). A signoff sim of the loop and power
+   benches at tt with that wiring ran the whole PLL on transistors from the
+   preset state: every feedback period held 32 VCO cycles, and the 100 ps step
+   fell to 87, 70, 54, 40, 31, 23, 17, 12, 9 and 5.5 ps over ten reference
+   cycles while vctrl rose from 0.6205 to 0.6586 V and came back to 0.6327 V;
+   the power bench gave 13.41 mW. Both benches still exited with an error,
+   because with the detector in reset the operating point needs source
+   stepping, and the benches' log check refuses the "gmin stepping failed"
+   warnings that come before it converges. The wiring and a log check that
+   accepts a recovered operating point go in together, with a whole run to
+   show them, so the committed top level still has the first wiring.
 
 Amplitude settling run too slow
    The settling run of the amplitude loop took 25 minutes for 400 ns: the

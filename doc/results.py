@@ -71,6 +71,12 @@ def table(limits_path, report_path, values_path, run_name, later=()):
     with open(report_path) as handle:
         report = json.load(handle)
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    pending = {}
+    with open("signoff/pending") as handle:
+        for line in handle:
+            key, _, text = line.strip().partition(" ")
+            if key.startswith("overquadclock:spec:"):
+                pending[key.split(":")[2]] = text.strip()
     measured = read_values(values_path)
     for row in rows:
         if row["name"] not in measured:
@@ -101,9 +107,9 @@ def table(limits_path, report_path, values_path, run_name, later=()):
         else:
             figure = "not measured"
             source = "none"
-        reason = item.get("pending")
+        reason = pending.get(name)
         if reason:
-            status += f": pending, {reason}"
+            status = f"pending: {reason}"
         if name in runs and runs[name] != run_name:
             value = worst(measured[name], row)[0]
             inside = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
