@@ -143,6 +143,17 @@ def lock_voltage(corner, code, filt):
     return estimate, gain
 
 
+def transient(step, stop, probes):
+    return f""".control
+set num_threads=1
+set wr_singlescale
+set numdgt=12
+tran {step} {stop:.6e}
+wrdata pll.txt {' '.join(probes)}
+.endc
+"""
+
+
 def pll_deck(corner, code, vlock, filt, stop, reference_delay, pump, probes, step=STEP):
     """The whole PLL on transistors, precharged to vlock, outputs loaded.
 
@@ -179,14 +190,7 @@ xpll vdd 0 ref_in ref_en pd vco_en div_en cp_en cp_preset band4 band3 band2 band
 xlclk clk 0 cparasitic c=20f
 {count_loads}
 .ic v(vctrl)={vlock:.5f} v(xpll.xlf.mid)={vlock:.5f} v(xpll.xaac.filt)={filt[0]:.5f} v(xpll.xaac.ref)={filt[1]:.5f} {tank_kick('xpll.')}
-.control
-set num_threads=1
-set wr_singlescale
-set numdgt=12
-tran {step} {stop:.6e}
-wrdata pll.txt {' '.join(probes)}
-.endc
-"""
+{transient(step, stop, probes)}"""
 
 
 def align(corner, code, vlock, filt):
@@ -283,11 +287,4 @@ xwdn dn 0 cparasitic c=5f
 xwdnb dnb 0 cparasitic c=5f
 xlclk clk 0 cparasitic c=20f
 .ic v(vctrl)={vlock:.5f} v(xlf.mid)={vlock:.5f}
-.control
-set num_threads=1
-set wr_singlescale
-set numdgt=12
-tran {STEP} {stop:.6e}
-wrdata pll.txt {' '.join(probes)}
-.endc
-"""
+{transient(STEP, stop, probes)}"""

@@ -2,7 +2,14 @@ Design notes
 ============
 
 Each entry is a failure met while the first loop was built, with its cause
-and the fix. Figures are from schematic runs unless an entry says otherwise.
+and the fix. Every figure is from the schematic (transistors and the kit's
+passives); none is from the model or an extracted layout. Figures in the
+block sections come from each block's own testbench decks, run at the corner
+named while the block was designed, outside CI; those decks are not kept in
+the repository, except the tuning bench (benches/vco_tuning.sh) and the pump
+check (benches/pump_check.sh). Figures in the loop sections name their run:
+the whole sign-off run is the clean-clone CI run of 2026-12-20 that the
+README's table gives, and a signoff sim run is named as such.
 
 Loop bench and measurements
 ---------------------------

@@ -4,7 +4,9 @@ Design review
 The plan was read against the specification before any circuit existed, by
 readers who had no part in it, and each fault below was shown with a worked
 case. The plan was then fixed. A second reading of the plan added the cases
-D1 to D4. The last column names the test or run that covers each finding, and
+D1 to D4. Figures in the failing cases are hand estimates from the plan, not
+simulations. The simulated drift behind D1 and the full-window runs behind D4
+are schematic block runs, given in the design notes. The last column names the test or run that covers each finding, and
 says plainly where that test is not built yet.
 
 .. list-table::
