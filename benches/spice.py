@@ -67,6 +67,36 @@ RESULT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+
 FAILURE = re.compile(r"(^|\s)(error|fatal|singular matrix|timestep too small|no such vector|failed)", re.IGNORECASE)
 
 
+OPERATING_POINT_RETRY = re.compile(r"singular matrix|(dynamic|true|spice3) gmin stepping failed", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+
+
+def read_log(text):
+    """Results printed as name = value, after checking the log for any failure.
+
+    A singular matrix or a failed gmin stepping is accepted only when a later
+    stepping method completes the operating point (ngspice writes these notes
+    in order on stderr); every other failure line stands.
+    """
+    found = {}
+    recovering = None
+    for line in text.splitlines():
+        if OPERATING_POINT_RETRY.search(line):
+            recovering = line.strip()
+            continue
+        if STEPPING_DONE.search(line):
+            recovering = None
+            continue
+        if FAILURE.search(line) and "ngspice" not in line.lower() and "redefinition of .subckt" not in line:
+            raise SimulationError(line.strip())
+        match = RESULT.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    if recovering:
+        raise SimulationError(f"{recovering}, and no later stepping completed")
+    return found
+
+
 def model_file(name):
     return os.path.join(ROOT, "behavioural", name + ".spice")
 
@@ -88,13 +118,10 @@ def run(corner, name, body, results=(), models=None):
         handle.write(completed.stdout)
     if completed.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exited with {completed.returncode}, see {log}")
-    found = {}
-    for line in completed.stdout.splitlines():
-        if FAILURE.search(line) and "ngspice" not in line.lower() and "redefinition of .subckt" not in line:
-            raise SimulationError(f"{deck}: {line.strip()}")
-        match = RESULT.match(line)
-        if match:
-            found[match.group(1).lower()] = float(match.group(2))
+    try:
+        found = read_log(completed.stdout)
+    except SimulationError as failure:
+        raise SimulationError(f"{deck}: {failure}") from None
     missing = [key for key in results if key.lower() not in found]
     if missing:
         raise SimulationError(f"{deck}: no result for {', '.join(missing)}, see {log}")

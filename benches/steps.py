@@ -169,7 +169,7 @@ def pll_deck(corner, code, vlock, filt, stop, reference_delay, pump, probes, ste
     counts = " ".join(f"count{bit}" for bit in range(11, -1, -1))
     count_loads = "\n".join(f"xlc{bit} count{bit} 0 cparasitic c=5f" for bit in range(12))
     return f"""
-.options method=trap
+.options method=trap klu
 vdd vdd 0 {vdd}
 vsource source 0 pulse(0 {vdd} {reference_delay:.6e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})
 rsource source ref_in 50
@@ -271,7 +271,7 @@ vcpen cp_en 0 {vdd if pump else 0}
 vpreset cp_preset 0 0
 {band_sources(code, vdd)}
 xrefbuf vdd 0 ref_in ref_en ref clk refbuf
-xpfd vdd 0 ref fb cp_en up upb dn dnb pfd
+xpfd vdd 0 ref fb fb_rstn up upb dn dnb pfd
 xcp vdd 0 cp_en cp_preset up upb dn dnb vctrl cp
 xlf vdd 0 vctrl lf
 xvco vdd 0 vtail vctrl band4 band3 band2 band1 band0 en tankp tankn vco

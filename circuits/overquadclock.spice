@@ -23,8 +23,10 @@ xdummy180 vdd vss ck180 fb_rstn dummy180 dummy180b tspc
 xdummy270 vdd vss ck270 fb_rstn dummy270 dummy270b tspc
 
 * reference, detector, pump and filter
+* The detector leaves reset with div16. Enabled with the pump, its latches
+* come up with dn set and drain vctrl before the first edges.
 xrefbuf vdd vss ref_in ref_en ref clk refbuf
-xpfd vdd vss ref fb cp_en up upb dn dnb pfd
+xpfd vdd vss ref fb fb_rstn up upb dn dnb pfd
 xcp vdd vss cp_en cp_preset up upb dn dnb vctrl cp
 xlf vdd vss vctrl lf
 

@@ -56,26 +56,35 @@ Pump enabled in the middle of the run
    feedback edge after div16's release, so the detector sees no edge before
    that pair.
 
-Detector came up pumping down (open)
-   The detector's en is wired to cp_en, high through the operating point, and
-   the detector's latches came up with DN set. The whole sign-off run showed
-   vctrl falling from its 0.6146 V precharge to 0.015 V before the first
-   reference edge at tt; the loop then counted 33 VCO cycles in its first
+Detector came up pumping down
+   The detector's en was wired to cp_en, high through the operating point,
+   and the detector's latches came up with dn set. In the first whole
+   sign-off run vctrl fell from its 0.6146 V precharge to 0.015 V before the
+   first reference edge at tt, the loop counted 33 VCO cycles in its first
    feedback period while vctrl recovered, and the bench rightly gave no lock
    figure. Forcing up and dn low by .ic did not hold, because the latches
-   regenerate. The fix is to wire the detector's en to fb_rstn, so that it is
-   released with div16 as the plan intends while cp_en brings up the pump's
-   bias beforehand (it needs 44 to 95 ns). A signoff sim of the loop and power
-   benches at tt with that wiring ran the whole PLL on transistors from the
-   preset state: every feedback period held 32 VCO cycles, and the 100 ps step
-   fell to 87, 70, 54, 40, 31, 23, 17, 12, 9 and 5.5 ps over ten reference
-   cycles while vctrl rose from 0.6205 to 0.6586 V and came back to 0.6327 V;
-   the power bench gave 13.41 mW. Both benches still exited with an error,
-   because with the detector in reset the operating point needs source
-   stepping, and the benches' log check refuses the "gmin stepping failed"
-   warnings that come before it converges. The wiring and a log check that
-   accepts a recovered operating point go in together, with a whole run to
-   show them, so the committed top level still has the first wiring.
+   regenerate. The detector's en is now wired to fb_rstn, so it leaves reset
+   with div16 while cp_en brings up the pump's bias beforehand (44 to
+   95 ns), in the top level and in the settling run's deck alike. In a
+   signoff sim of the loop bench at tt with this wiring, every feedback
+   period of the ten whole-transistor cycles held 32 VCO cycles and the
+   100 ps step fell to 5.5 ps while vctrl rose from 0.6205 to 0.6327 V.
+
+Operating point needs stepping
+   With the detector held in reset the whole PLL's operating point no longer
+   converges directly. With the default solver gmin stepping fails and
+   source stepping completes it; with KLU the first attempt reports a
+   singular matrix at the noise node of an off device in the detector's
+   reset stack, and dynamic gmin stepping completes it. The benches' log
+   check refused both. It now accepts a singular matrix or a failed gmin
+   stepping only when a later stepping method completes, and every other
+   failure line still stops the bench (unit tests in tests/test_log.py).
+
+Power window cut short
+   The power deck's stop time is written with seven significant digits, and
+   with KLU's time points the last sample fell a few fs short of the
+   averaging window, which the power measurement rightly refused. The deck
+   now runs 0.1 ns past the window.
 
 Amplitude settling run too slow
    The settling run of the amplitude loop took 25 minutes for 400 ns: the
@@ -348,6 +357,9 @@ Whole-PLL run too slow for a settling run
    transistors, and then runs ten reference cycles of the whole PLL on
    transistors from the same preset state and phase step, which must show 32
    VCO cycles in every feedback period and a correction of the right sign.
+   The whole-PLL decks now use KLU. The loop bench's 20 ns alignment run at
+   tt took 173 s with it (8.7 CPU seconds a simulated ns), so a 600 ns run
+   would still take about 90 minutes a corner.
 
 Start-up failure at the fast corner
    At the fast corner the amplitude settling run stopped 0.29 ns after start

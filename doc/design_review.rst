@@ -131,9 +131,11 @@ says plainly where that test is not built yet.
        edge on the 16th clock after release.
      - div16 and pfd are built to that rule (first fb edge on the 16th clk
        edge; an edge during en low is ignored). The retiming circuit is not
-       built yet; listed as release_retiming. The loop benches release div16
-       1 ns into the run and give the first reference edge 100 ps before the
-       first feedback edge, as the retimed release will.
+       built yet; listed as release_retiming. The detector's en is wired to
+       div16's reset (fb_rstn), so both leave reset together. The loop
+       benches release them 1 ns into the run and give the first reference
+       edge 100 ps before the first feedback edge, as the retimed release
+       will.
    * - D3
      - Standby freezes the lock detector with locked high, so software that
        polls locked after leaving standby reads 1 before the oscillator has

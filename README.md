@@ -77,9 +77,8 @@ Two commands do all the set-up on a fresh machine of this kind:
     make loop    # the main job: the loop bench at tt, and doc/lock_transient.png from its settling run
     make test    # the unit tests and the whole sign-off, then the pending list
 
-At this commit `make loop` stops at the bench's ten transistor cycles and makes no plot,
-for the reason given under lock_tt in the pending list. Both commands install the Python
-packages in `requirements.txt` first. `.ci/run` also installs the
+`make loop` takes about 25 minutes on one core. Both commands install the Python packages
+in `requirements.txt` first. `.ci/run` also installs the
 Debian packages it uses and then calls `make test`.
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges
@@ -87,10 +86,10 @@ every row against the specification's limits. Only a run whose last line is SIGN
 signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 It also needs ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-Plots: doc/tuning.png (band ranges at tt and slow) and doc/lock_transient_slow.png (the
-loop bench's settling run at slow, from the whole run). The tt loop run stopped before its
-settling run (see lock_tt in the pending list), so `make loop` has no tt plot to show yet.
-The design review, the design notes, the pump check and the bench times are in doc/.
+Plots: doc/tuning.png (band ranges at tt and slow, from the tuning bench), and the loop
+bench's settling runs, doc/lock_transient.png at tt (from `make loop`, a `signoff sim` run)
+and doc/lock_transient_slow.png at slow (from the whole run). Both are written by
+plots/lock.py. The design review, the design notes, the pump check and the bench times are in doc/.
 
 ## Layout of the repository
 
