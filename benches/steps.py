@@ -13,6 +13,9 @@ DIVIDE = 32
 TARGET_HZ = REFERENCE_HZ * DIVIDE
 STEP = "2.5p"
 VCTRL_MID = 0.6
+# 2 MHz drifts the phase by 1 ps a reference cycle, against a first correction of about 13 ps
+LOCK_OFFSET_HZ = 2e6
+WHOLE_PLL_RUNS = 3
 RELEASE = 1e-9
 
 
@@ -193,13 +196,13 @@ xlclk clk 0 cparasitic c=20f
 {transient(step, stop, probes)}"""
 
 
-def align(corner, code, vlock, filt):
-    """Runs the whole PLL with the pump off and finds its feedback edges."""
+def align(corner, code, vlock, filt, name="align"):
+    """Runs the whole PLL with the pump off and finds its frequency and feedback edges."""
     probes = ["v(xpll.tankp,xpll.tankn)", "v(xpll.ref)", "v(xpll.fb)"]
     delay = 0.5e-9
-    spice.run(corner, "align", pll_deck(corner, code, vlock, filt, 20e-9, delay, False, probes))
+    spice.run(corner, name, pll_deck(corner, code, vlock, filt, 20e-9, delay, False, probes))
     table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["tank", "ref", "fb"])
-    os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, "align.txt"))
+    os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, name + ".txt"))
     rising = edges.crossings(table["time"], table["tank"], 0.0, "rise")
     frequency = edges.frequency(rising[rising > 3e-9])
     feedback = edges.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
@@ -225,19 +228,48 @@ def start(corner):
     settled = settle_amplitude(corner)
     code, searched = search_band(corner, settled["held"])
     vlock, gain = lock_voltage(corner, code, settled["held"])
-    aligned = align(corner, code, vlock, settled["held"])
-    aligned.update(code=code, gain=gain, filt=settled["held"], searched=searched)
+
+    # The whole PLL runs some MHz off the short decks, so its lock voltage is
+    # found on the whole PLL itself: a step by the short decks' gain, then
+    # secant steps on the whole PLL's own gain.
+    runs = [align(corner, code, vlock, settled["held"], "align_short_decks")]
+    while abs(runs[-1]["frequency"] - TARGET_HZ) > LOCK_OFFSET_HZ:
+        if len(runs) == WHOLE_PLL_RUNS:
+            raise spice.SimulationError(f"the whole PLL runs at {runs[-1]['frequency'] / 1e9:.5f} GHz at "
+                                        f"{runs[-1]['vlock']:.4f} V after {len(runs)} runs")
+        if len(runs) > 1:
+            gain = whole_pll_gain(runs)
+        vlock = runs[-1]["vlock"] + (TARGET_HZ - runs[-1]["frequency"]) / gain
+        if not 0.3 <= vlock <= 0.9:
+            raise spice.SimulationError(f"band {code}: whole-PLL lock voltage {vlock:.3f} V is outside 0.3 to 0.9 V")
+        runs.append(align(corner, code, vlock, settled["held"], f"align_{len(runs)}"))
+    gain_from = "short decks"
+    if len(runs) > 1:
+        gain, gain_from = whole_pll_gain(runs), "whole PLL"
+    aligned = runs[-1]
+    aligned.update(code=code, gain=gain, gain_from=gain_from, filt=settled["held"], searched=searched,
+                   short_deck_vlock=runs[0]["vlock"], short_deck_frequency=runs[0]["frequency"])
     return aligned
 
 
+def whole_pll_gain(runs):
+    gain = (runs[-1]["frequency"] - runs[-2]["frequency"]) / (runs[-1]["vlock"] - runs[-2]["vlock"])
+    if gain <= 0:
+        raise spice.SimulationError(f"the whole PLL's oscillator gain is not positive ({gain:.3g} Hz/V)")
+    return gain
+
+
 def describe(state):
-    return (f"band {state['code']}, gain {state['gain'] / 1e6:.1f} MHz/V, lock voltage {state['vlock']:.4f} V, "
+    return (f"band {state['code']}, gain {state['gain'] / 1e6:.1f} MHz/V from the {state['gain_from']}, "
+            f"whole PLL at {state['short_deck_frequency'] / 1e9:.5f} GHz at the short decks' lock voltage "
+            f"{state['short_deck_vlock']:.4f} V, lock voltage {state['vlock']:.4f} V, "
             f"frequency there in the whole PLL {state['frequency'] / 1e9:.5f} GHz, "
             f"held amplitude nodes {state['filt'][0]:.4f} and {state['filt'][1]:.4f} V")
 
 
 def fitted_models(corner, state):
-    """Behavioural oscillator fitted to this corner's short decks, and the divider models."""
+    """Behavioural oscillator fitted to the whole PLL's lock voltage and gain at this corner, with the
+    band step of the short decks, and the divider models."""
     searched = state["searched"]
     codes = sorted(searched)
     step = (searched[codes[0]] - searched[codes[-1]]) / (codes[-1] - codes[0])

@@ -70,6 +70,24 @@ Detector came up pumping down
    period of the ten whole-transistor cycles held 32 VCO cycles and the
    100 ps step fell to 5.5 ps while vctrl rose from 0.6205 to 0.6327 V.
 
+Whole PLL off the short decks' lock voltage
+   The lock voltage came from short decks of the oscillator core, whose
+   start and loads differ from the whole PLL's, and the whole PLL ran
+   8.2 MHz (tt) and 9.0 MHz (slow) above the target there. With the
+   detector released with div16, the first whole sign-off run of that
+   wiring saw the slow corner's ten transistor cycles drift from +99.8 to
+   -51.3 ps with vctrl falling, and the bench rightly refused the sense of
+   the correction. The bench now finds the lock voltage on the whole PLL
+   itself: one step by the short decks' gain, then secant steps on the
+   whole PLL's own gain, each a 20 ns run with the pump off, until it runs
+   within 2 MHz of the target (at most three runs). The whole PLL's gain
+   from the last two runs also sets the settling run's stand-in. In signoff
+   sim runs this moved the lock voltage from 0.6146 to 0.5387 V at tt
+   (102.6 MHz/V on the whole PLL against 154.4 MHz/V in the short decks)
+   and from 0.5343 to 0.4503 V at slow (111.8 MHz/V), where the whole PLL
+   then ran at 7.99990 GHz and the ten transistor cycles took the step from
+   99.9 to 4.6 ps with 32 VCO cycles in every period.
+
 Operating point needs stepping
    With the detector held in reset the whole PLL's operating point no longer
    converges directly. With the default solver gmin stepping fails and
