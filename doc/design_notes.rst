@@ -7,9 +7,12 @@ passives); none is from the model or an extracted layout. Figures in the
 block sections come from each block's own testbench decks, run at the corner
 named while the block was designed, outside CI; those decks are not kept in
 the repository, except the tuning bench (benches/vco_tuning.sh) and the pump
-check (benches/pump_check.sh). Figures in the loop sections name their run:
-the whole sign-off run is the clean-clone CI run of 2026-12-20 that the
-README's table gives, and a signoff sim run is named as such.
+check (benches/pump_check.sh). Figures in the loop sections name their run.
+The first whole sign-off run is the clean-clone CI run of commit 884e132,
+with the detector enabled by cp_en. The second is that of commit 3030649,
+with the detector released with div16 and the lock voltage from short
+decks. The third, of commit 06586be, finds the lock voltage on the whole
+PLL, and the README's table gives its figures. A signoff sim run is a single bench at one corner, outside CI.
 
 Loop bench and measurements
 ---------------------------
@@ -65,28 +68,35 @@ Detector came up pumping down
    figure. Forcing up and dn low by .ic did not hold, because the latches
    regenerate. The detector's en is now wired to fb_rstn, so it leaves reset
    with div16 while cp_en brings up the pump's bias beforehand (44 to
-   95 ns), in the top level and in the settling run's deck alike. In a
-   signoff sim of the loop bench at tt with this wiring, every feedback
-   period of the ten whole-transistor cycles held 32 VCO cycles and the
-   100 ps step fell to 5.5 ps while vctrl rose from 0.6205 to 0.6327 V.
+   95 ns), in the top level and in the settling run's deck alike. In the
+   second whole sign-off run, every feedback period of the ten
+   whole-transistor cycles at tt held 32 VCO cycles and the 100 ps step
+   fell to 5.5 ps while vctrl rose from 0.6205 to 0.6327 V, and the lock_tt
+   row was met at 16.4 ps.
 
 Whole PLL off the short decks' lock voltage
    The lock voltage came from short decks of the oscillator core, whose
    start and loads differ from the whole PLL's, and the whole PLL ran
    8.2 MHz (tt) and 9.0 MHz (slow) above the target there. With the
-   detector released with div16, the first whole sign-off run of that
-   wiring saw the slow corner's ten transistor cycles drift from +99.8 to
+   detector released with div16, the second whole sign-off run saw the
+   slow corner's ten transistor cycles drift from +99.8 to
    -51.3 ps with vctrl falling, and the bench rightly refused the sense of
    the correction. The bench now finds the lock voltage on the whole PLL
    itself: one step by the short decks' gain, then secant steps on the
    whole PLL's own gain, each a 20 ns run with the pump off, until it runs
    within 2 MHz of the target (at most three runs). The whole PLL's gain
-   from the last two runs also sets the settling run's stand-in. In signoff
-   sim runs this moved the lock voltage from 0.6146 to 0.5387 V at tt
-   (102.6 MHz/V on the whole PLL against 154.4 MHz/V in the short decks)
-   and from 0.5343 to 0.4503 V at slow (111.8 MHz/V), where the whole PLL
-   then ran at 7.99990 GHz and the ten transistor cycles took the step from
-   99.9 to 4.6 ps with 32 VCO cycles in every period.
+   from the last two runs also sets the settling run's stand-in. In the
+   third whole sign-off run (commit 06586be) this took three whole-PLL runs
+   at tt and at slow. It moved the lock voltage from 0.6146 to 0.5387 V at
+   tt, where the whole PLL then ran at 8.00013 GHz (102.6 MHz/V on the
+   whole PLL against 154.4 MHz/V in the short decks), and from 0.5343 to
+   0.4503 V at slow, where it ran at 7.99990 GHz (111.8 MHz/V). Every
+   feedback period of the ten transistor cycles held 32 VCO cycles. The
+   step fell from 99.9 to 54.6 ps at tt and to 4.6 ps at slow, while the
+   settling run's stand-in took it to 68.4 and 70.5 ps over the same ten
+   cycles, so the two runs still respond at different rates. That
+   difference is what the model agreement row will measure, and it stays
+   open until the stand-in is fitted to the transistor divider's edge.
 
 Operating point needs stepping
    With the detector held in reset the whole PLL's operating point no longer

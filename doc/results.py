@@ -39,8 +39,9 @@ def read_values(path):
 
 
 SOURCES = {
-    "loop.lock_error_ps": "schematic: settling run with the oscillator and dividers behavioural, fitted at the "
-                          "corner, the rest on transistors; ten cycles of the whole PLL on transistors",
+    "loop.lock_error_ps": "schematic: settling run with the oscillator and dividers behavioural, fitted to the "
+                          "whole PLL's lock voltage and gain at the corner, the rest on transistors; ten cycles "
+                          "of the whole PLL on transistors",
 }
 
 

@@ -25,49 +25,51 @@ bring-up code complete the IP; both are still to come.
 ## Results
 
 The table is written by `doc/results.py` from the last whole `signoff run
-signoff/overquadclock.toml` (a clean-clone CI run on 2026-12-20), and from later
+signoff/overquadclock.toml` (a clean-clone CI run of commit 06586be on 2026-12-20), and from later
 `signoff sim` runs of single benches where a row names one. Every figure is from the
 schematic (transistors and the kit's passives, with estimated wire loads); nothing is drawn
 or extracted yet, and no row comes from the model, which is not built. Rows without a
 figure stand in `signoff/pending` with their reasons.
 
 The loop rows come from two runs at each corner, because the whole PLL on transistors takes
-more than two hours a corner for a 600 ns settling run here (see doc/bench_times.rst): a
-settling run with the oscillator and dividers as behavioural models fitted to the corner's
-own short decks and every other block of the loop on transistors, and ten reference cycles
-of the whole PLL on transistors from the same preset state and 100 ps phase step, which must
-show 32 VCO cycles in each feedback period and a first correction of the right sign. The
-figure is the settling run's largest phase error over its last 16 reference cycles.
+about 90 minutes a corner for a 600 ns settling run here (see doc/bench_times.rst). Both
+start from the lock voltage found on the whole PLL at that corner (20 ns runs with the pump
+off, until it runs within 2 MHz of 8 GHz) with a 100 ps phase step. The settling run has the
+oscillator and dividers as behavioural models fitted to that lock voltage and the whole
+PLL's gain, and every other block of the loop on transistors. The ten reference cycles of
+the whole PLL on transistors must show 32 VCO cycles in each feedback period and a
+correction of the right sign. The figure is the settling run's largest phase error over its
+last 16 reference cycles.
 
 <!-- results: written by doc/results.py from the last signoff run; do not edit by hand -->
 | row | limit | figure | status | source | run |
 |---|---|---|---|---|---|
-| cold_start | at most 4 us | not measured | pending: the loop model and the logic are not built yet, so there is no model bench | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| relock | at most 1 us | not measured | pending: the loop model and the logic are not built yet, so there is no model bench | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| range_low | at most 7.8 GHz | 7.4202 GHz at tt (of slow, tt) | pending: met at tt (7.420 GHz) and slow (7.325 GHz) in the whole run; at fast the amplitude settling run stops at start-up with a time step too small (varactor stall, see the design notes), so fast has no figure yet; attempt 1 | transistors, schematic | whole signoff run, clean-clone CI, 2026-12-20 |
-| range_high | at least 8.2 GHz | 8.5315 GHz at slow (of slow, tt) | pending: met at tt (8.568 GHz) and slow (8.532 GHz) in the whole run; at fast the amplitude settling run stops at start-up with a time step too small, so fast has no figure yet; attempt 1 | transistors, schematic | whole signoff run, clean-clone CI, 2026-12-20 |
-| band_overlap | at least 20 % | 103.86 % at slow (of slow, tt) | pending: met at tt (125.7 %) and slow (103.9 %) in the whole run; at fast the amplitude settling run stops at start-up with a time step too small, so fast has no figure yet; attempt 1 | transistors, schematic | whole signoff run, clean-clone CI, 2026-12-20 |
-| divide_all_bands | at most 0 | not measured | pending: not yet measured as the row defines it: the vco bench checks the dividers at the two extreme band points only (0 errors at tt; 1 at slow, a window count of 33 for 34.3 quadrature cycles at band 0 and 0.9 V), since all 64 pairs take about 70 CPU minutes a corner; attempt 1 | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| bandwidth_low | at least 3 MHz | not measured | pending: the loop model is not built yet, so there is no model bench | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| bandwidth_high | at most 7 MHz | not measured | pending: the loop model is not built yet, so there is no model bench | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| peaking | at most 1.5 dB | not measured | pending: the loop model is not built yet, so there is no model bench | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| jitter | at most 1.5 ps | not measured | pending: the jitter bench (impulse sensitivity and .noise) is not built yet | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| jitter_stretch | at most 1 ps | not measured | not run (stretch) | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| ref_spur | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| ref_spur_mismatch | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| quadrature | at most 3 deg | not measured | pending: div2q is not drawn or extracted yet, and the quad bench is not built | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| quadrature_corners | at most 3 deg | not measured | pending: the quad bench on div2q is not built yet | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| power_analog | at most 34 mW | 13.427 mW at tt (of tt) | pass | transistors, schematic | whole signoff run, clean-clone CI, 2026-12-20 |
-| power_logic | at most 1 mW | not measured | pending: the logic and its OpenROAD flow are not built yet | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| amplitude_spread | at most 10 % | not measured | not run (stretch) | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| lock_tt | at most 20 ps | not measured | pending: no figure: in the whole run the detector came up pumping down and the ten transistor cycles failed their count (33 for 32); with the detector released with div16 (a run outside CI, see the design notes) the step fell from 100 to 5.5 ps in ten whole-transistor cycles, but that wiring is not committed until a whole run shows it; attempt 1 | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| lock | at most 20 ps | 18.012 ps at slow (of slow) | pending: met at slow (18.0 ps) in the whole run; tt is the lock_tt row; at fast the amplitude settling run stops at start-up with a time step too small, so fast has no figure yet; attempt 1 | schematic: settling run with the oscillator and dividers behavioural, fitted at the corner, the rest on transistors; ten cycles of the whole PLL on transistors | whole signoff run, clean-clone CI, 2026-12-20 |
-| model_agreement | at most 20 % | not measured | pending: the loop model is not built yet; the loop bench writes the transistor step response that it will be compared with | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| logic_bench | at most 0 | not measured | pending: the logic and its self-checking bench are not built yet | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| logic_reset | at most 0 | not measured | pending: the logic and its reset test are not built yet | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| logic_setup_slack | at least 0 ns | not measured | pending: the logic and its OpenROAD flow are not built yet | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| logic_hold_slack | at least 0 ns | not measured | pending: the logic and its OpenROAD flow are not built yet | none | whole signoff run, clean-clone CI, 2026-12-20 |
-| logic_route | at most 0 | not measured | pending: the logic and its OpenROAD flow are not built yet | none | whole signoff run, clean-clone CI, 2026-12-20 |
+| cold_start | at most 4 us | not measured | pending: the loop model and the logic are not built yet, so there is no model bench | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| relock | at most 1 us | not measured | pending: the loop model and the logic are not built yet, so there is no model bench | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| range_low | at most 7.8 GHz | 7.4202 GHz at tt (of slow, tt) | pending: met at tt (7.420 GHz) and slow (7.325 GHz) in the whole run; at fast the amplitude settling run stops at start-up with a time step too small (varactor stall, see the design notes), so fast has no figure yet; attempt 1 | transistors, schematic | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| range_high | at least 8.2 GHz | 8.5315 GHz at slow (of slow, tt) | pending: met at tt (8.568 GHz) and slow (8.532 GHz) in the whole run; at fast the amplitude settling run stops at start-up with a time step too small, so fast has no figure yet; attempt 1 | transistors, schematic | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| band_overlap | at least 20 % | 103.86 % at slow (of slow, tt) | pending: met at tt (125.7 %) and slow (103.9 %) in the whole run; at fast the amplitude settling run stops at start-up with a time step too small, so fast has no figure yet; attempt 1 | transistors, schematic | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| divide_all_bands | at most 0 | not measured | pending: not yet measured as the row defines it: the vco bench checks the dividers at the two extreme band points only (0 errors at tt; 1 at slow, a window count of 33 for 34.3 quadrature cycles at band 0 and 0.9 V), since all 64 pairs take about 70 CPU minutes a corner; attempt 1 | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| bandwidth_low | at least 3 MHz | not measured | pending: the loop model is not built yet, so there is no model bench | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| bandwidth_high | at most 7 MHz | not measured | pending: the loop model is not built yet, so there is no model bench | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| peaking | at most 1.5 dB | not measured | pending: the loop model is not built yet, so there is no model bench | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| jitter | at most 1.5 ps | not measured | pending: the jitter bench (impulse sensitivity and .noise) is not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| jitter_stretch | at most 1 ps | not measured | not run (stretch) | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| ref_spur | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| ref_spur_mismatch | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| quadrature | at most 3 deg | not measured | pending: div2q is not drawn or extracted yet, and the quad bench is not built | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| quadrature_corners | at most 3 deg | not measured | pending: the quad bench on div2q is not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| power_analog | at most 34 mW | 13.415 mW at tt (of tt) | pass | transistors, schematic | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| power_logic | at most 1 mW | not measured | pending: the logic and its OpenROAD flow are not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| amplitude_spread | at most 10 % | not measured | not run (stretch) | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| lock_tt | at most 20 ps | 5.857 ps at tt (of tt) | pass | schematic: settling run with the oscillator and dividers behavioural, fitted to the whole PLL's lock voltage and gain at the corner, the rest on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| lock | at most 20 ps | 8.015 ps at slow (of slow, tt) | pending: met at tt (5.857 ps) and slow (8.015 ps) in the whole run; at fast the amplitude settling run stops at start-up with a time step too small (varactor stall, see the design notes), so fast has no figure yet; attempt 1 | schematic: settling run with the oscillator and dividers behavioural, fitted to the whole PLL's lock voltage and gain at the corner, the rest on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| model_agreement | at most 20 % | not measured | pending: the loop model is not built yet; the loop bench writes the transistor step response that it will be compared with | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| logic_bench | at most 0 | not measured | pending: the logic and its self-checking bench are not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| logic_reset | at most 0 | not measured | pending: the logic and its reset test are not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| logic_setup_slack | at least 0 ns | not measured | pending: the logic and its OpenROAD flow are not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| logic_hold_slack | at least 0 ns | not measured | pending: the logic and its OpenROAD flow are not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| logic_route | at most 0 | not measured | pending: the logic and its OpenROAD flow are not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
 <!-- end of results -->
 
 ## Set-up and use
@@ -77,7 +79,7 @@ Two commands do all the set-up on a fresh machine of this kind:
     make loop    # the main job: the loop bench at tt, and doc/lock_transient.png from its settling run
     make test    # the unit tests and the whole sign-off, then the pending list
 
-`make loop` takes about 25 minutes on one core. Both commands install the Python packages
+`make loop` takes about 30 minutes on one core. Both commands install the Python packages
 in `requirements.txt` first. `.ci/run` also installs the
 Debian packages it uses and then calls `make test`.
 
@@ -87,9 +89,9 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff
 It also needs ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 Plots: doc/tuning.png (band ranges at tt and slow, from the tuning bench), and the loop
-bench's settling runs, doc/lock_transient.png at tt (from `make loop`, a `signoff sim` run)
-and doc/lock_transient_slow.png at slow (from the whole run). Both are written by
-plots/lock.py. The design review, the design notes, the pump check and the bench times are in doc/.
+bench's settling runs at tt and slow in the whole run, doc/lock_transient.png and
+doc/lock_transient_slow.png. Both are written by plots/lock.py, and `make loop` rewrites
+the tt plot from its own run. The design review, the design notes, the pump check and the bench times are in doc/.
 
 ## Layout of the repository
 
