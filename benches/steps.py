@@ -13,7 +13,7 @@ DIVIDE = 32
 TARGET_HZ = REFERENCE_HZ * DIVIDE
 STEP = "2.5p"
 VCTRL_MID = 0.6
-# 2 MHz drifts the phase by 1 ps a reference cycle, against a first correction of about 13 ps
+# 2 MHz off drifts the phase by 1 ps a reference cycle, about a fifth of the loop's correction of a 100 ps step at tt
 LOCK_OFFSET_HZ = 2e6
 WHOLE_PLL_RUNS = 3
 RELEASE = 1e-9

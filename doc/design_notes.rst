@@ -385,9 +385,10 @@ Whole-PLL run too slow for a settling run
    transistors, and then runs ten reference cycles of the whole PLL on
    transistors from the same preset state and phase step, which must show 32
    VCO cycles in every feedback period and a correction of the right sign.
-   The whole-PLL decks now use KLU. The loop bench's 20 ns alignment run at
-   tt took 173 s with it (8.7 CPU seconds a simulated ns), so a 600 ns run
-   would still take about 90 minutes a corner.
+   The whole-PLL decks now use KLU. In a signoff sim of the loop bench at
+   tt the 20 ns alignment run took 173 s with it (8.7 CPU seconds a
+   simulated ns), so a 600 ns run would still take about 90 minutes a
+   corner.
 
 Start-up failure at the fast corner
    At the fast corner the amplitude settling run stopped 0.29 ns after start
