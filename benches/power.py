@@ -14,8 +14,7 @@ def main():
     print("power: " + steps.describe(state), file=sys.stderr)
 
     start = state["phase_step_at"] + SETTLE
-    # the deck's stop time is printed to seven digits, so it runs a little past the window
-    body = steps.pll_deck(corner, state["code"], state["vlock"], state["filt"], start + WINDOW + 0.1e-9,
+    body = steps.pll_deck(corner, state["code"], state["vlock"], state["filt"], start + WINDOW,
                           state["reference_delay"], True, ["i(vdd)"])
     spice.run(corner, "power", body)
     table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["current"])

@@ -1,5 +1,6 @@
 """Steps that the loop and power benches share: each bench runs them itself."""
 
+import math
 import os
 import re
 
@@ -147,11 +148,12 @@ def lock_voltage(corner, code, filt):
 
 
 def transient(step, stop, probes):
+    # stop rounded up to whole ps, so a window that ends at stop is always inside the run
     return f""".control
 set num_threads=1
 set wr_singlescale
 set numdgt=12
-tran {step} {stop:.6e}
+tran {step} {math.ceil(stop * 1e12)}p
 wrdata pll.txt {' '.join(probes)}
 .endc
 """
@@ -196,7 +198,7 @@ xlclk clk 0 cparasitic c=20f
 {transient(step, stop, probes)}"""
 
 
-def align(corner, code, vlock, filt, name="align"):
+def align(corner, code, vlock, filt, name):
     """Runs the whole PLL with the pump off and finds its frequency and feedback edges."""
     probes = ["v(xpll.tankp,xpll.tankn)", "v(xpll.ref)", "v(xpll.fb)"]
     delay = 0.5e-9

@@ -109,10 +109,10 @@ Operating point needs stepping
    failure line still stops the bench (unit tests in tests/test_log.py).
 
 Power window cut short
-   The power deck's stop time is written with seven significant digits, and
-   with KLU's time points the last sample fell a few fs short of the
-   averaging window, which the power measurement rightly refused. The deck
-   now runs 0.1 ns past the window.
+   The decks' stop time was written with seven significant digits, and with
+   KLU's time points the power deck's last sample fell a few fs short of the
+   averaging window, which the power measurement rightly refused. Every
+   whole-PLL and loop-path deck now rounds its stop time up to a whole ps.
 
 Amplitude settling run too slow
    The settling run of the amplitude loop took 25 minutes for 400 ns: the

@@ -79,9 +79,10 @@ Two commands do all the set-up on a fresh machine of this kind:
     make loop    # the main job: the loop bench at tt, and doc/lock_transient.png from its settling run
     make test    # the unit tests and the whole sign-off, then the pending list
 
-`make loop` takes about 30 minutes on one core. Both commands install the Python packages
-in `requirements.txt` first. `.ci/run` also installs the
-Debian packages it uses and then calls `make test`.
+`make loop` takes about 30 minutes on one core (the loop bench at tt used 27.8 CPU minutes
+in the whole run of 06586be). Both commands install the Python packages in
+`requirements.txt` first. `.ci/run` also installs the Debian packages it uses and then
+calls `make test`.
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges
 every row against the specification's limits. Only a run whose last line is SIGNOFF PASS is
