@@ -6,7 +6,9 @@ clean clone, 2026-12-20), against the budget a corner in the architecture's
 CPU table. Each ngspice run is single-threaded; its CPU time was read from
 /proc every 2 s while the run went on, so each figure is low by up to 2 s a
 deck. The whole run took 28 min 14 s on 8 cores, and .ci/run printed 115.9
-CPU minutes for everything it ran, against the limit of 180.
+CPU minutes for everything it ran, against the limit of 180. The whole run
+of commit 0d01752, which changes only how decks round their stop time, gave
+the same figures in 26 min 57 s and 107.8 CPU minutes.
 
 .. list-table::
    :header-rows: 1

@@ -12,7 +12,8 @@ The first whole sign-off run is the clean-clone CI run of commit 884e132,
 with the detector enabled by cp_en. The second is that of commit 3030649,
 with the detector released with div16 and the lock voltage from short
 decks. The third, of commit 06586be, finds the lock voltage on the whole
-PLL, and the README's table gives its figures. A signoff sim run is a single bench at one corner, outside CI.
+PLL. The fourth, of commit 0d01752, changes only how decks round their
+stop time and gave the same figures, which the README's table gives. A signoff sim run is a single bench at one corner, outside CI.
 
 Loop bench and measurements
 ---------------------------

@@ -25,7 +25,7 @@ bring-up code complete the IP; both are still to come.
 ## Results
 
 The table is written by `doc/results.py` from the last whole `signoff run
-signoff/overquadclock.toml` (a clean-clone CI run of commit 06586be on 2026-12-20), and from later
+signoff/overquadclock.toml` (a clean-clone CI run of commit 0d01752 on 2026-12-21), and from later
 `signoff sim` runs of single benches where a row names one. Every figure is from the
 schematic (transistors and the kit's passives, with estimated wire loads); nothing is drawn
 or extracted yet, and no row comes from the model, which is not built. Rows without a
@@ -44,32 +44,32 @@ last 16 reference cycles.
 <!-- results: written by doc/results.py from the last signoff run; do not edit by hand -->
 | row | limit | figure | status | source | run |
 |---|---|---|---|---|---|
-| cold_start | at most 4 us | not measured | pending: the loop model and the logic are not built yet, so there is no model bench | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| relock | at most 1 us | not measured | pending: the loop model and the logic are not built yet, so there is no model bench | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| range_low | at most 7.8 GHz | 7.4202 GHz at tt (of slow, tt) | pending: met at tt (7.420 GHz) and slow (7.325 GHz) in the whole run; at fast the amplitude settling run stops at start-up with a time step too small (varactor stall, see the design notes), so fast has no figure yet; attempt 1 | transistors, schematic | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| range_high | at least 8.2 GHz | 8.5315 GHz at slow (of slow, tt) | pending: met at tt (8.568 GHz) and slow (8.532 GHz) in the whole run; at fast the amplitude settling run stops at start-up with a time step too small, so fast has no figure yet; attempt 1 | transistors, schematic | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| band_overlap | at least 20 % | 103.86 % at slow (of slow, tt) | pending: met at tt (125.7 %) and slow (103.9 %) in the whole run; at fast the amplitude settling run stops at start-up with a time step too small, so fast has no figure yet; attempt 1 | transistors, schematic | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| divide_all_bands | at most 0 | not measured | pending: not yet measured as the row defines it: the vco bench checks the dividers at the two extreme band points only (0 errors at tt; 1 at slow, a window count of 33 for 34.3 quadrature cycles at band 0 and 0.9 V), since all 64 pairs take about 70 CPU minutes a corner; attempt 1 | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| bandwidth_low | at least 3 MHz | not measured | pending: the loop model is not built yet, so there is no model bench | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| bandwidth_high | at most 7 MHz | not measured | pending: the loop model is not built yet, so there is no model bench | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| peaking | at most 1.5 dB | not measured | pending: the loop model is not built yet, so there is no model bench | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| jitter | at most 1.5 ps | not measured | pending: the jitter bench (impulse sensitivity and .noise) is not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| jitter_stretch | at most 1 ps | not measured | not run (stretch) | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| ref_spur | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| ref_spur_mismatch | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| quadrature | at most 3 deg | not measured | pending: div2q is not drawn or extracted yet, and the quad bench is not built | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| quadrature_corners | at most 3 deg | not measured | pending: the quad bench on div2q is not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| power_analog | at most 34 mW | 13.415 mW at tt (of tt) | pass | transistors, schematic | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| power_logic | at most 1 mW | not measured | pending: the logic and its OpenROAD flow are not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| amplitude_spread | at most 10 % | not measured | not run (stretch) | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| lock_tt | at most 20 ps | 5.857 ps at tt (of tt) | pass | schematic: settling run with the oscillator and dividers behavioural, fitted to the whole PLL's lock voltage and gain at the corner, the rest on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| lock | at most 20 ps | 8.015 ps at slow (of slow, tt) | pending: met at tt (5.857 ps) and slow (8.015 ps) in the whole run; at fast the amplitude settling run stops at start-up with a time step too small (varactor stall, see the design notes), so fast has no figure yet; attempt 1 | schematic: settling run with the oscillator and dividers behavioural, fitted to the whole PLL's lock voltage and gain at the corner, the rest on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| model_agreement | at most 20 % | not measured | pending: the loop model is not built yet; the loop bench writes the transistor step response that it will be compared with | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| logic_bench | at most 0 | not measured | pending: the logic and its self-checking bench are not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| logic_reset | at most 0 | not measured | pending: the logic and its reset test are not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| logic_setup_slack | at least 0 ns | not measured | pending: the logic and its OpenROAD flow are not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| logic_hold_slack | at least 0 ns | not measured | pending: the logic and its OpenROAD flow are not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
-| logic_route | at most 0 | not measured | pending: the logic and its OpenROAD flow are not built yet | none | whole signoff run of commit 06586be, clean clone, 2026-12-20 |
+| cold_start | at most 4 us | not measured | pending: the loop model and the logic are not built yet, so there is no model bench | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| relock | at most 1 us | not measured | pending: the loop model and the logic are not built yet, so there is no model bench | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| range_low | at most 7.8 GHz | 7.4202 GHz at tt (of slow, tt) | pending: met at tt (7.420 GHz) and slow (7.325 GHz) in the whole run of 0d01752; at fast the amplitude settling run stops at start-up with a time step too small (varactor stall, see the design notes), so fast has no figure yet; attempt 1 | transistors, schematic | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| range_high | at least 8.2 GHz | 8.5315 GHz at slow (of slow, tt) | pending: met at tt (8.568 GHz) and slow (8.532 GHz) in the whole run of 0d01752; at fast the amplitude settling run stops at start-up with a time step too small, so fast has no figure yet; attempt 1 | transistors, schematic | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| band_overlap | at least 20 % | 103.86 % at slow (of slow, tt) | pending: met at tt (125.7 %) and slow (103.9 %) in the whole run of 0d01752; at fast the amplitude settling run stops at start-up with a time step too small, so fast has no figure yet; attempt 1 | transistors, schematic | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| divide_all_bands | at most 0 | not measured | pending: not yet measured as the row defines it: the vco bench checks the dividers at the two extreme band points only (0 errors at tt; 1 at slow, a window count of 33 for 34.3 quadrature cycles at band 0 and 0.9 V), since all 64 pairs take about 70 CPU minutes a corner; attempt 1 | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| bandwidth_low | at least 3 MHz | not measured | pending: the loop model is not built yet, so there is no model bench | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| bandwidth_high | at most 7 MHz | not measured | pending: the loop model is not built yet, so there is no model bench | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| peaking | at most 1.5 dB | not measured | pending: the loop model is not built yet, so there is no model bench | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| jitter | at most 1.5 ps | not measured | pending: the jitter bench (impulse sensitivity and .noise) is not built yet | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| jitter_stretch | at most 1 ps | not measured | not run (stretch) | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| ref_spur | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| ref_spur_mismatch | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| quadrature | at most 3 deg | not measured | pending: div2q is not drawn or extracted yet, and the quad bench is not built | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| quadrature_corners | at most 3 deg | not measured | pending: the quad bench on div2q is not built yet | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| power_analog | at most 34 mW | 13.415 mW at tt (of tt) | pass | transistors, schematic | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| power_logic | at most 1 mW | not measured | pending: the logic and its OpenROAD flow are not built yet | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| amplitude_spread | at most 10 % | not measured | not run (stretch) | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| lock_tt | at most 20 ps | 5.857 ps at tt (of tt) | pass | schematic: settling run with the oscillator and dividers behavioural, fitted to the whole PLL's lock voltage and gain at the corner, the rest on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| lock | at most 20 ps | 8.015 ps at slow (of slow, tt) | pending: met at tt (5.857 ps) and slow (8.015 ps) in the whole run of 0d01752; at fast the amplitude settling run stops at start-up with a time step too small (varactor stall, see the design notes), so fast has no figure yet; attempt 1 | schematic: settling run with the oscillator and dividers behavioural, fitted to the whole PLL's lock voltage and gain at the corner, the rest on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| model_agreement | at most 20 % | not measured | pending: the loop model is not built yet; the loop bench writes the transistor step response that it will be compared with | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| logic_bench | at most 0 | not measured | pending: the logic and its self-checking bench are not built yet | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| logic_reset | at most 0 | not measured | pending: the logic and its reset test are not built yet | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| logic_setup_slack | at least 0 ns | not measured | pending: the logic and its OpenROAD flow are not built yet | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| logic_hold_slack | at least 0 ns | not measured | pending: the logic and its OpenROAD flow are not built yet | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
+| logic_route | at most 0 | not measured | pending: the logic and its OpenROAD flow are not built yet | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
 <!-- end of results -->
 
 ## Set-up and use
