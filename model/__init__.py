@@ -1,0 +1,2 @@
+from model.parameters import Parameters, Pump
+from model.loop import Loop

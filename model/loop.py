@@ -1,0 +1,385 @@
+"""Edge-by-edge time-domain model of the charge-pump loop, with the controls that the logic drives."""
+
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+COUNT_MODULUS = 4096
+# div16 counts from the first quadrature edge after its reset is released, so
+# its first output edge comes about one quadrature cycle late
+RELEASE_LATENCY_CYCLES = 2.0
+# edges this close past the end of an advance still belong to it; the logic
+# clock is derived from the reference, so its steps land on reference edges
+EDGE_TOLERANCE_S = 1e-15
+PHASE_TOLERANCE_CYCLES = 1e-9
+
+_nodes, _weights = np.polynomial.legendre.leggauss(4)
+GAUSS = tuple(zip(((_nodes + 1) / 2).tolist(), (_weights / 2).tolist()))
+
+
+class Segment:
+    """Filter voltages over an interval of constant input, v(s) = p + q s + sum a_k exp(l_k s)."""
+
+    __slots__ = ("p", "q", "a", "p1", "q1", "b", "rates")
+
+    def __init__(self, p, q, a, p1, q1, b, rates):
+        self.p, self.q, self.a = p, q, a
+        self.p1, self.q1, self.b = p1, q1, b
+        self.rates = rates
+
+    def vctrl(self, s):
+        value = self.p + self.q * s
+        for amplitude, rate in zip(self.a, self.rates):
+            value += amplitude * math.exp(rate * s)
+        return value
+
+    def state(self, s):
+        v1 = self.p1 + self.q1 * s
+        for amplitude, rate in zip(self.b, self.rates):
+            v1 += amplitude * math.exp(rate * s)
+        return self.vctrl(s), v1
+
+
+class Loop:
+    """The loop from the reference input to the ripple count, advanced edge by edge.
+
+    Times are seconds of model time, phases of the oscillator are in VCO cycles.
+    With vctrl=None the filter starts discharged, as at power-up. Reference
+    edges fall at reference_phase_s + k / reference_hz.
+    """
+
+    def __init__(self, parameters, reference_hz, *, frequency_offset_hz=0.0, counter_limit_hz=math.inf,
+                 vctrl=None, reference_phase_s=0.0):
+        if not (math.isfinite(reference_hz) and reference_hz > 0):
+            raise ValueError("reference_hz must be positive and finite")
+        if not (math.isfinite(frequency_offset_hz) and math.isfinite(reference_phase_s)):
+            raise ValueError("frequency_offset_hz and reference_phase_s must be finite")
+        if not counter_limit_hz > 0:
+            raise ValueError("counter_limit_hz must be positive")
+        self.parameters = parameters
+        self.reference_hz = float(reference_hz)
+        self.frequency_offset_hz = float(frequency_offset_hz)
+        self.counter_limit_hz = float(counter_limit_hz)
+        self.reference_phase_s = float(reference_phase_s)
+
+        # filter
+        start = 0.0 if vctrl is None else float(vctrl)
+        if not math.isfinite(start):
+            raise ValueError("vctrl must be finite")
+        self.time = 0.0
+        self.vctrl = start
+        self.vc1 = start
+        self._rail = 0
+        self._preset_modes = _preset_modes(parameters)
+
+        # oscillator and counter
+        self.phase = 0.0
+        self._oscillator_start = math.inf
+        self._bias_since = math.inf
+        self._vco_since = math.inf
+        self._count_edges = 0.0
+        self.count = 0
+
+        # detector and divider
+        self.errors = []
+        self._running = False
+        self._release = False
+        self._up = False
+        self._down = False
+        self._down_edge = 0.0
+        self._reset_at = math.inf
+        self._pending = []
+        self._feedback_phase = math.inf
+        self._edge = math.ceil(-self.reference_phase_s * self.reference_hz - 1e-9)
+        self._edge_event = self._reference_edge(self._edge)
+
+        self.release_latency_cycles = RELEASE_LATENCY_CYCLES
+        self._controls = dict(bias_en=False, vco_en=False, div_en=False, cp_en=False, cp_preset=False, band=31,
+                              cnt_gate=False, cnt_clr=False)
+        self._curve = None
+
+    # controls
+    def control(self, *, bias_en, vco_en, div_en, cp_en, cp_preset, band, cnt_gate, cnt_clr):
+        new = dict(bias_en=bool(bias_en), vco_en=bool(vco_en), div_en=bool(div_en), cp_en=bool(cp_en),
+                   cp_preset=bool(cp_preset), band=int(band), cnt_gate=bool(cnt_gate), cnt_clr=bool(cnt_clr))
+        old = self._controls
+        now = self.time
+        if new["band"] != old["band"] or self._curve is None:
+            self._curve = self.parameters.curve(new["band"])
+
+        # bias and oscillator
+        if new["bias_en"] and not old["bias_en"]:
+            self._bias_since = now
+        if not new["bias_en"]:
+            self._bias_since = math.inf
+        if new["vco_en"] and not old["vco_en"]:
+            self._vco_since = now
+        if not new["vco_en"]:
+            self._vco_since = math.inf
+        oscillating = self._oscillator_start <= now
+        if new["bias_en"] and new["vco_en"]:
+            if not (oscillating and old["bias_en"] and old["vco_en"]):
+                self._oscillator_start = (max(self._bias_since + self.parameters.bias_delay_s, self._vco_since)
+                                          + self.parameters.oscillator_delay_s)
+        else:
+            self._oscillator_start = math.inf
+
+        # detector and divider
+        enabled = new["bias_en"] and new["div_en"] and new["cp_en"]
+        was_enabled = old["bias_en"] and old["div_en"] and old["cp_en"]
+        if enabled and not was_enabled:
+            self._release = True
+        if not enabled:
+            self._release = False
+            self._running = False
+            self._up = self._down = False
+            self._reset_at = math.inf
+            self._pending = []
+            self._feedback_phase = math.inf
+            self.errors = []
+            self._edge_event = self._reference_edge(self._edge)
+
+        # counter
+        if new["cnt_clr"]:
+            self._count_edges = 0.0
+            self.count = 0
+        self._controls = new
+
+    def start_settled(self, band):
+        """Every block on and settled long ago, and the detector released on the next reference edge."""
+        self.control(bias_en=True, vco_en=True, div_en=True, cp_en=True, cp_preset=False, band=band,
+                     cnt_gate=False, cnt_clr=False)
+        self._bias_since = -math.inf
+        self._vco_since = -math.inf
+        self._oscillator_start = -math.inf
+
+    def move_reference(self, seconds):
+        """Every reference edge from the next one on comes later by seconds (earlier when negative)."""
+        self.reference_phase_s += seconds
+        if self._reference_edge(self._edge) < self.time:
+            raise ValueError("the reference cannot move its next edge into the past")
+        self._schedule_reference()
+
+    # reference
+    def _reference_edge(self, index):
+        return self.reference_phase_s + index / self.reference_hz
+
+    def _schedule_reference(self):
+        edge = self._reference_edge(self._edge)
+        if self._running:
+            edge -= self.parameters.pump.feedback_shift(self.vctrl)
+        self._edge_event = max(edge, self.time)
+
+    # oscillator
+    def _oscillating(self):
+        return self._oscillator_start <= self.time
+
+    def frequency(self):
+        if not self._oscillating():
+            return 0.0
+        return self._curve(self.vctrl) + self.frequency_offset_hz + self._amplitude(self.time)
+
+    def _amplitude(self, time):
+        tau = self.parameters.amplitude_tau_s
+        if tau == 0:
+            return 0.0
+        return self.parameters.amplitude_shift_hz * math.exp(-(time - self._oscillator_start) / tau)
+
+    def _phase_gain(self, segment, s):
+        """VCO cycles from the start of the segment to s."""
+        if s <= 0:
+            return 0.0
+        curve = self._curve
+        total = 0.0
+        for node, weight in GAUSS:
+            total += weight * curve(segment.vctrl(node * s))
+        total = (total + self.frequency_offset_hz) * s
+        tau = self.parameters.amplitude_tau_s
+        if tau > 0:
+            settled = self.time - self._oscillator_start
+            total += (self.parameters.amplitude_shift_hz * tau
+                      * (math.exp(-settled / tau) - math.exp(-(settled + s) / tau)))
+        return total
+
+    def _rate(self, segment, s):
+        return self._curve(segment.vctrl(s)) + self.frequency_offset_hz + self._amplitude(self.time + s)
+
+    def _phase_crossing(self, segment, target, span):
+        """Offset s in (0, span] at which the phase gain reaches target."""
+        s = min(span, max(target / max(self._rate(segment, 0.0), 1.0), 0.0))
+        low, high = 0.0, span
+        for _ in range(30):
+            miss = self._phase_gain(segment, s) - target
+            if abs(miss) < PHASE_TOLERANCE_CYCLES:
+                return s
+            if miss > 0:
+                high = s
+            else:
+                low = s
+            step = s - miss / self._rate(segment, s)
+            s = step if low < step < high else (low + high) / 2
+        return brentq(lambda x: self._phase_gain(segment, x) - target, low, high, xtol=1e-18)
+
+    # filter
+    def _current(self):
+        pump = self.parameters.pump
+        if self._running and not self._controls["cp_preset"]:
+            if not (self._up or self._down):
+                return 0.0
+            up, down = pump.currents(self.vctrl)
+            return (up if self._up else 0.0) - (down if self._down else 0.0)
+        return pump.standby_leak_a
+
+    def _segment(self, current):
+        p = self.parameters
+        v, v1 = self.vctrl, self.vc1
+        if self._controls["cp_preset"] and self._controls["bias_en"]:
+            self._rail = 0
+            vectors, inverse, rates = self._preset_modes
+            settle = p.preset_v + current * p.preset_ohm
+            d0, d1 = v - settle, v1 - settle
+            c0 = inverse[0][0] * d0 + inverse[0][1] * d1
+            c1 = inverse[1][0] * d0 + inverse[1][1] * d1
+            return Segment(settle, 0.0, (vectors[0][0] * c0, vectors[0][1] * c1),
+                           settle, 0.0, (vectors[1][0] * c0, vectors[1][1] * c1), rates)
+
+        if self._rail:
+            rail = p.vdd if self._rail > 0 else 0.0
+            hold = (rail - v1) / p.r1_ohm
+            if (current >= hold) if self._rail > 0 else (current <= hold):
+                return Segment(rail, 0.0, (), rail, 0.0, (v1 - rail,), (-1 / (p.r1_ohm * p.c1_f),))
+            self._rail = 0
+
+        total = p.c1_f + p.c2_f
+        tau = p.r1_ohm * p.c1_f * p.c2_f / total
+        charge = p.c1_f * v1 + p.c2_f * v
+        settled = current * tau / p.c2_f
+        excess = v - v1 - settled
+        slope = current / total
+        return Segment((charge + p.c1_f * settled) / total, slope, (p.c1_f * excess / total,),
+                       (charge - p.c2_f * settled) / total, slope, (-p.c2_f * excess / total,), (-1 / tau,))
+
+    def _rail_crossing(self, segment, span):
+        if self._rail or self._controls["cp_preset"] and self._controls["bias_en"]:
+            return None
+        end = segment.vctrl(span)
+        vdd = self.parameters.vdd
+        if end > vdd:
+            return brentq(lambda s: segment.vctrl(s) - vdd, 0.0, span, xtol=1e-18), 1
+        if end < 0.0:
+            return brentq(segment.vctrl, 0.0, span, xtol=1e-18), -1
+        return None
+
+    # events
+    def advance(self, until_s):
+        until = float(until_s)
+        if not math.isfinite(until):
+            raise ValueError("until_s must be finite")
+        if until < self.time:
+            raise ValueError("advance cannot go back in time")
+        while True:
+            if until < self._edge_event <= until + EDGE_TOLERANCE_S:
+                until = self._edge_event
+            oscillating = self._oscillating()
+            end = min(until, self._edge_event, self._reset_at)
+            if self.time < self._oscillator_start < end:
+                end = self._oscillator_start
+            span = max(end - self.time, 0.0)
+            current = self._current()
+            segment = self._segment(current)
+            event = None
+
+            rail = self._rail_crossing(segment, span) if span > 0 else None
+            if rail is not None:
+                span, event = rail[0], ("rail", rail[1])
+
+            gain = 0.0
+            if oscillating and span > 0:
+                gain = self._phase_gain(segment, span)
+                if self._feedback_phase - self.phase <= gain:
+                    span = self._phase_crossing(segment, self._feedback_phase - self.phase, span)
+                    gain = self._feedback_phase - self.phase
+                    event = ("feedback",)
+
+            self._count(gain)
+            self.vctrl, self.vc1 = segment.state(span)
+            self.phase += gain
+            if event is None:
+                self.time = max(end, self.time)
+            else:
+                self.time += span
+
+            if event is not None and event[0] == "rail":
+                self._rail = event[1]
+                self.vctrl = self.parameters.vdd if event[1] > 0 else 0.0
+                continue
+            if event is not None and event[0] == "feedback":
+                self.phase = self._feedback_phase
+                self._feedback_phase += self.parameters.divide
+                self._on_feedback()
+                continue
+            handled = False
+            if self._reset_at <= self.time:
+                self._up = self._down = False
+                self._reset_at = math.inf
+                handled = True
+            if self._edge_event <= self.time:
+                self._on_reference()
+                handled = True
+            if not handled and self.time >= until:
+                return
+
+    def _count(self, gain):
+        c = self._controls
+        if gain <= 0 or not (c["cnt_gate"] and c["div_en"] and c["bias_en"]) or c["cnt_clr"]:
+            return
+        edges = math.floor((self.phase + gain) / 2) - math.floor(self.phase / 2)
+        # past its limit the first counter stage misses every other edge
+        if self.frequency() / 2 > self.counter_limit_hz:
+            edges /= 2
+        self._count_edges += edges
+        self.count = int(self._count_edges) % COUNT_MODULUS
+
+    def _on_reference(self):
+        edge = self._reference_edge(self._edge)
+        self._edge += 1
+        if self._running:
+            if self._reset_at < math.inf:
+                self._pending.append(edge)
+            elif self._down and not self._up:
+                self._up = True
+                self._reset_at = self.time + self.parameters.pump.reset_pulse_s
+                self.errors.append((edge, self._down_edge - edge))
+            else:
+                self._up = True
+                self._pending.append(edge)
+        elif self._release:
+            self._release = False
+            self._running = True
+            self._feedback_phase = self.phase + self.parameters.divide + self.release_latency_cycles
+        self._schedule_reference()
+
+    def _on_feedback(self):
+        edge = self.time
+        for reference in self._pending:
+            self.errors.append((reference, edge - reference))
+        self._pending = []
+        if self._reset_at < math.inf:
+            return
+        if self._up and not self._down:
+            self._down = True
+            self._reset_at = edge + self.parameters.pump.reset_pulse_s
+        elif not self._down:
+            self._down = True
+            self._down_edge = edge
+
+
+def _preset_modes(parameters):
+    """Eigenvectors, their inverse and the rates of the filter with the preset resistor across it."""
+    p = parameters
+    matrix = np.array([[-(1 / p.preset_ohm + 1 / p.r1_ohm) / p.c2_f, 1 / (p.r1_ohm * p.c2_f)],
+                       [1 / (p.r1_ohm * p.c1_f), -1 / (p.r1_ohm * p.c1_f)]])
+    rates, vectors = np.linalg.eig(matrix)
+    inverse = np.linalg.inv(vectors)
+    return vectors.real.tolist(), inverse.real.tolist(), tuple(rates.real.tolist())
