@@ -12,7 +12,7 @@ from model.loop import Loop
 class StepResponse:
     times_s: np.ndarray   # reference edges, from the edge that carries the step
     errors_s: np.ndarray  # feedback minus reference at each of them
-    vctrl_v: np.ndarray   # vctrl at each of them, ahead of its pump pulse
+    vctrl_v: np.ndarray   # vctrl at each of them (a feedback edge that leads has started its pulse)
     lock_vctrl_v: float
 
 

@@ -1,0 +1,295 @@
+import dataclasses
+import math
+import os
+import time
+import unittest
+
+import numpy as np
+from scipy.integrate import quad
+from scipy.linalg import expm
+
+from model import Loop, Parameters, Pump
+from model.lock import lock_instant
+from model.step import lock_voltage
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+REFERENCE = 250e6
+PERIOD = 1 / REFERENCE
+CLOCK = 4 * PERIOD
+ON = dict(bias_en=True, vco_en=True, div_en=True, cp_en=False, cp_preset=False, band=13, cnt_gate=False,
+          cnt_clr=False)
+
+
+def plan():
+    return Parameters.from_json(os.path.join(CASES, "model_plan.json"))
+
+
+def flat(frequency, band=13):
+    """Plan parameters with one band at a fixed frequency."""
+    vctrl = np.array([0.3, 0.9])
+    return dataclasses.replace(plan(), tuning={band: (vctrl, np.full(2, frequency))})
+
+
+def matched_pump(current, leak=0.0):
+    vctrl = np.array([0.3, 0.9])
+    return Pump(vctrl, np.full(2, current), np.full(2, current), np.zeros(2), np.full(2, current), 120e-12, leak)
+
+
+class Filter(unittest.TestCase):
+    def test_charge_through_r1(self):
+        # no oscillator, so the detector holds UP from the first edge after release
+        current = 20e-6
+        parameters = dataclasses.replace(plan(), pump=matched_pump(current))
+        loop = Loop(parameters, REFERENCE, vctrl=0.3)
+        loop.control(**{**ON, "vco_en": False, "cp_en": True})
+        total = parameters.c1_f + parameters.c2_f
+        tau = parameters.r1_ohm * parameters.c1_f * parameters.c2_f / total
+        for after in (0.5e-9, 10e-9, 30e-9, 60e-9):
+            loop.advance(PERIOD + after)
+            settle = 1 - math.exp(-after / tau)
+            vctrl = 0.3 + current * after / total + current * parameters.r1_ohm * (parameters.c1_f / total) ** 2 * settle
+            vc1 = 0.3 + current * after / total - current * parameters.r1_ohm * parameters.c1_f * parameters.c2_f \
+                / total ** 2 * settle
+            with self.subTest(after=after):
+                self.assertAlmostEqual(loop.vctrl, vctrl, delta=1e-9)
+                self.assertAlmostEqual(loop.vc1, vc1, delta=1e-9)
+        # 60 ns at 20 uA: 48 mV on C1 + C2 and most of I R1 = 0.26 V across R1
+        self.assertAlmostEqual(loop.vctrl - 0.3, 0.048 + 0.26 * 0.9645 ** 2 * (1 - math.exp(-60e-9 / tau)),
+                               delta=2e-3)
+
+    def test_held_at_the_rail(self):
+        parameters = dataclasses.replace(plan(), pump=matched_pump(400e-6))
+        loop = Loop(parameters, REFERENCE, vctrl=0.6)
+        loop.control(**{**ON, "vco_en": False, "cp_en": True})
+        highest = 0.0
+        for step in range(1, 200):
+            loop.advance(step * 1e-9)
+            highest = max(highest, loop.vctrl)
+        self.assertLessEqual(highest, parameters.vdd)
+        self.assertEqual(loop.vctrl, parameters.vdd)
+        # C1 follows through R1 C1 = 312 ns
+        self.assertAlmostEqual(loop.vc1, 1.2 - 0.6 * math.exp(-185e-9 / 312e-9), delta=0.01)
+
+    def test_standby_leak(self):
+        for leak in (-5e-9, 5e-9):
+            parameters = dataclasses.replace(plan(), pump=matched_pump(400e-6, leak))
+            loop = Loop(parameters, REFERENCE, vctrl=0.6)
+            loop.control(**ON)
+            loop.advance(20e-6)
+            with self.subTest(leak=leak):
+                # 5 nA for 20 us on 24.9 pF is 4.016 mV, and 5 nA through R1 adds 61 uV
+                expected = leak * (20e-6 / 24.9e-12 + 13e3 * (24 / 24.9) ** 2)
+                self.assertAlmostEqual(loop.vctrl - 0.6, expected, delta=1e-8)
+                self.assertAlmostEqual(loop.vc1 - 0.6, leak * (20e-6 / 24.9e-12 - 13e3 * 24 * 0.9 / 24.9 ** 2),
+                                       delta=1e-8)
+
+    def test_preset(self):
+        p = plan()
+        loop = Loop(p, REFERENCE)
+        loop.control(**{**ON, "cp_preset": True})
+        matrix = np.array([[-(1 / p.preset_ohm + 1 / p.r1_ohm) / p.c2_f, 1 / (p.r1_ohm * p.c2_f)],
+                           [1 / (p.r1_ohm * p.c1_f), -1 / (p.r1_ohm * p.c1_f)]])
+        settle = p.preset_v + p.pump.standby_leak_a * p.preset_ohm
+        for when in (2e-9, 20e-9, 100e-9, 400e-9):
+            loop.advance(when)
+            expected = settle + expm(matrix * when) @ np.array([-settle, -settle])
+            with self.subTest(when=when):
+                self.assertAlmostEqual(loop.vctrl, expected[0], delta=1e-9)
+                self.assertAlmostEqual(loop.vc1, expected[1], delta=1e-9)
+        loop.advance(5e-6)
+        self.assertAlmostEqual(loop.vctrl, settle, delta=1e-4)
+        self.assertAlmostEqual(loop.vc1, settle, delta=1e-4)
+
+
+class Oscillator(unittest.TestCase):
+    def test_phase_while_vctrl_moves(self):
+        # a curved table and UP held on: the phase must match a fine integral of the tuning along vctrl
+        p = dataclasses.replace(plan(), pump=matched_pump(20e-6))
+        loop = Loop(p, REFERENCE, vctrl=0.35)
+        loop.start_settled(13)
+        loop.release_latency_cycles = 1e9
+        total = p.c1_f + p.c2_f
+        tau = p.r1_ohm * p.c1_f * p.c2_f / total
+
+        def vctrl(t):
+            if t < PERIOD:
+                return 0.35
+            after = t - PERIOD
+            return 0.35 + 20e-6 * after / total + 20e-6 * p.r1_ohm * (p.c1_f / total) ** 2 * (1 - math.exp(-after / tau))
+        for when in (3e-9, 20e-9, 60e-9):
+            loop.advance(when)
+            expected, _ = quad(lambda t: p.frequency(13, vctrl(t)), 0, when, points=[PERIOD], epsabs=1e-8,
+                               epsrel=1e-14, limit=500)
+            with self.subTest(when=when):
+                self.assertAlmostEqual(loop.phase, expected, delta=1e-6)
+        self.assertGreater(loop.vctrl, 0.6)
+
+    def test_start_delays_and_settling(self):
+        p = flat(8e9)
+        loop = Loop(p, REFERENCE, vctrl=0.6)
+        loop.control(**ON)
+        start = p.bias_delay_s + p.oscillator_delay_s
+        loop.advance(start - 1e-9)
+        self.assertEqual(loop.frequency(), 0.0)
+        self.assertEqual(loop.phase, 0.0)
+        loop.advance(start + p.amplitude_tau_s)
+        self.assertAlmostEqual(loop.frequency() - 8e9, p.amplitude_shift_hz / math.e, delta=1.0)
+        cycles = 8e9 * p.amplitude_tau_s + p.amplitude_shift_hz * p.amplitude_tau_s * (1 - 1 / math.e)
+        self.assertAlmostEqual(loop.phase, cycles, delta=1e-6)
+
+    def test_late_vco_enable(self):
+        p = flat(8e9)
+        loop = Loop(p, REFERENCE, vctrl=0.6)
+        loop.control(**{**ON, "vco_en": False})
+        loop.advance(400e-9)
+        loop.control(**ON)
+        loop.advance(400e-9 + p.oscillator_delay_s - 1e-9)
+        self.assertEqual(loop.frequency(), 0.0)
+        loop.advance(400e-9 + p.oscillator_delay_s + 1e-12)
+        self.assertAlmostEqual(loop.frequency(), 8e9 + p.amplitude_shift_hz, delta=2e3)
+        loop.control(**{**ON, "vco_en": False})
+        self.assertEqual(loop.frequency(), 0.0)
+
+
+def count_window(loop, windows, controls):
+    """Clear, then open the gate for 16 logic cycles per window, as the logic does."""
+    for when in range(2):
+        loop.control(**{**controls, "cnt_clr": when == 0})
+        loop.advance(loop.time + CLOCK)
+    loop.control(**{**controls, "cnt_gate": True})
+    loop.advance(loop.time + 16 * windows * CLOCK)
+    loop.control(**controls)
+    loop.advance(loop.time + CLOCK)
+    return loop.count
+
+
+class Counter(unittest.TestCase):
+    def run_counter(self, frequency, windows=1, limit=math.inf):
+        loop = Loop(flat(frequency), REFERENCE, vctrl=0.6, counter_limit_hz=limit, reference_phase_s=0.37e-9)
+        loop.start_settled(13)
+        # the logic clock runs on reference edges, which sit off the VCO's edges here
+        loop.advance(0.37e-9)
+        controls = {**ON, "cp_preset": True}
+        loop.control(**controls)
+        return count_window(loop, windows, controls)
+
+    def test_known_frequencies(self):
+        self.assertEqual(self.run_counter(8e9), 1024)
+        self.assertIn(self.run_counter(8.2e9), (1049, 1050))
+        self.assertIn(self.run_counter(7.8e9), (998, 999))
+        self.assertIn(self.run_counter(4e9), (512,))
+
+    def test_wraps_at_twelve_bits(self):
+        self.assertEqual(self.run_counter(8e9, windows=4), 0)
+        self.assertEqual(self.run_counter(8e9, windows=5), 1024)
+
+    def test_limit_drops_counts(self):
+        self.assertEqual(self.run_counter(8e9, limit=3.9e9), 512)
+        self.assertEqual(self.run_counter(8e9, limit=4.1e9), 1024)
+
+    def test_closed_gate_and_clear(self):
+        loop = Loop(flat(8e9), REFERENCE, vctrl=0.6, reference_phase_s=0.37e-9)
+        loop.start_settled(13)
+        loop.control(**ON)
+        loop.advance(0.37e-9)
+        self.assertEqual(count_window(loop, 1, ON), 1024)
+        loop.advance(loop.time + 10 * CLOCK)
+        self.assertEqual(loop.count, 1024)
+        loop.control(**{**ON, "cnt_clr": True})
+        self.assertEqual(loop.count, 0)
+        loop.control(**{**ON, "cnt_clr": True, "cnt_gate": True})
+        loop.advance(loop.time + 4 * CLOCK)
+        self.assertEqual(loop.count, 0)
+        loop.control(**{**ON, "div_en": False, "cnt_gate": True})
+        loop.advance(loop.time + 4 * CLOCK)
+        self.assertEqual(loop.count, 0)
+
+
+class Detector(unittest.TestCase):
+    def test_first_error_after_release(self):
+        loop = Loop(flat(8e9), REFERENCE, vctrl=0.6)
+        loop.start_settled(13)
+        loop.advance(0.5 * PERIOD)
+        self.assertEqual(loop.errors, [])
+        loop.advance(1.5 * PERIOD)
+        # div16 starts one quadrature cycle (two VCO cycles) after the release edge
+        self.assertEqual(len(loop.errors), 1)
+        self.assertAlmostEqual(loop.errors[0][0], PERIOD, delta=1e-18)
+        self.assertAlmostEqual(loop.errors[0][1], 2 / 8e9, delta=1e-15)
+
+    def test_release_waits_for_a_reference_edge(self):
+        loop = Loop(flat(8e9), REFERENCE, vctrl=0.6)
+        loop.start_settled(13)
+        loop.control(**ON)
+        loop.advance(1.2 * PERIOD)
+        loop.control(**{**ON, "cp_en": True})
+        loop.advance(3.2 * PERIOD)
+        self.assertEqual(len(loop.errors), 1)
+        self.assertAlmostEqual(loop.errors[0][0], 3 * PERIOD, delta=1e-18)
+        loop.control(**ON)
+        self.assertEqual(loop.errors, [])
+        # the pump stops, so only the leak moves the charge on C1 and C2
+        p = loop.parameters
+        before = p.c1_f * loop.vc1 + p.c2_f * loop.vctrl
+        loop.advance(10 * PERIOD)
+        self.assertEqual(loop.errors, [])
+        after = p.c1_f * loop.vc1 + p.c2_f * loop.vctrl
+        self.assertAlmostEqual(after - before, p.pump.standby_leak_a * (10 * PERIOD - 3.2 * PERIOD), delta=1e-22)
+
+    def test_no_feedback_holds_up(self):
+        # the detector released with the oscillator still off charges vctrl up
+        loop = Loop(plan(), REFERENCE, vctrl=0.6)
+        loop.control(**{**ON, "vco_en": False, "cp_en": True})
+        loop.advance(20e-9)
+        self.assertGreater(loop.vctrl, 0.9)
+        self.assertEqual(loop.errors, [])
+
+
+class Locking(unittest.TestCase):
+    def test_lock_and_static_offset(self):
+        # band 13 starts 30 MHz fast and locks near 0.38 V (offset -2 ps),
+        # band 14 starts 9 MHz slow and locks near 0.67 V (offset +1.2 ps)
+        p = plan()
+        for band, falls in ((13, True), (14, False)):
+            vlock = lock_voltage(p, band, REFERENCE)
+            loop = Loop(p, REFERENCE, vctrl=0.6)
+            loop.start_settled(band)
+            loop.advance(4e-6)
+            times, errors = np.array(loop.errors).T
+            with self.subTest(band=band):
+                self.assertAlmostEqual(errors[-1], p.pump.offset(vlock), delta=0.05e-12)
+                self.assertAlmostEqual(loop.vc1, vlock, delta=1e-3)
+                self.assertEqual(loop.vc1 < 0.6, falls)
+                self.assertLess(lock_instant(times, errors), 2.5e-6)
+        self.assertLess(p.pump.offset(lock_voltage(p, 13, REFERENCE)), -1.5e-12)
+        self.assertGreater(p.pump.offset(lock_voltage(p, 14, REFERENCE)), 1.0e-12)
+
+    def test_stepped_like_the_logic_bench(self):
+        # one advance per logic clock, controls rewritten each time, gives the same lock as one long advance
+        p = plan()
+        single = Loop(p, REFERENCE, vctrl=0.6)
+        single.start_settled(14)
+        single.advance(2e-6)
+        stepped = Loop(p, REFERENCE, vctrl=0.6)
+        stepped.start_settled(14)
+        for cycle in range(int(round(2e-6 / CLOCK))):
+            stepped.control(**{**ON, "band": 14, "cp_en": True})
+            stepped.advance((cycle + 1) * CLOCK)
+        self.assertEqual(len(single.errors), len(stepped.errors))
+        self.assertLess(max(abs(a[1] - b[1]) for a, b in zip(single.errors, stepped.errors)), 1e-15)
+
+    def test_six_microseconds_under_a_second(self):
+        p = plan()
+        loop = Loop(p, REFERENCE, vctrl=0.6)
+        loop.start_settled(13)
+        start = time.process_time()
+        for cycle in range(int(round(6e-6 / CLOCK))):
+            loop.control(**{**ON, "cp_en": True})
+            loop.advance((cycle + 1) * CLOCK)
+        spent = time.process_time() - start
+        self.assertGreater(len(loop.errors), 1450)
+        self.assertLess(spent, 0.5)
+
+
+if __name__ == "__main__":
+    unittest.main()
