@@ -154,6 +154,14 @@ class Loop:
         self._vco_since = -math.inf
         self._oscillator_start = -math.inf
 
+    def use_parameters(self, parameters):
+        """Continues the run on other block figures (a drift of temperature or supply, for example)."""
+        self.parameters = parameters
+        self._preset_modes = _preset_modes(parameters)
+        self._curve = parameters.curve(self._controls["band"])
+        if self._running:
+            self._schedule_reference()
+
     def move_reference(self, seconds):
         """Every reference edge from the next one on comes later by seconds (earlier when negative)."""
         self.reference_phase_s += seconds

@@ -226,6 +226,13 @@ class Parameters:
                 self._curves[band] = Blend(self.curve(lower), self.curve(upper), (band - lower) / (upper - lower))
         return self._curves[band]
 
+    def tuning_span(self, band):
+        """vctrl points of the band's table, or of the measured bands it is interpolated from."""
+        curve = self.curve(band)
+        if isinstance(curve, Blend):
+            return np.union1d(curve.lower.x, curve.upper.x)
+        return np.array(curve.x)
+
     def frequency(self, band, vctrl):
         curve = self.curve(band)
         if np.ndim(vctrl) == 0:

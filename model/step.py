@@ -18,7 +18,7 @@ class StepResponse:
 
 def lock_voltage(parameters, band, reference_hz, frequency_offset_hz=0.0):
     """vctrl at which the band runs at divide times the reference, inside its measured span."""
-    vctrl = parameters.tuning[band][0] if band in parameters.tuning else parameters.tuning[min(parameters.tuning)][0]
+    vctrl = parameters.tuning_span(band)
     target = parameters.divide * reference_hz - frequency_offset_hz
 
     def miss(v):
