@@ -90,6 +90,17 @@ def closed_loop(pump_gain_c_per_s, kvco_hz_per_v, r1_ohm, c1_f, c2_f, divide):
     return bandwidth_and_peaking(response, low, high)
 
 
+def band_dynamics(parameters, band, reference_hz):
+    """Lock voltage, local Kvco, pulsed pump gain, bandwidth and peaking of one band at one reference."""
+    vlock = parameters.lock_voltage(band, parameters.divide * reference_hz)
+    kvco = parameters.local_gain(band, vlock)
+    gain = parameters.pump.gain(vlock)
+    bandwidth, peaking = closed_loop(gain, kvco, parameters.r1_ohm, parameters.c1_f, parameters.c2_f,
+                                     parameters.divide)
+    return dict(vctrl_v=vlock, kvco_hz_per_v=kvco, pump_gain_c_per_s=gain, bandwidth_hz=bandwidth,
+                peaking_db=peaking)
+
+
 def error_step(pump_gain_c_per_s, kvco_hz_per_v, r1_ohm, c1_f, c2_f, divide, times_s):
     """Phase error after a unit step of reference phase, 1 / (1 + G) in time, at times_s from the step."""
     _check(pump_gain_c_per_s, kvco_hz_per_v, r1_ohm, c1_f, c2_f, divide)

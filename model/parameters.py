@@ -7,6 +7,7 @@ import math
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
 BANDS = 32
 GAIN_SPAN_V = 0.025
@@ -232,6 +233,16 @@ class Parameters:
         if isinstance(curve, Blend):
             return np.union1d(curve.lower.x, curve.upper.x)
         return np.array(curve.x)
+
+    def lock_voltage(self, band, frequency_hz):
+        """vctrl at which the band runs at frequency_hz, inside its measured span."""
+        span = self.tuning_span(band)
+        low, high = float(span[0]), float(span[-1])
+        curve = self.curve(band)
+        miss_low, miss_high = curve(low) - frequency_hz, curve(high) - frequency_hz
+        if miss_low * miss_high > 0:
+            raise ValueError(f"band {band} does not reach {frequency_hz / 1e9:.4f} GHz between {low} and {high} V")
+        return brentq(lambda v: curve(v) - frequency_hz, low, high, xtol=1e-9)
 
     def frequency(self, band, vctrl):
         curve = self.curve(band)

@@ -3,8 +3,6 @@
 import dataclasses
 
 import numpy as np
-from scipy.optimize import brentq
-
 from model.loop import Loop
 
 
@@ -17,16 +15,8 @@ class StepResponse:
 
 
 def lock_voltage(parameters, band, reference_hz, frequency_offset_hz=0.0):
-    """vctrl at which the band runs at divide times the reference, inside its measured span."""
-    vctrl = parameters.tuning_span(band)
-    target = parameters.divide * reference_hz - frequency_offset_hz
-
-    def miss(v):
-        return parameters.frequency(band, v) - target
-    low, high = float(vctrl[0]), float(vctrl[-1])
-    if miss(low) * miss(high) > 0:
-        raise ValueError(f"band {band} does not reach {target / 1e9:.4f} GHz between {low} and {high} V")
-    return brentq(miss, low, high, xtol=1e-9)
+    """vctrl at which the band, shifted by frequency_offset_hz, runs at divide times the reference."""
+    return parameters.lock_voltage(band, parameters.divide * reference_hz - frequency_offset_hz)
 
 
 def step_response(parameters, band, reference_hz, step_s, *, step_edge=0, edges=150, frequency_offset_hz=0.0,

@@ -1,9 +1,10 @@
 import math
+import os
 import unittest
 
 import numpy as np
 
-from model import linear
+from model import Parameters, linear
 
 GAIN = 445e-6
 KVCO = 140e6
@@ -97,3 +98,16 @@ class ErrorStep(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class BandDynamics(unittest.TestCase):
+    def test_straight_band(self):
+        parameters = Parameters.from_json(os.path.join(os.path.dirname(__file__), "cases", "model_linear_loop.json"))
+        figures = linear.band_dynamics(parameters, 13, 250e6)
+        self.assertAlmostEqual(figures["vctrl_v"], 0.6, delta=1e-6)
+        self.assertAlmostEqual(figures["kvco_hz_per_v"] / 140e6, 1.0, delta=1e-9)
+        bandwidth, peak = linear.closed_loop(445e-6, 140e6, 13e3, 24e-12, 0.9e-12, 32)
+        self.assertAlmostEqual(figures["bandwidth_hz"] / bandwidth, 1.0, delta=1e-9)
+        self.assertAlmostEqual(figures["peaking_db"], peak, delta=1e-9)
+        # with the pulsed gain of 445 uA in place of 400 uA the plan's loop widens to 5.6 MHz
+        self.assertAlmostEqual(bandwidth / 5.61e6, 1.0, delta=0.01)
