@@ -101,20 +101,41 @@ def band_dynamics(parameters, band, reference_hz):
                 peaking_db=peaking)
 
 
-def error_step(pump_gain_c_per_s, kvco_hz_per_v, r1_ohm, c1_f, c2_f, divide, times_s):
-    """Phase error after a unit step of reference phase, 1 / (1 + G) in time, at times_s from the step."""
+def _error_system(pump_gain_c_per_s, kvco_hz_per_v, r1_ohm, c1_f, c2_f, divide):
+    """State space of 1 / (1 + G) with time in units of R1 C1, which keeps the coefficients near one."""
     _check(pump_gain_c_per_s, kvco_hz_per_v, r1_ohm, c1_f, c2_f, divide)
-    times = np.asarray(times_s, dtype=float)
-    # time in units of the zero's time constant keeps the coefficients near one
     unit = r1_ohm * c1_f
     series = c1_f * c2_f / (c1_f + c2_f)
     forward = pump_gain_c_per_s * kvco_hz_per_v * unit ** 2 / (divide * (c1_f + c2_f))
-    # 1/(1+G) = s^2 (1 + s a) / (s^2 (1 + s a) + k (1 + s)) with s in 1/unit
+    # 1/(1+G) = s^2 (1 + s a) / (s^2 (1 + s a) + k (1 + s))
     a = r1_ohm * series / unit
-    numerator = [a, 1.0, 0.0, 0.0]
-    denominator = [a, 1.0, forward, forward]
-    a_matrix, b_matrix, c_matrix, d_matrix = signal.tf2ss(numerator, denominator)
-    settle = np.linalg.solve(a_matrix, b_matrix)
-    error = [float(d_matrix[0, 0] + (c_matrix @ (expm(a_matrix * t / unit) @ settle - settle))[0, 0]) if t >= 0
-             else 0.0 for t in times]
-    return np.array(error)
+    system = signal.tf2ss([a, 1.0, 0.0, 0.0], [a, 1.0, forward, forward])
+    return unit, system
+
+
+def error_step(pump_gain_c_per_s, kvco_hz_per_v, r1_ohm, c1_f, c2_f, divide, times_s):
+    """Phase error after a unit step of reference phase, 1 / (1 + G) in time, at times_s from the step."""
+    unit, (a, b, c, d) = _error_system(pump_gain_c_per_s, kvco_hz_per_v, r1_ohm, c1_f, c2_f, divide)
+    settle = np.linalg.solve(a, b)
+    return np.array([float(d[0, 0] + (c @ (expm(a * t / unit) @ settle - settle))[0, 0]) if t >= 0 else 0.0
+                     for t in np.asarray(times_s, dtype=float)])
+
+
+def error_frequency_step(pump_gain_c_per_s, kvco_hz_per_v, r1_ohm, c1_f, c2_f, divide, times_s):
+    """Phase error in seconds after the VCO runs faster by one part (df / f) from time 0.
+
+    A faster VCO brings the feedback edge early, so the error goes negative,
+    and the type-2 loop brings it back to zero.
+    """
+    unit, (a, b, c, d) = _error_system(pump_gain_c_per_s, kvco_hz_per_v, r1_ohm, c1_f, c2_f, divide)
+    inverse = np.linalg.inv(a)
+    identity = np.eye(len(a))
+    values = []
+    for t in np.asarray(times_s, dtype=float):
+        if t < 0:
+            values.append(0.0)
+            continue
+        x = t / unit
+        ramp = d[0, 0] * x + (c @ inverse @ (inverse @ (expm(a * x) - identity) - x * identity) @ b)[0, 0]
+        values.append(-float(ramp) * unit)
+    return np.array(values)

@@ -20,7 +20,7 @@ def lock_voltage(parameters, band, reference_hz, frequency_offset_hz=0.0):
 
 
 def step_response(parameters, band, reference_hz, step_s, *, step_edge=0, edges=150, frequency_offset_hz=0.0,
-                  vctrl=None):
+                  vctrl=None, frequency_step_hz=0.0):
     """Phase error at each reference edge after the reference moves earlier by step_s.
 
     The filter starts charged to the lock voltage (or vctrl), the oscillator
@@ -28,7 +28,8 @@ def step_response(parameters, band, reference_hz, step_s, *, step_edge=0, edges=
     error before the step is the static one. Edges are counted from the
     first comparison after the detector is released; from edge step_edge on
     every reference edge comes step_s earlier, so a positive step makes the
-    feedback lag. Returns edges - step_edge edges from the step on.
+    feedback lag. The VCO runs faster by frequency_step_hz from the same edge.
+    Returns edges - step_edge edges from the step on.
     """
     if not 0 <= step_edge < edges:
         raise ValueError("step_edge must lie inside the run")
@@ -42,14 +43,16 @@ def step_response(parameters, band, reference_hz, step_s, *, step_edge=0, edges=
     # the detector is released on the edge at time 0, so comparison j falls at (j + 1) periods
     loop.advance((step_edge + 0.5) * period)
     loop.move_reference(-step_s)
-    samples = []
-    for edge in range(step_edge, edges):
-        loop.advance((edge + 1) * period - step_s)
+    start = (step_edge + 1) * period - step_s
+    loop.advance(start)
+    loop.frequency_offset_hz += frequency_step_hz
+    samples = [loop.vctrl]
+    for edge in range(step_edge + 1, edges):
+        loop.advance(start + (edge - step_edge) * period)
         samples.append(loop.vctrl)
-    loop.advance((edges + 0.75) * period)
+    loop.advance(start + (edges - step_edge - 0.25) * period)
 
     recorded = np.array(loop.errors[step_edge:edges])
     if len(recorded) != edges - step_edge:
         raise ValueError(f"only {len(recorded) + step_edge} of {edges} reference edges were compared")
-    times = recorded[:, 0] - ((step_edge + 1) * period - step_s)
-    return StepResponse(times, recorded[:, 1], np.array(samples), float(vctrl))
+    return StepResponse(recorded[:, 0] - start, recorded[:, 1], np.array(samples), float(vctrl))

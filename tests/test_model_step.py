@@ -38,6 +38,20 @@ class LinearRegime(unittest.TestCase):
                 # the undershoot of the third-order loop is about 10 % near 160 ns
                 self.assertAlmostEqual(np.min(relative), -0.105, delta=0.01)
 
+    def test_frequency_step(self):
+        # the error ramps from the step, so the pulse lead and the hold of each error cancel
+        parameters = straight()
+        for step in (1e6, -1e6, 5e6):
+            response = step_response(parameters, 13, REFERENCE, 0.0, edges=200, frequency_step_hz=step)
+            expected = linear.error_frequency_step(445e-6, 140e6, parameters.r1_ohm, parameters.c1_f,
+                                                   parameters.c2_f, parameters.divide, response.times_s) * step / 8e9
+            peak = np.max(np.abs(expected))
+            with self.subTest(step=step):
+                # 1 MHz on 8 GHz peaks at 4.5 ps, and a faster VCO brings the feedback early
+                self.assertAlmostEqual(peak / (abs(step) / 1e6), 4.54e-12, delta=0.02e-12)
+                self.assertLess(np.max(np.abs(response.errors_s - expected)), 0.01 * peak)
+                self.assertEqual(np.min(response.errors_s) < -0.9 * peak, step > 0)
+
     def test_sense_of_correction(self):
         parameters = straight()
         lagging = step_response(parameters, 13, REFERENCE, 50e-12, edges=20)
