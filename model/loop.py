@@ -138,7 +138,7 @@ class Loop:
             self._pending = []
             self._feedback_phase = math.inf
             self.errors = []
-            self._edge_event = self._reference_edge(self._edge)
+            self._schedule_reference()
 
         # counter
         if new["cnt_clr"]:

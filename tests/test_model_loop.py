@@ -293,3 +293,26 @@ class Locking(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RandomControls(unittest.TestCase):
+    def test_invariants(self):
+        # fixed seed: vctrl between the rails, a 12-bit count, reference edges in order
+        p = plan()
+        rng = np.random.default_rng(7)
+        names = list(ON)
+        for trial in range(8):
+            loop = Loop(p, REFERENCE, vctrl=float(rng.uniform(0, 1.2)), reference_phase_s=float(rng.uniform(-5e-9, 5e-9)),
+                        frequency_offset_hz=float(rng.uniform(-50e6, 50e6)), counter_limit_hz=4e9)
+            controls = {**ON, "bias_en": False, "vco_en": False, "div_en": False, "band": 31}
+            for _ in range(300):
+                if rng.random() < 0.1:
+                    name = names[rng.integers(len(names))]
+                    controls[name] = int(rng.integers(32)) if name == "band" else not controls[name]
+                loop.control(**controls)
+                loop.advance(loop.time + CLOCK * float(rng.choice([1.0, 1.0, 0.37, 2.5])))
+                with self.subTest(trial=trial, time=loop.time):
+                    self.assertTrue(0.0 <= loop.vctrl <= p.vdd)
+                    self.assertTrue(0 <= loop.count < 4096)
+                    times = [edge for edge, _ in loop.errors]
+                    self.assertTrue(all(later > earlier for earlier, later in zip(times, times[1:])))
