@@ -1,11 +1,9 @@
 """Linear phase-domain model of the third-order charge-pump loop.
 
-Phases are in radians of the reference (feedback phase = VCO phase / N). The
-detector gain is Kpd = gain_c_per_s / (2 pi) in A/rad: a phase error of
-theta is theta / (2 pi) reference periods, the pump delivers gain_c_per_s
-coulombs per second of error each period, so the mean current is
-gain_c_per_s * theta / (2 pi) whatever the reference frequency. The
-oscillator gives 2 pi Kvco rad/s per volt, so
+Phase is in radians of the reference. An error of theta lasts theta / (2 pi)
+reference periods, so a pump of gain_c_per_s coulombs per second of error
+gives a mean current of gain_c_per_s theta / (2 pi) at any reference
+frequency: Kpd = gain_c_per_s / (2 pi) A/rad, and
 G(s) = Kpd Z(s) 2 pi Kvco / (s N) = gain_c_per_s Kvco Z(s) / (s N).
 """
 

@@ -47,9 +47,9 @@ class Filter(unittest.TestCase):
         for after in (0.5e-9, 10e-9, 30e-9, 60e-9):
             loop.advance(PERIOD + after)
             settle = 1 - math.exp(-after / tau)
-            vctrl = 0.3 + current * after / total + current * parameters.r1_ohm * (parameters.c1_f / total) ** 2 * settle
-            vc1 = 0.3 + current * after / total - current * parameters.r1_ohm * parameters.c1_f * parameters.c2_f \
-                / total ** 2 * settle
+            drop = current * parameters.r1_ohm * settle
+            vctrl = 0.3 + current * after / total + drop * (parameters.c1_f / total) ** 2
+            vc1 = 0.3 + current * after / total - drop * parameters.c1_f * parameters.c2_f / total ** 2
             with self.subTest(after=after):
                 self.assertAlmostEqual(loop.vctrl, vctrl, delta=1e-9)
                 self.assertAlmostEqual(loop.vc1, vc1, delta=1e-9)
@@ -115,7 +115,8 @@ class Oscillator(unittest.TestCase):
             if t < PERIOD:
                 return 0.35
             after = t - PERIOD
-            return 0.35 + 20e-6 * after / total + 20e-6 * p.r1_ohm * (p.c1_f / total) ** 2 * (1 - math.exp(-after / tau))
+            settle = 1 - math.exp(-after / tau)
+            return 0.35 + 20e-6 * after / total + 20e-6 * p.r1_ohm * (p.c1_f / total) ** 2 * settle
         for when in (3e-9, 20e-9, 60e-9):
             loop.advance(when)
             expected, _ = quad(lambda t: p.frequency(13, vctrl(t)), 0, when, points=[PERIOD], epsabs=1e-8,
@@ -302,7 +303,8 @@ class RandomControls(unittest.TestCase):
         rng = np.random.default_rng(7)
         names = list(ON)
         for trial in range(8):
-            loop = Loop(p, REFERENCE, vctrl=float(rng.uniform(0, 1.2)), reference_phase_s=float(rng.uniform(-5e-9, 5e-9)),
+            loop = Loop(p, REFERENCE, vctrl=float(rng.uniform(0, 1.2)),
+                        reference_phase_s=float(rng.uniform(-5e-9, 5e-9)),
                         frequency_offset_hz=float(rng.uniform(-50e6, 50e6)), counter_limit_hz=4e9)
             controls = {**ON, "bias_en": False, "vco_en": False, "div_en": False, "band": 31}
             for _ in range(300):
