@@ -20,20 +20,21 @@ module overquadclock_lock_detector (
     logic [3:0]  good_next;
     logic [3:0]  bad_next;
 
-    assign error     = count >= TARGET ? count - TARGET : TARGET - count;
-    assign in_tolerance    = error <= {8'd0, tolerance};
-    assign good_next = good == 4'hf ? good : good + 4'd1;
-    assign bad_next  = bad == 4'hf ? bad : bad + 4'd1;
+    assign error        = count >= TARGET ? count - TARGET : TARGET - count;
+    assign in_tolerance = error <= {8'd0, tolerance};
+    assign good_next    = good == 4'hf ? good : good + 4'd1;
+    assign bad_next     = bad == 4'hf ? bad : bad + 4'd1;
+
+    // set on the edge that clears locked, so the sticky bit never lags it
+    assign loss_event = tracking && window_done && !in_tolerance && locked && bad_next >= loss_windows;
 
     // cleared whenever the loop is not tracking, so standby never leaves locked set
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            locked     <= 1'b0;
-            loss_event <= 1'b0;
-            good       <= 4'd0;
-            bad        <= 4'd0;
+            locked <= 1'b0;
+            good   <= 4'd0;
+            bad    <= 4'd0;
         end else begin
-            loss_event <= 1'b0;
             if (!tracking) begin
                 locked <= 1'b0;
                 good   <= 4'd0;
@@ -49,9 +50,8 @@ module overquadclock_lock_detector (
                     if (locked) begin
                         bad <= bad_next;
                         if (bad_next >= loss_windows) begin
-                            locked     <= 1'b0;
-                            loss_event <= 1'b1;
-                            bad        <= 4'd0;
+                            locked <= 1'b0;
+                            bad    <= 4'd0;
                         end
                     end
                 end

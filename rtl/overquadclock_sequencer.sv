@@ -111,7 +111,8 @@ module overquadclock_sequencer (
 
         if (!enable) begin
             state_d    = OFF;
-            band_d     = manual ? band_q : SLOWEST_BAND;
+            if (!manual)
+                band_d = SLOWEST_BAND;
             resume_d   = 1'b0;
             cal_done_d = 1'b0;
             cal_fail_d = 1'b0;

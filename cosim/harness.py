@@ -1,0 +1,161 @@
+import math
+
+from cocotb.triggers import Timer
+
+OUTPUTS = ("bias_en", "vco_en", "div_en", "cp_en", "cp_preset", "band", "cnt_gate", "cnt_clr", "locked", "reg_rdata")
+CONTROLS = ("bias_en", "vco_en", "div_en", "cp_en", "cp_preset", "band", "cnt_gate", "cnt_clr")
+
+CTRL, BAND, STATUS, COUNT, LOCKCFG, ID = range(6)
+ENABLE, STANDBY, RECAL, MANUAL = 1, 2, 4, 8
+LOCKED, LOSS, CAL_DONE, CAL_FAIL = 1, 2, 4, 8
+STATES = ("off", "bias", "oscillator", "search", "release", "track", "standby", "fail")
+IDENTIFIER = 0x4F51
+TARGET_COUNT = 1024
+WINDOW_CYCLES = 16
+
+
+def state_name(status):
+    return STATES[(status >> 4) & 7]
+
+
+class IdealCounter:
+    """Plant that counts exactly 1024 in every window, for tests that need no loop."""
+
+    def __init__(self, reference_hz=250e6, count_per_window=TARGET_COUNT):
+        self.reference_hz = reference_hz
+        self.time = 0.0
+        self.count = 0
+        self.per_cycle = count_per_window / WINDOW_CYCLES
+        self.gate = False
+        self.clear = False
+        self.total = 0.0
+
+    def control(self, *, cnt_gate, cnt_clr, **_):
+        self.gate = bool(cnt_gate)
+        self.clear = bool(cnt_clr)
+
+    def advance(self, until_s):
+        cycles = (until_s - self.time) * self.reference_hz / 4
+        if self.clear:
+            self.total = 0.0
+        elif self.gate:
+            self.total += cycles * self.per_cycle
+        self.count = min(int(round(self.total)), 4095)
+        self.time = until_s
+
+
+class Bench:
+    """Steps the controller one clk cycle at a time and closes the loop through a plant.
+
+    The outputs read after a rising edge hold for the whole cycle in the plant, and the count
+    that the plant gives at the end of the cycle is what the next rising edge samples.
+    """
+
+    def __init__(self, dut, plant):
+        self.dut = dut
+        self.plant = plant
+        self.cycle = 0
+        self.trace = []
+
+    @property
+    def period(self):
+        return 4 / self.plant.reference_hz
+
+    def quarter_ps(self):
+        return max(1, round(self.period * 1e12 / 4))
+
+    def outputs(self):
+        values = {}
+        for name in OUTPUTS:
+            value = getattr(self.dut, name).value
+            if not value.is_resolvable:
+                raise AssertionError(f"output {name} is {value} at cycle {self.cycle}")
+            values[name] = int(value)
+        return values
+
+    async def reset(self, cycles=4):
+        dut = self.dut
+        dut.clk.value = 0
+        dut.rst_n.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.reg_we.value = 0
+        dut.reg_re.value = 0
+        dut.count.value = 0
+        await Timer(self.quarter_ps(), "ps")
+        await self.step(cycles)
+        dut.rst_n.value = 1
+        await self.step(1)
+
+    async def step(self, cycles=1):
+        dut = self.dut
+        quarter = self.quarter_ps()
+        for _ in range(cycles):
+            await Timer(quarter, "ps")
+            dut.clk.value = 1
+            await Timer(2 * quarter, "ps")
+            values = self.outputs()
+            self.plant.control(**{name: values[name] for name in CONTROLS})
+            self.plant.advance(self.plant.time + self.period)
+            dut.count.value = int(self.plant.count)
+            self.trace.append((self.cycle, self.plant.time - self.period, values))
+            self.cycle += 1
+            dut.clk.value = 0
+            await Timer(quarter, "ps")
+
+    async def write(self, address, value):
+        self.dut.reg_addr.value = address
+        self.dut.reg_wdata.value = value
+        self.dut.reg_we.value = 1
+        await self.step()
+        self.dut.reg_we.value = 0
+
+    async def read(self, address):
+        self.dut.reg_addr.value = address
+        self.dut.reg_re.value = 1
+        await self.step()
+        self.dut.reg_re.value = 0
+        return int(self.dut.reg_rdata.value)
+
+    async def status(self):
+        return await self.read(STATUS)
+
+    async def run_until(self, condition, limit):
+        """Steps until condition(outputs) holds; returns the cycles taken, or None past limit."""
+        for taken in range(limit + 1):
+            if condition(self.outputs()):
+                return taken
+            await self.step()
+        return None
+
+    def last(self, name):
+        return self.trace[-1][2][name]
+
+    def edges(self, name, since=0):
+        """Cycles after which output name rose or fell, as (cycle, new value), from cycle since on."""
+        found = []
+        previous = None
+        for cycle, _, values in self.trace:
+            if previous is not None and cycle >= since and values[name] != previous:
+                found.append((cycle, values[name]))
+            previous = values[name]
+        return found
+
+    def time_of(self, cycle):
+        for entry_cycle, time, _ in self.trace:
+            if entry_cycle == cycle:
+                return time
+        raise KeyError(cycle)
+
+
+def count_hz(reference_hz):
+    """VCO frequency that moves the window count by one."""
+    return reference_hz / 32
+
+
+def nearest(values, target):
+    return min(values, key=lambda value: abs(value - target))
+
+
+def finite(value):
+    return value is not None and math.isfinite(value)

@@ -1,0 +1,461 @@
+import os
+
+import cocotb
+
+from cosim.harness import (BAND, CAL_DONE, CAL_FAIL, CTRL, ENABLE, ID, IDENTIFIER, LOCKCFG, LOCKED, LOSS, MANUAL,
+                           RECAL, STANDBY, STATUS, Bench, count_hz, state_name)
+from model.lock import lock_instant
+from model.loop import Loop
+from model.parameters import Parameters
+
+NOMINAL_HZ = 250e6
+FIRST_TRIAL = 0b10000
+SEARCH_CYCLES = 6 * 18
+COLD_LIMIT = 12 + 20 + SEARCH_CYCLES + 300
+LOCK_WINDOWS_CYCLES = 4 * 18 + 20
+SETTLE_AFTER_LOCK = 120
+STANDBY_CYCLES = 40
+
+
+def parameters(name="COSIM_PARAMETERS"):
+    return Parameters.from_json(os.environ[name])
+
+
+async def started(dut, reference_hz=NOMINAL_HZ, parameter_file="COSIM_PARAMETERS", **options):
+    table = parameters(parameter_file)
+    bench = Bench(dut, Loop(table, reference_hz, **options))
+    bench.parameters = table
+    bench.offset_hz = options.get("frequency_offset_hz", 0.0)
+    await bench.reset()
+    return bench
+
+
+def band_errors(bench):
+    """Frequency error at the preset voltage of every band, in counts."""
+    loop = bench.plant
+    target = 32 * loop.reference_hz
+    unit = count_hz(loop.reference_hz)
+    table = bench.parameters
+    return {band: (table.frequency(band, table.preset_v) + bench.offset_hz - target) / unit for band in range(32)}
+
+
+def allowed_bands(errors):
+    """Bands that the search may choose: within half the local step plus one count of the target."""
+    above = [band for band in errors if errors[band] >= 0]
+    below = [band for band in errors if errors[band] < 0]
+    if not above:
+        return {min(errors, key=lambda band: abs(errors[band]))}
+    if not below:
+        return {min(errors, key=lambda band: abs(errors[band]))}
+    upper = max(above, key=lambda band: -errors[band])
+    lower = min(below, key=lambda band: -errors[band])
+    step = errors[upper] - errors[lower]
+    return {band for band in (upper, lower) if abs(errors[band]) <= step / 2 + 1}
+
+
+async def lock(bench, limit=COLD_LIMIT):
+    """Enables the controller and waits for locked; returns the cycle of the enable write."""
+    await bench.write(CTRL, ENABLE)
+    enabled = bench.cycle - 1
+    taken = await bench.run_until(lambda values: values["locked"], limit)
+    assert taken is not None, f"no lock within {limit} cycles of enable (state {state_name(await bench.status())})"
+    return enabled
+
+
+async def check_locked_band(bench):
+    errors = band_errors(bench)
+    allowed = allowed_bands(errors)
+    band = bench.last("band")
+    assert band in allowed, (f"band {band} chosen, {errors[band]:.2f} counts off at the preset voltage; "
+                             f"allowed {sorted(allowed)}")
+    status = await bench.status()
+    assert status & CAL_DONE and not status & CAL_FAIL, f"status {status:#06x} after lock"
+    assert state_name(status) == "track", f"state {state_name(status)} after lock"
+
+
+async def check_phase(bench, cycles=SETTLE_AFTER_LOCK):
+    await bench.step(cycles)
+    loop = bench.plant
+    assert loop.errors, "no phase errors recorded while tracking"
+    times, errors = zip(*loop.errors)
+    lock_instant(list(times), list(errors))
+    assert 0.3 <= loop.vctrl <= 0.9, f"vctrl {loop.vctrl:.3f} V in lock, outside 0.3 to 0.9 V"
+
+
+def search_trials(bench, since):
+    """Band codes of the windows opened from cycle since on, in order."""
+    return [values["band"] for cycle, _, values in bench.trace if cycle >= since and values["cnt_clr"]
+            and values["cp_preset"]]
+
+
+async def cold_start(dut, reference_hz, **options):
+    bench = await started(dut, reference_hz, **options)
+    await lock(bench)
+    await check_locked_band(bench)
+    await check_phase(bench)
+    return bench
+
+
+@cocotb.test()
+async def cold_start_243p75(dut):
+    await cold_start(dut, 243.75e6)
+
+
+@cocotb.test()
+async def cold_start_250(dut):
+    await cold_start(dut, 250e6)
+
+
+@cocotb.test()
+async def cold_start_256p25(dut):
+    await cold_start(dut, 256.25e6)
+
+
+def offset_to(reference_hz, band_low, band_high, counts):
+    """Offset that puts the target counts (in count units) above the midpoint of two bands' preset frequencies."""
+    table = parameters()
+    middle = (table.frequency(band_low, table.preset_v) + table.frequency(band_high, table.preset_v)) / 2
+    return 32 * reference_hz + counts * count_hz(reference_hz) - middle
+
+
+async def boundary(dut, band_low, band_high, counts):
+    offset = offset_to(NOMINAL_HZ, band_low, band_high, counts)
+    await cold_start(dut, NOMINAL_HZ, frequency_offset_hz=offset)
+
+
+@cocotb.test()
+async def boundary_15_16_below(dut):
+    await boundary(dut, 15, 16, -0.1)
+
+
+@cocotb.test()
+async def boundary_15_16_above(dut):
+    await boundary(dut, 15, 16, 0.1)
+
+
+@cocotb.test()
+async def boundary_7_8_below(dut):
+    await boundary(dut, 7, 8, -0.1)
+
+
+@cocotb.test()
+async def boundary_7_8_above(dut):
+    await boundary(dut, 7, 8, 0.1)
+
+
+@cocotb.test()
+async def boundary_23_24_below(dut):
+    await boundary(dut, 23, 24, -0.1)
+
+
+@cocotb.test()
+async def boundary_23_24_above(dut):
+    await boundary(dut, 23, 24, 0.1)
+
+
+@cocotb.test()
+async def band_16_below(dut):
+    await boundary(dut, 16, 16, -0.1)
+
+
+@cocotb.test()
+async def band_16_above(dut):
+    await boundary(dut, 16, 16, 0.1)
+
+
+async def standby_then_search(bench, at_cycle):
+    """Writes standby at_cycle cycles after enable, releases it and expects a whole new search and a lock."""
+    await bench.write(CTRL, ENABLE)
+    await bench.step(at_cycle)
+    await bench.write(CTRL, ENABLE | STANDBY)
+    await bench.step(STANDBY_CYCLES)
+    status = await bench.status()
+    assert state_name(status) == "standby", f"state {state_name(status)} after standby during start-up"
+    assert not status & (CAL_DONE | CAL_FAIL | LOCKED), f"status {status:#06x} in an aborted standby"
+    for name in ("vco_en", "div_en", "cp_en", "cnt_gate"):
+        assert not bench.last(name), f"{name} high in standby"
+    released = bench.cycle
+    await bench.write(CTRL, ENABLE)
+    taken = await bench.run_until(lambda values: values["locked"], COLD_LIMIT)
+    assert taken is not None, "no lock after standby during start-up was released"
+    trials = search_trials(bench, released)
+    assert len(trials) >= 5 and trials[0] == FIRST_TRIAL, f"no whole search after release: windows {trials}"
+    await check_locked_band(bench)
+    await check_phase(bench)
+
+
+@cocotb.test()
+async def standby_in_bias(dut):
+    bench = await started(dut)
+    await standby_then_search(bench, 5)
+
+
+@cocotb.test()
+async def standby_in_oscillator(dut):
+    bench = await started(dut)
+    await standby_then_search(bench, 12 + 10)
+
+
+async def standby_in_window(dut, window):
+    bench = await started(dut)
+    await standby_then_search(bench, 12 + 20 + 18 * window + 9)
+
+
+@cocotb.test()
+async def standby_in_window_1(dut):
+    await standby_in_window(dut, 0)
+
+
+@cocotb.test()
+async def standby_in_window_2(dut):
+    await standby_in_window(dut, 1)
+
+
+@cocotb.test()
+async def standby_in_window_3(dut):
+    await standby_in_window(dut, 2)
+
+
+@cocotb.test()
+async def standby_in_window_4(dut):
+    await standby_in_window(dut, 3)
+
+
+@cocotb.test()
+async def standby_in_window_5(dut):
+    await standby_in_window(dut, 4)
+
+
+@cocotb.test()
+async def standby_in_window_6(dut):
+    await standby_in_window(dut, 5)
+
+
+async def enter_standby(bench):
+    await bench.write(CTRL, ENABLE | STANDBY)
+    await bench.step(2)
+    status = await bench.status()
+    assert state_name(status) == "standby", f"state {state_name(status)} after standby while tracking"
+    assert not bench.last("locked") and not status & LOCKED, "locked still set in standby"
+    assert not status & LOSS, "standby set the loss-of-lock bit"
+    assert status & CAL_DONE, "standby from tracking cleared cal done"
+
+
+@cocotb.test()
+async def recal_in_standby(dut):
+    bench = await started(dut)
+    await lock(bench)
+    await enter_standby(bench)
+    await bench.write(CTRL, ENABLE | STANDBY | RECAL)
+    await bench.step(STANDBY_CYCLES)
+    control = await bench.read(CTRL)
+    assert not control & RECAL, f"recal still set ({control:#06x})"
+    released = bench.cycle
+    await bench.write(CTRL, ENABLE)
+    taken = await bench.run_until(lambda values: values["locked"], COLD_LIMIT)
+    assert taken is not None, "no lock after recal during standby"
+    trials = search_trials(bench, released)
+    assert len(trials) >= 5 and trials[0] == FIRST_TRIAL, f"no whole search after recal in standby: windows {trials}"
+    await check_locked_band(bench)
+    await check_phase(bench)
+
+
+@cocotb.test()
+async def recal_while_tracking(dut):
+    bench = await started(dut)
+    await lock(bench)
+    requested = bench.cycle
+    await bench.write(CTRL, ENABLE | RECAL)
+    await bench.step(2)
+    assert not bench.last("locked"), "locked still set during recal"
+    taken = await bench.run_until(lambda values: values["locked"], COLD_LIMIT)
+    assert taken is not None, "no lock after recal"
+    trials = search_trials(bench, requested)
+    assert len(trials) >= 5 and trials[0] == FIRST_TRIAL, f"no whole search after recal: windows {trials}"
+    await check_locked_band(bench)
+
+
+@cocotb.test()
+async def relock(dut):
+    bench = await started(dut)
+    await lock(bench)
+    await check_phase(bench)
+    band = bench.last("band")
+    await enter_standby(bench)
+    await bench.step(round(20e-6 / bench.period))
+    released = bench.cycle
+    await bench.write(CTRL, ENABLE)
+    taken = await bench.run_until(lambda values: values["locked"], LOCK_WINDOWS_CYCLES + 20)
+    assert taken is not None, "no lock after standby release"
+    assert not search_trials(bench, released), "standby release searched again"
+    assert bench.last("band") == band, f"band {bench.last('band')} after release, {band} before"
+    await check_phase(bench)
+    first_error_time = bench.plant.errors[0][0]
+    times, errors = zip(*bench.plant.errors)
+    relock_s = lock_instant(list(times), list(errors)) - bench.time_of(released)
+    dut._log.info(f"relock to 20 ps in {relock_s * 1e6:.3f} us, first phase error at "
+                  f"{(first_error_time - bench.time_of(released)) * 1e6:.3f} us")
+
+
+@cocotb.test()
+async def loss_of_lock(dut):
+    bench = await started(dut)
+    await lock(bench)
+    await check_phase(bench)
+    # the oscillator cannot follow 5 % more than the highest reference
+    bench.plant.reference_hz = 1.05 * 256.25e6
+    taken = await bench.run_until(lambda values: not values["locked"], 4 * 18)
+    assert taken is not None, "locked held with the reference out of range"
+    status = await bench.status()
+    assert status & LOSS, f"loss of lock not set ({status:#06x})"
+    await bench.step(5 * 18)
+    status = await bench.status()
+    assert status & LOSS and not status & LOCKED, f"status {status:#06x} out of range"
+    await bench.write(STATUS, LOSS)
+    status = await bench.status()
+    assert not status & LOSS, "loss of lock not cleared by writing 1"
+    bench.plant.reference_hz = NOMINAL_HZ
+    taken = await bench.run_until(lambda values: values["locked"], 40 * 18)
+    assert taken is not None, "no lock after the reference came back"
+
+
+async def expect_cal_fail(bench):
+    await bench.write(CTRL, ENABLE)
+    taken = await bench.run_until(lambda values: values["locked"], COLD_LIMIT)
+    assert taken is None, "locked with no band within the cal-fail tolerance"
+    status = await bench.status()
+    assert status & CAL_FAIL and not status & CAL_DONE, f"status {status:#06x}, cal fail expected"
+    assert state_name(status) == "fail", f"state {state_name(status)} after a failed search"
+    assert not bench.last("cp_en"), "pump enabled after a failed search"
+
+
+@cocotb.test()
+async def cal_fail_between_bands(dut):
+    table = parameters("COSIM_WIDE_STEPS")
+    middle = (table.frequency(10, table.preset_v) + table.frequency(11, table.preset_v)) / 2
+    bench = await started(dut, parameter_file="COSIM_WIDE_STEPS",
+                          frequency_offset_hz=32 * NOMINAL_HZ - middle)
+    await expect_cal_fail(bench)
+
+
+@cocotb.test()
+async def cal_fail_out_of_range(dut):
+    bench = await started(dut, frequency_offset_hz=1.5e9)
+    await expect_cal_fail(bench)
+
+
+@cocotb.test()
+async def stuck_10mhz(dut):
+    table = parameters("COSIM_FLAT_TUNING")
+    offset = 32 * NOMINAL_HZ + 10e6 - table.frequency(16, table.preset_v)
+    bench = await started(dut, parameter_file="COSIM_FLAT_TUNING", frequency_offset_hz=offset)
+    await bench.write(CTRL, ENABLE)
+    taken = await bench.run_until(lambda values: values["cp_en"], COLD_LIMIT)
+    assert taken is not None, "the search did not finish"
+    tracking = bench.cycle
+    await bench.step(40 * 18)
+    declared = [cycle for cycle, value in bench.edges("locked", tracking) if value]
+    assert not declared, f"lock declared {len(declared)} times with the loop 10 MHz off, first at cycle {declared[0]}"
+
+
+@cocotb.test()
+async def counter_limit_above_search(dut):
+    # every band that the search visits for an in-range reference runs below the limit
+    bench = await started(dut, 256.25e6, counter_limit_hz=4.2e9)
+    await lock(bench)
+    await check_locked_band(bench)
+    await check_phase(bench)
+
+
+@cocotb.test()
+async def counter_limit_in_search(dut):
+    # the second window (band 8) overspeeds, so the search must report cal fail or still lock correctly
+    bench = await started(dut, NOMINAL_HZ, counter_limit_hz=4.1e9)
+    await bench.write(CTRL, ENABLE)
+    taken = await bench.run_until(lambda values: values["locked"], COLD_LIMIT)
+    status = await bench.status()
+    if taken is None:
+        assert status & CAL_FAIL, f"neither lock nor cal fail ({status:#06x}, state {state_name(status)})"
+    else:
+        await check_locked_band(bench)
+
+
+@cocotb.test()
+async def enable_order(dut):
+    bench = await started(dut)
+    enabled = await lock(bench)
+
+    def rises(name, since):
+        return [cycle for cycle, value in bench.edges(name, since) if value]
+
+    def falls(name, since):
+        return [cycle for cycle, value in bench.edges(name, since) if not value]
+
+    bias = rises("bias_en", enabled)[0]
+    assert rises("cp_preset", enabled)[0] == bias, "preset not applied with the bias"
+    assert rises("vco_en", enabled) == [bias + 12], f"vco_en rose at {rises('vco_en', enabled)}, bias at {bias}"
+    assert rises("div_en", enabled) == [bias + 12], "div2q not started with the oscillator"
+    assert rises("cnt_clr", enabled)[0] == bias + 32, "first window not 20 cycles after the oscillator"
+    assert rises("cp_en", enabled) == falls("cp_preset", enabled), "pump not enabled on the edge that ends preset"
+
+    await check_phase(bench)
+    band = bench.last("band")
+    entered = bench.cycle
+    await enter_standby(bench)
+    for name in ("vco_en", "div_en", "cp_en"):
+        assert falls(name, entered) == falls("vco_en", entered), f"{name} did not fall with vco_en"
+    assert not falls("bias_en", entered), "bias turned off in standby"
+    await bench.step(20)
+
+    released = bench.cycle
+    await bench.write(CTRL, ENABLE)
+    await bench.step(LOCK_WINDOWS_CYCLES)
+    start = rises("vco_en", released)
+    assert len(start) == 1 and rises("div_en", released) == start, "oscillator and div2q not restarted together"
+    assert rises("cp_en", released) == [start[0] + 8], (f"cp_en rose at {rises('cp_en', released)}, "
+                                                        f"oscillator at {start}")
+    assert not rises("cp_preset", released), "preset applied on release"
+    assert not rises("cnt_gate", released) or rises("cnt_gate", released)[0] > start[0] + 8, "window before release"
+    assert bench.last("band") == band, "band changed on release"
+
+    disabled = bench.cycle
+    await bench.write(CTRL, 0)
+    await bench.step(2)
+    off = {name: bench.last(name) for name in ("bias_en", "vco_en", "div_en", "cp_en", "cp_preset", "cnt_gate",
+                                                "cnt_clr", "locked")}
+    assert not any(off.values()), f"outputs still on after disable: {off}"
+    assert len({cycle for name in ("bias_en", "vco_en", "div_en", "cp_en") for cycle in falls(name, disabled)}) == 1, \
+        "disable did not turn every enable off on one edge"
+    assert bench.last("band") == 0b11111, "band not back to the slowest after disable"
+
+
+@cocotb.test()
+async def registers(dut):
+    bench = await started(dut)
+    assert await bench.read(ID) == IDENTIFIER, "identifier"
+    assert await bench.read(LOCKCFG) == 0x3231, "lock configuration default"
+    assert await bench.read(BAND) == 0b11111, "band reset value"
+    status = await bench.status()
+    assert status == 0, f"status {status:#06x} after reset"
+
+    await bench.write(BAND, 0b00101)
+    assert await bench.read(BAND) == 0b11111, "band written without manual band"
+
+    await bench.write(CTRL, MANUAL)
+    await bench.write(BAND, 14)
+    assert await bench.read(BAND) == 14, "manual band not written"
+    await bench.write(CTRL, MANUAL | ENABLE)
+    taken = await bench.run_until(lambda values: values["locked"], COLD_LIMIT)
+    assert taken is not None, "no lock on manual band 14"
+    assert not search_trials(bench, 0), "searched with manual band set"
+    assert bench.last("band") == 14, "manual band not kept"
+
+    await bench.write(CTRL, MANUAL | ENABLE | RECAL)
+    await bench.step()
+    control = await bench.read(CTRL)
+    assert control == MANUAL | ENABLE, f"recal did not clear itself ({control:#06x})"
+
+    await bench.write(LOCKCFG, 0x3201)
+    assert await bench.read(LOCKCFG) == 0x3201, "lock configuration not written"
+    status = await bench.status()
+    assert status & LOCKED == bench.last("locked"), "locked in status differs from the output"
