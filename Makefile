@@ -2,7 +2,10 @@ PYTHON ?= python3
 CONFIG := signoff/overquadclock.toml
 LOOP_RUN := build/signoff/overquadclock.sim.loop/spec/loop/tt
 
-.PHONY: setup loop test unit signoff pending pump-check clean
+RTL := rtl/overquadclock_registers.sv rtl/overquadclock_sequencer.sv rtl/overquadclock_lock_detector.sv \
+	rtl/overquadclock_ctrl.sv
+
+.PHONY: setup loop test unit signoff pending pump-check rtl logic clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -24,6 +27,17 @@ signoff:
 pending:
 	@echo "pending (signoff/pending):"
 	@cat signoff/pending
+
+# controller: Icarus with every warning, and Yosys synthesis through read_slang
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/overquadclock_ctrl.vvp $(RTL) 2> build/rtl/iverilog.log; \
+		status=$$?; cat build/rtl/iverilog.log; test $$status -eq 0 && ! test -s build/rtl/iverilog.log
+	yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL); synth -top overquadclock_ctrl; check -assert; stat"
+
+# self-checking bench of the controller with the loop model, and the reset test
+logic: setup
+	signoff sim $(CONFIG) logic --corner tt
 
 pump-check:
 	bash benches/pump_check.sh build/pump_check
