@@ -98,6 +98,7 @@ class Bench:
             self.plant.control(**{name: values[name] for name in CONTROLS})
             self.plant.advance(self.plant.time + self.period)
             dut.count.value = int(self.plant.count)
+            values["count"] = int(self.plant.count)
             self.trace.append((self.cycle, self.plant.time - self.period, values))
             self.cycle += 1
             dut.clk.value = 0
@@ -141,11 +142,32 @@ class Bench:
             previous = values[name]
         return found
 
+    def window_counts(self, since=0):
+        """Counts at the close of every window from cycle since on."""
+        counts = []
+        previous = None
+        for cycle, _, values in self.trace:
+            if previous is not None and cycle >= since and previous["cnt_gate"] and not values["cnt_gate"]:
+                counts.append(values["count"])
+            previous = values
+        return counts
+
     def time_of(self, cycle):
         for entry_cycle, time, _ in self.trace:
             if entry_cycle == cycle:
                 return time
         raise KeyError(cycle)
+
+
+def step_reference(loop, reference_hz):
+    """Changes the reference frequency at the present clk edge, which is also a reference edge.
+
+    The model has no frequency step of its own, so the edge just passed is kept in place and the
+    following edges are spaced at the new period through the reference phase.
+    """
+    edge = round((loop.time - loop.reference_phase_s) * loop.reference_hz)
+    loop.reference_hz = float(reference_hz)
+    loop.move_reference(loop.time - edge / loop.reference_hz - loop.reference_phase_s)
 
 
 def count_hz(reference_hz):

@@ -3,7 +3,7 @@ import os
 import cocotb
 
 from cosim.harness import (BAND, CAL_DONE, CAL_FAIL, CTRL, ENABLE, ID, IDENTIFIER, LOCKCFG, LOCKED, LOSS, MANUAL,
-                           RECAL, STANDBY, STATUS, Bench, count_hz, state_name)
+                           RECAL, STANDBY, STATUS, Bench, count_hz, state_name, step_reference)
 from model.lock import lock_instant
 from model.loop import Loop
 from model.parameters import Parameters
@@ -303,7 +303,7 @@ async def loss_of_lock(dut):
     await lock(bench)
     await check_phase(bench)
     # the oscillator cannot follow 5 % more than the highest reference
-    bench.plant.reference_hz = 1.05 * 256.25e6
+    step_reference(bench.plant, 1.05 * 256.25e6)
     taken = await bench.run_until(lambda values: not values["locked"], 4 * 18)
     assert taken is not None, "locked held with the reference out of range"
     status = await bench.status()
@@ -314,7 +314,7 @@ async def loss_of_lock(dut):
     await bench.write(STATUS, LOSS)
     status = await bench.status()
     assert not status & LOSS, "loss of lock not cleared by writing 1"
-    bench.plant.reference_hz = NOMINAL_HZ
+    step_reference(bench.plant, NOMINAL_HZ)
     taken = await bench.run_until(lambda values: values["locked"], 40 * 18)
     assert taken is not None, "no lock after the reference came back"
 
@@ -354,6 +354,7 @@ async def stuck_10mhz(dut):
     assert taken is not None, "the search did not finish"
     tracking = bench.cycle
     await bench.step(40 * 18)
+    dut._log.info(f"window counts while tracking: {bench.window_counts(tracking)}")
     declared = [cycle for cycle, value in bench.edges("locked", tracking) if value]
     assert not declared, f"lock declared {len(declared)} times with the loop 10 MHz off, first at cycle {declared[0]}"
 
@@ -442,13 +443,13 @@ async def registers(dut):
     assert await bench.read(BAND) == 0b11111, "band written without manual band"
 
     await bench.write(CTRL, MANUAL)
-    await bench.write(BAND, 14)
-    assert await bench.read(BAND) == 14, "manual band not written"
+    await bench.write(BAND, 15)
+    assert await bench.read(BAND) == 15, "manual band not written"
     await bench.write(CTRL, MANUAL | ENABLE)
     taken = await bench.run_until(lambda values: values["locked"], COLD_LIMIT)
-    assert taken is not None, "no lock on manual band 14"
+    assert taken is not None, "no lock on manual band 15"
     assert not search_trials(bench, 0), "searched with manual band set"
-    assert bench.last("band") == 14, "manual band not kept"
+    assert bench.last("band") == 15, "manual band not kept"
 
     await bench.write(CTRL, MANUAL | ENABLE | RECAL)
     await bench.step()
