@@ -100,3 +100,41 @@ class Collect(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SettleTime(unittest.TestCase):
+    ERRORS = [(0.0, 50e-12), (4e-9, -30e-12), (8e-9, 15e-12), (12e-9, -5e-12), (16e-9, 2e-12)]
+
+    def test_known_instant(self):
+        from cosim.model_cases import settle_time
+        self.assertAlmostEqual(settle_time(self.ERRORS, 1e-9), 7e-9, delta=1e-15)
+
+    def test_late_error_of_either_sign_moves_the_instant(self):
+        from cosim.model_cases import settle_time
+        for late in (25e-12, -25e-12):
+            errors = self.ERRORS[:3] + [(12e-9, late)] + self.ERRORS[4:]
+            with self.subTest(late=late):
+                self.assertAlmostEqual(settle_time(errors, 1e-9), 15e-9, delta=1e-15)
+
+    def test_no_lock_or_no_errors_fails(self):
+        from cosim.model_cases import settle_time
+        for errors, start in ((self.ERRORS[:2], 0.0), ([], 0.0), (self.ERRORS, 9e-9)):
+            with self.subTest(errors=errors, start=start), self.assertRaises(ValueError):
+                settle_time(errors, start)
+
+
+class AllowedBands(unittest.TestCase):
+    def test_either_band_near_the_middle(self):
+        from cosim.logic_cases import allowed_bands
+        self.assertEqual(allowed_bands({14: 7.4, 15: 2.4, 16: -2.6, 17: -7.6}), {15, 16})
+        self.assertEqual(allowed_bands({17: -7.6, 16: -2.6, 15: 2.4, 14: 7.4}), {15, 16})
+
+    def test_far_band_is_refused(self):
+        from cosim.logic_cases import allowed_bands
+        self.assertEqual(allowed_bands({15: 1.0, 16: -4.0}), {15})
+        self.assertEqual(allowed_bands({15: 4.0, 16: -1.0}), {16})
+
+    def test_target_outside_every_band(self):
+        from cosim.logic_cases import allowed_bands
+        self.assertEqual(allowed_bands({30: 12.0, 31: 7.0}), {31})
+        self.assertEqual(allowed_bands({0: -7.0, 1: -12.0}), {0})
