@@ -231,6 +231,30 @@ async def standby_in_window_6(dut):
     await standby_in_window(dut, 5)
 
 
+@cocotb.test()
+async def standby_while_settling(dut):
+    # after the search, before the lock detector has seen three good windows
+    bench = await started(dut)
+    await bench.write(CTRL, ENABLE)
+    taken = await bench.run_until(lambda values: values["cp_en"], COLD_LIMIT)
+    assert taken is not None, "the search did not finish"
+    band = bench.last("band")
+    await bench.step(20)
+    assert not bench.last("locked"), "locked before three windows"
+    await bench.write(CTRL, ENABLE | STANDBY)
+    await bench.step(STANDBY_CYCLES)
+    status = await bench.status()
+    assert state_name(status) == "standby" and status & CAL_DONE, f"status {status:#06x} in standby while settling"
+    released = bench.cycle
+    await bench.write(CTRL, ENABLE)
+    taken = await bench.run_until(lambda values: values["locked"], COLD_LIMIT)
+    assert taken is not None, "no lock after standby while settling"
+    assert not search_trials(bench, released), "searched again after a standby that followed a finished search"
+    assert bench.last("band") == band, "band changed across standby"
+    await check_locked_band(bench)
+    await check_phase(bench)
+
+
 async def enter_standby(bench):
     await bench.write(CTRL, ENABLE | STANDBY)
     await bench.step(2)
@@ -287,6 +311,8 @@ async def relock(dut):
     await bench.write(CTRL, ENABLE)
     taken = await bench.run_until(lambda values: values["locked"], LOCK_WINDOWS_CYCLES + 20)
     assert taken is not None, "no lock after standby release"
+    pump_on = [cycle for cycle, value in bench.edges("cp_en", released) if value][0]
+    assert bench.cycle - pump_on >= 3 * 18, f"locked {bench.cycle - pump_on} cycles after the pump came on"
     assert not search_trials(bench, released), "standby release searched again"
     assert bench.last("band") == band, f"band {bench.last('band')} after release, {band} before"
     await check_phase(bench)
