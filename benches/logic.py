@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from cosim import results, simulation
+from model.parameters import Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = {
@@ -44,6 +45,7 @@ def main():
         for name, path in TABLES.items():
             if not (ROOT / path).is_file():
                 raise simulation.HarnessError(f"parameter file {path} is missing")
+            Parameters.from_json(ROOT / path)
             environment[name] = str(ROOT / path)
         failed = bench_failures(folder, environment)
         unknowns = reset_unknowns(folder, environment)
