@@ -368,6 +368,14 @@ async def cal_fail_between_bands(dut):
 async def cal_fail_out_of_range(dut):
     bench = await started(dut, frequency_offset_hz=1.5e9)
     await expect_cal_fail(bench)
+    requested = bench.cycle
+    await bench.write(CTRL, ENABLE | RECAL)
+    await bench.step(30)
+    status = await bench.status()
+    assert not status & CAL_FAIL, f"cal fail not cleared by recal ({status:#06x})"
+    await expect_cal_fail(bench)
+    trials = search_trials(bench, requested)
+    assert len(trials) >= 5 and trials[0] == FIRST_TRIAL, f"recal after cal fail did not search again: {trials}"
 
 
 @cocotb.test()
