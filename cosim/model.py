@@ -78,7 +78,8 @@ def main():
         print(f"cosim: {error}", file=sys.stderr)
         sys.exit(1)
     for reference in REFERENCES_HZ:
-        print(f"cosim: {reference / 1e6:.2f} MHz, cold start {figures['cold_start_by_reference_us'][reference]:.3f} us, "
+        cold = figures["cold_start_by_reference_us"][reference]
+        print(f"cosim: {reference / 1e6:.2f} MHz, cold start {cold:.3f} us, "
               f"relock {figures['relock_by_reference_us'][reference]:.3f} us", file=sys.stderr)
     print(f"cold_start_us = {figures['cold_start_us']:.4f}")
     print(f"relock_us = {figures['relock_us']:.4f}")
