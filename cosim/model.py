@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from cosim import results, simulation
+from model.parameters import Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCES_HZ = [243.75e6] + [float(mhz) * 1e6 for mhz in range(244, 257)] + [256.25e6]
@@ -37,6 +38,7 @@ def collect(outcomes, references):
 
 
 def run(parameters_path, folder, references=REFERENCES_HZ):
+    Parameters.from_json(parameters_path)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     record = folder / "model.json"
