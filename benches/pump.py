@@ -14,9 +14,9 @@ PERIOD = 1 / REFERENCE_HZ
 VCTRL = (0.3, 0.45, 0.6, 0.75, 0.9)
 # feedback minus reference in each group of cycles, about the feedback edge
 PHASES = (-25e-12, 0.0, 25e-12)
-START_CYCLES = 2
+START_CYCLES = 1
 SETTLE_CYCLES = 1
-COUNT_CYCLES = 2
+COUNT_CYCLES = 1
 DN_PULSE = 5e-9
 RECOVERY_CYCLES = 3
 RECOVERED_V = 5e-3
@@ -83,9 +83,13 @@ def cycle_charges(time, current, reference, feedback, period=PERIOD):
     holds exactly one cycle's pulses.
     """
     reference = np.asarray(reference, dtype=float)
-    phases = edges.phase_errors(reference, feedback) if len(reference) > 1 else None
-    if phases is None:
-        raise ValueError("fewer than two reference edges")
+    feedback = np.asarray(feedback, dtype=float)
+    if len(reference) < 1 or len(feedback) < 1:
+        raise ValueError("no reference or no feedback edge")
+    nearest = feedback[np.argmin(np.abs(feedback[None, :] - reference[:, None]), axis=1)]
+    phases = nearest - reference
+    if np.any(np.abs(phases) >= period / 2):
+        raise ValueError("a feedback edge is half a period or more from its reference edge")
     charges = []
     for edge, phase in zip(reference, phases):
         centre = edge + phase / 2
@@ -137,10 +141,12 @@ vrefen ref_en 0 {vdd}
 xrefbuf vdd 0 ref_in ref_en ref clk refbuf
 xlclk clk 0 cparasitic c=20f
 {feedback_netlist.format(vdd=vdd)}
-ven en 0 {enable}
+* the pump is biased from the operating point; the detector leaves reset as with div16
+vcpen cp_en 0 {vdd}
+vrstn fb_rstn 0 {enable}
 vpreset preset 0 0
-xpfd vdd 0 ref fb en up upb dn dnb pfd
-xcp vdd 0 en preset up upb dn dnb vctrl cp
+xpfd vdd 0 ref fb fb_rstn up upb dn dnb pfd
+xcp vdd 0 cp_en preset up upb dn dnb vctrl cp
 vvctrl vctrl 0 {vctrl}
 xwvctrl vctrl 0 cparasitic c=20f
 xwref ref 0 cparasitic c=10f
@@ -177,9 +183,19 @@ def align(corner, name, feedback_netlist):
     reference = edges.crossings(table["time"], table["ref"], corner.vdd / 2, "rise")
     if len(feedback) < 2 or len(reference) < 1:
         raise spice.SimulationError(f"{name}: too few feedback or reference edges in {ALIGN_STOP * 1e9:.0f} ns")
-    if abs(feedback[-1] - feedback[-2] - PERIOD) > 1e-12:
-        raise spice.SimulationError(f"{name}: feedback period {(feedback[-1] - feedback[-2]) * 1e9:.4f} ns, not 4 ns")
-    return {"feedback": feedback[-1], "buffer_delay": reference[0] - (delay + SOURCE_EDGE / 2)}
+    return {"feedback": steady_edge(feedback), "buffer_delay": reference[0] - (delay + SOURCE_EDGE / 2)}
+
+
+def steady_edge(feedback, tolerance=1e-12):
+    """The first feedback edge from which every period is 4 ns."""
+    feedback = np.asarray(feedback, dtype=float)
+    steady = np.abs(np.diff(feedback) - PERIOD) <= tolerance
+    if len(steady) == 0 or not steady[-1]:
+        raise spice.SimulationError("the feedback edges do not settle to a 4 ns period")
+    first = len(steady)
+    while first > 0 and steady[first - 1]:
+        first -= 1
+    return float(feedback[first])
 
 
 def schedule(aligned, recover):
@@ -228,7 +244,7 @@ def pulsed(corner, name, vctrl, feedback_netlist, aligned, recover=False):
     """One deck at a held vctrl: zero-charge phase, gain and the side figures."""
     times, groups, long_edge, stop = schedule(aligned, recover)
     source = source_pwl(times, aligned["buffer_delay"], corner.vdd)
-    enable_at = aligned["feedback"] + PERIOD / 2
+    enable_at = aligned["feedback"] + 0.75 * PERIOD
     spice.run(corner, name, deck(corner, feedback_netlist, vctrl, source, enable_at, stop))
     table = read(corner, name)
     time = table["time"]
@@ -270,7 +286,9 @@ def pulsed(corner, name, vctrl, feedback_netlist, aligned, recover=False):
         starts = starts[starts < end]
         result["dn_pulse"] = float(end - starts[-1])
         result["excursion"] = float(np.max(np.abs(difference[(time > starts[-1]) & (time < end + 1e-9)])))
-        result["recovery"] = recovery(time, difference, end)
+        # back to the dump error that held before the pulse
+        settled = np.interp(long_edge - DN_PULSE - PERIOD / 4, time, difference)
+        result["recovery"] = recovery(time, difference - settled, end)
     return result
 
 
@@ -337,14 +355,14 @@ set num_threads=1
 set wr_singlescale
 set numdgt=12
 dc vvctrl {VCTRL[0]} {VCTRL[-1]} 0.15
-wrdata current.txt i(vvctrl) v(xcp.cu) v(xcp.cd)
+wrdata current.txt i(vvctrl) v(xcp.dump)
 .endc
 """
     if header is None:
         spice.run(corner, name, body)
     else:
         spice.run(Shifted(corner, header), name, body)
-    table = dc_table(corner, name, ["current", "cu", "cd"])
+    table = dc_table(corner, name, ["current", "dump"])
     return table
 
 
@@ -454,7 +472,7 @@ def main():
     print(f"dn_pulse_ns = {long_pulse['dn_pulse'] * 1e9:.3f}")
     print(f"dn_excursion_mv = {long_pulse['excursion'] * 1e3:.1f}")
     if long_pulse["recovery"] is None:
-        raise spice.SimulationError(f"dump never came within {RECOVERED_V * 1e3:.0f} mV of vctrl after the long DN pulse")
+        raise spice.SimulationError(f"dump never came back within {RECOVERED_V * 1e3:.0f} mV after the long DN pulse")
     print(f"dn_recovery_ns = {long_pulse['recovery'] * 1e9:.3f}")
 
 

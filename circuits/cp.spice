@@ -38,47 +38,74 @@ xvsw vsw enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ 10 uA, under 10 mV drop
 xcm a ng cap_cmim w=8u l=8u $ 0.1 pF miller, splits the a and ng poles
 xngoff ng enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pull-down only
 
-* up reference, a pmos diode behind a switch replica
+* up reference, a pmos diode behind switch and cascode replicas
 xncopy pref ng vss vss sg13_lv_nmos w=4u l=2u ng=2 $ two xpass units, twice the slew on pref
 xpdiode pd1 pref vdd vdd sg13_lv_pmos w=64u l=1u ng=8 $ two up units
-xpdsw pref vss pd1 vdd sg13_lv_pmos w=5.54u l=0.13u ng=1 $ 2/13 of an up switch
+xpdsw pd2 vss pd1 vdd sg13_lv_pmos w=5.54u l=0.13u ng=1 $ 2/13 of an up switch
+xpcasr pref vbp pd2 vdd sg13_lv_pmos w=40u l=0.3u ng=4 $ two up cascode units
 xprefoff pref en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ pull-up only
 
-* down reference, a cascoded nmos diode
-xpcopy pd2 pref vdd vdd sg13_lv_pmos w=31.5u l=1u ng=4 $ one up unit less 1.6 %, centres up minus down at 0.6 V
-xpcsw nbias vss pd2 vdd sg13_lv_pmos w=2.77u l=0.13u ng=1 $ 1/13 of an up switch
-xncasr nbias vbc nd1 vss sg13_lv_nmos w=16u l=0.3u ng=4 $ one cascode unit
-xndiode nd1 nbias vss vss sg13_lv_nmos w=8u l=1u ng=2 $ one of 13 down units
+* down reference, a cascoded nmos diode behind a switch replica
+xpcopy pd3 pref vdd vdd sg13_lv_pmos w=31.5u l=1u ng=4 $ one up unit less 1.6 %, centres up minus down at 0.6 V
+xpcsw pd4 vss pd3 vdd sg13_lv_pmos w=2.77u l=0.13u ng=1 $ 1/13 of an up switch
+xpcasc nbias vbp pd4 vdd sg13_lv_pmos w=20u l=0.3u ng=2 $ one up cascode unit
+xncasr nbias vbc nd2 vss sg13_lv_nmos w=16u l=0.3u ng=4 $ one cascode unit
+xndsw nd2 vdd nd1 vss sg13_lv_nmos w=2.77u l=0.13u ng=1 $ 1/13 of a down switch
+xndiode nd1 nbias vss vss sg13_lv_nmos w=16u l=1u ng=4 $ one of 13 down units
 xnboff nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down only
 
-* cascode bias, 15 uA
-* The long narrow diode puts the sink drains near 0.15 V, which keeps both
-* the sink and its cascode saturated down to vctrl = 0.3 V.
+* cascode biases, 15 uA each
+* The long diodes put the sink drains near 0.18 V and the source drains near
+* vdd - 0.18 V, which keeps both devices of each side saturated over vctrl
+* 0.3 to 0.9 V.
 xpvb vbc pref vdd vdd sg13_lv_pmos w=16u l=1u ng=2 $ half an up unit, fast enough to charge the cascode gates
-xnvb vbc vbc vss vss sg13_lv_nmos w=2u l=2.4u ng=1 $ sets sink drain near 0.15 V
+xnvb vbc vbc vss vss sg13_lv_nmos w=2u l=2.4u ng=1 $ sets sink drain near 0.18 V
 xvboff vbc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pull-down only
+xnvp vbp nbias vss vss sg13_lv_nmos w=8u l=1u ng=2 $ half a down unit
+xpvp vbp vbp vdd vdd sg13_lv_pmos w=8u l=2.4u ng=2 $ sets source drain near vdd - 0.18 V
+xvpoff vbp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ pull-up only
 
 * pump, 13 units each side
-xup cu pref vdd vdd sg13_lv_pmos w=416u l=1u ng=52 $ 13 units, long for output resistance
-xdn cs nbias vss vss sg13_lv_nmos w=104u l=1u ng=26 $ 13 units, wide for a low saturation voltage
-xdnc cd vbc cs vss sg13_lv_nmos w=208u l=0.3u ng=52 $ 13 cascode units, wide for headroom at vctrl 0.3 V
-xsup vctrl upb cu vdd sg13_lv_pmos w=36u l=0.13u ng=4 $ drop under 50 mV at vctrl 0.9 V
-xsud dump up cu vdd sg13_lv_pmos w=36u l=0.13u ng=4 $ same as xsup
-xsdn vctrl dn cd vss sg13_lv_nmos w=36u l=0.13u ng=4 $ same gate load as xsup
-xsdd dump dnb cd vss sg13_lv_nmos w=36u l=0.13u ng=4 $ same as xsdn
+* The switches sit between each current source and its cascodes, where they
+* get the whole supply as gate drive at any vctrl, and the cascodes keep the
+* dump voltage off the sources. The devices on vctrl are the cascodes.
+xup pu pref vdd vdd sg13_lv_pmos w=416u l=1u ng=52 $ 13 units, long for output resistance
+xdn cs nbias vss vss sg13_lv_nmos w=208u l=1u ng=52 $ 13 units, wide for a low saturation voltage
+xsup cuv upb pu vdd sg13_lv_pmos w=36u l=0.13u ng=4 $ drop about 20 mV
+xsud cud up pu vdd sg13_lv_pmos w=36u l=0.13u ng=4 $ same as xsup
+xsdn cdv dn cs vss sg13_lv_nmos w=36u l=0.13u ng=4 $ same gate load as xsup
+xsdd cdd dnb cs vss sg13_lv_nmos w=36u l=0.13u ng=4 $ same as xsdn
+xupcv vctrl vbp cuv vdd sg13_lv_pmos w=260u l=0.3u ng=26 $ 13 cascode units, no wider because its drain leaks into vctrl in standby
+xupcd dump vbp cud vdd sg13_lv_pmos w=260u l=0.3u ng=26 $ same as xupcv
+xdncv vctrl vbc cdv vss sg13_lv_nmos w=208u l=0.3u ng=52 $ 13 cascode units, wide for headroom at vctrl 0.3 V
+xdncd dump vbc cdd vss sg13_lv_nmos w=208u l=0.3u ng=52 $ same as xdncv
+
+* standby
+* Near mid-supply, the cascodes' sources put both devices on vctrl at negative
+* gate-source voltage with little drain voltage, against their drain leakage.
+xsbsp sbp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ switch
+xsbdp vsb vsb sbp vdd sg13_lv_pmos w=1u l=2u ng=1 $ diode, wider than xsbdn against the sink leakage at ff and 105 C
+xsbdn vsb vsb sbn vss sg13_lv_nmos w=0.5u l=2u ng=1 $ diode, about 1 uA with xsbdp
+xsbsn sbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch
+xcuoff cuv enb vsb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch, off in operation
+xcdoff cdv enb vsb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch, off in operation
 
 * dump buffer, both input pairs for vctrl 0.3 to 0.9 V
-xbn1 bn1 vctrl bnt vss sg13_lv_nmos w=4u l=0.5u ng=1 $ weak inversion
-xbn2 bn2 dump bnt vss sg13_lv_nmos w=4u l=0.5u ng=1 $ weak inversion
-xbnt bnt nbamp vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 10 uA tail
-xbd1 bn1 bn1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ mirror
-xbd2 bn2 bn2 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ mirror
-xbm1 dump bn1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ mirror
-xbm2 bm bn2 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ mirror
-xbp1 bm vctrl bpt vdd sg13_lv_pmos w=8u l=0.5u ng=1 $ weak inversion
-xbp2 dump dump bpt vdd sg13_lv_pmos w=8u l=0.5u ng=1 $ weak inversion
-xbpt bpt pbamp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ 10 uA tail
-xbfnd bm bm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ mirror
-xbfnm dump bm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ mirror
+* Five bias units a tail, so that either pair alone sources or sinks 50 uA.
+* Each pair drives dump through mirrors only, for a high output resistance.
+xbn1 bn1 vctrl bnt vss sg13_lv_nmos w=20u l=0.5u ng=4 $ weak inversion
+xbn2 bn2 dump bnt vss sg13_lv_nmos w=20u l=0.5u ng=4 $ weak inversion
+xbnt bnt nbamp vss vss sg13_lv_nmos w=10u l=1u ng=5 $ 50 uA tail
+xbp1 bm vctrl bpt vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ weak inversion
+xbp2 be dump bpt vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ weak inversion
+xbpt bpt pbamp vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 50 uA tail
+xbed be be vss vss sg13_lv_nmos w=5u l=1u ng=1 $ folds xbp2 into the source mirror
+xbem bn1 be vss vss sg13_lv_nmos w=5u l=1u ng=1 $ folds xbp2 into the source mirror
+xbd1 bn1 bn1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ mirror, long for output resistance
+xbm1 dump bn1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ mirror, long for output resistance
+xbd2 bn2 bn2 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ mirror
+xbm2 bm bn2 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ mirror
+xbfnd bm bm vss vss sg13_lv_nmos w=10u l=1u ng=2 $ mirror, long for output resistance
+xbfnm dump bm vss vss sg13_lv_nmos w=10u l=1u ng=2 $ mirror, long for output resistance
 xcd dump vss cap_cmim w=30u l=30u $ 1.35 pF holds dump through a pulse
 .ends cp

@@ -90,7 +90,7 @@ xu4p up ut vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ 36 um switch gate
 xdan da dnn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ buffers the latch node
 xdap da dnn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ buffers the latch node
 xd0n d0 da vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ delay equal to xu0
-xd0p d0 da vdd vdd sg13_lv_pmos w=1.85u l=0.13u ng=1 $ trimmed for zero net charge at zero phase
+xd0p d0 da vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ trimmed for zero net charge at zero phase over vctrl 0.3 to 0.75 V
 xd1n d1 d0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ fans out to both paths
 xd1p d1 d0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ fans out to both paths
 xd2n d2 d1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ delay equal to the pass gate

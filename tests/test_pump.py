@@ -78,14 +78,29 @@ class CycleCharges(unittest.TestCase):
         self.assertAlmostEqual(zero, -50e-12, delta=1e-12)
         self.assertAlmostEqual(gain, 400e-6, delta=4e-6)
 
-    def test_too_few_edges_fail(self):
-        time, current = pump_current([2e-9], [2e-9])
+    def test_missing_or_distant_edges_fail(self):
+        time, current = pump_current([3e-9], [3e-9])
         with self.assertRaises(ValueError):
-            pump.cycle_charges(time, current, [2e-9], [2e-9], PERIOD)
+            pump.cycle_charges(time, current, [], [3e-9], PERIOD)
+        with self.assertRaises(ValueError):
+            pump.cycle_charges(time, current, [3e-9], [], PERIOD)
+        with self.assertRaises(ValueError):
+            pump.cycle_charges(time, current, [3e-9], [5.5e-9], PERIOD)
 
     def test_window_outside_waveform_fails(self):
         with self.assertRaises(ValueError):
             pump.integrate([0.0, 1e-9], [1.0, 1.0], -1e-9, 0.5e-9)
+
+
+class SteadyEdge(unittest.TestCase):
+    def test_first_edge_of_the_steady_run(self):
+        self.assertAlmostEqual(pump.steady_edge([1e-9, 2.5e-9, 6.5e-9, 10.5e-9]), 2.5e-9, delta=1e-15)
+        self.assertAlmostEqual(pump.steady_edge([2.66e-9, 6.66e-9, 10.66e-9]), 2.66e-9, delta=1e-15)
+
+    def test_unsettled_or_single_edge_fails(self):
+        for edges in ([2e-9], [2e-9, 6e-9, 9e-9]):
+            with self.assertRaises(RuntimeError):
+                pump.steady_edge(edges)
 
 
 class Pulses(unittest.TestCase):
