@@ -27,6 +27,7 @@ pending:
 
 pump-check:
 	bash benches/pump_check.sh build/pump_check
+	for corner in tt slow fast; do signoff sim $(CONFIG) pump --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build

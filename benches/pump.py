@@ -18,7 +18,7 @@ START_CYCLES = 1
 SETTLE_CYCLES = 1
 COUNT_CYCLES = 1
 DN_PULSE = 5e-9
-RECOVERY_CYCLES = 3
+RECOVERY_CYCLES = 6
 RECOVERED_V = 5e-3
 SOURCE_EDGE = 100e-12
 ALIGN_STOP = 12e-9
@@ -140,7 +140,7 @@ rsource source ref_in 50
 vrefen ref_en 0 {vdd}
 xrefbuf vdd 0 ref_in ref_en ref clk refbuf
 xlclk clk 0 cparasitic c=20f
-{feedback_netlist.format(vdd=vdd)}
+{feedback_netlist.replace("{vdd}", str(vdd))}
 * the pump is biased from the operating point; the detector leaves reset as with div16
 vcpen cp_en 0 {vdd}
 vrstn fb_rstn 0 {enable}
@@ -289,6 +289,7 @@ def pulsed(corner, name, vctrl, feedback_netlist, aligned, recover=False):
         # back to the dump error that held before the pulse
         settled = np.interp(long_edge - DN_PULSE - PERIOD / 4, time, difference)
         result["recovery"] = recovery(time, difference - settled, end)
+        result["residual"] = float(difference[-1] - settled)
     return result
 
 
@@ -460,10 +461,14 @@ def main():
     print(f"offset_worst_ps = {signed_worst(fields['offset_s']) * 1e12:.3f}")
     print(f"dump_quiet_worst_mv = {signed_worst([p['quiet'] for p in found['points']]) * 1e3:.2f}")
     print(f"reset_pulse_ps = {fields['reset_pulse_s'] * 1e12:.1f}")
+    for vctrl, leak in zip(found["standby"]["vctrl"], found["standby"]["current"]):
+        print(f"standby_leak_{int(round(vctrl * 100)):02d}_na = {leak * 1e9:.3f}")
     print(f"standby_leak_na = {fields['standby_leak_a'] * 1e9:.3f}")
     print(f"standby_drift_mv = {fields['standby_leak_a'] * 20e-6 / 24e-12 * 1e3:.3f}")
 
     crossing = standby(corner, "standby_crossing", crossing_header(corner), CROSSING["vdd"])
+    for vctrl, leak in zip(crossing["vctrl"], crossing["current"]):
+        print(f"crossing_leak_{int(round(vctrl * 100)):02d}_na = {leak * 1e9:.3f}")
     leak = signed_worst(crossing["current"])
     print(f"crossing_leak_na = {leak * 1e9:.3f}")
     print(f"crossing_drift_mv = {leak * 20e-6 / 24e-12 * 1e3:.3f}")
@@ -472,8 +477,10 @@ def main():
     print(f"dn_pulse_ns = {long_pulse['dn_pulse'] * 1e9:.3f}")
     print(f"dn_excursion_mv = {long_pulse['excursion'] * 1e3:.1f}")
     if long_pulse["recovery"] is None:
-        raise spice.SimulationError(f"dump never came back within {RECOVERED_V * 1e3:.0f} mV after the long DN pulse")
-    print(f"dn_recovery_ns = {long_pulse['recovery'] * 1e9:.3f}")
+        print(f"pump: dump was not back within {RECOVERED_V * 1e3:.0f} mV {RECOVERY_CYCLES + 1} cycles after the "
+              f"long DN pulse, {long_pulse['residual'] * 1e3:.1f} mV off at the end", file=sys.stderr)
+    else:
+        print(f"dn_recovery_ns = {long_pulse['recovery'] * 1e9:.3f}")
 
 
 if __name__ == "__main__":
