@@ -126,5 +126,6 @@ likewise held at vctrl, with the opposite sign. The pulsed gain exceeds Icp
 by 8 to 30 %, rising with vctrl, so the model takes the gain at each vctrl
 from this bench.
 
-CPU time of the pump bench, single-threaded: about 2 minutes a corner (the
-crossing operating point included).
+The whole bench took 81, 111 and 118 CPU seconds at tt, slow and fast, the
+crossing's operating point included, so measure() alone stays inside two
+minutes a corner.
