@@ -24,9 +24,23 @@ def band_sources(code, vdd):
     return "\n".join(f"vband{bit} band{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
 
 
+# amplitude-loop nodes that hold their state, preset so the loop starts near where it settles
+HELD_NODES = ("xaac.filt", "xaac.ref")
+KICK_A = 1e-3
+
+
 def tank_kick(prefix=""):
-    # an unbalanced start so the oscillation builds in a few ns
-    return f"v({prefix}tankp)=0.75 v({prefix}tankn)=0.45"
+    """A 200 ps current pulse across the tank that starts the oscillation from a balanced operating point.
+
+    An unbalanced .ic start stalls the rfmode varactor (time step too small) at fast devices.
+    """
+    return (f"ikick {prefix}tankp {prefix}tankn "
+            f"pwl(0 0 20p {KICK_A:.3e} 200p {KICK_A:.3e} 220p 0)")
+
+
+def preset(held, prefix=""):
+    """.ic terms for the held nodes, a dict of node to voltage."""
+    return " ".join(f"v({prefix}{node})={value:.5f}" for node, value in held.items())
 
 
 DIVIDER = """xdiv2q vdd 0 ib_cml0 en tankp tankn i ib_ q qb ck0 ck90 ck180 ck270 div2q
@@ -45,7 +59,7 @@ DIVIDER_INPUTS = "xdivp tankp 0 cparasitic c=15f\nxdivn tankn 0 cparasitic c=15f
 def core_deck(corner, code, vctrl, stop, step, filt=None, netlist="", control="", divider=DIVIDER):
     """Bias, amplitude loop, oscillator and quadrature divider, loaded as in the IP."""
     vdd = corner.vdd
-    preset = "" if filt is None else f" v(xaac.filt)={filt[0]:.5f} v(xaac.ref)={filt[1]:.5f}"
+    initial = f".ic {preset(filt)}" if filt else ""
     return f"""
 .options method=trap
 vdd vdd 0 {vdd}
@@ -62,7 +76,8 @@ vsink2 ib_cml2 0 0.5
 xwtankp tankp 0 cparasitic c=10f
 xwtankn tankn 0 cparasitic c=10f
 xwvtail vtail 0 cparasitic c=5f
-.ic {tank_kick()}{preset}
+{tank_kick()}
+{initial}
 {netlist}
 .control
 set num_threads=1
@@ -92,20 +107,20 @@ def settle_amplitude(corner, code=16):
     inputs as capacitance; only the held voltages are kept, and the short
     decks that follow have div2q itself.
     """
+    names = [f"held{index}" for index in range(len(HELD_NODES))]
+    measures = "\n".join(f"meas tran {name} find v({node}) at=249n" for name, node in zip(names, HELD_NODES))
     body = core_deck(corner, code, VCTRL_MID, "250n", "6p", divider=DIVIDER_INPUTS,
-                     control="""
-meas tran filt find v(xaac.filt) at=249n
-meas tran ref find v(xaac.ref) at=249n
+                     control=f"""
+{measures}
 meas tran vtail find v(vtail) at=249n
 let tank = v(tankp) - v(tankn)
 meas tran early max tank from=200n to=210n
 meas tran late max tank from=239n to=249n
-print filt ref vtail early late""")
-    found = spice.run(corner, "settle", body, ["filt", "ref", "vtail", "early", "late"])
+print {' '.join(names)} vtail early late""")
+    found = spice.run(corner, "settle", body, names + ["vtail", "early", "late"])
     if abs(found["late"] - found["early"]) > 0.02 * found["late"]:
         raise spice.SimulationError(f"amplitude still moving at 250 ns: {found['early']:.3f} then {found['late']:.3f} V")
-    # the held node and the replica that its capacitor returns to
-    found["held"] = (found["filt"], found["ref"])
+    found["held"] = {node: found[name] for name, node in zip(names, HELD_NODES)}
     return found
 
 
@@ -194,7 +209,8 @@ xpll vdd 0 ref_in ref_en pd vco_en div_en cp_en cp_preset band4 band3 band2 band
 {loads}
 xlclk clk 0 cparasitic c=20f
 {count_loads}
-.ic v(vctrl)={vlock:.5f} v(xpll.xlf.mid)={vlock:.5f} v(xpll.xaac.filt)={filt[0]:.5f} v(xpll.xaac.ref)={filt[1]:.5f} {tank_kick('xpll.')}
+{tank_kick('xpll.')}
+.ic v(vctrl)={vlock:.5f} v(xpll.xlf.mid)={vlock:.5f} {preset(filt, 'xpll.')}
 {transient(step, stop, probes)}"""
 
 
@@ -266,7 +282,7 @@ def describe(state):
             f"whole PLL at {state['short_deck_frequency'] / 1e9:.5f} GHz at the short decks' lock voltage "
             f"{state['short_deck_vlock']:.4f} V, lock voltage {state['vlock']:.4f} V, "
             f"frequency there in the whole PLL {state['frequency'] / 1e9:.5f} GHz, "
-            f"held amplitude nodes {state['filt'][0]:.4f} and {state['filt'][1]:.4f} V")
+            "held amplitude nodes " + ", ".join(f"{node} {value:.4f} V" for node, value in state["filt"].items()))
 
 
 def fitted_models(corner, state):
