@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/overquadclock.toml
 LOOP_RUN := build/signoff/overquadclock.sim.loop/spec/loop/tt
 
-.PHONY: setup loop test unit signoff pending pump-check clean
+.PHONY: setup loop test unit signoff pending pump-check crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -24,6 +24,10 @@ signoff:
 pending:
 	@echo "pending (signoff/pending):"
 	@cat signoff/pending
+
+# the vco bench's range and overlap at the corner crossings, two runs at a time, outside CI
+crossings: setup
+	signoff sim crossings/overquadclock.toml vco --corner slow_cold,fast_hot,slow_bcs,fast_wcs -j 2 --out build/crossings
 
 pump-check:
 	bash benches/pump_check.sh build/pump_check

@@ -56,12 +56,15 @@ xl270 ck270 0 cparasitic c=10f"""
 DIVIDER_INPUTS = "xdivp tankp 0 cparasitic c=15f\nxdivn tankn 0 cparasitic c=15f\nvsink0 ib_cml0 0 0.5"
 
 
-def core_deck(corner, code, vctrl, stop, step, filt=None, netlist="", control="", divider=DIVIDER):
-    """Bias, amplitude loop, oscillator and quadrature divider, loaded as in the IP."""
+def core_deck(corner, code, vctrl, stop, step, filt=None, netlist="", control="", divider=DIVIDER, transient=True):
+    """Bias, amplitude loop, oscillator and quadrature divider, loaded as in the IP.
+
+    Without transient, control runs the analysis itself.
+    """
     vdd = corner.vdd
     initial = f".ic {preset(filt)}" if filt else ""
     return f"""
-.options method=trap
+.options method=trap klu
 vdd vdd 0 {vdd}
 vpd pd 0 0
 ven en 0 {vdd}
@@ -83,8 +86,8 @@ xwvtail vtail 0 cparasitic c=5f
 set num_threads=1
 set wr_singlescale
 set numdgt=12
-tran {step} {stop}
-wrdata tank.txt v(tankp,tankn)
+{f"tran {step} {stop}" if transient else ""}
+{"wrdata tank.txt v(tankp,tankn)" if transient else ""}
 {control}
 .endc
 """
@@ -100,28 +103,54 @@ def tank_frequency(corner, name, settle):
     return edges.frequency(rising), amplitude
 
 
-def settle_amplitude(corner, code=16):
-    """Let the amplitude loop settle once and return its held node and vtail.
+def settle_amplitude(corner, code=16, held=None, stop=250e-9):
+    """Let the amplitude loop settle and return its held nodes, vtail and the tank frequency at the end.
 
     div2q's edges hold the time step near 2 ps, so this run carries its clock
     inputs as capacitance; only the held voltages are kept, and the short
     decks that follow have div2q itself.
     """
+    name = f"settle_b{code:02d}"
+    end = stop - 1e-9
     names = [f"held{index}" for index in range(len(HELD_NODES))]
-    measures = "\n".join(f"meas tran {name} find v({node}) at=249n" for name, node in zip(names, HELD_NODES))
-    body = core_deck(corner, code, VCTRL_MID, "250n", "6p", divider=DIVIDER_INPUTS,
+    measures = "\n".join(f"meas tran {name} find v({node}) at={end:.4e}" for name, node in zip(names, HELD_NODES))
+    body = core_deck(corner, code, VCTRL_MID, f"{stop:.4e}", "6p", held, divider=DIVIDER_INPUTS,
                      control=f"""
 {measures}
-meas tran vtail find v(vtail) at=249n
+meas tran vtail find v(vtail) at={end:.4e}
 let tank = v(tankp) - v(tankn)
-meas tran early max tank from=200n to=210n
-meas tran late max tank from=239n to=249n
+meas tran early max tank from={end - 50e-9:.4e} to={end - 40e-9:.4e}
+meas tran late max tank from={end - 10e-9:.4e} to={end:.4e}
 print {' '.join(names)} vtail early late""")
-    found = spice.run(corner, "settle", body, names + ["vtail", "early", "late"])
-    if abs(found["late"] - found["early"]) > 0.02 * found["late"]:
-        raise spice.SimulationError(f"amplitude still moving at 250 ns: {found['early']:.3f} then {found['late']:.3f} V")
+    found = spice.run(corner, name, body, names + ["vtail", "early", "late"])
+    if abs(found["late"] - found["early"]) > 0.002 * found["late"]:
+        raise spice.SimulationError(f"band {code}: amplitude still moving at {stop * 1e9:.0f} ns: "
+                                    f"{found['early']:.4f} then {found['late']:.4f} V")
     found["held"] = {node: found[name] for name, node in zip(names, HELD_NODES)}
+    found["frequency"] = tank_frequency(corner, name, end - 10e-9)[0]
     return found
+
+
+# bands whose amplitude loop is settled in full; the others take held nodes interpolated in band code
+SETTLED_BANDS = (31, 0)
+
+
+def band_presets(corner):
+    """Held nodes for every band, and the settled runs they come from.
+
+    The first run settles from the operating point; the next starts from its
+    held nodes and so settles in less time.
+    """
+    settled, held = {}, None
+    for code in SETTLED_BANDS:
+        settled[code] = settle_amplitude(corner, code, held, 250e-9 if held is None else 150e-9)
+        held = settled[code]["held"]
+    codes = sorted(settled)
+    presets = {}
+    for code in range(32):
+        presets[code] = {node: float(np.interp(code, codes, [settled[known]["held"][node] for known in codes]))
+                         for node in HELD_NODES}
+    return presets, settled
 
 
 def core_frequency(corner, code, vctrl, filt):

@@ -1,4 +1,5 @@
 import os
+import resource
 import sys
 
 import numpy as np
@@ -6,18 +7,53 @@ import numpy as np
 from benches import spice, steps
 from measure import edges, waveform
 
-VCTRL_ENDS = (0.3, 0.9)
-STOP = 16e-9
-SETTLE = 3e-9
-GATE_OPEN, GATE_CLOSE = 5e-9, 13e-9
+# each band deck runs at the fast end, then steps vctrl to the slow end
+VCTRL_ENDS = (0.9, 0.3)
+# div16 leaves reset once the kick has built the swing; div2q's start puts its first fall 3 to
+# 4 ns later. vctrl steps on the second fall after STEP_AFTER, so that each end holds a whole
+# feedback period, and the run stops 200 steps after a low fb past STOP_AFTER, which
+# follows the third fall.
+RELEASE = 0.5e-9
+STEP_AFTER = 6.8e-9
+STOP_AFTER = 12.9e-9
+LIMIT = 16e-9
+# the varactor bias nodes follow a vctrl step within 1 ns, so the slow end is measured 3 ns on
+SETTLE = 1.0e-9
+SETTLE_AFTER_STEP = 3.0e-9
+# ck90 runs from about 3 ns. The counter's retimed window closes two ck90 cycles after the gate
+# and the count ripples for 0.3 ns more. A clear takes over a ns, since stopped stages are
+# reset through weak devices.
+WINDOWS = ((3.6e-9, 6.6e-9), (9.6e-9, 12.0e-9))
+CLEAR = ((0.0, 3.2e-9), (7.6e-9, 9.4e-9))
+READ = (7.55e-9, STOP_AFTER)
+
+# local gain, from short decks at fixed vctrl in the fastest and slowest bands; the range at
+# the crossings comes from decks of the same length
+KVCO_BANDS = (0, 31)
+KVCO_CENTRES = np.round(np.arange(0.35, 0.851, 0.05), 3)
+KVCO_HALF = 0.025
+KVCO_STOP = 3.7e-9
+KVCO_FROM = 0.7e-9
+
+# a preset must reproduce the settled frequency this closely
+PRESET_TOLERANCE_HZ = 5e6
+
+
+def pulses(spans, vdd):
+    """A pwl that is high over each (start, end), with 50 ps edges; a span may start at 0."""
+    points = [] if spans[0][0] == 0 else ["0 0"]
+    for start, end in spans:
+        points.append(f"0 {vdd}" if start == 0 else f"{start:.4e} 0 {start + 50e-12:.4e} {vdd}")
+        points.append(f"{end:.4e} {vdd} {end + 50e-12:.4e} 0")
+    return f"pwl({' '.join(points)})"
 
 
 def divider_netlist(vdd):
     counts = " ".join(f"count{bit}" for bit in range(11, -1, -1))
     return f"""
-vrstn rstn 0 pwl(0 0 {steps.RELEASE:.3e} 0 {steps.RELEASE + 50e-12:.3e} {vdd})
-vclr clr 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
-vgate gate 0 pwl(0 0 {GATE_OPEN:.4e} 0 {GATE_OPEN + 50e-12:.4e} {vdd} {GATE_CLOSE:.4e} {vdd} {GATE_CLOSE + 50e-12:.4e} 0)
+vrstn rstn 0 pwl(0 0 {RELEASE:.3e} 0 {RELEASE + 50e-12:.3e} {vdd})
+vclr clr 0 {pulses(CLEAR, vdd)}
+vgate gate 0 {pulses(WINDOWS, vdd)}
 xdiv16 vdd 0 ck0 rstn fb div16
 xripple vdd 0 ck90 gate clr {counts} ripple
 xdummy180 vdd 0 ck180 rstn d180 d180b tspc
@@ -26,74 +62,186 @@ xwfb fb 0 cparasitic c=10f
 xpfdload fb 0 cparasitic c=5f"""
 
 
-DIVIDER_PROBES = "wrdata dividers.txt v(tankp,tankn) v(fb) " + " ".join(f"v(count{bit})" for bit in range(12))
+def divider_control(vdd):
+    return f"""stop when time > {STEP_AFTER:.4e} when v(fb) < {vdd / 2}
+tran {steps.STEP} {LIMIT:.4e}
+alter vvctrl dc = {VCTRL_ENDS[1]}
+delete all
+stop when time > {STOP_AFTER:.4e} when v(fb) < {vdd / 2}
+resume
+delete all
+let more = length(time) + 200
+stop after $&more
+resume
+wrdata dividers.txt v(tankp,tankn) v(fb) v(vctrl) {' '.join(f"v(count{bit})" for bit in range(12))}"""
 
 
-def band_point(corner, code, vctrl, filt):
-    name = f"band{code:02d}_v{int(round(vctrl * 1000)):03d}"
-    body = steps.core_deck(corner, code, vctrl, f"{STOP:.3e}", steps.STEP, filt,
-                           divider_netlist(corner.vdd), DIVIDER_PROBES)
-    spice.run(corner, name, body)
-    names = ["tank", "fb"] + [f"count{bit}" for bit in range(12)]
-    table = waveform.read_table(os.path.join(corner.folder, "dividers.txt"), names)
-    os.replace(os.path.join(corner.folder, "dividers.txt"), os.path.join(corner.folder, name + ".txt"))
-    time = table["time"]
-    tank = edges.crossings(time, table["tank"], 0.0, "rise")
-    frequency = edges.frequency(tank[tank > SETTLE])
+def tank_cycles(rises, times):
+    """Tank cycles elapsed at each of times, counted from the first rising zero crossing."""
+    times = np.asarray(times, dtype=float)
+    if len(rises) < 2 or np.any(times < rises[0]) or np.any(times > rises[-1]):
+        raise ValueError("a time lies outside the tank's rising crossings")
+    return np.interp(times, rises, np.arange(len(rises)))
 
-    errors = 0
-    feedback = edges.crossings(time, table["fb"], corner.vdd / 2, "rise")
-    feedback = feedback[feedback > SETTLE]
-    if len(feedback) < 2:
-        errors += 1
-    else:
-        cycles = np.diff(feedback) * frequency
-        if np.any(np.abs(cycles - 32) > 0.5):
-            errors += 1
-    count = sum(1 << bit for bit in range(12) if table[f"count{bit}"][-1] > corner.vdd / 2)
-    expected = (GATE_CLOSE - GATE_OPEN) * frequency / 2
+
+def feedback_errors(rises, feedback_rise, feedback_fall, step):
+    """Errors at each vctrl end: half periods of other than 16 tank cycles, or too few edges.
+
+    Counting tank cycles between edges keeps the check exact across the vctrl step.
+    """
+    fall = feedback_fall[feedback_fall > RELEASE]
+    before = fall[fall < step + 10e-12]
+    after = fall[fall > step + 10e-12]
+    if len(before) < 2 or len(after) < 1:
+        error = f"falling feedback edges at {np.round(fall * 1e9, 2)} ns hold no whole period at each end"
+        return [[error], [error]]
+    rise = feedback_rise[(feedback_rise > fall[0]) & (feedback_rise < fall[-1])]
+    marks = np.sort(np.concatenate([fall, rise]))
+    if np.any(np.isin(marks, fall)[1:] == np.isin(marks, fall)[:-1]):
+        error = f"feedback edges out of turn at {np.round(marks * 1e9, 3)} ns"
+        return [[error], [error]]
+    halves = np.diff(tank_cycles(rises, marks))
+    errors = [[], []]
+    for end, late in enumerate((marks[1:] <= step + 10e-12, marks[1:] > step + 10e-12)):
+        wrong = late & (np.abs(halves - 16) > 0.5)
+        if np.any(wrong):
+            errors[end].append(f"feedback half periods of {np.round(halves[wrong], 2)} tank cycles")
+    return errors
+
+
+def window_error(rises, count, window):
+    # the counter counts ck90, one edge for two tank cycles
+    expected = np.diff(tank_cycles(rises, [window[0] + 25e-12, window[1] + 25e-12]))[0] / 2
     if abs(count - expected) > 1:
-        errors += 1
-    print(f"vco: band {code:2d} vctrl {vctrl:.2f} V {frequency / 1e9:.4f} GHz, "
-          f"feedback periods {np.round(np.diff(feedback) * frequency, 2)}, count {count} for {expected:.1f}",
+        return [f"window count {count} for {expected:.2f} quadrature cycles"]
+    return []
+
+
+def read_count(table, at, vdd):
+    index = np.searchsorted(table["time"], at)
+    index = min(index, len(table["time"]) - 1)
+    return sum(1 << bit for bit in range(12) if table[f"count{bit}"][index] > vdd / 2)
+
+
+def band_deck(corner, code, held):
+    """Both vctrl ends of one band, with div2q, div16 and the ripple counter loaded as in the IP.
+
+    Returns the frequency at each end and the number of ends with a divider error.
+    """
+    name = f"band{code:02d}"
+    body = steps.core_deck(corner, code, VCTRL_ENDS[0], f"{LIMIT:.4e}", steps.STEP, held,
+                           divider_netlist(corner.vdd), divider_control(corner.vdd), transient=False)
+    spice.run(corner, name, body)
+    names = ["tank", "fb", "vctrl"] + [f"count{bit}" for bit in range(12)]
+    path = os.path.join(corner.folder, name + ".txt")
+    os.replace(os.path.join(corner.folder, "dividers.txt"), path)
+    table = waveform.read_table(path, names)
+    time = table["time"]
+    moved = np.nonzero(np.abs(table["vctrl"] - VCTRL_ENDS[0]) > 1e-3)[0]
+    if len(moved) == 0:
+        raise spice.SimulationError(f"{name}: vctrl never stepped, so fb never fell after {STEP_AFTER * 1e9:.1f} ns")
+    step = time[moved[0] - 1]
+    rises = edges.crossings(time, table["tank"], 0.0, "rise")
+    spans = ((SETTLE, min(step, STEP_AFTER)), (step + SETTLE_AFTER_STEP, time[-1]))
+    frequencies = [edges.frequency(rises[(rises > start) & (rises < end)]) for start, end in spans]
+    feedback_rise = edges.crossings(time, table["fb"], corner.vdd / 2, "rise")
+    feedback_fall = edges.crossings(time, table["fb"], corner.vdd / 2, "fall")
+    errors = feedback_errors(rises, feedback_rise, feedback_fall, step)
+    counts = [read_count(table, at, corner.vdd) for at in READ]
+    for end, (vctrl, frequency, count, window) in enumerate(zip(VCTRL_ENDS, frequencies, counts, WINDOWS)):
+        errors[end] += window_error(rises, count, window)
+        print(f"vco: band {code:2d} vctrl {vctrl:.2f} V {frequency / 1e9:.4f} GHz, window count {count}"
+              + "".join(f", {error}" for error in errors[end]), file=sys.stderr)
+    print(f"vco: band {code:2d} vctrl stepped at {step * 1e9:.3f} ns, run ends at {time[-1] * 1e9:.3f} ns",
           file=sys.stderr)
-    return frequency, errors > 0
+    return dict(zip(VCTRL_ENDS, frequencies)), sum(1 for found in errors if found)
 
 
-def main():
-    corner = spice.Corner()
-    settled = steps.settle_amplitude(corner)
-    low, high = {}, {}
-    for code in range(32):
-        low[code] = steps.core_frequency(corner, code, VCTRL_ENDS[0], settled["held"])
-        high[code] = steps.core_frequency(corner, code, VCTRL_ENDS[1], settled["held"])
+def fixed_point(corner, code, vctrl, held, divider=steps.DIVIDER_INPUTS):
+    """Tank frequency at a fixed vctrl from a short deck, by default with div2q's inputs as capacitance."""
+    name = f"{'kvco' if divider == steps.DIVIDER_INPUTS else 'range'}_b{code:02d}_v{int(round(vctrl * 1000)):03d}"
+    body = steps.core_deck(corner, code, vctrl, f"{KVCO_STOP:.3e}", steps.STEP, held, divider=divider)
+    spice.run(corner, name, body)
+    return steps.tank_frequency(corner, name, KVCO_FROM)[0]
 
-    # dividers at the fastest and slowest band points only; the row needs all 64
-    failed = 0
-    for code, vctrl in ((0, VCTRL_ENDS[1]), (31, VCTRL_ENDS[0])):
-        failed += band_point(corner, code, vctrl, settled["held"])[1]
 
-    # overlap of adjacent bands as a share of the step between their centres
-    overlaps = []
-    for code in range(31):
-        faster, slower = code, code + 1
+def local_gains(corner, code, held):
+    """Gain over +-25 mV about each centre; neighbouring centres share their end points."""
+    points = np.round(np.concatenate([KVCO_CENTRES - KVCO_HALF, KVCO_CENTRES[-1:] + KVCO_HALF]), 4)
+    frequency = np.array([fixed_point(corner, code, vctrl, held) for vctrl in points])
+    return (frequency[1:] - frequency[:-1]) / (2 * KVCO_HALF)
+
+
+def check_presets(corner, settled, presets):
+    """Short decks at the settled bands, started from the presets, against the settled frequency."""
+    for code, run in sorted(settled.items()):
+        name = f"preset_b{code:02d}"
+        body = steps.core_deck(corner, code, steps.VCTRL_MID, "6n", "6p", presets[code], divider=steps.DIVIDER_INPUTS)
+        spice.run(corner, name, body)
+        short = steps.tank_frequency(corner, name, 2e-9)[0]
+        offset = short - run["frequency"]
+        print(f"vco: band {code} preset check, short deck {short / 1e9:.5f} GHz, settled run "
+              f"{run['frequency'] / 1e9:.5f} GHz, {offset / 1e6:+.2f} MHz", file=sys.stderr)
+        if abs(offset) > PRESET_TOLERANCE_HZ:
+            raise spice.SimulationError(f"band {code}: the preset misses the settled frequency by "
+                                        f"{offset / 1e6:.2f} MHz")
+
+
+def overlaps(low, high):
+    """Overlap of adjacent bands as a share of the step between their centres."""
+    shares = []
+    for faster, slower in zip(range(31), range(1, 32)):
         step = 0.5 * (low[faster] + high[faster]) - 0.5 * (low[slower] + high[slower])
         if step <= 0:
             raise spice.SimulationError(f"band {slower} is not slower than band {faster}")
-        overlaps.append(100 * (high[slower] - low[faster]) / step)
+        shares.append(100 * (high[slower] - low[faster]) / step)
+    return shares
+
+
+def main(mode):
+    corner = spice.Corner()
+    presets, settled = steps.band_presets(corner)
+    for code, run in sorted(settled.items()):
+        print(f"vco: band {code} settled, " + ", ".join(f"{node} {value:.4f} V" for node, value in run["held"].items())
+              + f", vtail {run['vtail']:.4f} V, amplitude {run['late']:.4f} V", file=sys.stderr)
+    check_presets(corner, settled, presets)
+
+    # the range alone, from short decks with div2q, for the crossings
+    low, high, failed = {}, {}, 0
+    for code in range(32):
+        if mode == "range":
+            low[code], high[code] = (fixed_point(corner, code, vctrl, presets[code], steps.DIVIDER)
+                                     for vctrl in (0.3, 0.9))
+            print(f"vco: band {code:2d} {low[code] / 1e9:.4f} to {high[code] / 1e9:.4f} GHz", file=sys.stderr)
+        else:
+            frequency, errors = band_deck(corner, code, presets[code])
+            low[code], high[code] = frequency[0.3], frequency[0.9]
+            failed += errors
     with open(os.path.join(corner.folder, "tuning.txt"), "w") as handle:
         handle.write("band f_at_0.3V_hz f_at_0.9V_hz\n")
         for code in range(32):
             handle.write(f"{code} {low[code]:.6e} {high[code]:.6e}\n")
     print(f"fmin_ghz = {min(low.values()) / 1e9:.4f}")
     print(f"fmax_ghz = {max(high.values()) / 1e9:.4f}")
-    print(f"band_overlap_pct = {min(overlaps):.2f}")
-    print(f"vco: divider errors at the two extreme band points: {failed}", file=sys.stderr)
+    print(f"band_overlap_pct = {min(overlaps(low, high)):.2f}")
+
+    if mode != "range":
+        print(f"divider_errors = {failed}")
+        # the gain scales with the tank's capacitance to the -3/2, so bands 0 and 31 bound it
+        gains = {code: local_gains(corner, code, presets[code]) for code in KVCO_BANDS}
+        for code, gain in gains.items():
+            print(f"vco: band {code} local gain (MHz/V) at vctrl {KVCO_CENTRES[0]:.2f} to {KVCO_CENTRES[-1]:.2f} V "
+                  f"in 50 mV steps: " + " ".join(f"{value / 1e6:.0f}" for value in gain), file=sys.stderr)
+        every = np.concatenate(list(gains.values()))
+        print(f"kvco_min_mhz_v = {every.min() / 1e6:.1f}")
+        print(f"kvco_max_mhz_v = {every.max() / 1e6:.1f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"vco: ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1] if len(sys.argv) > 1 else "all")
     except (spice.SimulationError, ValueError, OSError) as failure:
         print(f"vco: {failure}", file=sys.stderr)
         sys.exit(1)
