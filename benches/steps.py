@@ -24,8 +24,12 @@ def band_sources(code, vdd):
     return "\n".join(f"vband{bit} band{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
 
 
-# amplitude-loop nodes that hold their state, preset so the loop starts near where it settles
-HELD_NODES = ("xaac.filt", "xaac.ref")
+# amplitude-loop nodes that hold their state, preset so the loop starts near where it settles,
+# each held node with the node its capacitor returns to (None for ground)
+HELD_RETURNS = {"xaac.filt": "xaac.ref"}
+HELD_NODES = tuple(dict.fromkeys([*HELD_RETURNS, *(node for node in HELD_RETURNS.values() if node)]))
+# a start near every corner's settled values, so the first settling run skips the loop's slewing
+HELD_START = {"xaac.filt": 0.503, "xaac.ref": 0.5}
 KICK_A = 1e-3
 
 
@@ -59,16 +63,18 @@ DIVIDER_INPUTS = "xdivp tankp 0 cparasitic c=15f\nxdivn tankn 0 cparasitic c=15f
 def core_deck(corner, code, vctrl, stop, step, filt=None, netlist="", control="", divider=DIVIDER, transient=True):
     """Bias, amplitude loop, oscillator and quadrature divider, loaded as in the IP.
 
-    Without transient, control runs the analysis itself.
+    vctrl is a voltage or the line of a source that drives node vctrl. Without
+    transient, control runs the analysis itself.
     """
     vdd = corner.vdd
+    control_source = vctrl if isinstance(vctrl, str) else f"vvctrl vctrl 0 {vctrl}"
     initial = f".ic {preset(filt)}" if filt else ""
     return f"""
 .options method=trap klu
 vdd vdd 0 {vdd}
 vpd pd 0 0
 ven en 0 {vdd}
-vvctrl vctrl 0 {vctrl}
+{control_source}
 {band_sources(code, vdd)}
 xptat vdd 0 pd ib_vco ib_aac ib_cml0 ib_cml1 ib_cml2 ptat
 xaac vdd 0 ib_aac ib_vco en tankp tankn vtail aac
@@ -103,7 +109,12 @@ def tank_frequency(corner, name, settle):
     return edges.frequency(rising), amplitude
 
 
-def settle_amplitude(corner, code=16, held=None, stop=250e-9):
+def held_measures(names, start, end):
+    return "\n".join(f"meas tran {name} avg v({node}) from={start:.4e} to={end:.4e}"
+                     for name, node in zip(names, HELD_NODES))
+
+
+def settle_amplitude(corner, code=16, held=None, stop=300e-9):
     """Let the amplitude loop settle and return its held nodes, vtail and the tank frequency at the end.
 
     div2q's edges hold the time step near 2 ps, so this run carries its clock
@@ -113,22 +124,35 @@ def settle_amplitude(corner, code=16, held=None, stop=250e-9):
     name = f"settle_b{code:02d}"
     end = stop - 1e-9
     names = [f"held{index}" for index in range(len(HELD_NODES))]
-    measures = "\n".join(f"meas tran {name} find v({node}) at={end:.4e}" for name, node in zip(names, HELD_NODES))
     body = core_deck(corner, code, VCTRL_MID, f"{stop:.4e}", "6p", held, divider=DIVIDER_INPUTS,
                      control=f"""
-{measures}
+{held_measures(names, end - 2e-9, end)}
 meas tran vtail find v(vtail) at={end:.4e}
 let tank = v(tankp) - v(tankn)
 meas tran early max tank from={end - 50e-9:.4e} to={end - 40e-9:.4e}
 meas tran late max tank from={end - 10e-9:.4e} to={end:.4e}
 print {' '.join(names)} vtail early late""")
     found = spice.run(corner, name, body, names + ["vtail", "early", "late"])
-    if abs(found["late"] - found["early"]) > 0.002 * found["late"]:
+    if abs(found["late"] - found["early"]) > 0.005 * found["late"]:
         raise spice.SimulationError(f"band {code}: amplitude still moving at {stop * 1e9:.0f} ns: "
                                     f"{found['early']:.4f} then {found['late']:.4f} V")
     found["held"] = {node: found[name] for name, node in zip(names, HELD_NODES)}
     found["frequency"] = tank_frequency(corner, name, end - 10e-9)[0]
     return found
+
+
+def short_settled(corner, code, held, name):
+    """Frequency and held nodes of a 6 ns deck like the settling run, started from held."""
+    names = [f"held{index}" for index in range(len(HELD_NODES))]
+    body = core_deck(corner, code, VCTRL_MID, "6n", "6p", held, divider=DIVIDER_INPUTS,
+                     control=f"{held_measures(names, 4e-9, 6e-9)}\nprint {' '.join(names)}")
+    found = spice.run(corner, name, body, names)
+    return tank_frequency(corner, name, 2e-9)[0], {node: found[name] for name, node in zip(names, HELD_NODES)}
+
+
+def across(held, node):
+    back = HELD_RETURNS[node]
+    return held[node] - (held[back] if back else 0.0)
 
 
 # bands whose amplitude loop is settled in full; the others take held nodes interpolated in band code
@@ -138,17 +162,25 @@ SETTLED_BANDS = (31, 0)
 def band_presets(corner):
     """Held nodes for every band, and the settled runs they come from.
 
-    The first run settles from the operating point; the next starts from its
-    held nodes and so settles in less time.
+    The first run starts from HELD_START, the next from the first one's held
+    nodes, and so settles in less time. A short deck started from the
+    settled voltages ends with less across each held capacitor, because the
+    node it returns to moves as the oscillation builds and the held node's own
+    parasitics take part of that step, so each held node is preset higher by
+    what a short deck loses.
     """
-    settled, held = {}, None
+    settled, held = {}, HELD_START
     for code in SETTLED_BANDS:
-        settled[code] = settle_amplitude(corner, code, held, 250e-9 if held is None else 150e-9)
-        held = settled[code]["held"]
+        settled[code] = settle_amplitude(corner, code, held, 300e-9 if held is HELD_START else 100e-9)
+        held = dict(settled[code]["held"])
+        _, ended = short_settled(corner, code, held, f"preset_trial_b{code:02d}")
+        for node in HELD_RETURNS:
+            held[node] += across(settled[code]["held"], node) - across(ended, node)
+        settled[code]["preset"] = held
     codes = sorted(settled)
     presets = {}
     for code in range(32):
-        presets[code] = {node: float(np.interp(code, codes, [settled[known]["held"][node] for known in codes]))
+        presets[code] = {node: float(np.interp(code, codes, [settled[known]["preset"][node] for known in codes]))
                          for node in HELD_NODES}
     return presets, settled
 

@@ -48,6 +48,11 @@ def pulses(spans, vdd):
     return f"pwl({' '.join(points)})"
 
 
+# the step is an altered source behind a 50 ps RC, since a bare step stalls the varactors
+VCTRL_SOURCE = (f"bvctrl vctrl 0 v={VCTRL_ENDS[0]}+({VCTRL_ENDS[1] - VCTRL_ENDS[0]:.3f})*v(stepped)\n"
+                "vstep step 0 0\nrstep step stepped 1k\ncstep stepped 0 50f")
+
+
 def divider_netlist(vdd):
     counts = " ".join(f"count{bit}" for bit in range(11, -1, -1))
     return f"""
@@ -65,7 +70,7 @@ xpfdload fb 0 cparasitic c=5f"""
 def divider_control(vdd):
     return f"""stop when time > {STEP_AFTER:.4e} when v(fb) < {vdd / 2}
 tran {steps.STEP} {LIMIT:.4e}
-alter vvctrl dc = {VCTRL_ENDS[1]}
+alter vstep dc = 1
 delete all
 stop when time > {STOP_AFTER:.4e} when v(fb) < {vdd / 2}
 resume
@@ -129,7 +134,7 @@ def band_deck(corner, code, held):
     Returns the frequency at each end and the number of ends with a divider error.
     """
     name = f"band{code:02d}"
-    body = steps.core_deck(corner, code, VCTRL_ENDS[0], f"{LIMIT:.4e}", steps.STEP, held,
+    body = steps.core_deck(corner, code, VCTRL_SOURCE, f"{LIMIT:.4e}", steps.STEP, held,
                            divider_netlist(corner.vdd), divider_control(corner.vdd), transient=False)
     spice.run(corner, name, body)
     names = ["tank", "fb", "vctrl"] + [f"count{bit}" for bit in range(12)]
@@ -175,10 +180,7 @@ def local_gains(corner, code, held):
 def check_presets(corner, settled, presets):
     """Short decks at the settled bands, started from the presets, against the settled frequency."""
     for code, run in sorted(settled.items()):
-        name = f"preset_b{code:02d}"
-        body = steps.core_deck(corner, code, steps.VCTRL_MID, "6n", "6p", presets[code], divider=steps.DIVIDER_INPUTS)
-        spice.run(corner, name, body)
-        short = steps.tank_frequency(corner, name, 2e-9)[0]
+        short, _ = steps.short_settled(corner, code, presets[code], f"preset_b{code:02d}")
         offset = short - run["frequency"]
         print(f"vco: band {code} preset check, short deck {short / 1e9:.5f} GHz, settled run "
               f"{run['frequency'] / 1e9:.5f} GHz, {offset / 1e6:+.2f} MHz", file=sys.stderr)
@@ -203,7 +205,8 @@ def main(mode):
     presets, settled = steps.band_presets(corner)
     for code, run in sorted(settled.items()):
         print(f"vco: band {code} settled, " + ", ".join(f"{node} {value:.4f} V" for node, value in run["held"].items())
-              + f", vtail {run['vtail']:.4f} V, amplitude {run['late']:.4f} V", file=sys.stderr)
+              + f", vtail {run['vtail']:.4f} V, amplitude {run['late']:.4f} V, {run['frequency'] / 1e9:.5f} GHz; preset "
+              + ", ".join(f"{node} {value:.4f} V" for node, value in run["preset"].items()), file=sys.stderr)
     check_presets(corner, settled, presets)
 
     # the range alone, from short decks with div2q, for the crossings
