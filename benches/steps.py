@@ -162,21 +162,28 @@ SETTLED_BANDS = (31, 0)
 def band_presets(corner):
     """Held nodes for every band, and the settled runs they come from.
 
-    The first run starts from HELD_START, the next from the first one's held
-    nodes, and so settles in less time. A short deck started from the
-    settled voltages ends with less across each held capacitor, because the
-    node it returns to moves as the oscillation builds and the held node's own
-    parasitics take part of that step, so each held node is preset higher by
-    what a short deck loses.
+    Each settling run starts from HELD_START. A short deck started from the settled
+    voltages ends with less across each held capacitor, because the node it
+    returns to moves as the oscillation builds and the held node's own
+    parasitics take part of that step. So each held node is preset higher by
+    what a first short deck loses, and a secant step on the frequency of a
+    second one trims it.
     """
-    settled, held = {}, HELD_START
+    settled = {}
     for code in SETTLED_BANDS:
-        settled[code] = settle_amplitude(corner, code, held, 300e-9 if held is HELD_START else 100e-9)
-        held = dict(settled[code]["held"])
-        _, ended = short_settled(corner, code, held, f"preset_trial_b{code:02d}")
+        run = settled[code] = settle_amplitude(corner, code, HELD_START, 200e-9)
+        first = dict(run["held"])
+        first_frequency, ended = short_settled(corner, code, first, f"preset_trial1_b{code:02d}")
+        second = dict(first)
         for node in HELD_RETURNS:
-            held[node] += across(settled[code]["held"], node) - across(ended, node)
-        settled[code]["preset"] = held
+            second[node] += across(run["held"], node) - across(ended, node)
+        second_frequency, _ = short_settled(corner, code, second, f"preset_trial2_b{code:02d}")
+        held = dict(second)
+        if second_frequency != first_frequency:
+            share = (run["frequency"] - second_frequency) / (second_frequency - first_frequency)
+            for node in HELD_RETURNS:
+                held[node] += share * (second[node] - first[node])
+        run["preset"] = held
     codes = sorted(settled)
     presets = {}
     for code in range(32):

@@ -9,12 +9,11 @@ from measure import edges, waveform
 
 # each band deck runs at the fast end, then steps vctrl to the slow end
 VCTRL_ENDS = (0.9, 0.3)
-# div16 leaves reset once the kick has built the swing; div2q's start puts its first fall 3 to
-# 4 ns later. vctrl steps on the second fall after STEP_AFTER, so that each end holds a whole
-# feedback period, and the run stops 200 steps after a low fb past STOP_AFTER, which
-# follows the third fall.
+# div16 leaves reset with fb high once the kick has built the swing; div2q's start puts its
+# first fall 3 to 4 ns later. vctrl steps on the second fall, so that each end holds a whole
+# feedback period, and the run stops 200 steps after the third fall or STOP_AFTER, whichever
+# is later, so that the second window has been read.
 RELEASE = 0.5e-9
-STEP_AFTER = 6.8e-9
 STOP_AFTER = 12.9e-9
 LIMIT = 16e-9
 # the varactor bias nodes follow a vctrl step within 1 ns, so the slow end is measured 3 ns on
@@ -68,17 +67,16 @@ xpfdload fb 0 cparasitic c=5f"""
 
 
 def divider_control(vdd):
-    return f"""stop when time > {STEP_AFTER:.4e} when v(fb) < {vdd / 2}
-tran {steps.STEP} {LIMIT:.4e}
-alter vstep dc = 1
-delete all
-stop when time > {STOP_AFTER:.4e} when v(fb) < {vdd / 2}
-resume
-delete all
-let more = length(time) + 200
-stop after $&more
-resume
-wrdata dividers.txt v(tankp,tankn) v(fb) v(vctrl) {' '.join(f"v(count{bit})" for bit in range(12))}"""
+    half = vdd / 2
+    waits = [f"v(fb) > {half}", f"v(fb) < {half}", f"v(fb) > {half}", f"v(fb) < {half}", f"time > {STOP_AFTER:.4e}"]
+    lines = [f"stop when v(fb) < {half}", f"tran {steps.STEP} {LIMIT:.4e}"]
+    for number, wait in enumerate(waits):
+        lines += ["delete all", f"stop when {wait}", "resume"]
+        if number == 1:
+            lines.append("alter vstep dc = 1")
+    lines += ["delete all", "let more = length(time) + 200", "stop after $&more", "resume"]
+    lines.append(f"wrdata dividers.txt v(tankp,tankn) v(fb) v(vctrl) {' '.join(f'v(count{bit})' for bit in range(12))}")
+    return "\n".join(lines)
 
 
 def tank_cycles(rises, times):
@@ -144,10 +142,10 @@ def band_deck(corner, code, held):
     time = table["time"]
     moved = np.nonzero(np.abs(table["vctrl"] - VCTRL_ENDS[0]) > 1e-3)[0]
     if len(moved) == 0:
-        raise spice.SimulationError(f"{name}: vctrl never stepped, so fb never fell after {STEP_AFTER * 1e9:.1f} ns")
+        raise spice.SimulationError(f"{name}: vctrl never stepped, so fb never fell twice")
     step = time[moved[0] - 1]
     rises = edges.crossings(time, table["tank"], 0.0, "rise")
-    spans = ((SETTLE, min(step, STEP_AFTER)), (step + SETTLE_AFTER_STEP, time[-1]))
+    spans = ((SETTLE, step), (step + SETTLE_AFTER_STEP, time[-1]))
     frequencies = [edges.frequency(rises[(rises > start) & (rises < end)]) for start, end in spans]
     feedback_rise = edges.crossings(time, table["fb"], corner.vdd / 2, "rise")
     feedback_fall = edges.crossings(time, table["fb"], corner.vdd / 2, "fall")
