@@ -122,6 +122,7 @@ def settle_amplitude(corner, code=16, held=None, stop=300e-9):
     decks that follow have div2q itself.
     """
     name = f"settle_b{code:02d}"
+    held = HELD_START if held is None else held
     end = stop - 1e-9
     names = [f"held{index}" for index in range(len(HELD_NODES))]
     body = core_deck(corner, code, VCTRL_MID, f"{stop:.4e}", "6p", held, divider=DIVIDER_INPUTS,
