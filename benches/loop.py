@@ -1,14 +1,9 @@
-"""Closed loop at one corner, in the two runs that stand in for a whole-transistor settling run.
-
-The whole PLL on transistors takes 10 to 15 CPU seconds a simulated ns here,
-over two hours a corner for a 600 ns settling run, so the loop settles with
-the oscillator and dividers as behavioural models fitted to this corner's
-short decks, and ten reference cycles of the whole PLL on transistors,
-started in lock with the same phase step, show the right count and a
-correction of the right sign.
-"""
+"""Closed loop at one corner: ten reference cycles of the whole PLL on transistors, and a
+600 ns settling run with the oscillator and dividers in the phase domain, both from the
+lock state found on the whole PLL, and the loop model against the ten cycles."""
 
 import os
+import resource
 import sys
 
 import numpy as np
@@ -16,44 +11,54 @@ import numpy as np
 from benches import spice, steps
 from measure import edges, waveform
 
-RUN_AFTER_STEP = 250e-9
+SETTLING = 600e-9
 TAIL = 2e-9
 TRANSISTOR_CYCLES = 10
+PRESET_TOLERANCE = 5e-3
+ZERO_CHARGE_AGREEMENT = 2e-12
 
 
-def settling_run(corner, state):
-    models = steps.fitted_models(corner, state)
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def preset_offset(time, vctrl, reference_edges, preset):
+    """vctrl at the first reference edge, less the voltage it was precharged to."""
+    time, vctrl = edges.check_waveform(time, vctrl)
+    if len(reference_edges) < 1:
+        raise ValueError("no reference edge")
+    first = reference_edges[0]
+    if not time[0] <= first <= time[-1]:
+        raise ValueError("the first reference edge is outside the waveform")
+    return float(np.interp(first, time, vctrl)) - preset
+
+
+def step_agreement(model_errors, transistor_errors, step):
+    """Largest difference, cycle by cycle, between two phase-error responses, in % of the step."""
+    model_errors = np.asarray(model_errors, dtype=float)
+    transistor_errors = np.asarray(transistor_errors, dtype=float)
+    if model_errors.ndim != 1 or model_errors.shape != transistor_errors.shape or len(model_errors) < 2:
+        raise ValueError("the two responses must be one-dimensional, equal in length and at least two cycles")
+    if not (np.all(np.isfinite(model_errors)) and np.all(np.isfinite(transistor_errors))):
+        raise ValueError("a phase error is not finite")
+    if not step > 0:
+        raise ValueError("the step must be positive")
+    return float(100 * np.max(np.abs(model_errors - transistor_errors)) / step)
+
+
+def loop_errors(corner, table, start):
+    time = table["time"]
+    reference = edges.crossings(time, table["ref"], corner.vdd / 2, "rise")
+    feedback = edges.crossings(time, table["fb"], corner.vdd / 2, "rise")
+    # a reference edge near the end may have its feedback edge past the end of the run
+    reference = reference[(reference > start) & (reference < time[-1] - 0.4e-9)]
+    return reference, feedback, edges.phase_errors(reference, feedback)
+
+
+def transistor_run(corner, state, failures):
     period = 1 / steps.REFERENCE_HZ
-
-    # feedback edges of the model path with the pump off
-    probes = ["v(ref)", "v(fb)", "v(vctrl)"]
-    spice.run(corner, "settling_align", steps.path_deck(corner, state["code"], state["vlock"], 20e-9, 0.5e-9,
-                                                         False, probes), models=models)
-    table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["ref", "fb", "vctrl"])
-    feedback = edges.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
-    reference = edges.crossings(table["time"], table["ref"], corner.vdd / 2, "rise")
-    aligned = steps.place_step({"feedback": feedback, "reference": reference[0], "delay": 0.5e-9})
-
-    stop = aligned["phase_step_at"] + RUN_AFTER_STEP + TAIL
-    spice.run(corner, "settling", steps.path_deck(corner, state["code"], state["vlock"], stop,
-                                                  aligned["reference_delay"], True, probes), models=models)
-    table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["ref", "fb", "vctrl"])
-    os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, "settling.txt"))
-    reference = edges.crossings(table["time"], table["ref"], corner.vdd / 2, "rise")
-    # a reference edge in the last ns may have its feedback edge past the end of the run
-    reference = reference[reference < table["time"][-1] - TAIL / 2]
-    feedback = edges.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
-    errors = edges.phase_errors(reference, feedback)
-    vctrl = np.interp(reference, table["time"], table["vctrl"])
-    np.savetxt(os.path.join(corner.folder, "phase_error.txt"),
-               np.column_stack([reference - aligned["phase_step_at"], errors, vctrl]),
-               header="time_after_step_s phase_error_s vctrl_v")
-    return errors, vctrl, edges.lock_error(reference, feedback)
-
-
-def transistor_run(corner, state):
-    period = 1 / steps.REFERENCE_HZ
-    stop = state["phase_step_at"] + TRANSISTOR_CYCLES * period + TAIL
+    stop = state["phase_step_at"] + (TRANSISTOR_CYCLES - 1) * period + 0.5e-9
     probes = ["v(xpll.tankp,xpll.tankn)", "v(xpll.ref)", "v(xpll.fb)", "v(vctrl)"]
     spice.run(corner, "transistors", steps.pll_deck(corner, state["code"], state["vlock"], state["filt"], stop,
                                                     state["reference_delay"], True, probes))
@@ -61,39 +66,97 @@ def transistor_run(corner, state):
     os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, "transistors.txt"))
     time = table["time"]
     tank = edges.crossings(time, table["tank"], 0.0, "rise")
-    feedback = edges.crossings(time, table["fb"], corner.vdd / 2, "rise")
-    reference = edges.crossings(time, table["ref"], corner.vdd / 2, "rise")
-    reference = reference[reference < time[-1] - TAIL / 2]
-    errors = edges.phase_errors(reference, feedback)
-    if len(errors) < TRANSISTOR_CYCLES:
-        raise spice.SimulationError(f"only {len(errors)} reference cycles in the transistor run")
-
-    counts = [int(np.sum((tank > early) & (tank <= late))) for early, late in zip(feedback[:-1], feedback[1:])]
+    reference, feedback, errors = loop_errors(corner, table, steps.RELEASE)
+    if len(errors) != TRANSISTOR_CYCLES:
+        raise spice.SimulationError(f"{len(errors)} reference cycles in the transistor run, not {TRANSISTOR_CYCLES}")
+    offset = preset_offset(time, table["vctrl"], reference, state["vlock"])
     vctrl = np.interp(reference, time, table["vctrl"])
-    print(f"loop: transistors, {len(errors)} reference cycles, VCO cycles a feedback period {counts}, "
-          f"phase error {errors[0] * 1e12:.1f} to {errors[-1] * 1e12:.1f} ps, "
-          f"vctrl {vctrl[0]:.4f} to {vctrl[-1]:.4f} V", file=sys.stderr)
+    np.savetxt(os.path.join(corner.folder, "transistor_errors.txt"),
+               np.column_stack([np.arange(len(errors)), reference - state["phase_step_at"], errors, vctrl]),
+               header="cycle time_after_step_s phase_error_s vctrl_v")
+
+    feedback = feedback[feedback > reference[0] - period / 2]
+    counts = [int(np.sum((tank > early) & (tank <= late))) for early, late in zip(feedback[:-1], feedback[1:])]
+    print(f"loop: transistors, phase error {' '.join(f'{error * 1e12:.1f}' for error in errors)} ps, "
+          f"VCO cycles a feedback period {counts}, vctrl {vctrl[0]:.4f} to {vctrl[-1]:.4f} V, "
+          f"{offset * 1e3:+.2f} mV from the preset at the first reference edge", file=sys.stderr)
+    if abs(offset) > PRESET_TOLERANCE:
+        failures.append(f"transistor run: vctrl {offset * 1e3:+.2f} mV from the preset at the first reference edge")
     if any(count != steps.DIVIDE for count in counts):
-        raise spice.SimulationError(f"feedback periods of {counts} VCO cycles, not {steps.DIVIDE}")
+        failures.append(f"transistor run: feedback periods of {counts} VCO cycles, not {steps.DIVIDE}")
     # feedback lags, so the pump must raise vctrl and the lag must shrink
     if not (errors[0] > 0 and vctrl[-1] > vctrl[0] and errors[-1] < errors[0]):
-        raise spice.SimulationError("the transistor loop did not correct the phase step in the right sense")
+        failures.append("transistor run: the phase step was not corrected in the right sense")
+    return errors
+
+
+def settling_run(corner, state, failures):
+    # first feedback edge of the phase-domain path, with no reference edge
+    probes = ["v(ref)", "v(fb)", "v(vctrl)"]
+    spice.run(corner, "settling_align", steps.phase_domain_deck(corner, state, steps.FREQUENCY_RUN, 1e-6,
+                                                                 False, probes))
+    table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["ref", "fb", "vctrl"])
+    feedback = edges.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
+    feedback = feedback[feedback > steps.RELEASE]
+    if len(feedback) < 1:
+        raise spice.SimulationError("no feedback edge from the phase-domain path")
+    buffer_delay = state["reference"] - steps.ALIGN_DELAY
+    aligned = steps.place_step({"feedback": feedback[0], "reference": steps.ALIGN_DELAY + buffer_delay,
+                                "delay": steps.ALIGN_DELAY})
+
+    stop = aligned["phase_step_at"] + SETTLING + TAIL
+    spice.run(corner, "settling", steps.phase_domain_deck(corner, state, stop, aligned["reference_delay"], True,
+                                                          probes))
+    table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["ref", "fb", "vctrl"])
+    os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, "settling.txt"))
+    reference, feedback, errors = loop_errors(corner, table, steps.RELEASE)
+    offset = preset_offset(table["time"], table["vctrl"], reference, state["vlock"])
+    vctrl = np.interp(reference, table["time"], table["vctrl"])
+    np.savetxt(os.path.join(corner.folder, "phase_error.txt"),
+               np.column_stack([reference - aligned["phase_step_at"], errors, vctrl]),
+               header="time_after_step_s phase_error_s vctrl_v")
+    lock_error = edges.lock_error(reference, feedback)
+    print(f"loop: settling run, phase-domain oscillator and dividers, first errors "
+          f"{' '.join(f'{error * 1e12:.1f}' for error in errors[:TRANSISTOR_CYCLES])} ps, "
+          f"last 16 within {lock_error * 1e12:.2f} ps, mean {np.mean(errors[-16:]) * 1e12:+.2f} ps, "
+          f"vctrl {vctrl[0]:.4f} to {vctrl[-1]:.4f} V, "
+          f"{offset * 1e3:+.2f} mV from the preset at the first reference edge", file=sys.stderr)
+    if abs(offset) > PRESET_TOLERANCE:
+        failures.append(f"settling run: vctrl {offset * 1e3:+.2f} mV from the preset at the first reference edge")
+    return errors, lock_error
 
 
 def main():
     corner = spice.Corner()
+    failures = []
+    spent = {}
+    mark = cpu_seconds()
+
+    def took(step):
+        nonlocal mark
+        now = cpu_seconds()
+        spent[step] = now - mark
+        mark = now
+
     state = steps.start(corner)
+    took("start")
     print("loop: " + steps.describe(state), file=sys.stderr)
-    transistor_run(corner, state)
-    errors, vctrl, lock_error = settling_run(corner, state)
-    print(f"loop: settling run with behavioural oscillator and dividers, first error {errors[0] * 1e12:.1f} ps, "
-          f"vctrl {vctrl[0]:.4f} to {vctrl[-1]:.4f} V", file=sys.stderr)
+    transistor_errors = transistor_run(corner, state, failures)
+    took("transistors")
+    settling_errors, lock_error = settling_run(corner, state, failures)
+    took("settling")
+
+    print("loop: CPU seconds " + ", ".join(f"{step} {seconds:.0f}" for step, seconds in spent.items())
+          + f", total {sum(spent.values()):.0f}", file=sys.stderr)
     print(f"lock_error_ps = {lock_error * 1e12:.3f}")
+    for failure in failures:
+        print(f"loop: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (spice.SimulationError, ValueError, OSError) as failure:
         print(f"loop: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -14,10 +14,18 @@ DIVIDE = 32
 TARGET_HZ = REFERENCE_HZ * DIVIDE
 STEP = "2.5p"
 VCTRL_MID = 0.6
-# 2 MHz off drifts the phase by 1 ps a reference cycle, about a fifth of the loop's correction of a 100 ps step at tt
-LOCK_OFFSET_HZ = 2e6
-WHOLE_PLL_RUNS = 3
+VCTRL_RANGE = (0.3, 0.9)
 RELEASE = 1e-9
+PHASE_STEP = 100e-12
+ALIGN_DELAY = 0.5e-9
+
+# whole-PLL runs with vctrl held, frequency measured after the kick has settled
+FREQUENCY_RUN = 10e-9
+FREQUENCY_FROM = 4e-9
+WHOLE_PLL_RUNS = 3
+# nominal local gain, for the first two steps only
+GAIN_GUESS = 140e6
+GAIN_SPAN = 0.05
 
 
 def band_sources(code, vdd):
@@ -159,11 +167,12 @@ wrdata pll.txt {' '.join(probes)}
 """
 
 
-def pll_deck(corner, code, vlock, filt, stop, reference_delay, pump, probes, step=STEP):
-    """The whole PLL on transistors, precharged to vlock, outputs loaded.
+def pll_deck(corner, code, vlock, filt, stop, reference_delay, pump, probes, step=STEP, held=False):
+    """The whole PLL on transistors, precharged to vlock (or held there by a source), outputs loaded.
 
-    The reference source stays low until reference_delay, and div16 is held in
-    reset until RELEASE, so the detector sees no edge before both run.
+    The reference source stays low until reference_delay, and div16 and the
+    detector are held in reset until RELEASE, so the detector sees no edge
+    before both run.
     """
     vdd = corner.vdd
     period = 1 / REFERENCE_HZ
@@ -173,6 +182,12 @@ def pll_deck(corner, code, vlock, filt, stop, reference_delay, pump, probes, ste
     loads = "\n".join(f"xpin{pin} {pin} 0 cparasitic c=40f" for pin in ("iop", "ion", "qop", "qon"))
     counts = " ".join(f"count{bit}" for bit in range(11, -1, -1))
     count_loads = "\n".join(f"xlc{bit} count{bit} 0 cparasitic c=5f" for bit in range(12))
+    if held:
+        control = f"vhold vctrl 0 {vlock:.6f}"
+        precharge = ""
+    else:
+        control = ""
+        precharge = f"v(vctrl)={vlock:.6f} v(xpll.xlf.mid)={vlock:.6f} "
     return f"""
 .options method=trap klu
 vdd vdd 0 {vdd}
@@ -184,6 +199,7 @@ vvcoen vco_en 0 {vdd}
 vdiven div_en 0 {vdd}
 {enable}
 vpreset cp_preset 0 0
+{control}
 * reset through the operating point, where the tspc stages have no state
 vrstn fb_rstn 0 pwl(0 0 {RELEASE:.3e} 0 {RELEASE + 50e-12:.3e} {vdd})
 vgate cnt_gate 0 0
@@ -194,31 +210,61 @@ xpll vdd 0 ref_in ref_en pd vco_en div_en cp_en cp_preset band4 band3 band2 band
 {loads}
 xlclk clk 0 cparasitic c=20f
 {count_loads}
-.ic v(vctrl)={vlock:.5f} v(xpll.xlf.mid)={vlock:.5f} v(xpll.xaac.filt)={filt[0]:.5f} v(xpll.xaac.ref)={filt[1]:.5f} {tank_kick('xpll.')}
+.ic {precharge}v(xpll.xaac.filt)={filt[0]:.5f} v(xpll.xaac.ref)={filt[1]:.5f} {tank_kick('xpll.')}
 {transient(step, stop, probes)}"""
 
 
-def align(corner, code, vlock, filt, name):
-    """Runs the whole PLL with the pump off and finds its frequency and feedback edges."""
+def frequency_run(corner, code, vctrl, filt, name):
+    """The whole PLL with vctrl held by a source: its frequency and first edges after release.
+
+    The pump is off. With the detector running, a disabled pump still moves a
+    floating vctrl by tens of mV at each feedback edge, so vctrl is held.
+    """
     probes = ["v(xpll.tankp,xpll.tankn)", "v(xpll.ref)", "v(xpll.fb)"]
-    delay = 0.5e-9
-    spice.run(corner, name, pll_deck(corner, code, vlock, filt, 20e-9, delay, False, probes))
+    spice.run(corner, name, pll_deck(corner, code, vctrl, filt, FREQUENCY_RUN, ALIGN_DELAY, False, probes,
+                                     held=True))
     table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["tank", "ref", "fb"])
     os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, name + ".txt"))
     rising = edges.crossings(table["time"], table["tank"], 0.0, "rise")
-    frequency = edges.frequency(rising[rising > 3e-9])
+    middle = 0.5 * (FREQUENCY_FROM + FREQUENCY_RUN)
+    early = edges.frequency(rising[(rising > FREQUENCY_FROM) & (rising < middle)])
+    late = edges.frequency(rising[rising > middle])
     feedback = edges.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
     reference = edges.crossings(table["time"], table["ref"], corner.vdd / 2, "rise")
-    if len(feedback) < 3 or len(reference) < 1:
-        raise spice.SimulationError("the dividers or the reference buffer gave too few edges in 20 ns")
-    return place_step({"vlock": vlock, "frequency": frequency, "feedback": feedback,
-                       "reference": reference[0], "delay": delay})
+    feedback = feedback[feedback > RELEASE]
+    if len(feedback) < 1 or len(reference) < 1:
+        raise spice.SimulationError(f"{name}: no feedback edge after release or no reference edge")
+    return {"vctrl": vctrl, "frequency": edges.frequency(rising[rising > FREQUENCY_FROM]),
+            "early": early, "late": late, "feedback": feedback[0], "reference": reference[0]}
+
+
+def lock_law(runs):
+    """Lock voltage, gain and first feedback edge there, from the last two whole-PLL runs."""
+    first, second = runs[-2], runs[-1]
+    span = second["vctrl"] - first["vctrl"]
+    if span == 0:
+        raise ValueError("two runs at one vctrl give no gain")
+    gain = (second["frequency"] - first["frequency"]) / span
+    if not gain > 0:
+        raise ValueError(f"the whole PLL's oscillator gain is not positive ({gain:.3g} Hz/V)")
+    vlock = first["vctrl"] + (TARGET_HZ - first["frequency"]) / gain
+    share = (vlock - first["vctrl"]) / span
+    feedback = first["feedback"] + share * (second["feedback"] - first["feedback"])
+    return vlock, gain, feedback
+
+
+def next_vctrl(run, gain=GAIN_GUESS):
+    # a Newton step, but never closer than the span that resolves the gain
+    step = (TARGET_HZ - run["frequency"]) / gain
+    if abs(step) < GAIN_SPAN:
+        step = math.copysign(GAIN_SPAN, step)
+    return min(max(run["vctrl"] + step, VCTRL_RANGE[0]), VCTRL_RANGE[1])
 
 
 def place_step(aligned):
     # the first reference edge 100 ps ahead of the first feedback edge after release
-    first = aligned["feedback"][0]
-    aligned["reference_delay"] = aligned["delay"] + (first - 100e-12 - aligned["reference"])
+    first = aligned["feedback"]
+    aligned["reference_delay"] = aligned["delay"] + (first - PHASE_STEP - aligned["reference"])
     aligned["phase_step_at"] = first
     if aligned["reference_delay"] <= 0:
         raise spice.SimulationError("the first feedback edge comes too early to place the phase step")
@@ -226,92 +272,69 @@ def place_step(aligned):
 
 
 def start(corner):
-    """Band, lock voltage and edge timing for a 250 MHz reference at this corner."""
+    """Band, lock voltage, gain and edge timing for a 250 MHz reference at this corner, on the whole PLL."""
     settled = settle_amplitude(corner)
     code, searched = search_band(corner, settled["held"])
-    vlock, gain = lock_voltage(corner, code, settled["held"])
 
-    # The whole PLL runs some MHz off the short decks, so its lock voltage is
-    # found on the whole PLL itself: a step by the short decks' gain, then
-    # secant steps on the whole PLL's own gain.
-    runs = [align(corner, code, vlock, settled["held"], "align_short_decks")]
-    while abs(runs[-1]["frequency"] - TARGET_HZ) > LOCK_OFFSET_HZ:
-        if len(runs) == WHOLE_PLL_RUNS:
-            raise spice.SimulationError(f"the whole PLL runs at {runs[-1]['frequency'] / 1e9:.5f} GHz at "
-                                        f"{runs[-1]['vlock']:.4f} V after {len(runs)} runs")
-        if len(runs) > 1:
-            gain = whole_pll_gain(runs)
-        vlock = runs[-1]["vlock"] + (TARGET_HZ - runs[-1]["frequency"]) / gain
-        if not 0.3 <= vlock <= 0.9:
-            raise spice.SimulationError(f"band {code}: whole-PLL lock voltage {vlock:.3f} V is outside 0.3 to 0.9 V")
-        runs.append(align(corner, code, vlock, settled["held"], f"align_{len(runs)}"))
-    gain_from = "short decks"
-    if len(runs) > 1:
-        gain, gain_from = whole_pll_gain(runs), "whole PLL"
-    aligned = runs[-1]
-    aligned.update(code=code, gain=gain, gain_from=gain_from, filt=settled["held"], searched=searched,
-                   short_deck_vlock=runs[0]["vlock"], short_deck_frequency=runs[0]["frequency"])
-    return aligned
+    # Two runs bracket the lock voltage from the band's frequency at mid-supply;
+    # a third only when the second lands far from it.
+    vctrl = min(max(corner.vdd / 2 + (TARGET_HZ - searched[code]) / GAIN_GUESS, VCTRL_RANGE[0]), VCTRL_RANGE[1])
+    runs = [frequency_run(corner, code, vctrl, settled["held"], "frequency_1")]
+    runs.append(frequency_run(corner, code, next_vctrl(runs[0]), settled["held"], "frequency_2"))
+    vlock, gain, feedback = lock_law(runs)
+    nearest = min(abs(vlock - run["vctrl"]) for run in runs)
+    if nearest > GAIN_SPAN / 2 and len(runs) < WHOLE_PLL_RUNS:
+        runs.append(frequency_run(corner, code, next_vctrl(runs[-1], gain), settled["held"], "frequency_3"))
+        vlock, gain, feedback = lock_law(runs)
+    if not VCTRL_RANGE[0] <= vlock <= VCTRL_RANGE[1]:
+        raise spice.SimulationError(f"band {code}: whole-PLL lock voltage {vlock:.3f} V is outside 0.3 to 0.9 V")
 
-
-def whole_pll_gain(runs):
-    gain = (runs[-1]["frequency"] - runs[-2]["frequency"]) / (runs[-1]["vlock"] - runs[-2]["vlock"])
-    if gain <= 0:
-        raise spice.SimulationError(f"the whole PLL's oscillator gain is not positive ({gain:.3g} Hz/V)")
-    return gain
+    reference = float(np.mean([run["reference"] for run in runs]))
+    state = place_step({"feedback": feedback, "reference": reference, "delay": ALIGN_DELAY})
+    state.update(code=code, vlock=vlock, gain=gain, frequency=TARGET_HZ, runs=runs, filt=settled["held"],
+                 searched=searched, mid_frequency=searched[code], vdd=corner.vdd)
+    return state
 
 
 def describe(state):
-    return (f"band {state['code']}, gain {state['gain'] / 1e6:.1f} MHz/V from the {state['gain_from']}, "
-            f"whole PLL at {state['short_deck_frequency'] / 1e9:.5f} GHz at the short decks' lock voltage "
-            f"{state['short_deck_vlock']:.4f} V, lock voltage {state['vlock']:.4f} V, "
-            f"frequency there in the whole PLL {state['frequency'] / 1e9:.5f} GHz, "
+    runs = ", ".join(f"{run['frequency'] / 1e9:.5f} GHz at {run['vctrl']:.4f} V "
+                     f"({run['early'] / 1e9:.5f} then {run['late'] / 1e9:.5f})" for run in state["runs"])
+    return (f"band {state['code']} ({state['mid_frequency'] / 1e9:.5f} GHz at vdd/2 = {state['vdd'] / 2:.3f} V "
+            f"in the short decks), whole PLL {runs}, lock voltage {state['vlock']:.4f} V, "
+            f"gain there {state['gain'] / 1e6:.1f} MHz/V, "
             f"held amplitude nodes {state['filt'][0]:.4f} and {state['filt'][1]:.4f} V")
 
 
-def fitted_models(corner, state):
-    """Behavioural oscillator fitted to the whole PLL's lock voltage and gain at this corner, with the
-    band step of the short decks, and the divider models."""
-    searched = state["searched"]
-    codes = sorted(searched)
-    step = (searched[codes[0]] - searched[codes[-1]]) / (codes[-1] - codes[0])
-    at_mid = TARGET_HZ + state["gain"] * (VCTRL_MID - state["vlock"])
-    with open(spice.model_file("vco")) as handle:
-        text = handle.read()
-    law = f"+ ftop={at_mid + state['code'] * step:.6e} fstep={step:.6e} kvco={state['gain']:.6e}"
-    fitted = re.sub(r"^\+ ftop=\S+ fstep=\S+ kvco=\S+", law, text, count=1, flags=re.MULTILINE)
-    if fitted == text:
-        raise spice.SimulationError("the behavioural oscillator has no frequency law to fit")
-    path = os.path.join(corner.folder, "vco_fitted.spice")
-    with open(path, "w") as handle:
-        handle.write(fitted)
-    return {"vco": path, "div2q": spice.model_file("div2q"), "div16": spice.model_file("div16")}
+def fitted_models(state):
+    """The whole PLL's frequency law in the chosen band near the lock voltage."""
+    if not (state["gain"] > 0 and math.isfinite(state["frequency"]) and 0.3 <= state["vlock"] <= 0.9):
+        raise spice.SimulationError("no whole-PLL frequency law to fit the phase-domain oscillator to")
+    return {"fzero": state["frequency"], "vzero": state["vlock"], "kvco": state["gain"]}
 
 
-def path_deck(corner, code, vlock, stop, reference_delay, pump, probes):
-    """The loop's own path: reference buffer, detector, pump and filter on transistors,
-    with the behavioural oscillator and dividers."""
+def phase_domain_deck(corner, state, stop, reference_delay, pump, probes, step="10p"):
+    """Reference buffer, detector, pump and filter on transistors, fed by the oscillator and
+    dividers in the phase domain, whose feedback leaves through div16's last stage on transistors."""
     vdd = corner.vdd
     period = 1 / REFERENCE_HZ
     edge = 100e-12
+    law = fitted_models(state)
     return f"""
+.include {os.path.join(spice.ROOT, 'behavioural', 'feedback.spice')}
 .options method=trap
 vdd vdd 0 {vdd}
 vsource source 0 pulse(0 {vdd} {reference_delay:.6e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})
 rsource source ref_in 50
 vrefen ref_en 0 {vdd}
-ven en 0 {vdd}
 vcpen cp_en 0 {vdd if pump else 0}
 vpreset cp_preset 0 0
-{band_sources(code, vdd)}
+vrstn fb_rstn 0 pwl(0 0 {RELEASE:.3e} 0 {RELEASE + 50e-12:.3e} {vdd})
 xrefbuf vdd 0 ref_in ref_en ref clk refbuf
 xpfd vdd 0 ref fb fb_rstn up upb dn dnb pfd
 xcp vdd 0 cp_en cp_preset up upb dn dnb vctrl cp
 xlf vdd 0 vctrl lf
-xvco vdd 0 vtail vctrl band4 band3 band2 band1 band0 en tankp tankn vco
-xdiv2q vdd 0 ib en tankp tankn i ib_ q qb ck0 ck90 ck180 ck270 div2q
-vrstn fb_rstn 0 pwl(0 0 {RELEASE:.3e} 0 {RELEASE + 50e-12:.3e} {vdd})
-xdiv16 vdd 0 ck0 fb_rstn fb div16
+xfeedback vdd 0 vctrl fb_rstn fb phase_feedback fzero={law['fzero']:.9e} vzero={law['vzero']:.6f}
++ kvco={law['kvco']:.6e} fnominal={TARGET_HZ:.9e} release={RELEASE + 25e-12:.4e}
 xwvctrl vctrl 0 cparasitic c=20f
 xwref ref 0 cparasitic c=10f
 xwfb fb 0 cparasitic c=10f
@@ -320,5 +343,5 @@ xwupb upb 0 cparasitic c=5f
 xwdn dn 0 cparasitic c=5f
 xwdnb dnb 0 cparasitic c=5f
 xlclk clk 0 cparasitic c=20f
-.ic v(vctrl)={vlock:.5f} v(xlf.mid)={vlock:.5f}
-{transient(STEP, stop, probes)}"""
+.ic v(vctrl)={state['vlock']:.5f} v(xlf.mid)={state['vlock']:.5f}
+{transient(step, stop, probes)}"""
