@@ -17,8 +17,9 @@ def main():
     # A loop within a band step of lock draws within a few uA of one in lock,
     # so the band search and the alignment are left out.
     print(f"power: band {BAND} preset, vctrl precharged to vdd/2 = {vctrl:.3f} V, pump and reference running, "
-          f"no band search or alignment, held amplitude nodes {settled['held'][0]:.4f} and "
-          f"{settled['held'][1]:.4f} V, mean over {WINDOW * 1e9:.0f} ns from {WINDOW_START * 1e9:.0f} ns",
+          f"no band search or alignment, held amplitude nodes "
+          + ", ".join(f"{node} {value:.4f} V" for node, value in settled["held"].items())
+          + f", mean over {WINDOW * 1e9:.0f} ns from {WINDOW_START * 1e9:.0f} ns",
           file=sys.stderr)
     body = steps.pll_deck(corner, BAND, vctrl, settled["held"], WINDOW_START + WINDOW, steps.ALIGN_DELAY, True,
                           ["i(vdd)"])
