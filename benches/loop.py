@@ -11,11 +11,23 @@ import numpy as np
 from benches import spice, steps
 from measure import edges, waveform
 
-SETTLING = 600e-9
+SETTLING = 400e-9
 TAIL = 2e-9
 TRANSISTOR_CYCLES = 10
 PRESET_TOLERANCE = 5e-3
 ZERO_CHARGE_AGREEMENT = 2e-12
+# span of the model's tuning table about the lock voltage, wider than the step moves vctrl
+TUNING_SPAN = 0.2
+
+# the stand-in's feedback path, and div16 on transistors clocked as by div2q, for the pump's pulsed deck
+STAND_IN_FEEDBACK = """.include {path}
+vfbrstn fbrstn 0 pwl(0 0 0.3n 0 0.35n {{vdd}})
+xfeedback vdd 0 vctrl fbrstn fb phase_feedback fzero={fzero:.9e} vzero={vzero:.6f} kvco={kvco:.6e}
++ fnominal={fnominal:.9e} release=0.325n"""
+DIVIDER_FEEDBACK = """vck0 ck0 0 pulse(0 {vdd} 0.2n 20p 20p 105p 250p)
+vfbrstn fbrstn 0 pwl(0 0 0.3n 0 0.35n {vdd})
+xdiv16 vdd 0 ck0 fbrstn fb div16
+xwck0 ck0 0 cparasitic c=4f"""
 
 
 def cpu_seconds():
@@ -66,7 +78,7 @@ def transistor_run(corner, state, failures):
     os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, "transistors.txt"))
     time = table["time"]
     tank = edges.crossings(time, table["tank"], 0.0, "rise")
-    reference, feedback, errors = loop_errors(corner, table, steps.RELEASE)
+    reference, feedback, errors = loop_errors(corner, table, steps.PLL_RELEASE)
     if len(errors) != TRANSISTOR_CYCLES:
         raise spice.SimulationError(f"{len(errors)} reference cycles in the transistor run, not {TRANSISTOR_CYCLES}")
     offset = preset_offset(time, table["vctrl"], reference, state["vlock"])
@@ -126,6 +138,90 @@ def settling_run(corner, state, failures):
     return errors, lock_error
 
 
+def zero_charge(corner, state, failures):
+    """Zero-charge phase at the lock voltage with the stand-in's feedback edge and with div16's own."""
+    from benches import pump
+
+    law = steps.fitted_models(state)
+    stand_in = STAND_IN_FEEDBACK.format(path=os.path.join(spice.ROOT, "behavioural", "feedback.spice"),
+                                        fnominal=steps.TARGET_HZ, **law)
+    stand_in_phase = pump.zero_charge_phase(corner, "zero_charge_stand_in", state["vlock"], stand_in)
+    aligned = pump.align(corner, "zero_charge_divider_align", DIVIDER_FEEDBACK)
+    divider = pump.pulsed(corner, "zero_charge_divider", state["vlock"], DIVIDER_FEEDBACK, aligned)
+    print(f"loop: zero-charge phase at {state['vlock']:.4f} V, {stand_in_phase * 1e12:+.2f} ps with the "
+          f"stand-in's feedback edge, {divider['offset'] * 1e12:+.2f} ps with div16's, pulsed gain "
+          f"{divider['gain'] * 1e3:.4f} fC/ps, reset pulse {divider['reset'] * 1e12:.1f} ps", file=sys.stderr)
+    if abs(stand_in_phase - divider["offset"]) > ZERO_CHARGE_AGREEMENT:
+        failures.append(f"zero-charge phases of the stand-in and div16 differ by "
+                        f"{(stand_in_phase - divider['offset']) * 1e12:+.2f} ps")
+    return divider, pump.currents(corner), pump.VCTRL
+
+
+def filter_values(corner):
+    """R1, C1 and C2 of the filter at this corner, from its admittance at 1 kHz and 1 GHz."""
+    body = f"""
+vdd vdd 0 {corner.vdd}
+xlf vdd 0 vctrl lf
+iac 0 vctrl dc 0 ac 1
+rdc vctrl 0 1e15
+.control
+set num_threads=1
+set wr_singlescale
+set numdgt=12
+ac dec 1 1e3 1e9
+wrdata filter.txt real(v(vctrl)) imag(v(vctrl))
+.endc
+"""
+    spice.run(corner, "filter", body)
+    table = np.loadtxt(os.path.join(corner.folder, "filter.txt"), ndmin=2)
+    return filter_from_admittance(table[:, 0], 1 / (table[:, 1] + 1j * table[:, 2]))
+
+
+def filter_from_admittance(frequencies, admittances):
+    """R1 in series with C1, C2 across, from admittances at a frequency well below the zero and one far above."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    admittances = np.asarray(admittances, dtype=complex)
+    if len(frequencies) < 2 or frequencies.shape != admittances.shape or not np.all(np.isfinite(admittances)):
+        raise ValueError("too few or garbled admittance points")
+    low, high = np.argmin(frequencies), np.argmax(frequencies)
+    r1 = 1 / admittances[high].real
+    c2 = admittances[high].imag / (2 * np.pi * frequencies[high])
+    c1 = admittances[low].imag / (2 * np.pi * frequencies[low]) - c2
+    if not (r1 > 0 and c1 > 0 and c2 > 0):
+        raise ValueError("the admittance does not fit R1 and C1 in series with C2 across")
+    return float(r1), float(c1), float(c2)
+
+
+def model_step(corner, state, transistor_errors, pulsed, currents, pump_vctrl):
+    """The loop model from the same lock state and phase step as the ten transistor cycles."""
+    import model
+    from model.step import step_response
+
+    r1, c1, c2 = filter_values(corner)
+    count = len(pump_vctrl)
+    pump = model.Pump(vctrl_v=np.array(pump_vctrl), up_a=np.array(currents["up"]), down_a=np.array(currents["down"]),
+                      offset_s=np.full(count, pulsed["offset"]), gain_c_per_s=np.full(count, pulsed["gain"]),
+                      reset_pulse_s=pulsed["reset"], standby_leak_a=0.0)
+    vctrl = state["vlock"] + np.array([-TUNING_SPAN, 0.0, TUNING_SPAN])
+    tuning = {state["code"]: (vctrl, steps.TARGET_HZ + state["gain"] * (vctrl - state["vlock"]))}
+    parameters = model.Parameters(vdd=corner.vdd, divide=steps.DIVIDE, r1_ohm=r1, c1_f=c1, c2_f=c2,
+                                  preset_v=corner.vdd / 2, preset_ohm=10e3, pump=pump, tuning=tuning,
+                                  bias_delay_s=0.0, oscillator_delay_s=0.0, amplitude_tau_s=0.0,
+                                  amplitude_shift_hz=0.0)
+
+    # the model's first error is its zero-charge phase plus the step, the transistors' is the placed step
+    step = transistor_errors[0] - pulsed["offset"]
+    response = step_response(parameters, state["code"], steps.REFERENCE_HZ, step, edges=len(transistor_errors),
+                             vctrl=state["vlock"])
+    agreement = step_agreement(response.errors_s, transistor_errors, steps.PHASE_STEP)
+    np.savetxt(os.path.join(corner.folder, "model_errors.txt"),
+               np.column_stack([np.arange(len(transistor_errors)), response.errors_s, transistor_errors]),
+               header="cycle model_error_s transistor_error_s")
+    print(f"loop: model, R1 {r1 / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, phase error "
+          f"{' '.join(f'{error * 1e12:.1f}' for error in response.errors_s)} ps", file=sys.stderr)
+    return agreement
+
+
 def main():
     corner = spice.Corner()
     failures = []
@@ -145,10 +241,15 @@ def main():
     took("transistors")
     settling_errors, lock_error = settling_run(corner, state, failures)
     took("settling")
+    pulsed, currents, pump_vctrl = zero_charge(corner, state, failures)
+    took("zero-charge")
+    agreement = model_step(corner, state, transistor_errors, pulsed, currents, pump_vctrl)
+    took("model")
 
     print("loop: CPU seconds " + ", ".join(f"{step} {seconds:.0f}" for step, seconds in spent.items())
           + f", total {sum(spent.values()):.0f}", file=sys.stderr)
     print(f"lock_error_ps = {lock_error * 1e12:.3f}")
+    print(f"step_agreement_pct = {agreement:.2f}")
     for failure in failures:
         print(f"loop: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -5,23 +5,36 @@ from benches import spice, steps
 from measure import supply, waveform
 
 BAND = 16
-WINDOW_START = 8e-9
+SETTLE = 100e-9
+WINDOW_START = 10e-9
 WINDOW = 16e-9
+
+
+def held_nodes(corner, vctrl):
+    """Held amplitude-loop nodes after SETTLE of the core at the preset band; the supply current
+    needs them no closer to settled than that."""
+    at = f"{(SETTLE - 1e-9) * 1e9:.0f}n"
+    names = [f"held{index}" for index in range(len(steps.HELD_NODES))]
+    measures = "\n".join(f"meas tran {name} find v({node}) at={at}" for name, node in zip(names, steps.HELD_NODES))
+    body = steps.core_deck(corner, BAND, vctrl, f"{SETTLE * 1e9:.0f}n", "6p", divider=steps.DIVIDER_INPUTS,
+                           control=f"{measures}\nprint {' '.join(names)}")
+    found = spice.run(corner, "held", body, names)
+    return {node: found[name] for name, node in zip(names, steps.HELD_NODES)}
 
 
 def main():
     corner = spice.Corner()
-    settled = steps.settle_amplitude(corner, BAND)
     vctrl = corner.vdd / 2
+    held = held_nodes(corner, vctrl)
 
-    # A loop within a band step of lock draws within a few uA of one in lock,
-    # so the band search and the alignment are left out.
+    # The supply power of a loop within one band step of lock differs little from that of a
+    # locked loop, so the band search and the alignment are left out.
     print(f"power: band {BAND} preset, vctrl precharged to vdd/2 = {vctrl:.3f} V, pump and reference running, "
           f"no band search or alignment, held amplitude nodes "
-          + ", ".join(f"{node} {value:.4f} V" for node, value in settled["held"].items())
+          + ", ".join(f"{node} {value:.4f} V" for node, value in held.items())
           + f", mean over {WINDOW * 1e9:.0f} ns from {WINDOW_START * 1e9:.0f} ns",
           file=sys.stderr)
-    body = steps.pll_deck(corner, BAND, vctrl, settled["held"], WINDOW_START + WINDOW, steps.ALIGN_DELAY, True,
+    body = steps.pll_deck(corner, BAND, vctrl, held, WINDOW_START + WINDOW, steps.ALIGN_DELAY, True,
                           ["i(vdd)"])
     spice.run(corner, "power", body)
     table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["current"])

@@ -19,9 +19,11 @@ RELEASE = 1e-9
 PHASE_STEP = 100e-12
 ALIGN_DELAY = 0.5e-9
 
-# whole-PLL runs with vctrl held, frequency measured after the kick has settled
-FREQUENCY_RUN = 10e-9
-FREQUENCY_FROM = 4e-9
+# The whole PLL's amplitude and frequency settle about 6 ns after the kick, so its dividers
+# and detector are released then, and its frequency is measured from then on.
+PLL_RELEASE = 6e-9
+FREQUENCY_FROM = PLL_RELEASE
+FREQUENCY_RUN = PLL_RELEASE + 6e-9
 WHOLE_PLL_RUNS = 3
 # nominal local gain, for the first two steps only
 GAIN_GUESS = 140e6
@@ -186,7 +188,7 @@ def pll_deck(corner, code, vlock, filt, stop, reference_delay, pump, probes, ste
     """The whole PLL on transistors, precharged to vlock (or held there by a source), outputs loaded.
 
     The reference source stays low until reference_delay, and div16 and the
-    detector are held in reset until RELEASE, so the detector sees no edge
+    detector are held in reset until PLL_RELEASE, so the detector sees no edge
     before both run.
     """
     vdd = corner.vdd
@@ -215,8 +217,8 @@ vdiven div_en 0 {vdd}
 {enable}
 vpreset cp_preset 0 0
 {control}
-* reset through the operating point, where the tspc stages have no state
-vrstn fb_rstn 0 pwl(0 0 {RELEASE:.3e} 0 {RELEASE + 50e-12:.3e} {vdd})
+* reset through the operating point, where the tspc stages have no state, and the start-up
+vrstn fb_rstn 0 pwl(0 0 {PLL_RELEASE:.3e} 0 {PLL_RELEASE + 50e-12:.3e} {vdd})
 vgate cnt_gate 0 0
 vclr cnt_clr 0 0
 {band_sources(code, vdd)}
@@ -226,8 +228,15 @@ xpll vdd 0 ref_in ref_en pd vco_en div_en cp_en cp_preset band4 band3 band2 band
 xlclk clk 0 cparasitic c=20f
 {count_loads}
 {tank_kick('xpll.')}
-.ic {precharge}{preset(filt, 'xpll.')}
+.ic {precharge}{preset(filt, 'xpll.')} {preset(rectifier(filt), 'xpll.')}
 {transient(step, stop, probes)}"""
+
+
+def rectifier(held):
+    # With no DC current through the rectifier's filter resistor, the rectifier node and the
+    # switch node sit at the held voltage. Left to the operating point, they start low and pull
+    # the held node down by about 10 mV, which takes tens of ns to recover.
+    return {node: held["xaac.filt"] for node in ("xaac.rect", "xaac.mid")}
 
 
 def frequency_run(corner, code, vctrl, filt, name):
@@ -247,7 +256,7 @@ def frequency_run(corner, code, vctrl, filt, name):
     late = edges.frequency(rising[rising > middle])
     feedback = edges.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
     reference = edges.crossings(table["time"], table["ref"], corner.vdd / 2, "rise")
-    feedback = feedback[feedback > RELEASE]
+    feedback = feedback[feedback > PLL_RELEASE]
     if len(feedback) < 1 or len(reference) < 1:
         raise spice.SimulationError(f"{name}: no feedback edge after release or no reference edge")
     return {"vctrl": vctrl, "frequency": edges.frequency(rising[rising > FREQUENCY_FROM]),
