@@ -7,11 +7,13 @@ LOOP_RUN := build/signoff/overquadclock.sim.loop/spec/loop/tt
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# closed loop at tt, and the lock-transient plot of its settling run
+# closed loop at tt, and plots of its runs
 loop: setup
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m plots.lock $(LOOP_RUN) doc/lock_transient.png \
 		--label "loop bench at tt, settling run (signoff sim loop --corner tt)"
+	$(PYTHON) -m plots.phase_error $(LOOP_RUN) doc/phase_error.png \
+		--label "loop bench at tt, both runs (signoff sim loop --corner tt)"
 
 test: setup unit signoff pending
 

@@ -5,9 +5,9 @@ from benches import spice, steps
 from measure import supply, waveform
 
 BAND = 16
-SETTLE = 100e-9
-WINDOW_START = 10e-9
-WINDOW = 16e-9
+SETTLE = 60e-9
+WINDOW_START = 7e-9
+WINDOW = 12e-9
 
 
 def held_nodes(corner, vctrl):

@@ -140,13 +140,13 @@ def core_frequency(corner, code, vctrl, filt):
     return tank_frequency(corner, name, 2e-9)[0]
 
 
-def search_band(corner, filt):
+def search_band(corner, filt, vctrl=VCTRL_MID):
     """The band the logic's search would choose, at vctrl held at mid-supply."""
     measured = {}
 
     def frequency(code):
         if code not in measured:
-            measured[code] = core_frequency(corner, code, VCTRL_MID, filt)
+            measured[code] = core_frequency(corner, code, vctrl, filt)
         return measured[code]
 
     code = 0
@@ -228,15 +228,29 @@ xpll vdd 0 ref_in ref_en pd vco_en div_en cp_en cp_preset band4 band3 band2 band
 xlclk clk 0 cparasitic c=20f
 {count_loads}
 {tank_kick('xpll.')}
-.ic {precharge}{preset(filt, 'xpll.')} {preset(rectifier(filt), 'xpll.')}
+.ic {precharge}{preset(filt, 'xpll.')}
 {transient(step, stop, probes)}"""
 
 
-def rectifier(held):
-    # With no DC current through the rectifier's filter resistor, the rectifier node and the
-    # switch node sit at the held voltage. Left to the operating point, they start low and pull
-    # the held node down by about 10 mV, which takes tens of ns to recover.
-    return {node: held["xaac.filt"] for node in ("xaac.rect", "xaac.mid")}
+# amplitude-loop nodes whose operating-point value is far from where they settle
+SETTLED_NODES = ("xaac.filt", "xaac.ref", "xaac.refgate", "xaac.rect", "xaac.mid")
+BAND_SETTLE = 40e-9
+
+
+def settle_band(corner, code, vctrl, held):
+    """Amplitude-loop nodes of the chosen band, from a short core deck started at the held nodes.
+
+    The held nodes alone leave the replica's gate and the rectifier at
+    their operating-point values, and the whole PLL's frequency then drifts by tens of MHz over
+    the first 10 ns.
+    """
+    at = f"{(BAND_SETTLE - 1e-9) * 1e12:.0f}p"
+    names = [f"node{index}" for index in range(len(SETTLED_NODES))]
+    measures = "\n".join(f"meas tran {name} find v({node}) at={at}" for name, node in zip(names, SETTLED_NODES))
+    body = core_deck(corner, code, vctrl, f"{BAND_SETTLE * 1e12:.0f}p", "6p", held, divider=DIVIDER_INPUTS,
+                     control=f"{measures}\nprint {' '.join(names)}")
+    found = spice.run(corner, f"settle_b{code:02d}", body, names)
+    return {node: found[name] for name, node in zip(names, SETTLED_NODES)}
 
 
 def frequency_run(corner, code, vctrl, filt, name):
@@ -299,24 +313,26 @@ def place_step(aligned):
 def start(corner):
     """Band, lock voltage, gain and edge timing for a 250 MHz reference at this corner, on the whole PLL."""
     settled = settle_amplitude(corner)
-    code, searched = search_band(corner, settled["held"])
+    code, searched = search_band(corner, settled["held"], corner.vdd / 2)
+    start_nodes = dict(settled["held"], **{node: settled["held"]["xaac.filt"] for node in ("xaac.rect", "xaac.mid")})
+    nodes = settle_band(corner, code, corner.vdd / 2, start_nodes)
 
     # Two runs bracket the lock voltage from the band's frequency at mid-supply;
     # a third only when the second lands far from it.
     vctrl = min(max(corner.vdd / 2 + (TARGET_HZ - searched[code]) / GAIN_GUESS, VCTRL_RANGE[0]), VCTRL_RANGE[1])
-    runs = [frequency_run(corner, code, vctrl, settled["held"], "frequency_1")]
-    runs.append(frequency_run(corner, code, next_vctrl(runs[0]), settled["held"], "frequency_2"))
+    runs = [frequency_run(corner, code, vctrl, nodes, "frequency_1")]
+    runs.append(frequency_run(corner, code, next_vctrl(runs[0]), nodes, "frequency_2"))
     vlock, gain, feedback = lock_law(runs)
     nearest = min(abs(vlock - run["vctrl"]) for run in runs)
     if nearest > GAIN_SPAN / 2 and len(runs) < WHOLE_PLL_RUNS:
-        runs.append(frequency_run(corner, code, next_vctrl(runs[-1], gain), settled["held"], "frequency_3"))
+        runs.append(frequency_run(corner, code, next_vctrl(runs[-1], gain), nodes, "frequency_3"))
         vlock, gain, feedback = lock_law(runs)
     if not VCTRL_RANGE[0] <= vlock <= VCTRL_RANGE[1]:
         raise spice.SimulationError(f"band {code}: whole-PLL lock voltage {vlock:.3f} V is outside 0.3 to 0.9 V")
 
     reference = float(np.mean([run["reference"] for run in runs]))
     state = place_step({"feedback": feedback, "reference": reference, "delay": ALIGN_DELAY})
-    state.update(code=code, vlock=vlock, gain=gain, frequency=TARGET_HZ, runs=runs, filt=settled["held"],
+    state.update(code=code, vlock=vlock, gain=gain, frequency=TARGET_HZ, runs=runs, filt=nodes,
                  searched=searched, mid_frequency=searched[code], vdd=corner.vdd)
     return state
 
