@@ -10,27 +10,15 @@ WINDOW_START = 7e-9
 WINDOW = 12e-9
 
 
-def held_nodes(corner, vctrl):
-    """Held amplitude-loop nodes after SETTLE of the core at the preset band; the supply current
-    needs them no closer to settled than that."""
-    at = f"{(SETTLE - 1e-9) * 1e9:.0f}n"
-    names = [f"held{index}" for index in range(len(steps.HELD_NODES))]
-    measures = "\n".join(f"meas tran {name} find v({node}) at={at}" for name, node in zip(names, steps.HELD_NODES))
-    body = steps.core_deck(corner, BAND, vctrl, f"{SETTLE * 1e9:.0f}n", "6p", divider=steps.DIVIDER_INPUTS,
-                           control=f"{measures}\nprint {' '.join(names)}")
-    found = spice.run(corner, "held", body, names)
-    return {node: found[name] for name, node in zip(names, steps.HELD_NODES)}
-
-
 def main():
     corner = spice.Corner()
     vctrl = corner.vdd / 2
-    held = held_nodes(corner, vctrl)
+    held = steps.settle_band(corner, BAND, vctrl, {}, SETTLE)
 
     # The supply power of a loop within one band step of lock differs little from that of a
     # locked loop, so the band search and the alignment are left out.
     print(f"power: band {BAND} preset, vctrl precharged to vdd/2 = {vctrl:.3f} V, pump and reference running, "
-          f"no band search or alignment, held amplitude nodes "
+          f"no band search or alignment, amplitude-loop nodes after {SETTLE * 1e9:.0f} ns of the core "
           + ", ".join(f"{node} {value:.4f} V" for node, value in held.items())
           + f", mean over {WINDOW * 1e9:.0f} ns from {WINDOW_START * 1e9:.0f} ns",
           file=sys.stderr)

@@ -237,19 +237,19 @@ SETTLED_NODES = ("xaac.filt", "xaac.ref", "xaac.refgate", "xaac.rect", "xaac.mid
 BAND_SETTLE = 40e-9
 
 
-def settle_band(corner, code, vctrl, held):
+def settle_band(corner, code, vctrl, held, duration=BAND_SETTLE):
     """Amplitude-loop nodes of the chosen band, from a short core deck started at the held nodes.
 
     The held nodes alone leave the replica's gate and the rectifier at
     their operating-point values, and the whole PLL's frequency then drifts by tens of MHz over
     the first 10 ns.
     """
-    at = f"{(BAND_SETTLE - 1e-9) * 1e12:.0f}p"
+    at = f"{(duration - 1e-9) * 1e12:.0f}p"
     names = [f"node{index}" for index in range(len(SETTLED_NODES))]
     measures = "\n".join(f"meas tran {name} find v({node}) at={at}" for name, node in zip(names, SETTLED_NODES))
-    body = core_deck(corner, code, vctrl, f"{BAND_SETTLE * 1e12:.0f}p", "6p", held, divider=DIVIDER_INPUTS,
+    body = core_deck(corner, code, vctrl, f"{duration * 1e12:.0f}p", "6p", held, divider=DIVIDER_INPUTS,
                      control=f"{measures}\nprint {' '.join(names)}")
-    found = spice.run(corner, f"settle_b{code:02d}", body, names)
+    found = spice.run(corner, f"band_nodes_b{code:02d}", body, names)
     return {node: found[name] for name, node in zip(names, SETTLED_NODES)}
 
 
