@@ -14,6 +14,7 @@ from measure import edges, waveform
 SETTLING = 400e-9
 TAIL = 2e-9
 TRANSISTOR_CYCLES = 10
+ALIGN_RUN = 10e-9
 PRESET_TOLERANCE = 5e-3
 ZERO_CHARGE_AGREEMENT = 2e-12
 # span of the model's tuning table about the lock voltage, wider than the step moves vctrl
@@ -105,7 +106,7 @@ def transistor_run(corner, state, failures):
 def settling_run(corner, state, failures):
     # first feedback edge of the phase-domain path, with no reference edge
     probes = ["v(ref)", "v(fb)", "v(vctrl)"]
-    spice.run(corner, "settling_align", steps.phase_domain_deck(corner, state, steps.FREQUENCY_RUN, 1e-6,
+    spice.run(corner, "settling_align", steps.phase_domain_deck(corner, state, ALIGN_RUN, 1e-6,
                                                                  False, probes))
     table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["ref", "fb", "vctrl"])
     feedback = edges.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
@@ -142,7 +143,8 @@ def zero_charge(corner, state, failures):
     """Zero-charge phase at the lock voltage with the stand-in's feedback edge and with div16's own."""
     from benches import pump
 
-    law = steps.fitted_models(state)
+    # the pump's decks hold vctrl at a voltage of their own, so the stand-in runs at its lock frequency
+    law = dict(steps.fitted_models(state), kvco=0.0)
     stand_in = STAND_IN_FEEDBACK.format(path=os.path.join(spice.ROOT, "behavioural", "feedback.spice"),
                                         fnominal=steps.TARGET_HZ, **law)
     stand_in_phase = pump.zero_charge_phase(corner, "zero_charge_stand_in", state["vlock"], stand_in)

@@ -20,14 +20,18 @@ PHASE_STEP = 100e-12
 ALIGN_DELAY = 0.5e-9
 
 # The whole PLL's amplitude and frequency settle about 6 ns after the kick, so its dividers
-# and detector are released then, and its frequency is measured from then on.
+# and detector are released then, and its frequency is measured from then on. The gain run
+# holds vctrl until after the first feedback edge, then steps it by GAIN_SPAN.
 PLL_RELEASE = 6e-9
 FREQUENCY_FROM = PLL_RELEASE
-FREQUENCY_RUN = PLL_RELEASE + 6e-9
-WHOLE_PLL_RUNS = 3
-# nominal local gain, for the first two steps only
-GAIN_GUESS = 140e6
+FIRST_RUN = PLL_RELEASE + 3.5e-9
+GAIN_STEP_AT = PLL_RELEASE + 6e-9
+GAIN_WINDOW = 3e-9
 GAIN_SPAN = 0.05
+GAIN_RUN = GAIN_STEP_AT + 0.3e-9 + GAIN_WINDOW
+WHOLE_PLL_RUNS = 3
+# nominal local gain, for the first step only
+GAIN_GUESS = 140e6
 
 
 def band_sources(code, vdd):
@@ -296,6 +300,9 @@ xlclk clk 0 cparasitic c=20f
 # amplitude-loop nodes whose operating-point value is far from where they settle
 SETTLED_NODES = ("xaac.filt", "xaac.ref", "xaac.refgate", "xaac.rect", "xaac.mid")
 BAND_SETTLE = 40e-9
+# the search's decks start from this band, settled from HELD_START
+SEARCH_BAND = 16
+SEARCH_SETTLE = 80e-9
 
 
 def settle_band(corner, code, vctrl, held, duration=BAND_SETTLE):
@@ -314,51 +321,62 @@ def settle_band(corner, code, vctrl, held, duration=BAND_SETTLE):
     return {node: found[name] for name, node in zip(names, SETTLED_NODES)}
 
 
-def frequency_run(corner, code, vctrl, filt, name):
-    """The whole PLL with vctrl held by a source: its frequency and first edges after release.
+def frequency_run(corner, code, vctrl, filt, name, step_to=None):
+    """The whole PLL with vctrl held by a source: its frequency, first edges after release and,
+    with step_to, its frequency once vctrl has stepped there.
 
     The pump is off. With the detector running, a disabled pump still moves a
     floating vctrl by tens of mV at each feedback edge, so vctrl is held.
     """
     probes = ["v(xpll.tankp,xpll.tankn)", "v(xpll.ref)", "v(xpll.fb)"]
-    spice.run(corner, name, pll_deck(corner, code, vctrl, filt, FREQUENCY_RUN, ALIGN_DELAY, False, probes,
-                                     held=True))
+    stop = FIRST_RUN if step_to is None else GAIN_RUN
+    body = pll_deck(corner, code, vctrl, filt, stop, ALIGN_DELAY, False, probes, held=True)
+    if step_to is not None:
+        body = body.replace(f"vhold vctrl 0 {vctrl:.6f}", f"vhold vctrl 0 pwl(0 {vctrl:.6f} {GAIN_STEP_AT:.4e} "
+                            f"{vctrl:.6f} {GAIN_STEP_AT + 50e-12:.4e} {step_to:.6f})")
+    spice.run(corner, name, body)
     table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["tank", "ref", "fb"])
     os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, name + ".txt"))
     rising = edges.crossings(table["time"], table["tank"], 0.0, "rise")
-    middle = 0.5 * (FREQUENCY_FROM + FREQUENCY_RUN)
-    early = edges.frequency(rising[(rising > FREQUENCY_FROM) & (rising < middle)])
-    late = edges.frequency(rising[rising > middle])
-    feedback = edges.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
+    held_until = stop if step_to is None else GAIN_STEP_AT
+    found = {"vctrl": vctrl, "step_to": step_to,
+             "frequency": edges.frequency(rising[(rising > FREQUENCY_FROM) & (rising < held_until)])}
     reference = edges.crossings(table["time"], table["ref"], corner.vdd / 2, "rise")
-    feedback = feedback[feedback > PLL_RELEASE]
-    if len(feedback) < 1 or len(reference) < 1:
-        raise spice.SimulationError(f"{name}: no feedback edge after release or no reference edge")
-    return {"vctrl": vctrl, "frequency": edges.frequency(rising[rising > FREQUENCY_FROM]),
-            "early": early, "late": late, "feedback": feedback[0], "reference": reference[0]}
+    if len(reference) < 1:
+        raise spice.SimulationError(f"{name}: no reference edge")
+    found["reference"] = reference[0]
+    if step_to is not None:
+        feedback = edges.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
+        feedback = feedback[(feedback > PLL_RELEASE) & (feedback < GAIN_STEP_AT)]
+        if len(feedback) < 1:
+            raise spice.SimulationError(f"{name}: no feedback edge between release and the vctrl step")
+        found["feedback"] = feedback[0]
+        found["before"] = edges.frequency(rising[(rising > GAIN_STEP_AT - GAIN_WINDOW) & (rising < GAIN_STEP_AT)])
+        found["after"] = edges.frequency(rising[rising > GAIN_STEP_AT + 0.3e-9])
+    return found
 
 
-def lock_law(runs):
-    """Lock voltage, gain and first feedback edge there, from the last two whole-PLL runs."""
-    first, second = runs[-2], runs[-1]
-    span = second["vctrl"] - first["vctrl"]
+def lock_law(run):
+    """Lock voltage, local gain and the first feedback edge there, from a gain run."""
+    span = run["step_to"] - run["vctrl"]
     if span == 0:
-        raise ValueError("two runs at one vctrl give no gain")
-    gain = (second["frequency"] - first["frequency"]) / span
+        raise ValueError("a vctrl step of zero gives no gain")
+    gain = (run["after"] - run["before"]) / span
     if not gain > 0:
         raise ValueError(f"the whole PLL's oscillator gain is not positive ({gain:.3g} Hz/V)")
-    vlock = first["vctrl"] + (TARGET_HZ - first["frequency"]) / gain
-    share = (vlock - first["vctrl"]) / span
-    feedback = first["feedback"] + share * (second["feedback"] - first["feedback"])
+    vlock = run["vctrl"] + (TARGET_HZ - run["frequency"]) / gain
+    # every VCO edge since the start moves in proportion to the period
+    feedback = run["feedback"] * run["frequency"] / TARGET_HZ
     return vlock, gain, feedback
 
 
 def next_vctrl(run, gain=GAIN_GUESS):
-    # a Newton step, but never closer than the span that resolves the gain
-    step = (TARGET_HZ - run["frequency"]) / gain
-    if abs(step) < GAIN_SPAN:
-        step = math.copysign(GAIN_SPAN, step)
-    return min(max(run["vctrl"] + step, VCTRL_RANGE[0]), VCTRL_RANGE[1])
+    return min(max(run["vctrl"] + (TARGET_HZ - run["frequency"]) / gain, VCTRL_RANGE[0]), VCTRL_RANGE[1])
+
+
+def gain_step(vctrl):
+    # up by GAIN_SPAN, or down where that leaves the range
+    return vctrl + GAIN_SPAN if vctrl + GAIN_SPAN <= VCTRL_RANGE[1] else vctrl - GAIN_SPAN
 
 
 def place_step(aligned):
@@ -372,39 +390,44 @@ def place_step(aligned):
 
 
 def start(corner):
-    """Band, lock voltage, gain and edge timing for a 250 MHz reference at this corner, on the whole PLL."""
-    settled = settle_amplitude(corner)
-    code, searched = search_band(corner, settled["held"], corner.vdd / 2)
-    start_nodes = dict(settled["held"], **{node: settled["held"]["xaac.filt"] for node in ("xaac.rect", "xaac.mid")})
-    nodes = settle_band(corner, code, corner.vdd / 2, start_nodes)
+    """Band, lock voltage, local gain and edge timing for a 250 MHz reference at this corner, on the whole PLL."""
+    mid = corner.vdd / 2
+    begin = dict(HELD_START, **{node: HELD_START["xaac.filt"] for node in ("xaac.rect", "xaac.mid")})
+    searched_at = settle_band(corner, SEARCH_BAND, mid, begin, SEARCH_SETTLE)
+    code, searched = search_band(corner, searched_at, mid)
+    nodes = settle_band(corner, code, mid, searched_at)
 
-    # Two runs bracket the lock voltage from the band's frequency at mid-supply;
-    # a third only when the second lands far from it.
-    vctrl = min(max(corner.vdd / 2 + (TARGET_HZ - searched[code]) / GAIN_GUESS, VCTRL_RANGE[0]), VCTRL_RANGE[1])
+    # a first run from the band's frequency at mid-supply, then gain runs about the lock voltage
+    vctrl = min(max(mid + (TARGET_HZ - searched[code]) / GAIN_GUESS, VCTRL_RANGE[0]), VCTRL_RANGE[1])
     runs = [frequency_run(corner, code, vctrl, nodes, "frequency_1")]
-    runs.append(frequency_run(corner, code, next_vctrl(runs[0]), nodes, "frequency_2"))
-    vlock, gain, feedback = lock_law(runs)
-    nearest = min(abs(vlock - run["vctrl"]) for run in runs)
-    if nearest > GAIN_SPAN / 2 and len(runs) < WHOLE_PLL_RUNS:
-        runs.append(frequency_run(corner, code, next_vctrl(runs[-1], gain), nodes, "frequency_3"))
-        vlock, gain, feedback = lock_law(runs)
+    vctrl = next_vctrl(runs[0])
+    runs.append(frequency_run(corner, code, vctrl, nodes, "frequency_2", gain_step(vctrl)))
+    vlock, gain, feedback = lock_law(runs[-1])
+    if abs(vlock - runs[-1]["vctrl"]) > GAIN_SPAN and len(runs) < WHOLE_PLL_RUNS:
+        vctrl = min(max(vlock, VCTRL_RANGE[0]), VCTRL_RANGE[1])
+        runs.append(frequency_run(corner, code, vctrl, nodes, "frequency_3", gain_step(vctrl)))
+        vlock, gain, feedback = lock_law(runs[-1])
     if not VCTRL_RANGE[0] <= vlock <= VCTRL_RANGE[1]:
         raise spice.SimulationError(f"band {code}: whole-PLL lock voltage {vlock:.3f} V is outside 0.3 to 0.9 V")
 
-    reference = float(np.mean([run["reference"] for run in runs]))
-    state = place_step({"feedback": feedback, "reference": reference, "delay": ALIGN_DELAY})
+    state = place_step({"feedback": feedback, "reference": runs[-1]["reference"], "delay": ALIGN_DELAY})
     state.update(code=code, vlock=vlock, gain=gain, frequency=TARGET_HZ, runs=runs, filt=nodes,
                  searched=searched, mid_frequency=searched[code], vdd=corner.vdd)
     return state
 
 
 def describe(state):
-    runs = ", ".join(f"{run['frequency'] / 1e9:.5f} GHz at {run['vctrl']:.4f} V "
-                     f"({run['early'] / 1e9:.5f} then {run['late'] / 1e9:.5f})" for run in state["runs"])
+    runs = []
+    for run in state["runs"]:
+        text = f"{run['frequency'] / 1e9:.5f} GHz at {run['vctrl']:.4f} V"
+        if run["step_to"] is not None:
+            text += (f" ({run['before'] / 1e9:.5f} just before and {run['after'] / 1e9:.5f} after a step "
+                     f"to {run['step_to']:.4f} V)")
+        runs.append(text)
     return (f"band {state['code']} ({state['mid_frequency'] / 1e9:.5f} GHz at vdd/2 = {state['vdd'] / 2:.3f} V "
-            f"in the short decks), whole PLL {runs}, lock voltage {state['vlock']:.4f} V, "
-            f"gain there {state['gain'] / 1e6:.1f} MHz/V, "
-            "held amplitude nodes " + ", ".join(f"{node} {value:.4f} V" for node, value in state["filt"].items()))
+            f"in the short decks), whole PLL {', '.join(runs)}, lock voltage {state['vlock']:.4f} V, "
+            f"local gain {state['gain'] / 1e6:.1f} MHz/V, amplitude-loop nodes "
+            + ", ".join(f"{node} {value:.4f} V" for node, value in state["filt"].items()))
 
 
 def fitted_models(state):
