@@ -1,5 +1,5 @@
 """Closed loop at one corner: ten reference cycles of the whole PLL on transistors, and a
-600 ns settling run with the oscillator and dividers in the phase domain, both from the
+400 ns settling run with the oscillator and dividers in the phase domain, both from the
 lock state found on the whole PLL, and the loop model against the ten cycles."""
 
 import os
