@@ -35,7 +35,7 @@ def main():
               markersize=3, linewidth=0, label="whole PLL on transistors")
     axes.set_xlabel("reference cycles after the phase step")
     axes.set_ylabel("feedback minus reference (ps)")
-    axes.legend(loc="upper right", fontsize=7)
+    axes.legend(loc="center right", fontsize=7)
     axes.set_title(arguments.label or "phase error", fontsize=8)
     figure.tight_layout()
     figure.savefig(arguments.output)
