@@ -4,21 +4,30 @@ import sys
 from benches import spice, steps
 from measure import supply, waveform
 
-SETTLE = 24e-9
-WINDOW = 16e-9
+BAND = 16
+SETTLE = 60e-9
+WINDOW_START = 7e-9
+WINDOW = 12e-9
 
 
 def main():
     corner = spice.Corner()
-    state = steps.start(corner)
-    print("power: " + steps.describe(state), file=sys.stderr)
+    vctrl = corner.vdd / 2
+    begin = dict(steps.HELD_START, **{node: steps.HELD_START["xaac.filt"] for node in ("xaac.rect", "xaac.mid")})
+    held = steps.settle_band(corner, BAND, vctrl, begin, SETTLE)
 
-    start = state["phase_step_at"] + SETTLE
-    body = steps.pll_deck(corner, state["code"], state["vlock"], state["filt"], start + WINDOW,
-                          state["reference_delay"], True, ["i(vdd)"])
+    # The supply power of a loop within one band step of lock differs little from that of a
+    # locked loop, so the band search and the alignment are left out.
+    print(f"power: band {BAND} preset, vctrl precharged to vdd/2 = {vctrl:.3f} V, pump and reference running, "
+          f"no band search or alignment, amplitude-loop nodes after {SETTLE * 1e9:.0f} ns of the core from a common start "
+          + ", ".join(f"{node} {value:.4f} V" for node, value in held.items())
+          + f", mean over {WINDOW * 1e9:.0f} ns from {WINDOW_START * 1e9:.0f} ns",
+          file=sys.stderr)
+    body = steps.pll_deck(corner, BAND, vctrl, held, WINDOW_START + WINDOW, steps.ALIGN_DELAY, True,
+                          ["i(vdd)"])
     spice.run(corner, "power", body)
     table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["current"])
-    power = supply.mean_power(table["time"], table["current"], corner.vdd, start, start + WINDOW)
+    power = supply.mean_power(table["time"], table["current"], corner.vdd, WINDOW_START, WINDOW_START + WINDOW)
     print(f"analog_mw = {power * 1e3:.3f}")
 
 

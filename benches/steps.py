@@ -14,10 +14,24 @@ DIVIDE = 32
 TARGET_HZ = REFERENCE_HZ * DIVIDE
 STEP = "2.5p"
 VCTRL_MID = 0.6
-# 2 MHz off drifts the phase by 1 ps a reference cycle, about a fifth of the loop's correction of a 100 ps step at tt
-LOCK_OFFSET_HZ = 2e6
-WHOLE_PLL_RUNS = 3
+VCTRL_RANGE = (0.3, 0.9)
 RELEASE = 1e-9
+PHASE_STEP = 100e-12
+ALIGN_DELAY = 0.5e-9
+
+# The whole PLL's amplitude and frequency settle about 6 ns after the kick, so its dividers
+# and detector are released then, and its frequency is measured from then on. The gain run
+# holds vctrl until after the first feedback edge, then steps it by GAIN_SPAN.
+PLL_RELEASE = 6e-9
+FREQUENCY_FROM = PLL_RELEASE
+FIRST_RUN = PLL_RELEASE + 3.5e-9
+GAIN_STEP_AT = PLL_RELEASE + 6e-9
+GAIN_WINDOW = 3e-9
+GAIN_SPAN = 0.05
+GAIN_RUN = GAIN_STEP_AT + 0.3e-9 + GAIN_WINDOW
+WHOLE_PLL_RUNS = 3
+# nominal local gain, for the first step only
+GAIN_GUESS = 140e6
 
 
 def band_sources(code, vdd):
@@ -199,13 +213,13 @@ def core_frequency(corner, code, vctrl, filt):
     return tank_frequency(corner, name, 2e-9)[0]
 
 
-def search_band(corner, filt):
+def search_band(corner, filt, vctrl=VCTRL_MID):
     """The band the logic's search would choose, at vctrl held at mid-supply."""
     measured = {}
 
     def frequency(code):
         if code not in measured:
-            measured[code] = core_frequency(corner, code, VCTRL_MID, filt)
+            measured[code] = core_frequency(corner, code, vctrl, filt)
         return measured[code]
 
     code = 0
@@ -243,11 +257,12 @@ wrdata pll.txt {' '.join(probes)}
 """
 
 
-def pll_deck(corner, code, vlock, filt, stop, reference_delay, pump, probes, step=STEP):
-    """The whole PLL on transistors, precharged to vlock, outputs loaded.
+def pll_deck(corner, code, vlock, filt, stop, reference_delay, pump, probes, step=STEP, held=False):
+    """The whole PLL on transistors, precharged to vlock (or held there by a source), outputs loaded.
 
-    The reference source stays low until reference_delay, and div16 is held in
-    reset until RELEASE, so the detector sees no edge before both run.
+    The reference source stays low until reference_delay, and div16 and the
+    detector are held in reset until PLL_RELEASE, so the detector sees no edge
+    before both run.
     """
     vdd = corner.vdd
     period = 1 / REFERENCE_HZ
@@ -257,6 +272,12 @@ def pll_deck(corner, code, vlock, filt, stop, reference_delay, pump, probes, ste
     loads = "\n".join(f"xpin{pin} {pin} 0 cparasitic c=40f" for pin in ("iop", "ion", "qop", "qon"))
     counts = " ".join(f"count{bit}" for bit in range(11, -1, -1))
     count_loads = "\n".join(f"xlc{bit} count{bit} 0 cparasitic c=5f" for bit in range(12))
+    if held:
+        control = f"vhold vctrl 0 {vlock:.6f}"
+        precharge = ""
+    else:
+        control = ""
+        precharge = f"v(vctrl)={vlock:.6f} v(xpll.xlf.mid)={vlock:.6f} "
     return f"""
 .options method=trap klu
 vdd vdd 0 {vdd}
@@ -268,8 +289,9 @@ vvcoen vco_en 0 {vdd}
 vdiven div_en 0 {vdd}
 {enable}
 vpreset cp_preset 0 0
-* reset through the operating point, where the tspc stages have no state
-vrstn fb_rstn 0 pwl(0 0 {RELEASE:.3e} 0 {RELEASE + 50e-12:.3e} {vdd})
+{control}
+* reset through the operating point, where the tspc stages have no state, and the start-up
+vrstn fb_rstn 0 pwl(0 0 {PLL_RELEASE:.3e} 0 {PLL_RELEASE + 50e-12:.3e} {vdd})
 vgate cnt_gate 0 0
 vclr cnt_clr 0 0
 {band_sources(code, vdd)}
@@ -279,31 +301,96 @@ xpll vdd 0 ref_in ref_en pd vco_en div_en cp_en cp_preset band4 band3 band2 band
 xlclk clk 0 cparasitic c=20f
 {count_loads}
 {tank_kick('xpll.')}
-.ic v(vctrl)={vlock:.5f} v(xpll.xlf.mid)={vlock:.5f} {preset(filt, 'xpll.')}
+.ic {precharge}{preset(filt, 'xpll.')}
 {transient(step, stop, probes)}"""
 
 
-def align(corner, code, vlock, filt, name):
-    """Runs the whole PLL with the pump off and finds its frequency and feedback edges."""
+# amplitude-loop nodes whose operating-point value is far from where they settle
+SETTLED_NODES = ("xaac.filt", "xaac.ref", "xaac.refgate", "xaac.rect", "xaac.mid")
+BAND_SETTLE = 40e-9
+# the search's decks start from this band, settled from HELD_START
+SEARCH_BAND = 16
+SEARCH_SETTLE = 80e-9
+
+
+def settle_band(corner, code, vctrl, held, duration=BAND_SETTLE):
+    """Amplitude-loop nodes of the chosen band, from a short core deck started at the held nodes.
+
+    The held nodes alone leave the replica's gate and the rectifier at
+    their operating-point values, and the whole PLL's frequency then drifts by tens of MHz over
+    the first 10 ns.
+    """
+    at = f"{(duration - 1e-9) * 1e12:.0f}p"
+    names = [f"node{index}" for index in range(len(SETTLED_NODES))]
+    measures = "\n".join(f"meas tran {name} find v({node}) at={at}" for name, node in zip(names, SETTLED_NODES))
+    body = core_deck(corner, code, vctrl, f"{duration * 1e12:.0f}p", "6p", held, divider=DIVIDER_INPUTS,
+                     control=f"{measures}\nprint {' '.join(names)}")
+    found = spice.run(corner, f"band_nodes_b{code:02d}", body, names)
+    return {node: found[name] for name, node in zip(names, SETTLED_NODES)}
+
+
+def frequency_run(corner, code, vctrl, filt, name, step_to=None):
+    """The whole PLL with vctrl held by a source: its frequency, first edges after release and,
+    with step_to, its frequency once vctrl has stepped there.
+
+    The pump is off. With the detector running, a disabled pump still moves a
+    floating vctrl by tens of mV at each feedback edge, so vctrl is held.
+    """
     probes = ["v(xpll.tankp,xpll.tankn)", "v(xpll.ref)", "v(xpll.fb)"]
-    delay = 0.5e-9
-    spice.run(corner, name, pll_deck(corner, code, vlock, filt, 20e-9, delay, False, probes))
+    stop = FIRST_RUN if step_to is None else GAIN_RUN
+    body = pll_deck(corner, code, vctrl, filt, stop, ALIGN_DELAY, False, probes, held=True)
+    if step_to is not None:
+        body = body.replace(f"vhold vctrl 0 {vctrl:.6f}", f"vhold vctrl 0 pwl(0 {vctrl:.6f} {GAIN_STEP_AT:.4e} "
+                            f"{vctrl:.6f} {GAIN_STEP_AT + 50e-12:.4e} {step_to:.6f})")
+    spice.run(corner, name, body)
     table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["tank", "ref", "fb"])
     os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, name + ".txt"))
     rising = edges.crossings(table["time"], table["tank"], 0.0, "rise")
-    frequency = edges.frequency(rising[rising > 3e-9])
-    feedback = edges.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
+    held_until = stop if step_to is None else GAIN_STEP_AT
+    found = {"vctrl": vctrl, "step_to": step_to,
+             "frequency": edges.frequency(rising[(rising > FREQUENCY_FROM) & (rising < held_until)])}
     reference = edges.crossings(table["time"], table["ref"], corner.vdd / 2, "rise")
-    if len(feedback) < 3 or len(reference) < 1:
-        raise spice.SimulationError("the dividers or the reference buffer gave too few edges in 20 ns")
-    return place_step({"vlock": vlock, "frequency": frequency, "feedback": feedback,
-                       "reference": reference[0], "delay": delay})
+    if len(reference) < 1:
+        raise spice.SimulationError(f"{name}: no reference edge")
+    found["reference"] = reference[0]
+    if step_to is not None:
+        feedback = edges.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
+        feedback = feedback[(feedback > PLL_RELEASE) & (feedback < GAIN_STEP_AT)]
+        if len(feedback) < 1:
+            raise spice.SimulationError(f"{name}: no feedback edge between release and the vctrl step")
+        found["feedback"] = feedback[0]
+        found["before"] = edges.frequency(rising[(rising > GAIN_STEP_AT - GAIN_WINDOW) & (rising < GAIN_STEP_AT)])
+        found["after"] = edges.frequency(rising[rising > GAIN_STEP_AT + 0.3e-9])
+    return found
+
+
+def lock_law(run):
+    """Lock voltage, local gain and the first feedback edge there, from a gain run."""
+    span = run["step_to"] - run["vctrl"]
+    if span == 0:
+        raise ValueError("a vctrl step of zero gives no gain")
+    gain = (run["after"] - run["before"]) / span
+    if not gain > 0:
+        raise ValueError(f"the whole PLL's oscillator gain is not positive ({gain:.3g} Hz/V)")
+    vlock = run["vctrl"] + (TARGET_HZ - run["frequency"]) / gain
+    # every VCO edge since the start moves in proportion to the period
+    feedback = run["feedback"] * run["frequency"] / TARGET_HZ
+    return vlock, gain, feedback
+
+
+def next_vctrl(run, gain=GAIN_GUESS):
+    return min(max(run["vctrl"] + (TARGET_HZ - run["frequency"]) / gain, VCTRL_RANGE[0]), VCTRL_RANGE[1])
+
+
+def gain_step(vctrl):
+    # up by GAIN_SPAN, or down where that leaves the range
+    return vctrl + GAIN_SPAN if vctrl + GAIN_SPAN <= VCTRL_RANGE[1] else vctrl - GAIN_SPAN
 
 
 def place_step(aligned):
     # the first reference edge 100 ps ahead of the first feedback edge after release
-    first = aligned["feedback"][0]
-    aligned["reference_delay"] = aligned["delay"] + (first - 100e-12 - aligned["reference"])
+    first = aligned["feedback"]
+    aligned["reference_delay"] = aligned["delay"] + (first - PHASE_STEP - aligned["reference"])
     aligned["phase_step_at"] = first
     if aligned["reference_delay"] <= 0:
         raise spice.SimulationError("the first feedback edge comes too early to place the phase step")
@@ -311,92 +398,76 @@ def place_step(aligned):
 
 
 def start(corner):
-    """Band, lock voltage and edge timing for a 250 MHz reference at this corner."""
-    settled = settle_amplitude(corner)
-    code, searched = search_band(corner, settled["held"])
-    vlock, gain = lock_voltage(corner, code, settled["held"])
+    """Band, lock voltage, local gain and edge timing for a 250 MHz reference at this corner, on the whole PLL."""
+    mid = corner.vdd / 2
+    begin = dict(HELD_START, **{node: HELD_START["xaac.filt"] for node in ("xaac.rect", "xaac.mid")})
+    searched_at = settle_band(corner, SEARCH_BAND, mid, begin, SEARCH_SETTLE)
+    code, searched = search_band(corner, searched_at, mid)
+    nodes = settle_band(corner, code, mid, searched_at)
 
-    # The whole PLL runs some MHz off the short decks, so its lock voltage is
-    # found on the whole PLL itself: a step by the short decks' gain, then
-    # secant steps on the whole PLL's own gain.
-    runs = [align(corner, code, vlock, settled["held"], "align_short_decks")]
-    while abs(runs[-1]["frequency"] - TARGET_HZ) > LOCK_OFFSET_HZ:
-        if len(runs) == WHOLE_PLL_RUNS:
-            raise spice.SimulationError(f"the whole PLL runs at {runs[-1]['frequency'] / 1e9:.5f} GHz at "
-                                        f"{runs[-1]['vlock']:.4f} V after {len(runs)} runs")
-        if len(runs) > 1:
-            gain = whole_pll_gain(runs)
-        vlock = runs[-1]["vlock"] + (TARGET_HZ - runs[-1]["frequency"]) / gain
-        if not 0.3 <= vlock <= 0.9:
-            raise spice.SimulationError(f"band {code}: whole-PLL lock voltage {vlock:.3f} V is outside 0.3 to 0.9 V")
-        runs.append(align(corner, code, vlock, settled["held"], f"align_{len(runs)}"))
-    gain_from = "short decks"
-    if len(runs) > 1:
-        gain, gain_from = whole_pll_gain(runs), "whole PLL"
-    aligned = runs[-1]
-    aligned.update(code=code, gain=gain, gain_from=gain_from, filt=settled["held"], searched=searched,
-                   short_deck_vlock=runs[0]["vlock"], short_deck_frequency=runs[0]["frequency"])
-    return aligned
+    # a first run from the band's frequency at mid-supply, then gain runs about the lock voltage
+    vctrl = min(max(mid + (TARGET_HZ - searched[code]) / GAIN_GUESS, VCTRL_RANGE[0]), VCTRL_RANGE[1])
+    runs = [frequency_run(corner, code, vctrl, nodes, "frequency_1")]
+    vctrl = next_vctrl(runs[0])
+    runs.append(frequency_run(corner, code, vctrl, nodes, "frequency_2", gain_step(vctrl)))
+    vlock, gain, feedback = lock_law(runs[-1])
+    if abs(vlock - runs[-1]["vctrl"]) > GAIN_SPAN and len(runs) < WHOLE_PLL_RUNS:
+        vctrl = min(max(vlock, VCTRL_RANGE[0]), VCTRL_RANGE[1])
+        runs.append(frequency_run(corner, code, vctrl, nodes, "frequency_3", gain_step(vctrl)))
+        vlock, gain, feedback = lock_law(runs[-1])
+    if not VCTRL_RANGE[0] <= vlock <= VCTRL_RANGE[1]:
+        raise spice.SimulationError(f"band {code}: whole-PLL lock voltage {vlock:.3f} V is outside 0.3 to 0.9 V")
 
-
-def whole_pll_gain(runs):
-    gain = (runs[-1]["frequency"] - runs[-2]["frequency"]) / (runs[-1]["vlock"] - runs[-2]["vlock"])
-    if gain <= 0:
-        raise spice.SimulationError(f"the whole PLL's oscillator gain is not positive ({gain:.3g} Hz/V)")
-    return gain
+    state = place_step({"feedback": feedback, "reference": runs[-1]["reference"], "delay": ALIGN_DELAY})
+    state.update(code=code, vlock=vlock, gain=gain, frequency=TARGET_HZ, runs=runs, filt=nodes,
+                 searched=searched, mid_frequency=searched[code], vdd=corner.vdd)
+    return state
 
 
 def describe(state):
-    return (f"band {state['code']}, gain {state['gain'] / 1e6:.1f} MHz/V from the {state['gain_from']}, "
-            f"whole PLL at {state['short_deck_frequency'] / 1e9:.5f} GHz at the short decks' lock voltage "
-            f"{state['short_deck_vlock']:.4f} V, lock voltage {state['vlock']:.4f} V, "
-            f"frequency there in the whole PLL {state['frequency'] / 1e9:.5f} GHz, "
-            "held amplitude nodes " + ", ".join(f"{node} {value:.4f} V" for node, value in state["filt"].items()))
+    runs = []
+    for run in state["runs"]:
+        text = f"{run['frequency'] / 1e9:.5f} GHz at {run['vctrl']:.4f} V"
+        if run["step_to"] is not None:
+            text += (f" ({run['before'] / 1e9:.5f} just before and {run['after'] / 1e9:.5f} after a step "
+                     f"to {run['step_to']:.4f} V)")
+        runs.append(text)
+    return (f"band {state['code']} ({state['mid_frequency'] / 1e9:.5f} GHz at vdd/2 = {state['vdd'] / 2:.3f} V "
+            f"in the short decks), whole PLL {', '.join(runs)}, lock voltage {state['vlock']:.4f} V, "
+            f"local gain {state['gain'] / 1e6:.1f} MHz/V, amplitude-loop nodes "
+            + ", ".join(f"{node} {value:.4f} V" for node, value in state["filt"].items()))
 
 
-def fitted_models(corner, state):
-    """Behavioural oscillator fitted to the whole PLL's lock voltage and gain at this corner, with the
-    band step of the short decks, and the divider models."""
-    searched = state["searched"]
-    codes = sorted(searched)
-    step = (searched[codes[0]] - searched[codes[-1]]) / (codes[-1] - codes[0])
-    at_mid = TARGET_HZ + state["gain"] * (VCTRL_MID - state["vlock"])
-    with open(spice.model_file("vco")) as handle:
-        text = handle.read()
-    law = f"+ ftop={at_mid + state['code'] * step:.6e} fstep={step:.6e} kvco={state['gain']:.6e}"
-    fitted = re.sub(r"^\+ ftop=\S+ fstep=\S+ kvco=\S+", law, text, count=1, flags=re.MULTILINE)
-    if fitted == text:
-        raise spice.SimulationError("the behavioural oscillator has no frequency law to fit")
-    path = os.path.join(corner.folder, "vco_fitted.spice")
-    with open(path, "w") as handle:
-        handle.write(fitted)
-    return {"vco": path, "div2q": spice.model_file("div2q"), "div16": spice.model_file("div16")}
+def fitted_models(state):
+    """The whole PLL's frequency law in the chosen band near the lock voltage."""
+    if not (state["gain"] > 0 and math.isfinite(state["frequency"]) and 0.3 <= state["vlock"] <= 0.9):
+        raise spice.SimulationError("no whole-PLL frequency law to fit the phase-domain oscillator to")
+    return {"fzero": state["frequency"], "vzero": state["vlock"], "kvco": state["gain"]}
 
 
-def path_deck(corner, code, vlock, stop, reference_delay, pump, probes):
-    """The loop's own path: reference buffer, detector, pump and filter on transistors,
-    with the behavioural oscillator and dividers."""
+def phase_domain_deck(corner, state, stop, reference_delay, pump, probes, step="10p"):
+    """Reference buffer, detector, pump and filter on transistors, fed by the oscillator and
+    dividers in the phase domain, whose feedback leaves through div16's last stage on transistors."""
     vdd = corner.vdd
     period = 1 / REFERENCE_HZ
     edge = 100e-12
+    law = fitted_models(state)
     return f"""
+.include {os.path.join(spice.ROOT, 'behavioural', 'feedback.spice')}
 .options method=trap
 vdd vdd 0 {vdd}
 vsource source 0 pulse(0 {vdd} {reference_delay:.6e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})
 rsource source ref_in 50
 vrefen ref_en 0 {vdd}
-ven en 0 {vdd}
 vcpen cp_en 0 {vdd if pump else 0}
 vpreset cp_preset 0 0
-{band_sources(code, vdd)}
+vrstn fb_rstn 0 pwl(0 0 {RELEASE:.3e} 0 {RELEASE + 50e-12:.3e} {vdd})
 xrefbuf vdd 0 ref_in ref_en ref clk refbuf
 xpfd vdd 0 ref fb fb_rstn up upb dn dnb pfd
 xcp vdd 0 cp_en cp_preset up upb dn dnb vctrl cp
 xlf vdd 0 vctrl lf
-xvco vdd 0 vtail vctrl band4 band3 band2 band1 band0 en tankp tankn vco
-xdiv2q vdd 0 ib en tankp tankn i ib_ q qb ck0 ck90 ck180 ck270 div2q
-vrstn fb_rstn 0 pwl(0 0 {RELEASE:.3e} 0 {RELEASE + 50e-12:.3e} {vdd})
-xdiv16 vdd 0 ck0 fb_rstn fb div16
+xfeedback vdd 0 vctrl fb_rstn fb phase_feedback fzero={law['fzero']:.9e} vzero={law['vzero']:.6f}
++ kvco={law['kvco']:.6e} fnominal={TARGET_HZ:.9e} release={RELEASE + 25e-12:.4e}
 xwvctrl vctrl 0 cparasitic c=20f
 xwref ref 0 cparasitic c=10f
 xwfb fb 0 cparasitic c=10f
@@ -405,5 +476,5 @@ xwupb upb 0 cparasitic c=5f
 xwdn dn 0 cparasitic c=5f
 xwdnb dnb 0 cparasitic c=5f
 xlclk clk 0 cparasitic c=20f
-.ic v(vctrl)={vlock:.5f} v(xlf.mid)={vlock:.5f}
-{transient(STEP, stop, probes)}"""
+.ic v(vctrl)={state['vlock']:.5f} v(xlf.mid)={state['vlock']:.5f}
+{transient(step, stop, probes)}"""
