@@ -216,8 +216,9 @@ def search(frequency_of_band, reference_hz, divide=steps.DIVIDE):
     """The band the controller's search chooses, from each band's frequency at the search voltage.
 
     From the top bit down a bit is kept while the count stays above its
-    target (more capacitance lowers the frequency); the last two candidates are
-    then compared and the count nearer the target wins, the lower code on a tie.
+    target (more capacitance lowers the frequency). The fifth window measures
+    the odd one of the last two candidates and the sixth the other; the count
+    nearer the target wins, the fifth window's band on a tie.
     """
     target = divide // 2 * WINDOW_CYCLES
     counted = {}
@@ -232,7 +233,7 @@ def search(frequency_of_band, reference_hz, divide=steps.DIVIDE):
         if count(code | bit) > target:
             code |= bit
     candidates = [band for band in (code, code + 1) if band < BANDS]
-    return min(candidates, key=lambda band: (abs(count(band) - target), band))
+    return min(candidates, key=lambda band: (abs(count(band) - target), band % 2 == 0))
 
 
 # decks

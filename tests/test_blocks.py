@@ -251,6 +251,15 @@ class Search(unittest.TestCase):
             chosen = blocks.search(frequency, reference)
             self.assertLessEqual(abs(frequency(chosen) - target), 19e6 + 2 * reference / 64, reference)
 
+    def test_tie_goes_to_the_fifth_window(self):
+        # counts 1026 and 1022 at 250 MHz: equally far from 1024 either way round
+        for fast, slow in ((10, 11), (11, 12)):
+            table = {fast: 8.0e9 + 2.5 * 7.8125e6, slow: 8.0e9 - 1.5 * 7.8125e6}
+            frequency = lambda band: 8.6e9 if band < fast else table.get(band, 7.4e9)
+            self.assertEqual(blocks.window_count(table[fast], 250e6), 1026)
+            self.assertEqual(blocks.window_count(table[slow], 250e6), 1022)
+            self.assertEqual(blocks.search(frequency, 250e6), fast if fast % 2 else slow)
+
     def test_search_is_not_fooled_by_a_reversed_bank(self):
         # a bank whose frequency rises with code ends at one extreme
         self.assertIn(blocks.search(lambda band: 7.4e9 + 38e6 * band, 250e6), (0, 31, 1, 30))
@@ -258,7 +267,8 @@ class Search(unittest.TestCase):
 
     def test_search_ends_on_a_code(self):
         self.assertEqual(blocks.search(lambda band: 9e9, 250e6), 31)
-        self.assertEqual(blocks.search(lambda band: 7e9, 250e6), 0)
+        # every band too slow: the last pair ties and the fifth window's band 1 stands
+        self.assertEqual(blocks.search(lambda band: 7e9, 250e6), 1)
 
 
 if __name__ == "__main__":
