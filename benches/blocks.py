@@ -396,13 +396,20 @@ def _step_at(vdd, at, rising=True):
     return f"pwl(0 {low} {at:.4e} {low} {at + 20e-12:.4e} {high})"
 
 
+def _seconds(text):
+    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}.get(text[-1].lower())
+    return float(text[:-1]) * scale if scale else float(text)
+
+
 def _kick_at(at):
     # the deck's own kick, moved to the enable edge
     kick = steps.tank_kick()
-    times = [float(value.rstrip("p")) * 1e-12 for value in kick.split("pwl(")[1].rstrip(")").split()[0::2]]
-    values = kick.split("pwl(")[1].rstrip(")").split()[1::2]
-    points = " ".join(f"{time + at:.4e} {value}" for time, value in zip(times, values))
-    return kick.split("pwl(")[0] + f"pwl(0 0 {points})"
+    if kick.count("pwl(") != 1 or not kick.endswith(")"):
+        raise spice.SimulationError(f"the kick {kick!r} is not one pwl source")
+    source, points = kick[:-1].split("pwl(")
+    values = points.split()
+    moved = " ".join(f"{_seconds(time) + at:.4e} {value}" for time, value in zip(values[0::2], values[1::2]))
+    return f"{source}pwl(0 0 {moved})"
 
 
 def bias_start(corner):

@@ -148,6 +148,9 @@ def main():
 
     # pump
     pump = Pump(**pump_bench.measure(corner))
+    static = 0.5 * (pump.up_a + pump.down_a)
+    log("pulsed pump gain " + ", ".join(f"{v:.2f} V {g * 1e3:.4f} fC/ps ({g / i:.2f} of the static current)"
+                                        for v, g, i in zip(pump.vctrl_v, pump.gain_c_per_s, static)))
     spent["pump"] = cpu_seconds()
 
     parameters = Parameters(vdd=vdd, divide=steps.DIVIDE, r1_ohm=r1, c1_f=c1, c2_f=c2, preset_v=preset_v,
