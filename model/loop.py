@@ -138,7 +138,7 @@ class Loop:
             self._pending = []
             self._feedback_phase = math.inf
             self.errors = []
-            self._edge_event = self._reference_edge(self._edge)
+            self._schedule_reference()
 
         # counter
         if new["cnt_clr"]:
@@ -153,6 +153,14 @@ class Loop:
         self._bias_since = -math.inf
         self._vco_since = -math.inf
         self._oscillator_start = -math.inf
+
+    def use_parameters(self, parameters):
+        """Continues the run on other block figures (a drift of temperature or supply, for example)."""
+        self.parameters = parameters
+        self._preset_modes = _preset_modes(parameters)
+        self._curve = parameters.curve(self._controls["band"])
+        if self._running:
+            self._schedule_reference()
 
     def move_reference(self, seconds):
         """Every reference edge from the next one on comes later by seconds (earlier when negative)."""
