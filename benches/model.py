@@ -6,9 +6,12 @@ import sys
 
 import numpy as np
 
-from benches import blocks, spice, steps
+from benches import blocks, pump as pump_bench, spice, steps
+from cosim import model as cosim_model
+from model import linear
+from model.parameters import Parameters, Pump
 
-REFERENCES_HZ = [243.75e6] + [mhz * 1e6 for mhz in range(244, 257)] + [256.25e6]
+REFERENCES_HZ = cosim_model.REFERENCES_HZ
 COARSE_BANDS = (0, 31)
 # the search waits 12 clk cycles for the bias and 20 for the oscillator
 BIAS_WAIT_CYCLES = 12
@@ -71,8 +74,6 @@ def tuning_tables(corner, held):
 def loop_dynamics(tables, pump, filter_values, used):
     """Bandwidth and peaking of the linear loop for each reference, in the band the search
     chooses and at that band's lock voltage."""
-    from model import linear
-
     r1, c1, c2 = filter_values
     rows = []
     for reference in REFERENCES_HZ:
@@ -98,10 +99,6 @@ def cpu_seconds():
 
 
 def main():
-    from benches import pump as pump_bench
-    from cosim import model as cosim_model
-    from model.parameters import Parameters, Pump
-
     corner = spice.Corner()
     vdd = corner.vdd
     spent = {}
@@ -132,9 +129,14 @@ def main():
         raise spice.SimulationError("the bias settles after the controller enables the oscillator")
     restart = blocks.oscillator_run(corner, 16, held, blocks.RESTART_STOP, blocks.RESTART_STEP, "restart")
     fitted = blocks.start_fit(restart["time"], restart["frequency"], restart["amplitude"])
+    measured = blocks.settling_after(restart["time"], restart["frequency"], COLD_TOLERANCE_HZ) - blocks.ENABLE_AT
+    model_settling = fitted["oscillator_delay_s"] + fitted["amplitude_tau_s"] * max(
+        0.0, np.log(abs(fitted["amplitude_shift_hz"]) / COLD_TOLERANCE_HZ))
     log(f"restart from standby: running {fitted['oscillator_delay_s'] * 1e9:.1f} ns after enable, "
         f"then {fitted['amplitude_shift_hz'] / 1e6:+.1f} MHz settling with tau "
-        f"{fitted['amplitude_tau_s'] * 1e9:.2f} ns (largest residual {fitted['residual_hz'] / 1e6:.1f} MHz)")
+        f"{fitted['amplitude_tau_s'] * 1e9:.2f} ns (largest residual {fitted['residual_hz'] / 1e6:.1f} MHz); "
+        f"within {COLD_TOLERANCE_HZ / 1e6:.1f} MHz {measured * 1e9:.1f} ns after enable, "
+        f"{model_settling * 1e9:.1f} ns in the fit")
     spent["bias and oscillator start"] = cpu_seconds()
 
     # tuning
