@@ -98,6 +98,15 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def log_cpu(spent):
+    before = 0.0
+    parts = []
+    for part, total in spent.items():
+        parts.append(f"{part} {total - before:.0f} s")
+        before = total
+    log("CPU " + ", ".join(parts) + f", total {before:.0f} s")
+
+
 def main():
     corner = spice.Corner()
     vdd = corner.vdd
@@ -176,23 +185,20 @@ def main():
     peaking = max(row["peaking"] for row in rows)
     spent["linear loop"] = cpu_seconds()
 
-    # RTL with the model
-    figures = cosim_model.run(path, os.path.join(corner.folder, "cosim"))
-    spent["RTL with the model"] = cpu_seconds()
-
     print(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.4f}")
     print(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.4f}")
-    print(f"peaking_db = {peaking:.4f}")
+    print(f"peaking_db = {peaking:.4f}", flush=True)
+
+    # RTL with the model
+    try:
+        figures = cosim_model.run(path, os.path.join(corner.folder, "cosim"))
+    finally:
+        spent["RTL with the model"] = cpu_seconds()
+        log_cpu(spent)
     print(f"cold_start_us = {figures['cold_start_us']:.4f}")
     print(f"relock_us = {figures['relock_us']:.4f}")
     log(f"worst cold start at {figures['cold_start_reference_hz'] / 1e6:.2f} MHz, "
         f"worst relock at {figures['relock_reference_hz'] / 1e6:.2f} MHz")
-    before = 0.0
-    parts = []
-    for part, total in spent.items():
-        parts.append(f"{part} {total - before:.0f} s")
-        before = total
-    log("CPU " + ", ".join(parts) + f", total {before:.0f} s")
 
 
 if __name__ == "__main__":
