@@ -128,7 +128,7 @@ def fit_filter(frequency, impedance):
     if not total > c2 > 0:
         raise ValueError("the impedance is not a filter of R1 and C1 with C2 across")
     c1 = total - c2
-    r1 = np.max(impedance.real) * (total / c1) ** 2 * 2
+    r1 = np.max(impedance.real) * (total / c1) ** 2
 
     def residual(_, r1, c1, c2):
         model = filter_impedance(frequency, r1, c1, c2)
