@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/overquadclock.toml
 LOOP_RUN := build/signoff/overquadclock.sim.loop/spec/loop/tt
 
-.PHONY: setup loop test unit signoff pending pump-check clean
+.PHONY: setup loop test unit signoff pending pump-check tail-noise clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -27,6 +27,10 @@ pending:
 
 pump-check:
 	bash benches/pump_check.sh build/pump_check
+
+# frequency noise and jitter from the tail path, amplitude loop closed, at tt and slow
+tail-noise:
+	$(PYTHON) -m benches.tail_noise --corner tt slow
 
 clean:
 	rm -rf build

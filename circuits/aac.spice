@@ -41,8 +41,8 @@ xsrep ref nbias vss vss sg13_lv_nmos w=4u l=1u ng=2 $ unit
 
 * error amplifier, first stage
 xta1 tail1 pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ unit
-xpa outf filt tail1 vdd sg13_lv_pmos w=8u l=0.25u ng=2 $ w/l 32, near weak inversion for gain
-xpb outr ref tail1 vdd sg13_lv_pmos w=8u l=0.25u ng=2 $ w/l 32, near weak inversion for gain
+xpa outf filt tail1 vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ w/l 32 for gain, large area against flicker
+xpb outr ref tail1 vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ w/l 32 for gain, large area against flicker
 xrla outf vss vss rppd w=0.5u l=96u b=0 $ 50 kohm, stage gain about 5
 xrlb outr vss vss rppd w=0.5u l=96u b=0 $ 50 kohm, stage gain about 5
 
@@ -51,7 +51,7 @@ xta2 tail2 pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 $ two units
 xqa steer outf tail2 vdd sg13_lv_pmos w=8u l=0.25u ng=2 $ w/l 32, as the first stage
 xqb vss outr tail2 vdd sg13_lv_pmos w=8u l=0.25u ng=2 $ w/l 32, as the first stage
 xdst steer steer vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ mirror input
-xsub vtail steer vss vss sg13_lv_nmos w=8u l=0.5u ng=4 $ four times, takes 0 to 80 ua from the base
+xsub gate steer vss vss sg13_lv_nmos w=8u l=0.5u ng=4 $ four times, takes 0 to 80 ua from the base
 
 * ptat base into the tail diode
 * eight times ibtail flows into the tail diode, so the start-up and largest
@@ -59,7 +59,29 @@ xsub vtail steer vss vss sg13_lv_nmos w=8u l=0.5u ng=4 $ four times, takes 0 to 
 xsbt ptail ntail vss vss sg13_lv_nmos w=4u l=1u ng=2 $ unit
 xdpt ptail ptail vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ unit, short for a fast restart
 xoffpt ptail en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ switch
-xbase vtail ptail vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 $ eight units, 80 ua
-xdtail vtail vtail vss vss sg13_lv_nmos w=3u l=0.5u ng=1 $ a thirty-second of the 96 um vco tail
-xofft vtail enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ tail off in standby
+xbase gate ptail vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 $ eight units, 80 ua
+xdtail gate gate vss vss sg13_lv_nmos w=3u l=0.5u ng=1 $ a thirty-second of the 96 um vco tail
+xoffg gate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ diode off in standby
+
+* tail gate filter
+* the rc is the loop's dominant pole, far below the pll bandwidth, so the
+* amplifier's wideband noise never reaches the tail. vtail floats in standby
+* and keeps its charge for the restart
+xrtail gate sgate vss rppd w=0.5u l=2500u b=0 $ 1.3 mohm, 30 khz with ctail
+xstail sgate en vtail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ opens in standby, small for little leakage
+xctail vtail vss cap_cmim w=52u l=52u $ 4 pf, its pole with the diode stays above the fast loop's crossing
+* after enable a one-shot shorts the resistor until the amplitude has settled
+xfa gate en short vss sg13_lv_nmos w=4u l=0.13u ng=1 $ well under the diode's 2 kohm
+xfb short early vtail vss sg13_lv_nmos w=2u l=0.13u ng=1 $ about 1 kohm, small for little charge on ctail
+* half-size dummy on vtail takes up xfb's channel charge as it opens
+xdummy vtail earlyb vtail vss sg13_lv_nmos w=1u l=0.13u ng=1 $ half of xfb
+
+* one-shot
+xrone en slow vss rppd w=0.5u l=635u b=0 $ 330 kohm, with cone about 0.45 us to the inverter threshold
+xcone slow vss cap_cmim w=36u l=36u $ 2 pf
+xclr slow enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears the timer in standby
+xonep early slow vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ long against crowbar current on the slow input
+xonen early slow vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ long against crowbar current on the slow input
+xlatep earlyb early vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic inverter
+xlaten earlyb early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic inverter
 .ends aac
