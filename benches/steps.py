@@ -24,9 +24,23 @@ def band_sources(code, vdd):
     return "\n".join(f"vband{bit} band{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
 
 
+# amplitude-loop nodes that hold their state, preset so the loop starts near where it settles
+HELD_NODES = ("xaac.filt", "xaac.ref")
+KICK_A = 1e-3
+
+
 def tank_kick(prefix=""):
-    # an unbalanced start so the oscillation builds in a few ns
-    return f"v({prefix}tankp)=0.75 v({prefix}tankn)=0.45"
+    """A 200 ps current pulse across the tank that starts the oscillation from a balanced operating point.
+
+    An unbalanced .ic start stalls the rfmode varactor (time step too small) at fast devices.
+    """
+    return (f"ikick {prefix}tankp {prefix}tankn "
+            f"pwl(0 0 20p {KICK_A:.3e} 200p {KICK_A:.3e} 220p 0)")
+
+
+def preset(held, prefix=""):
+    """.ic terms for the held nodes, a dict of node to voltage."""
+    return " ".join(f"v({prefix}{node})={value:.5f}" for node, value in held.items())
 
 
 DIVIDER = """xdiv2q vdd 0 ib_cml0 en tankp tankn i ib_ q qb ck0 ck90 ck180 ck270 div2q
@@ -42,12 +56,15 @@ xl270 ck270 0 cparasitic c=10f"""
 DIVIDER_INPUTS = "xdivp tankp 0 cparasitic c=15f\nxdivn tankn 0 cparasitic c=15f\nvsink0 ib_cml0 0 0.5"
 
 
-def core_deck(corner, code, vctrl, stop, step, filt=None, netlist="", control="", divider=DIVIDER):
-    """Bias, amplitude loop, oscillator and quadrature divider, loaded as in the IP."""
+def core_deck(corner, code, vctrl, stop, step, filt=None, netlist="", control="", divider=DIVIDER, transient=True):
+    """Bias, amplitude loop, oscillator and quadrature divider, loaded as in the IP.
+
+    Without transient, control runs the analysis itself.
+    """
     vdd = corner.vdd
-    preset = "" if filt is None else f" v(xaac.filt)={filt[0]:.5f} v(xaac.ref)={filt[1]:.5f}"
+    initial = f".ic {preset(filt)}" if filt else ""
     return f"""
-.options method=trap
+.options method=trap klu
 vdd vdd 0 {vdd}
 vpd pd 0 0
 ven en 0 {vdd}
@@ -62,14 +79,15 @@ vsink2 ib_cml2 0 0.5
 xwtankp tankp 0 cparasitic c=10f
 xwtankn tankn 0 cparasitic c=10f
 xwvtail vtail 0 cparasitic c=5f
-.ic {tank_kick()}{preset}
+{tank_kick()}
+{initial}
 {netlist}
 .control
 set num_threads=1
 set wr_singlescale
 set numdgt=12
-tran {step} {stop}
-wrdata tank.txt v(tankp,tankn)
+{f"tran {step} {stop}" if transient else ""}
+{"wrdata tank.txt v(tankp,tankn)" if transient else ""}
 {control}
 .endc
 """
@@ -85,28 +103,54 @@ def tank_frequency(corner, name, settle):
     return edges.frequency(rising), amplitude
 
 
-def settle_amplitude(corner, code=16):
-    """Let the amplitude loop settle once and return its held node and vtail.
+def settle_amplitude(corner, code=16, held=None, stop=250e-9):
+    """Let the amplitude loop settle and return its held nodes, vtail and the tank frequency at the end.
 
     div2q's edges hold the time step near 2 ps, so this run carries its clock
     inputs as capacitance; only the held voltages are kept, and the short
     decks that follow have div2q itself.
     """
-    body = core_deck(corner, code, VCTRL_MID, "250n", "6p", divider=DIVIDER_INPUTS,
-                     control="""
-meas tran filt find v(xaac.filt) at=249n
-meas tran ref find v(xaac.ref) at=249n
-meas tran vtail find v(vtail) at=249n
+    name = f"settle_b{code:02d}"
+    end = stop - 1e-9
+    names = [f"held{index}" for index in range(len(HELD_NODES))]
+    measures = "\n".join(f"meas tran {name} find v({node}) at={end:.4e}" for name, node in zip(names, HELD_NODES))
+    body = core_deck(corner, code, VCTRL_MID, f"{stop:.4e}", "6p", held, divider=DIVIDER_INPUTS,
+                     control=f"""
+{measures}
+meas tran vtail find v(vtail) at={end:.4e}
 let tank = v(tankp) - v(tankn)
-meas tran early max tank from=200n to=210n
-meas tran late max tank from=239n to=249n
-print filt ref vtail early late""")
-    found = spice.run(corner, "settle", body, ["filt", "ref", "vtail", "early", "late"])
-    if abs(found["late"] - found["early"]) > 0.02 * found["late"]:
-        raise spice.SimulationError(f"amplitude still moving at 250 ns: {found['early']:.3f} then {found['late']:.3f} V")
-    # the held node and the replica that its capacitor returns to
-    found["held"] = (found["filt"], found["ref"])
+meas tran early max tank from={end - 50e-9:.4e} to={end - 40e-9:.4e}
+meas tran late max tank from={end - 10e-9:.4e} to={end:.4e}
+print {' '.join(names)} vtail early late""")
+    found = spice.run(corner, name, body, names + ["vtail", "early", "late"])
+    if abs(found["late"] - found["early"]) > 0.002 * found["late"]:
+        raise spice.SimulationError(f"band {code}: amplitude still moving at {stop * 1e9:.0f} ns: "
+                                    f"{found['early']:.4f} then {found['late']:.4f} V")
+    found["held"] = {node: found[name] for name, node in zip(names, HELD_NODES)}
+    found["frequency"] = tank_frequency(corner, name, end - 10e-9)[0]
     return found
+
+
+# bands whose amplitude loop is settled in full; the others take held nodes interpolated in band code
+SETTLED_BANDS = (31, 0)
+
+
+def band_presets(corner):
+    """Held nodes for every band, and the settled runs they come from.
+
+    The first run settles from the operating point; the next starts from its
+    held nodes and so settles in less time.
+    """
+    settled, held = {}, None
+    for code in SETTLED_BANDS:
+        settled[code] = settle_amplitude(corner, code, held, 250e-9 if held is None else 150e-9)
+        held = settled[code]["held"]
+    codes = sorted(settled)
+    presets = {}
+    for code in range(32):
+        presets[code] = {node: float(np.interp(code, codes, [settled[known]["held"][node] for known in codes]))
+                         for node in HELD_NODES}
+    return presets, settled
 
 
 def core_frequency(corner, code, vctrl, filt):
@@ -194,7 +238,8 @@ xpll vdd 0 ref_in ref_en pd vco_en div_en cp_en cp_preset band4 band3 band2 band
 {loads}
 xlclk clk 0 cparasitic c=20f
 {count_loads}
-.ic v(vctrl)={vlock:.5f} v(xpll.xlf.mid)={vlock:.5f} v(xpll.xaac.filt)={filt[0]:.5f} v(xpll.xaac.ref)={filt[1]:.5f} {tank_kick('xpll.')}
+{tank_kick('xpll.')}
+.ic v(vctrl)={vlock:.5f} v(xpll.xlf.mid)={vlock:.5f} {preset(filt, 'xpll.')}
 {transient(step, stop, probes)}"""
 
 
@@ -266,7 +311,7 @@ def describe(state):
             f"whole PLL at {state['short_deck_frequency'] / 1e9:.5f} GHz at the short decks' lock voltage "
             f"{state['short_deck_vlock']:.4f} V, lock voltage {state['vlock']:.4f} V, "
             f"frequency there in the whole PLL {state['frequency'] / 1e9:.5f} GHz, "
-            f"held amplitude nodes {state['filt'][0]:.4f} and {state['filt'][1]:.4f} V")
+            "held amplitude nodes " + ", ".join(f"{node} {value:.4f} V" for node, value in state["filt"].items()))
 
 
 def fitted_models(corner, state):
