@@ -378,8 +378,13 @@ def tuning(corner, band, points, held):
 ENABLE_AT = 1e-9
 BIAS_STOP = 400e-9
 BIAS_SETTLED = 0.01
+COLD_STOP = 300e-9
 RESTART_STOP = 60e-9
-RESTART_STEP = "6p"
+START_STEP = "6p"
+# vtail keeps its charge on the tail-gate capacitor in standby, as the amplitude
+# loop's own held nodes do
+HELD_NODES = tuple(dict.fromkeys([*steps.HELD_NODES, "vtail"]))
+HELD_AVERAGE = 2e-9
 RUNNING_FRACTION = 0.5
 FREQUENCY_CYCLES = 16
 
@@ -444,40 +449,32 @@ def _oscillator_track(time, tank, enable_at):
     return centres, frequency, amplitude
 
 
-def oscillator_run(corner, band, held, stop, step, name):
+def oscillator_run(corner, band, held, stop, name):
     """Oscillator enabled with the bias up and the kick on the enable edge; the held nodes are preset,
     or left at the operating point with the oscillator off when held is None (a cold start).
 
     Returns the frequency and amplitude track after the enable edge and the
-    held nodes at the end of the run.
+    held nodes, averaged over the end of the run.
     """
     vdd = corner.vdd
-    body = steps.core_deck(corner, band, vdd / 2, "1n", step, held, divider=steps.DIVIDER_INPUTS)
+    body = steps.core_deck(corner, band, vdd / 2, "1n", START_STEP, held, divider=steps.DIVIDER_INPUTS)
     body = _enable(corner, _control_free(body), "0", _step_at(vdd, ENABLE_AT), _kick_at(ENABLE_AT))
-    nodes = " ".join(f"v({node})" for node in steps.HELD_NODES)
-    body += CONTROL.format(analyses=f"""tran {step} {stop * 1e12:.0f}p
-wrdata {name}.txt v(tankp,tankn) {nodes}""")
-    spice.run(corner, name, body)
+    names = [f"held{index}" for index in range(len(HELD_NODES))]
+    averages = "\n".join(f"meas tran {name} avg v({node}) from={stop - HELD_AVERAGE:.4e} to={stop:.4e}"
+                         for name, node in zip(names, HELD_NODES))
+    body += CONTROL.format(analyses=f"""tran {START_STEP} {stop * 1e12:.0f}p
+wrdata {name}.txt v(tankp,tankn)
+{averages}
+print {' '.join(names)}""")
+    found = spice.run(corner, name, body, names)
     path = os.path.join(corner.folder, name + ".txt")
-    names = ["tank"] + [f"held{index}" for index in range(len(steps.HELD_NODES))]
-    table = waveform.read_table(path, names)
+    table = waveform.read_table(path, ["tank"])
     os.replace(path, os.path.join(corner.folder, name + ".table.txt"))
     centres, frequency, amplitude = _oscillator_track(table["time"], table["tank"], ENABLE_AT)
-    settled = {node: float(table[f"held{index}"][-1]) for index, node in enumerate(steps.HELD_NODES)}
     np.savetxt(os.path.join(corner.folder, name + ".track.txt"), np.column_stack([centres, frequency, amplitude]),
                header="time_s frequency_hz amplitude_v")
-    return {"time": centres, "frequency": frequency, "amplitude": amplitude, "held": settled}
-
-
-def cold_track(corner, name):
-    """Frequency and amplitude track of a run that started the oscillator at time zero and wrote tank.txt."""
-    path = os.path.join(corner.folder, "tank.txt")
-    table = waveform.read_table(path, ["tank"])
-    os.replace(path, os.path.join(corner.folder, name + ".tank.txt"))
-    centres, frequency, amplitude = _oscillator_track(table["time"], table["tank"], 0.0)
-    np.savetxt(os.path.join(corner.folder, name + ".track.txt"), np.column_stack([centres, frequency, amplitude]),
-               header="time_s frequency_hz amplitude_v")
-    return {"time": centres, "frequency": frequency, "amplitude": amplitude}
+    return {"time": centres, "frequency": frequency, "amplitude": amplitude,
+            "held": {node: found[name] for name, node in zip(names, HELD_NODES)}}
 
 
 def start_fit(time, frequency, amplitude, enable_at=ENABLE_AT, tail=10e-9):

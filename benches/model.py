@@ -124,10 +124,11 @@ def main():
     log(f"bias current {bias['current'] * 1e6:.2f} uA after a delay of {bias['delay'] * 1e9:.1f} ns "
         f"and tau {bias['tau'] * 1e9:.1f} ns, within {blocks.BIAS_SETTLED * 100:.0f} % at "
         f"{bias['bias_delay_s'] * 1e9:.1f} ns")
-    settled = steps.settle_amplitude(corner)
-    held = settled["held"]
-    cold = blocks.cold_track(corner, "settle")
-    cold_settling = blocks.settling_after(cold["time"], cold["frequency"], COLD_TOLERANCE_HZ)
+    cold = blocks.oscillator_run(corner, 16, None, blocks.COLD_STOP, "cold")
+    held = cold["held"]
+    log("held nodes at the end of the cold start: " + ", ".join(f"{node} {value:.4f} V"
+                                                               for node, value in held.items()))
+    cold_settling = blocks.settling_after(cold["time"], cold["frequency"], COLD_TOLERANCE_HZ) - blocks.ENABLE_AT
     wait = OSCILLATOR_WAIT_CYCLES * 4 / max(REFERENCES_HZ)
     log(f"cold start: frequency within {COLD_TOLERANCE_HZ / 1e6:.1f} MHz of its final value "
         f"{cold_settling * 1e9:.1f} ns after enable, against the search's wait of {wait * 1e9:.1f} ns")
@@ -136,7 +137,7 @@ def main():
                                     "model's restart parameters do not describe")
     if bias["bias_delay_s"] > BIAS_WAIT_CYCLES * 4 / max(REFERENCES_HZ):
         raise spice.SimulationError("the bias settles after the controller enables the oscillator")
-    restart = blocks.oscillator_run(corner, 16, held, blocks.RESTART_STOP, blocks.RESTART_STEP, "restart")
+    restart = blocks.oscillator_run(corner, 16, held, blocks.RESTART_STOP, "restart")
     fitted = blocks.start_fit(restart["time"], restart["frequency"], restart["amplitude"])
     measured = blocks.settling_after(restart["time"], restart["frequency"], COLD_TOLERANCE_HZ) - blocks.ENABLE_AT
     model_settling = fitted["oscillator_delay_s"] + fitted["amplitude_tau_s"] * max(
