@@ -494,11 +494,19 @@ def start_fit(time, frequency, amplitude, enable_at=ENABLE_AT, tail=10e-9):
             "frequency": final, "residual_hz": float(np.max(np.abs(residual)))}
 
 
-def settling_after(time, frequency, tolerance, tail=10e-9):
-    """Time after which the frequency stays within tolerance of its value at the end of the track."""
+def settling_after(time, frequency, tolerance, tail=None):
+    """Time after which the frequency stays within tolerance of its value at the end of the track.
+
+    The end of the track (tail, by default the last 15 % and at least 10 ns)
+    must itself lie within the tolerance, so that a loop still ringing is
+    never taken for a settled one.
+    """
     time, frequency = _samples(time, frequency)
-    final = np.mean(frequency[time > time[-1] - tail])
+    tail = max(10e-9, 0.15 * (time[-1] - time[0])) if tail is None else tail
+    end = frequency[time >= time[-1] - tail]
+    if np.ptp(end) > tolerance:
+        raise ValueError(f"the frequency still moves by {np.ptp(end) / 1e6:.1f} MHz over the last "
+                         f"{tail * 1e9:.0f} ns of the track")
+    final = np.mean(end)
     outside = np.nonzero(np.abs(frequency - final) > tolerance)[0]
-    if len(outside) and outside[-1] >= len(time) - 2:
-        raise ValueError("the frequency is still outside the tolerance at the end of the track")
     return float(time[outside[-1] + 1]) if len(outside) else float(time[0])

@@ -98,6 +98,13 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def settled_at(track, what):
+    try:
+        return blocks.settling_after(track["time"], track["frequency"], COLD_TOLERANCE_HZ) - blocks.ENABLE_AT
+    except ValueError as failure:
+        raise spice.SimulationError(f"{what}: {failure}, so the amplitude loop has not settled") from None
+
+
 def log_cpu(spent):
     before = 0.0
     parts = []
@@ -128,7 +135,7 @@ def main():
     held = cold["held"]
     log("held nodes at the end of the cold start: " + ", ".join(f"{node} {value:.4f} V"
                                                                for node, value in held.items()))
-    cold_settling = blocks.settling_after(cold["time"], cold["frequency"], COLD_TOLERANCE_HZ) - blocks.ENABLE_AT
+    cold_settling = settled_at(cold, "cold start")
     wait = OSCILLATOR_WAIT_CYCLES * 4 / max(REFERENCES_HZ)
     log(f"cold start: frequency within {COLD_TOLERANCE_HZ / 1e6:.1f} MHz of its final value "
         f"{cold_settling * 1e9:.1f} ns after enable, against the search's wait of {wait * 1e9:.1f} ns")
@@ -139,7 +146,7 @@ def main():
         raise spice.SimulationError("the bias settles after the controller enables the oscillator")
     restart = blocks.oscillator_run(corner, 16, held, blocks.RESTART_STOP, "restart")
     fitted = blocks.start_fit(restart["time"], restart["frequency"], restart["amplitude"])
-    measured = blocks.settling_after(restart["time"], restart["frequency"], COLD_TOLERANCE_HZ) - blocks.ENABLE_AT
+    measured = settled_at(restart, "restart from standby")
     model_settling = fitted["oscillator_delay_s"] + fitted["amplitude_tau_s"] * max(
         0.0, np.log(abs(fitted["amplitude_shift_hz"]) / COLD_TOLERANCE_HZ))
     log(f"restart from standby: running {fitted['oscillator_delay_s'] * 1e9:.1f} ns after enable, "

@@ -176,6 +176,15 @@ class Start(unittest.TestCase):
         with self.assertRaises(ValueError):
             blocks.settling_after(time, 7.9e9 - 300e6 * np.exp(-time / 60e-9), 1e6)
 
+    def test_ringing_track_fails(self):
+        # 15 MHz of ringing with a 40 ns period, undamped, at the end of 300 ns
+        time = np.arange(0.0, 300e-9, 2e-9)
+        frequency = 7.9e9 + 15e6 * np.sin(2 * np.pi * time / 40e-9)
+        with self.assertRaises(ValueError):
+            blocks.settling_after(time, frequency, 4e6)
+        settled = 7.9e9 + 15e6 * np.sin(2 * np.pi * time / 40e-9) * np.exp(-time / 20e-9)
+        self.assertLess(blocks.settling_after(time, settled, 4e6), 60e-9)
+
 
 class Tuning(unittest.TestCase):
     # an LC tank: C linear in band code and in vctrl, so 1/f^2 is exactly linear in both
