@@ -1,11 +1,8 @@
 """Frequency noise and jitter that the tail path puts on the oscillator, with the amplitude loop closed.
 
-The loop is broken at the rectifier output. Transient runs of the oscillator
-with vtail forced give the frequency and the rectified amplitude against vtail;
-.ac and .noise of the bias and amplitude loop, with the tank held at its
-common mode and the rectifier output driven, give the amplifier's transfer to
-vtail and the open-loop noise on vtail. Closing the loop on these and passing
-the frequency noise through the planned PLL's high-pass gives the jitter.
+The loop is opened at the rectifier output: the oscillator's part comes from
+transient runs with vtail forced, the amplifier's part from .ac and .noise with
+the tank held at its common mode. The default solver stays, because KLU breaks .noise.
 """
 
 import argparse

@@ -70,18 +70,22 @@ xoffg gate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ diode off in standby
 xrtail gate sgate vss rppd w=0.5u l=2500u b=0 $ 1.3 mohm, 30 khz with ctail
 xstail sgate en vtail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ opens in standby, small for little leakage
 xctail vtail vss cap_cmim w=52u l=52u $ 4 pf, its pole with the diode stays above the fast loop's crossing
-* after enable a one-shot shorts the resistor until the amplitude has settled
-xfa gate en short vss sg13_lv_nmos w=4u l=0.13u ng=1 $ well under the diode's 2 kohm
-xfb short early vtail vss sg13_lv_nmos w=2u l=0.13u ng=1 $ about 1 kohm, small for little charge on ctail
-* half-size dummy on vtail takes up xfb's channel charge as it opens
-xdummy vtail earlyb vtail vss sg13_lv_nmos w=1u l=0.13u ng=1 $ half of xfb
+* after enable a one-shot shorts the resistor until the amplitude has settled.
+* the switch is complementary because vtail reaches 0.6 v at slow and 1.14 v,
+* and each half has a half-size dummy that takes up its channel charge
+xfn gate early vtail vss sg13_lv_nmos w=4u l=0.13u ng=1 $ with xfp about 1 kohm at every corner
+xfp gate earlyb vtail vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ twice the nmos for the weaker holes
+xdumn vtail earlyb vtail vss sg13_lv_nmos w=2u l=0.13u ng=1 $ dummy, half of xfn
+xdump vtail early vtail vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ dummy, half of xfp
 
-* one-shot
-xrone en slow vss rppd w=0.5u l=635u b=0 $ 330 kohm, with cone about 0.45 us to the inverter threshold
+* one-shot, early is high from enable until slow crosses the nor threshold
+xrone en slow vss rppd w=0.5u l=635u b=0 $ 330 kohm, with cone about 0.45 us to the gate threshold
 xcone slow vss cap_cmim w=36u l=36u $ 2 pf
 xclr slow enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears the timer in standby
-xonep early slow vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ long against crowbar current on the slow input
-xonen early slow vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ long against crowbar current on the slow input
+xnorp1 norm slow vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ long against crowbar current on the slow input
+xnorp2 early enb norm vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nor with enb keeps the switch open in standby
+xnorn1 early slow vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ long against crowbar current on the slow input
+xnorn2 early enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ nor with enb
 xlatep earlyb early vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic inverter
 xlaten earlyb early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic inverter
 .ends aac
