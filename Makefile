@@ -45,6 +45,7 @@ crossings: setup
 
 pump-check:
 	bash benches/pump_check.sh build/pump_check
+	for corner in tt slow fast; do signoff sim $(CONFIG) pump --corner $$corner || exit 1; done
 
 # frequency noise and jitter from the tail path, amplitude loop closed, at tt and slow
 tail-noise:
