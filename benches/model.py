@@ -145,8 +145,11 @@ def main():
     if bias["bias_delay_s"] > BIAS_WAIT_CYCLES * 4 / max(REFERENCES_HZ):
         raise spice.SimulationError("the bias settles after the controller enables the oscillator")
     restart = blocks.oscillator_run(corner, 16, held, blocks.RESTART_STOP, "restart")
-    fitted = blocks.start_fit(restart["time"], restart["frequency"], restart["amplitude"])
     measured = settled_at(restart, "restart from standby")
+    try:
+        fitted = blocks.start_fit(restart["time"], restart["frequency"], restart["amplitude"])
+    except ValueError as failure:
+        raise spice.SimulationError(f"restart from standby: {failure}") from None
     model_settling = fitted["oscillator_delay_s"] + fitted["amplitude_tau_s"] * max(
         0.0, np.log(abs(fitted["amplitude_shift_hz"]) / COLD_TOLERANCE_HZ))
     log(f"restart from standby: running {fitted['oscillator_delay_s'] * 1e9:.1f} ns after enable, "
