@@ -1,9 +1,12 @@
 Design notes
 ============
 
-Each entry is a failure met while the first loop was built, with its cause
-and the fix. Every figure is from the schematic (transistors and the kit's
-passives); none is from the model or an extracted layout. Figures in the
+Each entry is a failure met while the loop was built, with its cause and
+the fix. Every figure is from the schematic (transistors and the kit's
+passives), except where an entry says it comes from the loop model; none is
+from an extracted layout. The sections up to "Bringing up the loop" describe
+the first cut; the last section covers the second cut (corners, logic and
+model), whose blocks replace some of the first cut's, as it says. Figures in the
 block sections come from each block's own testbench decks, run at the corner
 named while the block was designed, outside CI; those decks are not kept in
 the repository, except the tuning bench (benches/vco_tuning.sh) and the pump
@@ -161,18 +164,19 @@ Static offset of the detector
    The two switches on vctrl were driven through paths with different edge
    shapes, which gave -8 fC a cycle, about 20 ps of static phase error. A pass
    gate ahead of the up chain, an inverter ahead of the down chain and one
-   trimmed inverter bring the offset to -0.1 ps.
+   trimmed inverter brought the first cut's offset to -0.1 ps at 0.6 V.
 
 Standby current of the pump
    In standby the V-I amplifier's mirror, and then its input pair with both
    inputs at the rails, fed 30 and then 72 uA into the gate pull-down. A PMOS
-   switch now cuts the amplifier's supply, and standby draws 26 to 67 nA.
+   switch now cuts the amplifier's supply, and the first cut's standby drew 26 to
+   67 nA.
 
 Slow start of the pump
    The pump took 200 to 300 ns to reach its current after en, because 8.5 pF
    on the up reference node charged from 30 uA and 1 pF of cascode gates from
    3.8 uA. Doubling the reference branch and quadrupling the cascode bias
-   branch bring it to 44 to 95 ns.
+   branch brought the first cut to 44 to 95 ns.
 
 Oscillator
 ----------
@@ -209,8 +213,9 @@ Varactor gain off centre
    With the varactor gates at vdd the C-V step sat at 0.69 V and moved with
    vdd; at fast the half-range gains split to 75 and 199 MHz/V. Two segments a
    side, L = 0.25 um biased at vdd and L = 0.18 um at 0.67 vdd, centre it, and
-   every half-range gain is inside 140 MHz/V ±25 % at all three corners in the
-   tuning bench.
+   every half-range gain of the first cut was inside 140 MHz/V ±25 % at all
+   three corners in the tuning bench. Local gains over ±25 mV were not, which
+   the second cut addresses.
 
 Resistor bias on the bank switches
    A 100 kOhm rppd on each switch node added about 9 fF and nearly halved
@@ -399,6 +404,179 @@ Start-up failure at the fast corner
    5 ns test, a 50 ps, 2 mA current pulse across the tank instead of the .ic
    starts cleanly at fast, tt and slow (0.93, 0.91 and 0.84 V differential
    peak at 5 ns), and the tuning bench's small kick with trtol=1 ran about
-   1,100 points without a stall. Neither change is in the sign-off benches
-   yet, because each must first pass a whole sign-off run, so the fast corner
-   has no range, overlap or lock figure yet.
+   1,100 points without a stall. The second cut starts every oscillator with
+   a current kick (last section).
+
+Second cut: corners, logic and model
+------------------------------------
+
+The second cut reworked the oscillator, the pump and the loop bench, and added
+the controller, the loop model and the model bench. Figures in this section
+come from signoff sim runs of single benches at the corner named, made while
+each part was designed, unless they name the whole sign-off run. The
+behavioural vco, div2q and div16 models of the first settling run are
+replaced by a phase-domain oscillator and divider (behavioural/feedback.spice)
+that ends in div16's last TSPC stage on transistors.
+
+Varactor bias too slow for a stepped deck
+   The 25 kOhm varactor bias resistors on about 160 fF gave a 4 ns time
+   constant, so a vctrl step inside one deck left tens of MHz of error. The
+   bias resistors are 5 kOhm, and the slow end of a band deck is measured
+   3 ns after the step.
+
+Bare vctrl step stalled the transient
+   With three varactor segments, altering a DC vctrl source stopped the run
+   with a time step too small. The band decks step vctrl through a 50 ps RC
+   behind a behavioural source, which is bench stimulus only.
+
+Ripple counter not cleared
+   A 100 to 300 ps clear did not reset the counter once its clocks had
+   stopped, because stopped stages reset through their weak keepers. The
+   clear is 1.8 ns, and the count is read after the retimed window has closed
+   and the ripple has finished.
+
+Band presets off the settled frequency
+   Short decks started from settled held voltages ran 19 to 49 MHz off. C2
+   returns to ref, which moves as the oscillation builds, and the held node's
+   own parasitics take part of that step. The held node is preset higher by
+   the lost charge and then trimmed by one secant step on frequency, which
+   brings the presets within 1.1 MHz of a settled run at bands 0 and 31 at
+   every corner and crossing except slow devices at -40 °C.
+
+One hump in the varactor curve
+   Three equal segments gave one hump in the local gain. Spreading the
+   segment biases (vdd, 0.79 vdd and 0.58 vdd) and lengthening the high
+   segment flattened it at tt, but the biases follow vdd, so the humps move
+   about 0.1 V between slow and fast and the fast corner peaks at 196 MHz/V in
+   band 16.
+
+Gain cannot hold across the bands with one varactor
+   The local gain scales as the tank capacitance to the -3/2, about 1.5:1
+   from band 0 to band 31, which uses most of the ±25 % window by itself. At
+   fast the gain runs 117 to 166 MHz/V in band 31 and 177 to 239 MHz/V in
+   band 0. Varactor units switched with the bank bits would hold it; until
+   then the bandwidth_high row is missed (below).
+
+Frequency against amplitude
+   The cross-coupled pairs are smaller (NMOS 72 to 48 um, PMOS 208 to 104 um)
+   and the fixed MIM larger (about 190 fF), which cut the frequency's
+   dependence on amplitude from -1.11 to -0.39 MHz/mV at tt, -0.73 to -0.06
+   at slow and -0.96 to -0.26 at fast (band 16, vctrl 0.6 V, ±3 uA into vtail
+   in short decks outside the benches).
+
+Amplitude loop out of reach at slow and cold
+   At slow devices, 1.14 V and -40 °C the first-cut amplitude loop settles at
+   0.43 V against 0.6 V with its held node at 0.19 V, and the band 31 preset
+   misses the settled frequency by 13.7 MHz, so the vco bench gives no
+   figures at that crossing. The first-cut oscillator was almost as weak there
+   (0.44 V), so the amplitude loop and bias are the part to mend.
+
+vco bench over its CPU budget
+   The ripple counter (255 transistors) triples the cost of each time step,
+   and each of the 32 band decks needs about 3.9 ns of divider start-up and a
+   whole feedback period at each vctrl end, about 80 CPU seconds a band. The
+   bench takes about 46 CPU minutes a corner against the plan's 13.
+
+Dump buffer with a gain of two
+   The pump's PMOS input pair had a diode-connected device on the dump node,
+   which loaded dump with 1/gm, so dump sat 15 to 45 mV off vctrl even with
+   50 uA tails. Both pairs now drive dump through mirrors only.
+
+Transmission gates at vctrl
+   Transmission-gate switches on vctrl were weak at mid-range (about 100 mV
+   drop at 400 uA), and the current-source nodes jumped 0.1 to 0.2 V at each
+   edge, giving offsets of -7.5 to +20 ps. Each switch now sits between its
+   current source and two cascodes, one to vctrl and one to dump, and gets
+   the full supply as gate drive. Cascode and switch replicas in both
+   reference diodes keep up and down matched (a down copy without them moved
+   the down current by up to 6 %).
+
+Standby leakage at the hot, low-supply crossing
+   Pulling the cascode sources to the rails in standby still left 16.7 nA at
+   fast devices, 105 °C and 1.14 V, because the leak was the up cascode's
+   drain junction. A narrower cascode (416 to 260 um) and a mid-supply hold of
+   two switched diodes bring it to 4.5 nA at vctrl 0.6 V, but 12.1 nA at
+   0.3 V, of which 4.9 nA is the varactors (open, in the pending list).
+
+Pump offset near the rails at 1.14 V
+   Above about 0.7 V at 1.14 V the up cascode on vctrl cannot be cut off: its
+   source drifts to vctrl between pulses and it conducts from vctrl, so the
+   zero-charge phase reaches +37.4 ps at slow and 0.9 V (+10.7 ps at tt).
+   The down cascode does the same at 0.3 V. No fixed cascode bias was found
+   with margin at both ends; a pump without a fixed-bias cascode on vctrl is
+   the next step (open).
+
+Pump bench counted the bias start-up
+   The first pulsed deck enabled the pump in the middle of the run, so its
+   charge count included the bias start-up and gave 4.2 to 4.3 fC/ps, ten
+   times the real gain, and the model then disagreed with the transistors by
+   99 %. The pump is now biased from the operating point and only the
+   detector is released, as fb_rstn does, which gives 0.37 to 0.60 fC/ps over
+   the corners.
+
+Whole PLL drifting in its short runs
+   With only the held node and its return preset, the rectifier and replica
+   nodes started at their operating points and the whole PLL's frequency
+   rose 47 MHz over its first 11 ns, which the 20 ns alignment runs averaged.
+   The loop bench now presets those nodes from a short core run at the chosen
+   band and releases the dividers at 6 ns; about 0.8 MHz of drift is left
+   from 6 to 12 ns. The common-mode tap node cannot be preset, because KLU
+   refuses an .ic on a node that touches only OSDI resistors.
+
+Disabled pump moved a floating vctrl
+   With cp_en low and the detector released, one feedback edge moved vctrl
+   from 0.5387 to 0.442 V in the first-cut pump, so the pump-off alignment
+   runs measured the frequency at the wrong vctrl. The whole-PLL runs of the
+   loop bench now hold vctrl with a source.
+
+Secant gain in place of the local gain
+   A secant over 0.24 V gave 145.6 MHz/V, and the stand-in then corrected
+   faster than the transistors (49.9 against 66.6 ps after ten cycles). The
+   gain now comes from a 50 mV step of vctrl inside the second whole-PLL run.
+
+Stand-in time step
+   A largest step of 25 or 50 ps skipped the phase-domain divider's smooth
+   edge and put the errors 10 to 15 ps off. At 10 ps the result is within
+   0.8 ps of a 5 ps run.
+
+Restart not a first-order response
+   The oscillator's restart from the standby presets overshoots and rings, so
+   a first-order fit (tt: -217.5 MHz, 2.38 ns) leaves 48.9 MHz of residual,
+   and the frequency is within 4 MHz 39.7 ns after enable against 16.7 ns in
+   the fit. Both are well before the detector is released, 128 ns after the
+   oscillator, so the model's relock keeps the fit and the bench logs the
+   measured settling.
+
+First-cut amplitude loop too slow for the model bench
+   At slow the model bench's 300 ns cold start still moves 13.7 MHz over its
+   last 44 ns, past the sequencer's 312 ns wait, and at fast the restart from
+   the standby presets still moves 4.9 MHz in its last 10 ns. The bench
+   refuses to fit either, so the model rows have a tt figure only. A
+   tail-gate filter redesign with a start-up switch settles within 0.32 us at
+   every corner in block runs, but its switch steps the amplitude by 0.2 to
+   0.5 % when it opens and it has not yet run in the vco, loop and power
+   benches, so it is not merged (open).
+
+Local gain above the window raises the bandwidth
+   With the three-segment varactor the local gain at the lock voltages is
+   139 to 184 MHz/V at tt, and the pulsed pump gain 0.43 to 0.57 fC/ps is 8
+   to 30 % above the static current and rises with vctrl. The model bench
+   then gives 6.20 to 8.18 MHz at tt, past the 7 MHz of bandwidth_high at
+   256.25 MHz (band 7, 182.6 MHz/V).
+
+Lock detector fooled by count quantisation
+   A loop stuck 10 MHz off is 1.28 counts off, and its windows read 1025,
+   1026, 1025, 1025, so three windows in a row within ±1 count came up often
+   and two outside never did: the planned rule declared lock and never loss.
+   The lock detector also requires two consecutive windows to sum within the
+   tolerance of 2048, which a loop 10 MHz off never meets (logic bench case
+   stuck_10mhz).
+
+Loss of lock a cycle late
+   The loss pulse was registered, so the sticky bit set one edge after locked
+   fell, and a STATUS read on that edge showed locked low with loss clear.
+   The loss event now comes straight from the window decision.
+
+Manual band lost while disabled
+   A band written with manual band set while disabled was overwritten by the
+   disable branch. It now reloads 11111 only when manual band is off.

@@ -6,8 +6,10 @@ readers who had no part in it, and each fault below was shown with a worked
 case. The plan was then fixed. A second reading of the plan added the cases
 D1 to D4. Figures in the failing cases are hand estimates from the plan, not
 simulations. The simulated drift behind D1 and the full-window runs behind D4
-are schematic block runs, given in the design notes. The last column names the test or run that covers each finding, and
-says plainly where that test is not built yet.
+are schematic block runs, given in the design notes. The last column names
+the test or run that covers each finding, and says plainly where that test is
+not built yet. A review of the first loop on transistors added S1 to S11
+(second table).
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +32,9 @@ says plainly where that test is not built yet.
        count. Cal fail is set beyond 3 counts. Kvco is raised to 140 MHz/V
        so that the fine range covers 31 MHz on each side of 0.6 V at slow.
      - band_overlap row (vco bench). The loop and power benches pick their
-       band by the same rule. The logic bench cases at band boundaries and
-       the model's cold-start sweep are not built yet.
+       band by the same rule. Logic bench cases with the target 0.1 count
+       either side of three band boundaries; the model bench's cold start
+       over the reference range (a tt figure only, see the pending list).
    * - R2
      - The first filter (15 kOhm, 11 pF, 0.9 pF) peaks 1.8 dB at tt and 2.3 dB
        at the low-gain end, against the 1.5 dB limit. Peaking follows the
@@ -53,8 +56,8 @@ says plainly where that test is not built yet.
        current stays on the oscillator tail, the amplitude loop and the CML
        tails.
      - The pump check (make pump-check) prints Icp·R1 at -40, 27 and 105 °C
-       at each process; results in the pump check record. The model's
-       bandwidth rows are not built yet.
+       at each process; results in the pump check record. The model bench's
+       bandwidth rows (a tt figure only; bandwidth_high is missed there).
    * - R4
      - Enabling the pump together with the oscillator on standby release let
        the detector hold UP with no feedback edges, moving C1 by about 0.3 V
@@ -64,16 +67,19 @@ says plainly where that test is not built yet.
        release the oscillator and div2q restart with the detector in reset,
        and after 8 clk cycles div16, the detector and the pump are released
        on one reference edge.
-     - The aac holds its filter node with en low. The transistor
-       standby-release run, the model's relock row and the check of the
-       enable order in the logic bench are not built yet.
+     - The aac holds its filter node with en low. The logic bench's case
+       enable_order checks cp_en 8 clk cycles after vco_en and div_en; the
+       model bench's relock row (a tt figure only). The transistor
+       standby-release run is not built yet.
    * - R5
      - Standby written during the search froze a half-searched band, up to
        270 MHz off, with neither cal done nor cal fail set.
      - serious
      - Standby and recal act only while tracking. A request during start-up
        or search aborts it, and the whole search runs again on release.
-     - Logic bench cases with standby in each window. Not built yet.
+     - Logic bench cases standby_in_bias, standby_in_oscillator,
+       standby_in_window_1 to 6, standby_while_settling and
+       recal_in_standby; each searches again and locks.
    * - R6
      - div2q and the first TSPC stages sized for 4.1 GHz drop edges in
        band 0, which reaches about 9 GHz where slow devices meet best-case
@@ -83,8 +89,9 @@ says plainly where that test is not built yet.
        and the count gate to 4.75 GHz at slow devices. The band code resets
        to 11111, the slowest band.
      - divide_all_bands row (vco bench). The crossing of slow devices with
-       best-case passives and the logic bench case with a counter that drops
-       counts are not built yet.
+       best-case passives (make crossings, slow_bcs, range figures only) and
+       the logic bench cases counter_limit_above_search and
+       counter_limit_in_search.
    * - R7
      - The range, overlap and divider rows need 64 band points a corner; with
        the amplitude loop settling in each, the vco bench alone would take
@@ -107,7 +114,9 @@ says plainly where that test is not built yet.
      - minor
      - Lock needs three windows within ±1 count, loss two outside. The
        fine-range margin of R1 keeps the loop off the rails.
-     - Logic bench case with a loop stuck 10 MHz off. Not built yet.
+     - Logic bench case stuck_10mhz. The planned rule alone failed it
+       (see the design notes), so the lock detector also needs two
+       consecutive windows to sum within the tolerance.
    * - D1
      - At slow and 1.14 V the search leaves up to half a step plus one count
        (31 MHz) at vctrl 0.6 V. A PLL enabled at -40 °C and warmed to 105 °C
@@ -118,9 +127,10 @@ says plainly where that test is not built yet.
      - The fine range must cover the drift as well as the search residue.
        Kvco and Icp·R1 follow from the measured drift, and a model run
        searches at each temperature end and must hold lock at the other.
-     - Not built yet: needs the model and the logic; listed as drift_hold in
-       the pending list. The oscillator's drift at a fixed band is measured
-       with the vco tuning bench.
+     - model/drift.py searches on one set of band tables and tracks through
+       a drift to the other, with unit tests on made-up tables. No bench
+       measures the band tables at both temperature ends yet, so it stays
+       listed as drift_hold in the pending list.
    * - D2
      - Release of div16 and the detector has no defined edge. A div16
        cleared to zero gives its first feedback edge after 8 clocks, 2 ns
@@ -144,7 +154,9 @@ says plainly where that test is not built yet.
      - Entering standby clears locked and its window counters without
        setting the sticky loss bit; lock needs three new good windows after
        release, and the C test checks that locked is low in standby.
-     - Not built yet (logic and C code); listed as locked_in_standby.
+     - The logic clears locked and its window counters in standby (logic
+       bench cases relock and standby_while_settling). The C test is not
+       built yet; listed as locked_in_standby.
    * - D4
      - TSPC stages keep state on floating nodes. The upper ripple stages see
        no clock edge for 128 to 260 ns in a window, and leakage at fast
@@ -155,3 +167,130 @@ says plainly where that test is not built yet.
      - One full 64-cycle window with the read afterwards, at fast devices and
        105 °C and at slow, run outside CI on the ripple counter; see the
        design notes.
+
+Review of the first loop
+------------------------
+
+The first cut with every block on transistors was read against the
+specification by one reading of the netlists, benches and notes, with short
+scratch simulations where a number decided a fault. Figures in the failing
+cases are from those runs. The last column names what covers each finding now
+and gives its state; figures there name their run in the design notes or the
+README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The dump buffer sourced or sank only its 10 uA tails, so dump sat 20
+       to 50 mV off vctrl and the loop settled at -28 to +54 ps at slow over
+       the lock voltages the search leaves.
+     - serious
+     - Dump buffer with 50 uA tails driving dump through mirrors, cascoded
+       up source, switches at the sources with full gate drive, detector
+       re-trimmed. Budget: zero-charge phase within ±5 ps over vctrl 0.3 to
+       0.9 V at every corner.
+     - Pump bench (pulsed detector and pump at vctrl 0.3 to 0.9 V in 0.15 V
+       steps), run at every corner in CI; the model takes the offset against
+       vctrl from it. Met at fast; missed at tt (+10.7 ps at 0.9 V) and slow
+       (up to +37.4 ps at 0.9 V); listed as pump_offset.
+   * - S2
+     - In standby the down switch leaked 62 to 118 nA from vctrl at fast
+       devices, 105 °C and 1.14 V, 84 mV in 20 us.
+     - serious
+     - In standby the cascode gates go to the rails and their sources are
+       held near mid-supply, so both devices on vctrl see negative
+       gate-source voltage.
+     - Pump bench standby leakage at every corner (met: 1.3, 5.5 and 4.4 nA
+       worst at tt, slow and fast) and at the crossing (12.1 nA at 0.3 V,
+       not met; listed as standby_crossing). The model's relock uses the
+       corner's leakage.
+   * - S3
+     - The lock figure came from a stand-in whose ideal feedback ramp moved
+       the zero-charge phase by 25 ps, and the whole PLL's ten cycles started
+       8.2 MHz off lock, so the two runs responded at different rates.
+     - serious
+     - Both runs start from one lock state found on the whole PLL; the
+       settling run is a phase-domain oscillator and divider ending in
+       div16's last TSPC stage; vctrl within 5 mV of the preset at the first
+       reference edge.
+     - Loop bench checks (preset within 5 mV in both runs, zero-charge
+       phases of the stand-in's and the transistor divider's edges within
+       2 ps) and the model_agreement row, at every corner.
+   * - S4
+     - Bandwidth follows the local gain at the lock voltage, which spanned 87
+       to 192 MHz/V, putting the bandwidth at 2.86 to 7.8 MHz.
+     - serious
+     - A flatter varactor (three segments), local gains ±25 mV about each
+       lock voltage and the pulsed pump gain in the model.
+     - vco bench figures kvco_min_mhz_v and kvco_max_mhz_v; the model bench's
+       bandwidth and peaking rows. The gain still follows the tank
+       capacitance across the bands (177 to 239 MHz/V in band 0 at fast),
+       and bandwidth_high is missed at tt; listed as kvco_window.
+   * - S5
+     - The planned benches came to about 6.4 CPU hours, over three hours on
+       two cores against CI's 120-minute stop.
+     - serious
+     - Current-kick starts with preset held nodes, a phase-domain settling
+       run, the power bench without search or alignment, KLU in whole-PLL
+       transients, and a CPU budget for each bench.
+     - .ci/run prints the CPU time of the whole run and the bench times
+       record gives each bench's share. Loop and power are inside or near
+       their budgets; the vco bench (about 46 CPU minutes a corner) and the
+       model bench are not, and the whole run is over 180 CPU minutes;
+       listed as cpu_budget.
+   * - S6
+     - The tank's capacitance was largely the cross-coupled pairs' own, so
+       the frequency followed device process, amplitude and temperature, and
+       at the crossings the shifts added.
+     - serious
+     - Smaller pairs and more fixed MIM; the range rows must hold at the
+       crossings.
+     - make crossings (the vco bench's range and overlap at four crossings,
+       outside CI): held at fast and hot, slow with low passives and fast
+       with high passives; slow and cold gives no figures (listed as
+       crossing_slow_cold).
+   * - S7
+     - The frequency moves -1.9 to -4.25 GHz per volt of vtail, and the error
+       amplifier's wideband noise on vtail integrates to 3 to 7 ps above
+       5 MHz against the 1.5 ps row.
+     - serious
+     - An RC at the tail gate as the amplitude loop's dominant pole, less
+       amplifier noise and gain to vtail, and less of the tank in the pairs
+       (S6).
+     - The pairs' share is cut (-0.39 MHz/mV at tt, from -1.11). The
+       tail-gate filter is designed but not merged (listed as tail_filter),
+       and the jitter bench is not built yet.
+   * - S8
+     - An unbalanced .ic start stalled the varactor at fast, so fast had no
+       range, overlap, divider or lock figure.
+     - minor
+     - A short current kick across the tank in every bench.
+     - Range, overlap, divider and lock rows at fast (vco and loop benches).
+   * - S9
+     - divide_all_bands was measured at two of its 64 pairs.
+     - minor
+     - All 64 pairs, in decks that share the dividers' start-up.
+     - vco bench, one deck a band stepping vctrl from 0.9 to 0.3 V. One
+       window count at fast is off (a gate edge meeting a clock edge in the
+       ripple counter's retiming).
+   * - S10
+     - The bench searched at vctrl 0.6 V while the IP presets vdd/2.
+     - minor
+     - Search at vdd/2; the pump record says what its columns are.
+     - Loop and model benches search at vdd/2; the pump check record labels
+       the up/down column as the worst over vctrl.
+   * - S11
+     - The CML-to-CMOS converters' delay mismatch gave up to 11.5° of
+       quadrature error in six samples, and they were slow to settle at slow
+       and cold.
+     - serious
+     - Converters redesigned for matching before the layout: 1° sigma, duty
+       45 to 55 %, settled within 20 ns at both temperature ends.
+     - Not built yet: the quad bench and the drawn div2q.

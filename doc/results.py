@@ -38,10 +38,19 @@ def read_values(path):
     return measured
 
 
+MODEL = "model, its block parameters from schematic decks at the corner"
 SOURCES = {
-    "loop.lock_error_ps": "schematic: settling run with the oscillator and dividers behavioural, fitted to the "
-                          "whole PLL's lock voltage and gain at the corner, the rest on transistors; ten cycles "
-                          "of the whole PLL on transistors",
+    "loop.lock_error_ps": "schematic: settling run with a phase-domain oscillator and divider fitted to the whole "
+                          "PLL's frequency and local gain at the corner, feedback through div16's last stage and "
+                          "the rest of the loop on transistors; ten cycles of the whole PLL on transistors",
+    "loop.step_agreement_pct": "model against ten cycles of the whole PLL on transistors (schematic)",
+    "model.cold_start_us": MODEL + ", with the RTL in Icarus",
+    "model.relock_us": MODEL + ", with the RTL in Icarus",
+    "model.bandwidth_min_mhz": MODEL,
+    "model.bandwidth_max_mhz": MODEL,
+    "model.peaking_db": MODEL,
+    "logic.failures": "RTL in Icarus with the loop model on band tables written for the bench",
+    "logic.reset_unknowns": "RTL in Icarus",
 }
 
 

@@ -5,8 +5,9 @@ OverQuadClock is an integer-N charge-pump PLL on IHP SG13G2 (1.2 V ±5 %, sg13_l
 delivers 3.9 to 4.1 GHz quadrature clocks to the quarter-rate serializer of a 16 Gb/s
 transmitter. The oscillator is a complementary LC VCO whose tail current is servoed by an
 amplitude control loop and biased by a weak-inversion PTAT reference, with a 5-bit
-switched-capacitor band bank and MOS varactors for fine tuning. A register block and C
-bring-up code complete the IP; both are still to come.
+switched-capacitor band bank and MOS varactors for fine tuning. A SystemVerilog
+controller with a small register block sequences start-up, band search, lock detection
+and standby. The C bring-up code is still to come.
 
 ```
  ref_in ─► refbuf ─┬─ ref ───────────► pfd ─ up/dn ─► cp ─► lf ─ vctrl ─┐
@@ -25,21 +26,26 @@ bring-up code complete the IP; both are still to come.
 ## Results
 
 The table is written by `doc/results.py` from the last whole `signoff run
-signoff/overquadclock.toml` (a clean-clone CI run of commit 0d01752 on 2026-12-21), and from later
-`signoff sim` runs of single benches where a row names one. Every figure is from the
-schematic (transistors and the kit's passives, with estimated wire loads); nothing is drawn
-or extracted yet, and no row comes from the model, which is not built. Rows without a
-figure stand in `signoff/pending` with their reasons.
+signoff/overquadclock.toml` (RUN_NAME). Each figure says where it comes from: the
+schematic (transistors and the kit's passives, with estimated wire loads), or the loop
+model, whose block parameters the model bench simulates at the same corner. Nothing is
+drawn or extracted yet. Rows that are not met at every corner stand in `signoff/pending`
+with their reasons, and the pending list also names the parts still to be built.
 
-The loop rows come from two runs at each corner, because the whole PLL on transistors takes
-about 90 minutes a corner for a 600 ns settling run here (see doc/bench_times.rst). Both
-start from the lock voltage found on the whole PLL at that corner (20 ns runs with the pump
-off, until it runs within 2 MHz of 8 GHz) with a 100 ps phase step. The settling run has the
-oscillator and dividers as behavioural models fitted to that lock voltage and the whole
-PLL's gain, and every other block of the loop on transistors. The ten reference cycles of
-the whole PLL on transistors must show 32 VCO cycles in each feedback period and a
-correction of the right sign. The figure is the settling run's largest phase error over its
-last 16 reference cycles.
+The lock rows come from two runs at each corner, because the whole PLL on transistors
+takes about 90 minutes a corner for a 600 ns settling run here (see doc/bench_times.rst).
+Both start from one lock state found on the whole PLL at that corner: the band that the
+search picks for 250 MHz with vctrl at vdd/2, and that band's lock voltage and local gain
+from two short whole-PLL runs, with a 100 ps phase step. The settling run (400 ns) has a
+phase-domain oscillator and divider fitted to that frequency and gain, whose feedback edge
+leaves through div16's last TSPC stage on transistors, and every other block of the loop
+on transistors. The ten reference cycles of the whole PLL on transistors must show 32 VCO
+cycles in each feedback period and a correction of the right sign. The figure is the
+settling run's largest phase error over its last 16 reference cycles. The bench also
+fails if vctrl is more than 5 mV from the preset at the first reference edge, or if the
+detector and pump settle at zero-charge phases more than 2 ps apart when fed by the
+stand-in's feedback edge and by the transistor divider's. The model is run from the same
+lock state and step for the model_agreement row.
 
 <!-- results: written by doc/results.py from the last signoff run; do not edit by hand -->
 | row | limit | figure | status | source | run |
@@ -72,36 +78,83 @@ last 16 reference cycles.
 | logic_route | at most 0 | not measured | pending: the logic and its OpenROAD flow are not built yet | none | whole signoff run of commit 0d01752, clean clone, 2026-12-21 |
 <!-- end of results -->
 
+## Controller
+
+The controller (rtl/, top module overquadclock_ctrl) runs on clk, the reference divided
+by 4. After enable it holds the bias for 12 clk cycles and the oscillator and its
+amplitude loop for 20, with vctrl preset to mid-supply. The band search then sets each
+band bit from the top, counts the quadrature clock for 16 clk cycles and keeps the bit if
+the count is above 1024; a sixth window measures the other of the last band and the next
+slower one, and the count nearer 1024 wins. A count more than the cal-fail tolerance from
+1024 sets cal fail and stops. Otherwise the oscillator and dividers run, and 8 clk cycles
+later cp_en releases div16, the detector and the pump together. Lock is declared after the
+set number of windows within the lock tolerance, provided that two consecutive windows
+also sum within the tolerance of 2048, because a loop a little over one count off reads
+1025 most of the time. Standby and recal act only while tracking; a request earlier aborts
+the search, which runs again on release. Standby clears locked and its window counters.
+
+| address | register | fields |
+|---|---|---|
+| 0 | CTRL | bit 0 enable, 1 standby, 2 recal (self-clearing), 3 manual band |
+| 1 | BAND | bits 4:0 band code, written only with manual band set |
+| 2 | STATUS | bit 0 locked, 1 loss of lock (sticky, write 1 to clear), 2 cal done, 3 cal fail, 6:4 state |
+| 3 | COUNT | last window count |
+| 4 | LOCKCFG | bits 3:0 lock tolerance, 7:4 windows to lock, 11:8 windows to loss, 15:12 cal-fail tolerance; reset 0x3231 |
+| 5 | ID | 0x4F51 |
+
+The state field reads 0 off, 1 bias, 2 oscillator, 3 search, 4 release, 5 tracking,
+6 standby and 7 cal fail. The band code resets to 11111, the slowest band.
+
+## Loop model
+
+The loop model (model/) runs the loop edge by edge: reference and feedback edges set the
+detector, whose reset pulse ends both outputs; the pump charges the filter with its
+measured currents and zero-charge offset against vctrl, and with its standby leakage
+when off; the filter advances in closed form between events; the oscillator's phase
+integrates the measured tuning of the band. Bias start-up and the oscillator's start are a
+delay and a first-order response fitted to their decks. The model bench (benches/model.py)
+measures these at the corner, computes bandwidth and peaking from the pulsed pump gain and
+the local oscillator gain at each lock voltage, and runs the RTL in Icarus through cocotb
+with the model as its analog half for cold start and relock over the reference range.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind:
 
-    make loop    # the main job: the loop bench at tt, and doc/lock_transient.png from its settling run
+    make loop    # the main job: the loop bench at tt, and the lock-transient and phase-error plots
     make test    # the unit tests and the whole sign-off, then the pending list
 
-`make loop` takes about 30 minutes on one core (the loop bench at tt used 27.8 CPU minutes
-in the whole run of 06586be). Both commands install the Python packages in
-`requirements.txt` first. `.ci/run` also installs the Debian packages it uses and then
-calls `make test`.
+`make loop` takes about 16 minutes on one core (see doc/bench_times.rst for the loop
+bench's CPU time at each corner). Both commands install the Python packages in
+`requirements.txt` first (numpy, scipy, matplotlib and cocotb). `.ci/run` also installs the
+Debian packages it uses and then calls `make test`.
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges
 every row against the specification's limits. Only a run whose last line is SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-It also needs ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
+It also needs ngspice 45, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`, and
+Yosys with read_slang for `make rtl`.
 
-Plots: doc/tuning.png (band ranges at tt and slow, from the tuning bench), and the loop
-bench's settling runs at tt and slow in the whole run, doc/lock_transient.png and
-doc/lock_transient_slow.png. Both are written by plots/lock.py, and `make loop` rewrites
-the tt plot from its own run. The design review, the design notes, the pump check and the bench times are in doc/.
+Plots from the whole run: doc/tuning.png (band ranges at tt, slow and fast, from the vco
+bench, by plots/tuning.py), doc/lock_transient.png (the settling run at tt, by
+plots/lock.py) and doc/phase_error.png (the phase error of both loop runs at tt against
+reference cycles, by plots/phase_error.py). `make loop` rewrites the last two from its own
+run. The design review, the design notes, the pump check and the bench times are in doc/.
+Outside CI, `make crossings` runs the vco bench at the corner crossings, `make pump-check`
+the pump at its corners and crossing, and `make rtl` lints and synthesises the controller.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the top level overquadclock.spice |
-| behavioural/ | ngspice models of the oscillator and dividers, used while the loop was brought up; never in a row's netlist |
-| benches/ | the loop, power and vco benches that signoff runs, the tuning-curve and pump-check scripts |
+| behavioural/ | the phase-domain oscillator and divider of the loop bench's settling run |
+| benches/ | the benches that signoff runs (loop, power, vco, model, logic, pump) and their decks |
+| rtl/ | the controller in SystemVerilog, one module a file |
+| cosim/ | the cocotb harness that closes the controller's loops around the model, its cases and the reset test |
+| model/ | the edge-by-edge loop model, the linear loop and the lock instant |
+| crossings/ | the configuration of the corner crossings, run outside CI by `make crossings` |
 | measure/ | edge, frequency, phase-error and power measurements used by the benches |
-| tests/ | unit tests of the measurements; tests/cases holds the inputs the project wrote |
+| tests/ | unit tests of the measurements and the model; tests/cases holds the inputs the project wrote, tests/faults the planted faults |
 | signoff/ | the configuration, the locked limits (a copy, never edited here) and the pending list |
 | doc/ | design review, design notes, records of runs, plots |
