@@ -1,14 +1,13 @@
 Bench times
 ===========
 
-CPU minutes of each bench in the whole sign-off run of commit 06586be (a
-clean clone, 2026-12-20), against the budget a corner in the architecture's
+CPU minutes of each bench in the whole sign-off run of commit 3e409e5 (a
+clean clone, 2026-12-21), against the budget a corner in the architecture's
 CPU table. Each ngspice run is single-threaded; its CPU time was read from
 /proc every 2 s while the run went on, so each figure is low by up to 2 s a
-deck. The whole run took 28 min 14 s on 8 cores, and .ci/run printed 115.9
-CPU minutes for everything it ran, against the limit of 180. The whole run
-of commit 0d01752, which changes only how decks round their stop time, gave
-the same figures in 26 min 57 s and 107.8 CPU minutes.
+deck. The whole run took 59 minutes on 8 cores, and .ci/run printed 191.1 CPU
+minutes for everything it ran, against the limit of 180, so the budget is not
+met (listed as cpu_budget in the pending list).
 
 .. list-table::
    :header-rows: 1
@@ -20,57 +19,86 @@ the same figures in 26 min 57 s and 107.8 CPU minutes.
      - what it ran
    * - loop
      - tt
-     - 27.8
+     - 17.2
      - 16
-     - settling of the amplitude loop (250 ns), band search and lock voltage
-       (7 short decks), three 20 ns whole-PLL runs for the lock voltage, the
-       ten transistor cycles (about 48 ns of the whole PLL), a 20 ns
-       alignment and the 252 ns settling run of the loop path
+     - amplitude settling and band search in short decks, two whole-PLL runs
+       for the lock voltage and local gain, the ten transistor cycles, the
+       400 ns phase-domain settling run, the zero-charge phases of both
+       feedback edges and the model (the bench's own count: 1047 s)
    * - loop
      - slow
-     - 26.9
+     - 16.9
      - 16
-     - as at tt
+     - as at tt (1029 s)
    * - loop
      - fast
-     - 0.0
+     - 18.3
      - 16
-     - stopped at start-up of the amplitude settling run
+     - as at tt (1109 s)
+   * - vco
+     - tt
+     - 52.9
+     - 13
+     - two 200 ns amplitude settling runs, preset trials, 32 band decks with
+       the dividers and ripple counter, each stepping vctrl from 0.9 to
+       0.3 V, and 22 short decks for the local gain
+   * - vco
+     - slow
+     - 6.1
+     - 13
+     - stopped at band 31's preset check
+   * - vco
+     - fast
+     - 51.6
+     - 13
+     - as at tt
+   * - model
+     - tt
+     - 9.4
+     - 6
+     - filter, preset and bias decks, a 300 ns cold start and a 60 ns
+       restart of the oscillator, the tuning of six bands, the pulsed pump
+       deck, and the RTL with the model in Icarus (0.2)
+   * - model
+     - slow
+     - 4.6
+     - 6
+     - stopped at the cold start's settling check
+   * - model
+     - fast
+     - 5.8
+     - 6
+     - stopped at the restart's settling check
    * - power
      - tt
-     - 20.4
+     - 3.6
      - 6
-     - settling, search, three whole-PLL runs for the lock voltage and 40 ns
-       of the whole PLL in lock
-   * - vco
-     - tt
-     - 19.0
-     - 13
-     - settling, 64 band points of the oscillator core (6 ns each) and two
-       divider decks (16 ns each)
-   * - vco
-     - slow
-     - 18.3
-     - 13
-     - as at tt
-   * - vco
-     - fast
-     - 0.0
-     - 13
-     - stopped at start-up of the amplitude settling run
+     - 12 ns of the whole PLL at band 16 with vctrl at vdd/2, after a short
+       settling of the core; no search or alignment
+   * - logic
+     - once
+     - 0.1
+     - 8 with the flow
+     - the logic bench's 31 cases and the reset test in Icarus
+   * - planted logic fault
+     - once
+     - 0.1
+     - 10 for all faults
+     - the logic bench on the patched copy
 
-Every bench that ran is over its budget, and the total stays under the
-limit only because the fast corner stops at start-up. With loop and vco
-running at fast as they do at slow, the run would take about 162 CPU
-minutes before any of the benches still to be built. The plan's cuts are
-therefore still needed: the power bench without search and alignment, a
-phase-domain settling run, and oscillator decks started by a current kick
-with preset held nodes.
+The pump bench is in the configuration for `make pump-check`, but no row
+reads its figures and the whole run did not run it; the model and loop
+benches run its pulsed deck themselves.
+
+The vco bench is the largest share. The ripple counter's 255 transistors
+triple the cost of each time step of a band deck, and each deck needs the
+dividers' start-up and a whole feedback period at both vctrl ends, about
+90 CPU seconds a band. Ways to meet its budget (fewer settling runs, a
+counter window shared between bands, a coarser step where only edges are
+counted) are still to be tried.
 
 The whole PLL on transistors (about 700 PSP devices) advances about 8.7 CPU
-seconds a simulated ns with KLU at tt (the 20 ns whole-PLL run took 173 s in
-a signoff sim of the loop bench), against 10 to 15 with the default solver.
-The oscillator core takes about 2 CPU seconds a simulated ns, and the loop
-path with behavioural oscillator and dividers about 2. A whole-transistor
-settling run of 600 ns would therefore take about 90 minutes a corner, which
-is why the loop bench uses the two runs described in the design notes.
+seconds a simulated ns with KLU at tt, against 10 to 15 with the default
+solver, so a whole-transistor settling run of 600 ns would take about 90
+minutes a corner. That is why the loop bench uses the two runs described in
+the README.

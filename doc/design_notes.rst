@@ -474,8 +474,9 @@ Amplitude loop out of reach at slow and cold
 vco bench over its CPU budget
    The ripple counter (255 transistors) triples the cost of each time step,
    and each of the 32 band decks needs about 3.9 ns of divider start-up and a
-   whole feedback period at each vctrl end, about 80 CPU seconds a band. The
-   bench takes about 46 CPU minutes a corner against the plan's 13.
+   whole feedback period at each vctrl end, about 90 CPU seconds a band. The
+   bench took 52.9 and 51.6 CPU minutes at tt and fast in the whole run of
+   3e409e5, against the plan's 13.
 
 Dump buffer with a gain of two
    The pump's PMOS input pair had a diode-connected device on the dump node,

@@ -241,10 +241,10 @@ README's results.
        run, the power bench without search or alignment, KLU in whole-PLL
        transients, and a CPU budget for each bench.
      - .ci/run prints the CPU time of the whole run and the bench times
-       record gives each bench's share. Loop and power are inside or near
-       their budgets; the vco bench (about 46 CPU minutes a corner) and the
-       model bench are not, and the whole run is over 180 CPU minutes;
-       listed as cpu_budget.
+       record gives each bench's share. Power is inside its budget and the
+       loop bench near it; the vco bench (51.6 and 52.9 CPU minutes at fast
+       and tt) and the model bench are not, and the whole run of 3e409e5
+       took 191.1 CPU minutes; listed as cpu_budget.
    * - S6
      - The tank's capacitance was largely the cross-coupled pairs' own, so
        the frequency followed device process, amplitude and temperature, and
@@ -277,9 +277,10 @@ README's results.
      - divide_all_bands was measured at two of its 64 pairs.
      - minor
      - All 64 pairs, in decks that share the dividers' start-up.
-     - vco bench, one deck a band stepping vctrl from 0.9 to 0.3 V. One
-       window count at fast is off (a gate edge meeting a clock edge in the
-       ripple counter's retiming).
+     - vco bench, one deck a band stepping vctrl from 0.9 to 0.3 V. In the
+       whole run of 3e409e5 two window counts at tt and one at fast are one
+       too many (a gate edge meeting a clock edge in the ripple counter's
+       retiming), and slow stops at its presets.
    * - S10
      - The bench searched at vctrl 0.6 V while the IP presets vdd/2.
      - minor
