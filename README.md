@@ -124,7 +124,7 @@ Two commands do all the set-up on a fresh machine of this kind:
     make loop    # the main job: the loop bench at tt, and the lock-transient and phase-error plots
     make test    # the unit tests and the whole sign-off, then the pending list
 
-`make loop` takes about 16 minutes on one core (see doc/bench_times.rst for the loop
+`make loop` takes about 17 minutes on one core (see doc/bench_times.rst for the loop
 bench's CPU time at each corner). Both commands install the Python packages in
 `requirements.txt` first (numpy, scipy, matplotlib and cocotb). `.ci/run` also installs the
 Debian packages it uses and then calls `make test`.
@@ -136,8 +136,8 @@ It also needs ngspice 45, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT
 Yosys with read_slang for `make rtl`.
 
 Plots from the whole run: doc/tuning.png (band ranges at tt, slow and fast, from the vco
-bench, by plots/tuning.py), doc/lock_transient.png (the settling run at tt, by
-plots/lock.py) and doc/phase_error.png (the phase error of both loop runs at tt against
+bench, by plots/tuning.py), doc/lock_transient.png and doc/lock_transient_slow.png
+(the settling runs at tt and slow, by plots/lock.py) and doc/phase_error.png (the phase error of both loop runs at tt against
 reference cycles, by plots/phase_error.py). `make loop` rewrites the last two from its own
 run. The design review, the design notes, the pump check and the bench times are in doc/.
 Outside CI, `make crossings` runs the vco bench at the corner crossings, `make pump-check`
