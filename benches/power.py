@@ -16,8 +16,9 @@ def main():
     begin = dict(steps.HELD_START, **{node: steps.HELD_START["xaac.filt"] for node in ("xaac.rect", "xaac.mid")})
     held = steps.settle_band(corner, BAND, vctrl, begin, SETTLE)
 
-    # The supply power of a loop within one band step of lock differs little from that of a
-    # locked loop, so the band search and the alignment are left out.
+    # The band search and the alignment are left out to save CPU. Band 16 at vdd/2 runs a few
+    # band steps from lock, where the CML and bias currents that set most of the power are
+    # the same as in lock.
     print(f"power: band {BAND} preset, vctrl precharged to vdd/2 = {vctrl:.3f} V, pump and reference running, "
           f"no band search or alignment, amplitude-loop nodes after {SETTLE * 1e9:.0f} ns of the core from a common start "
           + ", ".join(f"{node} {value:.4f} V" for node, value in held.items())
