@@ -197,8 +197,9 @@ README's results.
        re-trimmed. Budget: zero-charge phase within ±5 ps over vctrl 0.3 to
        0.9 V at every corner.
      - Pump bench (pulsed detector and pump at vctrl 0.3 to 0.9 V in 0.15 V
-       steps), run at every corner in CI; the model takes the offset against
-       vctrl from it. Met at fast; missed at tt (+10.7 ps at 0.9 V) and slow
+       steps), run at every corner by make pump-check outside CI; the model
+       bench runs the same deck at every corner in CI and takes the offset
+       against vctrl from it. Met at fast; missed at tt (+10.7 ps at 0.9 V) and slow
        (up to +37.4 ps at 0.9 V); listed as pump_offset.
    * - S2
      - In standby the down switch leaked 62 to 118 nA from vctrl at fast
@@ -207,8 +208,8 @@ README's results.
      - In standby the cascode gates go to the rails and their sources are
        held near mid-supply, so both devices on vctrl see negative
        gate-source voltage.
-     - Pump bench standby leakage at every corner (met: 1.3, 5.5 and 4.4 nA
-       worst at tt, slow and fast) and at the crossing (12.1 nA at 0.3 V,
+     - Pump bench standby leakage at every corner, from make pump-check
+       (met: 1.3, 5.5 and 4.4 nA worst at tt, slow and fast) and at the crossing (12.1 nA at 0.3 V,
        not met; listed as standby_crossing). The model's relock uses the
        corner's leakage.
    * - S3
