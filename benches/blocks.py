@@ -274,7 +274,8 @@ def filter_values(corner):
 vdd vdd 0 {vdd}
 vvctrl vctrl 0 dc {vdd / 2:.4f} ac 1
 xlf vdd 0 vctrl lf
-""" + CONTROL.format(analyses=f"""{FILTER_POINTS}
+""" + CONTROL.format(analyses=f"""save i(vvctrl)
+{FILTER_POINTS}
 let impedance = -1 / i(vvctrl)
 wrdata filter.txt real(impedance) imag(impedance)""")
     spice.run(corner, "filter", body)
@@ -302,7 +303,8 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 vvctrl vctrl 0 {vdd / 2:.4f}
 xcp vdd 0 en preset up upb dn dnb vctrl cp
-""" + CONTROL.format(analyses=f"""dc vvctrl {low} {high} {step}
+""" + CONTROL.format(analyses=f"""save i(vvctrl)
+dc vvctrl {low} {high} {step}
 wrdata preset.txt i(vvctrl)""")
     spice.run(corner, "preset", body)
     path = os.path.join(corner.folder, "preset.txt")
@@ -354,7 +356,7 @@ def tuning(corner, band, points, held):
     name = f"tuning_b{band:02d}"
     stop = POINT_START + POINT_WINDOW
     body = _control_free(steps.core_deck(corner, band, points[0], f"{stop * 1e12:.0f}p", steps.STEP, held))
-    analyses = []
+    analyses = [spice.save("v(tankp,tankn)")]
     for index, vctrl in enumerate(points):
         analyses += [f"alter vvctrl dc = {vctrl:.4f}",
                      f"tran {steps.STEP} {stop * 1e12:.0f}p",
@@ -420,7 +422,8 @@ def bias_start(corner):
     vdd = corner.vdd
     body = steps.core_deck(corner, 31, vdd / 2, "1n", "1n", divider=steps.DIVIDER_INPUTS)
     body = _enable(corner, _control_free(body), _step_at(vdd, ENABLE_AT, rising=False), "0", "")
-    body += CONTROL.format(analyses=f"""tran 0.1n {BIAS_STOP * 1e9:.0f}n
+    body += CONTROL.format(analyses=f"""save i(vsink1)
+tran 0.1n {BIAS_STOP * 1e9:.0f}n
 wrdata bias.txt i(vsink1)""")
     spice.run(corner, "bias", body)
     path = os.path.join(corner.folder, "bias.txt")
@@ -460,7 +463,8 @@ def oscillator_run(corner, band, held, stop, name):
     names = [f"held{index}" for index in range(len(HELD_NODES))]
     averages = "\n".join(f"meas tran {name} avg v({node}) from={stop - HELD_AVERAGE:.4e} to={stop:.4e}"
                          for name, node in zip(names, HELD_NODES))
-    body += CONTROL.format(analyses=f"""tran {START_STEP} {stop * 1e12:.0f}p
+    body += CONTROL.format(analyses=f"""{spice.save("v(tankp,tankn)", *(f"v({node})" for node in HELD_NODES))}
+tran {START_STEP} {stop * 1e12:.0f}p
 wrdata {name}.txt v(tankp,tankn)
 {averages}
 print {' '.join(names)}""")

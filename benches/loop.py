@@ -170,6 +170,7 @@ rdc vctrl 0 1e15
 set num_threads=1
 set wr_singlescale
 set numdgt=12
+save v(vctrl)
 ac dec 1 1e3 1e9
 wrdata filter.txt real(v(vctrl)) imag(v(vctrl))
 .endc

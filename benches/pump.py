@@ -159,6 +159,7 @@ xwdnb dnb 0 cparasitic c=5f
 set num_threads=1
 set wr_singlescale
 set numdgt=12
+{spice.save(*PROBES)}
 tran 2p {stop * 1e12:.0f}p 0 10p
 wrdata pump.txt {' '.join(PROBES)}
 .endc
@@ -313,6 +314,7 @@ xcp vdd 0 en preset up upb dn dnb vctrl cp
 set num_threads=1
 set wr_singlescale
 set numdgt=12
+save i(vvctrl)
 dc vvctrl {VCTRL[0]} {VCTRL[-1]} 0.15
 wrdata current.txt i(vvctrl)
 .endc
@@ -355,6 +357,7 @@ vvctrl vctrl 0 0.6
 set num_threads=1
 set wr_singlescale
 set numdgt=12
+save i(vvctrl) v(xcp.dump)
 dc vvctrl {VCTRL[0]} {VCTRL[-1]} 0.15
 wrdata current.txt i(vvctrl) v(xcp.dump)
 .endc

@@ -97,6 +97,25 @@ def read_log(text):
     return found
 
 
+PROBE = re.compile(r"\s*([vi])\(([^()]+)\)\s*", re.IGNORECASE)
+
+
+def save(*probes):
+    """A save line that keeps the probes' vectors alone; v(a,b) keeps v(a) and v(b).
+
+    A deck that then reads a vector left out fails with ngspice's "no such
+    vector" or "no such node".
+    """
+    vectors = []
+    for probe in probes:
+        match = PROBE.fullmatch(probe)
+        if not match:
+            raise SimulationError(f"no vector to save in {probe!r}")
+        kind, nodes = match.groups()
+        vectors += [f"{kind.lower()}({node.strip()})" for node in nodes.split(",")]
+    return "save " + " ".join(dict.fromkeys(vectors))
+
+
 def model_file(name):
     return os.path.join(ROOT, "behavioural", name + ".spice")
 

@@ -74,11 +74,13 @@ xl270 ck270 0 cparasitic c=10f"""
 DIVIDER_INPUTS = "xdivp tankp 0 cparasitic c=15f\nxdivn tankn 0 cparasitic c=15f\nvsink0 ib_cml0 0 0.5"
 
 
-def core_deck(corner, code, vctrl, stop, step, filt=None, netlist="", control="", divider=DIVIDER, transient=True):
+def core_deck(corner, code, vctrl, stop, step, filt=None, netlist="", control="", divider=DIVIDER, transient=True,
+              save=()):
     """Bias, amplitude loop, oscillator and quadrature divider, loaded as in the IP.
 
     vctrl is a voltage or the line of a source that drives node vctrl. Without
-    transient, control runs the analysis itself.
+    transient, control runs the analysis itself and saves what it reads. With
+    it, save names the probes that control reads besides the tank.
     """
     vdd = corner.vdd
     control_source = vctrl if isinstance(vctrl, str) else f"vvctrl vctrl 0 {vctrl}"
@@ -106,6 +108,7 @@ xwvtail vtail 0 cparasitic c=5f
 set num_threads=1
 set wr_singlescale
 set numdgt=12
+{spice.save("v(tankp,tankn)", *save) if transient else ""}
 {f"tran {step} {stop}" if transient else ""}
 {"wrdata tank.txt v(tankp,tankn)" if transient else ""}
 {control}
@@ -140,7 +143,7 @@ def settle_amplitude(corner, code=16, held=None, stop=300e-9):
     end = stop - 1e-9
     names = [f"held{index}" for index in range(len(HELD_NODES))]
     body = core_deck(corner, code, VCTRL_MID, f"{stop:.4e}", "6p", held, divider=DIVIDER_INPUTS,
-                     control=f"""
+                     save=[f"v({node})" for node in HELD_NODES] + ["v(vtail)"], control=f"""
 {held_measures(names, end - 2e-9, end)}
 meas tran vtail find v(vtail) at={end:.4e}
 let tank = v(tankp) - v(tankn)
@@ -160,6 +163,7 @@ def short_settled(corner, code, held, name):
     """Frequency and held nodes of a 6 ns deck like the settling run, started from held."""
     names = [f"held{index}" for index in range(len(HELD_NODES))]
     body = core_deck(corner, code, VCTRL_MID, "6n", "6p", held, divider=DIVIDER_INPUTS,
+                     save=[f"v({node})" for node in HELD_NODES],
                      control=f"{held_measures(names, 4e-9, 6e-9)}\nprint {' '.join(names)}")
     found = spice.run(corner, name, body, names)
     return tank_frequency(corner, name, 2e-9)[0], {node: found[name] for name, node in zip(names, HELD_NODES)}
@@ -251,6 +255,7 @@ def transient(step, stop, probes):
 set num_threads=1
 set wr_singlescale
 set numdgt=12
+{spice.save(*probes)}
 tran {step} {math.ceil(stop * 1e12)}p
 wrdata pll.txt {' '.join(probes)}
 .endc
@@ -324,7 +329,7 @@ def settle_band(corner, code, vctrl, held, duration=BAND_SETTLE):
     names = [f"node{index}" for index in range(len(SETTLED_NODES))]
     measures = "\n".join(f"meas tran {name} find v({node}) at={at}" for name, node in zip(names, SETTLED_NODES))
     body = core_deck(corner, code, vctrl, f"{duration * 1e12:.0f}p", "6p", held, divider=DIVIDER_INPUTS,
-                     control=f"{measures}\nprint {' '.join(names)}")
+                     save=[f"v({node})" for node in SETTLED_NODES], control=f"{measures}\nprint {' '.join(names)}")
     found = spice.run(corner, f"band_nodes_b{code:02d}", body, names)
     return {node: found[name] for name, node in zip(names, SETTLED_NODES)}
 

@@ -1,4 +1,5 @@
 import os
+import re
 import resource
 import sys
 
@@ -52,14 +53,14 @@ VCTRL_SOURCE = (f"bvctrl vctrl 0 v={VCTRL_ENDS[0]}+({VCTRL_ENDS[1] - VCTRL_ENDS[
                 "vstep step 0 0\nrstep step stepped 1k\ncstep stepped 0 50f")
 
 
-def divider_netlist(vdd):
-    counts = " ".join(f"count{bit}" for bit in range(11, -1, -1))
+def divider_netlist(vdd, counter):
     return f"""
+.include {counter['path']}
 vrstn rstn 0 pwl(0 0 {RELEASE:.3e} 0 {RELEASE + 50e-12:.3e} {vdd})
 vclr clr 0 {pulses(CLEAR, vdd)}
 vgate gate 0 {pulses(WINDOWS, vdd)}
 xdiv16 vdd 0 ck0 rstn fb div16
-xripple vdd 0 ck90 gate clr {counts} ripple
+xripple {' '.join(counter['pins'])} {counter['name']}
 xdummy180 vdd 0 ck180 rstn d180 d180b tspc
 xdummy270 vdd 0 ck270 rstn d270 d270b tspc
 xwfb fb 0 cparasitic c=10f
@@ -68,15 +69,100 @@ xpfdload fb 0 cparasitic c=5f"""
 
 def divider_control(vdd):
     half = vdd / 2
+    counts = [f"v(count{bit})" for bit in range(COUNTED_BITS)]
     waits = [f"v(fb) > {half}", f"v(fb) < {half}", f"v(fb) > {half}", f"v(fb) < {half}", f"time > {STOP_AFTER:.4e}"]
-    lines = [f"stop when v(fb) < {half}", f"tran {steps.STEP} {LIMIT:.4e}"]
+    lines = [spice.save("v(tankp,tankn)", "v(fb)", "v(vctrl)", *counts),
+             f"stop when v(fb) < {half}", f"tran {steps.STEP} {LIMIT:.4e}"]
     for number, wait in enumerate(waits):
         lines += ["delete all", f"stop when {wait}", "resume"]
         if number == 1:
             lines.append("alter vstep dc = 1")
     lines += ["delete all", "let more = length(time) + 200", "stop after $&more", "resume"]
-    lines.append(f"wrdata dividers.txt v(tankp,tankn) v(fb) v(vctrl) {' '.join(f'v(count{bit})' for bit in range(12))}")
+    lines.append(f"wrdata dividers.txt v(tankp,tankn) v(fb) v(vctrl) {' '.join(counts)}")
     return "\n".join(lines)
+
+
+# The band decks carry the counter's first eight stages only. Every window count stays under
+# 32, so no stage above x4 toggles, and x8 on is clocked at ck90/256 or slower. x5 to x7 stay,
+# so that the stages that count see their own load. The subcircuit is cut from the IP's
+# netlist at run time and renamed, since every deck includes the whole counter as well.
+COUNTED_BITS = 8
+STAGES = [f"x{stage}" for stage in range(12)]
+WIRES = [f"xwc{wire}" for wire in range(11)]
+CUT = set(STAGES[COUNTED_BITS:]) | set(WIRES[COUNTED_BITS - 1:])
+SHORT_COUNTER = "ripple_short"
+
+
+def _elements(lines):
+    """Lines grouped into elements, each a line and its continuation lines."""
+    groups = []
+    for line in lines:
+        if line.lstrip().startswith("+") and groups:
+            groups[-1].append(line)
+        else:
+            groups.append([line])
+    return groups
+
+
+def _fields(group):
+    return " ".join(line.split("$")[0].lstrip().lstrip("+") for line in group).split()
+
+
+def _nodes(group):
+    # an instance's nodes lie between its name and its subcircuit or model
+    return [field.lower() for field in _fields(group) if "=" not in field][1:-1]
+
+
+def _instance(group):
+    fields = _fields(group)
+    return fields[0].lower() if fields and not fields[0].startswith("*") else ""
+
+
+def short_counter(text, name=SHORT_COUNTER):
+    """The ripple subcircuit of text without stages x8 to x11 and wires xwc7 to xwc10, renamed.
+
+    Returns the subcircuit and the indices of the ports it keeps. A port that
+    only the cut stages use is left off.
+    """
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(r"\s*\.subckt\s+ripple\s", line, re.I)]
+    if len(starts) != 1:
+        raise ValueError(f"{len(starts)} ripple subcircuits, expected one")
+    begin = starts[0]
+    ends = [index for index in range(begin + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)]
+    if not ends:
+        raise ValueError("the ripple subcircuit has no .ends")
+    groups = _elements(lines[begin:ends[0]])
+    ports = [field.lower() for field in _fields(groups[0])[2:] if "=" not in field]
+    names = [_instance(group) for group in groups[1:]]
+    for expected in STAGES + WIRES:
+        if names.count(expected) != 1:
+            raise ValueError(f"the ripple subcircuit holds {names.count(expected)} instances {expected}, expected one")
+
+    kept = [group for group in groups[1:] if _instance(group) not in CUT]
+    removed = [group for group in groups[1:] if _instance(group) in CUT]
+    used = {node for group in kept for node in _nodes(group)}
+    dropped = {node for group in removed for node in _nodes(group)} & set(ports) - used
+    if len(dropped) != len(STAGES) - COUNTED_BITS:
+        raise ValueError(f"the cut stages leave {len(dropped)} ports unused, expected {len(STAGES) - COUNTED_BITS}")
+    keep = [index for index, port in enumerate(ports) if port not in dropped]
+    first = f".subckt {name} " + " ".join(ports[index] for index in keep)
+    subcircuit = [first] + [line for group in kept for line in group] + [lines[ends[0]]]
+    return "\n".join(subcircuit) + "\n", keep
+
+
+def write_short_counter(corner):
+    """The short counter in the run folder, and the nodes its instance connects in the IP's port order."""
+    with open(os.path.join(spice.ROOT, "circuits", "ripple.spice")) as handle:
+        subcircuit, keep = short_counter(handle.read())
+    nodes = ["vdd", "0", "ck90", "gate", "clr"] + [f"count{bit}" for bit in range(11, -1, -1)]
+    pins = [nodes[index] for index in keep]
+    if pins != nodes[:5] + nodes[-COUNTED_BITS:]:
+        raise spice.SimulationError(f"the short counter would connect {' '.join(pins)}")
+    path = os.path.join(corner.folder, SHORT_COUNTER + ".spice")
+    with open(path, "w") as handle:
+        handle.write(subcircuit)
+    return {"path": path, "name": SHORT_COUNTER, "pins": pins}
 
 
 def tank_cycles(rises, times):
@@ -123,19 +209,22 @@ def window_error(rises, count, window):
 def read_count(table, at, vdd):
     index = np.searchsorted(table["time"], at)
     index = min(index, len(table["time"]) - 1)
-    return sum(1 << bit for bit in range(12) if table[f"count{bit}"][index] > vdd / 2)
+    count = sum(1 << bit for bit in range(COUNTED_BITS) if table[f"count{bit}"][index] > vdd / 2)
+    if count >= 32:
+        raise spice.SimulationError(f"window count {count} at {at * 1e9:.2f} ns: the short counter holds counts under 32")
+    return count
 
 
-def band_deck(corner, code, held):
+def band_deck(corner, code, held, counter):
     """Both vctrl ends of one band, with div2q, div16 and the ripple counter loaded as in the IP.
 
     Returns the frequency at each end and the number of ends with a divider error.
     """
     name = f"band{code:02d}"
     body = steps.core_deck(corner, code, VCTRL_SOURCE, f"{LIMIT:.4e}", steps.STEP, held,
-                           divider_netlist(corner.vdd), divider_control(corner.vdd), transient=False)
+                           divider_netlist(corner.vdd, counter), divider_control(corner.vdd), transient=False)
     spice.run(corner, name, body)
-    names = ["tank", "fb", "vctrl"] + [f"count{bit}" for bit in range(12)]
+    names = ["tank", "fb", "vctrl"] + [f"count{bit}" for bit in range(COUNTED_BITS)]
     path = os.path.join(corner.folder, name + ".txt")
     os.replace(os.path.join(corner.folder, "dividers.txt"), path)
     table = waveform.read_table(path, names)
@@ -209,13 +298,14 @@ def main(mode):
 
     # the range alone, from short decks with div2q, for the crossings
     low, high, failed = {}, {}, 0
+    counter = write_short_counter(corner) if mode != "range" else None
     for code in range(32):
         if mode == "range":
             low[code], high[code] = (fixed_point(corner, code, vctrl, presets[code], steps.DIVIDER)
                                      for vctrl in (0.3, 0.9))
             print(f"vco: band {code:2d} {low[code] / 1e9:.4f} to {high[code] / 1e9:.4f} GHz", file=sys.stderr)
         else:
-            frequency, errors = band_deck(corner, code, presets[code])
+            frequency, errors = band_deck(corner, code, presets[code], counter)
             low[code], high[code] = frequency[0.3], frequency[0.9]
             failed += errors
     with open(os.path.join(corner.folder, "tuning.txt"), "w") as handle:

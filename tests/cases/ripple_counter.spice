@@ -1,0 +1,40 @@
+.subckt other a b
+r1 a b 1k
+.ends
+
+.subckt ripple vdd vss clk gate clr count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
+* clock buffer
+xmpb clkb clk vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=2 $ input matched to a tspc clk pin
+xmnb clkb clk vss vss sg13_lv_nmos
++ w=1.3u l=0.13u ng=1
+xmpc clearn clr vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmnc clearn clr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* counter
+x0 vdd vss clkb clearn count0 carry0 tspc
+x1 vdd vss carry0 clearn count1 carry1 tspc_hold
+x2 vdd vss carry1 clearn count2 carry2 tspc_hold
+x3 vdd vss carry2 clearn count3 carry3 tspc_hold
+x4 vdd vss carry3 clearn count4 carry4 tspc_hold
+x5 vdd vss carry4 clearn count5 carry5 tspc_hold
+x6 vdd vss carry5 clearn count6 carry6 tspc_hold
+x7 vdd vss carry6 clearn count7 carry7 tspc_hold
+x8 vdd vss carry7 clearn count8 carry8 tspc_hold
+x9 vdd vss carry8 clearn count9 carry9 tspc_hold
+x10 vdd vss carry9 clearn count10 carry10 tspc_hold
+x11 vdd vss carry10 clearn count11 carry11 tspc_hold
+
+* wires
+xwb clkb vss cparasitic c=1f $ about 10 um
+xwc0 carry0 vss cparasitic c=1f $ about 10 um
+xwc1 carry1 vss cparasitic c=1f $ about 10 um
+xwc2 carry2 vss cparasitic c=1f $ about 10 um
+xwc3 carry3 vss cparasitic c=1f $ about 10 um
+xwc4 carry4 vss cparasitic c=1f $ about 10 um
+xwc5 carry5 vss cparasitic c=1f $ about 10 um
+xwc6 carry6 vss cparasitic c=1f $ about 10 um
+xwc7 carry7 vss cparasitic c=1f $ about 10 um
+xwc8 carry8 vss cparasitic c=1f $ about 10 um
+xwc9 carry9 vss cparasitic c=1f $ about 10 um
+xwc10 carry10 vss cparasitic c=1f $ about 10 um
+.ends

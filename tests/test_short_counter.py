@@ -1,0 +1,73 @@
+import os
+import unittest
+
+from benches import spice, vco
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def known():
+    with open(os.path.join(CASES, "ripple_counter.spice")) as handle:
+        return handle.read()
+
+
+def instances(text):
+    return [line.split()[0] for line in text.splitlines()
+            if line.strip() and line.split()[0].lower().startswith("x")]
+
+
+class ShortCounter(unittest.TestCase):
+    def test_cuts_exactly_the_upper_stages_and_their_wires(self):
+        text = known()
+        short, keep = vco.short_counter(text)
+        before, after = instances(text.split(".subckt ripple")[1]), instances(short)
+        self.assertEqual(set(before) - set(after), {"x8", "x9", "x10", "x11", "xwc7", "xwc8", "xwc9", "xwc10"})
+        self.assertEqual(set(after) - set(before), set())
+        self.assertEqual(short.splitlines()[0], ".subckt ripple_short vdd vss clk gate clr "
+                         + " ".join(f"count{bit}" for bit in range(7, -1, -1)))
+        self.assertEqual(keep, [0, 1, 2, 3, 4] + list(range(9, 17)))
+        self.assertIn("xmnb clkb clk vss vss sg13_lv_nmos\n+ w=1.3u l=0.13u ng=1\n", short)
+        self.assertTrue(short.rstrip().endswith(".ends"))
+        self.assertNotIn("r1 a b 1k", short)
+
+    def test_missing_stage_fails(self):
+        text = known().replace("x9 vdd vss carry8 clearn count9 carry9 tspc_hold\n", "")
+        with self.assertRaises(ValueError):
+            vco.short_counter(text)
+        text = known().replace("xwc3 carry3 vss cparasitic c=1f $ about 10 um\n", "")
+        with self.assertRaises(ValueError):
+            vco.short_counter(text)
+
+    def test_garbled_file_fails(self):
+        for text in ("", known().replace(".subckt ripple ", ".subckt counter "), known().rsplit(".ends", 1)[0],
+                     known().replace("x3 vdd", "x2 vdd"), known() + known()):
+            with self.assertRaises(ValueError):
+                vco.short_counter(text)
+
+    def test_port_used_by_a_kept_element_stays(self):
+        # a count pin that something else still reads cannot be left off
+        text = known().replace(".ends\n", "xload count9 vss cparasitic c=1f\n.ends\n")
+        with self.assertRaises(ValueError):
+            vco.short_counter(text)
+
+    def test_project_counter_cuts(self):
+        with open(os.path.join(spice.ROOT, "circuits", "ripple.spice")) as handle:
+            text = handle.read()
+        short, keep = vco.short_counter(text)
+        self.assertEqual(keep, [0, 1, 2, 3, 4] + list(range(9, 17)))
+        self.assertEqual(len(instances(short)) + 8, len(instances(text)))
+
+
+class SaveLine(unittest.TestCase):
+    def test_probes(self):
+        self.assertEqual(spice.save("v(xpll.tankp,xpll.tankn)", "i(vdd)", "V(fb)", "v(fb)"),
+                         "save v(xpll.tankp) v(xpll.tankn) i(vdd) v(fb)")
+
+    def test_expression_fails(self):
+        for probe in ("real(v(vctrl))", "tank", "v()"):
+            with self.assertRaises(spice.SimulationError):
+                spice.save(probe)
+
+
+if __name__ == "__main__":
+    unittest.main()
