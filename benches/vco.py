@@ -82,10 +82,10 @@ def divider_control(vdd):
     return "\n".join(lines)
 
 
-# The band decks carry the counter's first eight stages only. Every window count stays under
-# 32, so no stage above x4 toggles, and x8 on is clocked at ck90/256 or slower. x5 to x7 stay,
-# so that the stages that count see their own load. The subcircuit is cut from the IP's
-# netlist at run time and renamed, since every deck includes the whole counter as well.
+# the band decks carry the counter's first eight stages. Window counts stay under 32, so no
+# stage above x4 ever toggles, and x8 on would be clocked at ck90/256 or slower. x5 to x7 stay
+# so that every counting stage drives its real load. The cut is taken from the IP's netlist at
+# run time and renamed, because every deck includes the whole counter as well.
 COUNTED_BITS = 8
 STAGES = [f"x{stage}" for stage in range(12)]
 WIRES = [f"xwc{wire}" for wire in range(11)]
@@ -147,7 +147,7 @@ def short_counter(text, name=SHORT_COUNTER):
         raise ValueError(f"the cut stages leave {len(dropped)} ports unused, expected {len(STAGES) - COUNTED_BITS}")
     keep = [index for index, port in enumerate(ports) if port not in dropped]
     first = f".subckt {name} " + " ".join(ports[index] for index in keep)
-    subcircuit = [first] + [line for group in kept for line in group] + [lines[ends[0]]]
+    subcircuit = [first] + [line for group in kept for line in group] + [".ends"]
     return "\n".join(subcircuit) + "\n", keep
 
 
@@ -211,7 +211,7 @@ def read_count(table, at, vdd):
     index = min(index, len(table["time"]) - 1)
     count = sum(1 << bit for bit in range(COUNTED_BITS) if table[f"count{bit}"][index] > vdd / 2)
     if count >= 32:
-        raise spice.SimulationError(f"window count {count} at {at * 1e9:.2f} ns: the short counter holds counts under 32")
+        raise spice.SimulationError(f"window count {count} at {at * 1e9:.2f} ns, over what the short counter holds")
     return count
 
 

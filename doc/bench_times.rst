@@ -97,6 +97,16 @@ dividers' start-up and a whole feedback period at both vctrl ends, about
 counter window shared between bands, a coarser step where only edges are
 counted) are still to be tried.
 
+Every deck now saves only the vectors it reads, and the band decks carry the
+ripple counter's first eight stages, cut from the IP's netlist when the bench
+runs. With these changes `signoff sim` at tt, on the machine shared with
+other runs, took 2435 CPU seconds for the vco bench (3435 in the whole run,
+both by the bench's own count), 862 for the loop bench (1166) and 650 for the
+model bench (712). Every result and every logged figure came out as before,
+except single band frequencies, which moved by 0.03 MHz at most and 0.10 MHz
+in band 18. A band deck still takes about 50 to 60 CPU seconds, so the vco
+bench stays over its budget.
+
 The whole PLL on transistors (about 700 PSP devices) advances about 8.7 CPU
 seconds a simulated ns with KLU at tt, against 10 to 15 with the default
 solver, so a whole-transistor settling run of 600 ns would take about 90
