@@ -211,7 +211,8 @@ def read_count(table, at, vdd):
     index = min(index, len(table["time"]) - 1)
     count = sum(1 << bit for bit in range(COUNTED_BITS) if table[f"count{bit}"][index] > vdd / 2)
     if count >= 32:
-        raise spice.SimulationError(f"window count {count} at {at * 1e9:.2f} ns, over what the short counter holds")
+        raise spice.SimulationError(f"window count {count} at {at * 1e9:.2f} ns, but the band decks' counter "
+                                    "is cut for counts under 32")
     return count
 
 

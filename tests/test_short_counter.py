@@ -1,6 +1,8 @@
 import os
 import unittest
 
+import numpy as np
+
 from benches import spice, vco
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -56,6 +58,24 @@ class ShortCounter(unittest.TestCase):
         short, keep = vco.short_counter(text)
         self.assertEqual(keep, [0, 1, 2, 3, 4] + list(range(9, 17)))
         self.assertEqual(len(instances(short)) + 8, len(instances(text)))
+
+
+class ReadCount(unittest.TestCase):
+    def table(self, count):
+        time = np.array([0.0, 1e-9, 2e-9])
+        table = {"time": time}
+        for bit in range(vco.COUNTED_BITS):
+            table[f"count{bit}"] = np.array([0.0, 1.2 if count >> bit & 1 else 0.0, 0.0])
+        return table
+
+    def test_known_count(self):
+        self.assertEqual(vco.read_count(self.table(13), 1e-9, 1.2), 13)
+        self.assertEqual(vco.read_count(self.table(13), 0.5e-9, 1.2), 13)
+        self.assertEqual(vco.read_count(self.table(13), 2e-9, 1.2), 0)
+
+    def test_count_beyond_the_cut_fails(self):
+        with self.assertRaises(spice.SimulationError):
+            vco.read_count(self.table(33), 1e-9, 1.2)
 
 
 class SaveLine(unittest.TestCase):
