@@ -101,7 +101,7 @@ PROBE = re.compile(r"\s*([vi])\(([^()]+)\)\s*", re.IGNORECASE)
 
 
 def save(*probes):
-    """A save line that keeps the probes' vectors alone; v(a,b) keeps v(a) and v(b).
+    """A save line that keeps the probes' vectors alone, where v(a,b) keeps v(a) and v(b).
 
     A deck that then reads a vector left out fails with ngspice's "no such
     vector" or "no such node".
