@@ -102,12 +102,14 @@ ripple counter's first eight stages, cut from the IP's netlist when the bench
 runs. With these changes `signoff sim` at tt, on the machine shared with
 other runs, took 2435 CPU seconds for the vco bench (3435 in the whole run,
 both by the bench's own count), 862 for the loop bench (1166) and 650 for the
-model bench (712). Saving fewer vectors leaves every written waveform the
-same to the last digit. The shorter counter moves the band frequencies by
-0.03 MHz at most and by 0.10 MHz in band 18, which is the size of the shift
-that an unconnected source with time points of its own gives band 18 (0.04 to
-0.08 MHz), and every result is as before. A band deck still takes 50 to 60
-CPU seconds, so the vco bench stays over its budget.
+model bench (712). At fast the vco bench took 2881 (3383) on a busier
+machine. Saving fewer vectors leaves every written waveform the same to the
+last digit. The shorter counter moves the band frequencies by 0.04 MHz at
+most and by 0.10 MHz in band 18 at tt, which is the size of the shift that an
+unconnected source with time points of its own gives band 18 (0.04 to
+0.08 MHz). Every result is as before, except the band overlap at fast
+(155.05 % against 155.03 %). A band deck still takes 50 to 70 CPU seconds, so
+the vco bench stays over its budget.
 
 The whole PLL on transistors (about 700 PSP devices) advances about 8.7 CPU
 seconds a simulated ns with KLU at tt, against 10 to 15 with the default
