@@ -22,7 +22,7 @@ xbpd pbamp pbamp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ unit for the pmos tails
 xbpoff pbamp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ pull-up only
 
 * v-i stage: vdd/2 across rref, about 30 uA at tt
-* rref is 3.03 r1 segments of r1's width, which sets icp*r1 to 5.2 V.
+* rref is 3.03 r1 segments of r1's width, which sets icp*r1 to 3.6 V.
 xrr1 vdd ra1 vss rppd w=1u l=25u b=0 $ r1 segment
 xrr2 ra1 ra2 vss rppd w=1u l=25u b=0 $ r1 segment
 xrr3 ra2 a vss rppd w=1u l=25.75u b=0 $ r1 segment and a trim to 5.2 V
@@ -41,17 +41,17 @@ xngoff ng enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pull-down only
 * up reference, a pmos diode behind switch and cascode replicas
 xncopy pref ng vss vss sg13_lv_nmos w=4u l=2u ng=2 $ two xpass units, twice the slew on pref
 xpdiode pd1 pref vdd vdd sg13_lv_pmos w=64u l=1u ng=8 $ two up units
-xpdsw pd2 vss pd1 vdd sg13_lv_pmos w=5.54u l=0.13u ng=1 $ 2/13 of an up switch
+xpdsw pd2 vss pd1 vdd sg13_lv_pmos w=5.54u l=0.13u ng=1 $ a third of an up switch
 xpcasr pref vbp pd2 vdd sg13_lv_pmos w=40u l=0.3u ng=4 $ two up cascode units
 xprefoff pref en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ pull-up only
 
 * down reference, a cascoded nmos diode behind a switch replica
 xpcopy pd3 pref vdd vdd sg13_lv_pmos w=31.5u l=1u ng=4 $ one up unit less 1.6 %, centres up minus down at 0.6 V
-xpcsw pd4 vss pd3 vdd sg13_lv_pmos w=2.77u l=0.13u ng=1 $ 1/13 of an up switch
+xpcsw pd4 vss pd3 vdd sg13_lv_pmos w=2.77u l=0.13u ng=1 $ a sixth of an up switch
 xpcasc nbias vbp pd4 vdd sg13_lv_pmos w=20u l=0.3u ng=2 $ one up cascode unit
 xncasr nbias vbc nd2 vss sg13_lv_nmos w=16u l=0.3u ng=4 $ one cascode unit
-xndsw nd2 vdd nd1 vss sg13_lv_nmos w=2.77u l=0.13u ng=1 $ 1/13 of a down switch
-xndiode nd1 nbias vss vss sg13_lv_nmos w=16u l=1u ng=4 $ one of 13 down units
+xndsw nd2 vdd nd1 vss sg13_lv_nmos w=2.77u l=0.13u ng=1 $ a sixth of a down switch
+xndiode nd1 nbias vss vss sg13_lv_nmos w=16u l=1u ng=4 $ one down unit
 xnboff nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down only
 
 * cascode biases, 15 uA each
@@ -65,20 +65,20 @@ xnvp vbp nbias vss vss sg13_lv_nmos w=8u l=1u ng=2 $ half a down unit
 xpvp vbp vbp vdd vdd sg13_lv_pmos w=8u l=2.4u ng=2 $ sets source drain near vdd - 0.18 V
 xvpoff vbp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ pull-up only
 
-* pump, 13 units each side
+* pump, 6 units each side
 * The switches sit between each current source and its cascodes, where they
 * get the whole supply as gate drive at any vctrl, and the cascodes keep the
 * dump voltage off the sources. The devices on vctrl are the cascodes.
-xup pu pref vdd vdd sg13_lv_pmos w=416u l=1u ng=52 $ 13 units, long for output resistance
-xdn cs nbias vss vss sg13_lv_nmos w=208u l=1u ng=52 $ 13 units, wide for a low saturation voltage
-xsup cuv upb pu vdd sg13_lv_pmos w=36u l=0.13u ng=4 $ drop about 20 mV
-xsud cud up pu vdd sg13_lv_pmos w=36u l=0.13u ng=4 $ same as xsup
-xsdn cdv dn cs vss sg13_lv_nmos w=36u l=0.13u ng=4 $ same gate load as xsup
-xsdd cdd dnb cs vss sg13_lv_nmos w=36u l=0.13u ng=4 $ same as xsdn
-xupcv vctrl vbp cuv vdd sg13_lv_pmos w=260u l=0.3u ng=26 $ 13 cascode units, no wider because its drain leaks into vctrl in standby
-xupcd dump vbp cud vdd sg13_lv_pmos w=260u l=0.3u ng=26 $ same as xupcv
-xdncv vctrl vbc cdv vss sg13_lv_nmos w=208u l=0.3u ng=52 $ 13 cascode units, wide for headroom at vctrl 0.3 V
-xdncd dump vbc cdd vss sg13_lv_nmos w=208u l=0.3u ng=52 $ same as xdncv
+xup pu pref vdd vdd sg13_lv_pmos w=192u l=1u ng=24 $ 6 units, long for output resistance
+xdn cs nbias vss vss sg13_lv_nmos w=96u l=1u ng=24 $ 6 units, wide for a low saturation voltage
+xsup cuv upb pu vdd sg13_lv_pmos w=16.62u l=0.13u ng=2 $ drop about 20 mV
+xsud cud up pu vdd sg13_lv_pmos w=16.62u l=0.13u ng=2 $ same as xsup
+xsdn cdv dn cs vss sg13_lv_nmos w=16.62u l=0.13u ng=2 $ same gate load as xsup
+xsdd cdd dnb cs vss sg13_lv_nmos w=16.62u l=0.13u ng=2 $ same as xsdn
+xupcv vctrl vbp cuv vdd sg13_lv_pmos w=120u l=0.3u ng=12 $ 6 cascode units, no wider because its drain leaks into vctrl in standby
+xupcd dump vbp cud vdd sg13_lv_pmos w=120u l=0.3u ng=12 $ same as xupcv
+xdncv vctrl vbc cdv vss sg13_lv_nmos w=96u l=0.3u ng=24 $ 6 cascode units, wide for headroom at vctrl 0.3 V
+xdncd dump vbc cdd vss sg13_lv_nmos w=96u l=0.3u ng=24 $ same as xdncv
 
 * standby
 * Near mid-supply, the cascodes' sources put both devices on vctrl at negative
