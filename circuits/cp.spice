@@ -22,10 +22,10 @@ xbpd pbamp pbamp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ unit for the pmos tails
 xbpoff pbamp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ pull-up only
 
 * v-i stage: vdd/2 across rref, about 30 uA at tt
-* rref is 3.03 r1 segments of r1's width, which sets icp*r1 to 3.6 V.
-xrr1 vdd ra1 vss rppd w=1u l=25u b=0 $ r1 segment
-xrr2 ra1 ra2 vss rppd w=1u l=25u b=0 $ r1 segment
-xrr3 ra2 a vss rppd w=1u l=25.75u b=0 $ r1 segment and a trim to 5.2 V
+* rref is 75.75 um of r1's width against r1's 78 um, which sets icp*r1 to 3.7 V.
+xrr1 vdd ra1 vss rppd w=1u l=25u b=0 $ r1's width
+xrr2 ra1 ra2 vss rppd w=1u l=25u b=0 $ r1's width
+xrr3 ra2 a vss rppd w=1u l=25.75u b=0 $ r1's width, with the trim
 xpass a ng vss vss sg13_lv_nmos w=2u l=2u ng=1 $ lifts ng clear of the amplifier tail
 xvin1 vo1 a vtail vss sg13_lv_nmos w=8u l=2u ng=1 $ weak inversion, long against offset
 xvin2 ng vmid vtail vss sg13_lv_nmos w=8u l=2u ng=1 $ weak inversion, long against offset
@@ -50,7 +50,7 @@ xpcopy pd3 pref vdd vdd sg13_lv_pmos w=31.5u l=1u ng=4 $ one up unit less 1.6 %,
 xpcsw pd4 vss pd3 vdd sg13_lv_pmos w=2.77u l=0.13u ng=1 $ a sixth of an up switch
 xpcasc nbias vbp pd4 vdd sg13_lv_pmos w=20u l=0.3u ng=2 $ one up cascode unit
 xncasr nbias vbc nd2 vss sg13_lv_nmos w=16u l=0.3u ng=4 $ one cascode unit
-xndsw nd2 vdd nd1 vss sg13_lv_nmos w=2.77u l=0.13u ng=1 $ a sixth of a down switch
+xndsw nd2 vdd nd1 vss sg13_lv_nmos w=3.8u l=0.13u ng=1 $ a sixth of a down switch
 xndiode nd1 nbias vss vss sg13_lv_nmos w=16u l=1u ng=4 $ one down unit
 xnboff nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down only
 
@@ -73,8 +73,8 @@ xup pu pref vdd vdd sg13_lv_pmos w=192u l=1u ng=24 $ 6 units, long for output re
 xdn cs nbias vss vss sg13_lv_nmos w=96u l=1u ng=24 $ 6 units, wide for a low saturation voltage
 xsup cuv upb pu vdd sg13_lv_pmos w=16.62u l=0.13u ng=2 $ drop about 20 mV
 xsud cud up pu vdd sg13_lv_pmos w=16.62u l=0.13u ng=2 $ same as xsup
-xsdn cdv dn cs vss sg13_lv_nmos w=16.62u l=0.13u ng=2 $ same gate load as xsup
-xsdd cdd dnb cs vss sg13_lv_nmos w=16.62u l=0.13u ng=2 $ same as xsdn
+xsdn cdv dn cs vss sg13_lv_nmos w=22.8u l=0.13u ng=2 $ wider than xsup, centres the zero-charge phase at vctrl 0.6 V
+xsdd cdd dnb cs vss sg13_lv_nmos w=22.8u l=0.13u ng=2 $ same as xsdn
 xupcv vctrl vbp cuv vdd sg13_lv_pmos w=120u l=0.3u ng=12 $ 6 cascode units, no wider because its drain leaks into vctrl in standby
 xupcd dump vbp cud vdd sg13_lv_pmos w=120u l=0.3u ng=12 $ same as xupcv
 xdncv vctrl vbc cdv vss sg13_lv_nmos w=96u l=0.3u ng=24 $ 6 cascode units, wide for headroom at vctrl 0.3 V

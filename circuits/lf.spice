@@ -1,8 +1,8 @@
 .subckt lf vdd vss vctrl
-* r1, 19.5 kohm as three segments of the pump's reference resistor unit
-xr1a vctrl r1a vss rppd w=1u l=25u b=0
-xr1b r1a r1b vss rppd w=1u l=25u b=0
-xr1c r1b mid vss rppd w=1u l=25u b=0
+* r1, 20.3 kohm in three segments of the pump's reference resistor width
+xr1a vctrl r1a vss rppd w=1u l=26u b=0
+xr1b r1a r1b vss rppd w=1u l=26u b=0
+xr1c r1b mid vss rppd w=1u l=26u b=0
 
 * c1, 24 pF in four plates
 xc1a mid vss cap_cmim w=63.2u l=63.2u
