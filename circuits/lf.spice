@@ -4,11 +4,11 @@ xr1a vctrl r1a vss rppd w=1u l=26u b=0
 xr1b r1a r1b vss rppd w=1u l=26u b=0
 xr1c r1b mid vss rppd w=1u l=26u b=0
 
-* c1, 24 pF in four plates
-xc1a mid vss cap_cmim w=63.2u l=63.2u
-xc1b mid vss cap_cmim w=63.2u l=63.2u
-xc1c mid vss cap_cmim w=63.2u l=63.2u
-xc1d mid vss cap_cmim w=63.2u l=63.2u
+* c1, 20.4 pF in four plates
+xc1a mid vss cap_cmim w=58.3u l=58.3u
+xc1b mid vss cap_cmim w=58.3u l=58.3u
+xc1c mid vss cap_cmim w=58.3u l=58.3u
+xc1d mid vss cap_cmim w=58.3u l=58.3u
 
 * c2, 0.9 pF
 xc2 vctrl vss cap_cmim w=24.44u l=24.44u
