@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from benches import spice, steps
+from benches import blocks, spice, steps
 from measure import edges, waveform
 
 SETTLING = 400e-9
@@ -159,48 +159,12 @@ def zero_charge(corner, state, failures):
     return divider, pump.currents(corner), pump.VCTRL
 
 
-def filter_values(corner):
-    """R1, C1 and C2 of the filter at this corner, from its admittance at 1 kHz and 1 GHz."""
-    body = f"""
-vdd vdd 0 {corner.vdd}
-xlf vdd 0 vctrl lf
-iac 0 vctrl dc 0 ac 1
-rdc vctrl 0 1e15
-.control
-set num_threads=1
-set wr_singlescale
-set numdgt=12
-save v(vctrl)
-ac dec 1 1e3 1e9
-wrdata filter.txt real(v(vctrl)) imag(v(vctrl))
-.endc
-"""
-    spice.run(corner, "filter", body)
-    table = np.loadtxt(os.path.join(corner.folder, "filter.txt"), ndmin=2)
-    return filter_from_admittance(table[:, 0], 1 / (table[:, 1] + 1j * table[:, 2]))
-
-
-def filter_from_admittance(frequencies, admittances):
-    """R1 in series with C1, C2 across, from admittances at a frequency well below the zero and one far above."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    admittances = np.asarray(admittances, dtype=complex)
-    if len(frequencies) < 2 or frequencies.shape != admittances.shape or not np.all(np.isfinite(admittances)):
-        raise ValueError("too few or garbled admittance points")
-    low, high = np.argmin(frequencies), np.argmax(frequencies)
-    r1 = 1 / admittances[high].real
-    c2 = admittances[high].imag / (2 * np.pi * frequencies[high])
-    c1 = admittances[low].imag / (2 * np.pi * frequencies[low]) - c2
-    if not (r1 > 0 and c1 > 0 and c2 > 0):
-        raise ValueError("the admittance does not fit R1 and C1 in series with C2 across")
-    return float(r1), float(c1), float(c2)
-
-
 def model_step(corner, state, transistor_errors, pulsed, currents, pump_vctrl):
     """The loop model from the same lock state and phase step as the ten transistor cycles."""
     import model
     from model.step import step_response
 
-    r1, c1, c2 = filter_values(corner)
+    r1, c1, c2, _ = blocks.filter_values(corner)
     count = len(pump_vctrl)
     pump = model.Pump(vctrl_v=np.array(pump_vctrl), up_a=np.array(currents["up"]), down_a=np.array(currents["down"]),
                       offset_s=np.full(count, pulsed["offset"]), gain_c_per_s=np.full(count, pulsed["gain"]),

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from benches import spice
+from benches import blocks, spice
 from measure import edges, waveform
 
 REFERENCE_HZ = 250e6
@@ -450,6 +450,8 @@ def main():
     corner = spice.Corner()
     found = characterise(corner)
     fields = pump_fields(found)
+    _, c1, c2, _ = blocks.filter_values(corner)
+    capacitance = c1 + c2
     for point, up, down in zip(found["points"], fields["up_a"], fields["down_a"]):
         label = f"{int(round(point['vctrl'] * 100)):02d}"
         print(f"offset_{label}_ps = {point['offset'] * 1e12:.3f}")
@@ -467,14 +469,15 @@ def main():
     for vctrl, leak in zip(found["standby"]["vctrl"], found["standby"]["current"]):
         print(f"standby_leak_{int(round(vctrl * 100)):02d}_na = {leak * 1e9:.3f}")
     print(f"standby_leak_na = {fields['standby_leak_a'] * 1e9:.3f}")
-    print(f"standby_drift_mv = {fields['standby_leak_a'] * 20e-6 / 24e-12 * 1e3:.3f}")
+    print(f"standby_drift_mv = {fields['standby_leak_a'] * 20e-6 / capacitance * 1e3:.3f}")
 
     crossing = standby(corner, "standby_crossing", crossing_header(corner), CROSSING["vdd"])
     for vctrl, leak in zip(crossing["vctrl"], crossing["current"]):
         print(f"crossing_leak_{int(round(vctrl * 100)):02d}_na = {leak * 1e9:.3f}")
     leak = signed_worst(crossing["current"])
     print(f"crossing_leak_na = {leak * 1e9:.3f}")
-    print(f"crossing_drift_mv = {leak * 20e-6 / 24e-12 * 1e3:.3f}")
+    # the crossing's drift uses this corner's filter capacitance
+    print(f"crossing_drift_mv = {leak * 20e-6 / capacitance * 1e3:.3f}")
 
     long_pulse = [point for point in found["points"] if "recovery" in point][0]
     print(f"dn_pulse_ns = {long_pulse['dn_pulse'] * 1e9:.3f}")

@@ -59,34 +59,5 @@ class StepAgreement(unittest.TestCase):
             loop.step_agreement([1e-12, 2e-12], [1e-12, 2e-12], 0.0)
 
 
-def admittance(frequency, r1=13e3, c1=24e-12, c2=0.9e-12):
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return s * c2 + 1 / (r1 + 1 / (s * c1))
-
-
-class FilterFromAdmittance(unittest.TestCase):
-    def test_known_filter(self):
-        frequencies = [1e3, 1e6, 1e9]
-        r1, c1, c2 = loop.filter_from_admittance(frequencies, admittance(frequencies))
-        self.assertAlmostEqual(r1 / 13e3, 1.0, delta=1e-3)
-        self.assertAlmostEqual(c1 / 24e-12, 1.0, delta=1e-3)
-        self.assertAlmostEqual(c2 / 0.9e-12, 1.0, delta=1e-3)
-
-    def test_unequal_capacitors_in_either_order(self):
-        frequencies = [1e9, 1e3]
-        r1, c1, c2 = loop.filter_from_admittance(frequencies, admittance(frequencies, 11e3, 2e-12, 5e-12))
-        self.assertAlmostEqual(r1 / 11e3, 1.0, delta=1e-3)
-        self.assertAlmostEqual(c1 / 2e-12, 1.0, delta=1e-3)
-        self.assertAlmostEqual(c2 / 5e-12, 1.0, delta=1e-3)
-
-    def test_missing_or_garbled(self):
-        with self.assertRaises(ValueError):
-            loop.filter_from_admittance([1e3], admittance([1e3]))
-        with self.assertRaises(ValueError):
-            loop.filter_from_admittance([1e3, 1e9], [admittance(1e3), complex("nan")])
-        with self.assertRaises(ValueError):
-            loop.filter_from_admittance([1e3, 1e9], -admittance([1e3, 1e9]))
-
-
 if __name__ == "__main__":
     unittest.main()
