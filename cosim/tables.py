@@ -18,11 +18,11 @@ def band_table(top_hz, step_hz, gain_hz_per_v, end_gain_hz_per_v):
 
 def parameters(tuning):
     pump = Pump(vctrl_v=np.array([0.3, 0.45, 0.6, 0.75, 0.9]),
-                up_a=np.array([408e-6, 404e-6, 400e-6, 396e-6, 390e-6]),
-                down_a=np.array([388e-6, 396e-6, 400e-6, 404e-6, 406e-6]),
+                up_a=np.array([188e-6, 186e-6, 184e-6, 182e-6, 179e-6]),
+                down_a=np.array([178e-6, 182e-6, 184e-6, 186e-6, 187e-6]),
                 offset_s=np.array([-3e-12, -1e-12, 0.5e-12, 2e-12, 4e-12]),
-                gain_c_per_s=np.full(5, 445e-6), reset_pulse_s=120e-12, standby_leak_a=-2e-9)
-    return Parameters(vdd=1.2, divide=32, r1_ohm=13e3, c1_f=24e-12, c2_f=0.9e-12, preset_v=0.6, preset_ohm=2e3,
+                gain_c_per_s=np.full(5, 213e-6), reset_pulse_s=120e-12, standby_leak_a=-2e-9)
+    return Parameters(vdd=1.2, divide=32, r1_ohm=20.2e3, c1_f=20.4e-12, c2_f=0.9e-12, preset_v=0.6, preset_ohm=2e3,
                       pump=pump, tuning=tuning, bias_delay_s=150e-9, oscillator_delay_s=30e-9,
                       amplitude_tau_s=60e-9, amplitude_shift_hz=8e6)
 
