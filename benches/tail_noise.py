@@ -380,6 +380,7 @@ def main(arguments=None):
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "tail_noise"))
     options = parser.parse_args(arguments)
     failed = False
+    spent = 0.0
     for name in options.corner:
         try:
             text = report(name, estimate(Corner(name, options.folder, os.path.abspath(options.aac))))
@@ -388,7 +389,8 @@ def main(arguments=None):
             failed = True
             continue
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        text += f"\n{name}: ngspice CPU time so far {used.ru_utime + used.ru_stime:.0f} s"
+        text += f"\n{name}: ngspice CPU time {used.ru_utime + used.ru_stime - spent:.0f} s"
+        spent = used.ru_utime + used.ru_stime
         print(text, flush=True)
         with open(os.path.join(options.folder, name, "tail_noise.txt"), "w") as handle:
             handle.write(text + "\n")
