@@ -66,14 +66,14 @@ xoffg gate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ diode off in standby
 * tail gate filter
 * the rc is the loop's dominant pole, far below the pll bandwidth, so the
 * amplifier's wideband noise never reaches the tail. vtail floats in standby
-* and keeps its charge for the restart
+* and keeps most of its charge for the restart
 xrtail gate sgate vss rppd w=0.5u l=2500u b=0 $ 1.3 mohm, 30 khz with ctail
 xstail sgate en vtail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ opens in standby, small for little leakage
 xctail vtail vss cap_cmim w=52u l=52u $ 4 pf, its pole with the diode stays above the fast loop's crossing
 * after enable a one-shot shorts the resistor until the amplitude has settled.
 * the switch is complementary because vtail reaches 0.6 v at slow and 1.14 v,
 * and each half has a half-size dummy that takes up its channel charge
-xfn gate early vtail vss sg13_lv_nmos w=4u l=0.13u ng=1 $ with xfp about 1 kohm at every corner
+xfn gate early vtail vss sg13_lv_nmos w=4u l=0.13u ng=1 $ with xfp well under the diode's 1/gm
 xfp gate earlyb vtail vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ twice the nmos for the weaker holes
 xdumn vtail earlyb vtail vss sg13_lv_nmos w=2u l=0.13u ng=1 $ dummy, half of xfn
 xdump vtail early vtail vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ dummy, half of xfp
