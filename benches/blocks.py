@@ -378,10 +378,15 @@ def tuning(corner, band, points, held):
 ENABLE_AT = 1e-9
 BIAS_STOP = 400e-9
 BIAS_SETTLED = 0.01
-COLD_STOP = 300e-9
+# past the opening of the tail-gate switch, about 0.45 us after enable
+COLD_STOP = 650e-9
 RESTART_STOP = 60e-9
 START_STEP = "6p"
 HELD_NODES = steps.HELD_NODES
+# a cold start begins with the tail-gate capacitor empty
+COLD_HELD = {"vtail": 0.0}
+SWITCH = "xaac.early"
+SWITCH_BEFORE = 40e-9
 HELD_AVERAGE = 2e-9
 RUNNING_FRACTION = 0.5
 FREQUENCY_CYCLES = 16
@@ -451,28 +456,47 @@ def oscillator_run(corner, band, held, stop, name):
     """Oscillator enabled with the bias up and the kick on the enable edge; the held nodes are preset,
     or left at the operating point with the oscillator off when held is None (a cold start).
 
-    Returns the frequency and amplitude track after the enable edge and the
-    held nodes, averaged over the end of the run.
+    Returns the frequency and amplitude track after the enable edge, the
+    held nodes averaged over the end of the run, and the instant the
+    tail-gate switch opens (None if it stays shorted).
     """
     vdd = corner.vdd
-    body = steps.core_deck(corner, band, vdd / 2, "1n", START_STEP, held, divider=steps.DIVIDER_INPUTS)
+    body = steps.core_deck(corner, band, vdd / 2, "1n", START_STEP, COLD_HELD if held is None else held,
+                           divider=steps.DIVIDER_INPUTS)
     body = _enable(corner, _control_free(body), "0", _step_at(vdd, ENABLE_AT), _kick_at(ENABLE_AT))
     names = [f"held{index}" for index in range(len(HELD_NODES))]
     averages = "\n".join(f"meas tran {name} avg v({node}) from={stop - HELD_AVERAGE:.4e} to={stop:.4e}"
                          for name, node in zip(names, HELD_NODES))
     body += CONTROL.format(analyses=f"""tran {START_STEP} {stop * 1e12:.0f}p
-wrdata {name}.txt v(tankp,tankn)
+wrdata {name}.txt v(tankp,tankn) v({SWITCH})
 {averages}
 print {' '.join(names)}""")
     found = spice.run(corner, name, body, names)
     path = os.path.join(corner.folder, name + ".txt")
-    table = waveform.read_table(path, ["tank"])
+    table = waveform.read_table(path, ["tank", "switch"])
     os.replace(path, os.path.join(corner.folder, name + ".table.txt"))
     centres, frequency, amplitude = _oscillator_track(table["time"], table["tank"], ENABLE_AT)
     np.savetxt(os.path.join(corner.folder, name + ".track.txt"), np.column_stack([centres, frequency, amplitude]),
                header="time_s frequency_hz amplitude_v")
+    opening = edges.crossings(table["time"], table["switch"], vdd / 2, "fall")
+    opening = opening[opening > ENABLE_AT]
     return {"time": centres, "frequency": frequency, "amplitude": amplitude,
-            "held": {node: found[name] for name, node in zip(names, HELD_NODES)}}
+            "held": {node: found[name] for name, node in zip(names, HELD_NODES)},
+            "opened": float(opening[0]) if len(opening) else None}
+
+
+def switch_step(time, frequency, opened, before=SWITCH_BEFORE):
+    """Largest frequency excursion after the tail-gate switch opens, from the mean over the
+    window before it, with its sign."""
+    time, frequency = _samples(time, frequency)
+    if opened is None or not time[0] <= opened - before or not opened < time[-1]:
+        raise ValueError("the track does not hold the switch opening and the window before it")
+    ahead = frequency[(time >= opened - before) & (time < opened)]
+    after = frequency[time > opened]
+    if len(ahead) < 2 or len(after) < 2:
+        raise ValueError("too few frequency points about the switch opening")
+    excursion = after - np.mean(ahead)
+    return float(excursion[np.argmax(np.abs(excursion))])
 
 
 def start_fit(time, frequency, amplitude, enable_at=ENABLE_AT, tail=10e-9):

@@ -18,6 +18,9 @@ BIAS_WAIT_CYCLES = 12
 OSCILLATOR_WAIT_CYCLES = 20
 # half a count of the search window, as VCO frequency at the fastest reference
 COLD_TOLERANCE_HZ = 0.5 * 2 * max(REFERENCES_HZ) / blocks.WINDOW_CYCLES
+LOCK_TOLERANCE_S = 20e-12
+# span of the loop's response to the frequency step when the tail-gate switch opens
+SWITCH_RESPONSE_S = np.linspace(0.0, 1e-6, 501)
 
 
 def log(text):
@@ -142,6 +145,15 @@ def main():
     if cold_settling > wait:
         raise spice.SimulationError("the oscillator settles from cold after the search has begun, which the "
                                     "model's restart parameters do not describe")
+    try:
+        switch_step = blocks.switch_step(cold["time"], cold["frequency"], cold["opened"])
+    except ValueError as failure:
+        raise spice.SimulationError(f"cold start: {failure}") from None
+    log(f"tail-gate switch opens {(cold['opened'] - blocks.ENABLE_AT) * 1e9:.1f} ns after enable, then the "
+        f"frequency moves by up to {switch_step / 1e6:+.2f} MHz from its mean over the {blocks.SWITCH_BEFORE * 1e9:.0f} ns "
+        f"before, against the search's half count of {COLD_TOLERANCE_HZ / 1e6:.1f} MHz")
+    if abs(switch_step) > COLD_TOLERANCE_HZ:
+        raise spice.SimulationError("the tail-gate switch moves the frequency by more than half a count of the search")
     if bias["bias_delay_s"] > BIAS_WAIT_CYCLES * 4 / max(REFERENCES_HZ):
         raise spice.SimulationError("the bias settles after the controller enables the oscillator")
     restart = blocks.oscillator_run(corner, 16, held, blocks.RESTART_STOP, "restart")
@@ -192,6 +204,14 @@ def main():
             f"Kvco {row['kvco'] / 1e6:.1f} MHz/V (model {model_gain / 1e6:.1f}), "
             f"pump {row['pump_gain'] * 1e3:.4f} fC/ps, bandwidth {row['bandwidth'] / 1e6:.3f} MHz, "
             f"peaking {row['peaking']:.3f} dB")
+    # the switch opening in lock, after a restart whose relock ends before it
+    switch_error = max(np.max(np.abs(linear.error_frequency_step(row["pump_gain"], row["kvco"], r1, c1, c2,
+                                                                  steps.DIVIDE, SWITCH_RESPONSE_S)))
+                       * abs(switch_step) / (steps.DIVIDE * row["reference"]) for row in rows)
+    log(f"a {switch_step / 1e6:+.2f} MHz step of the oscillator in lock peaks at {switch_error * 1e12:.2f} ps "
+        f"of phase error, against the lock's {LOCK_TOLERANCE_S * 1e12:.0f} ps")
+    if switch_error > LOCK_TOLERANCE_S:
+        raise spice.SimulationError("the tail-gate switch throws a locked loop out of lock")
     bandwidths = [row["bandwidth"] for row in rows]
     peaking = max(row["peaking"] for row in rows)
     spent["linear loop"] = cpu_seconds()

@@ -40,10 +40,18 @@ def band_sources(code, vdd):
 
 # amplitude-loop nodes that hold their state, preset so the loop starts near where it settles,
 # each held node with the node its capacitor returns to (None for ground)
-HELD_RETURNS = {"xaac.filt": "xaac.ref"}
+HELD_RETURNS = {"xaac.filt": "xaac.ref", "vtail": None}
 HELD_NODES = tuple(dict.fromkeys([*HELD_RETURNS, *(node for node in HELD_RETURNS.values() if node)]))
 # a start near every corner's settled values, so the first settling run skips the loop's slewing
-HELD_START = {"xaac.filt": 0.503, "xaac.ref": 0.5}
+HELD_START = {"xaac.filt": 0.503, "xaac.ref": 0.5, "vtail": 0.5}
+# The tail-gate resistor is shorted only while the one-shot's timer charges after enable. A deck
+# enabled from its operating point starts with the timer charged and the resistor in, so vtail
+# holds its preset. Settling runs clear the timer, so the loop settles through the short.
+TIMER = "xaac.slow"
+
+
+def one_shot(held):
+    return dict(held, **{TIMER: 0.0})
 KICK_A = 1e-3
 
 
@@ -139,7 +147,7 @@ def settle_amplitude(corner, code=16, held=None, stop=300e-9):
     held = HELD_START if held is None else held
     end = stop - 1e-9
     names = [f"held{index}" for index in range(len(HELD_NODES))]
-    body = core_deck(corner, code, VCTRL_MID, f"{stop:.4e}", "6p", held, divider=DIVIDER_INPUTS,
+    body = core_deck(corner, code, VCTRL_MID, f"{stop:.4e}", "6p", one_shot(held), divider=DIVIDER_INPUTS,
                      control=f"""
 {held_measures(names, end - 2e-9, end)}
 meas tran vtail find v(vtail) at={end:.4e}
@@ -306,7 +314,7 @@ xlclk clk 0 cparasitic c=20f
 
 
 # amplitude-loop nodes whose operating-point value is far from where they settle
-SETTLED_NODES = ("xaac.filt", "xaac.ref", "xaac.refgate", "xaac.rect", "xaac.mid")
+SETTLED_NODES = ("xaac.filt", "xaac.ref", "xaac.refgate", "xaac.rect", "xaac.mid", "vtail")
 BAND_SETTLE = 40e-9
 # the search's decks start from this band, settled from HELD_START
 SEARCH_BAND = 16
@@ -323,7 +331,7 @@ def settle_band(corner, code, vctrl, held, duration=BAND_SETTLE):
     at = f"{(duration - 1e-9) * 1e12:.0f}p"
     names = [f"node{index}" for index in range(len(SETTLED_NODES))]
     measures = "\n".join(f"meas tran {name} find v({node}) at={at}" for name, node in zip(names, SETTLED_NODES))
-    body = core_deck(corner, code, vctrl, f"{duration * 1e12:.0f}p", "6p", held, divider=DIVIDER_INPUTS,
+    body = core_deck(corner, code, vctrl, f"{duration * 1e12:.0f}p", "6p", one_shot(held), divider=DIVIDER_INPUTS,
                      control=f"{measures}\nprint {' '.join(names)}")
     found = spice.run(corner, f"band_nodes_b{code:02d}", body, names)
     return {node: found[name] for name, node in zip(names, SETTLED_NODES)}

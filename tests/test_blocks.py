@@ -186,6 +186,38 @@ class Start(unittest.TestCase):
         self.assertLess(blocks.settling_after(time, settled, 4e6), 60e-9)
 
 
+class SwitchStep(unittest.TestCase):
+    def track(self, step, tau=500e-9):
+        time = np.arange(0.0, 650e-9, 2e-9)
+        frequency = 7.9e9 + np.where(time > 450e-9, step * np.exp(-(time - 450e-9) / tau), 0.0)
+        return time, frequency
+
+    def test_known_step_either_sign(self):
+        for step in (1.5e6, -2.5e6):
+            found = blocks.switch_step(*self.track(step), 449e-9)
+            self.assertAlmostEqual(found, step, delta=0.01e6)
+
+    def test_largest_excursion_wins_in_both_orders(self):
+        time, frequency = self.track(1e6, tau=1e-3)
+        frequency[time > 600e-9] -= 4e6
+        self.assertAlmostEqual(blocks.switch_step(time, frequency, 449e-9), -3e6, delta=1e3)
+        frequency[time > 600e-9] += 8e6
+        self.assertAlmostEqual(blocks.switch_step(time, frequency, 449e-9), 5e6, delta=1e3)
+
+    def test_window_measured_before_the_opening(self):
+        time, frequency = self.track(0.0)
+        frequency[time < 380e-9] += 50e6
+        self.assertAlmostEqual(blocks.switch_step(time, frequency, 449e-9), 0.0, delta=1.0)
+
+    def test_missing_or_late_opening_fails(self):
+        time, frequency = self.track(1e6)
+        for opened in (None, 20e-9, 700e-9):
+            with self.assertRaises(ValueError):
+                blocks.switch_step(time, frequency, opened)
+        with self.assertRaises(ValueError):
+            blocks.switch_step(time[:3], frequency[:3], 2e-9)
+
+
 class Tuning(unittest.TestCase):
     # an LC tank: C linear in band code and in vctrl, so 1/f^2 is exactly linear in both
     L = 0.7e-9
