@@ -24,7 +24,7 @@ xrec2 vdd tankn rect vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ about 4 ff on the ta
 xsrec rect nbias vss vss sg13_lv_nmos w=4u l=1u ng=2 $ unit
 xc1 rect vss cap_cmim w=11.5u l=11.5u $ 0.2 pf, ripple at twice the tank frequency
 xrrec rect mid vss rppd w=0.5u l=125u b=0 $ 65 kohm, 65 ns with c2
-xhold mid en filt vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, little charge injection into c2
+xhold mid hold filt vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, little charge injection into c2
 * c2 returns to the replica output rather than vss, so the held charge is the
 * amplitude error alone and a tank common-mode shift reaches both amplifier
 * inputs at once; a bench that presets filt by .ic must preset ref too
@@ -51,15 +51,16 @@ xta2 tail2 pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 $ two units
 xqa steer outf tail2 vdd sg13_lv_pmos w=8u l=0.25u ng=2 $ w/l 32, as the first stage
 xqb vss outr tail2 vdd sg13_lv_pmos w=8u l=0.25u ng=2 $ w/l 32, as the first stage
 xdst steer steer vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ mirror input
-xsub gate steer vss vss sg13_lv_nmos w=8u l=0.5u ng=4 $ four times, takes 0 to 80 ua from the base
+xsub gate steer vss vss sg13_lv_nmos w=12u l=0.5u ng=6 $ six times, takes 0 to 120 ua from the base
 
 * ptat base into the tail diode
-* eight times ibtail flows into the tail diode, so the start-up and largest
-* tail current is ptat; the error amplifier takes back what the amplitude allows
+* twelve times ibtail flows into the tail diode, so the start-up and largest
+* tail current is ptat; the error amplifier takes back what the amplitude allows.
+* eight units left band 31 at slow with the amplifier cut off
 xsbt ptail ntail vss vss sg13_lv_nmos w=4u l=1u ng=2 $ unit
 xdpt ptail ptail vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ unit, short for a fast restart
 xoffpt ptail en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ switch
-xbase gate ptail vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 $ eight units, 80 ua
+xbase gate ptail vdd vdd sg13_lv_pmos w=24u l=0.5u ng=12 $ twelve units, 120 ua
 xdtail gate gate vss vss sg13_lv_nmos w=3u l=0.5u ng=1 $ a thirty-second of the 96 um vco tail
 xoffg gate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ diode off in standby
 
@@ -88,4 +89,17 @@ xnorn1 early slow vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ long against crowbar
 xnorn2 early enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ nor with enb
 xlatep earlyb early vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic inverter
 xlaten earlyb early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic inverter
+
+* hold delay
+* in standby the tank sits at vdd and the rectifier follows it up, so the hold
+* switch closes only once the restarted oscillator has pulled rect back down.
+* it opens at once on standby
+xrdel en late vss rppd w=0.5u l=635u b=0 $ 330 kohm, with cdel about 15 ns to the inverter threshold
+xcdel late vss cap_cmim w=6.5u l=6.5u $ 65 ff
+xdelp lateb late vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ long against crowbar current on the slow input
+xdeln lateb late vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ long against crowbar current on the slow input
+xholdp1 holdm lateb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nor of lateb and enb
+xholdp2 hold enb holdm vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nor of lateb and enb
+xholdn1 hold lateb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ nor of lateb and enb
+xholdn2 hold enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ nor of lateb and enb
 .ends aac
