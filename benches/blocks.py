@@ -380,13 +380,17 @@ BIAS_STOP = 400e-9
 BIAS_SETTLED = 0.01
 # past the opening of the tail-gate switch, about 0.45 us after enable
 COLD_STOP = 650e-9
-RESTART_STOP = 60e-9
+# div16 and the detector are released 8 clk cycles (128 ns) after a restart
+RESTART_STOP = 120e-9
 START_STEP = "6p"
 HELD_NODES = steps.HELD_NODES
-# a cold start begins with the tail-gate capacitor empty
-COLD_HELD = {"vtail": 0.0}
+# A cold start begins with the loop's capacitors empty. Left to the operating point, filt
+# floats at 0 V under ref and the loop waits some 200 ns for c2 to charge through rrec.
+COLD_HELD = {"vtail": 0.0, "xaac.filt": 0.0, "xaac.ref": 0.0}
 SWITCH = "xaac.early"
 SWITCH_BEFORE = 40e-9
+STANDBY_AT = 10e-9
+STANDBY_STOP = 40e-9
 HELD_AVERAGE = 2e-9
 RUNNING_FRACTION = 0.5
 FREQUENCY_CYCLES = 16
@@ -483,6 +487,26 @@ print {' '.join(names)}""")
     return {"time": centres, "frequency": frequency, "amplitude": amplitude,
             "held": {node: found[name] for name, node in zip(names, HELD_NODES)},
             "opened": float(opening[0]) if len(opening) else None}
+
+
+def standby_held(corner, band, held, name="standby_entry"):
+    """Held nodes in standby, from a deck that starts running at held and enters standby.
+
+    The oscillator's tail device gives its channel charge back to the tail-gate
+    capacitor when its source floats, so vtail in standby sits above its running
+    value, and a restart preset with the running value starts low.
+    """
+    vdd = corner.vdd
+    body = steps.core_deck(corner, band, vdd / 2, "1n", START_STEP, held, divider=steps.DIVIDER_INPUTS)
+    body = _enable(corner, _control_free(body), "0", _step_at(vdd, STANDBY_AT, rising=False), steps.tank_kick())
+    names = [f"held{index}" for index in range(len(HELD_NODES))]
+    averages = "\n".join(f"meas tran {name} avg v({node}) from={STANDBY_STOP - HELD_AVERAGE:.4e} "
+                         f"to={STANDBY_STOP:.4e}" for name, node in zip(names, HELD_NODES))
+    body += CONTROL.format(analyses=f"""tran {START_STEP} {STANDBY_STOP * 1e12:.0f}p
+{averages}
+print {' '.join(names)}""")
+    found = spice.run(corner, name, body, names)
+    return {node: found[name] for name, node in zip(names, HELD_NODES)}
 
 
 def switch_step(time, frequency, opened, before=SWITCH_BEFORE):

@@ -156,7 +156,9 @@ def main():
         raise spice.SimulationError("the tail-gate switch moves the frequency by more than half a count of the search")
     if bias["bias_delay_s"] > BIAS_WAIT_CYCLES * 4 / max(REFERENCES_HZ):
         raise spice.SimulationError("the bias settles after the controller enables the oscillator")
-    restart = blocks.oscillator_run(corner, 16, held, blocks.RESTART_STOP, "restart")
+    standby = blocks.standby_held(corner, 16, held)
+    log("held nodes in standby: " + ", ".join(f"{node} {value:.4f} V" for node, value in standby.items()))
+    restart = blocks.oscillator_run(corner, 16, standby, blocks.RESTART_STOP, "restart")
     measured = settled_at(restart, "restart from standby")
     try:
         fitted = blocks.start_fit(restart["time"], restart["frequency"], restart["amplitude"])

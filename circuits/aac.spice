@@ -84,9 +84,9 @@ xrone en slow vss rppd w=0.5u l=635u b=0 $ 330 kohm, with cone about 0.45 us to 
 xcone slow vss cap_cmim w=36u l=36u $ 2 pf
 xclr slow enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears the timer in standby
 xnorp1 norm slow vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ long against crowbar current on the slow input
-xnorp2 early enb norm vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nor with enb keeps the switch open in standby
+xnorp2 early holdb norm vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nor with holdb keeps the switch open in standby
 xnorn1 early slow vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ long against crowbar current on the slow input
-xnorn2 early enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ nor with enb
+xnorn2 early holdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ nor with holdb
 xlatep earlyb early vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic inverter
 xlaten earlyb early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic inverter
 
@@ -102,4 +102,6 @@ xholdp1 holdm lateb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nor of lateb and en
 xholdp2 hold enb holdm vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nor of lateb and enb
 xholdn1 hold lateb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ nor of lateb and enb
 xholdn2 hold enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ nor of lateb and enb
+xholdbp holdb hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic inverter
+xholdbn holdb hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic inverter
 .ends aac
