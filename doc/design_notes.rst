@@ -558,6 +558,69 @@ First-cut amplitude loop too slow for the model bench
    0.5 % when it opens and it has not yet run in the vco, loop and power
    benches, so it is not merged (open).
 
+Amplitude loop with the tail-gate filter
+   The amplitude loop now drives the oscillator's tail through a 1.3 MOhm rppd
+   and a 4 pF MIM at the tail gate, a pole near 30 kHz that is the loop's
+   dominant pole, so the error amplifier's wideband noise no longer reaches
+   vtail (review of the first loop, S7). The amplifier's input pair is
+   16/0.5 um against flicker noise. A complementary switch shorts the
+   resistor while a one-shot runs after enable (330 kOhm into 2 pF, the switch
+   opens 407, 516 and 321 ns after enable at tt, slow and fast), so the loop
+   settles in start-up time. The resistor is in whenever the timer is charged,
+   and a deck enabled from its operating point starts that way, so vtail holds
+   its preset and is a held node like filt and ref. The settling runs clear the
+   timer and settle through the short.
+
+Band 31 at the end of the loop's range at slow
+   With eight base units the amplifier was cut off at slow in band 31 (filt
+   29 mV under ref, vtail 0.622 V, amplitude 0.617 V against 0.675 V in
+   band 0), and the band 31 preset missed its settled frequency by 25.6 MHz
+   in the whole run of 3e409e5. The base has twelve units and the take-back
+   mirror six, so the held node sits 13.8 mV under ref at slow in band 31 and
+   13.6 mV over it at fast in band 0, the two ends of the amplifier's range
+   (amplitude 0.657 and 0.579 V).
+
+Restart pulled down by the rectifier's standby state
+   In standby the tank sits at vdd and rect follows it up to about 0.8 V.
+   When the hold switch closed on enable, rrec charged filt from there, the
+   loop took vtail from 0.49 to 0.41 V through the bypass switch, and the
+   amplitude fell to 0.28 V (tt), so the restart still moved 14.4 MHz at
+   60 ns. The hold switch and the bypass switch now close about 15 ns after
+   enable (330 kOhm into 65 fF and a nor with enb), once the oscillator has
+   pulled rect back down. Both still open at once on standby.
+
+Base current ahead of the amplifier on a restart
+   With the bypass closed on enable, the base current came back within 4 ns
+   and the take-back only after about 10 ns, so the excess charged the tail
+   capacitor and the amplitude overshot to 0.79 V at fast before ringing.
+   Closing the bypass with the hold switch, after the amplifier is up,
+   removes the kick.
+
+Tail channel charge at standby
+   When the oscillator's tail source floats in standby, the tail device gives
+   its channel charge back to the 4 pF, and vtail rises by about 18 mV (fast);
+   it drops back by as much on the restart. A restart preset with the running
+   vtail therefore started some 30 mV low. The model bench presets the restart
+   from a deck that runs, enters standby and measures vtail there.
+
+Cold start waiting for C2
+   Left at the operating point with the oscillator off, filt floats at 0 V
+   while ref follows the tank to about 0.7 V, so C2 starts 0.7 V off and the
+   loop sat at full current (0.8 to 0.9 V amplitude) for about 200 ns while
+   rrec charged it. The cold start at tt settled at 314 ns against the
+   search's 312 ns wait, and at slow at 348 ns. A cold start now begins with
+   the loop's capacitors empty, as at power-up, and settles within 4 MHz at
+   207, 199 and 174 ns (tt, slow, fast).
+
+Frequency step when the bypass opens
+   The switch's residual charge steps the amplitude by up to 1.1 % (fast),
+   which moves the frequency by -1.34, -0.71 and -2.58 MHz at tt, slow and
+   fast, inside the search's half count of 4.0 MHz. The step decays through
+   the 30 kHz pole over microseconds. On a restart the switch opens after the
+   relock, where the worst of these steps gives at most 6.15, 3.42 and 11.70 ps of phase
+   error in the linear loop, against the lock's 20 ps. The model bench checks
+   both.
+
 Local gain above the window raises the bandwidth
    With the three-segment varactor the local gain at the lock voltages is
    139 to 184 MHz/V at tt, and the pulsed pump gain 0.43 to 0.57 fC/ps is 8
