@@ -555,8 +555,9 @@ First-cut amplitude loop too slow for the model bench
    refuses to fit either, so the model rows have a tt figure only. A
    tail-gate filter redesign with a start-up switch settles within 0.32 us at
    every corner in block runs, but its switch steps the amplitude by 0.2 to
-   0.5 % when it opens and it has not yet run in the vco, loop and power
-   benches, so it is not merged (open).
+   0.5 % when it opens and it had not yet run in the vco, loop and power
+   benches, so it was held back. The entries from "Amplitude loop with the
+   tail-gate filter" on cover its merge.
 
 Amplitude loop with the tail-gate filter
    The amplitude loop now drives the oscillator's tail through a 1.3 MOhm rppd
@@ -598,10 +599,11 @@ Base current ahead of the amplifier on a restart
 
 Tail channel charge at standby
    When the oscillator's tail source floats in standby, the tail device gives
-   its channel charge back to the 4 pF, and vtail rises by about 18 mV (fast);
-   it drops back by as much on the restart. A restart preset with the running
-   vtail therefore started some 30 mV low. The model bench presets the restart
-   from a deck that runs, enters standby and measures vtail there.
+   its channel charge back to the 4 pF, and vtail rises by about 18 mV (fast).
+   The restart takes that charge again, so a restart preset with the running
+   vtail started 31 mV low. The model bench presets the restart from a deck
+   that runs for 10 ns from the cold start's end, enters standby and measures
+   the held nodes 30 ns later.
 
 Cold start waiting for C2
    Left at the operating point with the oscillator off, filt floats at 0 V
@@ -613,13 +615,23 @@ Cold start waiting for C2
    207, 199 and 174 ns (tt, slow, fast).
 
 Frequency step when the bypass opens
-   The switch's residual charge steps the amplitude by up to 1.1 % (fast),
+   The switch's residual charge steps the amplitude by up to 1.2 % (fast),
    which moves the frequency by -1.34, -0.71 and -2.58 MHz at tt, slow and
    fast, inside the search's half count of 4.0 MHz. The step decays through
    the 30 kHz pole over microseconds. On a restart the switch opens after the
    relock, where the worst of these steps gives at most 6.15, 3.42 and 11.70 ps of phase
    error in the linear loop, against the lock's 20 ps. The model bench checks
    both.
+
+Restart settles after its first-order fit
+   From the standby presets the oscillator runs within about 1 ns, and the
+   first-order fit takes that start (tt: -75.1 MHz, 0.09 ns). A slower bump
+   of about 12 MHz follows once the bypass closes, because the standby deck's
+   10 ns run leaves the difference across C2 about 10 mV off its settled
+   value. So the fit leaves 8.6 to 21.5 MHz of residual, and the frequency is
+   within 4 MHz 70, 76 and 78 ns after enable (tt, slow, fast). That is before div16 and
+   the detector are released, 128 ns after enable, so the model keeps the fit
+   and the restart run is 120 ns long.
 
 Local gain above the window raises the bandwidth
    With the three-segment varactor the local gain at the lock voltages is
