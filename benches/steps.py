@@ -194,7 +194,7 @@ def band_presets(corner):
     """
     settled = {}
     for code in SETTLED_BANDS:
-        run = settled[code] = settle_amplitude(corner, code, HELD_START, 200e-9)
+        run = settled[code] = settle_amplitude(corner, code, HELD_START)
         first = dict(run["held"])
         first_frequency, ended = short_settled(corner, code, first, f"preset_trial1_b{code:02d}")
         second = dict(first)
