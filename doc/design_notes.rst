@@ -581,6 +581,13 @@ Band 31 at the end of the loop's range at slow
    13.6 mV over it at fast in band 0, the two ends of the amplifier's range
    (amplitude 0.657 and 0.579 V).
 
+Presets with a held tail gate
+   With vtail held on the 4 pF, a short deck's frequency follows the vtail
+   preset, and the presets reproduce the settled runs within 0.66 MHz at tt
+   and slow (bands 0 and 31, slow missed by 25.6 MHz before). The settling
+   runs are 300 ns long, because band 31 at slow still moved 0.6 % between
+   150 and 200 ns (0.6612 then 0.6575 V).
+
 Restart pulled down by the rectifier's standby state
    In standby the tank sits at vdd and rect follows it up to about 0.8 V.
    When the hold switch closed on enable, rrec charged filt from there, the
