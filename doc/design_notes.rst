@@ -570,7 +570,10 @@ Amplitude loop with the tail-gate filter
    settles in start-up time. The resistor is in whenever the timer is charged,
    and a deck enabled from its operating point starts that way, so vtail holds
    its preset and is a held node like filt and ref. The settling runs clear the
-   timer and settle through the short.
+   timer and settle through the short. With the loop closed, the tail path
+   puts 0.217 ps rms on the oscillator at tt from 10 kHz to 100 MHz through
+   the planned loop, 0.013 ps of it above 5 MHz (benches/tail_noise.py, unity
+   loop gain at 224 kHz).
 
 Band 31 at the end of the loop's range at slow
    With eight base units the amplifier was cut off at slow in band 31 (filt
