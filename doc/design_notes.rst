@@ -633,6 +633,15 @@ Frequency step when the bypass opens
    error in the linear loop, against the lock's 20 ps. The model bench checks
    both.
 
+Slow and cold crossing with the tail-gate filter (open)
+   At slow devices, 1.14 V and -40 °C the loop is inside its range in both
+   end bands (settling runs of 300 ns from the common start): in band 0 the
+   held node sits 8 mV over ref at 0.468 V of amplitude, so the low amplitude
+   there is the PTAT set point and not the loop's reach. In band 31 the loop
+   rings through the bypass, 0.39 to 0.55 V with a period near 90 ns, and
+   has not settled at 300 ns, so the cold start at this crossing would not
+   settle before the search's wait.
+
 Restart settles after its first-order fit
    From the standby presets the oscillator runs within about 1 ns, and the
    first-order fit takes that start (tt: -75.1 MHz, 0.09 ns). A slower bump
