@@ -586,8 +586,8 @@ Band 31 at the end of the loop's range at slow
 
 Presets with a held tail gate
    With vtail held on the 4 pF, a short deck's frequency follows the vtail
-   preset, and the presets reproduce the settled runs within 0.66 MHz at tt
-   and slow (bands 0 and 31, slow missed by 25.6 MHz before). The settling
+   preset, and the presets reproduce the settled runs within 0.76 MHz at tt,
+   slow and fast (bands 0 and 31, slow missed by 25.6 MHz before). The settling
    runs are 300 ns long, because band 31 at slow still moved 0.6 % between
    150 and 200 ns (0.6612 then 0.6575 V).
 
