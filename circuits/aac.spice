@@ -24,7 +24,7 @@ xrec2 vdd tankn rect vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ about 4 ff on the ta
 xsrec rect nbias vss vss sg13_lv_nmos w=4u l=1u ng=2 $ unit
 xc1 rect vss cap_cmim w=11.5u l=11.5u $ 0.2 pf, ripple at twice the tank frequency
 xrrec rect mid vss rppd w=0.5u l=125u b=0 $ 65 kohm, 65 ns with c2
-xhold mid en filt vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, little charge injection into c2
+xhold mid hold filt vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, little charge injection into c2
 * c2 returns to the replica output rather than vss, so the held charge is the
 * amplitude error alone and a tank common-mode shift reaches both amplifier
 * inputs at once; a bench that presets filt by .ic must preset ref too
@@ -41,8 +41,8 @@ xsrep ref nbias vss vss sg13_lv_nmos w=4u l=1u ng=2 $ unit
 
 * error amplifier, first stage
 xta1 tail1 pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ unit
-xpa outf filt tail1 vdd sg13_lv_pmos w=8u l=0.25u ng=2 $ w/l 32, near weak inversion for gain
-xpb outr ref tail1 vdd sg13_lv_pmos w=8u l=0.25u ng=2 $ w/l 32, near weak inversion for gain
+xpa outf filt tail1 vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ w/l 32 for gain, large area against flicker
+xpb outr ref tail1 vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ w/l 32 for gain, large area against flicker
 xrla outf vss vss rppd w=0.5u l=96u b=0 $ 50 kohm, stage gain about 5
 xrlb outr vss vss rppd w=0.5u l=96u b=0 $ 50 kohm, stage gain about 5
 
@@ -51,15 +51,57 @@ xta2 tail2 pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 $ two units
 xqa steer outf tail2 vdd sg13_lv_pmos w=8u l=0.25u ng=2 $ w/l 32, as the first stage
 xqb vss outr tail2 vdd sg13_lv_pmos w=8u l=0.25u ng=2 $ w/l 32, as the first stage
 xdst steer steer vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ mirror input
-xsub vtail steer vss vss sg13_lv_nmos w=8u l=0.5u ng=4 $ four times, takes 0 to 80 ua from the base
+xsub gate steer vss vss sg13_lv_nmos w=12u l=0.5u ng=6 $ six times, takes 0 to 120 ua from the base
 
 * ptat base into the tail diode
-* eight times ibtail flows into the tail diode, so the start-up and largest
-* tail current is ptat; the error amplifier takes back what the amplitude allows
+* twelve times ibtail flows into the tail diode, so the start-up and largest
+* tail current is ptat; the error amplifier takes back what the amplitude allows.
+* eight units left band 31 at slow with the amplifier cut off
 xsbt ptail ntail vss vss sg13_lv_nmos w=4u l=1u ng=2 $ unit
 xdpt ptail ptail vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ unit, short for a fast restart
 xoffpt ptail en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ switch
-xbase vtail ptail vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 $ eight units, 80 ua
-xdtail vtail vtail vss vss sg13_lv_nmos w=3u l=0.5u ng=1 $ a thirty-second of the 96 um vco tail
-xofft vtail enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ tail off in standby
+xbase gate ptail vdd vdd sg13_lv_pmos w=24u l=0.5u ng=12 $ twelve units, 120 ua
+xdtail gate gate vss vss sg13_lv_nmos w=3u l=0.5u ng=1 $ a thirty-second of the 96 um vco tail
+xoffg gate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ diode off in standby
+
+* tail gate filter
+* the rc is the loop's dominant pole, far below the pll bandwidth, so the
+* amplifier's wideband noise never reaches the tail. vtail floats in standby
+* and keeps most of its charge for the restart
+xrtail gate sgate vss rppd w=0.5u l=2500u b=0 $ 1.3 mohm, 30 khz with ctail
+xstail sgate en vtail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ opens in standby, small for little leakage
+xctail vtail vss cap_cmim w=52u l=52u $ 4 pf, its pole with the diode stays above the fast loop's crossing
+* after enable a one-shot shorts the resistor until the amplitude has settled.
+* the switch is complementary because vtail reaches 0.6 v at slow and 1.14 v,
+* and each half has a half-size dummy that takes up its channel charge
+xfn gate early vtail vss sg13_lv_nmos w=4u l=0.13u ng=1 $ with xfp well under the diode's 1/gm
+xfp gate earlyb vtail vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ twice the nmos for the weaker holes
+xdumn vtail earlyb vtail vss sg13_lv_nmos w=2u l=0.13u ng=1 $ dummy, half of xfn
+xdump vtail early vtail vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ dummy, half of xfp
+
+* one-shot, early is high from enable until slow crosses the nor threshold
+xrone en slow vss rppd w=0.5u l=635u b=0 $ 330 kohm, with cone about 0.45 us to the gate threshold
+xcone slow vss cap_cmim w=36u l=36u $ 2 pf
+xclr slow enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears the timer in standby
+xnorp1 norm slow vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ long against crowbar current on the slow input
+xnorp2 early holdb norm vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nor with holdb keeps the switch open in standby
+xnorn1 early slow vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ long against crowbar current on the slow input
+xnorn2 early holdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ nor with holdb
+xlatep earlyb early vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic inverter
+xlaten earlyb early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic inverter
+
+* hold delay
+* in standby the tank sits at vdd and the rectifier follows it up, so the hold
+* switch closes only once the restarted oscillator has pulled rect back down.
+* it opens at once on standby
+xrdel en late vss rppd w=0.5u l=635u b=0 $ 330 kohm, with cdel about 15 ns to the inverter threshold
+xcdel late vss cap_cmim w=6.5u l=6.5u $ 65 ff
+xdelp lateb late vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ long against crowbar current on the slow input
+xdeln lateb late vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ long against crowbar current on the slow input
+xholdp1 holdm lateb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nor of lateb and enb
+xholdp2 hold enb holdm vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nor of lateb and enb
+xholdn1 hold lateb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ nor of lateb and enb
+xholdn2 hold enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ nor of lateb and enb
+xholdbp holdb hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic inverter
+xholdbn holdb hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic inverter
 .ends aac
