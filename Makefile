@@ -5,7 +5,7 @@ LOOP_RUN := build/signoff/overquadclock.sim.loop/spec/loop/tt
 RTL := rtl/overquadclock_registers.sv rtl/overquadclock_sequencer.sv rtl/overquadclock_lock_detector.sv \
 	rtl/overquadclock_ctrl.sv
 
-.PHONY: setup loop test unit signoff pending pump-check rtl logic crossings clean
+.PHONY: setup loop test unit signoff pending pump-check rtl logic crossings tail-noise clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -48,6 +48,10 @@ crossings: setup
 pump-check:
 	bash benches/pump_check.sh build/pump_check
 	for corner in tt slow fast; do signoff sim $(CONFIG) pump --corner $$corner || exit 1; done
+
+# frequency noise and jitter from the tail path, amplitude loop closed, at tt and slow
+tail-noise:
+	$(PYTHON) -m benches.tail_noise --corner tt slow
 
 clean:
 	rm -rf build
