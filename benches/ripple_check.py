@@ -142,25 +142,29 @@ def windows(table, vdd):
     number = len(gate_rises)
     if number == 0:
         raise ValueError("no gate rises")
+    if len(gate_falls) != number or np.any(gate_falls <= gate_rises) or np.any(gate_rises[1:] <= gate_falls[:-1]):
+        raise ValueError(f"{number} gate rises and {len(gate_falls)} falls out of turn")
+    # a retimed window runs from its first rise after the gate rises to its last fall before the
+    # next gate rise, so that a dip inside the window does not split it
     open_rises = edges.crossings(time, table["open"], half, "rise")
     open_falls = edges.crossings(time, table["open"], half, "fall")
-    open_rises = open_rises[open_rises > gate_rises[0]]
-    open_falls = open_falls[open_falls > gate_rises[0]]
-    if not (len(gate_falls) == len(open_rises) == len(open_falls) == number):
-        raise ValueError(f"{number} gate rises, {len(gate_falls)} falls, {len(open_rises)} retimed rises "
-                         f"and {len(open_falls)} retimed falls")
-    order = np.ravel(np.column_stack([gate_rises, open_rises, gate_falls, open_falls]))
-    if np.any(np.diff(order) <= 0) or np.any(open_falls[:-1] >= gate_rises[1:]):
-        raise ValueError("gate and retimed edges out of turn")
+    ends = np.append(gate_rises[1:], np.inf)
+    retimed = []
+    for rise, fall, end in zip(gate_rises, gate_falls, ends):
+        first = open_rises[(open_rises > rise) & (open_rises < end)]
+        last = open_falls[(open_falls > fall) & (open_falls < end)]
+        if len(first) == 0 or len(last) == 0 or last[-1] <= first[0]:
+            raise ValueError(f"no retimed window for the gate window from {rise * 1e9:.3f} ns")
+        retimed.append((first[0], last[-1]))
     reads = np.append(gate_rises, time[-1])
     totals = [read_count(table, at, vdd) for at in reads]
     if totals[0] != 0:
         raise ValueError(f"count {totals[0]} before the first window")
     results = []
     for index in range(number):
-        count = (totals[index + 1] - totals[index]) % (1 << BITS)
+        count = (totals[index + 1] - totals[index] + (1 << BITS - 1)) % (1 << BITS) - (1 << BITS - 1)
         result = window_check(clock_rises, (gate_rises[index], gate_falls[index]),
-                              (open_rises[index], open_falls[index]), count)
+                              retimed[index], count)
         before = clock_rises[clock_rises <= gate_rises[index]]
         result["phase"] = (gate_rises[index] - before[-1]) / np.diff(clock_rises[-2:])[0] if len(before) else np.nan
         result["count"] = count

@@ -8,43 +8,75 @@ xmnc clearn clr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ twelve reset pins, no
 * as one tspc clk pin on ck0 and on the dummies.
 xmpb clkb clk vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=2 $ input matched to a tspc clk pin
 xmnb clkb clk vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 $ input matched to a tspc clk pin
-xmpd clkd clkb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ clocks the two flops
-xmnd clkd clkb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ clocks the two flops
+xmpd clkd clkb vdd vdd sg13_lv_pmos w=7u l=0.13u ng=4 $ sampler tail and precharge, second flop, clkdn
+xmnd clkd clkb vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 $ sampler tail and precharge, second flop, clkdn
 
 * gate retiming
-* Two flops on rising clkd. open changes only while clkb is low, when the nand
-* below already holds gclk low, so a window edge does not shorten a pulse as
-* long as the second flop settles within half a clk cycle.
-xmp1a sample_stack1 gate vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ small, gate is a slow level
-xmp1b sample_first clkd sample_stack1 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ small, gate is a slow level
-xmn1a sample_first gate vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate is a slow level
-xmp2a sample_second clkd vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ small, a cycle to settle
-xmn2a sample_second sample_first sample_stack2 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ small, a cycle to settle
-xmn2b sample_stack2 clkd vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ small, a cycle to settle
-xmp3a sample sample_second vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ small, a cycle to settle
-xmn3a sample clkd sample_stack3 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ small, a cycle to settle
-xmn3b sample_stack3 sample_second vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ small, a cycle to settle
+* Two flops on rising clkd. The first is a strongarm latch and a nand latch,
+* which compares gate with its own inverse at one clock edge, so a
+* rising and a falling gate are taken at the same instant and the retimed window
+* is as long as the gate's to within one period. A dynamic flop whose input
+* stage is clocked on one side only takes a rising gate tens of ps later than a
+* falling one, which lengthens a window by a period at some phases.
+xmpi gate_b gate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ threshold near half supply
+xmni gate_b gate vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ threshold near half supply
 
-xmp4a open_stack1 sample vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ light load on sample
-xmp4b open_first clkd open_stack1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ light load on sample
-xmn4a open_first sample vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ light load on sample
-xmp5a open_second clkd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ precharge within half a cycle
-xmn5a open_second open_first open_stack2 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ open settles within half a 4.75 GHz cycle
-xmn5b open_stack2 clkd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ open settles within half a 4.75 GHz cycle
-xmp6a open open_second vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ open settles within half a 4.75 GHz cycle
-xmn6a open clkd open_stack3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ falling open is the early edge
-xmn6b open_stack3 open_second vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ falling open is the early edge
+xmt1 first_tail clkd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ fast decision
+xmi1l first_left gate first_tail vss sg13_lv_nmos w=2u l=0.13u ng=2 $ input pair
+xmi1r first_right gate_b first_tail vss sg13_lv_nmos w=2u l=0.13u ng=2 $ input pair
+xmx1l first_set first_reset first_left vss sg13_lv_nmos w=2u l=0.13u ng=2 $ regenerative pair
+xmx1r first_reset first_set first_right vss sg13_lv_nmos w=2u l=0.13u ng=2 $ regenerative pair
+xmy1l first_set first_reset vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ regenerative pair
+xmy1r first_reset first_set vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ regenerative pair
+xmp1l first_set clkd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ precharge
+xmp1r first_reset clkd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ precharge
+* the inner nodes are precharged too, so that no decision leaves a memory that
+* would favour the next one
+xmq1l first_left clkd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ precharge
+xmq1r first_right clkd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ precharge
+
+xms1p first_set_high first_set vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ light, one gate to drive
+xms1n first_set_high first_set vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ light, one gate to drive
+xmr1p first_reset_high first_reset vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ light, one gate to drive
+xmr1n first_reset_high first_reset vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ light, one gate to drive
+xmu1a sampled first_set vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the second sampler
+xmd1a sampled first_reset_high vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives the second sampler
+xmu1b sampled_b first_reset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the second sampler
+xmd1b sampled_b first_set_high vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives the second sampler
+xmk1a sampled sampled_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ keeper, overridden by the drivers
+xmk1b sampled sampled_b vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ keeper, overridden by the drivers
+xmk1c sampled_b sampled vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ keeper, overridden by the drivers
+xmk1d sampled_b sampled vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ keeper, overridden by the drivers
+
+* The second flop is a pair of clocked inverters on clkd and clkdn. Its input
+* has settled a full cycle before it is taken, and a clocked inverter pair
+* cannot race through while both clocks overlap.
+xmp2a held_stack sampled_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ settles within the low half of clkd
+xmp2b held clkd held_stack vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ settles within the low half of clkd
+xmn2a held clkdn held_foot vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ settles within the low half of clkd
+xmn2b held_foot sampled_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ settles within the low half of clkd
+xmp3a open_b_stack held vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ strong, the closing edge is the late one
+xmp3b open_b clkdn open_b_stack vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ strong, the closing edge is the late one
+xmn3a open_b clkd open_b_foot vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ the opening edge is the early one
+xmn3b open_b_foot held vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ the opening edge is the early one
+xmp4 open open_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ drives the nand
+xmn4 open open_b vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 $ drives the nand, strong for the late edge
 
 * gated clock, high while clk is low and the window is open
-xmp7a gated_clockb clkb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ wide to keep the gclk duty near half at slow
+* open_b falls soon after clkd rises and rises soon after clkdn falls, and the
+* nand blocks from the fall of clkdn, so both window edges land in the blocked
+* half cycle with about 30 ps to spare early and 40 ps late at slow.
+xmpn clkdn clkd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ drives the nand and the second flop
+xmnn clkdn clkd vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ drives the nand and the second flop
+xmp7a gated_clockb clkdn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ wide to keep the gclk duty near half at slow
 xmp7b gated_clockb open vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ only switches at window edges
-xmn7a gated_clockb clkb nand_stack vss sg13_lv_nmos w=2u l=0.13u ng=2 $ series pair
+xmn7a gated_clockb clkdn nand_stack vss sg13_lv_nmos w=2u l=0.13u ng=2 $ series pair
 xmn7b nand_stack open vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ series pair
 xmpo gclk gated_clockb vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 $ edges like the converter into the first stage
 xmno gclk gated_clockb vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 $ edges like the converter into the first stage
 
 * counter
-* gclk rises on falling clk, so the count is of falling clk edges in the window.
+* gclk rises on falling clkd, so the count is of falling clk edges in the window.
 * The first stage has no keepers to stay fast. gclk stops low when the window
 * closes, which leaves only its state node floating, and that holds for about
 * 400 ns at fast devices and 105 C.
@@ -64,6 +96,7 @@ x11 vdd vss carry10 clearn count11 carry11 tspc_hold
 * wire estimates
 xwb clkb vss cparasitic c=1f $ about 10 um
 xwd clkd vss cparasitic c=1f $ about 10 um
+xwn clkdn vss cparasitic c=1f $ about 10 um
 xwg gclk vss cparasitic c=1f $ about 10 um
 xwc0 carry0 vss cparasitic c=1f $ about 10 um
 xwc1 carry1 vss cparasitic c=1f $ about 10 um
