@@ -5,7 +5,7 @@ LOOP_RUN := build/signoff/overquadclock.sim.loop/spec/loop/tt
 RTL := rtl/overquadclock_registers.sv rtl/overquadclock_sequencer.sv rtl/overquadclock_lock_detector.sv \
 	rtl/overquadclock_ctrl.sv
 
-.PHONY: setup loop test unit signoff pending pump-check rtl logic crossings clean
+.PHONY: setup loop test unit signoff pending pump-check ripple-check rtl logic crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -44,6 +44,10 @@ logic: setup
 # the vco bench's range and overlap at the corner crossings, two runs at a time, outside CI
 crossings: setup
 	signoff sim crossings/overquadclock.toml vco --corner slow_cold,fast_hot,slow_bcs,fast_wcs -j 2 --out build/crossings
+
+# the ripple counter alone against gate edges at every phase of ck90, outside CI
+ripple-check: setup
+	signoff sim checks/ripple.toml ripple_check --corner tt,slow,fast --out build/ripple_check
 
 pump-check:
 	bash benches/pump_check.sh build/pump_check

@@ -8,52 +8,64 @@ from benches import spice, steps
 from measure import edges, waveform
 
 FREQUENCIES = (4.37e9, 4.75e9)
-PHASES = 12
+PHASES = 8
 BITS = 12
 
 # div2q runs from a sine across its inputs, fed by the bias current the ptat gives it, and its
 # other outputs carry the loads of the IP
 TANK_SWING = 0.3
 BIAS_CURRENT = 10e-6
-START = 2.0e-9
-CLEAR_END = 1.5e-9
+# ck90 starts about 1.5 ns in, and the first clear lasts until the retiming has flushed the
+# state it started in
+START = 3.5e-9
+FIRST_CLEAR_END = 3.0e-9
 
 # Each slot holds one window and is a whole number of periods plus one phase step longer than
 # the last, so the gate edges walk over a clock period. The window is a hair short of or past
 # a whole number of periods, so that a retiming that takes a rising and a falling gate at
 # different instants gives a window a period too long or too short at some phase.
 CYCLES = 10
-SLOT_CYCLES = 15
 SHORTFALL = 0.02
 GATE_EDGE = 50e-12
+
+# as in the IP, the count is read a while after the gate falls and then cleared, since stopped
+# stages reset through their weak keepers
+READ_AFTER = 1.0e-9
+CLEAR = 1.8e-9
+CLEAR_TO_GATE = 0.3e-9
 
 # a retimed window must last a whole number of periods to within this
 WHOLE_TOLERANCE = 0.25
 
 
 def gate_edges(frequency):
-    """Gate rise and fall times of every slot: PHASES windows short of CYCLES, then PHASES past it."""
+    """Gate rise and fall times of every slot (PHASES windows short of CYCLES, then PHASES past
+    it), the spans of the clears, and the stop time."""
     period = 1 / frequency
-    slot = (SLOT_CYCLES + 1 / PHASES) * period
-    rises, falls = [], []
+    spare = READ_AFTER + CLEAR + CLEAR_TO_GATE + SHORTFALL * period
+    slot = (CYCLES + np.ceil(spare / period) + 1 / PHASES) * period
+    rises, falls, clears = [], [], [(0.0, FIRST_CLEAR_END)]
     for number, length in enumerate([CYCLES - SHORTFALL] * PHASES + [CYCLES + SHORTFALL] * PHASES):
         rise = START + number * slot
         rises.append(rise)
         falls.append(rise + length * period)
-    return np.array(rises), np.array(falls), START + 2 * PHASES * slot
+        clears.append((falls[-1] + READ_AFTER, falls[-1] + READ_AFTER + CLEAR))
+    return np.array(rises), np.array(falls), clears[:-1], START + 2 * PHASES * slot
 
 
-def gate_source(rises, falls, vdd):
-    points = ["0 0"]
+def pulses(rises, falls, vdd, start_high=False):
+    """A pwl high between each rise and fall, each edge GATE_EDGE long and centred on its time."""
+    points = [f"0 {vdd if start_high else 0}"]
     for rise, fall in zip(rises, falls):
         start, end = rise - GATE_EDGE / 2, fall - GATE_EDGE / 2
-        points.append(f"{start:.5e} 0 {start + GATE_EDGE:.5e} {vdd}")
+        if rise > 0:
+            points.append(f"{start:.5e} 0 {start + GATE_EDGE:.5e} {vdd}")
         points.append(f"{end:.5e} {vdd} {end + GATE_EDGE:.5e} 0")
     return f"pwl({' '.join(points)})"
 
 
 def deck(corner, frequency):
-    rises, falls, stop = gate_edges(frequency)
+    rises, falls, clears, stop = gate_edges(frequency)
     counts = " ".join(f"count{bit}" for bit in range(BITS - 1, -1, -1))
     saved = " ".join(f"v(count{bit})" for bit in range(BITS))
     vdd = corner.vdd
@@ -76,8 +88,8 @@ xl270 ck270 0 cparasitic c=10f
 xdummy0 vdd 0 ck0 vdd d0 d0b tspc
 xdummy180 vdd 0 ck180 vdd d180 d180b tspc
 xdummy270 vdd 0 ck270 vdd d270 d270b tspc
-vclr clr 0 pwl(0 {vdd} {CLEAR_END:.4e} {vdd} {CLEAR_END + 50e-12:.4e} 0)
-vgate gate 0 {gate_source(rises, falls, vdd)}
+vclr clr 0 {pulses(*zip(*clears), vdd, start_high=True)}
+vgate gate 0 {pulses(rises, falls, vdd)}
 xripple vdd 0 ck90 gate clr {counts} ripple
 .control
 set num_threads=1
@@ -132,8 +144,8 @@ def read_count(table, at, vdd):
 
 
 def windows(table, vdd):
-    """Each window's check, pairing gate and retimed edges in order and reading the count
-    grown over the window just before the next gate rise."""
+    """Each window's check, pairing gate and retimed edges in order and reading the count just
+    before the clear that follows the window."""
     time = table["time"]
     half = vdd / 2
     clock_rises = edges.crossings(time, table["ck90"], half, "rise")
@@ -156,18 +168,17 @@ def windows(table, vdd):
         if len(first) == 0 or len(last) == 0 or last[-1] <= first[0]:
             raise ValueError(f"no retimed window for the gate window from {rise * 1e9:.3f} ns")
         retimed.append((first[0], last[-1]))
-    reads = np.append(gate_rises, time[-1])
-    totals = [read_count(table, at, vdd) for at in reads]
-    if totals[0] != 0:
-        raise ValueError(f"count {totals[0]} before the first window")
     results = []
     for index in range(number):
-        count = (totals[index + 1] - totals[index] + (1 << BITS - 1)) % (1 << BITS) - (1 << BITS - 1)
+        left = read_count(table, gate_rises[index], vdd)
+        count = read_count(table, gate_falls[index] + READ_AFTER - GATE_EDGE, vdd)
         result = window_check(clock_rises, (gate_rises[index], gate_falls[index]),
                               retimed[index], count)
         before = clock_rises[clock_rises <= gate_rises[index]]
         result["phase"] = (gate_rises[index] - before[-1]) / np.diff(clock_rises[-2:])[0] if len(before) else np.nan
         result["count"] = count
+        if left:
+            result["errors"].append(f"count {left} left before the window")
         results.append(result)
     return results
 

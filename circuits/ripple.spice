@@ -12,12 +12,11 @@ xmpd clkd clkb vdd vdd sg13_lv_pmos w=7u l=0.13u ng=4 $ sampler tail and prechar
 xmnd clkd clkb vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 $ sampler tail and precharge, second flop, clkdn
 
 * gate retiming
-* Two flops on rising clkd. The first is a strongarm latch and a nand latch,
-* which compares gate with its own inverse at one clock edge, so a
-* rising and a falling gate are taken at the same instant and the retimed window
-* is as long as the gate's to within one period. A dynamic flop whose input
-* stage is clocked on one side only takes a rising gate tens of ps later than a
-* falling one, which lengthens a window by a period at some phases.
+* Two flops on rising clkd. The first is a strongarm latch, which compares gate
+* with its own inverse at one clock edge, so that a rising gate is taken only
+* about 8 ps later than a falling one at tt. A dynamic flop whose input stage is
+* clocked on one side only took it about 60 ps later, which added a period to
+* some windows.
 xmpi gate_b gate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ threshold near half supply
 xmni gate_b gate vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ threshold near half supply
 
@@ -30,27 +29,27 @@ xmy1l first_set first_reset vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ regenerativ
 xmy1r first_reset first_set vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ regenerative pair
 xmp1l first_set clkd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ precharge
 xmp1r first_reset clkd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ precharge
-* the inner nodes are precharged too, so that no decision leaves a memory that
-* would favour the next one
+* inner nodes precharged too, so that no decision favours the next one
 xmq1l first_left clkd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ precharge
 xmq1r first_right clkd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ precharge
 
+* The latch drives each output straight from the strongarm, since a nand latch
+* could not finish flipping before the precharge at slow.
 xms1p first_set_high first_set vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ light, one gate to drive
 xms1n first_set_high first_set vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ light, one gate to drive
 xmr1p first_reset_high first_reset vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ light, one gate to drive
 xmr1n first_reset_high first_reset vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ light, one gate to drive
-xmu1a sampled first_set vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the second sampler
-xmd1a sampled first_reset_high vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives the second sampler
-xmu1b sampled_b first_reset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the second sampler
-xmd1b sampled_b first_set_high vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives the second sampler
+xmu1a sampled first_set vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the second flop
+xmd1a sampled first_reset_high vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives the second flop
+xmu1b sampled_b first_reset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the second flop
+xmd1b sampled_b first_set_high vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives the second flop
 xmk1a sampled sampled_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ keeper, overridden by the drivers
 xmk1b sampled sampled_b vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ keeper, overridden by the drivers
 xmk1c sampled_b sampled vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ keeper, overridden by the drivers
 xmk1d sampled_b sampled vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ keeper, overridden by the drivers
 
-* The second flop is a pair of clocked inverters on clkd and clkdn. Its input
-* has settled a full cycle before it is taken, and a clocked inverter pair
-* cannot race through while both clocks overlap.
+* The second flop is a pair of clocked inverters on clkd and clkdn, which
+* cannot race through while the two clocks overlap.
 xmp2a held_stack sampled_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ settles within the low half of clkd
 xmp2b held clkd held_stack vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ settles within the low half of clkd
 xmn2a held clkdn held_foot vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ settles within the low half of clkd
@@ -64,8 +63,8 @@ xmn4 open open_b vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 $ drives the nand, str
 
 * gated clock, high while clk is low and the window is open
 * open_b falls soon after clkd rises and rises soon after clkdn falls, and the
-* nand blocks from the fall of clkdn, so both window edges land in the blocked
-* half cycle with about 30 ps to spare early and 40 ps late at slow.
+* nand blocks from the fall of clkdn, so that both window edges land inside the
+* blocked half cycle, 24 ps from its end at slow and 4.75 GHz.
 xmpn clkdn clkd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ drives the nand and the second flop
 xmnn clkdn clkd vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ drives the nand and the second flop
 xmp7a gated_clockb clkdn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ wide to keep the gclk duty near half at slow
@@ -76,7 +75,7 @@ xmpo gclk gated_clockb vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 $ edges like the
 xmno gclk gated_clockb vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 $ edges like the converter into the first stage
 
 * counter
-* gclk rises on falling clkd, so the count is of falling clk edges in the window.
+* gclk rises with clkdn, so the count is of falling clk edges in the window.
 * The first stage has no keepers to stay fast. gclk stops low when the window
 * closes, which leaves only its state node floating, and that holds for about
 * 400 ns at fast devices and 105 C.

@@ -65,7 +65,8 @@ class WorstError(unittest.TestCase):
 
 
 def counter_table(windows, counts, vdd=1.2, step=1e-12, stop=12e-9):
-    """ck90 rising every PERIOD from 0, gate and retimed windows, and the count held after each window."""
+    """ck90 rising every PERIOD from 0, gate and retimed windows, and each window's count held
+    from the retimed fall until a clear READ_AFTER past the gate's fall."""
     time = np.arange(0, stop, step)
     table = {"time": time, "ck90": vdd * ((time % PERIOD) < PERIOD / 2)}
     table["gate"] = np.zeros_like(time)
@@ -74,7 +75,7 @@ def counter_table(windows, counts, vdd=1.2, step=1e-12, stop=12e-9):
     for (gate, retimed), count in zip(windows, counts):
         table["gate"][(time >= gate[0]) & (time < gate[1])] = vdd
         table["open"][(time >= retimed[0]) & (time < retimed[1])] = vdd
-        total[time >= retimed[1] + 0.3e-9] += count
+        total[(time >= retimed[1] + 0.3e-9) & (time < gate[1] + ripple_check.READ_AFTER + 0.1e-9)] = count
     for bit in range(ripple_check.BITS):
         table[f"count{bit}"] = vdd * ((total >> bit) & 1)
     return table
@@ -100,11 +101,11 @@ class Windows(unittest.TestCase):
         with self.assertRaises(ValueError):
             ripple_check.windows(table, 1.2)
 
-    def test_count_before_first_window_fails(self):
+    def test_count_left_before_a_window(self):
         table = counter_table(WINDOWS, [10, 11])
-        table["count3"][:] = 1.2
-        with self.assertRaises(ValueError):
-            ripple_check.windows(table, 1.2)
+        table["count3"][(table["time"] > 4.5e-9) & (table["time"] < 5.2e-9)] = 1.2
+        results = ripple_check.windows(table, 1.2)
+        self.assertEqual([bool(result["errors"]) for result in results], [False, True])
 
 
 class Table(unittest.TestCase):
