@@ -10,7 +10,8 @@ model), whose blocks replace some of the first cut's, as it says. Figures in the
 block sections come from each block's own testbench decks, run at the corner
 named while the block was designed, outside CI; those decks are not kept in
 the repository, except the tuning bench (benches/vco_tuning.sh) and the pump
-check (benches/pump_check.sh). Figures in the loop sections name their run.
+check (benches/pump_check.sh), and the ripple check (benches/ripple_check.py,
+make ripple-check). Figures in the loop sections name their run.
 The first whole sign-off run is the clean-clone CI run of commit 884e132,
 with the detector enabled by cp_en. The second is that of commit 3030649,
 with the detector released with div16 and the lock voltage from short
@@ -339,7 +340,7 @@ Bit lost after the window closed
    low, as stage 0 is, flips after 400 to 700 ns there, which is longer than
    the count is held.
 
-Runt on the gated clock (open)
+Runt on the gated clock
    At slow devices and 4.75 GHz, 2 of 10 gate timings a tenth of a clock
    period apart gave a partial pulse on the gated clock (0.77 V for 41 ps at
    the window's start, 0.58 V for 9 ps at its end). A gate edge near the
@@ -348,8 +349,77 @@ Runt on the gated clock (open)
    still within one. A cross-coupled pair on the first stage, a flip-flop and
    latch gate, and a latch clocked from the pin were tried and each failed at
    slow, because the block's internal clock edges (55 to 75 ps) leave too
-   little of a 105 ps half cycle. The two-flip-flop gate stands, and a static
-   master-slave synchroniser with a clock buffer of its own is the next step.
+   little of a 105 ps half cycle. The two-flip-flop gate stood until the
+   retiming was redesigned, as the next entries describe.
+
+Window a period too long
+   In the whole run of 3e409e5 the vco bench counted 13 for 11.79 quadrature
+   cycles (band 18, vctrl 0.9 V, tt), 10 for 8.94 (band 28, 0.3 V, tt) and 14
+   for 12.91 (band 3, 0.9 V, fast). Those decks, rerun with the retiming nodes
+   saved, show clean gated-clock pulses and one toggle of stage 0 for each, so
+   the retimed window itself was a period long. The first TSPC flop took a
+   rising gate that crossed half supply 15 ps after clkd rose (2 ps at fast),
+   but missed a falling gate 44 ps before it (27 ps at fast), because its input
+   stage pulls down unclocked and pulls up through the clocked stack. A window
+   whose length fell just short of a whole number of periods then gained one.
+   The first flop is now a strongarm latch that compares gate with its own
+   inverse at one clkd edge. A sweep of gate phases 4 ps apart at tt, with a
+   clock of 30 ps edges, shows it taking a rising gate about 8 ps later than a
+   falling one. With the new counter the
+   three decks count 11 for 11.79, 9 for 8.94 and 13 for 12.91.
+
+Window edge late against the gated clock
+   In the same decks open rose 115 ps after clkb fell, 9 ps before clkb rose
+   again at 3.93 GHz, so that at 4.37 and 4.75 GHz a window opens inside a
+   counted half cycle. In the ripple check at tt the old retiming made 3 of 12
+   windows of 9.98 periods a period long at 4.37 GHz, and at 4.75 GHz open
+   dipped through half supply inside the windows, so that its edges could not
+   be paired. The second flop is now a pair of clocked inverters on clkd and
+   its inverse clkdn, and the gating nand takes clkdn, so that open changes
+   inside the blocked half cycle. With a clock of 30 ps edges at 4.75 GHz the
+   window edges land 33 to 46 ps after its start and 24 ps before its end at
+   slow, and at least 41 ps from either at tt and fast.
+
+Set-reset latch flipped back
+   Behind a strongarm with 0.5 um precharge devices, a nand latch had not
+   finished switching its second gate when the strongarm precharged, and went
+   back. Each latch output is now driven straight from the strongarm, up through
+   a PMOS on one output and down through an inverter and NMOS on the other,
+   with weak keepers.
+
+Second strongarm too slow at slow
+   A strongarm and latch as the second flop put open_b 140 ps after clkd at
+   slow, and the nand latch behind it made the two window edges 40 ps apart.
+   The first gated-clock pulse was 68 ps wide and stage 0 missed it at 4.75
+   GHz. A 0.6 um delay inverter meant to centre the blocked half cycle swung
+   only 0.19 to 0.91 V there. Both were replaced by the clocked-inverter flop.
+
+Clocked-inverter master too slow
+   The strongarm and its latch settle about 100 ps after clkd rises at tt,
+   nearly half a cycle at 4.75 GHz, and a master of 1 um devices charged its
+   node to 0.8 V only before clkd rose again, which held open at 0.3 V for a
+   cycle. The master's devices are 2.4 and 1.2 um.
+
+Late decision near the sampling instant (open)
+   The ripple check at tt (8 phases, windows 0.02 period short of and past 10
+   periods) finds every count equal to its retimed window at 4.37 GHz, but one
+   window a period long, from the 8 ps between the instants at which the
+   strongarm takes a rising and a falling gate. At 4.75 GHz a gate rising
+   close to that instant leaves the strongarm to decide late, the clocked
+   inverters pass the late edge on, and open rises after clkdn, so that the
+   first pulse of the window is lost (count 10 for a retimed window of 11, two
+   windows). The second flop has no regenerative loop of its own. A
+   regenerative second stage that settles within half a cycle is still needed.
+
+Strongarm variants that were not kept
+   Comparing gate with an inverter's threshold (0.51 V) left the strongarm
+   without a decision in a half cycle. Buffering gate to sharp edges with a
+   transmission gate matching the complement's delay, and a cross-coupled
+   latch set through inverters, moved the latch output so late that the second
+   flop took some edges a cycle later, and the two edges were then taken 35 to
+   60 ps apart. A clocked feedback inverter on the second flop's master, meant
+   to resolve a late decision, slowed the master so much that at slow the
+   closing edge was taken a cycle late.
 
 Output driver
 -------------
