@@ -411,6 +411,18 @@ Late decision near the sampling instant (open)
    windows). The second flop has no regenerative loop of its own. A
    regenerative second stage that settles within half a cycle is still needed.
 
+Retiming too slow at slow (open)
+   With ck90 from the div2q converter, whose edges at slow take 43 ps from 20
+   to 80 %, the ripple check at slow and 4.37 GHz gives counts of 6 to 8 and
+   retimed windows about 9.2 periods long for gates of 10 periods. The
+   strongarm, its latch and the second flop's master then need more than a
+   clock period, so the window edges are taken late by different amounts. The
+   quick decks with 30 ps clock edges had passed at slow. The TSPC retiming it
+   replaced counts 9 or 10 there. At fast every window of the check passes at
+   both frequencies. The first window of the check at slow also comes before
+   the converter runs steadily (about 4.4 ns), so the check must start later
+   at slow.
+
 Strongarm variants that were not kept
    Comparing gate with an inverter's threshold (0.51 V) left the strongarm
    without a decision in a half cycle. Buffering gate to sharp edges with a
