@@ -11,14 +11,14 @@ FREQUENCIES = (4.37e9, 4.75e9)
 PHASES = 8
 BITS = 12
 
-# div2q runs from a sine across its inputs, fed by the bias current the ptat gives it, and its
-# other outputs carry the loads of the IP
+# div2q runs from a sine across its inputs and the 10 uA the ptat gives it, and its other
+# outputs carry the loads of the IP
 TANK_SWING = 0.3
 BIAS_CURRENT = 10e-6
-# ck90 starts about 1.5 ns in, and the first clear lasts until the retiming has flushed the
-# state it started in
-START = 3.5e-9
-FIRST_CLEAR_END = 3.0e-9
+# ck90 runs steadily from about 1.5 ns at tt and 4.4 ns at slow, and the first clear lasts
+# until the retiming has flushed the state it started in
+START = 6.0e-9
+FIRST_CLEAR_END = 5.5e-9
 
 # Each slot holds one window and is a whole number of periods plus one phase step longer than
 # the last, so the gate edges walk over a clock period. The window is a hair short of or past
