@@ -10,7 +10,8 @@ model), whose blocks replace some of the first cut's, as it says. Figures in the
 block sections come from each block's own testbench decks, run at the corner
 named while the block was designed, outside CI; those decks are not kept in
 the repository, except the tuning bench (benches/vco_tuning.sh) and the pump
-check (benches/pump_check.sh). Figures in the loop sections name their run.
+check (benches/pump_check.sh), and the ripple check (benches/ripple_check.py,
+make ripple-check). Figures in the loop sections name their run.
 The first whole sign-off run is the clean-clone CI run of commit 884e132,
 with the detector enabled by cp_en. The second is that of commit 3030649,
 with the detector released with div16 and the lock voltage from short
@@ -339,7 +340,7 @@ Bit lost after the window closed
    low, as stage 0 is, flips after 400 to 700 ns there, which is longer than
    the count is held.
 
-Runt on the gated clock (open)
+Runt on the gated clock
    At slow devices and 4.75 GHz, 2 of 10 gate timings a tenth of a clock
    period apart gave a partial pulse on the gated clock (0.77 V for 41 ps at
    the window's start, 0.58 V for 9 ps at its end). A gate edge near the
@@ -348,8 +349,42 @@ Runt on the gated clock (open)
    still within one. A cross-coupled pair on the first stage, a flip-flop and
    latch gate, and a latch clocked from the pin were tried and each failed at
    slow, because the block's internal clock edges (55 to 75 ps) leave too
-   little of a 105 ps half cycle. The two-flip-flop gate stands, and a static
-   master-slave synchroniser with a clock buffer of its own is the next step.
+   little of a 105 ps half cycle. The two-flip-flop gate stands.
+
+Window a period too long
+   In the whole run of 3e409e5 the vco bench counted 13 for 11.79 quadrature
+   cycles (band 18, vctrl 0.9 V, tt), 10 for 8.94 (band 28, 0.3 V, tt) and 14
+   for 12.91 (band 3, 0.9 V, fast). Those decks, rerun with the retiming nodes
+   saved, show clean gated-clock pulses and one toggle of stage 0 for each, so
+   the retimed window itself was a period long. The first TSPC flop took a
+   rising gate that crossed half supply 15 ps after clkd rose (2 ps at fast),
+   but missed a falling gate 44 ps before it (27 ps at fast), because its input
+   stage pulls down unclocked and pulls up through the clocked stack. A window
+   whose length fell just short of a whole number of periods then gained one.
+   In the same decks open rose 115 ps after clkb fell, 9 ps before clkb rose
+   again at 3.93 GHz, so at 4.37 and 4.75 GHz a window can open inside a
+   counted half cycle. The ripple check (make ripple-check) at tt shows it
+   with the product's counter: 3 of 12 windows of 9.98 periods are a period
+   long at 4.37 GHz, and at 4.75 GHz open dips through half supply inside the
+   windows. Not mended yet (divide_all_bands stays open).
+
+Strongarm retiming not kept
+   A retiming with a strongarm first flop (gate against its own inverse at one
+   clkd edge), a clocked-inverter second flop on clkd and clkdn, and the nand
+   gated by clkdn cut the difference between rising and falling gates from
+   about 60 to 8 ps at tt. In copies of the three failing band decks it counted
+   11 for 11.79, 9 for 8.94 and 13 for 12.91. The ripple check rejected it.
+   At tt one window of 16 was a period long at 4.37 GHz and two lost their
+   first pulse at 4.75 GHz, because a late strongarm decision passes through a
+   second flop with no regenerative loop. At slow, with ck90's edges taking
+   43 ps from 20 to 80 %, the strongarm, its latch and the second flop needed
+   more than a period and the counts fell to 6 to 8 for 10-period windows,
+   where the TSPC retiming counts 9 or 10. Variants tried on the way (a nand
+   latch behind the strongarm, a second strongarm as the second flop, a
+   threshold reference in place of the inverse, a buffered complement with a
+   cross-coupled latch, a clocked feedback inverter on the master) each failed
+   for a speed or ordering reason at one corner. A regenerative second stage
+   that settles within half a cycle at slow is the next step.
 
 Output driver
 -------------
