@@ -17,6 +17,7 @@ TRANSISTOR_CYCLES = 10
 ALIGN_RUN = 10e-9
 PRESET_TOLERANCE = 5e-3
 ZERO_CHARGE_AGREEMENT = 2e-12
+FEEDBACK_SLIP = 20e-12
 # span of the model's tuning table about the lock voltage, wider than the step moves vctrl
 TUNING_SPAN = 0.2
 
@@ -69,13 +70,35 @@ def loop_errors(corner, table, start):
     return reference, feedback, edges.phase_errors(reference, feedback)
 
 
+def first_feedback_slip(table, state, vdd):
+    """Time from the predicted to the simulated first feedback edge after release."""
+    feedback = edges.crossings(table["time"], table["fb"], vdd / 2, "rise")
+    feedback = feedback[feedback > steps.PLL_RELEASE]
+    if len(feedback) < 1:
+        raise spice.SimulationError("no feedback edge after release in the transistor run")
+    return feedback[0] - state["phase_step_at"]
+
+
 def transistor_run(corner, state, failures):
     period = 1 / steps.REFERENCE_HZ
-    stop = state["phase_step_at"] + (TRANSISTOR_CYCLES - 1) * period + 0.5e-9
     probes = ["v(xpll.tankp,xpll.tankn)", "v(xpll.ref)", "v(xpll.fb)", "v(vctrl)"]
-    spice.run(corner, "transistors", steps.pll_deck(corner, state["code"], state["vlock"], state["filt"], stop,
-                                                    state["reference_delay"], True, probes))
-    table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["tank", "ref", "fb", "vctrl"])
+
+    # div16's release can fall within ps of a div2q edge and then counts one div2q period more or
+    # less than the gain run did, so a slipped first feedback edge moves the reference once and reruns
+    for attempt in range(2):
+        stop = state["phase_step_at"] + (TRANSISTOR_CYCLES - 1) * period + 0.5e-9
+        spice.run(corner, "transistors", steps.pll_deck(corner, state["code"], state["vlock"], state["filt"], stop,
+                                                        state["reference_delay"], True, probes))
+        table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["tank", "ref", "fb", "vctrl"])
+        slip = first_feedback_slip(table, state, corner.vdd)
+        if abs(slip) <= FEEDBACK_SLIP or attempt == 1:
+            break
+        print(f"loop: transistors, first feedback edge {slip * 1e12:+.1f} ps from the gain run's prediction, "
+              f"reference moved and run again", file=sys.stderr)
+        state["reference_delay"] += slip
+        state["phase_step_at"] += slip
+    if abs(slip) > FEEDBACK_SLIP:
+        failures.append(f"transistor run: first feedback edge still {slip * 1e12:+.1f} ps from its placement")
     os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, "transistors.txt"))
     time = table["time"]
     tank = edges.crossings(time, table["tank"], 0.0, "rise")
