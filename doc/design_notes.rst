@@ -694,6 +694,20 @@ Local gain above the window raises the bandwidth
    then gives 6.20 to 8.18 MHz at tt, past the 7 MHz of bandwidth_high at
    256.25 MHz (band 7, 182.6 MHz/V).
 
+Loop gain cut to six pump units
+   Icp times R1 was 5.2 V with 13 pump units (400 uA), so every band sat at
+   5.2 to 8.3 MHz although the spread over bands and corners (1.59:1 in
+   estimates from the pump bench, the filter fit and tuning decks at each
+   corner) fitted the 7:3 window. The pump has 6 units a side (184 uA at tt),
+   R1 is 20.2 kohm in three 26 um segments of the reference resistor's width,
+   so Icp times R1 is 3.7 V and still tracks over process, and C1 is 20.4 pF.
+   With 6 units the zero-charge phase moved about -5 ps at every corner,
+   because about 2 fC of the net charge at zero phase does not scale with the
+   unit count; the down switches are 22.8 um against 16.62 um on the up side
+   to centre it again. Keeping the 36 um switches of 13 units gave -12 ps at
+   0.3 V. R1 times C1 of 0.6 us at slow had lengthened the cold start's
+   settling tail, which the 20.4 pF C1 shortens again.
+
 Lock detector fooled by count quantisation
    A loop stuck 10 MHz off is 1.28 counts off, and its windows read 1025,
    1026, 1025, 1025, so three windows in a row within ±1 count came up often
@@ -710,3 +724,27 @@ Loss of lock a cycle late
 Manual band lost while disabled
    A band written with manual band set while disabled was overwritten by the
    disable branch. It now reloads 11111 only when manual band is off.
+
+First feedback edge a div2q period late
+   With the tail-gate amplitude loop the transistor run at tt took its first
+   feedback edge 247 ps later than the gain run predicted, although the tank's
+   edges after the release agreed within 2 ps. div16's release fell within a
+   few ps of a div2q edge, so it counted one div2q period more than in the
+   gain run, the first phase error was 350 ps against the placed 100 ps, and
+   step_agreement_pct read 24.7 %. The loop bench now finds the first feedback
+   edge of its own run, and when it is more than 20 ps from the prediction it
+   moves the reference by that much and runs once more.
+
+Bench CPU
+   Every deck saves only the vectors it reads, which left every printed figure
+   of the loop, model and power benches the same to the last byte and cut the
+   vco bench's band decks by about 15 %. The band decks carry the ripple
+   counter's first eight stages, cut from circuits/ripple.spice at run time,
+   since a window counts under 32 and the upper stages never toggle; that moved
+   band frequencies by at most 0.10 MHz (one time step) and left every window
+   count the same. The vco bench took 2435 CPU seconds at tt against 3435, and
+   the loop bench 862 against 1166 (signoff sim runs at tt before the
+   amplitude loop and pump changes, on a loaded machine). The tail-gate
+   amplitude loop then lengthened the model bench's cold start to 650 ns and
+   the band presets' settling runs to 300 ns, which took most of that back.
+

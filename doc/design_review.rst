@@ -43,9 +43,11 @@ not built yet. A review of the first loop on transistors added S1 to S11
      - R1 13 kOhm, C1 24 pF, C2 0.9 pF with Icp 400 uA: zero 0.51 MHz,
        bandwidth 5.0 MHz, peaking under 1.2 dB over the Kvco spread.
        Acquisition slows to about 1.1 us, carried by the cold-start budget.
-     - The filter is built to these values (lf). The model's bandwidth and
-       peaking rows and the unit test of the peaking measurement are not
-       built yet.
+       The second cut lowered the loop gain (6 pump units, 184 uA at tt, R1
+       20.2 kOhm, C1 20.4 pF, Icp·R1 3.7 V), because the varactor's local
+       gain runs higher than planned.
+     - bandwidth_low, bandwidth_high and peaking rows (model bench) and the
+       unit test of the peaking measurement.
    * - R3
      - A pump current taken from the PTAT core makes Icp·R1 follow absolute
        temperature (0.78 to 1.26 of its 27 °C value). With Kvco ±30 % the loop

@@ -1,8 +1,8 @@
 Pump check
 ==========
 
-The pump steers a 400 µA up source and a 400 µA down sink between vctrl and a
-dump node. The switches sit between each current source and a pair of
+The pump steers an up source and a down sink of six units each (184 µA at tt)
+between vctrl and a dump node. The switches sit between each current source and a pair of
 cascodes, one cascode to vctrl and one to dump, so each switch has the whole
 supply as gate drive at any vctrl and the devices on vctrl are the cascodes.
 A unity-gain buffer with an NMOS and a PMOS input pair, each with a 50 µA
@@ -20,7 +20,8 @@ DC check
 ``bash benches/pump_check.sh`` holds vctrl with a source, switches up and down
 on in turn, and simulates R1 with the filter's own geometry at the same
 corner and temperature. The table is its output on the circuits of commit
-300198d (process, temperature in °C, supply in V, currents at vctrl 0.6 V in
+300198d, whose pump had 13 units (400 µA); it has not been rerun on the
+six-unit pump (process, temperature in °C, supply in V, currents at vctrl 0.6 V in
 µA, R1 in kΩ, Icp·R1 in V, deviation from the tt 27 °C 1.2 V value, the
 largest up/down mismatch over vctrl 0.3 to 0.9 V, and the spread of Icp over
 vctrl 0.3 to 0.9 V, all in percent).
