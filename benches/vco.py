@@ -216,14 +216,27 @@ def read_count(table, at, vdd):
     return count
 
 
+# div16 in reset leaves nodes that gmin alone holds, and with the tail gate preset the operating
+# point then fails in some bands; a 1 Tohm shunt on every node holds them and moves the frequency
+# by under 0.02 MHz
+OPTIONS = ".options method=trap klu"
+
+
+def shunted(body):
+    if body.count(OPTIONS + "\n") != 1:
+        raise spice.SimulationError("the deck does not hold exactly one options line to add the shunt to")
+    return body.replace(OPTIONS + "\n", OPTIONS + " rshunt=1e12\n")
+
+
 def band_deck(corner, code, held, counter):
     """Both vctrl ends of one band, with div2q, div16 and the ripple counter loaded as in the IP.
 
     Returns the frequency at each end and the number of ends with a divider error.
     """
     name = f"band{code:02d}"
-    body = steps.core_deck(corner, code, VCTRL_SOURCE, f"{LIMIT:.4e}", steps.STEP, held,
-                           divider_netlist(corner.vdd, counter), divider_control(corner.vdd), transient=False)
+    body = shunted(steps.core_deck(corner, code, VCTRL_SOURCE, f"{LIMIT:.4e}", steps.STEP, held,
+                                   divider_netlist(corner.vdd, counter), divider_control(corner.vdd),
+                                   transient=False))
     spice.run(corner, name, body)
     names = ["tank", "fb", "vctrl"] + [f"count{bit}" for bit in range(COUNTED_BITS)]
     path = os.path.join(corner.folder, name + ".txt")
@@ -253,7 +266,7 @@ def band_deck(corner, code, held, counter):
 def fixed_point(corner, code, vctrl, held, divider=steps.DIVIDER_INPUTS):
     """Tank frequency at a fixed vctrl from a short deck, by default with div2q's inputs as capacitance."""
     name = f"{'kvco' if divider == steps.DIVIDER_INPUTS else 'range'}_b{code:02d}_v{int(round(vctrl * 1000)):03d}"
-    body = steps.core_deck(corner, code, vctrl, f"{KVCO_STOP:.3e}", steps.STEP, held, divider=divider)
+    body = shunted(steps.core_deck(corner, code, vctrl, f"{KVCO_STOP:.3e}", steps.STEP, held, divider=divider))
     spice.run(corner, name, body)
     return steps.tank_frequency(corner, name, KVCO_FROM)[0]
 

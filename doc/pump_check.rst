@@ -75,58 +75,58 @@ low-supply crossing (ff devices, 105 °C, 1.14 V). The bench prints the
 per-cycle charges on stderr.
 
 The figures are the bench's output at each corner (``signoff sim
-signoff/overquadclock.toml pump --corner tt``, then slow and fast) on the
-circuits of commit 300198d. Offsets are the zero-charge phase in ps, gains
-in fC/ps, and the dump error is dump minus vctrl just before a reference edge
-in mV.
+signoff/overquadclock.toml pump --corner tt,slow,fast``) on the six-unit pump
+of commit 9f1c8f8, copied from the three command logs. Offsets are the
+zero-charge phase in ps, gains in fC/ps, and the dump error is dump minus
+vctrl just before a reference edge in mV.
 
 =====  ==========  =======  =======  =======  =======  =======
 corner figure       0.30 V   0.45 V   0.60 V   0.75 V   0.90 V
 =====  ==========  =======  =======  =======  =======  =======
-tt     offset        -4.1     -0.6     +0.9     +2.0    +10.7
-tt     gain          0.431    0.445    0.478    0.511    0.568
-tt     up µA         400.1    399.7    399.1    398.2    395.3
-tt     down µA       393.8    396.8    399.1    401.0    402.6
-tt     dump error    +20.6     +9.2     -7.7    -16.8    -31.5
-slow   offset        -5.8      0.0     +2.8     +8.5    +37.4
-slow   gain          0.372    0.381    0.402    0.433    0.456
-slow   up µA         335.5    335.1    334.4    333.3    321.5
-slow   down µA       329.9    333.6    335.7    337.5    339.0
-slow   dump error    +22.3     +7.9    -10.9    -24.7    -49.2
-fast   offset        -2.6     -1.2     -1.2     -1.5     -0.7
-fast   gain          0.544    0.557    0.570    0.580    0.598
-fast   up µA         477.9    477.4    476.8    475.9    474.4
-fast   down µA       470.6    473.5    476.0    478.0    479.8
-fast   dump error    +20.8     +8.6     -3.8     -9.8    -19.5
+tt     offset         -4.6     -0.2     -0.1     -0.2     +8.9
+tt     gain           0.210    0.210    0.213    0.217    0.230
+tt     up µA          184.7    184.5    184.2    183.8    182.5
+tt     down µA        181.7    183.1    184.2    185.1    185.8
+tt     dump error    +13.8     +5.7     -4.2     -9.7    -18.9
+slow   offset        -10.6     -1.8     -0.1     +4.3    +32.1
+slow   gain           0.174    0.175    0.184    0.197    0.205
+slow   up µA          154.8    154.7    154.4    153.8    148.4
+slow   down µA        152.2    153.9    154.9    155.7    156.4
+slow   dump error    +12.4     +3.8     -6.9    -13.7    -29.9
+fast   offset         -0.5     +1.3     +0.4     -0.5     -0.4
+fast   gain           0.248    0.247    0.247    0.244    0.245
+fast   up µA          220.6    220.3    220.1    219.7    219.0
+fast   down µA        217.1    218.5    219.6    220.6    221.4
+fast   dump error    +12.3     +4.4     -1.9     -6.4    -13.0
 =====  ==========  =======  =======  =======  =======  =======
 
-======================================  ======  ======  ======
-figure                                  tt      slow    fast
-======================================  ======  ======  ======
-reset pulse, ps                         173.7   241.9   123.7
-long DN pulse, ns                       5.19    5.26    5.13
-dump excursion in that pulse, mV        569     494     637
-dump recovery after it, ns              17.5    23.5    13.5
-standby leakage, worst over vctrl, nA   1.28    5.52    4.42
-vctrl drift in 20 µs on C1, mV          1.06    4.60    3.68
-======================================  ======  ======  ======
+========================================  ======  ======  ======
+figure                                    tt      slow    fast
+========================================  ======  ======  ======
+reset pulse, ps                           172.0   240.2   122.7
+long DN pulse, ns                         5.19    5.26    5.13
+dump excursion in that pulse, mV          390     326     454
+dump recovery after it, ns                10.3    14.4    7.6
+standby leakage, worst over vctrl, nA     1.18    2.69    4.17
+vctrl drift in 20 µs on C1 and C2, mV     1.11    2.29    4.34
+========================================  ======  ======  ======
 
-At the crossing the leakage into vctrl is 12.1, 7.1, 4.5, 2.7 and 1.0 nA at
-vctrl 0.3, 0.45, 0.6, 0.75 and 0.9 V, that is 10.1 mV in 20 µs at 0.3 V and
-3.7 mV at 0.6 V. The pump gives 7.2 nA of the 12.1 nA at 0.3 V, mostly the
-reverse-biased drain of the up cascode on vctrl, and the oscillator's
-varactors 4.9 nA.
+At the fast, hot, low-supply crossing the leakage into vctrl is 8.1, 4.1,
+2.3, 1.2 and 0.3 nA at vctrl 0.3, 0.45, 0.6, 0.75 and 0.9 V, that is 6.9 to
+8.5 mV in 20 µs at 0.3 V on the filter capacitance of slow, tt or fast, and
+about 2 mV at 0.6 V.
 
 The zero-charge phase holds ±5 ps over vctrl 0.3 to 0.9 V at fast, over
-0.3 to 0.75 V at tt, and over 0.45 to 0.6 V at slow. Above about 0.7 V with
+0.3 to 0.75 V at tt, and over 0.45 to 0.75 V at slow. Above about 0.7 V with
 a low supply the up cascode on vctrl cannot be turned off by its source: its
 source drifts down to vctrl between pulses and the cascode then conducts from
 vctrl, so the up path delivers less charge, and the up current falls by up to
-5 % at 0.9 V for lack of headroom. Below 0.4 V the down cascode's source is
+4 % at 0.9 V for lack of headroom. Below 0.4 V the down cascode's source is
 likewise held at vctrl, with the opposite sign. The pulsed gain exceeds Icp
-by 8 to 30 %, rising with vctrl, so the model takes the gain at each vctrl
-from this bench.
+by 12 to 35 %, rising with vctrl at tt and slow, so the model takes the gain
+at each vctrl from this bench.
 
-The whole bench took 81, 111 and 118 CPU seconds at tt, slow and fast, the
-crossing's operating point included, so measure() alone stays inside two
-minutes a corner.
+The whole bench took 81, 111 and 118 CPU seconds at tt, slow and fast on
+the 13-unit pump, the crossing's operating point included, and about 70 to
+80 s a corner of wall time on one thread on the six-unit pump, so measure()
+alone stays inside two minutes a corner.

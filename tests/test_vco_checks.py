@@ -78,6 +78,18 @@ class WindowError(unittest.TestCase):
         self.assertEqual(vco.read_count(table, 5e-9, 1.2), 10)
 
 
+class Shunted(unittest.TestCase):
+    def test_one_options_line_gains_the_shunt(self):
+        body = "title\n.options method=trap klu\nr1 a 0 1k\n"
+        self.assertEqual(vco.shunted(body), "title\n.options method=trap klu rshunt=1e12\nr1 a 0 1k\n")
+
+    def test_missing_or_doubled_options_line_fails(self):
+        with self.assertRaises(vco.spice.SimulationError):
+            vco.shunted("title\nr1 a 0 1k\n")
+        with self.assertRaises(vco.spice.SimulationError):
+            vco.shunted(".options method=trap klu\n.options method=trap klu\n")
+
+
 class Overlaps(unittest.TestCase):
     def test_known_answer_both_orders(self):
         low = {code: 8.5e9 - code * 40e6 for code in range(32)}
