@@ -34,7 +34,7 @@ not built yet. A review of the first loop on transistors added S1 to S11
      - band_overlap row (vco bench). The loop and power benches pick their
        band by the same rule. Logic bench cases with the target 0.1 count
        either side of three band boundaries; the model bench's cold start
-       over the reference range (a tt figure only, see the pending list).
+       over the reference range at every corner.
    * - R2
      - The first filter (15 kOhm, 11 pF, 0.9 pF) peaks 1.8 dB at tt and 2.3 dB
        at the low-gain end, against the 1.5 dB limit. Peaking follows the
@@ -59,7 +59,7 @@ not built yet. A review of the first loop on transistors added S1 to S11
        tails.
      - The pump check (make pump-check) prints Icp·R1 at -40, 27 and 105 °C
        at each process; results in the pump check record. The model bench's
-       bandwidth rows (a tt figure only; bandwidth_high is missed there).
+       bandwidth rows at every corner.
    * - R4
      - Enabling the pump together with the oscillator on standby release let
        the detector hold UP with no feedback edges, moving C1 by about 0.3 V
@@ -71,7 +71,7 @@ not built yet. A review of the first loop on transistors added S1 to S11
        on one reference edge.
      - The aac holds its filter node with en low. The logic bench's case
        enable_order checks cp_en 8 clk cycles after vco_en and div_en; the
-       model bench's relock row (a tt figure only). The transistor
+       model bench's relock row at every corner. The transistor
        standby-release run is not built yet.
    * - R5
      - Standby written during the search froze a half-searched band, up to
@@ -201,8 +201,9 @@ README's results.
      - Pump bench (pulsed detector and pump at vctrl 0.3 to 0.9 V in 0.15 V
        steps), run at every corner by make pump-check outside CI; the model
        bench runs the same deck at every corner in CI and takes the offset
-       against vctrl from it. Met at fast; missed at tt (+10.7 ps at 0.9 V) and slow
-       (up to +37.4 ps at 0.9 V); listed as pump_offset.
+       against vctrl from it. On the six-unit pump (pump bench at commit
+       9f1c8f8) met at fast; missed at tt (+8.9 ps at 0.9 V) and slow (-10.6
+       ps at 0.3 V, +32.1 ps at 0.9 V); listed as pump_offset.
    * - S2
      - In standby the down switch leaked 62 to 118 nA from vctrl at fast
        devices, 105 °C and 1.14 V, 84 mV in 20 us.
@@ -211,7 +212,8 @@ README's results.
        held near mid-supply, so both devices on vctrl see negative
        gate-source voltage.
      - Pump bench standby leakage at every corner, from make pump-check
-       (met: 1.3, 5.5 and 4.4 nA worst at tt, slow and fast) and at the crossing (12.1 nA at 0.3 V,
+       (met on the six-unit pump: 1.2, 2.7 and 4.2 nA worst at tt, slow and
+       fast) and at the crossing (8.1 nA at 0.3 V, 6.9 to 8.5 mV in 20 us,
        not met; listed as standby_crossing). The model's relock uses the
        corner's leakage.
    * - S3
@@ -234,8 +236,10 @@ README's results.
        lock voltage and the pulsed pump gain in the model.
      - vco bench figures kvco_min_mhz_v and kvco_max_mhz_v; the model bench's
        bandwidth and peaking rows. The gain still follows the tank
-       capacitance across the bands (177 to 239 MHz/V in band 0 at fast),
-       and bandwidth_high is missed at tt; listed as kvco_window.
+       capacitance across the bands (177 to 239 MHz/V in band 0 at fast);
+       listed as kvco_window. The loop gain is lowered instead (six pump
+       units, R1 20.2 kOhm), and the bandwidth and peaking rows are met at
+       every corner.
    * - S5
      - The planned benches came to about 6.4 CPU hours, over three hours on
        two cores against CI's 120-minute stop.
@@ -268,8 +272,12 @@ README's results.
        amplifier noise and gain to vtail, and less of the tank in the pairs
        (S6).
      - The pairs' share is cut (-0.39 MHz/mV at tt, from -1.11). The
-       tail-gate filter is designed but not merged (listed as tail_filter),
-       and the jitter bench is not built yet.
+       tail-gate filter (1.3 MOhm and 4 pF, shorted by a one-shot for about
+       0.45 us after enable) is in the product; the tail-path estimate
+       (make tail-noise, at tt) is 0.217 ps from 10 kHz to 100 MHz and 0.013
+       ps above 5 MHz, against the 0.5 ps target. The model bench checks the
+       frequency step when the filter's switch opens against the search's
+       half count and the lock's 20 ps. The jitter bench is not built yet.
    * - S8
      - An unbalanced .ic start stalled the varactor at fast, so fast had no
        range, overlap, divider or lock figure.
@@ -282,8 +290,10 @@ README's results.
      - All 64 pairs, in decks that share the dividers' start-up.
      - vco bench, one deck a band stepping vctrl from 0.9 to 0.3 V. In the
        whole run of 3e409e5 two window counts at tt and one at fast are one
-       too many (a gate edge meeting a clock edge in the ripple counter's
-       retiming), and slow stops at its presets.
+       too many (the retiming's first flop takes rising and falling gates
+       about 60 ps apart); at slow the first window reads low while ck90's
+       converter starts. The ripple check (make ripple-check) sweeps the gate
+       over the clock phase. Listed as divide_all_bands.
    * - S10
      - The bench searched at vctrl 0.6 V while the IP presets vdd/2.
      - minor

@@ -4,7 +4,8 @@ OverQuadClock is an integer-N charge-pump PLL on IHP SG13G2 (1.2 V ±5 %, sg13_l
 -40 to 105 °C). It multiplies a 243.75 to 256.25 MHz reference by 32 to 7.8 to 8.2 GHz and
 delivers 3.9 to 4.1 GHz quadrature clocks to the quarter-rate serializer of a 16 Gb/s
 transmitter. The oscillator is a complementary LC VCO whose tail current is servoed by an
-amplitude control loop and biased by a weak-inversion PTAT reference, with a 5-bit
+amplitude control loop (its dominant pole an RC at the tail gate, well below the PLL
+bandwidth) and biased by a weak-inversion PTAT reference, with a 5-bit
 switched-capacitor band bank and MOS varactors for fine tuning. A SystemVerilog
 controller with a small register block sequences start-up, band search, lock detection
 and standby. The C bring-up code is still to come.
@@ -141,7 +142,10 @@ bench, by plots/tuning.py), doc/lock_transient.png and doc/lock_transient_slow.p
 reference cycles, by plots/phase_error.py). `make loop` rewrites the last two from its own
 run. The design review, the design notes, the pump check and the bench times are in doc/.
 Outside CI, `make crossings` runs the vco bench at the corner crossings, `make pump-check`
-the pump at its corners and crossing, and `make rtl` lints and synthesises the controller.
+the pump at its corners and crossing, `make ripple-check` the ripple counter against gate
+edges at every phase of ck90, `make tail-noise` the tail path's frequency noise and jitter,
+and `make rtl` lints and synthesises the controller. The pump has six units a side (184 µA
+at tt) with Icp·R1 of 3.7 V, and the filter is R1 20.2 kΩ, C1 20.4 pF and C2 0.9 pF.
 
 ## Layout of the repository
 
@@ -154,7 +158,8 @@ the pump at its corners and crossing, and `make rtl` lints and synthesises the c
 | cosim/ | the cocotb harness that closes the controller's loops around the model, its cases and the reset test |
 | model/ | the edge-by-edge loop model, the linear loop and the lock instant |
 | crossings/ | the configuration of the corner crossings, run outside CI by `make crossings` |
+| checks/ | the configuration of the ripple check, run outside CI by `make ripple-check` |
 | measure/ | edge, frequency, phase-error and power measurements used by the benches |
-| tests/ | unit tests of the measurements and the model; tests/cases holds the inputs the project wrote, tests/faults the planted faults |
+| tests/ | unit tests of the measurements and the model; tests/cases holds the inputs the project wrote (the logic bench's tables are written by cosim/tables.py), tests/faults the planted faults |
 | signoff/ | the configuration, the locked limits (a copy, never edited here) and the pending list |
 | doc/ | design review, design notes, records of runs, plots |
