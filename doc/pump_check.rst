@@ -80,25 +80,25 @@ of commit 9f1c8f8, copied from the three command logs. Offsets are the
 zero-charge phase in ps, gains in fC/ps, and the dump error is dump minus
 vctrl just before a reference edge in mV.
 
-=====  ==========  =======  =======  =======  =======  =======
-corner figure       0.30 V   0.45 V   0.60 V   0.75 V   0.90 V
-=====  ==========  =======  =======  =======  =======  =======
-tt     offset         -4.6     -0.2     -0.1     -0.2     +8.9
-tt     gain           0.210    0.210    0.213    0.217    0.230
-tt     up µA          184.7    184.5    184.2    183.8    182.5
-tt     down µA        181.7    183.1    184.2    185.1    185.8
-tt     dump error    +13.8     +5.7     -4.2     -9.7    -18.9
-slow   offset        -10.6     -1.8     -0.1     +4.3    +32.1
-slow   gain           0.174    0.175    0.184    0.197    0.205
-slow   up µA          154.8    154.7    154.4    153.8    148.4
-slow   down µA        152.2    153.9    154.9    155.7    156.4
-slow   dump error    +12.4     +3.8     -6.9    -13.7    -29.9
-fast   offset         -0.5     +1.3     +0.4     -0.5     -0.4
-fast   gain           0.248    0.247    0.247    0.244    0.245
-fast   up µA          220.6    220.3    220.1    219.7    219.0
-fast   down µA        217.1    218.5    219.6    220.6    221.4
-fast   dump error    +12.3     +4.4     -1.9     -6.4    -13.0
-=====  ==========  =======  =======  =======  =======  =======
+======  ==========  =======  =======  =======  =======  =======
+corner  figure      0.30 V   0.45 V   0.60 V   0.75 V   0.90 V
+======  ==========  =======  =======  =======  =======  =======
+tt      offset         -4.6     -0.2     -0.1     -0.2     +8.9
+tt      gain          0.210    0.210    0.213    0.217    0.230
+tt      up µA         184.7    184.5    184.2    183.8    182.5
+tt      down µA       181.7    183.1    184.2    185.1    185.8
+tt      dump error    +13.8     +5.7     -4.2     -9.7    -18.9
+slow    offset        -10.6     -1.8     -0.1     +4.3    +32.1
+slow    gain          0.174    0.175    0.184    0.197    0.205
+slow    up µA         154.8    154.7    154.4    153.8    148.4
+slow    down µA       152.2    153.9    154.9    155.7    156.4
+slow    dump error    +12.4     +3.8     -6.9    -13.7    -29.9
+fast    offset         -0.5     +1.3     +0.4     -0.5     -0.4
+fast    gain          0.248    0.247    0.247    0.244    0.245
+fast    up µA         220.6    220.3    220.1    219.7    219.0
+fast    down µA       217.1    218.5    219.6    220.6    221.4
+fast    dump error    +12.3     +4.4     -1.9     -6.4    -13.0
+======  ==========  =======  =======  =======  =======  =======
 
 ========================================  ======  ======  ======
 figure                                    tt      slow    fast
