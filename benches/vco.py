@@ -217,15 +217,30 @@ def read_count(table, at, vdd):
 
 
 # div16 in reset leaves nodes that gmin alone holds, and with the tail gate preset the operating
-# point then fails in some bands; a 1 Tohm shunt on every node holds them and moves the frequency
-# by under 0.02 MHz
+# point then fails in some bands. A 1 Tohm shunt on every node and a gmin of 10 pS hold them, and
+# where KLU still finds the matrix singular the deck runs again with the default solver; either
+# moves the frequency by under 0.02 MHz.
 OPTIONS = ".options method=trap klu"
+SHUNTED = OPTIONS + " rshunt=1e12 gmin=1e-11"
+UNFACTORED = ".options method=trap rshunt=1e12 gmin=1e-11"
+OPERATING_POINT_FAILED = re.compile(r"stepping failed|op failed|operating point", re.IGNORECASE)
 
 
 def shunted(body):
     if body.count(OPTIONS + "\n") != 1:
         raise spice.SimulationError("the deck does not hold exactly one options line to add the shunt to")
-    return body.replace(OPTIONS + "\n", OPTIONS + " rshunt=1e12\n")
+    return body.replace(OPTIONS + "\n", SHUNTED + "\n")
+
+
+def run_shunted(corner, name, body):
+    """Runs a shunted deck, once more without KLU if its operating point fails."""
+    try:
+        return spice.run(corner, name, body)
+    except spice.SimulationError as failure:
+        if not OPERATING_POINT_FAILED.search(str(failure)):
+            raise
+        print(f"vco: {name}: {failure}; run again without KLU", file=sys.stderr)
+    return spice.run(corner, name, body.replace(SHUNTED + "\n", UNFACTORED + "\n"))
 
 
 def band_deck(corner, code, held, counter):
@@ -237,7 +252,7 @@ def band_deck(corner, code, held, counter):
     body = shunted(steps.core_deck(corner, code, VCTRL_SOURCE, f"{LIMIT:.4e}", steps.STEP, held,
                                    divider_netlist(corner.vdd, counter), divider_control(corner.vdd),
                                    transient=False))
-    spice.run(corner, name, body)
+    run_shunted(corner, name, body)
     names = ["tank", "fb", "vctrl"] + [f"count{bit}" for bit in range(COUNTED_BITS)]
     path = os.path.join(corner.folder, name + ".txt")
     os.replace(os.path.join(corner.folder, "dividers.txt"), path)
@@ -267,7 +282,7 @@ def fixed_point(corner, code, vctrl, held, divider=steps.DIVIDER_INPUTS):
     """Tank frequency at a fixed vctrl from a short deck, by default with div2q's inputs as capacitance."""
     name = f"{'kvco' if divider == steps.DIVIDER_INPUTS else 'range'}_b{code:02d}_v{int(round(vctrl * 1000)):03d}"
     body = shunted(steps.core_deck(corner, code, vctrl, f"{KVCO_STOP:.3e}", steps.STEP, held, divider=divider))
-    spice.run(corner, name, body)
+    run_shunted(corner, name, body)
     return steps.tank_frequency(corner, name, KVCO_FROM)[0]
 
 

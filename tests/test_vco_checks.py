@@ -81,13 +81,46 @@ class WindowError(unittest.TestCase):
 class Shunted(unittest.TestCase):
     def test_one_options_line_gains_the_shunt(self):
         body = "title\n.options method=trap klu\nr1 a 0 1k\n"
-        self.assertEqual(vco.shunted(body), "title\n.options method=trap klu rshunt=1e12\nr1 a 0 1k\n")
+        self.assertEqual(vco.shunted(body), "title\n.options method=trap klu rshunt=1e12 gmin=1e-11\nr1 a 0 1k\n")
 
     def test_missing_or_doubled_options_line_fails(self):
         with self.assertRaises(vco.spice.SimulationError):
             vco.shunted("title\nr1 a 0 1k\n")
         with self.assertRaises(vco.spice.SimulationError):
             vco.shunted(".options method=trap klu\n.options method=trap klu\n")
+
+
+class RunShunted(unittest.TestCase):
+    def test_operating_point_failure_runs_again_without_klu(self):
+        bodies = []
+
+        def run(corner, name, body):
+            bodies.append(body)
+            if len(bodies) == 1:
+                raise vco.spice.SimulationError("Warning: source stepping failed")
+            return {}
+
+        original = vco.spice.run
+        vco.spice.run = run
+        try:
+            vco.run_shunted(None, "band02", vco.shunted("title\n.options method=trap klu\n"))
+        finally:
+            vco.spice.run = original
+        self.assertEqual(len(bodies), 2)
+        self.assertIn(" klu ", bodies[0])
+        self.assertNotIn("klu", bodies[1])
+
+    def test_other_failures_stand(self):
+        def run(corner, name, body):
+            raise vco.spice.SimulationError("Error: no such vector tankp")
+
+        original = vco.spice.run
+        vco.spice.run = run
+        try:
+            with self.assertRaises(vco.spice.SimulationError):
+                vco.run_shunted(None, "band02", vco.shunted("title\n.options method=trap klu\n"))
+        finally:
+            vco.spice.run = original
 
 
 class Overlaps(unittest.TestCase):
