@@ -748,3 +748,21 @@ Bench CPU
    amplitude loop then lengthened the model bench's cold start to 650 ns and
    the band presets' settling runs to 300 ns, which took most of that back.
 
+
+Operating point lost in band decks
+   With vtail preset as a held node, the operating point of some band decks
+   failed (band 4 at tt, band 2 at slow in signoff sim runs of the vco bench;
+   band 9 at tt and band 2 at fast in the clean-clone run of 50f7bf0, which was
+   stopped there). ngspice reported a singular matrix at nodes of div16, which
+   is held in reset, and at an internal node of div2q's bias resistor, and gmin
+   and source stepping both failed with KLU. A 1 Tohm shunt on every node
+   mended the first two but not the others. The band and fixed-point decks now
+   carry the shunt and a 10 pS gmin, and a deck whose operating point still
+   fails runs once more with the default solver. Both remedies, tried on the
+   failing decks, moved the band frequency by under 0.02 MHz. In the
+   clean-clone run of c422b37 band 5 at fast then failed with the 10 pS gmin
+   and again without KLU, although it converges with KLU alone or with the
+   shunt alone. Which setting converges differs from deck to deck, so the
+   bench must try several in turn (KLU with the shunt, KLU alone, KLU with
+   shunt and gmin, the default solver); that change is not in the product
+   yet, and the range rows stay open at fast.
