@@ -59,14 +59,14 @@ class PlannedLoop(unittest.TestCase):
 
 class RawFile(unittest.TestCase):
     def test_good(self):
-        names, data = tail_noise.read_raw(os.path.join(CASES, "tail_noise_good.raw"))
+        names, data = tail_noise.read_raw(os.path.join(CASES, "tail_noise_good_ascii.txt"))
         self.assertEqual(names, ["frequency", "v(vtail)"])
         self.assertTrue(np.allclose(data[:, 0].real, [1e3, 1e4, 1e5]))
         self.assertTrue(np.allclose(data[:, 1], [-4 + 0.5j, -2 - 1j, 0.25 - 0.125j]))
 
     def test_truncated(self):
         with self.assertRaises(SimulationError):
-            tail_noise.read_raw(os.path.join(CASES, "tail_noise_truncated.raw"))
+            tail_noise.read_raw(os.path.join(CASES, "tail_noise_truncated_ascii.txt"))
 
 
 if __name__ == "__main__":
