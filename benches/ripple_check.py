@@ -69,6 +69,8 @@ def deck(corner, frequency):
     counts = " ".join(f"count{bit}" for bit in range(BITS - 1, -1, -1))
     saved = " ".join(f"v(count{bit})" for bit in range(BITS))
     vdd = corner.vdd
+    # div2q with the IP's loads, driven from the sources in place of the tank
+    divider = steps.DIVIDER.replace("ib_cml0 en tankp tankn", "ib en ckp ckn", 1)
     return f"""
 .options method=trap klu
 vdd vdd 0 {vdd}
@@ -76,15 +78,7 @@ ven en 0 {vdd}
 iib vdd ib dc {BIAS_CURRENT:.3e}
 vckp ckp 0 sin(0.6 {TANK_SWING} {2 * frequency:.6e} 0 0 0)
 vckn ckn 0 sin(0.6 {TANK_SWING} {2 * frequency:.6e} 0 0 180)
-xdiv2q vdd 0 ib en ckp ckn i ib_ q qb ck0 ck90 ck180 ck270 div2q
-xli i 0 cparasitic c=20f
-xlib ib_ 0 cparasitic c=20f
-xlq q 0 cparasitic c=20f
-xlqb qb 0 cparasitic c=20f
-xl0 ck0 0 cparasitic c=10f
-xl90 ck90 0 cparasitic c=10f
-xl180 ck180 0 cparasitic c=10f
-xl270 ck270 0 cparasitic c=10f
+{divider}
 xdummy0 vdd 0 ck0 vdd d0 d0b tspc
 xdummy180 vdd 0 ck180 vdd d180 d180b tspc
 xdummy270 vdd 0 ck270 vdd d270 d270b tspc

@@ -696,9 +696,12 @@ Local gain above the window raises the bandwidth
 
 Loop gain cut to six pump units
    Icp times R1 was 5.2 V with 13 pump units (400 uA), so every band sat at
-   5.2 to 8.3 MHz although the spread over bands and corners (1.59:1 in
-   estimates from the pump bench, the filter fit and tuning decks at each
-   corner) fitted the 7:3 window. The pump has 6 units a side (184 uA at tt),
+   5.2 to 8.3 MHz although the spread over bands and corners (1.59:1,
+   schematic estimates from signoff sim runs of the pump bench and from the
+   model bench's filter fit and tuning decks at each corner, run outside CI)
+   fitted the 7:3 window. The model bench then gave 3.69 to 5.49 MHz and at
+   most 1.19 dB over all corners (signoff sim runs at tt, slow and fast on
+   commit 1800c2a with the loop fix, model on schematic parameters). The pump has 6 units a side (184 uA at tt),
    R1 is 20.2 kohm in three 26 um segments of the reference resistor's width,
    so Icp times R1 is 3.7 V and still tracks over process, and C1 is 20.4 pF.
    With 6 units the zero-charge phase moved about -5 ps at every corner,
