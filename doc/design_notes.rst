@@ -701,7 +701,7 @@ Loop gain cut to six pump units
    model bench's filter fit and tuning decks at each corner, run outside CI)
    fitted the 7:3 window. The model bench then gave 3.69 to 5.49 MHz and at
    most 1.19 dB over all corners (signoff sim runs at tt, slow and fast on
-   commit 1800c2a with the loop fix, model on schematic parameters). The pump has 6 units a side (184 uA at tt),
+   commit 0e997c6, model on schematic parameters). The pump has 6 units a side (184 uA at tt),
    R1 is 20.2 kohm in three 26 um segments of the reference resistor's width,
    so Icp times R1 is 3.7 V and still tracks over process, and C1 is 20.4 pF.
    With 6 units the zero-charge phase moved about -5 ps at every corner,
