@@ -380,8 +380,11 @@ def tuning(corner, band, points, held):
 ENABLE_AT = 1e-9
 BIAS_STOP = 400e-9
 BIAS_SETTLED = 0.01
-# past the opening of the tail-gate switch, about 0.45 us after enable
+# The cold start runs until 100 ns after the tail-gate switch opens (0.32 to 0.52 us after enable
+# over the corners), where the frequency step of the opening has peaked, and 650 ns at most.
 COLD_STOP = 650e-9
+AFTER_SWITCH = 100e-9
+TIMER_STEP = "0.5n"
 # div16 and the detector are released 8 clk cycles (128 ns) after a restart
 RESTART_STOP = 120e-9
 START_STEP = "6p"
@@ -488,9 +491,45 @@ print {' '.join(names)}""")
                header="time_s frequency_hz amplitude_v")
     opening = edges.crossings(table["time"], table["switch"], vdd / 2, "fall")
     opening = opening[opening > ENABLE_AT]
-    return {"time": centres, "frequency": frequency, "amplitude": amplitude,
+    return {"time": centres, "frequency": frequency, "amplitude": amplitude, "ended": stop,
             "held": {node: found[name] for name, node in zip(names, HELD_NODES)},
             "opened": float(opening[0]) if len(opening) else None}
+
+
+def switch_opening(corner, band):
+    """Instant after enable at which the tail-gate switch opens, from the cold start's deck with the
+    oscillator kept off, so that the run takes long steps; None if it stays shorted.
+
+    The one-shot that opens the switch runs from enable alone, so the tank's
+    state does not bear on it.
+    """
+    vdd = corner.vdd
+    body = steps.core_deck(corner, band, vdd / 2, "1n", START_STEP, COLD_HELD, divider=steps.DIVIDER_INPUTS)
+    body = _enable(corner, _control_free(body), "0", _step_at(vdd, ENABLE_AT), "")
+    body = _replace_once(body, "band0 en tankp tankn vco", "band0 oscillator_off tankp tankn vco")
+    body += f"voff oscillator_off 0 0\n" + CONTROL.format(analyses=f"""save v({SWITCH})
+tran {TIMER_STEP} {COLD_STOP * 1e12:.0f}p
+wrdata timer.txt v({SWITCH})""")
+    spice.run(corner, "timer", body)
+    path = os.path.join(corner.folder, "timer.txt")
+    table = waveform.read_table(path, ["switch"])
+    os.replace(path, os.path.join(corner.folder, "timer.table.txt"))
+    opening = edges.crossings(table["time"], table["switch"], vdd / 2, "fall")
+    opening = opening[opening > ENABLE_AT]
+    return float(opening[0]) if len(opening) else None
+
+
+def cold_stop(opening):
+    """End of the cold start: AFTER_SWITCH past the switch's opening, rounded up to a whole ns, and
+    COLD_STOP at most."""
+    if opening is None:
+        return COLD_STOP
+    return min(COLD_STOP, math.ceil(round((opening + AFTER_SWITCH) * 1e9, 6)) * 1e-9)
+
+
+def cold_start(corner, band):
+    """The cold start, run until AFTER_SWITCH past the switch opening found with the oscillator off."""
+    return oscillator_run(corner, band, None, cold_stop(switch_opening(corner, band)), "cold")
 
 
 def standby_held(corner, band, held, name="standby_entry"):

@@ -3,12 +3,12 @@
 lock state found on the whole PLL, and the loop model against the ten cycles."""
 
 import os
-import resource
+import shutil
 import sys
 
 import numpy as np
 
-from benches import blocks, spice, steps
+from benches import blocks, pool, spice, steps
 from measure import edges, waveform
 
 SETTLING = 400e-9
@@ -18,6 +18,7 @@ ALIGN_RUN = 10e-9
 PRESET_TOLERANCE = 5e-3
 ZERO_CHARGE_AGREEMENT = 2e-12
 FEEDBACK_SLIP = 20e-12
+FIRST_EDGE_SPAN = 1e-9
 # span of the model's tuning table about the lock voltage, wider than the step moves vctrl
 TUNING_SPAN = 0.2
 
@@ -30,11 +31,6 @@ DIVIDER_FEEDBACK = """vck0 ck0 0 pulse(0 {vdd} 0.2n 20p 20p 105p 250p)
 vfbrstn fbrstn 0 pwl(0 0 0.3n 0 0.35n {vdd})
 xdiv16 vdd 0 ck0 fbrstn fb div16
 xwck0 ck0 0 cparasitic c=4f"""
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def preset_offset(time, vctrl, reference_edges, preset):
@@ -79,24 +75,37 @@ def first_feedback_slip(table, state, vdd):
     return feedback[0] - state["phase_step_at"]
 
 
-def transistor_run(corner, state, failures):
+def early_slip(corner, state):
+    """The first feedback edge's slip in the transistor run's deck, from a run of it that stops a ns
+    past the predicted edge and sends no reference edge."""
+    stop = state["phase_step_at"] + FIRST_EDGE_SPAN
+    spice.run(corner, "first_feedback", steps.pll_deck(corner, state["code"], state["vlock"], state["filt"], stop,
+                                                       1e-6, True, ["v(xpll.fb)"]))
+    path = os.path.join(corner.folder, "pll.txt")
+    table = waveform.read_table(path, ["fb"])
+    os.replace(path, os.path.join(corner.folder, "first_feedback.txt"))
+    return first_feedback_slip(table, state, corner.vdd)
+
+
+def transistor_run(corner, state):
+    failures = []
     period = 1 / steps.REFERENCE_HZ
     probes = ["v(xpll.tankp,xpll.tankn)", "v(xpll.ref)", "v(xpll.fb)", "v(vctrl)"]
 
     # div16's release can fall within ps of a div2q edge and then counts one div2q period more or
-    # less than the gain run did, so a slipped first feedback edge moves the reference once and reruns
-    for attempt in range(2):
-        stop = state["phase_step_at"] + (TRANSISTOR_CYCLES - 1) * period + 0.5e-9
-        spice.run(corner, "transistors", steps.pll_deck(corner, state["code"], state["vlock"], state["filt"], stop,
-                                                        state["reference_delay"], True, probes))
-        table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["tank", "ref", "fb", "vctrl"])
-        slip = first_feedback_slip(table, state, corner.vdd)
-        if abs(slip) <= FEEDBACK_SLIP or attempt == 1:
-            break
+    # less than the gain run did, so a short run of the same deck, with no reference edge, finds the
+    # first feedback edge before the reference is placed
+    slip = early_slip(corner, state)
+    if abs(slip) > FEEDBACK_SLIP:
         print(f"loop: transistors, first feedback edge {slip * 1e12:+.1f} ps from the gain run's prediction, "
-              f"reference moved and run again", file=sys.stderr)
+              f"reference moved", file=sys.stderr)
         state["reference_delay"] += slip
         state["phase_step_at"] += slip
+    stop = state["phase_step_at"] + (TRANSISTOR_CYCLES - 1) * period + 0.5e-9
+    spice.run(corner, "transistors", steps.pll_deck(corner, state["code"], state["vlock"], state["filt"], stop,
+                                                    state["reference_delay"], True, probes))
+    table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["tank", "ref", "fb", "vctrl"])
+    slip = first_feedback_slip(table, state, corner.vdd)
     if abs(slip) > FEEDBACK_SLIP:
         failures.append(f"transistor run: first feedback edge still {slip * 1e12:+.1f} ps from its placement")
     os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, "transistors.txt"))
@@ -123,10 +132,11 @@ def transistor_run(corner, state, failures):
     # feedback lags, so the pump must raise vctrl and the lag must shrink
     if not (errors[0] > 0 and vctrl[-1] > vctrl[0] and errors[-1] < errors[0]):
         failures.append("transistor run: the phase step was not corrected in the right sense")
-    return errors
+    return errors, failures
 
 
-def settling_run(corner, state, failures):
+def settling_run(corner, state):
+    failures = []
     # first feedback edge of the phase-domain path, with no reference edge
     probes = ["v(ref)", "v(fb)", "v(vctrl)"]
     spice.run(corner, "settling_align", steps.phase_domain_deck(corner, state, ALIGN_RUN, 1e-6,
@@ -159,35 +169,43 @@ def settling_run(corner, state, failures):
           f"{offset * 1e3:+.2f} mV from the preset at the first reference edge", file=sys.stderr)
     if abs(offset) > PRESET_TOLERANCE:
         failures.append(f"settling run: vctrl {offset * 1e3:+.2f} mV from the preset at the first reference edge")
-    return errors, lock_error
+    return errors, lock_error, failures
 
 
-def zero_charge(corner, state, failures):
-    """Zero-charge phase at the lock voltage with the stand-in's feedback edge and with div16's own."""
+def stand_in_zero_charge(corner, state):
     from benches import pump
 
     # the pump's decks hold vctrl at a voltage of their own, so the stand-in runs at its lock frequency
     law = dict(steps.fitted_models(state), kvco=0.0)
     stand_in = STAND_IN_FEEDBACK.format(path=os.path.join(spice.ROOT, "behavioural", "feedback.spice"),
                                         fnominal=steps.TARGET_HZ, **law)
-    stand_in_phase = pump.zero_charge_phase(corner, "zero_charge_stand_in", state["vlock"], stand_in)
+    return pump.zero_charge_phase(corner, "zero_charge_stand_in", state["vlock"], stand_in)
+
+
+def divider_zero_charge(corner, state):
+    from benches import pump
+
     aligned = pump.align(corner, "zero_charge_divider_align", DIVIDER_FEEDBACK)
-    divider = pump.pulsed(corner, "zero_charge_divider", state["vlock"], DIVIDER_FEEDBACK, aligned)
+    return pump.pulsed(corner, "zero_charge_divider", state["vlock"], DIVIDER_FEEDBACK, aligned)
+
+
+def zero_charge(state, stand_in_phase, divider):
+    """Zero-charge phase at the lock voltage with the stand-in's feedback edge and with div16's own."""
     print(f"loop: zero-charge phase at {state['vlock']:.4f} V, {stand_in_phase * 1e12:+.2f} ps with the "
           f"stand-in's feedback edge, {divider['offset'] * 1e12:+.2f} ps with div16's, pulsed gain "
           f"{divider['gain'] * 1e3:.4f} fC/ps, reset pulse {divider['reset'] * 1e12:.1f} ps", file=sys.stderr)
     if abs(stand_in_phase - divider["offset"]) > ZERO_CHARGE_AGREEMENT:
-        failures.append(f"zero-charge phases of the stand-in and div16 differ by "
-                        f"{(stand_in_phase - divider['offset']) * 1e12:+.2f} ps")
-    return divider, pump.currents(corner), pump.VCTRL
+        return [f"zero-charge phases of the stand-in and div16 differ by "
+                f"{(stand_in_phase - divider['offset']) * 1e12:+.2f} ps"]
+    return []
 
 
-def model_step(corner, state, transistor_errors, pulsed, currents, pump_vctrl):
+def model_step(corner, state, transistor_errors, pulsed, currents, pump_vctrl, filter_values):
     """The loop model from the same lock state and phase step as the ten transistor cycles."""
     import model
     from model.step import step_response
 
-    r1, c1, c2, _ = blocks.filter_values(corner)
+    r1, c1, c2 = filter_values
     count = len(pump_vctrl)
     pump = model.Pump(vctrl_v=np.array(pump_vctrl), up_a=np.array(currents["up"]), down_a=np.array(currents["down"]),
                       offset_s=np.full(count, pulsed["offset"]), gain_c_per_s=np.full(count, pulsed["gain"]),
@@ -213,30 +231,40 @@ def model_step(corner, state, transistor_errors, pulsed, currents, pump_vctrl):
 
 
 def main():
+    from benches import pump
+
     corner = spice.Corner()
     failures = []
     spent = {}
-    mark = cpu_seconds()
 
-    def took(step):
-        nonlocal mark
-        now = cpu_seconds()
-        spent[step] = now - mark
-        mark = now
-
-    state = steps.start(corner)
-    took("start")
+    state, spent["start"] = pool.timed(steps.start, corner)
     print("loop: " + steps.describe(state), file=sys.stderr)
-    transistor_errors = transistor_run(corner, state, failures)
-    took("transistors")
-    settling_errors, lock_error = settling_run(corner, state, failures)
-    took("settling")
-    pulsed, currents, pump_vctrl = zero_charge(corner, state, failures)
-    took("zero-charge")
-    agreement = model_step(corner, state, transistor_errors, pulsed, currents, pump_vctrl)
-    took("model")
 
-    print("loop: CPU seconds " + ", ".join(f"{step} {seconds:.0f}" for step, seconds in spent.items())
+    # both runs and the zero-charge decks start from the same lock state, each in a folder of its own
+    with pool.Workers(pool.size(5)) as workers:
+        transistors = workers.submit(pool.timed, transistor_run, pool.folder(corner, "transistors"), dict(state))
+        settling = workers.submit(pool.timed, settling_run, pool.folder(corner, "settling"), state)
+        stand_in = workers.submit(pool.timed, stand_in_zero_charge, pool.folder(corner, "zero_charge_stand_in"), state)
+        divider = workers.submit(pool.timed, divider_zero_charge, pool.folder(corner, "zero_charge_divider"), state)
+        static = workers.submit(pool.timed, pump.currents, pool.folder(corner, "currents"))
+        r1, c1, c2, _ = blocks.filter_values(corner)
+
+        (transistor_errors, found), spent["transistors"] = transistors.result()
+        failures += found
+        (settling_errors, lock_error, found), spent["settling"] = settling.result()
+        failures += found
+        stand_in_phase, stand_in_seconds = stand_in.result()
+        pulsed, divider_seconds = divider.result()
+        currents, currents_seconds = static.result()
+    spent["zero-charge"] = stand_in_seconds + divider_seconds + currents_seconds
+    # the plots read both runs' errors from the bench's own folder
+    for run, name in (("transistors", "transistor_errors.txt"), ("settling", "phase_error.txt")):
+        shutil.copy(os.path.join(corner.folder, run, name), corner.folder)
+    failures += zero_charge(state, stand_in_phase, pulsed)
+    agreement, spent["model"] = pool.timed(model_step, corner, state, transistor_errors, pulsed, currents, pump.VCTRL,
+                                           (r1, c1, c2))
+
+    print("loop: CPU seconds of the decks " + ", ".join(f"{step} {seconds:.0f}" for step, seconds in spent.items())
           + f", total {sum(spent.values()):.0f}", file=sys.stderr)
     print(f"lock_error_ps = {lock_error * 1e12:.3f}")
     print(f"step_agreement_pct = {agreement:.2f}")

@@ -1,12 +1,11 @@
 """Loop model at one corner: block parameters from transistor decks, then the linear loop and the RTL."""
 
 import os
-import resource
 import sys
 
 import numpy as np
 
-from benches import blocks, pump as pump_bench, spice, steps
+from benches import blocks, pool, pump as pump_bench, spice, steps
 from cosim import model as cosim_model
 from model import linear
 from model.parameters import Parameters, Pump
@@ -36,25 +35,35 @@ def used_bands(tables, vdd):
     return {reference: blocks.search(at_mid, reference) for reference in REFERENCES_HZ}
 
 
-def tuning_tables(corner, held):
+def tuning_tables(corner, held, workers):
     """Tables of the bands the search visits: the outer bands coarsely, the bands used for the
     reference range in full, and a check of the interpolation in between."""
     vdd = corner.vdd
+    spent = []
+
+    def measure(bands, points):
+        futures = {band: workers.submit(pool.timed, blocks.tuning, pool.folder(corner, f"tuning_b{band:02d}"), band,
+                                        points, held)
+                   for band in sorted(bands)}
+        found = {band: future.result() for band, future in futures.items()}
+        spent.extend(seconds for _, seconds in found.values())
+        return {band: table for band, (table, _) in found.items()}
+
     coarse = tuple(sorted({blocks.COARSE_VCTRL[0], round(vdd / 2, 4), blocks.COARSE_VCTRL[-1]}))
-    tables = {band: blocks.tuning(corner, band, coarse, held) for band in COARSE_BANDS}
+    tables = measure(COARSE_BANDS, coarse)
 
     used = set(used_bands(tables, vdd).values())
     low, high = min(used), max(used)
     middle = (low + high) // 2
     full = {low, middle, high}
-    for band in sorted(full):
-        tables[band] = blocks.tuning(corner, band, blocks.TUNING_VCTRL, held)
+    tables.update(measure(full, blocks.TUNING_VCTRL))
 
     # once more if the measured bands move the ends of the range
     used = set(used_bands(tables, vdd).values())
-    for band in sorted(used - set(range(min(full), max(full) + 1))):
-        tables[band] = blocks.tuning(corner, band, blocks.TUNING_VCTRL, held)
-        full.add(band)
+    more = used - set(range(min(full), max(full) + 1))
+    if more:
+        tables.update(measure(more, blocks.TUNING_VCTRL))
+        full |= more
     used = used_bands(tables, vdd)
     if not set(used.values()) <= set(range(min(full), max(full) + 1)):
         raise spice.SimulationError(f"the bands used, {sorted(set(used.values()))}, lie outside the bands "
@@ -71,7 +80,7 @@ def tuning_tables(corner, held):
         gains = [(blocks.local_gain(between, v), blocks.local_gain(shape, v)) for v in vctrl[1:-1]]
         check = {"band": middle, "error_hz": float(np.max(np.abs(interpolated - measured))),
                  "gain_error": max(abs(estimate / gain - 1) for estimate, gain in gains)}
-    return tables, used, sorted(full), check
+    return tables, used, sorted(full), check, sum(spent)
 
 
 def loop_dynamics(tables, pump, filter_values, used):
@@ -95,12 +104,6 @@ def loop_dynamics(tables, pump, filter_values, used):
     return rows
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def settled_at(track, what):
     try:
         return blocks.settling_after(track["time"], track["frequency"], COLD_TOLERANCE_HZ) - blocks.ENABLE_AT
@@ -108,36 +111,30 @@ def settled_at(track, what):
         raise spice.SimulationError(f"{what}: {failure}, so the amplitude loop has not settled") from None
 
 
-def log_cpu(spent):
-    before = 0.0
-    parts = []
-    for part, total in spent.items():
-        parts.append(f"{part} {total - before:.0f} s")
-        before = total
-    log("CPU " + ", ".join(parts) + f", total {before:.0f} s")
+def restart_from_standby(corner, held):
+    standby = blocks.standby_held(corner, 16, held)
+    return standby, blocks.oscillator_run(corner, 16, standby, blocks.RESTART_STOP, "restart")
 
 
-def main():
-    corner = spice.Corner()
-    vdd = corner.vdd
-    spent = {}
+def short_held(corner):
+    """Held nodes from a short core run with the tail-gate resistor shorted, in place of the cold start's end."""
+    begin = dict(steps.HELD_START, **{node: steps.HELD_START["xaac.filt"] for node in ("xaac.rect", "xaac.mid")})
+    nodes = steps.settle_band(corner, steps.SEARCH_BAND, corner.vdd / 2, begin, steps.BAND_SETTLE)
+    return {node: nodes[node] for node in steps.HELD_NODES}
 
-    # filter and preset
+
+def filter_and_preset(corner):
     r1, c1, c2, fit_error = blocks.filter_values(corner)
     preset_v, preset_ohm = blocks.preset_source(corner)
     log(f"filter R1 {r1 / 1e3:.3f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF "
         f"(worst impedance error {fit_error * 100:.2f} %), preset {preset_v:.4f} V through {preset_ohm / 1e3:.2f} kohm")
-    spent["filter and preset"] = cpu_seconds()
+    return (r1, c1, c2), preset_v, preset_ohm
 
-    # bias, then the oscillator from cold and from standby
-    bias = blocks.bias_start(corner)
-    log(f"bias current {bias['current'] * 1e6:.2f} uA after a delay of {bias['delay'] * 1e9:.1f} ns "
-        f"and tau {bias['tau'] * 1e9:.1f} ns, within {blocks.BIAS_SETTLED * 100:.0f} % at "
-        f"{bias['bias_delay_s'] * 1e9:.1f} ns")
-    cold = blocks.oscillator_run(corner, 16, None, blocks.COLD_STOP, "cold")
-    held = cold["held"]
+
+def cold_start_checks(cold, bias):
+    """Checks of the cold start against the sequencer, and the frequency step when the tail-gate switch opens."""
     log("held nodes at the end of the cold start: " + ", ".join(f"{node} {value:.4f} V"
-                                                               for node, value in held.items()))
+                                                               for node, value in cold["held"].items()))
     cold_settling = settled_at(cold, "cold start")
     wait = OSCILLATOR_WAIT_CYCLES * 4 / max(REFERENCES_HZ)
     log(f"cold start: frequency within {COLD_TOLERANCE_HZ / 1e6:.1f} MHz of its final value "
@@ -149,16 +146,21 @@ def main():
         switch_step = blocks.switch_step(cold["time"], cold["frequency"], cold["opened"])
     except ValueError as failure:
         raise spice.SimulationError(f"cold start: {failure}") from None
-    log(f"tail-gate switch opens {(cold['opened'] - blocks.ENABLE_AT) * 1e9:.1f} ns after enable, then the "
-        f"frequency moves by up to {switch_step / 1e6:+.2f} MHz from its mean over the {blocks.SWITCH_BEFORE * 1e9:.0f} ns "
-        f"before, against the search's half count of {COLD_TOLERANCE_HZ / 1e6:.1f} MHz")
+    log(f"tail-gate switch opens {(cold['opened'] - blocks.ENABLE_AT) * 1e9:.1f} ns after enable (the run ends at "
+        f"{(cold['ended'] - blocks.ENABLE_AT) * 1e9:.1f} ns), then the frequency moves by up to "
+        f"{switch_step / 1e6:+.2f} MHz from its mean over the {blocks.SWITCH_BEFORE * 1e9:.0f} ns before, against "
+        f"the search's half count of {COLD_TOLERANCE_HZ / 1e6:.1f} MHz")
+    if cold["ended"] - cold["opened"] < blocks.AFTER_SWITCH / 2:
+        raise spice.SimulationError("the cold start ends too soon after the switch opens to see its step")
     if abs(switch_step) > COLD_TOLERANCE_HZ:
         raise spice.SimulationError("the tail-gate switch moves the frequency by more than half a count of the search")
     if bias["bias_delay_s"] > BIAS_WAIT_CYCLES * 4 / max(REFERENCES_HZ):
         raise spice.SimulationError("the bias settles after the controller enables the oscillator")
-    standby = blocks.standby_held(corner, 16, held)
+    return switch_step
+
+
+def restart_fit(standby, restart):
     log("held nodes in standby: " + ", ".join(f"{node} {value:.4f} V" for node, value in standby.items()))
-    restart = blocks.oscillator_run(corner, 16, standby, blocks.RESTART_STOP, "restart")
     measured = settled_at(restart, "restart from standby")
     try:
         fitted = blocks.start_fit(restart["time"], restart["frequency"], restart["amplitude"])
@@ -171,23 +173,93 @@ def main():
         f"{fitted['amplitude_tau_s'] * 1e9:.2f} ns (largest residual {fitted['residual_hz'] / 1e6:.1f} MHz); "
         f"within {COLD_TOLERANCE_HZ / 1e6:.1f} MHz {measured * 1e9:.1f} ns after enable, "
         f"{model_settling * 1e9:.1f} ns in the fit")
-    spent["bias and oscillator start"] = cpu_seconds()
+    return fitted
 
-    # tuning
-    tables, used, full, check = tuning_tables(corner, held)
+
+def log_tuning(tables, check):
     for band, (vctrl, frequency) in sorted(tables.items()):
         log(f"band {band:2d}: " + " ".join(f"{v:.3f} V {f / 1e9:.5f}" for v, f in zip(vctrl, frequency)))
     if check:
         log(f"band {check['band']} interpolated from the other bands in 1/f^2: largest frequency error "
             f"{check['error_hz'] / 1e6:.2f} MHz, local gain {check['gain_error'] * 100:.1f} %")
-    spent["tuning"] = cpu_seconds()
 
-    # pump
-    pump = Pump(**pump_bench.measure(corner))
+
+def log_pump(pump):
     static = 0.5 * (pump.up_a + pump.down_a)
     log("pulsed pump gain " + ", ".join(f"{v:.2f} V {g * 1e3:.4f} fC/ps ({g / i:.2f} of the static current)"
                                         for v, g, i in zip(pump.vctrl_v, pump.gain_c_per_s, static)))
-    spent["pump"] = cpu_seconds()
+
+
+def log_dynamics(rows, parameters):
+    for row in rows:
+        model_gain = parameters.local_gain(row["band"], row["vctrl"]) if parameters else row["kvco"]
+        log(f"{row['reference'] / 1e6:.2f} MHz: band {row['band']}, lock at {row['vctrl']:.4f} V, "
+            f"Kvco {row['kvco'] / 1e6:.1f} MHz/V (model {model_gain / 1e6:.1f}), "
+            f"pump {row['pump_gain'] * 1e3:.4f} fC/ps, bandwidth {row['bandwidth'] / 1e6:.3f} MHz, "
+            f"peaking {row['peaking']:.3f} dB")
+
+
+def print_dynamics(rows):
+    print(f"bandwidth_min_mhz = {min(row['bandwidth'] for row in rows) / 1e6:.4f}")
+    print(f"bandwidth_max_mhz = {max(row['bandwidth'] for row in rows) / 1e6:.4f}")
+    print(f"peaking_db = {max(row['peaking'] for row in rows):.4f}", flush=True)
+
+
+def log_cpu(spent):
+    log("CPU of the decks " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in spent.items())
+        + f", total {sum(spent.values()):.0f} s")
+
+
+def dynamics(corner):
+    """Bandwidth and peaking alone: the filter, the tuning of the bands used with held nodes from a
+    short core run, and the pulsed pump."""
+    spent = {}
+    # signoff runs a fault's command on its own, after the rows, so this part takes half the cores
+    with pool.Workers(pool.size(4, sharing=2)) as workers:
+        pump_run = workers.submit(pool.timed, pump_bench.measure, pool.folder(corner, "pump"))
+        filter_values, _, _ = filter_and_preset(corner)
+        held, spent["held nodes"] = pool.timed(short_held, pool.folder(corner, "held"))
+        log("held nodes after a short core run with the tail-gate resistor shorted: "
+            + ", ".join(f"{node} {value:.4f} V" for node, value in held.items()))
+        tables, used, _, check, spent["tuning"] = tuning_tables(corner, held, workers)
+        log_tuning(tables, check)
+        fields, spent["pump"] = pump_run.result()
+    pump = Pump(**fields)
+    log_pump(pump)
+    rows = loop_dynamics(tables, pump, filter_values, used)
+    log_dynamics(rows, None)
+    log_cpu(spent)
+    print_dynamics(rows)
+
+
+def main():
+    corner = spice.Corner()
+    vdd = corner.vdd
+    spent = {}
+
+    with pool.Workers(pool.size(4)) as workers:
+        # the cold start is the longest deck, and the rest but tuning does not wait for it
+        cold_run = workers.submit(pool.timed, blocks.cold_start, pool.folder(corner, "cold"), 16)
+        pump_run = workers.submit(pool.timed, pump_bench.measure, pool.folder(corner, "pump"))
+
+        (r1, c1, c2), preset_v, preset_ohm = filter_and_preset(corner)
+        bias, spent["bias"] = pool.timed(blocks.bias_start, corner)
+        log(f"bias current {bias['current'] * 1e6:.2f} uA after a delay of {bias['delay'] * 1e9:.1f} ns "
+            f"and tau {bias['tau'] * 1e9:.1f} ns, within {blocks.BIAS_SETTLED * 100:.0f} % at "
+            f"{bias['bias_delay_s'] * 1e9:.1f} ns")
+
+        cold, spent["cold start"] = cold_run.result()
+        held = cold["held"]
+        switch_step = cold_start_checks(cold, bias)
+        restart_run = workers.submit(pool.timed, restart_from_standby, pool.folder(corner, "restart"), held)
+        tables, used, full, check, spent["tuning"] = tuning_tables(corner, held, workers)
+        (standby, restart), spent["standby and restart"] = restart_run.result()
+        fields, spent["pump"] = pump_run.result()
+
+    fitted = restart_fit(standby, restart)
+    log_tuning(tables, check)
+    pump = Pump(**fields)
+    log_pump(pump)
 
     parameters = Parameters(vdd=vdd, divide=steps.DIVIDE, r1_ohm=r1, c1_f=c1, c2_f=c2, preset_v=preset_v,
                             preset_ohm=preset_ohm, pump=pump, tuning=tables,
@@ -200,12 +272,7 @@ def main():
 
     # linear loop over the reference range
     rows = loop_dynamics(tables, pump, (r1, c1, c2), used)
-    for row in rows:
-        model_gain = parameters.local_gain(row["band"], row["vctrl"])
-        log(f"{row['reference'] / 1e6:.2f} MHz: band {row['band']}, lock at {row['vctrl']:.4f} V, "
-            f"Kvco {row['kvco'] / 1e6:.1f} MHz/V (model {model_gain / 1e6:.1f}), "
-            f"pump {row['pump_gain'] * 1e3:.4f} fC/ps, bandwidth {row['bandwidth'] / 1e6:.3f} MHz, "
-            f"peaking {row['peaking']:.3f} dB")
+    log_dynamics(rows, parameters)
     # the switch opening in lock, after a restart whose relock ends before it
     switch_error = max(np.max(np.abs(linear.error_frequency_step(row["pump_gain"], row["kvco"], r1, c1, c2,
                                                                   steps.DIVIDE, SWITCH_RESPONSE_S)))
@@ -214,19 +281,12 @@ def main():
         f"of phase error, against the lock's {LOCK_TOLERANCE_S * 1e12:.0f} ps")
     if switch_error > LOCK_TOLERANCE_S:
         raise spice.SimulationError("the tail-gate switch throws a locked loop out of lock")
-    bandwidths = [row["bandwidth"] for row in rows]
-    peaking = max(row["peaking"] for row in rows)
-    spent["linear loop"] = cpu_seconds()
-
-    print(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.4f}")
-    print(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.4f}")
-    print(f"peaking_db = {peaking:.4f}", flush=True)
+    print_dynamics(rows)
 
     # RTL with the model
     try:
-        figures = cosim_model.run(path, os.path.join(corner.folder, "cosim"))
+        figures, spent["RTL with the model"] = pool.timed(cosim_model.run, path, os.path.join(corner.folder, "cosim"))
     finally:
-        spent["RTL with the model"] = cpu_seconds()
         log_cpu(spent)
     print(f"cold_start_us = {figures['cold_start_us']:.4f}")
     print(f"relock_us = {figures['relock_us']:.4f}")
@@ -236,7 +296,12 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["dynamics"]:
+            dynamics(spice.Corner())
+        elif sys.argv[1:]:
+            raise ValueError(f"unknown part {' '.join(sys.argv[1:])}; the bench takes dynamics or nothing")
+        else:
+            main()
     except (spice.SimulationError, ValueError, OSError, ImportError, RuntimeError) as failure:
         print(f"model: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from benches import blocks, spice
+from benches import blocks, pool, spice
 from measure import edges, waveform
 
 REFERENCE_HZ = 250e6
@@ -420,11 +420,13 @@ def zero_charge_phase(corner, name, vctrl, feedback_netlist):
 
 def characterise(corner, recover_at=0.6):
     aligned = align(corner, "align", FEEDBACK)
-    points = []
+    tasks = []
     for vctrl in VCTRL:
         name = f"pulsed_{int(round(vctrl * 1000)):03d}"
-        points.append(pulsed(corner, name, vctrl, FEEDBACK, aligned, recover=abs(vctrl - recover_at) < 1e-6))
-    return {"points": points, "currents": currents(corner), "standby": standby(corner)}
+        tasks.append((pulsed, (pool.folder(corner, name), name, vctrl, FEEDBACK, aligned, abs(vctrl - recover_at) < 1e-6)))
+    tasks += [(currents, (pool.folder(corner, "currents"),)), (standby, (pool.folder(corner, "standby"),))]
+    *points, static, held = pool.run(tasks)
+    return {"points": points, "currents": static, "standby": held}
 
 
 def pump_fields(found):

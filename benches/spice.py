@@ -16,6 +16,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class OperatingPointError(SimulationError):
+    """A failed stepping method with no later one completing the operating point."""
+
+
 class Corner:
     """The corner a bench runs at, from the environment signoff sets."""
 
@@ -69,6 +73,8 @@ FAILURE = re.compile(r"(^|\s)(error|fatal|singular matrix|timestep too small|no 
 
 OPERATING_POINT_RETRY = re.compile(r"singular matrix|(dynamic|true|spice3) gmin stepping failed", re.IGNORECASE)
 STEPPING_DONE = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+# source stepping is the last method, so its failure leaves ngspice's transient op, which a bench does not accept
+LAST_STEPPING_FAILED = re.compile(r"source stepping failed", re.IGNORECASE)
 
 
 def read_log(text):
@@ -81,6 +87,8 @@ def read_log(text):
     found = {}
     recovering = None
     for line in text.splitlines():
+        if LAST_STEPPING_FAILED.search(line):
+            raise OperatingPointError(line.strip())
         if OPERATING_POINT_RETRY.search(line):
             recovering = line.strip()
             continue
@@ -93,7 +101,7 @@ def read_log(text):
         if match:
             found[match.group(1).lower()] = float(match.group(2))
     if recovering:
-        raise SimulationError(f"{recovering}, and no later stepping completed")
+        raise OperatingPointError(f"{recovering}, and no later stepping completed")
     return found
 
 
@@ -120,6 +128,24 @@ def model_file(name):
     return os.path.join(ROOT, "behavioural", name + ".spice")
 
 
+def watched(command, folder, environment):
+    """The output and exit code of a run, or None for the code when the run was stopped because
+    its last stepping method failed, since ngspice then goes on from a transient op that no bench
+    accepts."""
+    process = subprocess.Popen(command, cwd=folder, env=environment, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    lines = []
+    for line in process.stdout:
+        lines.append(line)
+        if LAST_STEPPING_FAILED.search(line):
+            process.kill()
+            process.wait()
+            process.stdout.close()
+            return "".join(lines), None
+    process.stdout.close()
+    return "".join(lines), process.wait()
+
+
 def run(corner, name, body, results=(), models=None):
     """Run one deck and return the named results it printed.
 
@@ -131,16 +157,18 @@ def run(corner, name, body, results=(), models=None):
     with open(deck, "w") as handle:
         handle.write(f"{name}\n{corner.includes(models or {})}\n{body}\n.end\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.path.dirname(KIT))
-    completed = subprocess.run(["ngspice", "-b", deck], cwd=corner.folder, env=environment,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    output, code = watched(["ngspice", "-b", deck], corner.folder, environment)
     with open(log, "w") as handle:
-        handle.write(completed.stdout)
-    if completed.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exited with {completed.returncode}, see {log}")
+        handle.write(output)
+    if code is None:
+        raise OperatingPointError(f"{deck}: no stepping method found the operating point, so the run was stopped "
+                                  f"there, see {log}")
+    if code != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {code}, see {log}")
     try:
-        found = read_log(completed.stdout)
+        found = read_log(output)
     except SimulationError as failure:
-        raise SimulationError(f"{deck}: {failure}") from None
+        raise type(failure)(f"{deck}: {failure}") from None
     missing = [key for key in results if key.lower() not in found]
     if missing:
         raise SimulationError(f"{deck}: no result for {', '.join(missing)}, see {log}")

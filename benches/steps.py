@@ -134,9 +134,55 @@ def tank_frequency(corner, name, settle):
     return edges.frequency(rising), amplitude
 
 
+HELD_AVERAGE = 2e-9
+
+
 def held_measures(names, start, end):
     return "\n".join(f"meas tran {name} avg v({node}) from={start:.4e} to={end:.4e}"
                      for name, node in zip(names, HELD_NODES))
+
+
+# a settling run ends at the first of these at which its amplitude has settled, or at its stop
+SETTLE_CHECKS = (200e-9, 250e-9)
+AMPLITUDE_SETTLED = 0.005
+
+
+def amplitude_windows(end, suffix=""):
+    """Control lines measuring the tank's peak 40 to 50 ns before end (early) and over the last 10 ns
+    (late); end is a time, or the name of a control vector that holds one."""
+    offsets = (50e-9, 40e-9, 10e-9, 0.0)
+    if isinstance(end, str):
+        lines = [f"let {end}_{index} = {end} - {offset:.4e}" for index, offset in enumerate(offsets)]
+        at = [f"$&{end}_{index}" for index in range(len(offsets))]
+    else:
+        lines = []
+        at = [f"{end - offset:.4e}" for offset in offsets]
+    return "\n".join(lines + ["let tank = v(tankp) - v(tankn)",
+                               f"meas tran early{suffix} max tank from={at[0]} to={at[1]}",
+                               f"meas tran late{suffix} max tank from={at[2]} to={at[3]}"])
+
+
+def settling_control(names, stop):
+    """Control lines of a settling run: the transient, ended at the first of SETTLE_CHECKS at which
+    the tank's peak has moved less than AMPLITUDE_SETTLED over the last 40 ns, or at stop, then the
+    held nodes (as names), vtail and the tank's peak over the end of the run."""
+    lines = [f"stop when time > {SETTLE_CHECKS[0]:.4e}", f"tran 6p {stop:.4e}"]
+    for number, check in enumerate(SETTLE_CHECKS):
+        following = SETTLE_CHECKS[number + 1] if number + 1 < len(SETTLE_CHECKS) else None
+        lines += [amplitude_windows(check - 1e-9, f"{number}"),
+                  f"let moved = abs(late{number} - early{number}) / late{number}",
+                  f"if moved > {AMPLITUDE_SETTLED}", "delete all",
+                  *([f"stop when time > {following:.4e}"] if following else []), "resume"]
+    lines += ["end"] * len(SETTLE_CHECKS)
+    lines += ["wrdata tank.txt v(tankp,tankn)",
+              "let ended = time[length(time) - 1]",
+              "let finish = ended - 1e-9",
+              f"let held_from = finish - {HELD_AVERAGE:.4e}",
+              *(f"meas tran {name} avg v({node}) from=$&held_from to=$&finish" for name, node in zip(names, HELD_NODES)),
+              "meas tran vtail find v(vtail) at=$&finish",
+              amplitude_windows("finish"),
+              f"print {' '.join(names)} vtail early late ended"]
+    return "\n".join(lines)
 
 
 def settle_amplitude(corner, code=16, held=None, stop=300e-9):
@@ -148,19 +194,15 @@ def settle_amplitude(corner, code=16, held=None, stop=300e-9):
     """
     name = f"settle_b{code:02d}"
     held = HELD_START if held is None else held
-    end = stop - 1e-9
     names = [f"held{index}" for index in range(len(HELD_NODES))]
+    control = spice.save("v(tankp,tankn)", *(f"v({node})" for node in HELD_NODES), "v(vtail)") + "\n" + \
+        settling_control(names, stop)
     body = core_deck(corner, code, VCTRL_MID, f"{stop:.4e}", "6p", one_shot(held), divider=DIVIDER_INPUTS,
-                     save=[f"v({node})" for node in HELD_NODES] + ["v(vtail)"], control=f"""
-{held_measures(names, end - 2e-9, end)}
-meas tran vtail find v(vtail) at={end:.4e}
-let tank = v(tankp) - v(tankn)
-meas tran early max tank from={end - 50e-9:.4e} to={end - 40e-9:.4e}
-meas tran late max tank from={end - 10e-9:.4e} to={end:.4e}
-print {' '.join(names)} vtail early late""")
-    found = spice.run(corner, name, body, names + ["vtail", "early", "late"])
-    if abs(found["late"] - found["early"]) > 0.005 * found["late"]:
-        raise spice.SimulationError(f"band {code}: amplitude still moving at {stop * 1e9:.0f} ns: "
+                     transient=False, control=control)
+    found = spice.run(corner, name, body, names + ["vtail", "early", "late", "ended"])
+    end = found["ended"] - 1e-9
+    if abs(found["late"] - found["early"]) > AMPLITUDE_SETTLED * found["late"]:
+        raise spice.SimulationError(f"band {code}: amplitude still moving at {found['ended'] * 1e9:.0f} ns: "
                                     f"{found['early']:.4f} then {found['late']:.4f} V")
     found["held"] = {node: found[name] for name, node in zip(names, HELD_NODES)}
     found["frequency"] = tank_frequency(corner, name, end - 10e-9)[0]
@@ -186,37 +228,38 @@ def across(held, node):
 SETTLED_BANDS = (31, 0)
 
 
-def band_presets(corner):
-    """Held nodes for every band, and the settled runs they come from.
+def settled_preset(corner, code):
+    """The settled run of one band and the held nodes that make a short deck reproduce it.
 
-    Each settling run starts from HELD_START. A short deck started from the settled
+    The settling run starts from HELD_START. A short deck started from the settled
     voltages ends with less across each held capacitor, because the node it
     returns to moves as the oscillation builds and the held node's own
     parasitics take part of that step. So each held node is preset higher by
     what a first short deck loses, and a secant step on the frequency of a
     second one trims it.
     """
-    settled = {}
-    for code in SETTLED_BANDS:
-        run = settled[code] = settle_amplitude(corner, code, HELD_START)
-        first = dict(run["held"])
-        first_frequency, ended = short_settled(corner, code, first, f"preset_trial1_b{code:02d}")
-        second = dict(first)
+    run = settle_amplitude(corner, code, HELD_START)
+    first = dict(run["held"])
+    first_frequency, ended = short_settled(corner, code, first, f"preset_trial1_b{code:02d}")
+    second = dict(first)
+    for node in HELD_RETURNS:
+        second[node] += across(run["held"], node) - across(ended, node)
+    second_frequency, _ = short_settled(corner, code, second, f"preset_trial2_b{code:02d}")
+    held = dict(second)
+    if second_frequency != first_frequency:
+        share = (run["frequency"] - second_frequency) / (second_frequency - first_frequency)
         for node in HELD_RETURNS:
-            second[node] += across(run["held"], node) - across(ended, node)
-        second_frequency, _ = short_settled(corner, code, second, f"preset_trial2_b{code:02d}")
-        held = dict(second)
-        if second_frequency != first_frequency:
-            share = (run["frequency"] - second_frequency) / (second_frequency - first_frequency)
-            for node in HELD_RETURNS:
-                held[node] += share * (second[node] - first[node])
-        run["preset"] = held
+            held[node] += share * (second[node] - first[node])
+    run["preset"] = held
+    return run
+
+
+def presets_between(settled):
+    """Held nodes for every band, interpolated in band code between the settled bands' presets."""
     codes = sorted(settled)
-    presets = {}
-    for code in range(32):
-        presets[code] = {node: float(np.interp(code, codes, [settled[known]["preset"][node] for known in codes]))
-                         for node in HELD_NODES}
-    return presets, settled
+    return {code: {node: float(np.interp(code, codes, [settled[known]["preset"][node] for known in codes]))
+                   for node in HELD_NODES}
+            for code in range(32)}
 
 
 def core_frequency(corner, code, vctrl, filt):

@@ -1,11 +1,10 @@
 import os
 import re
-import resource
 import sys
 
 import numpy as np
 
-from benches import spice, steps
+from benches import pool, spice, steps
 from measure import edges, waveform
 
 # each band deck runs at the fast end, then steps vctrl to the slow end
@@ -82,11 +81,10 @@ def divider_control(vdd):
     return "\n".join(lines)
 
 
-# the band decks carry the counter's first eight stages. Window counts stay under 32, so no
-# stage above x4 ever toggles, and x8 on would be clocked at ck90/256 or slower. x5 to x7 stay
-# so that every counting stage drives its real load. The cut is taken from the IP's netlist at
+# the band decks carry the counter's first six stages. Window counts stay under 32, so no stage
+# above x4 ever toggles, and x5 stays as the load of x4. The cut is taken from the IP's netlist at
 # run time and renamed, because every deck includes the whole counter as well.
-COUNTED_BITS = 8
+COUNTED_BITS = 6
 STAGES = [f"x{stage}" for stage in range(12)]
 WIRES = [f"xwc{wire}" for wire in range(11)]
 CUT = set(STAGES[COUNTED_BITS:]) | set(WIRES[COUNTED_BITS - 1:])
@@ -119,7 +117,7 @@ def _instance(group):
 
 
 def short_counter(text, name=SHORT_COUNTER):
-    """The ripple subcircuit of text without stages x8 to x11 and wires xwc7 to xwc10, renamed.
+    """The ripple subcircuit of text without the stages above x5 and their wires, renamed.
 
     Returns the subcircuit and the indices of the ports it keeps. A port that
     only the cut stages use is left off.
@@ -216,31 +214,47 @@ def read_count(table, at, vdd):
     return count
 
 
-# div16 in reset leaves nodes that gmin alone holds, and with the tail gate preset the operating
-# point then fails in some bands. A 1 Tohm shunt on every node and a gmin of 10 pS hold them, and
-# where KLU still finds the matrix singular the deck runs again with the default solver; either
-# moves the frequency by under 0.02 MHz.
+# Which solver setting finds a deck's operating point differs from deck to deck. div16 in reset
+# leaves nodes that gmin alone holds, and with the tail gate preset KLU finds the matrix singular in
+# some bands. So every deck tries these in turn. The first is 7 % faster than the shunt alone, and
+# the settings move the frequency by under 0.02 MHz.
 OPTIONS = ".options method=trap klu"
-SHUNTED = OPTIONS + " rshunt=1e12 gmin=1e-11"
-UNFACTORED = ".options method=trap rshunt=1e12 gmin=1e-11"
-OPERATING_POINT_FAILED = re.compile(r"stepping failed|op failed|operating point", re.IGNORECASE)
+SETTINGS = (("KLU with the shunt and gmin", OPTIONS + " rshunt=1e12 gmin=1e-11"),
+            ("KLU with the shunt", OPTIONS + " rshunt=1e12"),
+            ("KLU alone", OPTIONS),
+            ("the default solver", ".options method=trap"))
+NO_OPERATING_POINT = re.compile(r"stepping failed|singular matrix|iteration limit|did not converge", re.IGNORECASE)
 
 
-def shunted(body):
+def solver_setting(body, options):
     if body.count(OPTIONS + "\n") != 1:
-        raise spice.SimulationError("the deck does not hold exactly one options line to add the shunt to")
-    return body.replace(OPTIONS + "\n", SHUNTED + "\n")
+        raise spice.SimulationError("the deck does not hold exactly one options line to replace")
+    return body.replace(OPTIONS + "\n", options + "\n")
 
 
-def run_shunted(corner, name, body):
-    """Runs a shunted deck, once more without KLU if its operating point fails."""
-    try:
-        return spice.run(corner, name, body)
-    except spice.SimulationError as failure:
-        if not OPERATING_POINT_FAILED.search(str(failure)):
-            raise
-        print(f"vco: {name}: {failure}; run again without KLU", file=sys.stderr)
-    return spice.run(corner, name, body.replace(SHUNTED + "\n", UNFACTORED + "\n"))
+def operating_point_failed(failure, log):
+    """Whether a failed run lacked an operating point: no stepping method completed it (ngspice's
+    transient op may still have started the run), or the run stopped before its transient began."""
+    if isinstance(failure, spice.OperatingPointError):
+        return True
+    return "Initial Transient Solution" not in log and bool(NO_OPERATING_POINT.search(log))
+
+
+def run_settings(corner, name, body):
+    """Runs a deck with each solver setting in turn until one finds its operating point."""
+    for number, (label, options) in enumerate(SETTINGS):
+        try:
+            found = spice.run(corner, name, solver_setting(body, options))
+        except spice.SimulationError as failure:
+            with open(os.path.join(corner.folder, name + ".log")) as handle:
+                if not operating_point_failed(failure, handle.read()):
+                    raise
+            print(f"vco: {name}: no operating point with {label} ({failure})", file=sys.stderr)
+            continue
+        if number:
+            print(f"vco: {name}: operating point found with {label}", file=sys.stderr)
+        return found
+    raise spice.SimulationError(f"{name}: no operating point with any of {len(SETTINGS)} solver settings")
 
 
 def band_deck(corner, code, held, counter):
@@ -249,10 +263,9 @@ def band_deck(corner, code, held, counter):
     Returns the frequency at each end and the number of ends with a divider error.
     """
     name = f"band{code:02d}"
-    body = shunted(steps.core_deck(corner, code, VCTRL_SOURCE, f"{LIMIT:.4e}", steps.STEP, held,
-                                   divider_netlist(corner.vdd, counter), divider_control(corner.vdd),
-                                   transient=False))
-    run_shunted(corner, name, body)
+    body = steps.core_deck(corner, code, VCTRL_SOURCE, f"{LIMIT:.4e}", steps.STEP, held,
+                           divider_netlist(corner.vdd, counter), divider_control(corner.vdd), transient=False)
+    run_settings(corner, name, body)
     names = ["tank", "fb", "vctrl"] + [f"count{bit}" for bit in range(COUNTED_BITS)]
     path = os.path.join(corner.folder, name + ".txt")
     os.replace(os.path.join(corner.folder, "dividers.txt"), path)
@@ -281,28 +294,25 @@ def band_deck(corner, code, held, counter):
 def fixed_point(corner, code, vctrl, held, divider=steps.DIVIDER_INPUTS):
     """Tank frequency at a fixed vctrl from a short deck, by default with div2q's inputs as capacitance."""
     name = f"{'kvco' if divider == steps.DIVIDER_INPUTS else 'range'}_b{code:02d}_v{int(round(vctrl * 1000)):03d}"
-    body = shunted(steps.core_deck(corner, code, vctrl, f"{KVCO_STOP:.3e}", steps.STEP, held, divider=divider))
-    run_shunted(corner, name, body)
+    body = steps.core_deck(corner, code, vctrl, f"{KVCO_STOP:.3e}", steps.STEP, held, divider=divider)
+    run_settings(corner, name, body)
     return steps.tank_frequency(corner, name, KVCO_FROM)[0]
 
 
-def local_gains(corner, code, held):
-    """Gain over +-25 mV about each centre; neighbouring centres share their end points."""
-    points = np.round(np.concatenate([KVCO_CENTRES - KVCO_HALF, KVCO_CENTRES[-1:] + KVCO_HALF]), 4)
-    frequency = np.array([fixed_point(corner, code, vctrl, held) for vctrl in points])
-    return (frequency[1:] - frequency[:-1]) / (2 * KVCO_HALF)
+def local_gains(points, frequency):
+    """Gain over +-25 mV about each centre from the frequencies at the points between the centres."""
+    return np.diff(np.asarray(frequency, dtype=float)) / np.diff(np.asarray(points, dtype=float))
 
 
-def check_presets(corner, settled, presets):
-    """Short decks at the settled bands, started from the presets, against the settled frequency."""
-    for code, run in sorted(settled.items()):
-        short, _ = steps.short_settled(corner, code, presets[code], f"preset_b{code:02d}")
-        offset = short - run["frequency"]
-        print(f"vco: band {code} preset check, short deck {short / 1e9:.5f} GHz, settled run "
-              f"{run['frequency'] / 1e9:.5f} GHz, {offset / 1e6:+.2f} MHz", file=sys.stderr)
-        if abs(offset) > PRESET_TOLERANCE_HZ:
-            raise spice.SimulationError(f"band {code}: the preset misses the settled frequency by "
-                                        f"{offset / 1e6:.2f} MHz")
+def gain_points():
+    return np.round(np.concatenate([KVCO_CENTRES - KVCO_HALF, KVCO_CENTRES[-1:] + KVCO_HALF]), 4)
+
+
+def settled_end(corner, code):
+    """A settled band's run and preset, and the frequency of a short deck started from that preset."""
+    run = steps.settled_preset(corner, code)
+    run["check"], _ = steps.short_settled(corner, code, run["preset"], f"preset_b{code:02d}")
+    return run
 
 
 def overlaps(low, high):
@@ -318,23 +328,50 @@ def overlaps(low, high):
 
 def main(mode):
     corner = spice.Corner()
-    presets, settled = steps.band_presets(corner)
+    spent = {}
+    ends = pool.run([(pool.timed, (settled_end, pool.folder(corner, f"presets_b{code:02d}"), code))
+                     for code in steps.SETTLED_BANDS])
+    settled = {code: run for code, (run, _) in zip(steps.SETTLED_BANDS, ends)}
+    spent["settling runs and presets"] = sum(seconds for _, seconds in ends)
     for code, run in sorted(settled.items()):
         print(f"vco: band {code} settled, " + ", ".join(f"{node} {value:.4f} V" for node, value in run["held"].items())
               + f", vtail {run['vtail']:.4f} V, amplitude {run['late']:.4f} V, {run['frequency'] / 1e9:.5f} GHz; preset "
               + ", ".join(f"{node} {value:.4f} V" for node, value in run["preset"].items()), file=sys.stderr)
-    check_presets(corner, settled, presets)
+    for code, run in sorted(settled.items()):
+        offset = run["check"] - run["frequency"]
+        print(f"vco: band {code} preset check, short deck {run['check'] / 1e9:.5f} GHz, settled run "
+              f"{run['frequency'] / 1e9:.5f} GHz, {offset / 1e6:+.2f} MHz", file=sys.stderr)
+        if abs(offset) > PRESET_TOLERANCE_HZ:
+            raise spice.SimulationError(f"band {code}: the preset misses the settled frequency by "
+                                        f"{offset / 1e6:.2f} MHz")
+    presets = steps.presets_between(settled)
 
     # the range alone, from short decks with div2q, for the crossings
+    if mode == "range":
+        tasks = [(fixed_point, (pool.folder(corner, f"range_b{code:02d}_v{int(vctrl * 1000):03d}"), code, vctrl,
+                                presets[code], steps.DIVIDER))
+                 for code in range(32) for vctrl in (0.3, 0.9)]
+        kinds = ["range decks"] * len(tasks)
+    else:
+        counter = write_short_counter(corner)
+        tasks = [(band_deck, (pool.folder(corner, f"band{code:02d}"), code, presets[code], counter))
+                 for code in range(32)]
+        tasks += [(fixed_point, (pool.folder(corner, f"kvco_b{code:02d}_v{int(round(vctrl * 1000)):03d}"), code, vctrl,
+                                 presets[code]))
+                  for code in KVCO_BANDS for vctrl in gain_points()]
+        kinds = ["band decks"] * 32 + ["gain decks"] * (len(tasks) - 32)
+    timed = pool.run([(pool.timed, (function, *arguments)) for function, arguments in tasks])
+    results = [result for result, _ in timed]
+    for kind, (_, seconds) in zip(kinds, timed):
+        spent[kind] = spent.get(kind, 0.0) + seconds
+
     low, high, failed = {}, {}, 0
-    counter = write_short_counter(corner) if mode != "range" else None
     for code in range(32):
         if mode == "range":
-            low[code], high[code] = (fixed_point(corner, code, vctrl, presets[code], steps.DIVIDER)
-                                     for vctrl in (0.3, 0.9))
+            low[code], high[code] = results[2 * code:2 * code + 2]
             print(f"vco: band {code:2d} {low[code] / 1e9:.4f} to {high[code] / 1e9:.4f} GHz", file=sys.stderr)
         else:
-            frequency, errors = band_deck(corner, code, presets[code], counter)
+            frequency, errors = results[code]
             low[code], high[code] = frequency[0.3], frequency[0.9]
             failed += errors
     with open(os.path.join(corner.folder, "tuning.txt"), "w") as handle:
@@ -348,15 +385,18 @@ def main(mode):
     if mode != "range":
         print(f"divider_errors = {failed}")
         # the gain scales with the tank's capacitance to the -3/2, so bands 0 and 31 bound it
-        gains = {code: local_gains(corner, code, presets[code]) for code in KVCO_BANDS}
-        for code, gain in gains.items():
+        points = gain_points()
+        gains = {}
+        for number, code in enumerate(KVCO_BANDS):
+            first = 32 + number * len(points)
+            gains[code] = local_gains(points, np.array(results[first:first + len(points)]))
             print(f"vco: band {code} local gain (MHz/V) at vctrl {KVCO_CENTRES[0]:.2f} to {KVCO_CENTRES[-1]:.2f} V "
-                  f"in 50 mV steps: " + " ".join(f"{value / 1e6:.0f}" for value in gain), file=sys.stderr)
+                  f"in 50 mV steps: " + " ".join(f"{value / 1e6:.0f}" for value in gains[code]), file=sys.stderr)
         every = np.concatenate(list(gains.values()))
         print(f"kvco_min_mhz_v = {every.min() / 1e6:.1f}")
         print(f"kvco_max_mhz_v = {every.max() / 1e6:.1f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"vco: ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)
+    print("vco: CPU of the decks " + ", ".join(f"{kind} {seconds:.0f} s" for kind, seconds in spent.items())
+          + f", total {sum(spent.values()):.0f} s, in {pool.size(len(tasks))} workers", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import time
 import unittest
 
 from benches import spice
@@ -34,8 +35,20 @@ class ReadLog(unittest.TestCase):
 
     def test_source_stepping_failure(self):
         text = RECOVERED.replace("Note: Source stepping completed", "Warning: source stepping failed")
-        with self.assertRaises(spice.SimulationError):
+        with self.assertRaises(spice.OperatingPointError):
             spice.read_log(text)
+
+    def test_transient_op_after_every_stepping_failed(self):
+        text = RECOVERED.replace("Note: Source stepping completed", "Warning: source stepping failed\n"
+                                 "Note: Transient op started\nNote: Transient op finished successfully")
+        with self.assertRaises(spice.OperatingPointError):
+            spice.read_log(text)
+
+    def test_other_failures_are_no_operating_point_error(self):
+        for text in ("Error: no such vector tankp\n", RECOVERED + "doAnalyses: TRAN:  Timestep too small\n"):
+            with self.assertRaises(spice.SimulationError) as caught:
+                spice.read_log(text)
+            self.assertNotIsInstance(caught.exception, spice.OperatingPointError)
 
     def test_failure_after_recovery(self):
         with self.assertRaises(spice.SimulationError):
@@ -44,6 +57,20 @@ class ReadLog(unittest.TestCase):
     def test_failed_measure(self):
         with self.assertRaises(spice.SimulationError):
             spice.read_log("meas tran early max tank from=200n to=210n failed!\n")
+
+
+class Watched(unittest.TestCase):
+    def test_output_and_exit_code(self):
+        output, code = spice.watched(["sh", "-c", "echo 'fmax = 8.5e9'; exit 3"], "/tmp", {})
+        self.assertEqual((output, code), ("fmax = 8.5e9\n", 3))
+
+    def test_stopped_when_the_last_stepping_fails(self):
+        started = time.monotonic()
+        output, code = spice.watched(["sh", "-c", "echo 'Warning: source stepping failed'; sleep 30; echo late"],
+                                     "/tmp", {})
+        self.assertLess(time.monotonic() - started, 10)
+        self.assertIsNone(code)
+        self.assertEqual(output, "Warning: source stepping failed\n")
 
 
 if __name__ == "__main__":

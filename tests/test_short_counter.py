@@ -23,11 +23,12 @@ class ShortCounter(unittest.TestCase):
         text = known()
         short, keep = vco.short_counter(text)
         before, after = instances(text.split(".subckt ripple")[1]), instances(short)
-        self.assertEqual(set(before) - set(after), {"x8", "x9", "x10", "x11", "xwc7", "xwc8", "xwc9", "xwc10"})
+        self.assertEqual(set(before) - set(after), {"x6", "x7", "x8", "x9", "x10", "x11",
+                                                    "xwc5", "xwc6", "xwc7", "xwc8", "xwc9", "xwc10"})
         self.assertEqual(set(after) - set(before), set())
         self.assertEqual(short.splitlines()[0], ".subckt ripple_short vdd vss clk gate clr "
-                         + " ".join(f"count{bit}" for bit in range(7, -1, -1)))
-        self.assertEqual(keep, [0, 1, 2, 3, 4] + list(range(9, 17)))
+                         + " ".join(f"count{bit}" for bit in range(5, -1, -1)))
+        self.assertEqual(keep, [0, 1, 2, 3, 4] + list(range(11, 17)))
         self.assertIn("xmnb clkb clk vss vss sg13_lv_nmos\n+ w=1.3u l=0.13u ng=1\n", short)
         self.assertTrue(short.rstrip().endswith(".ends"))
         self.assertNotIn("r1 a b 1k", short)
@@ -56,8 +57,8 @@ class ShortCounter(unittest.TestCase):
         with open(os.path.join(spice.ROOT, "circuits", "ripple.spice")) as handle:
             text = handle.read()
         short, keep = vco.short_counter(text)
-        self.assertEqual(keep, [0, 1, 2, 3, 4] + list(range(9, 17)))
-        self.assertEqual(len(instances(short)) + 8, len(instances(text)))
+        self.assertEqual(keep, [0, 1, 2, 3, 4] + list(range(11, 17)))
+        self.assertEqual(len(instances(short)) + 12, len(instances(text)))
 
 
 class ReadCount(unittest.TestCase):

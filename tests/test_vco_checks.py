@@ -1,3 +1,5 @@
+import os
+import tempfile
 import unittest
 
 import numpy as np
@@ -78,49 +80,130 @@ class WindowError(unittest.TestCase):
         self.assertEqual(vco.read_count(table, 5e-9, 1.2), 10)
 
 
-class Shunted(unittest.TestCase):
-    def test_one_options_line_gains_the_shunt(self):
+OPERATING_POINT_LOST = """Warning: singular matrix:  check node xdiv16.x1.n1
+Warning: Dynamic gmin stepping failed
+Warning: source stepping failed
+doAnalyses: TRAN:  Timestep too small; initial timepoint
+"""
+RAN = """Initial Transient Solution
+--------------------------
+tankp 0.66
+Error: no such vector tankp
+"""
+
+
+class SolverSetting(unittest.TestCase):
+    def test_options_line_replaced(self):
         body = "title\n.options method=trap klu\nr1 a 0 1k\n"
-        self.assertEqual(vco.shunted(body), "title\n.options method=trap klu rshunt=1e12 gmin=1e-11\nr1 a 0 1k\n")
+        self.assertEqual(vco.solver_setting(body, ".options method=trap"), "title\n.options method=trap\nr1 a 0 1k\n")
 
     def test_missing_or_doubled_options_line_fails(self):
-        with self.assertRaises(vco.spice.SimulationError):
-            vco.shunted("title\nr1 a 0 1k\n")
-        with self.assertRaises(vco.spice.SimulationError):
-            vco.shunted(".options method=trap klu\n.options method=trap klu\n")
+        for body in ("title\nr1 a 0 1k\n", ".options method=trap klu\n.options method=trap klu\n"):
+            with self.assertRaises(vco.spice.SimulationError):
+                vco.solver_setting(body, ".options method=trap")
 
 
-class RunShunted(unittest.TestCase):
-    def test_operating_point_failure_runs_again_without_klu(self):
+TRANSIENT_OP = """Warning: Dynamic gmin stepping failed
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+Initial Transient Solution
+--------------------------
+tankp 0.66
+"""
+
+
+class OperatingPointFailed(unittest.TestCase):
+    def failure(self, log):
+        try:
+            vco.spice.read_log(log)
+        except vco.spice.SimulationError as failure:
+            return failure
+        return vco.spice.SimulationError("ngspice exited with 1")
+
+    def test_failure_before_the_transient(self):
+        self.assertTrue(vco.operating_point_failed(self.failure(OPERATING_POINT_LOST), OPERATING_POINT_LOST))
+
+    def test_stepping_failed_and_transient_op_used(self):
+        failure = self.failure(TRANSIENT_OP)
+        self.assertIsInstance(failure, vco.spice.OperatingPointError)
+        self.assertTrue(vco.operating_point_failed(failure, TRANSIENT_OP))
+
+    def test_failure_after_the_transient_began(self):
+        self.assertFalse(vco.operating_point_failed(self.failure(RAN), RAN))
+
+    def test_other_failure_before_the_transient(self):
+        for log in ("Error: unknown subckt: xdiv16 div16\n", ""):
+            self.assertFalse(vco.operating_point_failed(self.failure(log), log))
+
+
+class Corner:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+class RunSettings(unittest.TestCase):
+    def run_with(self, logs):
+        """Runs a deck through run_settings with a stand-in for ngspice that writes logs in turn."""
         bodies = []
 
         def run(corner, name, body):
             bodies.append(body)
-            if len(bodies) == 1:
-                raise vco.spice.SimulationError("Warning: source stepping failed")
-            return {}
+            log = logs[len(bodies) - 1]
+            with open(os.path.join(corner.folder, name + ".log"), "w") as handle:
+                handle.write(log)
+            if log != "fine":
+                vco.spice.read_log(log)
+                raise vco.spice.SimulationError(f"{name}: failed")
+            return {"fine": 1.0}
 
         original = vco.spice.run
         vco.spice.run = run
         try:
-            vco.run_shunted(None, "band02", vco.shunted("title\n.options method=trap klu\n"))
+            with tempfile.TemporaryDirectory() as folder:
+                found = vco.run_settings(Corner(folder), "band05", "title\n.options method=trap klu\n")
         finally:
             vco.spice.run = original
+        return found, bodies
+
+    def test_settings_tried_in_turn(self):
+        found, bodies = self.run_with([OPERATING_POINT_LOST] * 3 + ["fine"])
+        self.assertEqual(found, {"fine": 1.0})
+        options = [body.splitlines()[1] for body in bodies]
+        self.assertEqual(options, [".options method=trap klu rshunt=1e12 gmin=1e-11", ".options method=trap klu rshunt=1e12",
+                                   ".options method=trap klu", ".options method=trap"])
+
+    def test_first_setting_that_converges_is_kept(self):
+        found, bodies = self.run_with([OPERATING_POINT_LOST, "fine"])
         self.assertEqual(len(bodies), 2)
-        self.assertIn(" klu ", bodies[0])
-        self.assertNotIn("klu", bodies[1])
+        self.assertEqual(bodies[1].splitlines()[1], ".options method=trap klu rshunt=1e12")
+
+    def test_every_setting_failing_fails(self):
+        with self.assertRaises(vco.spice.SimulationError):
+            self.run_with([OPERATING_POINT_LOST] * 4)
+
+    def test_transient_op_tries_the_next_setting(self):
+        found, bodies = self.run_with([TRANSIENT_OP, TRANSIENT_OP, "fine"])
+        self.assertEqual(len(bodies), 3)
 
     def test_other_failures_stand(self):
-        def run(corner, name, body):
-            raise vco.spice.SimulationError("Error: no such vector tankp")
+        with self.assertRaises(vco.spice.SimulationError):
+            self.run_with([RAN, "fine"])
 
-        original = vco.spice.run
-        vco.spice.run = run
-        try:
-            with self.assertRaises(vco.spice.SimulationError):
-                vco.run_shunted(None, "band02", vco.shunted("title\n.options method=trap klu\n"))
-        finally:
-            vco.spice.run = original
+
+class LocalGains(unittest.TestCase):
+    def test_known_gains_in_both_orders(self):
+        points = vco.gain_points()
+        self.assertEqual(len(points), len(vco.KVCO_CENTRES) + 1)
+        self.assertAlmostEqual(points[1] - points[0], 2 * vco.KVCO_HALF)
+        frequency = 8e9 + 140e6 * points
+        np.testing.assert_allclose(vco.local_gains(points, frequency), 140e6)
+        # a steeper top half shows in the centres above 0.6 V alone
+        frequency = 8e9 + 140e6 * points + 140e6 * np.clip(points - 0.6, 0, None)
+        gains = vco.local_gains(points, frequency)
+        np.testing.assert_allclose(gains[vco.KVCO_CENTRES < 0.6], 140e6)
+        np.testing.assert_allclose(gains[vco.KVCO_CENTRES > 0.6], 280e6)
+        np.testing.assert_allclose(vco.local_gains(points, frequency[::-1]), -gains[::-1])
 
 
 class Overlaps(unittest.TestCase):
