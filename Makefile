@@ -23,8 +23,12 @@ test: setup unit signoff pending
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
+# Every bench and corner starts at once, since each bench shares the cores out to its own decks;
+# with one run a core, signoff would hold two loop corners back until other benches end.
+JOBS ?= 24
+
 signoff:
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 pending:
 	@echo "pending (signoff/pending):"
