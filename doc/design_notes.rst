@@ -765,7 +765,136 @@ Operating point lost in band decks
    failing decks, moved the band frequency by under 0.02 MHz. In the
    clean-clone run of c422b37 band 5 at fast then failed with the 10 pS gmin
    and again without KLU, although it converges with KLU alone or with the
-   shunt alone. Which setting converges differs from deck to deck, so the
-   bench must try several in turn (KLU with the shunt, KLU alone, KLU with
-   shunt and gmin, the default solver); that change is not in the product
-   yet, and the range rows stay open at fast.
+   shunt alone. Which setting converges differs from deck to deck, so each
+   deck now tries four in turn (the entry "Operating point at fast" below).
+
+
+Sign-off time
+-------------
+
+The clean-clone run of commit bba15e7 took 125 minutes against CI's stop at
+120, most of it in the vco bench (75 to 81 minutes a corner) and in the
+planted pump fault, which ran the whole model bench twice. The entries below
+are the changes that brought the run inside its time, and the ones measured
+and not taken. Their figures come from signoff sim runs of single benches,
+outside CI, on a machine that ran other simulations beside them, except
+where an entry names the whole run. doc/bench_times.rst gives each bench's
+time in the whole run.
+
+Decks one after another
+   Every bench ran its decks in turn, so the wall time of a bench was its CPU
+   time. The vco bench runs its 32 band decks and 24 gain decks, the two
+   settled band ends, the model bench's cold start, pump and tuning decks,
+   the pump's vctrl points and the loop bench's transistor run, settling run
+   and zero-charge decks in a pool of worker processes (benches/pool.py), each
+   deck in a run folder of its own with one ngspice thread. The pool takes a
+   third of the cores, rounded up, since signoff runs a bench's three corners
+   side by side, so on two cores it runs one deck at a time. The vco bench at
+   tt took 38 minutes of wall in two workers for 69 CPU minutes. With the
+   third rounded up, the vco bench has three workers on eight cores, which
+   keeps the cores busy once the shorter benches have ended.
+
+Loop corners held back by signoff
+   signoff runs one bench corner a core, so on eight cores the eleven runs
+   started as eight, and the loop bench at slow and fast waited for the
+   first of them to end (seen with stand-in benches that record their start).
+   With the pools a loop corner that starts late ends last. make signoff runs
+   signoff with -j 24, so that every bench and corner starts at once and the
+   machine shares the cores out.
+
+Operating point at fast
+   In the first pooled run at fast, 8 of 32 band decks lost their operating
+   point with the shunt alone: gmin and source stepping failed, ngspice went
+   on from its transient op, and the bench refused the run at its end. Short
+   decks of the same presets found an operating point in every band with one
+   of the four settings, but no one setting served all: bands 5, 11 and 21
+   failed with the 10 pS gmin, bands 2, 11, 14, 21, 25, 28, 30 and 31 with
+   the shunt alone, and 11 and 21 converged with KLU alone. Each deck now tries KLU with the shunt and gmin, KLU with the
+   shunt, KLU alone and the default solver in turn, and logs each try. The
+   first is the setting every earlier figure came from, and it runs the band
+   deck 7 % faster than the shunt alone (85 against 91 CPU seconds, band 16
+   at tt). A run whose source stepping fails is stopped there, because
+   ngspice would otherwise simulate the whole deck from its transient op,
+   about 100 CPU seconds, before the bench refused it.
+
+Pump fault on the whole model bench
+   The planted pump fault ran the whole model bench at tt, 650 ns of cold
+   start included, once on a clean copy and once on the patched one, 22
+   minutes each. It now runs the model bench's dynamics alone at tt
+   (benches/model.py dynamics): the filter, held nodes from a 40 ns core run
+   with the tail-gate resistor shorted, the tuning of the bands used and the
+   pulsed pump. signoff sim judges it against the specification's dynamics
+   rows through tests/faults/dynamics.toml, whose corner and rows a unit test
+   holds equal to the locked ones. On a clean copy a signoff sim run of it
+   took 2.2 minutes of wall and 6 CPU minutes in four workers and gave
+   5.29 MHz at most, and on the patched copy 8.10 MHz (bandwidth_high
+   missed, exit 1).
+
+First feedback edge placed by a short run
+   The loop bench reran its 45 ns transistor run whenever the first feedback
+   edge slipped a div2q period from the gain run's prediction, which it did at
+   tt (+249.5 ps), about 11 CPU minutes. The bench now runs the same deck,
+   without a reference edge, to 1 ns past the predicted edge, places the
+   reference from it, and runs the ten cycles once. lock_error_ps is the same
+   at tt (6.987 ps) and step_agreement_pct moved from 11.13 to 11.15 %,
+   because the reference now follows the slip of the short run.
+
+Cold start past the switch opening
+   The model bench's cold start ran 650 ns at every corner, although the
+   tail-gate switch opens 407, 516 and 321 ns after enable (tt, slow, fast)
+   and the frequency step of the opening peaks 25 ns later. A run of the same
+   deck with the oscillator kept off (3 CPU seconds) finds the opening, and
+   the cold start ends 100 ns after it. Pausing the transient at the opening
+   instead changed the numerical history of the run and moved single
+   frequency points by up to 0.5 MHz, which took the switch step from -1.34
+   to -1.83 MHz at tt, so that was not kept. The held nodes that the tuning
+   and standby decks start from now come from the end of the shorter run,
+   0.2 mV from before, which moved the bands' tables by up to 0.8 MHz. At tt
+   the model rows moved by 0.25 % at most, at slow they agree with the run
+   of c422b37 to its printed digits, and at fast cold_start
+   went from 2.641 to 2.940 us at 248 MHz (relock 0.533 to 0.529 us): the
+   lock there now takes one more count window (0.26 us), so this figure
+   moves in whole windows with small changes of the tables.
+
+Settling runs that end once settled
+   The vco bench's two settling runs ran 300 ns each, about 8 CPU minutes,
+   although the amplitude at tt has settled by 160 to 200 ns. Each run now
+   ends at 200 or 250 ns when the tank's peak has moved less than 0.5 % over
+   the last 40 ns there, the test the bench already made at the end of the
+   run, and runs to 300 ns otherwise. At slow both band ends stopped at
+   250 ns.
+
+Coarser time step in the band decks
+   A largest step of 5 or 10 ps in place of 2.5 ps left the band deck's CPU
+   time the same (104, 104 and 111 CPU seconds, band 16 at tt), because the
+   truncation error holds the step near 2.2 ps, and it moved the frequency by
+   8.7 MHz. A looser truncation or relative tolerance (trtol 14 or 20, reltol
+   2e-3) saved 10 to 15 % and moved the frequency by 1.7 to 2.3 MHz. Every
+   window count and feedback period was unchanged in these decks, but the
+   band decks also give the range, so none of these was taken.
+
+Range from core decks
+   Short decks of the oscillator with div2q as its load, at a fixed vctrl,
+   would give the range without div16 and the counter. At band 16 and tt a
+   3.7 ns deck read 16 and 6 MHz below the band deck's figures at 0.3 and
+   0.9 V, from the start transient, and a 9 ns deck (49 CPU seconds for both ends) agreed
+   within 0.2 MHz at 0.9 V but read 9.7 MHz low at 0.3 V. Range from 9 ns
+   decks would add about 26 CPU minutes a corner to the band decks, which
+   must run anyway for the divider check, so the range still comes from the
+   band decks. The band deck measures the slow end 3 ns after vctrl steps
+   down, and which of the two decks has settled at 0.3 V was not run down
+   here. That end sets range_low and the overlap, both far inside their
+   limits.
+
+Counter cut to six stages
+   The band decks carried the counter's first eight stages. Window counts
+   stay under 32, so stages x5 to x7 never toggle, and only x5 is needed as
+   the load of x4. With six stages every window count and frequency was
+   unchanged to the printed digit, and a band deck took 81 against 89 CPU
+   seconds (two decks run side by side).
+
+CPU time follows the machine's load
+   The same band deck took 63 to 100 CPU seconds depending on how many other
+   simulations ran beside it, so the CPU figures in this section and in the
+   bench times are of the load they name. The whole run keeps the machine
+   full, and its figures are the ones to budget with.

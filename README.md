@@ -125,10 +125,17 @@ Two commands do all the set-up on a fresh machine of this kind:
     make loop    # the main job: the loop bench at tt, and the lock-transient and phase-error plots
     make test    # the unit tests and the whole sign-off, then the pending list
 
-`make loop` takes about 17 minutes on one core (see doc/bench_times.rst for the loop
-bench's CPU time at each corner). Both commands install the Python packages in
-`requirements.txt` first (numpy, scipy, matplotlib and cocotb). `.ci/run` also installs the
-Debian packages it uses and then calls `make test`.
+`make loop` takes about 25 minutes on a machine of three cores or more, and about 27 CPU
+minutes. `make test` takes about WHOLE_RUN minutes on eight cores (doc/bench_times.rst gives
+each bench's share). Both commands install the Python packages in `requirements.txt` first
+(numpy, scipy, matplotlib and cocotb). `.ci/run` also installs the Debian packages it uses
+and then calls `make test`.
+
+Each bench runs its independent decks (the vco bench's bands, the pump's vctrl points, the
+model bench's tuning and start-up decks, the loop bench's two runs) in worker processes,
+each deck in a run folder of its own with one ngspice thread. A bench takes a third of the
+machine's cores, rounded up, since signoff runs its three corners side by side, and
+`make signoff` has signoff start every bench and corner at once.
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges
 every row against the specification's limits. Only a run whose last line is SIGNOFF PASS is
@@ -160,6 +167,6 @@ at tt) with Icp·R1 of 3.7 V, and the filter is R1 20.2 kΩ, C1 20.4 pF and C2 0
 | crossings/ | the configuration of the corner crossings, run outside CI by `make crossings` |
 | checks/ | the configuration of the ripple check, run outside CI by `make ripple-check` |
 | measure/ | edge, frequency, phase-error and power measurements used by the benches |
-| tests/ | unit tests of the measurements and the model; tests/cases holds the inputs the project wrote (the logic bench's tables are written by cosim/tables.py), tests/faults the planted faults |
+| tests/ | unit tests of the measurements and the model; tests/cases holds the inputs the project wrote (the logic bench's tables are written by cosim/tables.py), tests/faults the planted faults and the configuration that the pump fault's command runs |
 | signoff/ | the configuration, the locked limits (a copy, never edited here) and the pending list |
 | doc/ | design review, design notes, records of runs, plots |
