@@ -17,7 +17,9 @@ with the detector enabled by cp_en. The second is that of commit 3030649,
 with the detector released with div16 and the lock voltage from short
 decks. The third, of commit 06586be, finds the lock voltage on the whole
 PLL. The fourth, of commit 0d01752, changes only how decks round their
-stop time and gave the same figures, which the README's table gives. A signoff sim run is a single bench at one corner, outside CI.
+stop time and gave the same figures. The README's table gives the whole run
+of commit 7cfb7ee, the first with every bench complete at every corner. A
+signoff sim run is a single bench at one corner, outside CI.
 
 Loop bench and measurements
 ---------------------------
@@ -790,9 +792,11 @@ Decks one after another
    deck in a run folder of its own with one ngspice thread. The pool takes a
    third of the cores, rounded up, since signoff runs a bench's three corners
    side by side, so on two cores it runs one deck at a time. The vco bench at
-   tt took 38 minutes of wall in two workers for 69 CPU minutes. With the
-   third rounded up, the vco bench has three workers on eight cores, which
-   keeps the cores busy once the shorter benches have ended.
+   tt took 38 minutes of wall in two workers for 69 CPU minutes in a signoff
+   sim run. With the third rounded up, the vco bench has three workers on
+   eight cores, which keeps the cores busy once the shorter benches have
+   ended; in the whole run of 7cfb7ee it took 39.0 to 41.5 minutes of wall
+   for 57.0 to 61.8 CPU minutes a corner.
 
 Loop corners held back by signoff
    signoff runs one bench corner a core, so on eight cores the eleven runs
@@ -862,7 +866,12 @@ Settling runs that end once settled
    ends at 200 or 250 ns when the tank's peak has moved less than 0.5 % over
    the last 40 ns there, the test the bench already made at the end of the
    run, and runs to 300 ns otherwise. At slow both band ends stopped at
-   250 ns.
+   250 ns. The presets are trimmed to the frequency at the earlier end, which
+   moved band 0's fast end at tt by 0.8 MHz (range_high 8.5919 to
+   8.5927 GHz, least overlap 107.21 to 107.07 %, whole run of 7cfb7ee against
+   a signoff sim run of bba15e7). At slow the range figures agree with the
+   run of c422b37 to its printed digits, and its divider errors went from 32
+   to 31, each of them now a first window that reads low.
 
 Coarser time step in the band decks
    A largest step of 5 or 10 ps in place of 2.5 ps left the band deck's CPU

@@ -248,10 +248,11 @@ README's results.
        run, the power bench without search or alignment, KLU in whole-PLL
        transients, and a CPU budget for each bench.
      - .ci/run prints the CPU time of the whole run and the bench times
-       record gives each bench's share. Power is inside its budget and the
-       loop bench near it; the vco bench (51.6 and 52.9 CPU minutes at fast
-       and tt) and the model bench are not, and the whole run of 3e409e5
-       took 191.1 CPU minutes; listed as cpu_budget.
+       record gives each bench's wall and CPU time. Each bench runs its
+       independent decks in worker processes and signoff starts every bench
+       and corner at once, so the whole run of 7cfb7ee took 45.9 minutes of
+       wall on eight cores, under the 60 allowed. It took 333.9 CPU minutes,
+       the vco bench 57 to 62 a corner against 13; listed as cpu_budget.
    * - S6
      - The tank's capacitance was largely the cross-coupled pairs' own, so
        the frequency followed device process, amplitude and temperature, and

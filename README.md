@@ -27,14 +27,14 @@ and standby. The C bring-up code is still to come.
 ## Results
 
 The table is written by `doc/results.py` from the last whole `signoff run
-signoff/overquadclock.toml` (the clean-clone CI run of commit 3e409e5 on 2026-12-21). Each figure says where it comes from: the
+signoff/overquadclock.toml` (the clean-clone CI run of commit 7cfb7ee on 2026-12-21). Each figure says where it comes from: the
 schematic (transistors and the kit's passives, with estimated wire loads), or the loop
 model, whose block parameters the model bench simulates at the same corner. Nothing is
 drawn or extracted yet. Rows that are not met at every corner stand in `signoff/pending`
 with their reasons, and the pending list also names the parts still to be built.
 
 The lock rows come from two runs at each corner, because the whole PLL on transistors
-takes about 90 minutes a corner for a 600 ns settling run here (see doc/bench_times.rst).
+takes about two hours a corner for a 600 ns settling run here (see doc/bench_times.rst).
 Both start from one lock state found on the whole PLL at that corner: the band that the
 search picks for 250 MHz with vctrl at vdd/2, and that band's lock voltage and local gain
 from two short whole-PLL runs, with a 100 ps phase step. The settling run (400 ns) has a
@@ -51,32 +51,32 @@ lock state and step for the model_agreement row.
 <!-- results: written by doc/results.py from the last signoff run; do not edit by hand -->
 | row | limit | figure | status | source | run |
 |---|---|---|---|---|---|
-| cold_start | at most 4 us | 2.7708 us at tt (of tt) | pending: met at tt (2.771 us, model) in the whole run of 3e409e5; at slow the model bench stops because the first-cut amplitude loop still moves the frequency 13.7 MHz in the last 44 ns of its 300 ns cold start, past the sequencer's 312 ns wait, and at fast because its restart from the standby presets still moves 4.9 MHz in the last 10 ns of 60 ns; the tail-gate filter that settles within 0.32 us is not in the product yet; attempt 1 | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| relock | at most 1 us | 0.3648 us at tt (of tt) | pending: met at tt (0.365 us, model) in the whole run of 3e409e5; no figure at slow and fast, where the model bench stops on the amplitude loop's settling as for cold_start; attempt 1 | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| range_low | at most 7.8 GHz | 7.5498 GHz at fast (of fast, tt) | pending: met at tt (7.359 GHz) and fast (7.550 GHz) in the whole run of 3e409e5; at slow the vco bench stops at its band presets: the first-cut amplitude loop runs at the end of its range in band 31 (held node 31 mV below its return, vtail 0.626 V), and the short-deck preset misses the settled frequency by 25.6 MHz against the bench's 5 MHz check; attempt 2 | transistors, schematic | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| range_high | at least 8.2 GHz | 8.5956 GHz at tt (of fast, tt) | pending: met at tt (8.596 GHz) and fast (8.733 GHz) in the whole run of 3e409e5; at slow the vco bench stops at band 31's preset, as for range_low; attempt 2 | transistors, schematic | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| band_overlap | at least 20 % | 122.15 % at tt (of fast, tt) | pending: met at tt (122.2 %) and fast (155.0 %) in the whole run of 3e409e5; at slow the vco bench stops at band 31's preset, as for range_low; attempt 2 | transistors, schematic | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| divide_all_bands | at most 0 | 2 at tt (of fast, tt) | pending: all 64 pairs are checked now; in the whole run of 3e409e5 2 errors at tt (window counts of 13 for 11.79 quadrature cycles in band 18 at 0.9 V and 10 for 8.94 in band 28 at 0.3 V) and 1 at fast (14 for 12.91 in band 3 at 0.9 V), each a count one too many where a gate edge meets a clock edge in the ripple counter's retimed window; the feedback periods were all right; slow stops at the band presets; attempt 2 | transistors, schematic | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| bandwidth_low | at least 3 MHz | 6.2045 MHz at tt (of tt) | pending: met at tt (6.20 MHz, model) in the whole run of 3e409e5; no figure at slow and fast, where the model bench stops on the amplitude loop's settling; attempt 1 | model, its block parameters from schematic decks at the corner | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| bandwidth_high | at most 7 MHz | 8.184 MHz at tt (of tt) | pending: missed at tt in the whole run of 3e409e5: 8.18 MHz at 256.25 MHz (band 7, local Kvco 182.6 MHz/V at 0.651 V, pulsed pump gain 0.489 fC/ps), because the three-segment varactor's local gain in the fast bands is above 175 MHz/V; no figure at slow and fast; attempt 1 | model, its block parameters from schematic decks at the corner | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| peaking | at most 1.5 dB | 0.8396 dB at tt (of tt) | pending: met at tt (0.84 dB, model) in the whole run of 3e409e5; no figure at slow and fast, where the model bench stops on the amplitude loop's settling; attempt 1 | model, its block parameters from schematic decks at the corner | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| jitter | at most 1.5 ps | not measured | pending: the jitter bench (impulse sensitivity and .noise) is not built yet | none | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| jitter_stretch | at most 1 ps | not measured | not run (stretch) | none | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| ref_spur | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| ref_spur_mismatch | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| quadrature | at most 3 deg | not measured | pending: div2q is not drawn or extracted yet, and the quad bench is not built | none | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| quadrature_corners | at most 3 deg | not measured | pending: the quad bench on div2q is not built yet | none | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| power_analog | at most 34 mW | 13.891 mW at tt (of tt) | pass | transistors, schematic | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| power_logic | at most 1 mW | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| amplitude_spread | at most 10 % | not measured | not run (stretch) | none | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| lock_tt | at most 20 ps | 4.655 ps at tt (of tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| lock | at most 20 ps | 6.654 ps at fast (of fast, slow, tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| model_agreement | at most 20 % | 19.66 % at fast (of fast, slow, tt) | pass | model against ten cycles of the whole PLL on transistors (schematic) | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| logic_bench | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus with the loop model on band tables written for the bench | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| logic_reset | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| logic_setup_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| logic_hold_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
-| logic_route | at most 0 | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 3e409e5, clean clone, 2026-12-21 |
+| cold_start | at most 4 us | 3.2336 us at slow (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| relock | at most 1 us | 0.5292 us at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| range_low | at most 7.8 GHz | 7.5603 GHz at fast (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| range_high | at least 8.2 GHz | 8.4183 GHz at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| band_overlap | at least 20 % | 74.76 % at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| divide_all_bands | at most 0 | 31 at slow (of fast, slow, tt) | pending: in the whole run of 7cfb7ee 3 errors at tt (window counts of 11 for 9.93, 13 for 11.79 and 10 for 8.94 quadrature cycles) and 31 at slow (32 in the run of c422b37), none at fast; each tt error is a count one too many: the counter's first TSPC flop takes a rising gate 15 ps after clkd but misses a falling gate 44 ps before it, so a window just short of a whole number of periods gains one (ripple check, make ripple-check: 3 of 12 windows long at 4.37 GHz, tt). Every slow error is a first window (3.6 to 6.6 ns) reading low, 0 to 11 for 11 to 12.6 cycles, because ck90's converter is not yet running steadily there. A strongarm retiming fixed the three decks at tt and fast but counted 6 to 8 for 10-period windows at slow in the ripple check, so it was not taken; attempt 3 | transistors, schematic | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| bandwidth_low | at least 3 MHz | 3.7091 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| bandwidth_high | at most 7 MHz | 5.4957 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| peaking | at most 1.5 dB | 1.1855 dB at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| jitter | at most 1.5 ps | not measured | pending: the jitter bench (impulse sensitivity and .noise) is not built yet | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| jitter_stretch | at most 1 ps | not measured | not run (stretch) | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| ref_spur | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| ref_spur_mismatch | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| quadrature | at most 3 deg | not measured | pending: div2q is not drawn or extracted yet, and the quad bench is not built | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| quadrature_corners | at most 3 deg | not measured | pending: the quad bench on div2q is not built yet | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| power_analog | at most 34 mW | 13.803 mW at tt (of tt) | pass | transistors, schematic | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| power_logic | at most 1 mW | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| amplitude_spread | at most 10 % | not measured | not run (stretch) | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| lock_tt | at most 20 ps | 6.987 ps at tt (of tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| lock | at most 20 ps | 9.485 ps at slow (of fast, slow, tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| model_agreement | at most 20 % | 12.55 % at fast (of fast, slow, tt) | pass | model against ten cycles of the whole PLL on transistors (schematic) | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| logic_bench | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus with the loop model on band tables written for the bench | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| logic_reset | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| logic_setup_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| logic_hold_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| logic_route | at most 0 | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
 <!-- end of results -->
 
 ## Controller
@@ -126,7 +126,7 @@ Two commands do all the set-up on a fresh machine of this kind:
     make test    # the unit tests and the whole sign-off, then the pending list
 
 `make loop` takes about 25 minutes on a machine of three cores or more, and about 27 CPU
-minutes. `make test` takes about WHOLE_RUN minutes on eight cores (doc/bench_times.rst gives
+minutes. `make test` takes about 46 minutes on eight cores (doc/bench_times.rst gives
 each bench's share). Both commands install the Python packages in `requirements.txt` first
 (numpy, scipy, matplotlib and cocotb). `.ci/run` also installs the Debian packages it uses
 and then calls `make test`.
