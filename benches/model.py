@@ -190,11 +190,11 @@ def log_pump(pump):
                                         for v, g, i in zip(pump.vctrl_v, pump.gain_c_per_s, static)))
 
 
-def log_dynamics(rows, parameters):
+def log_dynamics(rows, parameters=None):
     for row in rows:
-        model_gain = parameters.local_gain(row["band"], row["vctrl"]) if parameters else row["kvco"]
+        model = f" (model {parameters.local_gain(row['band'], row['vctrl']) / 1e6:.1f})" if parameters else ""
         log(f"{row['reference'] / 1e6:.2f} MHz: band {row['band']}, lock at {row['vctrl']:.4f} V, "
-            f"Kvco {row['kvco'] / 1e6:.1f} MHz/V (model {model_gain / 1e6:.1f}), "
+            f"Kvco {row['kvco'] / 1e6:.1f} MHz/V{model}, "
             f"pump {row['pump_gain'] * 1e3:.4f} fC/ps, bandwidth {row['bandwidth'] / 1e6:.3f} MHz, "
             f"peaking {row['peaking']:.3f} dB")
 
@@ -227,7 +227,7 @@ def dynamics(corner):
     pump = Pump(**fields)
     log_pump(pump)
     rows = loop_dynamics(tables, pump, filter_values, used)
-    log_dynamics(rows, None)
+    log_dynamics(rows)
     log_cpu(spent)
     print_dynamics(rows)
 

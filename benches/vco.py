@@ -348,7 +348,7 @@ def main(mode):
 
     # the range alone, from short decks with div2q, for the crossings
     if mode == "range":
-        tasks = [(fixed_point, (pool.folder(corner, f"range_b{code:02d}_v{int(vctrl * 1000):03d}"), code, vctrl,
+        tasks = [(fixed_point, (pool.folder(corner, f"range_b{code:02d}_v{int(round(vctrl * 1000)):03d}"), code, vctrl,
                                 presets[code], steps.DIVIDER))
                  for code in range(32) for vctrl in (0.3, 0.9)]
         kinds = ["range decks"] * len(tasks)

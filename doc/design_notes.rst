@@ -832,7 +832,7 @@ Pump fault on the whole model bench
    holds equal to the locked ones. On a clean copy a signoff sim run of it
    took 2.2 minutes of wall and 6 CPU minutes in four workers and gave
    5.29 MHz at most, and on the patched copy 8.10 MHz (bandwidth_high
-   missed, exit 1).
+   missed, exit 1), both from the model on schematic parameters.
 
 First feedback edge placed by a short run
    The loop bench reran its 45 ns transistor run whenever the first feedback
@@ -854,7 +854,7 @@ Cold start past the switch opening
    to -1.83 MHz at tt, so that was not kept. The held nodes that the tuning
    and standby decks start from now come from the end of the shorter run,
    0.2 mV from before, which moved the bands' tables by up to 0.8 MHz. At tt
-   the model rows moved by 0.25 % at most, at slow they agree with the run
+   the model rows (model on schematic parameters) moved by 0.25 % at most, at slow they agree with the run
    of c422b37 to its printed digits, and at fast cold_start
    went from 2.641 to 2.940 us at 248 MHz (relock 0.533 to 0.529 us): the
    lock there now takes one more count window (0.26 us), so this figure

@@ -125,8 +125,9 @@ Two commands do all the set-up on a fresh machine of this kind:
     make loop    # the main job: the loop bench at tt, and the lock-transient and phase-error plots
     make test    # the unit tests and the whole sign-off, then the pending list
 
-`make loop` takes about 25 minutes on a machine of three cores or more, and about 27 CPU
-minutes. `make test` takes about 46 minutes on eight cores (doc/bench_times.rst gives
+`make loop` took 22 minutes of wall and 27 CPU minutes in a signoff sim run of the loop bench
+at tt during the sign-off time work, on a machine shared with other runs. `make test` took
+46 minutes on eight cores in the whole run of 7cfb7ee (doc/bench_times.rst gives
 each bench's share). Both commands install the Python packages in `requirements.txt` first
 (numpy, scipy, matplotlib and cocotb). `.ci/run` also installs the Debian packages it uses
 and then calls `make test`.
