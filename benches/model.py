@@ -20,6 +20,10 @@ COLD_TOLERANCE_HZ = 0.5 * 2 * max(REFERENCES_HZ) / blocks.WINDOW_CYCLES
 LOCK_TOLERANCE_S = 20e-12
 # span of the loop's response to the frequency step when the tail-gate switch opens
 SWITCH_RESPONSE_S = np.linspace(0.0, 1e-6, 501)
+# pump budgets over vctrl 0.3 to 0.9 V
+OFFSET_BUDGET_S = 5e-12
+STANDBY_BUDGET_V = 5e-3
+STANDBY_TIME_S = 20e-6
 
 
 def log(text):
@@ -190,6 +194,21 @@ def log_pump(pump):
                                         for v, g, i in zip(pump.vctrl_v, pump.gain_c_per_s, static)))
 
 
+def pump_checks(pump, capacitance):
+    """The zero-charge phase and the standby drift on the filter against their budgets."""
+    worst = float(pump.offset_s[np.argmax(np.abs(pump.offset_s))])
+    drift = pump.standby_leak_a * STANDBY_TIME_S / capacitance
+    log(f"zero-charge phase {worst * 1e12:+.2f} ps at worst over {pump.vctrl_v[0]:.2f} to {pump.vctrl_v[-1]:.2f} V, "
+        f"standby drift {drift * 1e3:+.3f} mV in {STANDBY_TIME_S * 1e6:.0f} us")
+    if abs(worst) > OFFSET_BUDGET_S:
+        raise spice.SimulationError(f"the pump's zero-charge phase reaches {worst * 1e12:+.2f} ps, "
+                                    f"outside +-{OFFSET_BUDGET_S * 1e12:.0f} ps")
+    if abs(drift) > STANDBY_BUDGET_V:
+        raise spice.SimulationError(f"standby leakage moves vctrl by {drift * 1e3:+.2f} mV in "
+                                    f"{STANDBY_TIME_S * 1e6:.0f} us, over {STANDBY_BUDGET_V * 1e3:.0f} mV")
+    return worst, drift
+
+
 def log_dynamics(rows, parameters=None):
     for row in rows:
         model = f" (model {parameters.local_gain(row['band'], row['vctrl']) / 1e6:.1f})" if parameters else ""
@@ -260,6 +279,7 @@ def main():
     log_tuning(tables, check)
     pump = Pump(**fields)
     log_pump(pump)
+    pump_checks(pump, c1 + c2)
 
     parameters = Parameters(vdd=vdd, divide=steps.DIVIDE, r1_ohm=r1, c1_f=c1, c2_f=c2, preset_v=preset_v,
                             preset_ohm=preset_ohm, pump=pump, tuning=tables,

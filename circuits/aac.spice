@@ -28,7 +28,10 @@ xhold mid hold filt vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, little charge 
 * c2 returns to the replica output rather than vss, so the held charge is the
 * amplitude error alone and a tank common-mode shift reaches both amplifier
 * inputs at once; a bench that presets filt by .ic must preset ref too
-xc2 filt ref cap_cmim w=25.8u l=25.8u $ 1 pf, dominant pole near 2.4 mhz
+xc2 filt zero cap_cmim w=25.8u l=25.8u $ 1 pf, dominant pole near 1.9 mhz with rrec and rzero
+* the zero keeps the loop damped through the bypass. at slow devices and cold
+* the switch has up to 8 kohm at vtail, which with ctail puts a pole near 5 mhz
+xrzero zero ref vss rppd w=0.5u l=38u b=0 $ 20 kohm, zero near 8 mhz with c2
 
 * reference, a replica follower on the tank common mode raised by iref rref
 xtapp tankp cm vss rppd w=0.5u l=38u b=0 $ 20 kohm, about 1 % of the tank loss

@@ -61,9 +61,21 @@ xnboff nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down only
 xpvb vbc pref vdd vdd sg13_lv_pmos w=16u l=1u ng=2 $ half an up unit, fast enough to charge the cascode gates
 xnvb vbc vbc vss vss sg13_lv_nmos w=2u l=2.4u ng=1 $ sets sink drain near 0.18 V
 xvboff vbc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pull-down only
-xnvp vbp nbias vss vss sg13_lv_nmos w=8u l=1u ng=2 $ half a down unit
+* nbias needs vbp to come down first, so without xnvs the bias stays off
+* after standby.
+xnvp vbp nbias vss vss sg13_lv_nmos w=5.3u l=1u ng=2 $ with xnvs, half a down unit
+xnvs vbp ng vss vss sg13_lv_nmos w=0.5u l=2u ng=1 $ start-up, a small share from the v-i stage
 xpvp vbp vbp vdd vdd sg13_lv_pmos w=8u l=2.4u ng=2 $ sets source drain near vdd - 0.18 V
 xvpoff vbp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ pull-up only
+
+* cascode bias near the vctrl ends
+* At 1.14 V the cascode on vctrl cannot be cut off near either end of the
+* range, so its source rests at vctrl between pulses and swings less than at
+* mid-range when the switch closes. xtrk lifts vbp above about 0.7 V of vctrl
+* and xtrkc lowers vbc below about 0.45 V, which restores that swing and keeps
+* the zero-charge phase flat. Both load vctrl with their gates only.
+xtrk vdd vctrl vbp vss sg13_lv_nmos w=3.5u l=0.5u ng=1 $ follower, sets where vbp starts to rise
+xtrkc vss vctrl vbc vbc sg13_lv_pmos w=240u l=0.13u ng=24 $ follower in its own well, wide for a low knee
 
 * pump, 6 units each side
 * The switches sit between each current source and its cascodes, where they

@@ -24,8 +24,8 @@ xchp tankp gatehp cap_cmim w=8u l=8u $ about 3 times the varactor maximum
 xchn tankn gatehn cap_cmim w=8u l=8u $ about 3 times the varactor maximum
 xvhp vctrl gatehp vctrl vss sg13_lv_nmos w=8u l=0.3u ng=4 rfmode=1 $ longer, so its step sits higher; small, it peaks at fast
 xvhn vctrl gatehn vctrl vss sg13_lv_nmos w=8u l=0.3u ng=4 rfmode=1 $ longer, so its step sits higher; small, it peaks at fast
-xrhp gatehp vdd vss rppd w=0.5u l=9.6u b=0 $ 5 kohm, follows a vctrl step within 1 ns
-xrhn gatehn vdd vss rppd w=0.5u l=9.6u b=0 $ 5 kohm, follows a vctrl step within 1 ns
+xrhp gatehp vhigh vss rppd w=0.5u l=9.6u b=0 $ 5 kohm, follows a vctrl step within 1 ns
+xrhn gatehn vhigh vss rppd w=0.5u l=9.6u b=0 $ 5 kohm, follows a vctrl step within 1 ns
 
 xcmp tankp gatemp cap_cmim w=7u l=7u $ about 3 times the varactor maximum
 xcmn tankn gatemn cap_cmim w=7u l=7u $ about 3 times the varactor maximum
@@ -42,8 +42,18 @@ xrlp gatelp vlow vss rppd w=0.5u l=9.6u b=0 $ 5 kohm
 xrln gateln vlow vss rppd w=0.5u l=9.6u b=0 $ 5 kohm
 
 * segment bias
-xrtop vdd vmid vss rppd w=0.5u l=80.8u b=0 $ 42 kohm, 6 ua through the chain
+xhighen vhigh enb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ 0.5 mv drop at the chain's 6 ua
+xrtop vhigh vmid vss rppd w=0.5u l=80.8u b=0 $ 42 kohm, 6 ua through the chain
 xrmid vmid vlow vss rppd w=0.5u l=80.8u b=0 $ 42 kohm, vmid = 0.79 vdd
 xrbot vlow divfoot vss rppd w=0.5u l=223u b=0 $ 116 kohm, vlow = 0.58 vdd
 xdiven divfoot en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ no divider current with en low
+xenbp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum inverter
+xenbn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum inverter
+
+* standby hold
+* in standby the chain is cut at both ends and these two resistors hold every
+* varactor gate near 0.6 vdd. gates left at vdd tunnel into vctrl through the
+* channel, about 5 na at 0.3 v with fast devices at 105 c
+xholdup vdd vhigh vss rhigh w=0.5u l=249u b=0 $ 0.74 mohm, gates at 0.62 vdd in standby
+xholddn divfoot vss vss rhigh w=0.5u l=338u b=0 $ 1 mohm, 0.6 ua in standby
 .ends vco

@@ -907,3 +907,113 @@ CPU time follows the machine's load
    simulations ran beside it, so the CPU figures in this section and in the
    bench times are of the load they name. The whole run keeps the machine
    full, and its figures are the ones to budget with.
+
+
+Pump, varactor bias and amplitude loop at the corners
+-----------------------------------------------------
+
+Four budgets of the second cut were still missed after two attempts each:
+the pump's zero-charge phase near the ends of vctrl, the standby leakage at
+the fast, hot, low-supply crossing, the local tuning gain window, and the
+amplitude loop at slow devices, 1.14 V and -40 °C. The entries below are
+the third attempts. Their figures are schematic, from signoff sim runs of
+single benches (pump, vco, model) at the corner named and from hand decks
+outside the repository, each variant simulated in turn.
+
+Switches on vctrl behind a fixed cascode
+   With small switches straight on vctrl and dump and the cascodes moved
+   next to the sources, the switch node followed vctrl, so the switching
+   point moved with it. The zero-charge phase ran from -4.8 to +65.6 ps at
+   slow and kept its slope with an ideal dump source, although the pump's
+   share of the crossing leakage fell to 0.48 nA. The switches went back
+   next to the sources.
+
+Cascodes as switches
+   Gating the cascodes between their bias and the rail kept the sources'
+   drains still, but the gates settled too slowly for pulses of 120 to
+   240 ps, so the up side delivered about half its charge and the offset
+   reached +46 ps at tt. The cascodes kept their fixed gates.
+
+Pump offset near the rails at 1.14 V, mended
+   Near either end of vctrl the cascode on vctrl rests at vctrl between
+   pulses, so its source swings less when the switch closes than at
+   mid-range. With an ideal dump source the offset was still +22.7 ps at
+   slow and 0.9 V, so the dump buffer accounts for only about 9 ps of it.
+   A follower from vctrl (xtrk) now lifts vbp above about 0.7 V, and a
+   follower in its own well (xtrkc) lowers vbc below about 0.45 V. The
+   offset is -3.7 to +4.5 ps over 0.3 to 0.9 V at tt, slow and fast (doc
+   pump check). Both load vctrl with their gates only, about 0.1 to 0.2 pF
+   beside C2's 0.9 pF, and both are off in standby.
+
+Pump bias stuck off after standby
+   vbp was pulled down only by a mirror of nbias, and nbias needs vbp low
+   before it carries current, so with en raised from a standby operating
+   point the pump delivered 2 to 64 nA after 400 ns at tt, slow and fast.
+   The benches never showed it, because they bias the pump from its
+   operating point. A small share of the vbp branch (xnvs) now comes from
+   the V-I stage, and in hand decks the pump reaches 98 % of its current 36
+   to 70 ns after en at vctrl 0.3, 0.6 and 0.9 V. No bench runs a standby
+   release of the pump on transistors yet (release_retiming).
+
+Narrower up cascode against standby leakage
+   The pump's share of the crossing leakage is the drain junction of the up
+   cascode on vctrl (3.1 of 3.3 nA at 0.3 V), which scales with its width
+   and not with its finger count. At 60 and 90 um against 120 it fell to
+   about 1.5 and 2.2 nA, but the offset at the top of the range left ±5 ps
+   (+12 ps at slow, -5.8 ps at tt), so the 120 um cascode was kept.
+
+Varactor gates tunnelling in standby
+   In standby the segment divider stopped and every varactor gate rose to
+   vdd through its 5 kOhm resistor, so 0.84 V stood across the oxide with
+   vctrl at 0.3 V. Tunnelling from gate to channel fed 4.8 nA into vctrl with
+   fast devices at 105 °C and 1.14 V, falling to 0.06 nA at 0.75 V, and the
+   bulk current was only pA. A PMOS switch now feeds the divider chain and
+   the high segment, and in standby two rhigh resistors hold every gate near
+   0.62 vdd, which leaves 0.13 nA from the varactors. With the pump above, the
+   crossing leakage is 3.14 nA at 0.3 V, 2.7 to 3.3 mV in 20 us against 5
+   (doc pump check). Running, the gates move by under 0.5 mV and the band
+   frequencies by under 0.06 MHz (108 fixed-vctrl decks at bands 0, 16 and
+   31 at tt, slow and fast). After a restart the middle and low gates settle
+   in 25 to 30 ns instead of 51 to 57 ns.
+
+Band-switched varactor units (open)
+   Units switched by band3 and band4 (0.1 and 0.2 of the varactor, gates
+   switched between the segment bias and vss, where their capacitance is
+   flat over vctrl), with the fixed varactor cut to 0.77, brought bands 0
+   and 31 together at tt (144 to 183 and 124 to 161 MHz/V). Slow still fell
+   to 70 MHz/V at 0.85 V in band 31 and fast reached 204 MHz/V in band 16,
+   against 105 to 175. The segment biases follow vdd, so the high
+   segment's step sits at 0.67 V at slow and 0.82 V at fast, and even with
+   the biases held at slow's levels the gain spanned 70 to 198 MHz/V. A fit
+   of ten single-segment gain profiles in band 16 gave at best 1.62:1 across
+   the corners against the 1.67:1 that the window allows, before any spread
+   between bands, and a design built on that fit read 58 to 173 MHz/V. The
+   units were not taken. The window needs a tuning element whose step and
+   gain hold across supply and corner, and stays in the pending list.
+
+Ringing through the bypass at slow and cold
+   At slow devices, 1.14 V and -40 °C both halves of the bypass switch have
+   little gate drive at vtail, so it measures 2.6 to 7.7 kOhm between 0.5
+   and 0.6 V against about 1 kOhm at tt, and with the 4 pF it puts a pole
+   near 5 MHz inside the loop while the bypass is closed. Band 31 rang
+   between 0.39 and 0.55 V, and a switch ten times wider still rang for
+   about 150 ns, so the loop also lacked phase margin. A 20 kOhm rppd in
+   series with C2 adds a zero near 8 MHz. At slow and cold band 31 now
+   settles within 1 % in 83 ns and band 0 in 57 ns, against no settling in
+   300 ns, and at tt, slow and fast the settling runs take 23 to 95 ns
+   against 80 to 141. In the model bench the cold start settles within
+   4 MHz at 125, 211 and 95 ns (tt, slow, fast), against 207, 199 and 172.
+   The tracking loop keeps its 224 kHz crossing at tt, and the tail path's
+   estimate is 0.213 ps against 0.217 (make tail-noise).
+
+Band 31 preset at slow and cold (open)
+   With the loop settled, the band 31 preset at slow devices, 1.14 V and
+   -40 °C misses its settled run by -14.43 MHz against the vco bench's 5. The
+   short deck measures from 2 ns, but at this crossing the oscillator needs
+   about 5.5 ns after the kick to build its amplitude, and its frequency
+   rises by about 150 MHz meanwhile, so a short deck started from the
+   settled values reads 26.7 MHz low and the trim cannot recover it. Over
+   its last 0.5 ns that deck runs within 0.7 MHz of the settled run. A later
+   measuring window in the short decks would change the presets at every
+   corner, so it was not taken here, and the crossing stays in the pending
+   list.

@@ -2,7 +2,9 @@ import unittest
 
 import numpy as np
 
-from benches import pump
+from benches import model as model_bench, pump
+from benches.spice import SimulationError
+from model.parameters import Pump
 
 GAIN = 445e-6
 PERIOD = 4e-9
@@ -127,3 +129,28 @@ class Pulses(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Budgets(unittest.TestCase):
+    @staticmethod
+    def made_up(offsets_ps, leak_na):
+        vctrl = np.array([0.3, 0.45, 0.6, 0.75, 0.9])
+        return Pump(vctrl_v=vctrl, up_a=np.full(5, 184e-6), down_a=np.full(5, 184e-6),
+                    offset_s=np.array(offsets_ps) * 1e-12, gain_c_per_s=np.full(5, 0.2e-3),
+                    reset_pulse_s=170e-12, standby_leak_a=leak_na * 1e-9)
+
+    def test_worst_offset_and_drift(self):
+        worst, drift = model_bench.pump_checks(self.made_up([-1.7, 0.8, 0.3, -0.7, -3.7], 2.4), 21.3e-12)
+        self.assertAlmostEqual(worst, -3.7e-12)
+        self.assertAlmostEqual(drift, 2.4e-9 * 20e-6 / 21.3e-12)
+
+    def test_offset_outside_either_side_fails(self):
+        for offsets in ([0, 0, 0, 0, 5.2], [-5.2, 0, 0, 0, 0], [4.9, 0, 0, 0, -5.1], [-5.1, 0, 0, 0, 4.9]):
+            with self.assertRaises(SimulationError):
+                model_bench.pump_checks(self.made_up(offsets, 0.1), 21.3e-12)
+
+    def test_drift_over_budget_fails(self):
+        for leak in (5.4, -5.4):
+            with self.assertRaises(SimulationError):
+                model_bench.pump_checks(self.made_up([0, 0, 0, 0, 0], leak), 21.3e-12)
+        model_bench.pump_checks(self.made_up([0, 0, 0, 0, 0], 5.2), 21.3e-12)
