@@ -12,25 +12,40 @@ of them. It runs outside CI.
 crossing   devices  supply  temp    passives    range       band overlap
 =========  =======  ======  ======  ==========  ==========  ===========
 slow_cold  ss       1.14 V  -40 °C  typical     no figure   no figure
-fast_hot   ff       1.14 V  105 °C  typical     7.2116 to   126.45 %
-                                                8.3662 GHz
-slow_bcs   ss       1.14 V  105 °C  best case   7.5901 to   133.13 %
-                                                8.7845 GHz
-fast_wcs   ff       1.26 V  -40 °C  worst case  7.1022 to   120.63 %
-                                                8.3777 GHz
+fast_hot   ff       1.14 V  105 °C  typical     7.1961 to   127.04 %
+                                                8.3385 GHz
+slow_bcs   ss       1.14 V  105 °C  best case   7.5856 to   132.78 %
+                                                8.7751 GHz
+fast_wcs   ff       1.26 V  -40 °C  worst case  7.1059 to   121.60 %
+                                                8.3762 GHz
 =========  =======  ======  ======  ==========  ==========  ===========
 
-The figures are schematic, from `make crossings` run on commit 1df5612, whose
-oscillator, bank, divider and first-cut amplitude loop netlists are those of
-commit ff1ab63. The range rows (at most 7.8 GHz at the bottom, at least
-8.2 GHz at the top, overlap at least 20 %) hold at the three crossings that
-gave figures. At slow_cold the band 31 preset missed its settled run by
-13.67 MHz against the bench's 5 MHz, because the first-cut amplitude loop
-settled at 0.43 V there, so the bench stopped before the range.
+The figures are schematic, from the command of `make crossings` with four
+runs at a time in place of two (``signoff sim crossings/overquadclock.toml
+vco --corner slow_cold,fast_hot,slow_bcs,fast_wcs -j 4 --out
+build/crossings``) on the circuits of commit dc092e3. The range rows (at
+most 7.8 GHz at the bottom, at least 8.2 GHz at the top, overlap at least
+20 %) hold at the three crossings that gave figures. Each range run took
+775 to 839 CPU seconds.
 
-The crossings have not been run again since the tail-gate amplitude loop
-replaced the first cut. Settling runs of that loop at slow_cold, outside the
-benches, regulate band 0 at 0.47 V, and band 31 still rings between 0.39 and
-0.55 V with a period near 90 ns after 300 ns (design notes, "Slow and cold
-crossing with the tail-gate filter"). Both items stand in the pending list
-(crossing_slow_cold and crossings_rerun).
+The amplitude loop settles at every crossing. The settled end bands are:
+
+=========  ====  =========  =======  ===========
+crossing   band  amplitude  vtail    preset miss
+=========  ====  =========  =======  ===========
+slow_cold  0     0.4698 V   0.5025   -0.24 MHz
+slow_cold  31    0.4523 V   0.5414   -14.66 MHz
+fast_hot   0     0.7048 V   0.4587   +0.21 MHz
+fast_hot   31    0.7060 V   0.5194   -0.34 MHz
+slow_bcs   0     0.7118 V   0.5378   -0.04 MHz
+slow_bcs   31    0.6889 V   0.6160   +0.14 MHz
+fast_wcs   0     0.5726 V   0.4174   -0.14 MHz
+fast_wcs   31    0.5659 V   0.4504   -0.63 MHz
+=========  ====  =========  =======  ===========
+
+At slow_cold the band 31 preset misses its settled run by more than the
+bench's 5 MHz, so the bench stops before the range. The loop is settled
+there, but the short decks measure from 2 ns while the oscillator at that
+crossing takes about 5.5 ns to build its amplitude (design notes, "Band 31
+preset at slow and cold"). The item stays in the pending list as
+crossing_slow_cold.

@@ -201,9 +201,9 @@ README's results.
      - Pump bench (pulsed detector and pump at vctrl 0.3 to 0.9 V in 0.15 V
        steps), run at every corner by make pump-check outside CI; the model
        bench runs the same deck at every corner in CI and takes the offset
-       against vctrl from it. On the six-unit pump (pump bench at commit
-       9f1c8f8) met at fast; missed at tt (+8.9 ps at 0.9 V) and slow (-10.6
-       ps at 0.3 V, +32.1 ps at 0.9 V); listed as pump_offset.
+       against vctrl from it, and stops if it leaves ±5 ps. With followers
+       from vctrl on the cascode gates the offset is -3.7 to +4.5 ps at tt,
+       slow and fast (pump bench at commit dc092e3, doc pump check).
    * - S2
      - In standby the down switch leaked 62 to 118 nA from vctrl at fast
        devices, 105 °C and 1.14 V, 84 mV in 20 us.
@@ -211,11 +211,12 @@ README's results.
      - In standby the cascode gates go to the rails and their sources are
        held near mid-supply, so both devices on vctrl see negative
        gate-source voltage.
-     - Pump bench standby leakage at every corner, from make pump-check
-       (met on the six-unit pump: 1.2, 2.7 and 4.2 nA worst at tt, slow and
-       fast) and at the crossing (8.1 nA at 0.3 V, 6.9 to 8.5 mV in 20 us,
-       not met; listed as standby_crossing). The model's relock uses the
-       corner's leakage.
+     - Pump bench standby leakage at every corner and at the crossing, from
+       make pump-check (-0.29, 2.40 and -0.56 nA worst at tt, slow and fast,
+       and 3.14 nA at 0.3 V at the crossing, 2.7 to 3.3 mV in 20 us, at
+       commit dc092e3). The crossing was met once the varactor gates were
+       held near 0.62 vdd in standby (design notes). The model bench stops
+       if the corner's drift passes 5 mV, and its relock uses that leakage.
    * - S3
      - The lock figure came from a stand-in whose ideal feedback ramp moved
        the zero-charge phase by 25 ps, and the whole PLL's ten cycles started
@@ -261,9 +262,10 @@ README's results.
      - Smaller pairs and more fixed MIM; the range rows must hold at the
        crossings.
      - make crossings (the vco bench's range and overlap at four crossings,
-       outside CI): held at fast and hot, slow with low passives and fast
-       with high passives; slow and cold gives no figures (listed as
-       crossing_slow_cold).
+       outside CI, last run on commit dc092e3): held at fast and hot, slow
+       with low passives and fast with high passives. At slow and cold the
+       amplitude loop settles, but the band 31 preset misses by 14.66 MHz,
+       so that crossing gives no figures (listed as crossing_slow_cold).
    * - S7
      - The frequency moves -1.9 to -4.25 GHz per volt of vtail, and the error
        amplifier's wideband noise on vtail integrates to 3 to 7 ps above

@@ -8,9 +8,13 @@ supply as gate drive at any vctrl and the devices on vctrl are the cascodes.
 A unity-gain buffer with an NMOS and a PMOS input pair, each with a 50 µA
 tail, holds dump near vctrl. The current is a fixed fraction of vdd across an
 rppd resistor of the same type and width as the filter's R1, so Icp·R1
-follows only the supply. In standby the cascodes' gates go to the rails and
-their sources are held near mid-supply (0.37 to 0.47 V), which puts both
-devices on vctrl at negative gate-source voltage with little drain voltage.
+follows only the supply. Two followers with their gates on vctrl move the
+cascode gates near the ends of the vctrl range (below). In standby the
+cascodes' gates go to the rails and their sources are held near mid-supply
+(0.37 to 0.47 V), which puts both devices on vctrl at negative gate-source
+voltage with little drain voltage. The up cascodes' gate bias takes a small
+share of its current from the V-I stage, because its mirror from the down
+reference cannot start while that reference waits for it.
 
 Two benches check the detector and the pump on the schematic transistors.
 
@@ -75,56 +79,58 @@ low-supply crossing (ff devices, 105 °C, 1.14 V). The bench prints the
 per-cycle charges on stderr.
 
 The figures are the bench's output at each corner (``signoff sim
-signoff/overquadclock.toml pump --corner tt,slow,fast``) on the six-unit pump
-of commit 9f1c8f8, copied from the three command logs. Offsets are the
-zero-charge phase in ps, gains in fC/ps, and the dump error is dump minus
-vctrl just before a reference edge in mV.
+signoff/overquadclock.toml pump --corner tt``, then slow and fast) on the
+pump and oscillator of commit dc092e3, copied from the three command logs.
+Offsets are the zero-charge phase in ps, gains in fC/ps, and the dump error
+is dump minus vctrl just before a reference edge in mV.
 
 ======  ==========  =======  =======  =======  =======  =======
 corner  figure      0.30 V   0.45 V   0.60 V   0.75 V   0.90 V
 ======  ==========  =======  =======  =======  =======  =======
-tt      offset         -4.6     -0.2     -0.1     -0.2     +8.9
-tt      gain          0.210    0.210    0.213    0.217    0.230
-tt      up µA         184.7    184.5    184.2    183.8    182.5
-tt      down µA       181.7    183.1    184.2    185.1    185.8
-tt      dump error    +13.8     +5.7     -4.2     -9.7    -18.9
-slow    offset        -10.6     -1.8     -0.1     +4.3    +32.1
-slow    gain          0.174    0.175    0.184    0.197    0.205
-slow    up µA         154.8    154.7    154.4    153.8    148.4
-slow    down µA       152.2    153.9    154.9    155.7    156.4
-slow    dump error    +12.4     +3.8     -6.9    -13.7    -29.9
-fast    offset         -0.5     +1.3     +0.4     -0.5     -0.4
-fast    gain          0.248    0.247    0.247    0.244    0.245
-fast    up µA         220.6    220.3    220.1    219.7    219.0
-fast    down µA       217.1    218.5    219.6    220.6    221.4
-fast    dump error    +12.3     +4.4     -1.9     -6.4    -13.0
+tt      offset         -1.7     +0.8     +0.3     -0.7     -3.7
+tt      gain          0.209    0.206    0.204    0.204    0.211
+tt      up µA         184.7    184.5    184.2    183.8    181.5
+tt      down µA       181.7    183.1    184.2    185.1    186.8
+tt      dump error    +13.9     +6.3     -4.1     -9.6    -22.8
+slow    offset         -2.4     +0.1     +0.5     -1.2     +4.5
+slow    gain          0.175    0.172    0.173    0.176    0.179
+slow    up µA         154.8    154.6    154.4    153.6    147.4
+slow    down µA       152.2    153.9    154.9    156.0    158.3
+slow    dump error    +12.3     +4.4     -6.8    -14.8    -40.8
+fast    offset         +0.9     +1.6     +0.8     -0.5     -2.2
+fast    gain          0.249    0.246    0.242    0.240    0.240
+fast    up µA         220.6    220.4    220.1    219.7    218.8
+fast    down µA       217.2    218.5    219.7    220.6    221.6
+fast    dump error    +12.5     +4.7     -1.7     -6.2    -13.1
 ======  ==========  =======  =======  =======  =======  =======
 
 ========================================  ======  ======  ======
 figure                                    tt      slow    fast
 ========================================  ======  ======  ======
-reset pulse, ps                           172.0   240.2   122.7
+reset pulse, ps                           172.0   240.2   122.9
 long DN pulse, ns                         5.19    5.26    5.13
 dump excursion in that pulse, mV          390     326     454
-dump recovery after it, ns                10.3    14.4    7.6
-standby leakage, worst over vctrl, nA     1.18    2.69    4.17
-vctrl drift in 20 µs on C1 and C2, mV     1.11    2.29    4.34
+dump recovery after it, ns                10.3    14.5    7.5
+standby leakage, worst over vctrl, nA     -0.29   2.40    -0.56
+vctrl drift in 20 µs on C1 and C2, mV     -0.27   2.04    -0.58
 ========================================  ======  ======  ======
 
-At the fast, hot, low-supply crossing the leakage into vctrl is 8.1, 4.1,
-2.3, 1.2 and 0.3 nA at vctrl 0.3, 0.45, 0.6, 0.75 and 0.9 V, that is 6.9 to
-8.5 mV in 20 µs at 0.3 V on the filter capacitance of slow, tt or fast, and
-about 2 mV at 0.6 V.
+At the fast, hot, low-supply crossing the leakage into vctrl is 3.14, 1.98,
+1.08, 0.10 and -1.13 nA at vctrl 0.3, 0.45, 0.6, 0.75 and 0.9 V, that is
+2.7 to 3.3 mV in 20 µs at 0.3 V on the filter capacitance of slow, tt or
+fast. Almost all of it is the drain junction of the up cascode on vctrl,
+which scales with its width. A negative figure is current out of vctrl.
 
-The zero-charge phase holds ±5 ps over vctrl 0.3 to 0.9 V at fast, over
-0.3 to 0.75 V at tt, and over 0.45 to 0.75 V at slow. Above about 0.7 V with
-a low supply the up cascode on vctrl cannot be turned off by its source: its
-source drifts down to vctrl between pulses and the cascode then conducts from
-vctrl, so the up path delivers less charge, and the up current falls by up to
-4 % at 0.9 V for lack of headroom. Below 0.4 V the down cascode's source is
-likewise held at vctrl, with the opposite sign. The pulsed gain exceeds Icp
-by 12 to 35 %, rising with vctrl at tt and slow, so the model takes the gain
-at each vctrl from this bench.
+The zero-charge phase holds ±5 ps over vctrl 0.3 to 0.9 V at every corner.
+Near either end of the range at a low supply the cascode on vctrl can no
+longer be cut off between pulses, so its source rests at vctrl and swings
+less when the switch closes. A follower from vctrl lifts the up cascodes'
+gate above about 0.7 V, and a follower in its own well lowers the down
+cascodes' gate below about 0.45 V, which keeps that swing and the offset
+flat. The up current still falls by 4 % at 0.9 V and 1.14 V for lack of
+headroom, and the dump buffer's error is largest there (-40.8 mV at slow),
+which the slow corner's +4.5 ps includes. The pulsed gain exceeds Icp by
+9 to 16 %, so the model takes the gain at each vctrl from this bench.
 
 The whole bench took 81, 111 and 118 CPU seconds at tt, slow and fast on
 the 13-unit pump, the crossing's operating point included, and about 70 to
