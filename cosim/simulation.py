@@ -5,6 +5,9 @@ from pathlib import Path
 
 from cocotb_tools.runner import get_runner
 
+# cocotb draws a seed from the clock otherwise
+SEED = 1
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["overquadclock_registers.sv", "overquadclock_sequencer.sv", "overquadclock_lock_detector.sv",
            "overquadclock_ctrl.sv"]
@@ -31,7 +34,7 @@ def simulate(module, folder, environment, name):
     path = os.pathsep.join([str(ROOT)] + [entry for entry in sys.path if entry])
     env = {"PYTHONPATH": path, **environment}
     runner.test(test_module=module, hdl_toplevel=TOP, build_dir=build, test_dir=folder, results_xml=str(results),
-                extra_env=env, log_file=folder / f"{name}.log")
+                extra_env=env, log_file=folder / f"{name}.log", seed=SEED)
     if not results.exists():
         raise HarnessError(f"no results from {module}; see {folder / (name + '.log')}")
     return results

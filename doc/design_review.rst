@@ -251,9 +251,9 @@ README's results.
      - .ci/run prints the CPU time of the whole run and the bench times
        record gives each bench's wall and CPU time. Each bench runs its
        independent decks in worker processes and signoff starts every bench
-       and corner at once, so the whole run of 7cfb7ee took 45.9 minutes of
-       wall on eight cores, under the 60 allowed. It took 333.9 CPU minutes,
-       the vco bench 57 to 62 a corner against 13; listed as cpu_budget.
+       and corner at once, so the whole run of 5da261a took 29.1 minutes of
+       wall on eight cores, under the 60 allowed. It took 209.8 CPU minutes,
+       the vco bench 34 to 40 a corner against 13; listed as cpu_budget.
    * - S6
      - The tank's capacitance was largely the cross-coupled pairs' own, so
        the frequency followed device process, amplitude and temperature, and

@@ -27,7 +27,7 @@ and standby. The C bring-up code is still to come.
 ## Results
 
 The table is written by `doc/results.py` from the last whole `signoff run
-signoff/overquadclock.toml` (the clean-clone CI run of commit 7cfb7ee on 2026-12-21). Each figure says where it comes from: the
+signoff/overquadclock.toml` (the clean-clone CI run of commit 5da261a on 2026-12-21). Each figure says where it comes from: the
 schematic (transistors and the kit's passives, with estimated wire loads), or the loop
 model, whose block parameters the model bench simulates at the same corner. Nothing is
 drawn or extracted yet. Rows that are not met at every corner stand in `signoff/pending`
@@ -51,32 +51,32 @@ lock state and step for the model_agreement row.
 <!-- results: written by doc/results.py from the last signoff run; do not edit by hand -->
 | row | limit | figure | status | source | run |
 |---|---|---|---|---|---|
-| cold_start | at most 4 us | 3.2336 us at slow (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| relock | at most 1 us | 0.5292 us at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| range_low | at most 7.8 GHz | 7.5603 GHz at fast (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| range_high | at least 8.2 GHz | 8.4183 GHz at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| band_overlap | at least 20 % | 74.76 % at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| divide_all_bands | at most 0 | 31 at slow (of fast, slow, tt) | pending: in the whole run of 7cfb7ee 3 errors at tt (window counts of 11 for 9.93, 13 for 11.79 and 10 for 8.94 quadrature cycles) and 31 at slow (32 in the run of c422b37), none at fast; each tt error is a count one too many: the counter's first TSPC flop takes a rising gate 15 ps after clkd but misses a falling gate 44 ps before it, so a window just short of a whole number of periods gains one (ripple check, make ripple-check: 3 of 12 windows long at 4.37 GHz, tt). Every slow error is a first window (3.6 to 6.6 ns) reading low, 0 to 11 for 11 to 12.6 cycles, because ck90's converter is not yet running steadily there. A strongarm retiming fixed the three decks at tt and fast but counted 6 to 8 for 10-period windows at slow in the ripple check, so it was not taken; attempt 3 | transistors, schematic | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| bandwidth_low | at least 3 MHz | 3.7091 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| bandwidth_high | at most 7 MHz | 5.4957 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| peaking | at most 1.5 dB | 1.1855 dB at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| jitter | at most 1.5 ps | not measured | pending: the jitter bench (impulse sensitivity and .noise) is not built yet | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| jitter_stretch | at most 1 ps | not measured | not run (stretch) | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| ref_spur | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| ref_spur_mismatch | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| quadrature | at most 3 deg | not measured | pending: div2q is not drawn or extracted yet, and the quad bench is not built | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| quadrature_corners | at most 3 deg | not measured | pending: the quad bench on div2q is not built yet | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| power_analog | at most 34 mW | 13.803 mW at tt (of tt) | pass | transistors, schematic | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| power_logic | at most 1 mW | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| amplitude_spread | at most 10 % | not measured | not run (stretch) | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| lock_tt | at most 20 ps | 6.987 ps at tt (of tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| lock | at most 20 ps | 9.485 ps at slow (of fast, slow, tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| model_agreement | at most 20 % | 12.55 % at fast (of fast, slow, tt) | pass | model against ten cycles of the whole PLL on transistors (schematic) | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| logic_bench | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus with the loop model on band tables written for the bench | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| logic_reset | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| logic_setup_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| logic_hold_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
-| logic_route | at most 0 | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 7cfb7ee, clean clone, 2026-12-21 |
+| cold_start | at most 4 us | 3.209 us at slow (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| relock | at most 1 us | 0.5087 us at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| range_low | at most 7.8 GHz | 7.5609 GHz at fast (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| range_high | at least 8.2 GHz | 8.4179 GHz at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| band_overlap | at least 20 % | 74.61 % at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| divide_all_bands | at most 0 | 32 at slow (of fast, slow, tt) | pending: in the whole run of 5da261a 3 errors at tt (window counts of 11 for 9.93, 13 for 11.79 and 10 for 8.94 quadrature cycles) and 32 at slow (31 in the run of 7cfb7ee), none at fast; each tt error is a count one too many: the counter's first TSPC flop takes a rising gate 15 ps after clkd but misses a falling gate 44 ps before it, so a window just short of a whole number of periods gains one (ripple check, make ripple-check: 3 of 12 windows long at 4.37 GHz, tt). Every slow error is a first window (3.6 to 6.6 ns) reading low, 0 to 11 for 11 to 12.6 cycles, because ck90's converter is not yet running steadily there. A strongarm retiming fixed the three decks at tt and fast but counted 6 to 8 for 10-period windows at slow in the ripple check, so it was not taken; attempt 3 | transistors, schematic | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| bandwidth_low | at least 3 MHz | 3.6279 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| bandwidth_high | at most 7 MHz | 5.4328 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| peaking | at most 1.5 dB | 1.2033 dB at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| jitter | at most 1.5 ps | not measured | pending: the jitter bench (impulse sensitivity and .noise) is not built yet | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| jitter_stretch | at most 1 ps | not measured | not run (stretch) | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| ref_spur | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| ref_spur_mismatch | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| quadrature | at most 3 deg | not measured | pending: div2q is not drawn or extracted yet, and the quad bench is not built | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| quadrature_corners | at most 3 deg | not measured | pending: the quad bench on div2q is not built yet | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| power_analog | at most 34 mW | 13.837 mW at tt (of tt) | pass | transistors, schematic | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| power_logic | at most 1 mW | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| amplitude_spread | at most 10 % | not measured | not run (stretch) | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| lock_tt | at most 20 ps | 5.265 ps at tt (of tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| lock | at most 20 ps | 8.768 ps at slow (of fast, slow, tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| model_agreement | at most 20 % | 15.4 % at fast (of fast, slow, tt) | pass | model against ten cycles of the whole PLL on transistors (schematic) | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| logic_bench | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus with the loop model on band tables written for the bench | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| logic_reset | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| logic_setup_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| logic_hold_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| logic_route | at most 0 | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
 <!-- end of results -->
 
 ## Controller
@@ -125,9 +125,9 @@ Two commands do all the set-up on a fresh machine of this kind:
     make loop    # the main job: the loop bench at tt, and the lock-transient and phase-error plots
     make test    # the unit tests and the whole sign-off, then the pending list
 
-`make loop` took 22 minutes of wall and 27 CPU minutes in a signoff sim run of the loop bench
-at tt during the sign-off time work, on a machine shared with other runs. `make test` took
-46 minutes on eight cores in the whole run of 7cfb7ee (doc/bench_times.rst gives
+The loop bench that `make loop` runs took 24.9 minutes of wall and 16.8 CPU minutes at tt
+in the whole run of 5da261a, with every other bench running beside it. `make test` took
+29 minutes on eight cores in the whole run of 5da261a (doc/bench_times.rst gives
 each bench's share). Both commands install the Python packages in `requirements.txt` first
 (numpy, scipy, matplotlib and cocotb). `.ci/run` also installs the Debian packages it uses
 and then calls `make test`.
