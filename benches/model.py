@@ -20,10 +20,6 @@ COLD_TOLERANCE_HZ = 0.5 * 2 * max(REFERENCES_HZ) / blocks.WINDOW_CYCLES
 LOCK_TOLERANCE_S = 20e-12
 # span of the loop's response to the frequency step when the tail-gate switch opens
 SWITCH_RESPONSE_S = np.linspace(0.0, 1e-6, 501)
-# pump budgets over vctrl 0.3 to 0.9 V
-OFFSET_BUDGET_S = 5e-12
-STANDBY_BUDGET_V = 5e-3
-STANDBY_TIME_S = 20e-6
 
 
 def log(text):
@@ -195,17 +191,18 @@ def log_pump(pump):
 
 
 def pump_checks(pump, capacitance):
-    """The zero-charge phase and the standby drift on the filter against their budgets."""
+    """The zero-charge phase and the standby drift on the filter against the pump's budgets."""
     worst = float(pump.offset_s[np.argmax(np.abs(pump.offset_s))])
-    drift = pump.standby_leak_a * STANDBY_TIME_S / capacitance
+    drift = pump_bench.drift(pump.standby_leak_a, capacitance)
     log(f"zero-charge phase {worst * 1e12:+.2f} ps at worst over {pump.vctrl_v[0]:.2f} to {pump.vctrl_v[-1]:.2f} V, "
-        f"standby drift {drift * 1e3:+.3f} mV in {STANDBY_TIME_S * 1e6:.0f} us")
-    if abs(worst) > OFFSET_BUDGET_S:
+        f"standby drift {drift * 1e3:+.3f} mV in {pump_bench.STANDBY_S * 1e6:.0f} us")
+    if abs(worst) > pump_bench.OFFSET_BUDGET_S:
         raise spice.SimulationError(f"the pump's zero-charge phase reaches {worst * 1e12:+.2f} ps, "
-                                    f"outside +-{OFFSET_BUDGET_S * 1e12:.0f} ps")
-    if abs(drift) > STANDBY_BUDGET_V:
+                                    f"outside +-{pump_bench.OFFSET_BUDGET_S * 1e12:.0f} ps")
+    if abs(drift) > pump_bench.STANDBY_BUDGET_V:
         raise spice.SimulationError(f"standby leakage moves vctrl by {drift * 1e3:+.2f} mV in "
-                                    f"{STANDBY_TIME_S * 1e6:.0f} us, over {STANDBY_BUDGET_V * 1e3:.0f} mV")
+                                    f"{pump_bench.STANDBY_S * 1e6:.0f} us, "
+                                    f"over {pump_bench.STANDBY_BUDGET_V * 1e3:.0f} mV")
     return worst, drift
 
 

@@ -24,6 +24,10 @@ SOURCE_EDGE = 100e-12
 ALIGN_STOP = 12e-9
 STANDBY_BAND = 16
 CROSSING = {"process": "ff", "temp": 105, "vdd": 1.14}
+# budgets over VCTRL, the drift in a standby of STANDBY_S on the filter
+OFFSET_BUDGET_S = 5e-12
+STANDBY_S = 20e-6
+STANDBY_BUDGET_V = 5e-3
 
 # div16's last stage, clocked as by the stage before it
 FEEDBACK = """vfbclk fbclk 0 pulse(0 {vdd} 0.5n 40p 40p 960p 2n)
@@ -443,6 +447,11 @@ def pump_fields(found):
     }
 
 
+def drift(leak, capacitance):
+    """vctrl's move over a standby of STANDBY_S from a leakage into the filter."""
+    return leak * STANDBY_S / capacitance
+
+
 def measure(corner):
     """The loop model's Pump fields at this corner, from the transistor detector and pump."""
     return pump_fields(characterise(corner))
@@ -471,7 +480,7 @@ def main():
     for vctrl, leak in zip(found["standby"]["vctrl"], found["standby"]["current"]):
         print(f"standby_leak_{int(round(vctrl * 100)):02d}_na = {leak * 1e9:.3f}")
     print(f"standby_leak_na = {fields['standby_leak_a'] * 1e9:.3f}")
-    print(f"standby_drift_mv = {fields['standby_leak_a'] * 20e-6 / capacitance * 1e3:.3f}")
+    print(f"standby_drift_mv = {drift(fields['standby_leak_a'], capacitance) * 1e3:.3f}")
 
     crossing = standby(corner, "standby_crossing", crossing_header(corner), CROSSING["vdd"])
     for vctrl, leak in zip(crossing["vctrl"], crossing["current"]):
@@ -479,7 +488,7 @@ def main():
     leak = signed_worst(crossing["current"])
     print(f"crossing_leak_na = {leak * 1e9:.3f}")
     # the crossing's drift uses this corner's filter capacitance
-    print(f"crossing_drift_mv = {leak * 20e-6 / capacitance * 1e3:.3f}")
+    print(f"crossing_drift_mv = {drift(leak, capacitance) * 1e3:.3f}")
 
     long_pulse = [point for point in found["points"] if "recovery" in point][0]
     print(f"dn_pulse_ns = {long_pulse['dn_pulse'] * 1e9:.3f}")

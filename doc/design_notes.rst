@@ -871,7 +871,8 @@ Settling runs that end once settled
    8.5927 GHz, least overlap 107.21 to 107.07 %, whole run of 7cfb7ee against
    a signoff sim run of bba15e7). At slow the range figures agree with the
    run of c422b37 to its printed digits, and its divider errors went from 32
-   to 31, each of them now a first window that reads low.
+   to 31, 21 of them first windows that read low and 10 second windows that
+   read 0 to 10.
 
 Coarser time step in the band decks
    A largest step of 5 or 10 ps in place of 2.5 ps left the band deck's CPU

@@ -292,11 +292,12 @@ README's results.
      - minor
      - All 64 pairs, in decks that share the dividers' start-up.
      - vco bench, one deck a band stepping vctrl from 0.9 to 0.3 V. In the
-       whole run of 3e409e5 two window counts at tt and one at fast are one
-       too many (the retiming's first flop takes rising and falling gates
-       about 60 ps apart); at slow the first window reads low while ck90's
-       converter starts. The ripple check (make ripple-check) sweeps the gate
-       over the clock phase. Listed as divide_all_bands.
+       whole run of 5da261a three window counts at tt are one too many (the
+       retiming's first flop takes rising and falling gates about 60 ps
+       apart), none at fast; at slow 22 first windows read low while ck90's
+       converter starts, and 10 second windows read 0 or 1 for a cause not
+       yet found. The ripple check (make ripple-check) sweeps the gate over
+       the clock phase. Listed as divide_all_bands.
    * - S10
      - The bench searched at vctrl 0.6 V while the IP presets vdd/2.
      - minor

@@ -78,7 +78,7 @@ detector in reset, the pump with en low, the filter and the oscillator
 low-supply crossing (ff devices, 105 °C, 1.14 V). The bench prints the
 per-cycle charges on stderr.
 
-The figures are the bench's output at each corner (``signoff sim
+The figures are schematic, the bench's output at each corner (``signoff sim
 signoff/overquadclock.toml pump --corner tt``, then slow and fast) on the
 pump and oscillator of commit dc092e3, copied from the three command logs.
 Offsets are the zero-charge phase in ps, gains in fC/ps, and the dump error

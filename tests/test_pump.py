@@ -127,9 +127,6 @@ class Pulses(unittest.TestCase):
             pump.signed_worst([])
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class Budgets(unittest.TestCase):
     @staticmethod
@@ -154,3 +151,7 @@ class Budgets(unittest.TestCase):
             with self.assertRaises(SimulationError):
                 model_bench.pump_checks(self.made_up([0, 0, 0, 0, 0], leak), 21.3e-12)
         model_bench.pump_checks(self.made_up([0, 0, 0, 0, 0], 5.2), 21.3e-12)
+
+
+if __name__ == "__main__":
+    unittest.main()

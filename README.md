@@ -56,7 +56,7 @@ lock state and step for the model_agreement row.
 | range_low | at most 7.8 GHz | 7.5609 GHz at fast (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
 | range_high | at least 8.2 GHz | 8.4179 GHz at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
 | band_overlap | at least 20 % | 74.61 % at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| divide_all_bands | at most 0 | 32 at slow (of fast, slow, tt) | pending: in the whole run of 5da261a 3 errors at tt (window counts of 11 for 9.93, 13 for 11.79 and 10 for 8.94 quadrature cycles) and 32 at slow (31 in the run of 7cfb7ee), none at fast; each tt error is a count one too many: the counter's first TSPC flop takes a rising gate 15 ps after clkd but misses a falling gate 44 ps before it, so a window just short of a whole number of periods gains one (ripple check, make ripple-check: 3 of 12 windows long at 4.37 GHz, tt). Every slow error is a first window (3.6 to 6.6 ns) reading low, 0 to 11 for 11 to 12.6 cycles, because ck90's converter is not yet running steadily there. A strongarm retiming fixed the three decks at tt and fast but counted 6 to 8 for 10-period windows at slow in the ripple check, so it was not taken; attempt 3 | transistors, schematic | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| divide_all_bands | at most 0 | 32 at slow (of fast, slow, tt) | pending: in the whole run of 5da261a 3 errors at tt (window counts of 11 for 9.93, 13 for 11.79 and 10 for 8.94 quadrature cycles) and 32 at slow (31 in the run of 7cfb7ee), none at fast; each tt error is a count one too many: the counter's first TSPC flop takes a rising gate 15 ps after clkd but misses a falling gate 44 ps before it, so a window just short of a whole number of periods gains one (ripple check, make ripple-check: 3 of 12 windows long at 4.37 GHz, tt). At slow 22 errors are first windows (3.6 to 6.6 ns, vctrl 0.9 V) reading low, 8 to 11 for 11.0 to 12.6 cycles, because ck90's converter is not yet running steadily there, and 10 are second windows (9.6 to 12.0 ns, vctrl 0.3 V) reading 0 or 1 (8 and 10 in two bands) for 8.6 to 9.7 cycles, whose cause has not been run down yet (the same 10 in the run of 7cfb7ee). A strongarm retiming fixed the three decks at tt and fast but counted 6 to 8 for 10-period windows at slow in the ripple check, so it was not taken; attempt 3 | transistors, schematic | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
 | bandwidth_low | at least 3 MHz | 3.6279 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
 | bandwidth_high | at most 7 MHz | 5.4328 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
 | peaking | at most 1.5 dB | 1.2033 dB at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
