@@ -5,7 +5,7 @@ LOOP_RUN := build/signoff/overquadclock.sim.loop/spec/loop/tt
 RTL := rtl/overquadclock_registers.sv rtl/overquadclock_sequencer.sv rtl/overquadclock_lock_detector.sv \
 	rtl/overquadclock_ctrl.sv
 
-.PHONY: setup loop test unit signoff pending pump-check ripple-check rtl logic crossings tail-noise clean
+.PHONY: setup loop test unit signoff pending pump-check ripple-check release-run rtl logic crossings tail-noise cold-start-search clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -49,13 +49,29 @@ logic: setup
 crossings: setup
 	signoff sim crossings/overquadclock.toml vco --corner slow_cold,fast_hot,slow_bcs,fast_wcs -j 2 --out build/crossings
 
-# the ripple counter alone against gate edges at every phase of ck90, outside CI
+# the ripple counter alone against mark pulses at every phase of ck90, outside CI, and the
+# count offsets the model reads
 ripple-check: setup
-	signoff sim checks/ripple.toml ripple_check --corner tt,slow,fast --out build/ripple_check
+	signoff sim checks/ripple.toml ripple_check --corner tt,slow,fast --out build/ripple_check; \
+	status=$$?; \
+	$(PYTHON) -m benches.ripple_check model/count_offsets.json \
+		$(addprefix build/ripple_check/spec/ripple_check/,tt slow fast) && exit $$status
+
+# a standby release of detector, pump and filter on transistors, and the pump's start, outside CI
+release-run: setup
+	signoff sim checks/release.toml release_run --corner tt,slow,fast --out build/release_run
 
 pump-check:
 	bash benches/pump_check.sh build/pump_check
 	for corner in tt slow fast; do signoff sim $(CONFIG) pump --corner $$corner || exit 1; done
+
+# cold start from band 31 through the whole search on transistors at tt, about an hour of CPU, outside CI.
+# The band pins follow the search over the model bench's tables at tt, which are made first if missing.
+MODEL_TABLES := build/signoff/overquadclock.sim.model/spec/model/tt/parameters.json
+
+cold-start-search: setup
+	test -f $(MODEL_TABLES) || signoff sim $(CONFIG) model --corner tt
+	signoff sim checks/cold_search.toml cold_search --corner tt --out build/cold_search
 
 # frequency noise and jitter from the tail path, amplitude loop closed, at tt and slow
 tail-noise:

@@ -236,6 +236,36 @@ def search(frequency_of_band, reference_hz, divide=steps.DIVIDE):
     return min(candidates, key=lambda band: (abs(count(band) - target), band % 2 == 0))
 
 
+def search_path(frequency_of_band, reference_hz, divide=steps.DIVIDE):
+    """The bands of the search's windows in order, five or six, as the controller sets them.
+
+    The sixth window measures c + 1 when the fifth kept its bit and c when it
+    dropped it. A fifth window in band 31 that keeps its bit ends the search.
+    """
+    target = divide // 2 * WINDOW_CYCLES
+    code = 0
+    path = []
+    for bit in (16, 8, 4, 2, 1):
+        path.append(code | bit)
+        if window_count(frequency_of_band(code | bit), reference_hz) > target:
+            code |= bit
+    kept = code & 1
+    if kept and path[-1] < BANDS - 1:
+        path.append(path[-1] + 1)
+    elif not kept:
+        path.append(path[-1] - 1)
+    return path
+
+
+def cycles_between(rising, start, stop):
+    """Oscillator cycles from start to stop, counted in fractions between the rising edges."""
+    rising = np.asarray(rising, dtype=float)
+    if len(rising) < 2 or start < rising[0] or stop > rising[-1]:
+        raise ValueError("the edges do not span the window")
+    index = np.arange(len(rising), dtype=float)
+    return float(np.interp(stop, rising, index) - np.interp(start, rising, index))
+
+
 # decks
 
 def _control_free(body):
@@ -290,11 +320,13 @@ PRESET_SPAN_V = 0.05
 
 
 def preset_source(corner):
-    """Voltage and resistance that cp_preset pulls vctrl to, pump off, from the current into a swept vctrl."""
+    """Voltage and resistance that cp_preset pulls vctrl to, with the pump's bias up and the detector in
+    reset as through the search, from the current into a swept vctrl."""
     vdd = corner.vdd
     low, high, step = PRESET_SWEEP
     body = f"""
 vdd vdd 0 {vdd}
+vbias bias_en 0 {vdd}
 ven en 0 0
 vpreset preset 0 {vdd}
 vup up 0 0
@@ -302,7 +334,7 @@ vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 vvctrl vctrl 0 {vdd / 2:.4f}
-xcp vdd 0 en preset up upb dn dnb vctrl cp
+xcp vdd 0 bias_en preset up upb dn dnb vctrl cp
 """ + CONTROL.format(analyses=f"""save i(vvctrl)
 dc vvctrl {low} {high} {step}
 wrdata preset.txt i(vvctrl)""")
@@ -380,20 +412,20 @@ def tuning(corner, band, points, held):
 ENABLE_AT = 1e-9
 BIAS_STOP = 400e-9
 BIAS_SETTLED = 0.01
-# The cold start runs until 100 ns after the tail-gate switch opens (0.32 to 0.52 us after enable
-# over the corners), where the frequency step of the opening has peaked, and 650 ns at most.
-COLD_STOP = 650e-9
-AFTER_SWITCH = 100e-9
-TIMER_STEP = "0.5n"
-# div16 and the detector are released 8 clk cycles (128 ns) after a restart
-RESTART_STOP = 120e-9
+# The cold start runs with the bypass closed until its amplitude has settled (steps.SETTLE_CHECKS),
+# and COLD_STOP at most, just short of the search's wait at the fastest reference.
+COLD_STOP = 300e-9
+# div16 and the detector are released 8 clk cycles (128 ns) after a restart, and fast falls after
+# 6 of them, at the fastest reference's clk. The run goes on until the bypass has opened.
+RESTART_STOP = 150e-9
+RESTART_FALLS = 6 * 4 / 256.25e6
 START_STEP = "6p"
 HELD_NODES = steps.HELD_NODES
 # A cold start begins with the loop's capacitors empty. Left to the operating point, filt
 # floats at 0 V under ref and the loop waits some 200 ns for c2 to charge through rrec.
 COLD_HELD = {"vtail": 0.0, "xaac.filt": 0.0, "xaac.ref": 0.0}
-SWITCH = "xaac.early"
-SWITCH_BEFORE = 40e-9
+SWITCH = "xaac.bypass"
+SWITCH_BEFORE = 30e-9
 STANDBY_AT = 10e-9
 STANDBY_STOP = 40e-9
 HELD_AVERAGE = steps.HELD_AVERAGE
@@ -462,74 +494,67 @@ def _oscillator_track(time, tank, enable_at):
     return centres, frequency, amplitude
 
 
-def oscillator_run(corner, band, held, stop, name):
-    """Oscillator enabled with the bias up and the kick on the enable edge; the held nodes are preset,
-    or left at the operating point with the oscillator off when held is None (a cold start).
+def _pulse(vdd, rise, fall):
+    return f"pwl(0 0 {rise:.6e} 0 {rise + 20e-12:.6e} {vdd} {fall:.6e} {vdd} {fall + 20e-12:.6e} 0)"
 
-    Returns the frequency and amplitude track after the enable edge, the
-    held nodes averaged over the end of the run, and the instant the
-    tail-gate switch opens (None if it stays shorted).
-    """
-    vdd = corner.vdd
-    body = steps.core_deck(corner, band, vdd / 2, "1n", START_STEP, COLD_HELD if held is None else held,
-                           divider=steps.DIVIDER_INPUTS)
-    body = _enable(corner, _control_free(body), "0", _step_at(vdd, ENABLE_AT), _kick_at(ENABLE_AT))
-    names = [f"held{index}" for index in range(len(HELD_NODES))]
-    averages = "\n".join(f"meas tran {name} avg v({node}) from={stop - HELD_AVERAGE:.4e} to={stop:.4e}"
-                         for name, node in zip(names, HELD_NODES))
-    body += CONTROL.format(analyses=f"""{spice.save("v(tankp,tankn)", f"v({SWITCH})", *(f"v({node})" for node in HELD_NODES))}
-tran {START_STEP} {stop * 1e12:.0f}p
-wrdata {name}.txt v(tankp,tankn) v({SWITCH})
-{averages}
-print {' '.join(names)}""")
-    found = spice.run(corner, name, body, names)
-    path = os.path.join(corner.folder, name + ".txt")
-    table = waveform.read_table(path, ["tank", "switch"])
-    os.replace(path, os.path.join(corner.folder, name + ".table.txt"))
+
+def _track(corner, table, name):
     centres, frequency, amplitude = _oscillator_track(table["time"], table["tank"], ENABLE_AT)
     np.savetxt(os.path.join(corner.folder, name + ".track.txt"), np.column_stack([centres, frequency, amplitude]),
                header="time_s frequency_hz amplitude_v")
-    opening = edges.crossings(table["time"], table["switch"], vdd / 2, "fall")
-    opening = opening[opening > ENABLE_AT]
-    return {"time": centres, "frequency": frequency, "amplitude": amplitude, "ended": stop,
-            "held": {node: found[name] for name, node in zip(names, HELD_NODES)},
-            "opened": float(opening[0]) if len(opening) else None}
+    return centres, frequency, amplitude
 
 
-def switch_opening(corner, band):
-    """Instant after enable at which the tail-gate switch opens, from the cold start's deck with the
-    oscillator kept off, so that the run takes long steps; None if it stays shorted.
+def restart_run(corner, band, held, name="restart"):
+    """Restart from the standby presets, enabled with the bias up and the kick on the enable edge.
 
-    The one-shot that opens the switch runs from enable alone, so the tank's
-    state does not bear on it.
+    fast rises with enable and falls RESTART_FALLS later, as the controller
+    drives it over the release. Returns the frequency and amplitude track up
+    to that fall, the whole track, the fall and the instant the bypass opens
+    (None if it stays closed).
     """
     vdd = corner.vdd
-    body = steps.core_deck(corner, band, vdd / 2, "1n", START_STEP, COLD_HELD, divider=steps.DIVIDER_INPUTS)
-    body = _enable(corner, _control_free(body), "0", _step_at(vdd, ENABLE_AT), "")
-    body = _replace_once(body, "band0 en tankp tankn vco", "band0 oscillator_off tankp tankn vco")
-    body += f"voff oscillator_off 0 0\n" + CONTROL.format(analyses=f"""save v({SWITCH})
-tran {TIMER_STEP} {COLD_STOP * 1e12:.0f}p
-wrdata timer.txt v({SWITCH})""")
-    spice.run(corner, "timer", body)
-    path = os.path.join(corner.folder, "timer.txt")
-    table = waveform.read_table(path, ["switch"])
-    os.replace(path, os.path.join(corner.folder, "timer.table.txt"))
-    opening = edges.crossings(table["time"], table["switch"], vdd / 2, "fall")
-    opening = opening[opening > ENABLE_AT]
-    return float(opening[0]) if len(opening) else None
-
-
-def cold_stop(opening):
-    """End of the cold start: AFTER_SWITCH past the switch's opening, rounded up to a whole ns, and
-    COLD_STOP at most."""
-    if opening is None:
-        return COLD_STOP
-    return min(COLD_STOP, math.ceil(round((opening + AFTER_SWITCH) * 1e9, 6)) * 1e-9)
+    falls = ENABLE_AT + RESTART_FALLS
+    body = steps.core_deck(corner, band, vdd / 2, "1n", START_STEP, held, divider=steps.DIVIDER_INPUTS,
+                           fast=_pulse(vdd, ENABLE_AT, falls))
+    body = _enable(corner, _control_free(body), "0", _step_at(vdd, ENABLE_AT), _kick_at(ENABLE_AT))
+    body += CONTROL.format(analyses=f"""{spice.save("v(tankp,tankn)", f"v({SWITCH})")}
+tran {START_STEP} {RESTART_STOP * 1e12:.0f}p
+wrdata {name}.txt v(tankp,tankn) v({SWITCH})""")
+    spice.run(corner, name, body)
+    path = os.path.join(corner.folder, name + ".txt")
+    table = waveform.read_table(path, ["tank", "switch"])
+    os.replace(path, os.path.join(corner.folder, name + ".table.txt"))
+    centres, frequency, amplitude = _track(corner, table, name)
+    opened = edges.crossings(table["time"], table["switch"], vdd / 2, "fall")
+    opened = opened[opened > falls - 1e-9]
+    before = centres < falls
+    return {"time": centres[before], "frequency": frequency[before], "amplitude": amplitude[before],
+            "whole": (centres, frequency), "falls": falls, "opened": float(opened[0]) if len(opened) else None,
+            "ended": RESTART_STOP}
 
 
 def cold_start(corner, band):
-    """The cold start, run until AFTER_SWITCH past the switch opening found with the oscillator off."""
-    return oscillator_run(corner, band, None, cold_stop(switch_opening(corner, band)), "cold")
+    """The cold start with the bypass closed from enable, run until its amplitude has settled.
+
+    The held nodes are left at the operating point with the oscillator off.
+    Returns the frequency and amplitude track after the enable edge and the
+    held nodes averaged over the end of the run.
+    """
+    vdd = corner.vdd
+    body = steps.core_deck(corner, band, vdd / 2, "1n", START_STEP, COLD_HELD, divider=steps.DIVIDER_INPUTS,
+                           fast=_step_at(vdd, ENABLE_AT))
+    body = _enable(corner, _control_free(body), "0", _step_at(vdd, ENABLE_AT), _kick_at(ENABLE_AT))
+    names = [f"held{index}" for index in range(len(HELD_NODES))]
+    body += CONTROL.format(analyses=spice.save("v(tankp,tankn)", *(f"v({node})" for node in HELD_NODES), "v(vtail)")
+                           + "\n" + steps.settling_control(names, COLD_STOP))
+    found = spice.run(corner, "cold", body, names + ["ended"])
+    path = os.path.join(corner.folder, "tank.txt")
+    table = waveform.read_table(path, ["tank"])
+    os.replace(path, os.path.join(corner.folder, "cold.table.txt"))
+    centres, frequency, amplitude = _track(corner, table, "cold")
+    return {"time": centres, "frequency": frequency, "amplitude": amplitude, "ended": found["ended"],
+            "held": {node: found[name] for name, node in zip(names, HELD_NODES)}}
 
 
 def standby_held(corner, band, held, name="standby_entry"):
@@ -564,6 +589,100 @@ def switch_step(time, frequency, opened, before=SWITCH_BEFORE):
         raise ValueError("too few frequency points about the switch opening")
     excursion = after - np.mean(ahead)
     return float(excursion[np.argmax(np.abs(excursion))])
+
+
+# The search's last band switch and the bypass opening come on the same clk edge, the sixth
+# window's clear, and the window's marks follow 1 and 17 clk later, at the fastest reference.
+OPENING_AT = 40e-9
+OPENING_CLOCK_S = 4 / 256.25e6
+WINDOW_STEPS = 18
+WINDOW_MARKS = (1, 17)
+# the step's decay is fitted from this long after the switch opens, once the amplitude has followed vtail
+OPENING_FIT_FROM = 10e-9
+# The run with the bypass held closed settles within tens of ns of the band switch, so it ends this
+# long after it and its frequency over the last FINAL_SPAN stands for the rest of the window.
+HELD_SPAN = 60e-9
+FINAL_SPAN = 20e-9
+SMOOTH_POINTS = 4
+
+
+def _band_switch(vdd, before, after, at):
+    lines = []
+    for bit in range(5):
+        low, high = (vdd if before >> bit & 1 else 0), (vdd if after >> bit & 1 else 0)
+        lines.append(f"vband{bit} band{bit} 0 pwl(0 {low} {at:.6e} {low} {at + 50e-12:.6e} {high})")
+    return "\n".join(lines)
+
+
+def opening_run(corner, before, after, held, opens, name):
+    """Core deck at vdd/2 in band before with fast high, switched to band after at OPENING_AT, where
+    fast falls too when opens is true, and run through the sixth window (HELD_SPAN past the switch
+    when fast stays high).
+
+    Returns the tank's rising edges and its frequency track.
+    """
+    vdd = corner.vdd
+    stop = OPENING_AT + (WINDOW_STEPS * OPENING_CLOCK_S if opens else HELD_SPAN)
+    fast = f"pwl(0 {vdd} {OPENING_AT:.6e} {vdd} {OPENING_AT + 20e-12:.6e} 0)" if opens else True
+    body = steps.core_deck(corner, before, vdd / 2, "1n", START_STEP, held, divider=steps.DIVIDER_INPUTS, fast=fast)
+    body = _replace_once(_control_free(body), steps.band_sources(before, vdd), _band_switch(vdd, before, after,
+                                                                                            OPENING_AT))
+    body += CONTROL.format(analyses=f"""{spice.save("v(tankp,tankn)", f"v({SWITCH})")}
+tran {START_STEP} {stop * 1e12:.0f}p
+wrdata {name}.txt v(tankp,tankn) v({SWITCH})""")
+    spice.run(corner, name, body)
+    path = os.path.join(corner.folder, name + ".txt")
+    table = waveform.read_table(path, ["tank", "switch"])
+    os.replace(path, os.path.join(corner.folder, name + ".table.txt"))
+    rising = edges.crossings(table["time"], table["tank"], 0.0, "rise")
+    centres, frequency, _ = _oscillator_track(table["time"], table["tank"], 0.0)
+    opened = edges.crossings(table["time"], table["switch"], vdd / 2, "fall")
+    opened = opened[opened > OPENING_AT - 1e-9]
+    return {"rising": rising, "time": centres, "frequency": frequency,
+            "opened": float(opened[0]) if len(opened) else None}
+
+
+def _cycles_at(rising, when, final_hz):
+    """Oscillator cycles from the first rising edge to when, at final_hz past the last edge."""
+    index = np.arange(len(rising), dtype=float)
+    if when <= rising[-1]:
+        return float(np.interp(when, rising, index))
+    return float(index[-1] + (when - rising[-1]) * final_hz)
+
+
+def opening_figures(opened, closed):
+    """The bypass opening from a run where fast falls at the switch and a shorter one where it stays
+    high, continued at its final frequency: the largest excursion of their frequency difference
+    from its mean over the SWITCH_BEFORE before fast falls, the sixth window's count error in
+    quadrature-clock periods, and the step and time constant of a decaying exponential fitted to
+    the difference, taken from the fall of fast as the loop model takes it."""
+    end = closed["rising"][-1]
+    final = closed["rising"][closed["rising"] > end - FINAL_SPAN]
+    final_hz = edges.frequency(final)
+    time = opened["time"]
+    reference = np.where(time <= closed["time"][-1], np.interp(time, closed["time"], closed["frequency"]), final_hz)
+    # a running mean over SMOOTH_POINTS track points takes out most of the edge-timing noise
+    difference = np.convolve(opened["frequency"] - reference, np.ones(SMOOTH_POINTS) / SMOOTH_POINTS, "same")
+    step = switch_step(time, difference, OPENING_AT)
+    start, stop = (OPENING_AT + mark * OPENING_CLOCK_S for mark in WINDOW_MARKS)
+    held = _cycles_at(closed["rising"], stop, final_hz) - _cycles_at(closed["rising"], start, final_hz)
+    count_error = 0.5 * (cycles_between(opened["rising"], start, stop) - held)
+    if opened["opened"] is None:
+        raise ValueError("the bypass does not open in the run")
+    after = time > opened["opened"] + OPENING_FIT_FROM
+    if np.count_nonzero(after) < 4:
+        raise ValueError("too few frequency points after the opening to fit its step")
+
+    def response(t, height, tau):
+        return height * np.exp(-(t - OPENING_AT) / tau)
+
+    try:
+        (height, tau), _ = _fit(response, time[after], difference[after], p0=(step, 1e-6),
+                                bounds=((-np.inf, 1e-9), (np.inf, 1e-3)))
+    except RuntimeError:
+        raise ValueError("the bypass step's fit does not converge") from None
+    return {"step_hz": step, "count_error": float(count_error), "bypass_step_hz": float(height),
+            "bypass_tau_s": float(tau), "final_hz": final_hz, "opened": opened["opened"], "track": (time, difference)}
 
 
 def start_fit(time, frequency, amplitude, enable_at=ENABLE_AT, tail=10e-9):

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from cosim import results, simulation
+from model.loop import CountOffsets
 from model.parameters import Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,6 +13,7 @@ TABLES = {
     "COSIM_WIDE_STEPS": "tests/cases/logic_wide_steps.json",
     "COSIM_FLAT_TUNING": "tests/cases/logic_flat_tuning.json",
 }
+COUNT_OFFSETS = "model/count_offsets.json"
 
 
 def reset_unknowns(folder, environment):
@@ -40,13 +42,14 @@ def bench_failures(folder, environment):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    environment = {"COSIM_RESULTS": str(folder)}
+    environment = {"COSIM_RESULTS": str(folder), "COSIM_COUNT_OFFSETS": str(ROOT / COUNT_OFFSETS)}
     try:
         for name, path in TABLES.items():
             if not (ROOT / path).is_file():
                 raise simulation.HarnessError(f"parameter file {path} is missing")
             Parameters.from_json(ROOT / path)
             environment[name] = str(ROOT / path)
+        CountOffsets.from_json(ROOT / COUNT_OFFSETS, "tt")
         failed = bench_failures(folder, environment)
         unknowns = reset_unknowns(folder, environment)
     except (simulation.HarnessError, ValueError, OSError, KeyError, SystemExit) as error:

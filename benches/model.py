@@ -1,5 +1,6 @@
 """Loop model at one corner: block parameters from transistor decks, then the linear loop and the RTL."""
 
+import functools
 import os
 import sys
 
@@ -20,6 +21,9 @@ COLD_TOLERANCE_HZ = 0.5 * 2 * max(REFERENCES_HZ) / blocks.WINDOW_CYCLES
 LOCK_TOLERANCE_S = 20e-12
 # span of the loop's response to the frequency step when the tail-gate switch opens
 SWITCH_RESPONSE_S = np.linspace(0.0, 1e-6, 501)
+# the bypass opening is checked on the sixth window at the fastest reference, the shortest window
+OPENING_REFERENCE_HZ = max(REFERENCES_HZ)
+HALF_COUNT = 0.5
 
 
 def log(text):
@@ -113,7 +117,44 @@ def settled_at(track, what):
 
 def restart_from_standby(corner, held):
     standby = blocks.standby_held(corner, 16, held)
-    return standby, blocks.oscillator_run(corner, 16, standby, blocks.RESTART_STOP, "restart")
+    return standby, blocks.restart_run(corner, 16, standby)
+
+
+def last_switch(tables, vdd):
+    """The search's last band switch at the fastest reference: the fifth window's band and the sixth's
+    (the same band when the fifth window ends the search)."""
+    path = blocks.search_path(search_frequencies(tables, vdd), OPENING_REFERENCE_HZ)
+    return path[4], path[-1]
+
+
+def bypass_opening(corner, workers, tables, held):
+    """The two opening decks from the search's last band switch, one with fast falling at the switch
+    and one with it held high, started from the cold start's held nodes."""
+    before, after = last_switch(tables, corner.vdd)
+    start = dict(held, **{node: held["xaac.filt"] for node in ("xaac.rect", "xaac.mid")})
+    runs = {opens: workers.submit(pool.timed, blocks.opening_run, pool.folder(corner, "opening"), before, after,
+                                  start, opens, "opening" if opens else "opening_held")
+            for opens in (True, False)}
+    return before, after, runs
+
+
+def opening_checks(corner, before, after, opened, closed):
+    try:
+        figures = blocks.opening_figures(opened, closed)
+    except ValueError as failure:
+        raise spice.SimulationError(f"bypass opening: {failure}") from None
+    time, difference = figures["track"]
+    np.savetxt(os.path.join(corner.folder, "opening.difference.txt"), np.column_stack([time, difference]),
+               header="time_s frequency_difference_hz")
+    log(f"bypass opening at the search's last band switch ({before} to {after}, vdd/2): the switch opens "
+        f"{(figures['opened'] - blocks.OPENING_AT) * 1e9:.1f} ns after fast falls, and the frequency moves by up "
+        f"to {figures['step_hz'] / 1e6:+.2f} MHz from its mean over the {blocks.SWITCH_BEFORE * 1e9:.0f} ns before; "
+        f"the sixth window at {OPENING_REFERENCE_HZ / 1e6:.2f} MHz reads {figures['count_error']:+.3f} counts "
+        f"against the bypass held closed, against {HALF_COUNT} count; fitted step "
+        f"{figures['bypass_step_hz'] / 1e6:+.2f} MHz decaying with tau {figures['bypass_tau_s'] * 1e6:.2f} us")
+    if abs(figures["count_error"]) > HALF_COUNT:
+        raise spice.SimulationError("the bypass opening moves the sixth window's count by more than half a count")
+    return figures
 
 
 def short_held(corner):
@@ -132,35 +173,33 @@ def filter_and_preset(corner):
 
 
 def cold_start_checks(cold, bias):
-    """Checks of the cold start against the sequencer, and the frequency step when the tail-gate switch opens."""
+    """Checks of the cold start, the bypass closed throughout, against the sequencer."""
     log("held nodes at the end of the cold start: " + ", ".join(f"{node} {value:.4f} V"
                                                                for node, value in cold["held"].items()))
     cold_settling = settled_at(cold, "cold start")
     wait = OSCILLATOR_WAIT_CYCLES * 4 / max(REFERENCES_HZ)
     log(f"cold start: frequency within {COLD_TOLERANCE_HZ / 1e6:.1f} MHz of its final value "
-        f"{cold_settling * 1e9:.1f} ns after enable, against the search's wait of {wait * 1e9:.1f} ns")
+        f"{cold_settling * 1e9:.1f} ns after enable (the run ends at {(cold['ended'] - blocks.ENABLE_AT) * 1e9:.1f} ns), "
+        f"against the search's wait of {wait * 1e9:.1f} ns")
     if cold_settling > wait:
         raise spice.SimulationError("the oscillator settles from cold after the search has begun, which the "
                                     "model's restart parameters do not describe")
-    try:
-        switch_step = blocks.switch_step(cold["time"], cold["frequency"], cold["opened"])
-    except ValueError as failure:
-        raise spice.SimulationError(f"cold start: {failure}") from None
-    log(f"tail-gate switch opens {(cold['opened'] - blocks.ENABLE_AT) * 1e9:.1f} ns after enable (the run ends at "
-        f"{(cold['ended'] - blocks.ENABLE_AT) * 1e9:.1f} ns), then the frequency moves by up to "
-        f"{switch_step / 1e6:+.2f} MHz from its mean over the {blocks.SWITCH_BEFORE * 1e9:.0f} ns before, against "
-        f"the search's half count of {COLD_TOLERANCE_HZ / 1e6:.1f} MHz")
-    if cold["ended"] - cold["opened"] < blocks.AFTER_SWITCH / 2:
-        raise spice.SimulationError("the cold start ends too soon after the switch opens to see its step")
-    if abs(switch_step) > COLD_TOLERANCE_HZ:
-        raise spice.SimulationError("the tail-gate switch moves the frequency by more than half a count of the search")
     if bias["bias_delay_s"] > BIAS_WAIT_CYCLES * 4 / max(REFERENCES_HZ):
         raise spice.SimulationError("the bias settles after the controller enables the oscillator")
-    return switch_step
 
 
 def restart_fit(standby, restart):
     log("held nodes in standby: " + ", ".join(f"{node} {value:.4f} V" for node, value in standby.items()))
+    if restart["opened"] is None:
+        raise spice.SimulationError("restart from standby: the bypass does not open in the run")
+    time, frequency = restart["whole"]
+    try:
+        step = blocks.switch_step(time, frequency, restart["opened"])
+    except ValueError as failure:
+        raise spice.SimulationError(f"restart from standby: {failure}") from None
+    log(f"restart from standby: fast falls {(restart['falls'] - blocks.ENABLE_AT) * 1e9:.1f} ns after enable, "
+        f"the bypass opens {(restart['opened'] - blocks.ENABLE_AT) * 1e9:.1f} ns after enable and the frequency "
+        f"then moves by up to {step / 1e6:+.2f} MHz to the end of the run; the fit below ends at the fall")
     measured = settled_at(restart, "restart from standby")
     try:
         fitted = blocks.start_fit(restart["time"], restart["frequency"], restart["amplitude"])
@@ -266,11 +305,17 @@ def main():
 
         cold, spent["cold start"] = cold_run.result()
         held = cold["held"]
-        switch_step = cold_start_checks(cold, bias)
+        cold_start_checks(cold, bias)
         restart_run = workers.submit(pool.timed, restart_from_standby, pool.folder(corner, "restart"), held)
         tables, used, full, check, spent["tuning"] = tuning_tables(corner, held, workers)
+        before, after, opening_runs = bypass_opening(corner, workers, tables, held)
         (standby, restart), spent["standby and restart"] = restart_run.result()
         fields, spent["pump"] = pump_run.result()
+        (opened, spent["bypass opening"]), (closed, held_seconds) = (opening_runs[True].result(),
+                                                                     opening_runs[False].result())
+        spent["bypass opening"] += held_seconds
+
+    opening = opening_checks(corner, before, after, opened, closed)
 
     fitted = restart_fit(standby, restart)
     log_tuning(tables, check)
@@ -283,32 +328,38 @@ def main():
                             bias_delay_s=bias["bias_delay_s"],
                             oscillator_delay_s=fitted["oscillator_delay_s"],
                             amplitude_tau_s=fitted["amplitude_tau_s"],
-                            amplitude_shift_hz=fitted["amplitude_shift_hz"])
+                            amplitude_shift_hz=fitted["amplitude_shift_hz"],
+                            bypass_step_hz=opening["bypass_step_hz"], bypass_tau_s=opening["bypass_tau_s"])
     path = os.path.join(corner.folder, "parameters.json")
     parameters.to_json(path)
 
     # linear loop over the reference range
     rows = loop_dynamics(tables, pump, (r1, c1, c2), used)
     log_dynamics(rows, parameters)
-    # the switch opening in lock, after a restart whose relock ends before it
+    # the bypass opening's step taken by a locked loop
+    switch_step = opening["step_hz"]
     switch_error = max(np.max(np.abs(linear.error_frequency_step(row["pump_gain"], row["kvco"], r1, c1, c2,
                                                                   steps.DIVIDE, SWITCH_RESPONSE_S)))
                        * abs(switch_step) / (steps.DIVIDE * row["reference"]) for row in rows)
     log(f"a {switch_step / 1e6:+.2f} MHz step of the oscillator in lock peaks at {switch_error * 1e12:.2f} ps "
         f"of phase error, against the lock's {LOCK_TOLERANCE_S * 1e12:.0f} ps")
     if switch_error > LOCK_TOLERANCE_S:
-        raise spice.SimulationError("the tail-gate switch throws a locked loop out of lock")
+        raise spice.SimulationError("the bypass opening throws a locked loop out of lock")
     print_dynamics(rows)
 
     # RTL with the model
     try:
-        figures, spent["RTL with the model"] = pool.timed(cosim_model.run, path, os.path.join(corner.folder, "cosim"))
+        figures, spent["RTL with the model"] = pool.timed(functools.partial(cosim_model.run, corner=corner.name),
+                                                          path, os.path.join(corner.folder, "cosim"))
     finally:
         log_cpu(spent)
     print(f"cold_start_us = {figures['cold_start_us']:.4f}")
     print(f"relock_us = {figures['relock_us']:.4f}")
     log(f"worst cold start at {figures['cold_start_reference_hz'] / 1e6:.2f} MHz, "
         f"worst relock at {figures['relock_reference_hz'] / 1e6:.2f} MHz")
+    for entry in figures["runs"]:
+        log(f"relock at {entry['reference_hz'] / 1e6:.2f} MHz: phase error within 20 ps after "
+            f"{entry['relock_phase_s'] * 1e6:.3f} us, locked after {entry['relock_locked_s'] * 1e6:.3f} us")
 
 
 if __name__ == "__main__":

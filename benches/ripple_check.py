@@ -1,74 +1,80 @@
+import argparse
+import json
 import os
-import resource
 import sys
 
 import numpy as np
 
-from benches import spice, steps
+from benches import pool, spice, steps
 from measure import edges, waveform
 
-FREQUENCIES = (4.37e9, 4.75e9)
-PHASES = 8
+# ck90 at 4.0 GHz and at both ends of the corner's range (range_low and range_high over two).
+# At slow, div2q driven from the sine below gives no steady ck90 at 4.75 GHz in this deck.
+FREQUENCIES = {"tt": (3.68e9, 4.0e9, 4.30e9),
+               "slow": (3.58e9, 4.0e9, 4.21e9),
+               "fast": (3.78e9, 4.0e9, 4.37e9)}
 BITS = 12
 
 # div2q runs from a sine across its inputs and the 10 uA the ptat gives it, and its other
 # outputs carry the loads of the IP
 TANK_SWING = 0.3
 BIAS_CURRENT = 10e-6
-# ck90 runs steadily from about 1.5 ns at tt and 4.4 ns at slow, and the first clear lasts
-# until the retiming has flushed the state it started in
-START = 6.0e-9
-FIRST_CLEAR_END = 5.5e-9
+# ck90 runs steadily from about 2 ns at tt and fast and 7 ns at slow, and the clear lasts until
+# the toggle and the counter have settled in their reset state
+START = {"tt": 5.0e-9, "slow": 9.0e-9, "fast": 5.0e-9}
+CLEAR_TO_START = 0.5e-9
 
-# Each slot holds one window and is a whole number of periods plus one phase step longer than
-# the last, so the gate edges walk over a clock period. The window is a hair short of or past
-# a whole number of periods, so that a retiming that takes a rising and a falling gate at
-# different instants gives a window a period too long or too short at some phase.
-CYCLES = 10
-SHORTFALL = 0.02
-GATE_EDGE = 50e-12
+# Every window is exactly PERIODS ck90 periods from one mark rise to the next, and each window
+# starts one phase step later in the period than the last, so the windows walk over a whole
+# period. The count is never cleared between windows. A window's count is the difference of
+# the readings as it opens and as the next one opens, when the carries have settled.
+PERIODS = 6
+PHASE_STEP = 5e-12
+WINDOWS_PER_DECK = 25
+# A mark must span a sampling edge, and stay low for a few periods between the start and stop
+# of a window so that the toggle's master settles, as it does between the controller's marks.
+MARK_WIDTH = 0.4e-9
+MARK_EDGE = 50e-12
+# from the stop mark to the next start mark: the window closes up to 1.0 ns after its stop
+# mark at slow, and a carry through eight stages takes up to 1.5 ns more there
+CLOSED = 1.8e-9
+SETTLE = 0.6e-9
 
-# as in the IP, the count is read a while after the gate falls and then cleared, since stopped
-# stages reset through their weak keepers
-READ_AFTER = 1.0e-9
-CLEAR = 1.8e-9
-CLEAR_TO_GATE = 0.3e-9
-
-# a retimed window must last a whole number of periods to within this
-WHOLE_TOLERANCE = 0.25
+# a retimed window must last a whole number of periods to within this. open rises and falls
+# with different delays after clock_late, about an eighth of a period apart at slow.
+WHOLE_TOLERANCE = 0.4
+GENERATOR = "make ripple-check (benches/ripple_check.py) from the schematic counter"
 
 
-def gate_edges(frequency):
-    """Gate rise and fall times of every slot (PHASES windows short of CYCLES, then PHASES past
-    it), the spans of the clears, and the stop time."""
+def phase_count(frequency):
+    return int(np.ceil(1 / frequency / PHASE_STEP))
+
+
+def mark_rises(start, frequency, first, number):
+    """Start and stop mark rises of windows first to first + number - 1."""
     period = 1 / frequency
-    spare = READ_AFTER + CLEAR + CLEAR_TO_GATE + SHORTFALL * period
-    slot = (CYCLES + np.ceil(spare / period) + 1 / PHASES) * period
-    rises, falls, clears = [], [], [(0.0, FIRST_CLEAR_END)]
-    for number, length in enumerate([CYCLES - SHORTFALL] * PHASES + [CYCLES + SHORTFALL] * PHASES):
-        rise = START + number * slot
-        rises.append(rise)
-        falls.append(rise + length * period)
-        clears.append((falls[-1] + READ_AFTER, falls[-1] + READ_AFTER + CLEAR))
-    return np.array(rises), np.array(falls), clears[:-1], START + 2 * PHASES * slot
+    slot = (PERIODS + np.ceil(CLOSED / period)) * period
+    starts = start + np.arange(first, first + number) * PHASE_STEP
+    starts = starts + np.arange(number) * slot
+    return starts, starts + PERIODS * period
 
 
-def pulses(rises, falls, vdd, start_high=False):
-    """A pwl high between each rise and fall, each edge GATE_EDGE long and centred on its time."""
-    points = [f"0 {vdd if start_high else 0}"]
-    for rise, fall in zip(rises, falls):
-        start, end = rise - GATE_EDGE / 2, fall - GATE_EDGE / 2
-        if rise > 0:
-            points.append(f"{start:.5e} 0 {start + GATE_EDGE:.5e} {vdd}")
-        points.append(f"{end:.5e} {vdd} {end + GATE_EDGE:.5e} 0")
+def pulses(rises, vdd):
+    """A pwl pulse MARK_WIDTH long at each rise, its edges MARK_EDGE long and centred on the time."""
+    points = ["0 0"]
+    for rise in sorted(rises):
+        start = rise - MARK_EDGE / 2
+        end = start + MARK_WIDTH
+        points.append(f"{start:.6e} 0 {start + MARK_EDGE:.6e} {vdd} {end:.6e} {vdd} {end + MARK_EDGE:.6e} 0")
     return f"pwl({' '.join(points)})"
 
 
-def deck(corner, frequency):
-    rises, falls, clears, stop = gate_edges(frequency)
+def deck(vdd, start, frequency, first, number):
+    starts, stops = mark_rises(start, frequency, first, number)
+    clear_end = start - CLEAR_TO_START
+    stop = stops[-1] + CLOSED + SETTLE
     counts = " ".join(f"count{bit}" for bit in range(BITS - 1, -1, -1))
     saved = " ".join(f"v(count{bit})" for bit in range(BITS))
-    vdd = corner.vdd
     # div2q with the IP's loads, driven from the sources in place of the tank
     divider = steps.DIVIDER.replace("ib_cml0 en tankp tankn", "ib en ckp ckn", 1)
     return f"""
@@ -82,21 +88,21 @@ vckn ckn 0 sin(0.6 {TANK_SWING} {2 * frequency:.6e} 0 0 180)
 xdummy0 vdd 0 ck0 vdd d0 d0b tspc
 xdummy180 vdd 0 ck180 vdd d180 d180b tspc
 xdummy270 vdd 0 ck270 vdd d270 d270b tspc
-vclr clr 0 {pulses(*zip(*clears), vdd, start_high=True)}
-vgate gate 0 {pulses(rises, falls, vdd)}
-xripple vdd 0 ck90 gate clr {counts} ripple
+vclr clr 0 pwl(0 {vdd} {clear_end:.4e} {vdd} {clear_end + MARK_EDGE:.4e} 0)
+vmark mark 0 {pulses(np.concatenate([starts, stops]), vdd)}
+xripple vdd 0 ck90 mark clr {counts} ripple
 .control
 set num_threads=1
 set wr_singlescale
 set numdgt=12
-save v(ck90) v(gate) v(xripple.open) {saved}
-tran {steps.STEP} {stop:.5e}
-wrdata counter.txt v(ck90) v(gate) v(xripple.open) {saved}
+save v(ck90) v(mark) v(xripple.open) {saved}
+tran {steps.STEP} {stop:.6e}
+wrdata counter.txt v(ck90) v(mark) v(xripple.open) {saved}
 .endc
 """
 
 
-NAMES = ["ck90", "gate", "open"] + [f"count{bit}" for bit in range(BITS)]
+NAMES = ["ck90", "mark", "open"] + [f"count{bit}" for bit in range(BITS)]
 
 
 def clock_cycles(rises, times):
@@ -110,26 +116,26 @@ def clock_cycles(rises, times):
     return np.interp(times, rises, np.arange(len(rises)))
 
 
-def window_check(clock_rises, gate, retimed, count):
-    """The whole count a window must give, and the errors of one window.
+def window_check(clock_rises, marks, retimed, count):
+    """The count a window must give and the errors of one window.
 
-    gate and retimed are (rise, fall) of the gate and of the counter's retimed window. The
-    retimed window must last a whole number of clock periods, the count must equal it, and it
-    must be within one of the gate's length in periods.
+    marks and retimed are (start, stop) of the mark rises and of the counter's retimed window.
+    The marks must lie a whole number of periods apart, the retimed window must last exactly
+    as long, and the count must equal it.
     """
-    if gate[1] <= gate[0] or retimed[1] <= retimed[0]:
-        raise ValueError(f"a window falls before it rises: gate {gate}, retimed {retimed}")
-    gate_length = np.diff(clock_cycles(clock_rises, gate))[0]
+    if marks[1] <= marks[0] or retimed[1] <= retimed[0]:
+        raise ValueError(f"a window closes before it opens: marks {marks}, retimed {retimed}")
+    mark_length = np.diff(clock_cycles(clock_rises, marks))[0]
     retimed_length = np.diff(clock_cycles(clock_rises, retimed))[0]
-    expected = int(round(retimed_length))
+    expected = int(round(mark_length))
     errors = []
+    if abs(mark_length - expected) > WHOLE_TOLERANCE:
+        raise ValueError(f"marks {mark_length:.2f} periods apart, not a whole number")
     if abs(retimed_length - expected) > WHOLE_TOLERANCE:
         errors.append(f"retimed window of {retimed_length:.2f} periods")
-    if abs(expected - gate_length) >= 1:
-        errors.append(f"retimed window of {expected} periods for a gate of {gate_length:.2f}")
     if count != expected:
         errors.append(f"count {count} for {expected}")
-    return {"gate": gate_length, "expected": expected, "error": count - expected, "errors": errors}
+    return {"marks": mark_length, "expected": expected, "error": count - expected, "errors": errors}
 
 
 def read_count(table, at, vdd):
@@ -138,41 +144,41 @@ def read_count(table, at, vdd):
 
 
 def windows(table, vdd):
-    """Each window's check, pairing gate and retimed edges in order and reading the count just
-    before the clear that follows the window."""
+    """Each window's check. Mark rises pair into start and stop in turn; the retimed window
+    must open between them and close before the next start, once each (a dip is a failed
+    window), and the count is read as it opens and as the next window opens (or at the end of
+    the run)."""
     time = table["time"]
     half = vdd / 2
     clock_rises = edges.crossings(time, table["ck90"], half, "rise")
-    gate_rises = edges.crossings(time, table["gate"], half, "rise")
-    gate_falls = edges.crossings(time, table["gate"], half, "fall")
-    number = len(gate_rises)
-    if number == 0:
-        raise ValueError("no gate rises")
-    if len(gate_falls) != number or np.any(gate_falls <= gate_rises) or np.any(gate_rises[1:] <= gate_falls[:-1]):
-        raise ValueError(f"{number} gate rises and {len(gate_falls)} falls out of turn")
-    # a retimed window runs from its first rise after the gate rises to its last fall before the
-    # next gate rise, so that a dip inside the window does not split it
+    rises = edges.crossings(time, table["mark"], half, "rise")
+    if len(rises) == 0 or len(rises) % 2:
+        raise ValueError(f"{len(rises)} mark rises, not pairs of start and stop")
+    starts, stops = rises[0::2], rises[1::2]
+    ends = np.append(starts[1:], time[-1])
     open_rises = edges.crossings(time, table["open"], half, "rise")
     open_falls = edges.crossings(time, table["open"], half, "fall")
-    ends = np.append(gate_rises[1:], np.inf)
+    period = np.median(np.diff(clock_rises))
     retimed = []
-    for rise, fall, end in zip(gate_rises, gate_falls, ends):
-        first = open_rises[(open_rises > rise) & (open_rises < end)]
-        last = open_falls[(open_falls > fall) & (open_falls < end)]
-        if len(first) == 0 or len(last) == 0 or last[-1] <= first[0]:
-            raise ValueError(f"no retimed window for the gate window from {rise * 1e9:.3f} ns")
-        retimed.append((first[0], last[-1]))
+    for start, stop, end in zip(starts, stops, ends):
+        opened = open_rises[(open_rises > start) & (open_rises < end)]
+        closed = open_falls[(open_falls > start) & (open_falls < end)]
+        if len(opened) == 0 or len(closed) == 0 or not start < opened[0] < stop < closed[-1]:
+            raise ValueError(f"window from {start * 1e9:.3f} ns opened {len(opened)} and closed "
+                             f"{len(closed)} times, or out of turn")
+        retimed.append((opened[0], closed[-1], len(opened) + len(closed) - 2))
+    readings = [read_count(table, opened, vdd) for opened, _, _ in retimed] + [read_count(table, time[-1], vdd)]
     results = []
-    for index in range(number):
-        left = read_count(table, gate_rises[index], vdd)
-        count = read_count(table, gate_falls[index] + READ_AFTER - GATE_EDGE, vdd)
-        result = window_check(clock_rises, (gate_rises[index], gate_falls[index]),
-                              retimed[index], count)
-        before = clock_rises[clock_rises <= gate_rises[index]]
-        result["phase"] = (gate_rises[index] - before[-1]) / np.diff(clock_rises[-2:])[0] if len(before) else np.nan
+    for index, (start, stop) in enumerate(zip(starts, stops)):
+        count = (readings[index + 1] - readings[index]) % (1 << BITS)
+        result = window_check(clock_rises, (start, stop), retimed[index][:2], count)
+        if retimed[index][2]:
+            result["errors"].append(f"open crossed half supply {retimed[index][2]} more times inside the window")
+        earlier = clock_rises[clock_rises <= start]
+        if len(earlier) == 0:
+            raise ValueError(f"no clock edge before the window from {start * 1e9:.3f} ns")
+        result["phase"] = (start - earlier[-1]) / period
         result["count"] = count
-        if left:
-            result["errors"].append(f"count {left} left before the window")
         results.append(result)
     return results
 
@@ -185,31 +191,85 @@ def worst_error(results):
     return errors[int(np.argmax(np.abs(errors)))]
 
 
+def offsets(frequency, results):
+    """A frequency's entry of the offsets file, phases in order."""
+    ordered = sorted(results, key=lambda result: result["phase"])
+    return {"frequency_hz": frequency, "periods": PERIODS,
+            "phase": [round(float(result["phase"]), 4) for result in ordered],
+            "offset": [int(result["error"]) for result in ordered]}
+
+
+def run_deck(corner, frequency, first, number):
+    name = f"ripple_{frequency / 1e9:.2f}_{first:02d}".replace(".", "p")
+    moved = pool.folder(corner, name)
+    spice.run(moved, name, deck(moved.vdd, START[corner.name], frequency, first, number))
+    path = os.path.join(moved.folder, name + ".txt")
+    os.replace(os.path.join(moved.folder, "counter.txt"), path)
+    return windows(waveform.read_table(path, NAMES), moved.vdd)
+
+
+def tasks(corner, frequencies):
+    for frequency in frequencies:
+        total = phase_count(frequency)
+        for first in range(0, total, WINDOWS_PER_DECK):
+            yield frequency, (run_deck, (corner, frequency, first, min(WINDOWS_PER_DECK, total - first)))
+
+
+def collect(folders, path):
+    """The offsets file from the corners' own files, which the bench leaves in each corner's folder."""
+    corners = {}
+    for folder in folders:
+        with open(os.path.join(folder, "count_offsets.json")) as handle:
+            part = json.load(handle)
+        if set(part) != {"corner", "entries"} or part["corner"] in corners:
+            raise ValueError(f"{folder}: not one corner's offsets, or a corner twice")
+        corners[part["corner"]] = part["entries"]
+    missing = set(FREQUENCIES) - set(corners)
+    if missing:
+        raise ValueError("no offsets at " + ", ".join(sorted(missing)))
+    with open(path, "w") as handle:
+        json.dump({"generator": GENERATOR, "corners": {name: corners[name] for name in FREQUENCIES}},
+                  handle, indent=1)
+        handle.write("\n")
+
+
 def main():
     corner = spice.Corner()
+    if corner.name not in FREQUENCIES:
+        raise spice.SimulationError(f"no frequencies for corner {corner.name!r}")
+    frequencies = FREQUENCIES[corner.name]
+    jobs = list(tasks(corner, frequencies))
+    found, seconds = pool.timed(pool.run, [job for _, job in jobs])
     failures = 0
     worst = 0
-    for frequency in FREQUENCIES:
-        name = f"ripple_{frequency / 1e9:.2f}".replace(".", "p")
-        spice.run(corner, name, deck(corner, frequency))
-        path = os.path.join(corner.folder, name + ".txt")
-        os.replace(os.path.join(corner.folder, "counter.txt"), path)
-        results = windows(waveform.read_table(path, NAMES), corner.vdd)
-        for result in results:
-            print(f"ripple_check: {frequency / 1e9:.2f} GHz gate phase {result['phase']:.3f}, "
-                  f"{result['gate']:.2f} periods, count {result['count']}, expected {result['expected']}"
+    entries = []
+    for frequency in frequencies:
+        results = [result for (which, _), part in zip(jobs, found) if which == frequency for result in part]
+        for result in sorted(results, key=lambda result: result["phase"]):
+            print(f"ripple_check: {frequency / 1e9:.2f} GHz phase {result['phase']:.3f}, "
+                  f"{result['marks']:.2f} periods, count {result['count']}"
                   + "".join(f", {error}" for error in result["errors"]))
             failures += bool(result["errors"])
         error = worst_error(results)
         worst = error if abs(error) > abs(worst) else worst
-        print(f"ripple_check: {frequency / 1e9:.2f} GHz worst count error {error}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        wrong = sum(1 for result in results if result["error"])
+        print(f"ripple_check: {frequency / 1e9:.2f} GHz {len(results)} phases, {wrong} off, worst count error {error}")
+        entries.append(offsets(frequency, results))
+    with open(os.path.join(corner.folder, "count_offsets.json"), "w") as handle:
+        json.dump({"corner": corner.name, "entries": entries}, handle, indent=1)
     print(f"ripple_check: corner {corner.name} failed windows {failures}, worst count error {worst}, "
-          f"cpu {usage.ru_utime + usage.ru_stime:.0f} s")
+          f"cpu {seconds:.0f} s")
     print(f"failed_windows = {failures}")
     print(f"worst_count_error = {worst}")
     return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    if len(sys.argv) > 1:
+        parser = argparse.ArgumentParser(description="collects the corners' count offsets into one file")
+        parser.add_argument("output")
+        parser.add_argument("folders", nargs="+")
+        arguments = parser.parse_args()
+        collect(arguments.folders, arguments.output)
+    else:
+        sys.exit(main())

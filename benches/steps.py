@@ -44,14 +44,8 @@ HELD_RETURNS = {"xaac.filt": "xaac.ref", "vtail": None}
 HELD_NODES = tuple(dict.fromkeys([*HELD_RETURNS, *(node for node in HELD_RETURNS.values() if node)]))
 # a start near every corner's settled values, so the first settling run skips the loop's slewing
 HELD_START = {"xaac.filt": 0.503, "xaac.ref": 0.5, "vtail": 0.5}
-# The tail-gate resistor is shorted only while the one-shot's timer charges after enable. A deck
-# enabled from its operating point starts with the timer charged and the resistor in, so vtail
-# holds its preset. Settling runs clear the timer, so the loop settles through the short.
-TIMER = "xaac.slow"
-
-
-def one_shot(held):
-    return dict(held, **{TIMER: 0.0})
+# A deck that starts from an operating point in lock drives fast low, so vtail keeps its preset on
+# the tail-gate capacitor and is a held node. Settling runs drive fast high and settle through the bypass.
 KICK_A = 1e-3
 
 
@@ -83,25 +77,28 @@ DIVIDER_INPUTS = "xdivp tankp 0 cparasitic c=15f\nxdivn tankn 0 cparasitic c=15f
 
 
 def core_deck(corner, code, vctrl, stop, step, filt=None, netlist="", control="", divider=DIVIDER, transient=True,
-              save=()):
+              save=(), fast=False):
     """Bias, amplitude loop, oscillator and quadrature divider, loaded as in the IP.
 
     vctrl is a voltage or the line of a source that drives node vctrl. Without
     transient, control runs the analysis itself and saves what it reads. With
-    it, save names the probes that control reads besides the tank.
+    it, save names the probes that control reads besides the tank. fast drives
+    the amplitude loop's bypass: True or False, or the value of its source.
     """
     vdd = corner.vdd
     control_source = vctrl if isinstance(vctrl, str) else f"vvctrl vctrl 0 {vctrl}"
+    bypass = fast if isinstance(fast, str) else (vdd if fast else 0)
     initial = f".ic {preset(filt)}" if filt else ""
     return f"""
 .options method=trap klu
 vdd vdd 0 {vdd}
 vpd pd 0 0
 ven en 0 {vdd}
+vfast fast 0 {bypass}
 {control_source}
 {band_sources(code, vdd)}
 xptat vdd 0 pd ib_vco ib_aac ib_cml0 ib_cml1 ib_cml2 ptat
-xaac vdd 0 ib_aac ib_vco en tankp tankn vtail aac
+xaac vdd 0 ib_aac ib_vco en fast tankp tankn vtail aac
 xvco vdd 0 vtail vctrl band4 band3 band2 band1 band0 en tankp tankn vco
 {divider}
 vsink1 ib_cml1 0 0.5
@@ -197,8 +194,8 @@ def settle_amplitude(corner, code=16, held=None, stop=300e-9):
     names = [f"held{index}" for index in range(len(HELD_NODES))]
     control = spice.save("v(tankp,tankn)", *(f"v({node})" for node in HELD_NODES), "v(vtail)") + "\n" + \
         settling_control(names, stop)
-    body = core_deck(corner, code, VCTRL_MID, f"{stop:.4e}", "6p", one_shot(held), divider=DIVIDER_INPUTS,
-                     transient=False, control=control)
+    body = core_deck(corner, code, VCTRL_MID, f"{stop:.4e}", "6p", held, divider=DIVIDER_INPUTS,
+                     transient=False, control=control, fast=True)
     found = spice.run(corner, name, body, names + ["vtail", "early", "late", "ended"])
     end = found["ended"] - 1e-9
     if abs(found["late"] - found["early"]) > AMPLITUDE_SETTLED * found["late"]:
@@ -345,15 +342,17 @@ vvcoen vco_en 0 {vdd}
 vdiven div_en 0 {vdd}
 {enable}
 vpreset cp_preset 0 0
+vfast aac_fast 0 0
 {control}
 * reset through the operating point, where the tspc stages have no state, and the start-up
 vrstn fb_rstn 0 pwl(0 0 {PLL_RELEASE:.3e} 0 {PLL_RELEASE + 50e-12:.3e} {vdd})
-vgate cnt_gate 0 0
+vmark cnt_mark 0 0
 vclr cnt_clr 0 0
 {band_sources(code, vdd)}
-xpll vdd 0 ref_in ref_en pd vco_en div_en cp_en cp_preset band4 band3 band2 band1 band0
-+ fb_rstn cnt_gate cnt_clr clk {counts} vctrl iop ion qop qon overquadclock
+xpll vdd 0 ref_in ref_en pd vco_en div_en cp_en cp_preset aac_fast band4 band3 band2 band1 band0
++ fb_rstn cnt_mark cnt_clr clk {counts} vctrl vwin iop ion qop qon overquadclock
 {loads}
+xlvwin vwin 0 cparasitic c=5f
 xlclk clk 0 cparasitic c=20f
 {count_loads}
 {tank_kick('xpll.')}
@@ -379,8 +378,9 @@ def settle_band(corner, code, vctrl, held, duration=BAND_SETTLE):
     at = f"{(duration - 1e-9) * 1e12:.0f}p"
     names = [f"node{index}" for index in range(len(SETTLED_NODES))]
     measures = "\n".join(f"meas tran {name} find v({node}) at={at}" for name, node in zip(names, SETTLED_NODES))
-    body = core_deck(corner, code, vctrl, f"{duration * 1e12:.0f}p", "6p", one_shot(held), divider=DIVIDER_INPUTS,
-                     save=[f"v({node})" for node in SETTLED_NODES], control=f"{measures}\nprint {' '.join(names)}")
+    body = core_deck(corner, code, vctrl, f"{duration * 1e12:.0f}p", "6p", held, divider=DIVIDER_INPUTS,
+                     save=[f"v({node})" for node in SETTLED_NODES], control=f"{measures}\nprint {' '.join(names)}",
+                     fast=True)
     found = spice.run(corner, f"band_nodes_b{code:02d}", body, names)
     return {node: found[name] for name, node in zip(names, SETTLED_NODES)}
 

@@ -91,7 +91,7 @@ ven en 0 {corner.vdd}
 vvctrl vctrl 0 {VCTRL}
 {bands}
 xptat vdd 0 pd ib_vco ib_aac ib_cml0 ib_cml1 ib_cml2 ptat
-xaac vdd 0 ib_aac ib_vco en tankp tankn open aac
+xaac vdd 0 ib_aac ib_vco en 0 tankp tankn open aac
 xvco vdd 0 vtail vctrl band4 band3 band2 band1 band0 en tankp tankn vco
 vforce vtail 0 {vtail:.5f}
 vsink0 ib_cml0 0 0.5
@@ -167,7 +167,7 @@ vdd vdd 0 {{vdd}}
 vpd pd 0 0
 ven en 0 {{vdd}}
 xptat vdd 0 pd ib_vco ib_aac ib_cml0 ib_cml1 ib_cml2 ptat
-xaac vdd 0 ib_aac ib_vco en tankp tankn vtail aac
+xaac vdd 0 ib_aac ib_vco en 0 tankp tankn vtail aac
 vsink0 ib_cml0 0 0.5
 vsink1 ib_cml1 0 0.5
 vsink2 ib_cml2 0 0.5

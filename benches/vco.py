@@ -19,12 +19,15 @@ LIMIT = 16e-9
 # the varactor bias nodes follow a vctrl step within 1 ns, so the slow end is measured 3 ns on
 SETTLE = 1.0e-9
 SETTLE_AFTER_STEP = 3.0e-9
-# ck90 runs from about 3 ns. The counter's retimed window closes two ck90 cycles after the gate
-# and the count ripples for 0.3 ns more. A clear takes over a ns, since stopped stages are
-# reset through weak devices.
-WINDOWS = ((3.6e-9, 6.6e-9), (9.6e-9, 12.0e-9))
-CLEAR = ((0.0, 3.2e-9), (7.6e-9, 9.4e-9))
-READ = (7.55e-9, STOP_AFTER)
+# ck90 runs from about 4.6 ns at slow, but its duty cycle settles only by about 6 ns, so the
+# first window opens then. Each window runs from one mark rise to the next. It closes up to a
+# period and the retiming's delay after its stop mark, and the count ripples for up to 0.6 ns
+# more at slow, so each is read 1.2 ns or more after its stop mark. The clear between the
+# windows lasts 1.3 ns, since stopped stages are reset through weak devices.
+WINDOWS = ((6.0e-9, 7.2e-9), (10.0e-9, 11.6e-9))
+MARK_WIDTH = 0.3e-9
+CLEAR = ((0.0, 3.2e-9), (8.5e-9, 9.8e-9))
+READ = (8.4e-9, STOP_AFTER)
 
 # local gain, from short decks at fixed vctrl in the fastest and slowest bands; the range at
 # the crossings comes from decks of the same length
@@ -52,12 +55,17 @@ VCTRL_SOURCE = (f"bvctrl vctrl 0 v={VCTRL_ENDS[0]}+({VCTRL_ENDS[1] - VCTRL_ENDS[
                 "vstep step 0 0\nrstep step stepped 1k\ncstep stepped 0 50f")
 
 
+def mark_spans():
+    """A mark pulse at the start and at the stop of each window."""
+    return [(edge, edge + MARK_WIDTH) for window in WINDOWS for edge in window]
+
+
 def divider_netlist(vdd, counter):
     return f"""
 .include {counter['path']}
 vrstn rstn 0 pwl(0 0 {RELEASE:.3e} 0 {RELEASE + 50e-12:.3e} {vdd})
 vclr clr 0 {pulses(CLEAR, vdd)}
-vgate gate 0 {pulses(WINDOWS, vdd)}
+vmark mark 0 {pulses(mark_spans(), vdd)}
 xdiv16 vdd 0 ck0 rstn fb div16
 xripple {' '.join(counter['pins'])} {counter['name']}
 xdummy180 vdd 0 ck180 rstn d180 d180b tspc
@@ -153,7 +161,7 @@ def write_short_counter(corner):
     """The short counter in the run folder, and the nodes its instance connects in the IP's port order."""
     with open(os.path.join(spice.ROOT, "circuits", "ripple.spice")) as handle:
         subcircuit, keep = short_counter(handle.read())
-    nodes = ["vdd", "0", "ck90", "gate", "clr"] + [f"count{bit}" for bit in range(11, -1, -1)]
+    nodes = ["vdd", "0", "ck90", "mark", "clr"] + [f"count{bit}" for bit in range(11, -1, -1)]
     pins = [nodes[index] for index in keep]
     if pins != nodes[:5] + nodes[-COUNTED_BITS:]:
         raise spice.SimulationError(f"the short counter would connect {' '.join(pins)}")
@@ -197,7 +205,8 @@ def feedback_errors(rises, feedback_rise, feedback_fall, step):
 
 
 def window_error(rises, count, window):
-    # the counter counts ck90, one edge for two tank cycles
+    # the counter counts ck90, one edge for two tank cycles, from one mark's half-supply crossing
+    # to the next
     expected = np.diff(tank_cycles(rises, [window[0] + 25e-12, window[1] + 25e-12]))[0] / 2
     if abs(count - expected) > 1:
         return [f"window count {count} for {expected:.2f} quadrature cycles"]

@@ -1,4 +1,4 @@
-.subckt aac vdd vss ib ibtail en tankp tankn vtail
+.subckt aac vdd vss ib ibtail en fast tankp tankn vtail
 * enable inverter
 xinvp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic inverter
 xinvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic inverter
@@ -74,24 +74,29 @@ xoffg gate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ diode off in standby
 xrtail gate sgate vss rppd w=0.5u l=2500u b=0 $ 1.3 mohm, 30 khz with ctail
 xstail sgate en vtail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ opens in standby, small for little leakage
 xctail vtail vss cap_cmim w=52u l=52u $ 4 pf, its pole with the diode stays above the fast loop's crossing
-* after enable a one-shot shorts the resistor until the amplitude has settled.
+* the bypass shorts the resistor while fast and hold are both high.
 * the switch is complementary because vtail reaches 0.6 v at slow and 1.14 v,
 * and each half has a half-size dummy that takes up its channel charge
-xfn gate early vtail vss sg13_lv_nmos w=4u l=0.13u ng=1 $ with xfp well under the diode's 1/gm
-xfp gate earlyb vtail vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ twice the nmos for the weaker holes
-xdumn vtail earlyb vtail vss sg13_lv_nmos w=2u l=0.13u ng=1 $ dummy, half of xfn
-xdump vtail early vtail vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ dummy, half of xfp
+xfn gate bypass vtail vss sg13_lv_nmos w=4u l=0.13u ng=1 $ with xfp well under the diode's 1/gm
+xfp gate bypassb vtail vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ twice the nmos for the weaker holes
+xdumn vtail bypassb vtail vss sg13_lv_nmos w=2u l=0.13u ng=1 $ dummy, half of xfn
+xdump vtail bypass vtail vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ dummy, half of xfp
 
-* one-shot, early is high from enable until slow crosses the nor threshold
-xrone en slow vss rppd w=0.5u l=635u b=0 $ 330 kohm, with cone about 0.45 us to the gate threshold
-xcone slow vss cap_cmim w=36u l=36u $ 2 pf
-xclr slow enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears the timer in standby
-xnorp1 norm slow vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ long against crowbar current on the slow input
-xnorp2 early holdb norm vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nor with holdb keeps the switch open in standby
-xnorn1 early slow vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ long against crowbar current on the slow input
-xnorn2 early holdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ nor with holdb
-xlatep earlyb early vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic inverter
-xlaten earlyb early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic inverter
+* bypass control
+* open is cleared while fast is high and charges through rope once it falls,
+* so the switch opens some 30 ns after fast, when the search's last band
+* switch has settled through it, and its gate ramps down slowly
+xrope fastb open vss rppd w=0.5u l=192u b=0 $ 100 kohm, with cope about 30 ns to the nor threshold
+xcope open vss cap_cmim w=16.3u l=16.3u $ 0.4 pf
+xclr open fast vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears open within a few ns of fast
+xfastp fastb fast vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic inverter
+xfastn fastb fast vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic inverter
+xnorp1 norm open vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ long against crowbar current on the slow input
+xnorp2 bypass holdb norm vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nor with holdb keeps the switch open in standby
+xnorn1 bypass open vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ long against crowbar current on the slow input
+xnorn2 bypass holdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ nor with holdb
+xlatep bypassb bypass vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic inverter
+xlaten bypassb bypass vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic inverter
 
 * hold delay
 * in standby the tank sits at vdd and the rectifier follows it up, so the hold

@@ -1,25 +1,27 @@
-.subckt cp vdd vss en preset up upb dn dnb vctrl
+.subckt cp vdd vss bias_en preset up upb dn dnb vctrl
 * enable
-xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static
-xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static
+* The detector's reset keeps both switches off until the release, so the
+* bias, the divider and the switch-node pulls follow bias_en alone.
+xinvn biasb bias_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static
+xinvp biasb bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static
 
-* mid-supply point, on with en or preset
+* mid-supply point, on with bias_en or preset
 * Off, the divider floats vmid up to vdd, so the preset switch sits at
 * negative gate-source voltage and adds no leakage to the held vctrl.
 xrdt vdd vmid vss rppd w=1u l=77.26u b=0 $ 20 kohm, 10 kohm source for the preset
 xrdb vmid dbot vss rppd w=1u l=77.26u b=0 $ matched to xrdt
-xdsen dbot en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 0.5 % of the divider
+xdsen dbot bias_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 0.5 % of the divider
 xdspr dbot preset vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 0.5 % of the divider
 xpre vctrl preset vmid vss sg13_lv_nmos w=8u l=0.13u ng=2 $ small beside the 10 kohm source
 
 * amplifier bias, 10 uA
 xrb vdd rbt vss rppd w=0.5u l=165u b=0 $ 85 kohm
-xbsw rbt enb nbamp vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ switch, negligible drop
+xbsw rbt biasb nbamp vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ switch, negligible drop
 xbnd nbamp nbamp vss vss sg13_lv_nmos w=2u l=1u ng=1 $ unit for the amplifier tails
-xbnoff nbamp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pull-down only
+xbnoff nbamp biasb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pull-down only
 xbpn pbamp nbamp vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 10 uA into the pmos unit
 xbpd pbamp pbamp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ unit for the pmos tails
-xbpoff pbamp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ pull-up only
+xbpoff pbamp bias_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ pull-up only
 
 * v-i stage: vdd/2 across rref, about 30 uA at tt
 * rref is 75.75 um of r1's width against r1's 78 um, which sets icp*r1 to 3.7 V.
@@ -34,16 +36,16 @@ xvld2 ng vo1 vsw vdd sg13_lv_pmos w=2u l=2u ng=1 $ mirror load, long against off
 xvtl vtail nbamp vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 10 uA tail
 * Off, the amplifier loses its supply, because with its inputs at the rails
 * the input pair would carry current from the load into the ng pull-down.
-xvsw vsw enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ 10 uA, under 10 mV drop
+xvsw vsw biasb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ 10 uA, under 10 mV drop
 xcm a ng cap_cmim w=8u l=8u $ 0.1 pF miller, splits the a and ng poles
-xngoff ng enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pull-down only
+xngoff ng biasb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pull-down only
 
 * up reference, a pmos diode behind switch and cascode replicas
 xncopy pref ng vss vss sg13_lv_nmos w=4u l=2u ng=2 $ two xpass units, twice the slew on pref
 xpdiode pd1 pref vdd vdd sg13_lv_pmos w=64u l=1u ng=8 $ two up units
 xpdsw pd2 vss pd1 vdd sg13_lv_pmos w=5.54u l=0.13u ng=1 $ a third of an up switch
 xpcasr pref vbp pd2 vdd sg13_lv_pmos w=40u l=0.3u ng=4 $ two up cascode units
-xprefoff pref en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ pull-up only
+xprefoff pref bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ pull-up only
 
 * down reference, a cascoded nmos diode behind a switch replica
 xpcopy pd3 pref vdd vdd sg13_lv_pmos w=31.5u l=1u ng=4 $ one up unit less 1.6 %, centres up minus down at 0.6 V
@@ -52,7 +54,7 @@ xpcasc nbias vbp pd4 vdd sg13_lv_pmos w=20u l=0.3u ng=2 $ one up cascode unit
 xncasr nbias vbc nd2 vss sg13_lv_nmos w=16u l=0.3u ng=4 $ one cascode unit
 xndsw nd2 vdd nd1 vss sg13_lv_nmos w=3.8u l=0.13u ng=1 $ a sixth of a down switch
 xndiode nd1 nbias vss vss sg13_lv_nmos w=16u l=1u ng=4 $ one down unit
-xnboff nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down only
+xnboff nbias biasb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down only
 
 * cascode biases, 15 uA each
 * The long diodes put the sink drains near 0.18 V and the source drains near
@@ -60,13 +62,13 @@ xnboff nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down only
 * 0.3 to 0.9 V.
 xpvb vbc pref vdd vdd sg13_lv_pmos w=16u l=1u ng=2 $ half an up unit, fast enough to charge the cascode gates
 xnvb vbc vbc vss vss sg13_lv_nmos w=2u l=2.4u ng=1 $ sets sink drain near 0.18 V
-xvboff vbc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pull-down only
+xvboff vbc biasb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pull-down only
 * nbias needs vbp to come down first, so without xnvs the bias stays off
 * after standby.
-xnvp vbp nbias vss vss sg13_lv_nmos w=5.3u l=1u ng=2 $ with xnvs, half a down unit
-xnvs vbp ng vss vss sg13_lv_nmos w=0.5u l=2u ng=1 $ start-up, a small share from the v-i stage
+xnvp vbp nbias vss vss sg13_lv_nmos w=1.8u l=1u ng=1 $ with xnvs, half a down unit
+xnvs vbp ng vss vss sg13_lv_nmos w=1u l=2u ng=1 $ start-up, wide enough that vbp falls with ng
 xpvp vbp vbp vdd vdd sg13_lv_pmos w=8u l=2.4u ng=2 $ sets source drain near vdd - 0.18 V
-xvpoff vbp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ pull-up only
+xvpoff vbp bias_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ pull-up only
 
 * cascode bias near the vctrl ends
 * At 1.14 V the cascode on vctrl cannot be cut off near either end of the
@@ -95,12 +97,14 @@ xdncd dump vbc cdd vss sg13_lv_nmos w=96u l=0.3u ng=24 $ same as xdncv
 * standby
 * Near mid-supply, the cascodes' sources put both devices on vctrl at negative
 * gate-source voltage with little drain voltage, against their drain leakage.
-xsbsp sbp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ switch
+* The pulls follow bias_en, because with the bias up a pulled switch node
+* drains or charges vctrl through its cascode near either end of the range.
+xsbsp sbp bias_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ switch
 xsbdp vsb vsb sbp vdd sg13_lv_pmos w=1u l=2u ng=1 $ diode, wider than xsbdn against the sink leakage at ff and 105 C
 xsbdn vsb vsb sbn vss sg13_lv_nmos w=0.5u l=2u ng=1 $ diode, about 1 uA with xsbdp
-xsbsn sbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch
-xcuoff cuv enb vsb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch, off in operation
-xcdoff cdv enb vsb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch, off in operation
+xsbsn sbn biasb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch
+xcuoff cuv biasb vsb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch, off in operation
+xcdoff cdv biasb vsb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch, off in operation
 
 * dump buffer, both input pairs for vctrl 0.3 to 0.9 V
 * Five bias units a tail, so that either pair alone sources or sinks 50 uA.

@@ -1,13 +1,13 @@
-.subckt overquadclock vdd vss ref_in ref_en pd vco_en div_en cp_en cp_preset
-+ band4 band3 band2 band1 band0 fb_rstn cnt_gate cnt_clr
+.subckt overquadclock vdd vss ref_in ref_en pd vco_en div_en cp_en cp_preset aac_fast
++ band4 band3 band2 band1 band0 fb_rstn cnt_mark cnt_clr
 + clk count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
-+ vctrl iout_p iout_n qout_p qout_n
++ vctrl vwin iout_p iout_n qout_p qout_n
 
 * bias
 xptat vdd vss pd ib_vco ib_aac ib_cml0 ib_cml1 ib_cml2 ptat
 
 * oscillator with amplitude control
-xaac vdd vss ib_aac ib_vco vco_en tankp tankn vtail aac
+xaac vdd vss ib_aac ib_vco vco_en aac_fast tankp tankn vtail aac
 xvco vdd vss vtail vctrl band4 band3 band2 band1 band0 vco_en tankp tankn vco
 
 * quadrature divider and output drivers
@@ -17,18 +17,21 @@ xdrvq vdd vss ib_cml2 div_en q qb qout_p qout_n cmldrv
 
 * feedback divider, band counter and dummies on the unused phases
 xdiv16 vdd vss ck0 fb_rstn fb div16
-xripple vdd vss ck90 cnt_gate cnt_clr count11 count10 count9 count8 count7 count6
+xripple vdd vss ck90 cnt_mark cnt_clr count11 count10 count9 count8 count7 count6
 + count5 count4 count3 count2 count1 count0 ripple
 xdummy180 vdd vss ck180 fb_rstn dummy180 dummy180b tspc
 xdummy270 vdd vss ck270 fb_rstn dummy270 dummy270b tspc
 
 * reference, detector, pump and filter
-* The detector leaves reset with div16. Enabled with the pump, its latches
-* come up with dn set and drain vctrl before the first edges.
+* div16 and the detector leave reset on fb_rstn, which the benches release on
+* a reference edge in place of the retiming of cp_en, so cp_en has no load here.
 xrefbuf vdd vss ref_in ref_en ref clk refbuf
 xpfd vdd vss ref fb fb_rstn up upb dn dnb pfd
-xcp vdd vss cp_en cp_preset up upb dn dnb vctrl cp
+xcp vdd vss vco_en cp_preset up upb dn dnb vctrl cp
 xlf vdd vss vctrl lf
+
+* vctrl window for the lock detector
+xvwin vdd vss vco_en vctrl vwin vwin
 
 * estimated wire loads
 xwtankp tankp vss cparasitic c=10f

@@ -2,8 +2,9 @@ import math
 
 from cocotb.triggers import Timer
 
-OUTPUTS = ("bias_en", "vco_en", "div_en", "cp_en", "cp_preset", "band", "cnt_gate", "cnt_clr", "locked", "reg_rdata")
-CONTROLS = ("bias_en", "vco_en", "div_en", "cp_en", "cp_preset", "band", "cnt_gate", "cnt_clr")
+OUTPUTS = ("bias_en", "vco_en", "div_en", "cp_en", "cp_preset", "band", "cnt_mark", "cnt_clr", "aac_fast", "locked",
+           "reg_rdata")
+CONTROLS = ("bias_en", "vco_en", "div_en", "cp_en", "cp_preset", "band", "cnt_mark", "cnt_clr", "aac_fast")
 
 CTRL, BAND, STATUS, COUNT, LOCKCFG, ID = range(6)
 ENABLE, STANDBY, RECAL, MANUAL = 1, 2, 4, 8
@@ -26,19 +27,25 @@ class IdealCounter:
         self.time = 0.0
         self.count = 0
         self.per_cycle = count_per_window / WINDOW_CYCLES
-        self.gate = False
+        self.mark = False
+        self.counting = False
         self.clear = False
         self.total = 0.0
+        self.vwin = True
 
-    def control(self, *, cnt_gate, cnt_clr, **_):
-        self.gate = bool(cnt_gate)
+    def control(self, *, cnt_mark, cnt_clr, **_):
         self.clear = bool(cnt_clr)
+        if self.clear:
+            self.counting = False
+        elif cnt_mark and not self.mark:
+            self.counting = not self.counting
+        self.mark = bool(cnt_mark)
 
     def advance(self, until_s):
         cycles = (until_s - self.time) * self.reference_hz / 4
         if self.clear:
             self.total = 0.0
-        elif self.gate:
+        elif self.counting:
             self.total += cycles * self.per_cycle
         self.count = min(int(round(self.total)), 4095)
         self.time = until_s
@@ -82,6 +89,7 @@ class Bench:
         dut.reg_we.value = 0
         dut.reg_re.value = 0
         dut.count.value = 0
+        dut.vwin.value = int(self.plant.vwin)
         await Timer(self.quarter_ps(), "ps")
         await self.step(cycles)
         dut.rst_n.value = 1
@@ -98,7 +106,9 @@ class Bench:
             self.plant.control(**{name: values[name] for name in CONTROLS})
             self.plant.advance(self.plant.time + self.period)
             dut.count.value = int(self.plant.count)
+            dut.vwin.value = int(self.plant.vwin)
             values["count"] = int(self.plant.count)
+            values["vwin"] = int(self.plant.vwin)
             self.trace.append((self.cycle, self.plant.time - self.period, values))
             self.cycle += 1
             dut.clk.value = 0
@@ -143,12 +153,17 @@ class Bench:
         return found
 
     def window_counts(self, since=0):
-        """Counts at the close of every window from cycle since on."""
+        """Counts at the close of every window from cycle since on, as the logic samples them."""
         counts = []
+        marks = 0
         previous = None
         for cycle, _, values in self.trace:
-            if previous is not None and cycle >= since and previous["cnt_gate"] and not values["cnt_gate"]:
-                counts.append(values["count"])
+            if values["cnt_clr"]:
+                marks = 0
+            elif values["cnt_mark"] and not (previous and previous["cnt_mark"]):
+                marks += 1
+                if marks == 2 and cycle >= since:
+                    counts.append(values["count"])
             previous = values
         return counts
 

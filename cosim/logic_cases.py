@@ -1,3 +1,4 @@
+import dataclasses
 import os
 
 import cocotb
@@ -5,7 +6,7 @@ import cocotb
 from cosim.harness import (BAND, CAL_DONE, CAL_FAIL, CTRL, ENABLE, ID, IDENTIFIER, LOCKCFG, LOCKED, LOSS, MANUAL,
                            RECAL, STANDBY, STATUS, Bench, count_hz, state_name, step_reference)
 from model.lock import lock_instant
-from model.loop import Loop
+from model.loop import CountOffsets, Loop
 from model.parameters import Parameters
 
 NOMINAL_HZ = 250e6
@@ -15,19 +16,42 @@ COLD_LIMIT = 12 + 20 + SEARCH_CYCLES + 300
 LOCK_WINDOWS_CYCLES = 4 * 18 + 20
 SETTLE_AFTER_LOCK = 120
 STANDBY_CYCLES = 40
+WINDOW = 18
+RELEASE_CYCLES = 8
+CK90_PERIOD_S = 1 / 4e9
 
 
 def parameters(name="COSIM_PARAMETERS"):
     return Parameters.from_json(os.environ[name])
 
 
-async def started(dut, reference_hz=NOMINAL_HZ, parameter_file="COSIM_PARAMETERS", **options):
+def count_offsets():
+    return CountOffsets.from_json(os.environ["COSIM_COUNT_OFFSETS"], "tt")
+
+
+class Metastable(Loop):
+    """A counter at its metastable point, reading one high in one window of eight."""
+
+    def window_offset(self, frequency_hz, phase):
+        return super().window_offset(frequency_hz, phase) + (1 if self.windows % 8 == 7 else 0)
+
+
+async def started(dut, reference_hz=NOMINAL_HZ, parameter_file="COSIM_PARAMETERS", plant=Loop, **options):
     table = parameters(parameter_file)
-    bench = Bench(dut, Loop(table, reference_hz, **options))
+    options.setdefault("count_offsets", count_offsets())
+    bench = Bench(dut, plant(table, reference_hz, **options))
     bench.parameters = table
     bench.offset_hz = options.get("frequency_offset_hz", 0.0)
     await bench.reset()
     return bench
+
+
+def rises(bench, name, since=0):
+    return [cycle for cycle, value in bench.edges(name, since) if value]
+
+
+def falls(bench, name, since=0):
+    return [cycle for cycle, value in bench.edges(name, since) if not value]
 
 
 def band_errors(bench):
@@ -80,6 +104,8 @@ async def check_phase(bench, cycles=SETTLE_AFTER_LOCK):
     times, errors = zip(*loop.errors)
     lock_instant(list(times), list(errors))
     assert 0.3 <= loop.vctrl <= 0.9, f"vctrl {loop.vctrl:.3f} V in lock, outside 0.3 to 0.9 V"
+    status = await bench.status()
+    assert status & LOCKED and not status & LOSS, f"status {status:#06x} in lock"
 
 
 def search_trials(bench, since):
@@ -172,7 +198,7 @@ async def standby_then_search(bench, at_cycle):
     status = await bench.status()
     assert state_name(status) == "standby", f"state {state_name(status)} after standby during start-up"
     assert not status & (CAL_DONE | CAL_FAIL | LOCKED), f"status {status:#06x} in an aborted standby"
-    for name in ("vco_en", "div_en", "cp_en", "cnt_gate"):
+    for name in ("vco_en", "div_en", "cp_en", "cnt_mark", "aac_fast"):
         assert not bench.last(name), f"{name} high in standby"
     released = bench.cycle
     await bench.write(CTRL, ENABLE)
@@ -301,7 +327,7 @@ async def recal_while_tracking(dut):
 
 @cocotb.test()
 async def relock(dut):
-    bench = await started(dut)
+    bench = await started(dut, 243.75e6)
     await lock(bench)
     await check_phase(bench)
     band = bench.last("band")
@@ -311,8 +337,13 @@ async def relock(dut):
     await bench.write(CTRL, ENABLE)
     taken = await bench.run_until(lambda values: values["locked"], LOCK_WINDOWS_CYCLES + 20)
     assert taken is not None, "no lock after standby release"
-    pump_on = [cycle for cycle, value in bench.edges("cp_en", released) if value][0]
-    assert bench.cycle - pump_on >= 3 * 18, f"locked {bench.cycle - pump_on} cycles after the pump came on"
+    pump_on = rises(bench, "cp_en", released)[0]
+    dut._log.info(f"window counts after release: {bench.window_counts(released)}")
+    windows = (bench.cycle - pump_on) // WINDOW
+    assert windows == 2, f"locked {bench.cycle - pump_on} cycles after the pump came on, not after two windows"
+    locked_s = bench.time_of(bench.cycle - 1) - bench.time_of(released)
+    assert locked_s <= 1e-6, f"locked {locked_s * 1e6:.3f} us after the release write"
+    dut._log.info(f"locked {bench.cycle - released} cycles, {locked_s * 1e6:.3f} us after the release write")
     assert not search_trials(bench, released), "standby release searched again"
     assert bench.last("band") == band, f"band {bench.last('band')} after release, {band} before"
     await check_phase(bench)
@@ -378,19 +409,29 @@ async def cal_fail_out_of_range(dut):
     assert len(trials) >= 5 and trials[0] == FIRST_TRIAL, f"recal after cal fail did not search again: {trials}"
 
 
-@cocotb.test()
-async def stuck_10mhz(dut):
+async def stuck(dut, offset_hz):
     table = parameters("COSIM_FLAT_TUNING")
-    offset = 32 * NOMINAL_HZ + 10e6 - table.frequency(16, table.preset_v)
-    bench = await started(dut, parameter_file="COSIM_FLAT_TUNING", frequency_offset_hz=offset)
+    offset = 32 * NOMINAL_HZ + offset_hz - table.frequency(16, table.preset_v)
+    bench = await started(dut, parameter_file="COSIM_FLAT_TUNING", plant=Metastable, frequency_offset_hz=offset)
     await bench.write(CTRL, ENABLE)
     taken = await bench.run_until(lambda values: values["cp_en"], COLD_LIMIT)
     assert taken is not None, "the search did not finish"
     tracking = bench.cycle
-    await bench.step(40 * 18)
+    await bench.step(40 * WINDOW)
     dut._log.info(f"window counts while tracking: {bench.window_counts(tracking)}")
-    declared = [cycle for cycle, value in bench.edges("locked", tracking) if value]
-    assert not declared, f"lock declared {len(declared)} times with the loop 10 MHz off, first at cycle {declared[0]}"
+    declared = rises(bench, "locked", tracking)
+    assert not declared, (f"lock declared {len(declared)} times with the loop {offset_hz / 1e6:+.0f} MHz off, "
+                          f"first at cycle {declared[0]}")
+
+
+@cocotb.test()
+async def stuck_10mhz(dut):
+    await stuck(dut, 10e6)
+
+
+@cocotb.test()
+async def stuck_10mhz_slow(dut):
+    await stuck(dut, -10e6)
 
 
 @cocotb.test()
@@ -450,14 +491,14 @@ async def enable_order(dut):
     assert rises("cp_en", released) == [start[0] + 8], (f"cp_en rose at {rises('cp_en', released)}, "
                                                         f"oscillator at {start}")
     assert not rises("cp_preset", released), "preset applied on release"
-    assert not rises("cnt_gate", released) or rises("cnt_gate", released)[0] > start[0] + 8, "window before release"
+    assert not rises("cnt_mark", released) or rises("cnt_mark", released)[0] > start[0] + 8, "window before release"
     assert bench.last("band") == band, "band changed on release"
 
     disabled = bench.cycle
     await bench.write(CTRL, 0)
     await bench.step(2)
-    off = {name: bench.last(name) for name in ("bias_en", "vco_en", "div_en", "cp_en", "cp_preset", "cnt_gate",
-                                                "cnt_clr", "locked")}
+    off = {name: bench.last(name) for name in ("bias_en", "vco_en", "div_en", "cp_en", "cp_preset", "cnt_mark",
+                                                "cnt_clr", "aac_fast", "locked")}
     assert not any(off.values()), f"outputs still on after disable: {off}"
     assert len({cycle for name in ("bias_en", "vco_en", "div_en", "cp_en") for cycle in falls(name, disabled)}) == 1, \
         "disable did not turn every enable off on one edge"
@@ -468,7 +509,7 @@ async def enable_order(dut):
 async def registers(dut):
     bench = await started(dut)
     assert await bench.read(ID) == IDENTIFIER, "identifier"
-    assert await bench.read(LOCKCFG) == 0x3231, "lock configuration default"
+    assert await bench.read(LOCKCFG) == 0x4699, "lock configuration default"
     assert await bench.read(BAND) == 0b11111, "band reset value"
     status = await bench.status()
     assert status == 0, f"status {status:#06x} after reset"
@@ -490,7 +531,212 @@ async def registers(dut):
     control = await bench.read(CTRL)
     assert control == MANUAL | ENABLE, f"recal did not clear itself ({control:#06x})"
 
-    await bench.write(LOCKCFG, 0x3201)
-    assert await bench.read(LOCKCFG) == 0x3201, "lock configuration not written"
+    await bench.write(LOCKCFG, 0x2691)
+    assert await bench.read(LOCKCFG) == 0x2691, "lock configuration not written"
     status = await bench.status()
     assert status & LOCKED == bench.last("locked"), "locked in status differs from the output"
+
+
+@cocotb.test()
+async def counter_high_at_lock(dut):
+    bench = await started(dut, plant=Metastable)
+    await lock(bench)
+    await check_locked_band(bench)
+    held = bench.cycle
+    await bench.step(40 * WINDOW)
+    counts = bench.window_counts(held)
+    dut._log.info(f"window counts after lock: {counts}")
+    assert counts.count(1025) >= 4, f"the counter did not read high in lock: {counts}"
+    assert not falls(bench, "locked", held), f"locked fell at cycles {falls(bench, 'locked', held)}"
+    status = await bench.status()
+    assert status & LOCKED and not status & LOSS, f"status {status:#06x} after 40 windows in lock"
+
+
+@cocotb.test()
+async def gate_phase_sweep(dut):
+    missed = []
+    for step in range(8):
+        bench = await started(dut, gate_delay_s=step / 8 * CK90_PERIOD_S)
+        await bench.write(CTRL, ENABLE)
+        taken = await bench.run_until(lambda values: values["locked"], COLD_LIMIT)
+        if taken is not None:
+            held = bench.cycle
+            await bench.step(10 * WINDOW)
+            if falls(bench, "locked", held):
+                taken = None
+        phase = bench.plant.gate_phase
+        dut._log.info(f"gate delay {step}/8 of a ck90 period: gate phase {phase:.3f}, "
+                      f"{'locked' if taken is not None else 'no lock held'}, counts {bench.window_counts()[-4:]}")
+        if taken is None:
+            missed.append(f"{step}/8 (phase {phase:.3f})")
+    assert not missed, f"no lock held for 10 windows at gate delays {', '.join(missed)}"
+
+
+def stuck_table(table, frequency_hz):
+    """Every band flat at one frequency, so the loop cannot pull it."""
+    vctrl = [0.0, table.vdd]
+    return dataclasses.replace(table, tuning={band: (vctrl, [frequency_hz, frequency_hz]) for band in range(32)})
+
+
+async def relock_into(dut, counts, delay_s):
+    bench = await started(dut, gate_delay_s=delay_s)
+    await lock(bench)
+    await bench.step(4 * WINDOW)
+    await enter_standby(bench)
+    await bench.step(STANDBY_CYCLES)
+    loop = bench.plant
+    loop.use_parameters(stuck_table(bench.parameters, 32 * loop.reference_hz + counts * count_hz(loop.reference_hz)))
+    released = bench.cycle
+    await bench.write(CTRL, ENABLE)
+    await bench.step(RELEASE_CYCLES + 20 * WINDOW)
+    return bench, released
+
+
+@cocotb.test()
+async def relock_into_stuck(dut):
+    declared = []
+    for counts in (1.28, -1.28, 1.5, -1.5):
+        for step in range(4):
+            bench, released = await relock_into(dut, counts, step / 4 * CK90_PERIOD_S)
+            window_counts = bench.window_counts(released)
+            dut._log.info(f"stuck {counts:+.2f} counts, gate delay {step}/4: counts {window_counts}")
+            if rises(bench, "locked", released):
+                declared.append(f"{counts:+.2f} counts at gate delay {step}/4")
+    assert not declared, f"lock declared after release into a stuck loop: {', '.join(declared)}"
+
+
+@cocotb.test()
+async def relock_standby_before_lock(dut):
+    bench = await started(dut)
+    await bench.write(CTRL, ENABLE)
+    taken = await bench.run_until(lambda values: values["cp_en"], COLD_LIMIT)
+    assert taken is not None, "the search did not finish"
+    await bench.step(2 * WINDOW)
+    assert not bench.last("locked"), "locked before three windows"
+    await bench.write(CTRL, ENABLE | STANDBY)
+    await bench.step(STANDBY_CYCLES)
+    released = bench.cycle
+    await bench.write(CTRL, ENABLE)
+    taken = await bench.run_until(lambda values: values["locked"], COLD_LIMIT)
+    assert taken is not None, "no lock after the release"
+    pump_on = rises(bench, "cp_en", released)[0]
+    assert (bench.cycle - pump_on) // WINDOW >= 3, (f"locked {bench.cycle - pump_on} cycles after the pump came "
+                                                    "on, so the relock count was used")
+
+
+@cocotb.test()
+async def relock_recal_in_standby(dut):
+    bench = await started(dut)
+    await lock(bench)
+    await enter_standby(bench)
+    await bench.write(CTRL, ENABLE | STANDBY | RECAL)
+    await bench.step(STANDBY_CYCLES)
+    released = bench.cycle
+    await bench.write(CTRL, ENABLE)
+    taken = await bench.run_until(lambda values: values["locked"], COLD_LIMIT)
+    assert taken is not None, "no lock after recal in standby"
+    pump_on = rises(bench, "cp_en", released)[0]
+    assert (bench.cycle - pump_on) // WINDOW >= 3, (f"locked {bench.cycle - pump_on} cycles after the pump came "
+                                                    "on, so the relock count was used")
+
+
+async def steady_error(dut, forced):
+    for counts in (0.55, 0.6, 0.65):
+        bench = await started(dut)
+        await lock(bench)
+        await check_phase(bench)
+        loop = bench.plant
+        band = bench.last("band")
+        if forced:
+            loop.vwin_force = True
+        # the band cannot reach the reference, so vctrl runs to the rail a fraction of a count slow
+        top = bench.parameters.frequency(band, bench.parameters.vdd)
+        loop.frequency_offset_hz = 32 * loop.reference_hz - counts * count_hz(loop.reference_hz) - top
+        stepped = bench.cycle
+        await bench.step(50 * WINDOW)
+        tail = bench.window_counts(stepped)[10:]
+        mean = sum(tail) / len(tail) - 1024
+        dut._log.info(f"{counts} count slow: vctrl {loop.vctrl:.3f} V, mean error {mean:+.3f} counts over the last "
+                      f"{len(tail)} windows, locked fell at {falls(bench, 'locked', stepped)}, "
+                      f"rose at {rises(bench, 'locked', stepped)}")
+        assert abs(mean + counts) < 0.03, f"the loop sat {mean:+.3f} counts off, not {-counts}"
+        status = await bench.status()
+        assert not status & LOCKED and status & LOSS, f"status {status:#06x} after 50 windows {counts} count off"
+
+
+@cocotb.test()
+async def steady_error_at_rail(dut):
+    await steady_error(dut, forced=False)
+
+
+@cocotb.test()
+async def steady_error_in_window(dut):
+    await steady_error(dut, forced=True)
+
+
+@cocotb.test()
+async def aac_fast_cold_start(dut):
+    bench = await started(dut)
+    enabled = await lock(bench)
+    clears = rises(bench, "cnt_clr", enabled)
+    assert rises(bench, "aac_fast", enabled) == rises(bench, "vco_en", enabled), "bypass not closed with vco_en"
+    assert len(clears) >= 6 and falls(bench, "aac_fast", enabled) == [clears[5]], \
+        f"bypass opened at {falls(bench, 'aac_fast', enabled)}, sixth window cleared at {clears[5:6]}"
+
+    # a part whose slowest band is just fast enough ends the search after the fifth window
+    table = bench.parameters
+    target = 32 * NOMINAL_HZ + 1.5 * count_hz(NOMINAL_HZ)
+    bench = await started(dut, frequency_offset_hz=target - table.frequency(31, table.preset_v))
+    enabled = await lock(bench)
+    trials = search_trials(bench, enabled)
+    assert len(trials) == 5 and bench.last("band") == 31, f"search windows {trials}, band {bench.last('band')}"
+    assert falls(bench, "aac_fast", enabled) == rises(bench, "cp_en", enabled), \
+        f"bypass opened at {falls(bench, 'aac_fast', enabled)}, tracking from {rises(bench, 'cp_en', enabled)}"
+
+
+@cocotb.test()
+async def aac_fast_release(dut):
+    bench = await started(dut)
+    await lock(bench)
+    await enter_standby(bench)
+    assert not bench.last("aac_fast"), "bypass closed in standby"
+    await bench.step(STANDBY_CYCLES)
+    released = bench.cycle
+    await bench.write(CTRL, ENABLE)
+    await bench.step(3 * WINDOW)
+    start = rises(bench, "vco_en", released)
+    assert rises(bench, "aac_fast", released) == start, "bypass not closed with the oscillator's restart"
+    assert falls(bench, "aac_fast", released) == [start[0] + 6], \
+        f"bypass opened at {falls(bench, 'aac_fast', released)}, oscillator at {start}"
+    assert rises(bench, "cp_en", released) == [start[0] + RELEASE_CYCLES], "release not 8 cycles long"
+
+
+@cocotb.test()
+async def aac_fast_manual_band(dut):
+    bench = await started(dut)
+    await bench.write(CTRL, MANUAL)
+    await bench.write(BAND, 16)
+    enabled = bench.cycle
+    await bench.write(CTRL, MANUAL | ENABLE)
+    taken = await bench.run_until(lambda values: values["locked"], COLD_LIMIT)
+    assert taken is not None, "no lock on manual band 16"
+    assert rises(bench, "aac_fast", enabled) == rises(bench, "vco_en", enabled), "bypass not closed with vco_en"
+    assert falls(bench, "aac_fast", enabled) == rises(bench, "cp_en", enabled), \
+        f"bypass opened at {falls(bench, 'aac_fast', enabled)}, tracking from {rises(bench, 'cp_en', enabled)}"
+
+
+@cocotb.test()
+async def aac_fast_recal(dut):
+    bench = await started(dut)
+    await lock(bench)
+    requested = bench.cycle
+    await bench.write(CTRL, ENABLE | RECAL)
+    await bench.step(2)
+    taken = await bench.run_until(lambda values: values["locked"], COLD_LIMIT)
+    assert taken is not None, "no lock after recal"
+    closed = rises(bench, "aac_fast", requested)
+    clears = rises(bench, "cnt_clr", requested)
+    assert len(closed) == 1 and closed[0] <= requested + 2, f"bypass closed at {closed} after recal at {requested}"
+    searched = [cycle for cycle in clears if cycle > closed[0]]
+    assert len(searched) >= 6 and falls(bench, "aac_fast", requested) == [searched[5]], \
+        f"bypass opened at {falls(bench, 'aac_fast', requested)}, search windows cleared at {searched}"

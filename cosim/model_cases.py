@@ -5,7 +5,7 @@ import cocotb
 
 from cosim.harness import CTRL, ENABLE, STANDBY, Bench
 from model.lock import lock_instant
-from model.loop import Loop
+from model.loop import CountOffsets, Loop
 from model.parameters import Parameters
 
 STANDBY_S = 20e-6
@@ -42,8 +42,16 @@ async def run_until_settled(bench, start_s, minimum_s):
     return False
 
 
-async def measure(dut, table, reference_hz):
-    bench = Bench(dut, Loop(table, reference_hz))
+def locked_since(bench, cycle):
+    """Time of the last rise of locked from cycle on."""
+    rises = [entry for entry, value in bench.edges("locked", cycle) if value]
+    if not rises:
+        raise ValueError("locked never rose")
+    return bench.time_of(rises[-1])
+
+
+async def measure(dut, table, offsets, reference_hz):
+    bench = Bench(dut, Loop(table, reference_hz, count_offsets=offsets))
     await bench.reset()
     outcome = {"reference_hz": reference_hz}
 
@@ -60,21 +68,24 @@ async def measure(dut, table, reference_hz):
     await bench.step(round(STANDBY_S / bench.period))
     outcome["vctrl_standby_v"] = bench.plant.vctrl
     await bench.write(CTRL, ENABLE)
-    released = bench.time_of(bench.cycle - 1)
+    write = bench.cycle - 1
+    released = bench.time_of(write)
     if not await run_until_settled(bench, released, RELOCK_RUN_S):
         outcome["error"] = f"no lock within {LIMIT_S * 1e6:.0f} us of standby release"
         return outcome
-    outcome["relock_s"] = settle_time(bench.plant.errors, released)
+    outcome["relock_phase_s"] = settle_time(bench.plant.errors, released)
+    outcome["relock_locked_s"] = locked_since(bench, write) - released
     return outcome
 
 
 @cocotb.test()
 async def cold_start_and_relock(dut):
     table = Parameters.from_json(os.environ["COSIM_PARAMETERS"])
+    offsets = CountOffsets.from_json(os.environ["COSIM_COUNT_OFFSETS"], os.environ["COSIM_CORNER"])
     references = [float(value) for value in os.environ["COSIM_REFERENCES"].split(",")]
     outcomes = []
     for reference_hz in references:
-        outcome = await measure(dut, table, reference_hz)
+        outcome = await measure(dut, table, offsets, reference_hz)
         dut._log.info(f"{reference_hz / 1e6:.2f} MHz: {outcome}")
         outcomes.append(outcome)
     with open(os.path.join(os.environ["COSIM_RESULTS"], "model.json"), "w") as file:

@@ -27,6 +27,7 @@ async def reset_and_count(dut, record, label):
     dut.reg_we.value = 0
     dut.reg_re.value = 0
     dut.count.value = 0
+    dut.vwin.value = 0
     dut.rst_n.value = 1
     after = 0
     for _ in range(2):
@@ -58,6 +59,7 @@ async def reset_from_every_state(dut):
     dut.reg_we.value = 0
     dut.reg_re.value = 0
     dut.count.value = 0
+    dut.vwin.value = 0
     await Timer(QUARTER_PS, "ps")
     await reset_and_count(dut, record, "power-up")
 

@@ -5,8 +5,9 @@ Each entry is a failure met while the loop was built, with its cause and
 the fix. Every figure is from the schematic (transistors and the kit's
 passives), except where an entry says it comes from the loop model; none is
 from an extracted layout. The sections up to "Bringing up the loop" describe
-the first cut; the last section covers the second cut (corners, logic and
-model), whose blocks replace some of the first cut's, as it says. Figures in the
+the first cut; the next section covers the second cut (corners, logic and
+model), whose blocks replace some of the first cut's, as it says, and the
+last covers the repairs of the count window and the controller. Figures in the
 block sections come from each block's own testbench decks, run at the corner
 named while the block was designed, outside CI; those decks are not kept in
 the repository, except the tuning bench (benches/vco_tuning.sh) and the pump
@@ -1018,3 +1019,217 @@ Band 31 preset at slow and cold (open)
    measuring window in the short decks would change the presets at every
    corner, so it was not taken here, and the crossing stays in the pending
    list.
+
+Count window and controller repairs
+-----------------------------------
+
+These entries come from block decks and single-bench runs made while the
+count window, the window comparator, the amplitude loop's bypass and the
+pump's bias enable were reworked (schematic). The ripple counter's entries
+give the ripple check's one-window decks unless they say otherwise.
+
+Dip on the retimed mark clocked the toggle
+   The first mark flop had a 0.6 um precharged stage and a 1 um output
+   stack, so at every rising clkb with mark low its output dipped to 0.2 V
+   before the precharged node discharged, and the toggle behind it changed
+   state every cycle. The precharged stage is now 2 um against the 1 um
+   output stack, with a 1 um pull-up that restores the output within the
+   cycle.
+
+Toggle settling at the latch's closing edge
+   A toggle clocked by the retimed mark settles 95 to 275 ps after the flop's
+   clock edge, from fast to slow, which is up to a whole period at 4.2 GHz. A
+   window latch on clkb itself therefore closed while the toggle was still
+   moving at some corner and frequency, and at tt and 4.0 GHz open rose,
+   fell and rose again at the window's start. The latch and the nand were
+   moved to clkb delayed by inverters (clock_late), which moves their edge by
+   about as much as the mark's path, so open changes only while gclk is held
+   low.
+
+Delay line that lost its duty cycle at slow
+   Inverters with stacked devices, chosen to track the TSPC stages, gave
+   clock_late pulses of 29 ps at slow and the counter counted 1 in a window of
+   8. With a small first inverter the delayed clock swung only 0.16 to
+   1.04 V at slow in the vco bench's band decks, the latch's first stage took
+   more than a half cycle to rise, and open dipped to 0.84 V before it closed
+   a cycle late. Both inverters are now balanced 2:1 and sized for full
+   swing.
+
+Divide check read the count while it rippled
+   In the vco bench at slow, the second window's count was read at 12.9 ns
+   while its carry was still rippling (count3 of band 11 settled at
+   13.02 ns), which gave the reads of 0 and 1, and the first window opened at
+   3.6 ns, before ck90 ran steadily (its duty cycle was 56 % at 4.6 ns),
+   which gave the low first windows. The windows are now 6.0 to 7.2 ns and
+   10.0 to 11.6 ns, each read at least 1.2 ns after its stop mark. In a run
+   of the vco bench at slow stopped after 24 of its 32 band decks, none of
+   those decks had a divider error.
+
+Short marks and a carry read in the ripple check
+   With 4-period windows and 0.6 ns marks, mark stayed low for less than two
+   periods at slow and 3.58 GHz, the toggle's master had not settled when
+   the stop mark came, and every other mark was missed. The check now uses
+   6-period windows and 0.4 ns marks. Its first sweep also read one window's
+   count just as a carry ran from bit 5 into bit 6, so the window seemed to
+   count 4036. Each count is now read as the next window opens, 1.8 ns or
+   more after the last one closed.
+
+Window a period long at slow near the decision point
+   With one mark flop, the ripple check at slow counted 7 for 6-period
+   windows at 2 of 56 phases at 3.58 GHz, 6 of 51 at 4.00 GHz and 3 of 48
+   at 4.21 GHz, all just ahead of the flop's decision point, where the flop
+   resolves up to 70 ps late. The late decision and the toggle's slow closing
+   edge together reached the window latch after clock_late had risen, and the
+   window closed a cycle late. A second TSPC flop on the same clkb edge now
+   takes the first one's decision a cycle later, so the toggle moves at the
+   same time after clkb at every phase.
+
+Closing edge raced round the toggle loop
+   With the second flop in front of the pass-gate toggle, slow 4.21 GHz
+   counted 7 at every phase tried, because the toggle's closing edge came
+   303 ps after clkb against 208 ps for its opening edge. markedb falls one
+   inverter ahead of marked, and in that time the master's and the slave's
+   p-channel pass gates conducted together, so the new state ran back into the
+   master and slowed the slave. Stronger master and slave devices made this
+   worse, and the toggle then missed the stop mark altogether. The toggle is
+   now built of clocked inverters, and the slave's pull-up is clocked by
+   marked_late, one inverter after marked.
+
+Master not settled between stretched marks
+   The mark flops' first stages (0.4 um p-channel pairs) took several cycles
+   to release after mark fell, so at slow 4.21 GHz marked stayed high for
+   1.2 ns of each 1.43 ns window in the ripple check. The clocked-inverter
+   master then sat at mid-supply when the stop mark came, and the closing
+   edge was 100 ps late. Both flops' first stages are now 1 um p-channel
+   pairs with a 0.5 um n-channel device.
+
+Clock buffer overloaded by the second flop
+   With both mark flops and the delay line on the clk pin's own inverter,
+   clkb edges slowed at slow 4.21 GHz, clock_late swung only down to 0.3 to
+   0.4 V, gclk lost pulses and windows of 6 counted 2 to 4. The pin inverter
+   keeps its size, because ck90 must carry the load of one tspc clk pin, and
+   two larger inverters now drive clkb.
+
+Latch passed the closing edge a cycle late at slow
+   With two inverters in the delay line, the toggle's closing edge at slow
+   reached the latch as it closed, and every window tried at 4.00 and 4.21
+   GHz counted 7. Four inverters moved both toggle edges into clock_late's
+   high half at every corner, but at slow 4.21 GHz open then fell 36 ps after
+   clock_late rose, which the check flags as a retimed window of 6.40
+   periods. The latch's first stage and open's pull-down were doubled and the
+   last delay inverters made stronger, so the latch passes the closing edge
+   about 95 ps after clock_late falls and open falls 22 ps ahead of its rise.
+
+Relock window flagged by the window comparator
+   After a standby release the first phase error drives vctrl about 170 mV
+   past its lock voltage for a few cycles (0.738 to 0.909 V in the logic
+   bench). A comparator level checked throughout the window marked that
+   window bad, and lock came two windows late. Lock now uses the
+   synchronised comparator level only when each window is judged, while a
+   low level in lock still sets loss at once.
+
+First relock window reads two high
+   At 244 MHz on the tt parameters of the model bench, the first window after
+   a release read 1026 and the next 1023. The release's phase step of about
+   one ck90 period fell at a gate phase near a count edge. Judged alone, the
+   first window failed and relock took 1.344 us. The first window after a
+   relock release now only sets the previous error and is judged through its
+   pair with the second, so relock is declared 0.755 us after the write at
+   243.75 MHz.
+
+Comparator crowbar in standby
+   With en low the high comparator's first-stage output floated low, so its
+   second stage conducted into the pull-down that holds its output, and the
+   window comparator drew 11.4 uA at tt. That output is now pulled up while
+   en is low.
+
+Tap switches kicked vctrl
+   The two switches that pick a threshold's tap change state at different
+   instants, and their charge moved the reference tap by 47 mV for a few
+   ns. Through the input pair's common source this put spikes of 56 to
+   92 uV, about 1 ns long, on vctrl at each decision (tt, 1 ns steps). A
+   0.4 pF MIM capacitor on each reference tap brings the peak to 3 to 7 uV
+   and the net step to about 1 uV at every corner.
+
+Standby leakage of long nmos devices
+   Off, a 2 um long sg13_lv nmos leaks about 15 nA per um of width at fast
+   devices and 105 C with 1.2 V on its drain, against 3.5 nA at minimum
+   length, while pmos devices leak less the longer they are. The window
+   comparator's first standby states held the supply across several long
+   nmos devices and drew 110 nA at fast devices, 105 C and 1.14 V. No long
+   nmos device now holds drain voltage in standby, the high comparator's
+   tail has a short switch below it, and the logic pmos devices are 0.3 um
+   long. The figure there is now 16.7 nA.
+
+Operating point with floating standby nodes
+   At slow devices and -40 C the window comparator's transient operating
+   point with en low failed every stepping method once reltol was 1e-4.
+   Pulling the low comparator's common source and output down made it
+   converge, but each en edge then moved vctrl by 0.2 to 1.1 mV, because the
+   input device went between weak inversion and cut-off. The pull-downs were
+   removed, and the comparator's bench starts with en high and enters
+   standby during the run.
+
+Output blanking broke the whole-PLL operating point
+   A stage that held vwin low for about 130 ns after en, from a 0.1 pF node
+   charged by the bias, made source stepping fail in the loop bench's
+   whole-PLL decks at tt. Without it every whole-PLL deck of the loop and
+   power benches converges. With vctrl just above the upper threshold, vwin
+   can therefore read high for up to about 300 ns after en rises (hand
+   decks). A false level only ever reads as inside the window, and the
+   controller does not use vwin before the first window after a release
+   ends, 26 clk cycles (over 400 ns) after vco_en.
+
+Switch-node pulls with the bias up
+   With the pump's bias on bias_en and its standby pulls still on en, vctrl
+   moved +37 mV at 0.3 V and -44 mV at 0.9 V during the 128 ns release at tt.
+   Once the bias was up, the node held near mid-supply fed vctrl through its
+   cascode near either end of the range. The pulls now follow bias_en, and
+   the pump's own en pin was removed, since the detector's reset keeps both
+   switches off until the release.
+
+Slow bias start at slow
+   From bias_en the pump took up to 123.5 ns at slow to come within 2 %,
+   against the 125 ns of the release cycles. vbp fell only through the small
+   share xnvs takes from the V-I stage. xnvs was doubled and xnvp narrowed to
+   hold vbp's current, which gives 74.5 to 98.5 ns.
+
+Follower well on vctrl (open)
+   vctrl is still 3.9 to 8.8 mV high at the release (release run). xtrkc's
+   well steps from 0 to about 0.6 V with vbc under a wide gate on vctrl, and
+   at slow and 0.45 V it gives 8.7 mV of the shift against 1.7 mV without it.
+   Holding the well at mid-supply in standby cut the share left on C1 to
+   2.3 mV at every corner, but the pump's currents then drifted and rippled
+   by 1 to 3 % for hundreds of ns, so that change was not taken.
+
+Bypass opened on the last band switch
+   The controller drops aac_fast on the sixth window's clear, the same edge
+   that sets the sixth band. With the bypass opening at once, vtail kept the
+   fifth band's value and the 30 kHz path had to carry the new band's
+   amplitude change. At tt the sixth window read 0.26 count low and the step
+   gave 17.5 ps of phase error in lock. The switch gate now follows fast
+   through 100 kOhm and 0.4 pF, so the bypass opens 23 to 38 ns later, after
+   the band switch has settled through it.
+
+Opening step at slow (open)
+   At slow the frequency difference after the opening grows from -1.6 to
+   -2.1 MHz over the sixth window instead of decaying, so the fitted time
+   constant ends at its 1 ms bound. Both budgets are still met (0.21 count
+   and 16.0 ps). The deck that keeps the bypass closed is cut 60 ns after
+   the band switch and may not have settled at slow.
+
+Restart opening after the release (open)
+   At slow the delayed bypass opens 131 ns after a restart from standby,
+   3 ns after div16 and the detector are released at 128 ns.
+
+Opening step fit and track noise
+   Fitted from 2 ns after the opening, the step's time constant ran to its
+   bound, because the step builds over about 15 ns, so the fit starts 10 ns
+   after the switch opens. The 2 ns frequency track also carries about
+   0.5 MHz of edge-timing noise, which turned a -0.3 MHz shift into a
+   +1.6 MHz step at tt, so the track is smoothed over four points.
+
+Band edges lost in the search deck
+   Four-digit pwl times put the 50 ps band edges of the 2 us search deck at
+   equal times. The deck now prints six digits.
+

@@ -9,7 +9,8 @@ simulations. The simulated drift behind D1 and the full-window runs behind D4
 are schematic block runs, given in the design notes. The last column names
 the test or run that covers each finding, and says plainly where that test is
 not built yet. A review of the first loop on transistors added S1 to S11
-(second table).
+(second table), and a review of the second cut with a reading of its fixes
+added S12 to S18 and F1 to F7 (third table).
 
 .. list-table::
    :header-rows: 1
@@ -312,3 +313,164 @@ README's results.
      - Converters redesigned for matching before the layout: 1° sigma, duty
        45 to 55 %, settled within 20 ns at both temperature ends.
      - Not built yet: the quad bench and the drawn div2q.
+
+Review of the second cut
+------------------------
+
+The second cut was read again with its netlists, RTL, model and benches, with
+short checks where a number decided a fault (S12 to S18), and the fixes
+proposed were read once more (F1 to F7). Figures in the failing cases are
+from those checks. S13, S16, S18 and F7 (the loop's long response, the
+drift after the search, the tail-noise estimate) are not taken up yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S12
+     - In lock every count window is exactly 1024 ck90 periods with both
+       gate edges at one fixed phase to the counter's clock. The gate's
+       retiming flop took a rising gate up to 15 ps after clkd but missed a
+       falling gate up to 44 ps before it, so with windows of exactly 10.00
+       periods 8 of 24 phases counted 11 at tt and 4 at fast, and 14 of 24
+       counted 9 at slow. A locked part there reads 1025 (1023 at slow) in
+       every window and never locks.
+     - serious
+     - Both window edges are rising edges of one wire, cnt_mark, taken by
+       one retiming flop at the quadrature clock into a toggle that the
+       clear resets. The model's counter adds the count offset against gate
+       phase that the ripple check measures.
+     - make ripple-check (doc ripple check): windows of exactly 6 periods,
+       with the gate phase swept in 5 ps steps over a whole period at 4.0 GHz
+       and both band-end frequencies, count 6 at all 458 phases at tt, slow
+       and fast (schematic), so model/count_offsets.json from that sweep is
+       all zeros. Logic bench cases counter_high_at_lock, gate_phase_sweep,
+       stuck_10mhz and stuck_10mhz_slow. The vco bench's divide check at
+       every corner (divide_all_bands).
+   * - S13
+     - The amplitude set point follows absolute temperature and moves the
+       frequency about -53 MHz from cold to hot, more than the fine range
+       can hold after a search at one end.
+     - serious
+     - A set point flat in temperature, band tables at both temperature
+       ends and a measured drift that lock survives.
+     - Not built yet (drift_hold and aac_bench in the pending list). The
+       window comparator of F3 now sets loss of lock when a drift takes
+       vctrl past 0.3 or 0.9 V.
+   * - S14
+     - After standby release the lock detector needed three windows after
+       the 8-cycle release, so locked rose 0.999 to 1.050 us after the write,
+       while the relock row timed only the phase error.
+     - serious
+     - When locked was high at standby entry and neither the band nor a
+       recal intervened, lock is declared after the relock count (LOCKCFG,
+       two by default) with the pair rule intact. The relock figure is the
+       later of the phase-error instant and the rise of locked.
+     - Logic bench cases relock (locked 0.755 us after the write at
+       243.75 MHz), relock_standby_before_lock and relock_recal_in_standby
+       (full rule).
+       The model bench's relock row is timed on both instants at every
+       corner.
+   * - S15
+     - The bypass one-shot opened 321 ns after vco_en at fast, within 9 ns of
+       the search's first band switch, so later band switches settled
+       through the 30 kHz path, and a recal never reran it.
+     - minor
+     - aac_fast from the controller holds the bypass closed through the
+       search and opens it as the last window begins; recal closes it
+       again.
+     - Model bench at every corner, the bypass-opening decks from the last
+       band switch through the sixth window (the step of the opening is +0.71, -2.31 and +0.78 MHz at tt, slow
+       and fast, 0.03, 0.21 and 0.01 count in the sixth window and 4.8, 16.0
+       and 5.3 ps of phase error in lock, against half a count and 20 ps). Logic bench
+       cases aac_fast_cold_start (with the fifth-window search end),
+       aac_fast_release, aac_fast_manual_band and aac_fast_recal. make cold-start-search, the
+       transistor cold start from band 31 through the whole search, outside
+       CI (doc cold start search).
+   * - S16
+     - The tail-noise estimate used the first cut's filter and pump and left
+       out the tail device's own noise (0.32 ps at tt with both).
+     - minor
+     - The estimate takes the loop's values from the model bench, or the
+       jitter bench carries the tail path.
+     - Not built yet (jitter in the pending list).
+   * - S17
+     - cp_en enabled the pump's bias on the same edge as the detector's
+       release, while the pump needs 44 to 95 ns to start.
+     - minor
+     - The pump's bias, V-I stage and mid-supply divider follow bias_en,
+       tied to vco_en, so they start 8 clk cycles before the release.
+     - make release-run (doc release run): the pump starts within 68.0,
+       98.5 and 66.3 ns of bias_en at tt, slow and fast against 125 ns, and
+       after ten reference cycles the phase error is 40 to 47 ps smaller
+       than with the bias on cp_en. vctrl stands 5.3, 8.3 and 3.8 mV off at
+       the first reference edge against R4's 5 mV, listed as
+       release_vctrl.
+   * - S18
+     - Ten transistor cycles are too short to show the loop's response; a
+       420 ns run at tt undershoots to -50 ps where the model gives -11 ps,
+       and the bench's lock state drifts by several MHz.
+     - serious
+     - A settled start for the loop bench, a long run at each corner
+       outside CI, and the mechanism carried by the model.
+     - Not built yet (long_loop in the pending list).
+   * - F1
+     - Separate start and stop lines would reach the counter with the
+       controller's skew and bias the count at a fraction skew/period of the
+       gate phases.
+     - serious
+     - Both edges on one wire through one retiming flop; the ripple check
+       sweeps the gate phase in 5 ps steps.
+     - As S12.
+   * - F2
+     - With the previous window cleared in standby, a relock count of one
+       judges a window alone, and a loop stuck 1.28 counts off would be
+       declared locked 72 % of the time.
+     - serious
+     - The relock count applies only when locked was high at standby entry,
+       and is two windows with the pair rule intact.
+     - Logic bench case relock_into_stuck: loops stuck 1.28 and 1.5 counts
+       off on either side at four gate phases each are never declared
+       locked.
+   * - F3
+     - A steady error under two thirds of a count never set loss of lock, so
+       a part 0.6 count off with vctrl at the rail kept locked high.
+     - serious
+     - The window comparator (vwin) sets loss when vctrl leaves 0.3 to
+       0.9 V, the error summed over the last 16 windows beyond ±2 counts
+       sets it too, and after a loss lock needs 16 clean windows.
+     - vwin bench at every corner in CI (trip points within 0.55 % of vdd of
+       vdd/4 and 3·vdd/4, and within 0.64 % in runs at the four crossings,
+       10.4 to 11.9 mV of hysteresis, standby leakage under 4 pA at the fast, hot, low-supply crossing). Logic bench cases
+       steady_error_at_rail and steady_error_in_window (vwin forced high),
+       at 0.55, 0.6 and 0.65 count, end with locked low and loss set.
+   * - F4
+     - The tests as first written would not fit CI: a transistor cold start
+       from band 31 is about 52 CPU minutes.
+     - serious
+     - The full search is a make target outside CI; in CI a short preset
+       deck covers the last band switch, the bypass opening and the sixth
+       window.
+     - As S15. The CPU of every bench is in the bench times record.
+   * - F5
+     - aac_fast falling only at the search's end would never fall after a
+       release or in manual band, and held low there the restart would lose
+       the bypass.
+     - minor
+     - aac_fast is high for the first 6 of the 8 release cycles, and falls
+       at tracking entry in manual band.
+     - Logic bench cases for each path. At slow the delayed opening comes
+       3 ns after the release (design notes).
+   * - F6
+     - The pump's mid-supply divider was switched only by en or preset, so a
+       bias enable alone would leave the V-I stage at zero current.
+     - minor
+     - The divider's bottom switch follows bias_en as well, and the release
+       run drives the pins in the controller's order.
+     - As S17.
+

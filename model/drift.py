@@ -34,7 +34,7 @@ class Sequencer:
         self.loop = loop
         self.clock = CLOCK_REFERENCE_CYCLES / loop.reference_hz
         self.controls = dict(bias_en=False, vco_en=False, div_en=False, cp_en=False, cp_preset=False, band=31,
-                             cnt_gate=False, cnt_clr=False)
+                             cnt_mark=False, cnt_clr=False, aac_fast=False)
 
     def run(self, cycles, **changes):
         self.controls.update(changes)
@@ -43,9 +43,11 @@ class Sequencer:
             self.loop.advance(self.loop.time + self.clock)
 
     def window(self, band):
-        self.run(1, band=band, cnt_clr=True, cnt_gate=False)
-        self.run(WINDOW_CYCLES, cnt_clr=False, cnt_gate=True)
-        self.run(1, cnt_gate=False)
+        self.run(1, band=band, cnt_clr=True)
+        self.run(1, cnt_clr=False, cnt_mark=True)
+        self.run(WINDOW_CYCLES - 1, cnt_mark=False)
+        self.run(1, cnt_mark=True)
+        self.controls["cnt_mark"] = False
         return self.loop.count
 
     def search(self):

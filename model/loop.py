@@ -1,5 +1,6 @@
 """Edge-by-edge time-domain model of the charge-pump loop, with the controls that the logic drives."""
 
+import json
 import math
 
 import numpy as np
@@ -16,6 +17,61 @@ PHASE_TOLERANCE_CYCLES = 1e-9
 
 _nodes, _weights = np.polynomial.legendre.leggauss(4)
 GAUSS = tuple(zip(((_nodes + 1) / 2).tolist(), (_weights / 2).tolist()))
+
+
+class CountOffsets:
+    """Count minus whole periods of a window against its gate phase, as the ripple check measured them.
+
+    Each entry holds one ck90 frequency. The entry nearest the running frequency
+    is used, and within it the nearest gate phase, taken round the period.
+    """
+
+    def __init__(self, entries):
+        if not isinstance(entries, list) or not entries:
+            raise ValueError("count offsets must be a non-empty list of frequencies")
+        self.entries = []
+        for index, entry in enumerate(entries):
+            if not isinstance(entry, dict):
+                raise ValueError(f"count offset entry {index} is not an object")
+            try:
+                frequency = float(entry["frequency_hz"])
+                phase = [float(value) for value in entry["phase"]]
+                offset = [int(value) for value in entry["offset"]]
+            except (KeyError, TypeError, ValueError):
+                raise ValueError(f"count offset entry {index} lacks frequency_hz, phase or offset") from None
+            if any(int(value) != value for value in entry["offset"]):
+                raise ValueError(f"count offset entry {index} holds an offset that is not whole")
+            if not (math.isfinite(frequency) and frequency > 0) or not phase or len(phase) != len(offset):
+                raise ValueError(f"count offset entry {index} is malformed")
+            if any(not (0.0 <= value < 1.0) for value in phase):
+                raise ValueError(f"count offset entry {index} holds a phase outside 0 to 1")
+            self.entries.append((frequency, phase, offset))
+
+    @classmethod
+    def zero(cls):
+        return cls([{"frequency_hz": 4e9, "phase": [0.0], "offset": [0]}])
+
+    @classmethod
+    def from_json(cls, path, corner):
+        try:
+            with open(path) as handle:
+                data = json.load(handle)
+        except OSError as error:
+            raise ValueError(f"{path}: cannot be read ({error.strerror})") from None
+        except ValueError as error:
+            raise ValueError(f"{path}: not valid JSON ({error})") from None
+        corners = data.get("corners") if isinstance(data, dict) else None
+        if not isinstance(corners, dict) or corner not in corners:
+            raise ValueError(f"{path}: no count offsets for corner {corner}")
+        try:
+            return cls(corners[corner])
+        except ValueError as error:
+            raise ValueError(f"{path}: {error}") from None
+
+    def __call__(self, frequency_hz, phase):
+        _, phases, offsets = min(self.entries, key=lambda entry: abs(entry[0] - frequency_hz))
+        nearest = min(range(len(phases)), key=lambda index: abs((phases[index] - phase + 0.5) % 1.0 - 0.5))
+        return offsets[nearest]
 
 
 class Segment:
@@ -46,17 +102,20 @@ class Loop:
 
     Times are seconds of model time, phases of the oscillator are in VCO cycles.
     With vctrl=None the filter starts discharged, as at power-up. Reference
-    edges fall at reference_phase_s + k / reference_hz.
+    edges fall at reference_phase_s + k / reference_hz. Each mark reaches the
+    counter gate_delay_s after the logic sets it, which places the gate phase.
     """
 
     def __init__(self, parameters, reference_hz, *, frequency_offset_hz=0.0, counter_limit_hz=math.inf,
-                 vctrl=None, reference_phase_s=0.0):
+                 vctrl=None, reference_phase_s=0.0, gate_delay_s=0.0, count_offsets=None):
         if not (math.isfinite(reference_hz) and reference_hz > 0):
             raise ValueError("reference_hz must be positive and finite")
         if not (math.isfinite(frequency_offset_hz) and math.isfinite(reference_phase_s)):
             raise ValueError("frequency_offset_hz and reference_phase_s must be finite")
         if not counter_limit_hz > 0:
             raise ValueError("counter_limit_hz must be positive")
+        if not (math.isfinite(gate_delay_s) and gate_delay_s >= 0):
+            raise ValueError("gate_delay_s must be finite and not negative")
         self.parameters = parameters
         self.reference_hz = float(reference_hz)
         self.frequency_offset_hz = float(frequency_offset_hz)
@@ -80,6 +139,15 @@ class Loop:
         self._vco_since = math.inf
         self._count_edges = 0.0
         self.count = 0
+        self.gate_delay_s = float(gate_delay_s)
+        self.count_offsets = CountOffsets.zero() if count_offsets is None else count_offsets
+        self.gate_phase = None
+        self._start_frequency = 0.0
+        self.windows = 0
+        self._counting = False
+        self._marks = []
+        self._bypass_since = math.inf
+        self.vwin_force = None
 
         # detector and divider
         self.errors = []
@@ -96,13 +164,14 @@ class Loop:
 
         self.release_latency_cycles = RELEASE_LATENCY_CYCLES
         self._controls = dict(bias_en=False, vco_en=False, div_en=False, cp_en=False, cp_preset=False, band=31,
-                              cnt_gate=False, cnt_clr=False)
+                              cnt_mark=False, cnt_clr=False, aac_fast=False)
         self._curve = None
 
     # controls
-    def control(self, *, bias_en, vco_en, div_en, cp_en, cp_preset, band, cnt_gate, cnt_clr):
+    def control(self, *, bias_en, vco_en, div_en, cp_en, cp_preset, band, cnt_mark, cnt_clr, aac_fast):
         new = dict(bias_en=bool(bias_en), vco_en=bool(vco_en), div_en=bool(div_en), cp_en=bool(cp_en),
-                   cp_preset=bool(cp_preset), band=int(band), cnt_gate=bool(cnt_gate), cnt_clr=bool(cnt_clr))
+                   cp_preset=bool(cp_preset), band=int(band), cnt_mark=bool(cnt_mark), cnt_clr=bool(cnt_clr),
+                   aac_fast=bool(aac_fast))
         old = self._controls
         now = self.time
         if new["band"] != old["band"] or self._curve is None:
@@ -125,6 +194,12 @@ class Loop:
         else:
             self._oscillator_start = math.inf
 
+        # amplitude-loop bypass, whose opening steps the frequency
+        if old["aac_fast"] and not new["aac_fast"]:
+            self._bypass_since = now
+        if new["aac_fast"] or not (new["bias_en"] and new["vco_en"]):
+            self._bypass_since = math.inf
+
         # detector and divider
         enabled = new["bias_en"] and new["div_en"] and new["cp_en"]
         was_enabled = old["bias_en"] and old["div_en"] and old["cp_en"]
@@ -144,12 +219,24 @@ class Loop:
         if new["cnt_clr"]:
             self._count_edges = 0.0
             self.count = 0
+            self._counting = False
+            self._marks = []
+        elif new["cnt_mark"] and not old["cnt_mark"]:
+            self._marks.append(now + self.gate_delay_s)
         self._controls = new
 
+    @property
+    def vwin(self):
+        """Window comparator output, high while vctrl lies between vdd/4 and 3 vdd/4 and low while it is off."""
+        if self.vwin_force is not None:
+            return bool(self.vwin_force)
+        c = self._controls
+        vdd = self.parameters.vdd
+        return c["bias_en"] and c["vco_en"] and vdd / 4 < self.vctrl < 3 * vdd / 4
     def start_settled(self, band):
         """Every block on and settled long ago, and the detector released on the next reference edge."""
         self.control(bias_en=True, vco_en=True, div_en=True, cp_en=True, cp_preset=False, band=band,
-                     cnt_gate=False, cnt_clr=False)
+                     cnt_mark=False, cnt_clr=False, aac_fast=False)
         self._bias_since = -math.inf
         self._vco_since = -math.inf
         self._oscillator_start = -math.inf
@@ -189,10 +276,13 @@ class Loop:
         return self._curve(self.vctrl) + self.frequency_offset_hz + self._amplitude(self.time)
 
     def _amplitude(self, time):
-        tau = self.parameters.amplitude_tau_s
-        if tau == 0:
-            return 0.0
-        return self.parameters.amplitude_shift_hz * math.exp(-(time - self._oscillator_start) / tau)
+        p = self.parameters
+        shift = 0.0
+        if p.amplitude_tau_s > 0:
+            shift += p.amplitude_shift_hz * math.exp(-(time - self._oscillator_start) / p.amplitude_tau_s)
+        if time >= self._bypass_since and p.bypass_tau_s > 0:
+            shift += p.bypass_step_hz * math.exp(-(time - self._bypass_since) / p.bypass_tau_s)
+        return shift
 
     def _phase_gain(self, segment, s):
         """VCO cycles from the start of the segment to s."""
@@ -208,6 +298,11 @@ class Loop:
             settled = self.time - self._oscillator_start
             total += (self.parameters.amplitude_shift_hz * tau
                       * (math.exp(-settled / tau) - math.exp(-(settled + s) / tau)))
+        tau = self.parameters.bypass_tau_s
+        if self.time >= self._bypass_since and tau > 0:
+            opened = self.time - self._bypass_since
+            total += (self.parameters.bypass_step_hz * tau
+                      * (math.exp(-opened / tau) - math.exp(-(opened + s) / tau)))
         return total
 
     def _rate(self, segment, s):
@@ -291,6 +386,8 @@ class Loop:
                 until = self._edge_event
             oscillating = self._oscillating()
             end = min(until, self._edge_event, self._reset_at)
+            if self._marks and self._marks[0] < end:
+                end = max(self._marks[0], self.time)
             if self.time < self._oscillator_start < end:
                 end = self._oscillator_start
             span = max(end - self.time, 0.0)
@@ -328,6 +425,10 @@ class Loop:
                 self._on_feedback()
                 continue
             handled = False
+            if self._marks and self._marks[0] <= self.time:
+                self._marks.pop(0)
+                self._on_mark()
+                handled = True
             if self._reset_at <= self.time:
                 self._up = self._down = False
                 self._reset_at = math.inf
@@ -340,7 +441,7 @@ class Loop:
 
     def _count(self, gain):
         c = self._controls
-        if gain <= 0 or not (c["cnt_gate"] and c["div_en"] and c["bias_en"]) or c["cnt_clr"]:
+        if gain <= 0 or not (self._counting and c["div_en"] and c["bias_en"]) or c["cnt_clr"]:
             return
         edges = math.floor((self.phase + gain) / 2) - math.floor(self.phase / 2)
         # past its limit the first counter stage misses every other edge
@@ -348,6 +449,24 @@ class Loop:
             edges /= 2
         self._count_edges += edges
         self.count = int(self._count_edges) % COUNT_MODULUS
+
+    def _on_mark(self):
+        """A mark's rise reaching the counter toggles the window; the count of ck90 periods gets its offset."""
+        if self._controls["cnt_clr"]:
+            return
+        if not self._counting:
+            self._counting = True
+            self.gate_phase = (self.phase / 2) % 1.0
+            self._start_frequency = self.frequency() / 2
+            return
+        self._counting = False
+        self._count_edges += self.window_offset(self._start_frequency, self.gate_phase)
+        self.count = int(self._count_edges) % COUNT_MODULUS
+        self.windows += 1
+
+    def window_offset(self, frequency_hz, phase):
+        """Count offset of the window that closes now, from its ck90 frequency and gate phase."""
+        return self.count_offsets(frequency_hz, phase)
 
     def _on_reference(self):
         edge = self._reference_edge(self._edge)

@@ -11,6 +11,8 @@ from scipy.optimize import brentq
 
 BANDS = 32
 GAIN_SPAN_V = 0.025
+# files written before the bypass step was measured hold neither field
+OPTIONAL = {"bypass_step_hz": 0.0, "bypass_tau_s": 1e-9}
 
 
 def _array(name, value):
@@ -173,6 +175,8 @@ class Parameters:
     oscillator_delay_s: float
     amplitude_tau_s: float
     amplitude_shift_hz: float
+    bypass_step_hz: float = OPTIONAL["bypass_step_hz"]
+    bypass_tau_s: float = OPTIONAL["bypass_tau_s"]
 
     def __post_init__(self):
         self.vdd = _number("vdd", self.vdd, 0.0, low_open=True)
@@ -182,9 +186,10 @@ class Parameters:
         for field in ("r1_ohm", "c1_f", "c2_f", "preset_ohm"):
             setattr(self, field, _number(field, getattr(self, field), 0.0, low_open=True))
         self.preset_v = _number("preset_v", self.preset_v, 0.0)
-        for field in ("bias_delay_s", "oscillator_delay_s", "amplitude_tau_s"):
+        for field in ("bias_delay_s", "oscillator_delay_s", "amplitude_tau_s", "bypass_tau_s"):
             setattr(self, field, _number(field, getattr(self, field), 0.0))
         self.amplitude_shift_hz = _number("amplitude_shift_hz", self.amplitude_shift_hz)
+        self.bypass_step_hz = _number("bypass_step_hz", self.bypass_step_hz)
         if not isinstance(self.pump, Pump):
             raise ValueError("pump must be a Pump")
         if not isinstance(self.tuning, dict) or not self.tuning:
@@ -262,7 +267,8 @@ class Parameters:
                 "tuning": {str(band): {"vctrl_v": vctrl.tolist(), "frequency_hz": frequency.tolist()}
                            for band, (vctrl, frequency) in self.tuning.items()},
                 "bias_delay_s": self.bias_delay_s, "oscillator_delay_s": self.oscillator_delay_s,
-                "amplitude_tau_s": self.amplitude_tau_s, "amplitude_shift_hz": self.amplitude_shift_hz}
+                "amplitude_tau_s": self.amplitude_tau_s, "amplitude_shift_hz": self.amplitude_shift_hz,
+                "bypass_step_hz": self.bypass_step_hz, "bypass_tau_s": self.bypass_tau_s}
 
     def to_json(self, path):
         with open(path, "w") as handle:
@@ -271,6 +277,8 @@ class Parameters:
 
     @classmethod
     def from_dict(cls, data):
+        if isinstance(data, dict):
+            data = {**OPTIONAL, **data}
         data = _exact_keys("parameters", data, [field.name for field in dataclasses.fields(cls)])
         pump = _exact_keys("pump", data["pump"], [field.name for field in dataclasses.fields(Pump)])
         tuning_data = data["tuning"]

@@ -14,10 +14,11 @@ module overquadclock_registers (
     output logic        manual,
     output logic        band_write,
     output logic [4:0]  band_wdata,
-    output logic [3:0]  lock_tolerance,
-    output logic [3:0]  lock_windows,
-    output logic [3:0]  loss_windows,
+    output logic [2:0]  lock_tolerance,
+    output logic [2:0]  lock_windows,
+    output logic [2:0]  loss_windows,
     output logic [3:0]  cal_tolerance,
+    output logic [2:0]  relock_windows,
 
     input  logic [4:0]  band,
     input  logic        locked,
@@ -36,16 +37,17 @@ module overquadclock_registers (
     localparam logic [3:0] ID      = 4'd5;
 
     localparam logic [15:0] IDENTIFIER      = 16'h4f51;
-    localparam logic [15:0] LOCKCFG_DEFAULT = 16'h3231;
+    localparam logic [15:0] LOCKCFG_DEFAULT = 16'h4699;
 
     logic        loss_sticky;
     logic [15:0] lockcfg;
     logic [15:0] read_value;
 
-    assign lock_tolerance = lockcfg[3:0];
-    assign lock_windows   = lockcfg[7:4];
-    assign loss_windows   = lockcfg[11:8];
-    assign cal_tolerance  = lockcfg[15:12];
+    assign lock_tolerance = lockcfg[2:0];
+    assign lock_windows   = lockcfg[5:3];
+    assign loss_windows   = lockcfg[8:6];
+    assign cal_tolerance  = lockcfg[12:9];
+    assign relock_windows = lockcfg[15:13];
 
     assign band_write = reg_we && reg_addr == BAND && manual;
     assign band_wdata = reg_wdata[4:0];

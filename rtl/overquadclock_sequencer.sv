@@ -10,6 +10,7 @@ module overquadclock_sequencer (
     input  logic [4:0]  band_wdata,
     input  logic [3:0]  cal_tolerance,
     input  logic [11:0] count,
+    input  logic        locked,
 
     output logic        bias_en,
     output logic        vco_en,
@@ -17,15 +18,17 @@ module overquadclock_sequencer (
     output logic        cp_en,
     output logic        cp_preset,
     output logic [4:0]  band,
-    output logic        cnt_gate,
+    output logic        cnt_mark,
     output logic        cnt_clr,
+    output logic        aac_fast,
 
     output logic [2:0]  state,
     output logic        tracking,
     output logic        window_done,
     output logic [11:0] last_count,
     output logic        cal_done,
-    output logic        cal_fail
+    output logic        cal_fail,
+    output logic        relock
 );
 
     localparam logic [2:0] OFF        = 3'd0;
@@ -40,9 +43,12 @@ module overquadclock_sequencer (
     localparam logic [4:0] BIAS_CYCLES       = 5'd12;
     localparam logic [4:0] OSCILLATOR_CYCLES = 5'd20;
     localparam logic [4:0] RELEASE_CYCLES    = 5'd8;
+    localparam logic [4:0] RELEASE_FAST      = 5'd6;
+    localparam logic [4:0] WINDOW_FIRST_STEP = 5'd1;
     localparam logic [4:0] WINDOW_LAST_STEP  = 5'd17;
     localparam logic [4:0] SLOWEST_BAND      = 5'b11111;
     localparam logic [4:0] FIRST_TRIAL       = 5'b10000;
+    localparam logic [2:0] LAST_TRIAL        = 3'd5;
     localparam logic [11:0] TARGET           = 12'd1024;
 
     logic [2:0]  state_q, state_d;
@@ -54,6 +60,7 @@ module overquadclock_sequencer (
     logic [11:0] first_count_q, first_count_d;
     logic [11:0] last_count_d;
     logic        resume_q, resume_d;
+    logic        relock_d;
     logic        cal_done_d, cal_fail_d;
     logic        window_done_d;
 
@@ -96,6 +103,7 @@ module overquadclock_sequencer (
         first_count_d = first_count_q;
         last_count_d  = last_count;
         resume_d      = resume_q;
+        relock_d      = relock && state_q != TRACK;
         cal_done_d    = cal_done;
         cal_fail_d    = cal_fail;
         window_done_d = 1'b0;
@@ -106,14 +114,17 @@ module overquadclock_sequencer (
                 last_count_d = count;
         end
 
-        if (band_write && state_q != SEARCH)
-            band_d = band_wdata;
+        if (band_write && state_q != SEARCH) begin
+            band_d   = band_wdata;
+            relock_d = 1'b0;
+        end
 
         if (!enable) begin
             state_d    = OFF;
             if (!manual)
                 band_d = SLOWEST_BAND;
             resume_d   = 1'b0;
+            relock_d   = 1'b0;
             cal_done_d = 1'b0;
             cal_fail_d = 1'b0;
         end else begin
@@ -193,7 +204,8 @@ module overquadclock_sequencer (
 
                 TRACK: begin
                     if (standby) begin
-                        state_d = STANDBY;
+                        state_d  = STANDBY;
+                        relock_d = locked && !band_write;
                     end else if (recal) begin
                         state_d    = OSCILLATOR;
                         timer_d    = 5'd0;
@@ -221,8 +233,10 @@ module overquadclock_sequencer (
 
                 RELEASE: begin
                     if (standby) begin
-                        state_d = STANDBY;
+                        state_d  = STANDBY;
+                        relock_d = 1'b0;
                     end else if (recal) begin
+                        relock_d   = 1'b0;
                         state_d    = OSCILLATOR;
                         timer_d    = 5'd0;
                         cal_done_d = 1'b0;
@@ -250,6 +264,7 @@ module overquadclock_sequencer (
             if (resume_d) begin
                 cal_done_d = 1'b0;
                 cal_fail_d = 1'b0;
+                relock_d   = 1'b0;
             end
         end
     end
@@ -266,6 +281,7 @@ module overquadclock_sequencer (
             first_count_q <= 12'd0;
             last_count    <= 12'd0;
             resume_q      <= 1'b0;
+            relock        <= 1'b0;
             cal_done      <= 1'b0;
             cal_fail      <= 1'b0;
             window_done   <= 1'b0;
@@ -279,6 +295,7 @@ module overquadclock_sequencer (
             first_count_q <= first_count_d;
             last_count    <= last_count_d;
             resume_q      <= resume_d;
+            relock        <= relock_d;
             cal_done      <= cal_done_d;
             cal_fail      <= cal_fail_d;
             window_done   <= window_done_d;
@@ -288,10 +305,15 @@ module overquadclock_sequencer (
     // enables and count window, registered from the next state so that none can glitch
     logic running_d;
     logic counting_d;
+    logic bypass_d;
 
     assign running_d  = state_d == OSCILLATOR || state_d == SEARCH || state_d == RELEASE
                         || state_d == TRACK || state_d == FAIL;
     assign counting_d = state_d == SEARCH || state_d == TRACK;
+
+    // the amplitude loop's bypass opens as the search's last window begins, so its step settles before the release
+    assign bypass_d   = state_d == OSCILLATOR || (state_d == SEARCH && trial_d != LAST_TRIAL)
+                        || (state_d == RELEASE && timer_d < RELEASE_FAST);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -300,8 +322,9 @@ module overquadclock_sequencer (
             div_en    <= 1'b0;
             cp_en     <= 1'b0;
             cp_preset <= 1'b0;
-            cnt_gate  <= 1'b0;
+            cnt_mark  <= 1'b0;
             cnt_clr   <= 1'b0;
+            aac_fast  <= 1'b0;
         end else begin
             bias_en   <= state_d != OFF;
             vco_en    <= running_d;
@@ -310,7 +333,8 @@ module overquadclock_sequencer (
             cp_preset <= state_d == BIAS || state_d == OSCILLATOR || state_d == SEARCH || state_d == FAIL
                          || (state_d == STANDBY && resume_d);
             cnt_clr   <= counting_d && step_d == 5'd0;
-            cnt_gate  <= counting_d && step_d != 5'd0 && step_d != WINDOW_LAST_STEP;
+            cnt_mark  <= counting_d && (step_d == WINDOW_FIRST_STEP || step_d == WINDOW_LAST_STEP);
+            aac_fast  <= bypass_d;
         end
     end
 

@@ -311,6 +311,50 @@ class Search(unittest.TestCase):
         # every band too slow: the last pair ties and the fifth window's band 1 stands
         self.assertEqual(blocks.search(lambda band: 7e9, 250e6), 1)
 
+    def test_path_ends_in_the_chosen_pair(self):
+        frequency = lambda band: 8.6e9 - 38e6 * band
+        for reference in np.arange(243.75e6, 256.3e6, 0.25e6):
+            path = blocks.search_path(frequency, reference)
+            self.assertEqual(path[0], 16)
+            self.assertEqual(len(path), 6)
+            self.assertEqual(abs(path[5] - path[4]), 1)
+            self.assertIn(blocks.search(frequency, reference), path[4:])
+
+    def test_path_in_band_31_has_five_windows(self):
+        self.assertEqual(blocks.search_path(lambda band: 9e9, 250e6), [16, 24, 28, 30, 31])
+        self.assertEqual(blocks.search_path(lambda band: 7e9, 250e6), [16, 8, 4, 2, 1, 0])
+
+
+class Opening(unittest.TestCase):
+    def run_pair(self, step, tau):
+        # two 8 GHz tanks that part at the opening by a decaying step
+        time = np.arange(0.0, blocks.OPENING_AT + 300e-9, 0.5e-9)
+        moved = 8e9 + np.where(time > blocks.OPENING_AT, step * np.exp(-(time - blocks.OPENING_AT) / tau), 0.0)
+        phase = np.concatenate([[0.0], np.cumsum(0.5 * (moved[1:] + moved[:-1]) * np.diff(time))])
+        cycles = np.arange(1, int(phase[-1]))
+        opened = {"rising": np.interp(cycles, phase, time), "time": time, "frequency": moved,
+                  "opened": blocks.OPENING_AT}
+        # the run with the bypass held closed ends early and is continued at its final frequency
+        short = time <= blocks.OPENING_AT + blocks.HELD_SPAN
+        rising = np.arange(1, int(8e9 * time[short][-1])) / 8e9
+        closed = {"rising": rising, "time": time[short], "frequency": np.full(np.count_nonzero(short), 8e9)}
+        return blocks.opening_figures(opened, closed)
+
+    def test_step_count_and_decay(self):
+        found = self.run_pair(-2e6, 1e-6)
+        self.assertAlmostEqual(found["step_hz"], -2e6, delta=0.01e6)
+        self.assertAlmostEqual(found["bypass_step_hz"], -2e6, delta=0.01e6)
+        self.assertAlmostEqual(found["bypass_tau_s"], 1e-6, delta=0.01e-6)
+        # half the frequency over the window between the marks
+        start, stop = (blocks.OPENING_AT + mark * blocks.OPENING_CLOCK_S for mark in blocks.WINDOW_MARKS)
+        expected = -2e6 * 1e-6 * (np.exp(-(start - blocks.OPENING_AT) / 1e-6)
+                                  - np.exp(-(stop - blocks.OPENING_AT) / 1e-6)) / 2
+        self.assertAlmostEqual(found["count_error"], expected, delta=0.01)
+
+    def test_edges_must_span_the_window(self):
+        with self.assertRaises(ValueError):
+            blocks.cycles_between([1e-9, 2e-9], 0.5e-9, 1.5e-9)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -80,13 +80,22 @@ class Worst(unittest.TestCase):
 
 
 class Collect(unittest.TestCase):
-    RUNS = [{"reference_hz": 244e6, "cold_start_s": 3.1e-6, "relock_s": 0.6e-6},
-            {"reference_hz": 250e6, "cold_start_s": 2.9e-6, "relock_s": 0.7e-6}]
+    RUNS = [{"reference_hz": 244e6, "cold_start_s": 3.1e-6, "relock_phase_s": 0.6e-6, "relock_locked_s": 0.75e-6},
+            {"reference_hz": 250e6, "cold_start_s": 2.9e-6, "relock_phase_s": 0.8e-6, "relock_locked_s": 0.7e-6}]
 
     def test_microseconds_by_reference(self):
         cold, relock = model.collect(self.RUNS, [244e6, 250e6])
         self.assertAlmostEqual(cold[244e6], 3.1)
-        self.assertAlmostEqual(relock[250e6], 0.7)
+        self.assertAlmostEqual(relock[250e6], 0.8)
+
+    def test_relock_is_the_later_instant(self):
+        _, relock = model.collect(self.RUNS, [244e6, 250e6])
+        self.assertAlmostEqual(relock[244e6], 0.75)
+
+    def test_relock_without_locked_fails(self):
+        runs = [self.RUNS[0], {"reference_hz": 250e6, "cold_start_s": 2.9e-6, "relock_phase_s": 0.8e-6}]
+        with self.assertRaises(KeyError):
+            model.collect(runs, [244e6, 250e6])
 
     def test_reference_without_lock_fails(self):
         runs = [self.RUNS[0], {"reference_hz": 250e6, "error": "no lock within 20 us of enable"}]

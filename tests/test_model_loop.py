@@ -9,6 +9,7 @@ from scipy.integrate import quad
 from scipy.linalg import expm
 
 from model import Loop, Parameters, Pump
+from model.loop import CountOffsets
 from model.lock import lock_instant
 from model.step import lock_voltage
 
@@ -16,8 +17,8 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 REFERENCE = 250e6
 PERIOD = 1 / REFERENCE
 CLOCK = 4 * PERIOD
-ON = dict(bias_en=True, vco_en=True, div_en=True, cp_en=False, cp_preset=False, band=13, cnt_gate=False,
-          cnt_clr=False)
+ON = dict(bias_en=True, vco_en=True, div_en=True, cp_en=False, cp_preset=False, band=13, cnt_mark=False,
+          cnt_clr=False, aac_fast=False)
 
 
 def plan():
@@ -151,14 +152,53 @@ class Oscillator(unittest.TestCase):
         loop.control(**{**ON, "vco_en": False})
         self.assertEqual(loop.frequency(), 0.0)
 
+    def test_bypass_opening_steps_the_frequency(self):
+        p = dataclasses.replace(flat(8e9), bypass_step_hz=2e6, bypass_tau_s=100e-9)
+        loop = Loop(p, REFERENCE, vctrl=0.6)
+        loop.start_settled(13)
+        loop.release_latency_cycles = 1e9
+        loop.control(**{**ON, "cp_en": True, "aac_fast": True})
+        loop.advance(50e-9)
+        self.assertAlmostEqual(loop.frequency(), 8e9, delta=1.0)
+        loop.control(**{**ON, "cp_en": True})
+        start = loop.phase
+        loop.advance(150e-9)
+        self.assertAlmostEqual(loop.frequency() - 8e9, 2e6 / math.e, delta=1.0)
+        self.assertAlmostEqual(loop.phase - start, 8e9 * 100e-9 + 2e6 * 100e-9 * (1 - 1 / math.e), delta=1e-6)
+        # closing the bypass again ends the step
+        loop.control(**{**ON, "cp_en": True, "aac_fast": True})
+        self.assertAlmostEqual(loop.frequency(), 8e9, delta=1.0)
+
+
+class Window(unittest.TestCase):
+    def test_inside_the_middle_half_of_the_supply(self):
+        loop = Loop(plan(), REFERENCE, vctrl=0.6)
+        loop.control(**ON)
+        self.assertTrue(loop.vwin)
+        for vctrl in (0.29, 0.91, 0.0, 1.2):
+            with self.subTest(vctrl=vctrl):
+                loop.vctrl = vctrl
+                self.assertFalse(loop.vwin)
+
+    def test_off_without_the_oscillator_and_forced(self):
+        loop = Loop(plan(), REFERENCE, vctrl=0.6)
+        loop.control(**{**ON, "vco_en": False})
+        self.assertFalse(loop.vwin)
+        loop.vctrl = 1.2
+        loop.vwin_force = True
+        self.assertTrue(loop.vwin)
+
 
 def count_window(loop, windows, controls):
-    """Clear, then open the gate for 16 logic cycles per window, as the logic does."""
-    for when in range(2):
-        loop.control(**{**controls, "cnt_clr": when == 0})
-        loop.advance(loop.time + CLOCK)
-    loop.control(**{**controls, "cnt_gate": True})
-    loop.advance(loop.time + 16 * windows * CLOCK)
+    """Clear, then a mark at the start and one 16 logic cycles per window later, as the logic does."""
+    loop.control(**{**controls, "cnt_clr": True})
+    loop.advance(loop.time + CLOCK)
+    loop.control(**{**controls, "cnt_mark": True})
+    loop.advance(loop.time + CLOCK)
+    loop.control(**controls)
+    loop.advance(loop.time + (16 * windows - 1) * CLOCK)
+    loop.control(**{**controls, "cnt_mark": True})
+    loop.advance(loop.time + CLOCK)
     loop.control(**controls)
     loop.advance(loop.time + CLOCK)
     return loop.count
@@ -198,12 +238,98 @@ class Counter(unittest.TestCase):
         self.assertEqual(loop.count, 1024)
         loop.control(**{**ON, "cnt_clr": True})
         self.assertEqual(loop.count, 0)
-        loop.control(**{**ON, "cnt_clr": True, "cnt_gate": True})
+        loop.control(**{**ON, "cnt_clr": True, "cnt_mark": True})
         loop.advance(loop.time + 4 * CLOCK)
         self.assertEqual(loop.count, 0)
-        loop.control(**{**ON, "div_en": False, "cnt_gate": True})
+        loop.control(**{**ON, "div_en": False})
+        loop.control(**{**ON, "div_en": False, "cnt_mark": True})
         loop.advance(loop.time + 4 * CLOCK)
         self.assertEqual(loop.count, 0)
+
+
+def offsets(name):
+    return CountOffsets.from_json(os.path.join(CASES, f"count_offsets_{name}.json"), "tt")
+
+
+class GatePhase(unittest.TestCase):
+    def run_window(self, delay_periods, table=None, frequency=8e9):
+        loop = Loop(flat(frequency), REFERENCE, vctrl=0.6, gate_delay_s=delay_periods * 2 / frequency,
+                    count_offsets=table)
+        loop.start_settled(13)
+        controls = {**ON, "cp_preset": True}
+        loop.control(**controls)
+        count = count_window(loop, 1, controls)
+        return count, loop.gate_phase
+
+    def test_delay_moves_the_gate_phase(self):
+        _, first = self.run_window(0.0)
+        for delay in (0.1, 0.45, 0.8):
+            with self.subTest(delay=delay):
+                _, phase = self.run_window(delay)
+                self.assertAlmostEqual((phase - first) % 1.0, delay, delta=1e-6)
+
+    def test_whole_periods_count_exactly_at_every_phase(self):
+        # a mark exactly on a ck90 edge is the metastable point, so the sweep steps round it
+        for step in range(16):
+            with self.subTest(step=step):
+                self.assertEqual(self.run_window(step / 16 + 0.003)[0], 1024)
+                self.assertEqual(self.run_window(step / 16 + 0.003, offsets("zero"))[0], 1024)
+
+    def test_offset_follows_the_table(self):
+        table = offsets("third")
+        seen = set()
+        for step in range(50):
+            count, phase = self.run_window(step / 50 + 0.003, table)
+            expected = 1 if 0.19 < phase < 0.53 else 0
+            with self.subTest(phase=phase):
+                self.assertEqual(count, 1024 + expected)
+            seen.add(count)
+        self.assertEqual(seen, {1024, 1025})
+
+    def test_one_point_high(self):
+        table = offsets("plus_one")
+        counts = [self.run_window(step / 50 + 0.003, table)[0] for step in range(50)]
+        self.assertEqual(counts.count(1025), 1)
+        self.assertEqual(counts.count(1024), 49)
+
+    def test_a_third_mark_restarts_without_clearing(self):
+        loop = Loop(flat(8e9), REFERENCE, vctrl=0.6, gate_delay_s=0.1e-9)
+        loop.start_settled(13)
+        self.assertEqual(count_window(loop, 1, ON), 1024)
+        for mark in (True, False):
+            loop.control(**{**ON, "cnt_mark": mark})
+            loop.advance(loop.time + CLOCK)
+        self.assertEqual(loop.count, 1024 + 2 * 64)
+
+
+class Offsets(unittest.TestCase):
+    ENTRIES = [{"frequency_hz": 3.7e9, "phase": [0.0, 0.5], "offset": [1, 0]},
+               {"frequency_hz": 4.3e9, "phase": [0.0, 0.5], "offset": [0, -1]}]
+
+    def test_nearest_frequency_and_phase_round_the_period(self):
+        table = CountOffsets(self.ENTRIES)
+        self.assertEqual(table(3.6e9, 0.97), 1)
+        self.assertEqual(table(3.6e9, 0.4), 0)
+        self.assertEqual(table(4.1e9, 0.6), -1)
+        self.assertEqual(table(4.1e9, 0.1), 0)
+
+    def test_bad_tables_fail(self):
+        bad = [[], [{"frequency_hz": 4e9, "phase": [0.0], "offset": [0, 1]}],
+               [{"frequency_hz": 4e9, "phase": [1.2], "offset": [0]}],
+               [{"frequency_hz": 4e9, "phase": [0.0], "offset": [0.5]}],
+               [{"frequency_hz": -4e9, "phase": [0.0], "offset": [0]}],
+               [{"phase": [0.0], "offset": [0]}], ["text"]]
+        for entries in bad:
+            with self.subTest(entries=entries), self.assertRaises(ValueError):
+                CountOffsets(entries)
+
+    def test_file_without_the_corner_fails(self):
+        with self.assertRaises(ValueError):
+            CountOffsets.from_json(os.path.join(CASES, "count_offsets_zero.json"), "typical")
+        with self.assertRaises(ValueError):
+            CountOffsets.from_json(os.path.join(CASES, "model_not_json.json"), "tt")
+        with self.assertRaises(ValueError):
+            CountOffsets.from_json(os.path.join(CASES, "no_such_file.json"), "tt")
 
 
 class Detector(unittest.TestCase):

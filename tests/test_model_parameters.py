@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import tempfile
@@ -25,6 +26,18 @@ class Reading(unittest.TestCase):
         self.assertEqual(again.divide, 32)
         self.assertEqual(sorted(again.tuning), [10, 14])
         self.assertAlmostEqual(again.pump.reset_pulse_s, 120e-12, delta=1e-18)
+
+    def test_bypass_step_defaults_and_round_trip(self):
+        parameters = Parameters.from_json(case("model_two_bands.json"))
+        self.assertEqual((parameters.bypass_step_hz, parameters.bypass_tau_s), (0.0, 1e-9))
+        stepped = dataclasses.replace(parameters, bypass_step_hz=-2.6e6, bypass_tau_s=0.7e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "parameters.json")
+            stepped.to_json(path)
+            again = Parameters.from_json(path)
+        self.assertEqual((again.bypass_step_hz, again.bypass_tau_s), (-2.6e6, 0.7e-6))
+        with self.assertRaises(ValueError):
+            dataclasses.replace(parameters, bypass_tau_s=-1e-9)
 
     def test_bad_files_fail(self):
         for name in ("model_missing_key.json", "model_not_finite.json", "model_overflow.json",

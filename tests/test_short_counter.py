@@ -26,7 +26,7 @@ class ShortCounter(unittest.TestCase):
         self.assertEqual(set(before) - set(after), {"x6", "x7", "x8", "x9", "x10", "x11",
                                                     "xwc5", "xwc6", "xwc7", "xwc8", "xwc9", "xwc10"})
         self.assertEqual(set(after) - set(before), set())
-        self.assertEqual(short.splitlines()[0], ".subckt ripple_short vdd vss clk gate clr "
+        self.assertEqual(short.splitlines()[0], ".subckt ripple_short vdd vss clk mark clr "
                          + " ".join(f"count{bit}" for bit in range(5, -1, -1)))
         self.assertEqual(keep, [0, 1, 2, 3, 4] + list(range(11, 17)))
         self.assertIn("xmnb clkb clk vss vss sg13_lv_nmos\n+ w=1.3u l=0.13u ng=1\n", short)

@@ -28,16 +28,6 @@ def run(deck):
     return spice.read_log(completed.stdout)
 
 
-class ColdStop(unittest.TestCase):
-    def test_after_the_opening_in_whole_ns(self):
-        self.assertAlmostEqual(blocks.cold_stop(407.68e-9), 508e-9, delta=1e-15)
-        self.assertAlmostEqual(blocks.cold_stop(321.0e-9), 421e-9, delta=1e-15)
-
-    def test_never_past_the_longest_run(self):
-        self.assertEqual(blocks.cold_stop(600e-9), blocks.COLD_STOP)
-        self.assertEqual(blocks.cold_stop(None), blocks.COLD_STOP)
-
-
 class SettlingControl(unittest.TestCase):
     def run_with(self, tau):
         # a 1 GHz tank whose peak decays from 0.9 to 0.6 V with time constant tau

@@ -71,6 +71,13 @@ class WindowError(unittest.TestCase):
         for count in (11, 14, 25, 6):
             self.assertEqual(len(vco.window_error(tank_rises(), count, window)), 1)
 
+    def test_mark_pulses_at_both_edges_of_every_window(self):
+        spans = vco.mark_spans()
+        self.assertEqual([start for start, _ in spans], [edge for window in vco.WINDOWS for edge in window])
+        ends = [end for _, end in spans]
+        self.assertTrue(all(end < start for end, start in zip(ends, [start for start, _ in spans][1:])))
+        self.assertTrue(all(read > window[1] + 1e-9 for read, window in zip(vco.READ, vco.WINDOWS)))
+
     def test_read_count(self):
         time = np.array([0.0, 1e-9, 2e-9])
         table = {"time": time}

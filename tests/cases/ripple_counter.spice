@@ -2,7 +2,7 @@
 r1 a b 1k
 .ends
 
-.subckt ripple vdd vss clk gate clr count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
+.subckt ripple vdd vss clk mark clr count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 * clock buffer
 xmpb clkb clk vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=2 $ input matched to a tspc clk pin
 xmnb clkb clk vss vss sg13_lv_nmos

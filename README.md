@@ -83,16 +83,49 @@ lock state and step for the model_agreement row.
 
 The controller (rtl/, top module overquadclock_ctrl) runs on clk, the reference divided
 by 4. After enable it holds the bias for 12 clk cycles and the oscillator and its
-amplitude loop for 20, with vctrl preset to mid-supply. The band search then sets each
-band bit from the top, counts the quadrature clock for 16 clk cycles and keeps the bit if
-the count is above 1024; a sixth window measures the other of the last band and the next
-slower one, and the count nearer 1024 wins. A count more than the cal-fail tolerance from
-1024 sets cal fail and stops. Otherwise the oscillator and dividers run, and 8 clk cycles
-later cp_en releases div16, the detector and the pump together. Lock is declared after the
-set number of windows within the lock tolerance, provided that two consecutive windows
-also sum within the tolerance of 2048, because a loop a little over one count off reads
-1025 most of the time. Standby and recal act only while tracking; a request earlier aborts
-the search, which runs again on release. Standby clears locked and its window counters.
+amplitude loop for 20, with vctrl preset to mid-supply and the amplitude loop's bypass
+closed (aac_fast). The band search then sets each band bit from the top, counts the
+quadrature clock over a window of 16 clk cycles and keeps the bit if the count is above
+1024; a sixth window measures the other of the last band and the next slower one, and the
+count nearer 1024 wins. The bypass opens as the sixth window begins, so the step of its
+opening comes before the release. A count more than the cal-fail tolerance from 1024 sets
+cal fail and stops. Otherwise div16, the detector and the pump are released together on
+cp_en.
+
+Each count window is opened and closed by a one-cycle pulse on cnt_mark, 16 clk cycles
+apart, after cnt_clr has cleared the counter. Both edges pass the same retiming flop at the
+quadrature clock, so a window of exactly 1024 periods reads 1024 at any phase of the
+reference to the oscillator.
+
+Lock is declared after the set number of good windows. A window is good when its error
+and the sum of its error and the previous one are both within the lock tolerance, and
+vwin is high when it is judged. The pair rule is needed because a loop a little over one
+count off reads 1025 most of the time. The errors of the last 16 windows must also sum
+within ±2 counts. While locked, loss of lock is set when vwin falls, when the 16-window
+sum passes ±2, or after the set number of bad windows in a row. The sum sees a steady
+error under two thirds of a count, which the pair rule misses. After a loss, lock needs 16
+clean windows before it is declared again.
+
+Standby and recal act only while tracking; a request earlier aborts the search, which runs
+again on release. Standby clears locked and its window counters. On release the oscillator
+and the pump's bias restart at once with the bypass closed for 6 clk cycles, and div16, the
+detector and the pump follow 8 clk cycles after the write. When locked was high at standby
+entry and neither the band nor a recal intervened, lock is declared after the relock count
+of windows: the first window after the release sets the previous error and the second is
+judged as a pair with it. Otherwise the full rule applies.
+
+| port | width | direction | use |
+|---|---|---|---|
+| clk, rst_n | 1 | in | reference / 4, asynchronous reset |
+| reg_addr, reg_wdata, reg_we, reg_re | 4, 16, 1, 1 | in | register bus |
+| reg_rdata | 16 | out | register bus, registered on reg_re |
+| count | 12 | in | ripple counter, read at the end of each window |
+| vwin | 1 | in | vctrl window comparator, high while vctrl lies between vdd/4 and 3·vdd/4; synchronised inside |
+| bias_en, vco_en, div_en, cp_en, cp_preset | 1 each | out | block enables; the pump's bias follows vco_en at the top level |
+| band | 5 | out | oscillator band |
+| cnt_mark, cnt_clr | 1 each | out | count window marks and counter clear |
+| aac_fast | 1 | out | amplitude-loop bypass, high from the oscillator's start until the search's last window, for the first 6 of the 8 release cycles, and through a recal's search |
+| locked | 1 | out | lock status |
 
 | address | register | fields |
 |---|---|---|
@@ -100,7 +133,7 @@ the search, which runs again on release. Standby clears locked and its window co
 | 1 | BAND | bits 4:0 band code, written only with manual band set |
 | 2 | STATUS | bit 0 locked, 1 loss of lock (sticky, write 1 to clear), 2 cal done, 3 cal fail, 6:4 state |
 | 3 | COUNT | last window count |
-| 4 | LOCKCFG | bits 3:0 lock tolerance, 7:4 windows to lock, 11:8 windows to loss, 15:12 cal-fail tolerance; reset 0x3231 |
+| 4 | LOCKCFG | bits 2:0 lock tolerance (1), 5:3 windows to lock (3), 8:6 windows to loss (2), 12:9 cal-fail tolerance (3), 15:13 windows to relock (2); reset 0x4699 |
 | 5 | ID | 0x4F51 |
 
 The state field reads 0 off, 1 bias, 2 oscillator, 3 search, 4 release, 5 tracking,
@@ -113,10 +146,16 @@ detector, whose reset pulse ends both outputs; the pump charges the filter with 
 measured currents and zero-charge offset against vctrl, and with its standby leakage
 when off; the filter advances in closed form between events; the oscillator's phase
 integrates the measured tuning of the band. Bias start-up and the oscillator's start are a
-delay and a first-order response fitted to their decks. The model bench (benches/model.py)
-measures these at the corner, computes bandwidth and peaking from the pulsed pump gain and
-the local oscillator gain at each lock voltage, and runs the RTL in Icarus through cocotb
-with the model as its analog half for cold start and relock over the reference range.
+delay and a first-order response fitted to their decks, and the opening of the amplitude
+loop's bypass is a frequency step with its decay, fitted to the bypass-opening decks. The
+counter counts ck90 periods between the two marks of a window and adds the count offset
+that the ripple check measured at that gate phase (model/count_offsets.json, written by
+make ripple-check). vwin is high while vctrl lies between vdd/4 and 3·vdd/4. The model
+bench (benches/model.py) measures these at the corner, computes bandwidth and peaking from
+the pulsed pump gain and the local oscillator gain at each lock voltage, and runs the RTL
+in Icarus through cocotb with the model as its analog half for cold start and relock over
+the reference range. The relock time is the later of the instant after which the phase
+error stays within 20 ps and the rise of locked.
 
 ## Set-up and use
 
