@@ -5,7 +5,7 @@ LOOP_RUN := build/signoff/overquadclock.sim.loop/spec/loop/tt
 RTL := rtl/overquadclock_registers.sv rtl/overquadclock_sequencer.sv rtl/overquadclock_lock_detector.sv \
 	rtl/overquadclock_ctrl.sv
 
-.PHONY: setup loop test unit signoff pending pump-check ripple-check release-run rtl logic crossings tail-noise cold-start-search clean
+.PHONY: setup loop test unit signoff pending pump-check vwin-check ripple-check release-run rtl logic crossings tail-noise cold-start-search clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -60,6 +60,10 @@ ripple-check: setup
 # a standby release of detector, pump and filter on transistors, and the pump's start, outside CI
 release-run: setup
 	signoff sim checks/release.toml release_run --corner tt,slow,fast --out build/release_run
+
+# the vctrl window comparator's trip points, hysteresis, leakage and kickback, outside CI
+vwin-check: setup
+	for corner in tt slow fast; do signoff sim $(CONFIG) vwin --corner $$corner --out build/vwin_check || exit 1; done
 
 pump-check:
 	bash benches/pump_check.sh build/pump_check

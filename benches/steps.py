@@ -347,7 +347,7 @@ vfast aac_fast 0 0
 * reset through the operating point, where the tspc stages have no state, and the start-up
 vrstn fb_rstn 0 pwl(0 0 {PLL_RELEASE:.3e} 0 {PLL_RELEASE + 50e-12:.3e} {vdd})
 vmark cnt_mark 0 0
-vclr cnt_clr 0 0
+vclr cnt_clr 0 pwl(0 {vdd} {PLL_RELEASE:.3e} {vdd} {PLL_RELEASE + 50e-12:.3e} 0)
 {band_sources(code, vdd)}
 xpll vdd 0 ref_in ref_en pd vco_en div_en cp_en cp_preset aac_fast band4 band3 band2 band1 band0
 + fb_rstn cnt_mark cnt_clr clk {counts} vctrl vwin iop ion qop qon overquadclock

@@ -1233,3 +1233,13 @@ Band edges lost in the search deck
    Four-digit pwl times put the 50 ps band edges of the 2 us search deck at
    equal times. The deck now prints six digits.
 
+Whole-PLL operating point with the two-flop window
+   In the whole run of 52f7c86 the loop bench stopped at tt, because no
+   stepping method found the operating point of its whole-PLL deck (dynamic
+   and true gmin stepping and source stepping all failed). The counter's
+   clocked-inverter toggle and its latch hold state, and with cnt_clr low
+   the operating point had to settle them too. The same deck with cnt_clr
+   held high until div16's release at 6 ns converges by dynamic gmin
+   stepping, so every whole-PLL deck now clears the counter through the
+   operating point, as it already resets the TSPC stages.
+

@@ -293,12 +293,12 @@ README's results.
      - minor
      - All 64 pairs, in decks that share the dividers' start-up.
      - vco bench, one deck a band stepping vctrl from 0.9 to 0.3 V. In the
-       whole run of 5da261a three window counts at tt are one too many (the
-       retiming's first flop takes rising and falling gates about 60 ps
-       apart), none at fast; at slow 22 first windows read low while ck90's
-       converter starts, and 10 second windows read 0 or 1 for a cause not
-       yet found. The ripple check (make ripple-check) sweeps the gate over
-       the clock phase. Listed as divide_all_bands.
+       whole run of 52f7c86, with the count window on one wire (S12), tt and
+       fast have no error and slow has 2, the first windows of bands 27 and
+       28 reading 0 for 4.4 cycles, against 3, 32 and 0 in the run of
+       5da261a. The earlier slow errors came from the divide check reading
+       counts while they rippled and opening its first window before ck90
+       ran steadily. Listed as divide_all_bands.
    * - S10
      - The bench searched at vctrl 0.6 V while the IP presets vdd/2.
      - minor
@@ -444,9 +444,10 @@ drift after the search, the tail-noise estimate) are not taken up yet.
      - The window comparator (vwin) sets loss when vctrl leaves 0.3 to
        0.9 V, the error summed over the last 16 windows beyond ±2 counts
        sets it too, and after a loss lock needs 16 clean windows.
-     - vwin bench at every corner in CI (trip points within 0.55 % of vdd of
-       vdd/4 and 3·vdd/4, and within 0.64 % in runs at the four crossings,
-       10.4 to 11.9 mV of hysteresis, standby leakage under 4 pA at the fast, hot, low-supply crossing). Logic bench cases
+     - make vwin-check, the vwin bench at tt, slow and fast outside CI
+       (doc window comparator check: trip points within 0.55 % of vdd of
+       vdd/4 and 3·vdd/4, 10.4 to 11.9 mV of hysteresis, standby leakage
+       under 4 pA at the fast, hot, low-supply crossing). Logic bench cases
        steady_error_at_rail and steady_error_in_window (vwin forced high),
        at 0.55, 0.6 and 0.65 count, end with locked low and loss set.
    * - F4

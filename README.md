@@ -11,9 +11,9 @@ controller with a small register block sequences start-up, band search, lock det
 and standby. The C bring-up code is still to come.
 
 ```
- ref_in ─► refbuf ─┬─ ref ───────────► pfd ─ up/dn ─► cp ─► lf ─ vctrl ─┐
+ ref_in ─► refbuf ─┬─ ref ───────────► pfd ─ up/dn ─► cp ─► lf ─ vctrl ─┬─► vwin ─► logic
                    └─ clk (ref/4) ─► logic                               │
-                                     │ band[4:0], enables, window        ▼
+                                     │ band[4:0], enables, marks         ▼
  ptat ─ bias currents ─► aac ─ vtail ─────────────────────────────► vco ═ tank ═╗
                                                                                 ║
    ┌────────────────────────────────────────────────────────────────────────────╝
@@ -184,15 +184,20 @@ It also needs ngspice 45, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT
 Yosys with read_slang for `make rtl`.
 
 Plots from the whole run: doc/tuning.png (band ranges at tt, slow and fast, from the vco
-bench, by plots/tuning.py), doc/lock_transient.png and doc/lock_transient_slow.png
-(the settling runs at tt and slow, by plots/lock.py) and doc/phase_error.png (the phase error of both loop runs at tt against
-reference cycles, by plots/phase_error.py). `make loop` rewrites the last two from its own
-run. The design review, the design notes, the pump check and the bench times are in doc/.
-Outside CI, `make crossings` runs the vco bench at the corner crossings, `make pump-check`
-the pump at its corners and crossing, `make ripple-check` the ripple counter against gate
-edges at every phase of ck90, `make tail-noise` the tail path's frequency noise and jitter,
-and `make rtl` lints and synthesises the controller. The pump has six units a side (184 µA
-at tt) with Icp·R1 of 3.7 V, and the filter is R1 20.2 kΩ, C1 20.4 pF and C2 0.9 pF.
+bench, by plots/tuning.py), doc/lock_transient.png and doc/lock_transient_slow.png (the
+settling runs at tt and slow, by plots/lock.py) and doc/phase_error.png (the phase error
+of both loop runs at tt against reference cycles, by plots/phase_error.py). `make loop`
+rewrites the last two from its own run. The design review, the design notes, the bench
+times and the records of the runs outside CI (pump check, window comparator check, ripple
+check, release run, search cold start) are in doc/. Outside CI, `make crossings` runs the
+vco bench at the corner crossings, `make pump-check` the pump at its corners and crossing,
+`make vwin-check` the window comparator at its corners, `make ripple-check` the ripple
+counter against whole-period windows at every phase of ck90 in 5 ps steps, `make
+release-run` a standby release of the detector, pump and filter on transistors, `make
+cold-start-search` a transistor cold start from band 31 through the whole search, `make
+tail-noise` the tail path's frequency noise and jitter, and `make rtl` lints and
+synthesises the controller. The pump has six units a side (184 µA at tt) with Icp·R1 of
+3.7 V, and the filter is R1 20.2 kΩ, C1 20.4 pF and C2 0.9 pF.
 
 ## Layout of the repository
 
@@ -200,12 +205,12 @@ at tt) with Icp·R1 of 3.7 V, and the filter is R1 20.2 kΩ, C1 20.4 pF and C2 0
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the top level overquadclock.spice |
 | behavioural/ | the phase-domain oscillator and divider of the loop bench's settling run |
-| benches/ | the benches that signoff runs (loop, power, vco, model, logic, pump) and their decks |
+| benches/ | the benches that signoff runs (loop, power, vco, model, logic, pump, vwin) and their decks, and the scripts of the runs outside CI |
 | rtl/ | the controller in SystemVerilog, one module a file |
 | cosim/ | the cocotb harness that closes the controller's loops around the model, its cases and the reset test |
-| model/ | the edge-by-edge loop model, the linear loop and the lock instant |
+| model/ | the edge-by-edge loop model, the linear loop, the lock instant and the counter's measured count offsets |
 | crossings/ | the configuration of the corner crossings, run outside CI by `make crossings` |
-| checks/ | the configuration of the ripple check, run outside CI by `make ripple-check` |
+| checks/ | the configurations of the ripple check, the release run and the search cold start, run outside CI |
 | measure/ | edge, frequency, phase-error and power measurements used by the benches |
 | tests/ | unit tests of the measurements and the model; tests/cases holds the inputs the project wrote (the logic bench's tables are written by cosim/tables.py), tests/faults the planted faults and the configuration that the pump fault's command runs |
 | signoff/ | the configuration, the locked limits (a copy, never edited here) and the pending list |
