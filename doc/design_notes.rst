@@ -1240,6 +1240,10 @@ Whole-PLL operating point with the two-flop window
    clocked-inverter toggle and its latch hold state, and with cnt_clr low
    the operating point had to settle them too. The same deck with cnt_clr
    held high until div16's release at 6 ns converges by dynamic gmin
-   stepping, so every whole-PLL deck now clears the counter through the
-   operating point, as it already resets the TSPC stages.
+   stepping, but with that change the frequency deck of the loop bench at tt
+   and slow and the power bench's deck failed in the same way in the next
+   whole run. Every whole-PLL deck now clears the counter through the
+   operating point and carries a 1 Tohm shunt on every node (rshunt), which
+   adds under 1.3 pA anywhere, and all four failing decks converge with it
+   (hand runs of the decks from both whole runs).
 
