@@ -332,7 +332,7 @@ def pll_deck(corner, code, vlock, filt, stop, reference_delay, pump, probes, ste
         control = ""
         precharge = f"v(vctrl)={vlock:.6f} v(xpll.xlf.mid)={vlock:.6f} "
     return f"""
-.options method=trap klu rshunt=1e12
+.options method=trap klu rshunt=1e10
 vdd vdd 0 {vdd}
 vsource source 0 pulse(0 {vdd} {reference_delay:.6e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})
 rsource source ref_in 50
@@ -345,8 +345,8 @@ vpreset cp_preset 0 0
 vfast aac_fast 0 0
 {control}
 * reset through the operating point, where the tspc stages have no state, and the start-up.
-* The counter's toggle and latch hold state too, and without a 1 Tohm shunt on every node
-* (under 1.3 pA anywhere) the operating point fails in some decks whichever state they start in.
+* The counter's toggle and latch hold state too, and without a 10 Gohm shunt on every node
+* (under 0.13 nA anywhere) the operating point fails in some decks whichever state they start in.
 vrstn fb_rstn 0 pwl(0 0 {PLL_RELEASE:.3e} 0 {PLL_RELEASE + 50e-12:.3e} {vdd})
 vmark cnt_mark 0 0
 vclr cnt_clr 0 pwl(0 {vdd} {PLL_RELEASE:.3e} {vdd} {PLL_RELEASE + 50e-12:.3e} 0)

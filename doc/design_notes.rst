@@ -1243,7 +1243,9 @@ Whole-PLL operating point with the two-flop window
    stepping, but with that change the frequency deck of the loop bench at tt
    and slow and the power bench's deck failed in the same way in the next
    whole run. Every whole-PLL deck now clears the counter through the
-   operating point and carries a 1 Tohm shunt on every node (rshunt), which
-   adds under 1.3 pA anywhere, and all four failing decks converge with it
-   (hand runs of the decks from both whole runs).
+   operating point and carries a shunt on every node (rshunt). With 1 Tohm
+   the next whole run still lost the loop bench's frequency deck at fast, so
+   the shunt is 10 Gohm, which adds under 0.13 nA anywhere (under 0.1 uV on
+   vctrl over the ten transistor cycles), and all five failing decks converge
+   with it (hand runs of the decks from the three whole runs).
 
