@@ -27,7 +27,7 @@ and standby. The C bring-up code is still to come.
 ## Results
 
 The table is written by `doc/results.py` from the last whole `signoff run
-signoff/overquadclock.toml` (the clean-clone CI run of commit 5da261a on 2026-12-21). Each figure says where it comes from: the
+signoff/overquadclock.toml` (the clean-clone CI run of commit 5586bf4 on 2026-12-22). Each figure says where it comes from: the
 schematic (transistors and the kit's passives, with estimated wire loads), or the loop
 model, whose block parameters the model bench simulates at the same corner. Nothing is
 drawn or extracted yet. Rows that are not met at every corner stand in `signoff/pending`
@@ -51,32 +51,32 @@ lock state and step for the model_agreement row.
 <!-- results: written by doc/results.py from the last signoff run; do not edit by hand -->
 | row | limit | figure | status | source | run |
 |---|---|---|---|---|---|
-| cold_start | at most 4 us | 3.209 us at slow (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| relock | at most 1 us | 0.5087 us at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| range_low | at most 7.8 GHz | 7.5609 GHz at fast (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| range_high | at least 8.2 GHz | 8.4179 GHz at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| band_overlap | at least 20 % | 74.61 % at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| divide_all_bands | at most 0 | 32 at slow (of fast, slow, tt) | pending: in the whole run of 5da261a 3 errors at tt (window counts of 11 for 9.93, 13 for 11.79 and 10 for 8.94 quadrature cycles) and 32 at slow (31 in the run of 7cfb7ee), none at fast; each tt error is a count one too many: the counter's first TSPC flop takes a rising gate 15 ps after clkd but misses a falling gate 44 ps before it, so a window just short of a whole number of periods gains one (ripple check, make ripple-check: 3 of 12 windows long at 4.37 GHz, tt). At slow 22 errors are first windows (3.6 to 6.6 ns, vctrl 0.9 V) reading low, 8 to 11 for 11.0 to 12.6 cycles, because ck90's converter is not yet running steadily there, and 10 are second windows (9.6 to 12.0 ns, vctrl 0.3 V) reading 0 or 1 (8 and 10 in two bands) for 8.6 to 9.7 cycles, whose cause has not been run down yet (the same 10 in the run of 7cfb7ee). A strongarm retiming fixed the three decks at tt and fast but counted 6 to 8 for 10-period windows at slow in the ripple check, so it was not taken; attempt 3 | transistors, schematic | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| bandwidth_low | at least 3 MHz | 3.6279 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| bandwidth_high | at most 7 MHz | 5.4328 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| peaking | at most 1.5 dB | 1.2033 dB at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| jitter | at most 1.5 ps | not measured | pending: the jitter bench (impulse sensitivity and .noise) is not built yet | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| jitter_stretch | at most 1 ps | not measured | not run (stretch) | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| ref_spur | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| ref_spur_mismatch | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| quadrature | at most 3 deg | not measured | pending: div2q is not drawn or extracted yet, and the quad bench is not built | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| quadrature_corners | at most 3 deg | not measured | pending: the quad bench on div2q is not built yet | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| power_analog | at most 34 mW | 13.837 mW at tt (of tt) | pass | transistors, schematic | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| power_logic | at most 1 mW | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| amplitude_spread | at most 10 % | not measured | not run (stretch) | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| lock_tt | at most 20 ps | 5.265 ps at tt (of tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| lock | at most 20 ps | 8.768 ps at slow (of fast, slow, tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| model_agreement | at most 20 % | 15.4 % at fast (of fast, slow, tt) | pass | model against ten cycles of the whole PLL on transistors (schematic) | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| logic_bench | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus with the loop model on band tables written for the bench | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| logic_reset | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| logic_setup_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| logic_hold_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
-| logic_route | at most 0 | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 5da261a, clean clone, 2026-12-21 |
+| cold_start | at most 4 us | 3.3361 us at slow (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| relock | at most 1 us | 0.7549 us at tt (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| range_low | at most 7.8 GHz | 7.5615 GHz at fast (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| range_high | at least 8.2 GHz | 8.4179 GHz at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| band_overlap | at least 20 % | 74.59 % at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| divide_all_bands | at most 0 | 2 at slow (of fast, slow, tt) | pending: in the whole run of 52f7c86, 0 errors at tt and fast and 2 at slow (32 in the run of 5da261a): the first windows of bands 27 and 28 at vctrl 0.9 V, opened 6.0 ns into the deck, counted 0 for 4.4 quadrature cycles, while every other window of the 64 at slow counted its cycles; the window is now opened and closed by marks on one wire through one retiming decision (ripple check: every whole-period window counts right at every phase at tt, slow and fast), and the earlier slow errors were the divide check reading the count while it rippled and opening its first window before ck90 ran steadily; why those two windows stayed closed has not been run down; attempt 4 | transistors, schematic | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| bandwidth_low | at least 3 MHz | 3.6316 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| bandwidth_high | at most 7 MHz | 5.4448 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| peaking | at most 1.5 dB | 1.2025 dB at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| jitter | at most 1.5 ps | not measured | pending: the jitter bench (impulse sensitivity and .noise) is not built yet | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| jitter_stretch | at most 1 ps | not measured | not run (stretch) | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| ref_spur | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| ref_spur_mismatch | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| quadrature | at most 3 deg | not measured | pending: div2q is not drawn or extracted yet, and the quad bench is not built | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| quadrature_corners | at most 3 deg | not measured | pending: the quad bench on div2q is not built yet | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| power_analog | at most 34 mW | 14.628 mW at tt (of tt) | pass | transistors, schematic | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| power_logic | at most 1 mW | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| amplitude_spread | at most 10 % | not measured | not run (stretch) | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| lock_tt | at most 20 ps | 5.283 ps at tt (of tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| lock | at most 20 ps | 8.942 ps at fast (of fast, slow, tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| model_agreement | at most 20 % | 15.95 % at fast (of fast, slow, tt) | pass | model against ten cycles of the whole PLL on transistors (schematic) | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| logic_bench | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus with the loop model on band tables written for the bench | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| logic_reset | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| logic_setup_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| logic_hold_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| logic_route | at most 0 | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
 <!-- end of results -->
 
 ## Controller
@@ -164,9 +164,9 @@ Two commands do all the set-up on a fresh machine of this kind:
     make loop    # the main job: the loop bench at tt, and the lock-transient and phase-error plots
     make test    # the unit tests and the whole sign-off, then the pending list
 
-The loop bench that `make loop` runs took 24.9 minutes of wall and 16.8 CPU minutes at tt
-in the whole run of 5da261a, with every other bench running beside it. `make test` took
-29 minutes on eight cores in the whole run of 5da261a (doc/bench_times.rst gives
+The loop bench that `make loop` runs took 31.7 minutes of wall and 20.3 CPU minutes at tt
+in the whole run of 5586bf4, with every other bench running beside it. `make test` took
+35 minutes on eight cores in the whole run of 5586bf4 (doc/bench_times.rst gives
 each bench's share). Both commands install the Python packages in `requirements.txt` first
 (numpy, scipy, matplotlib and cocotb). `.ci/run` also installs the Debian packages it uses
 and then calls `make test`.
