@@ -293,7 +293,8 @@ README's results.
      - minor
      - All 64 pairs, in decks that share the dividers' start-up.
      - vco bench, one deck a band stepping vctrl from 0.9 to 0.3 V. In the
-       whole run of 52f7c86, with the count window on one wire (S12), tt and
+       whole runs of 52f7c86 and 5586bf4 (schematic), with the count window
+       on one wire (S12), tt and
        fast have no error and slow has 2, the first windows of bands 27 and
        28 reading 0 for 4.4 cycles, against 3, 32 and 0 in the run of
        5da261a. The earlier slow errors came from the divide check reading

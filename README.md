@@ -56,7 +56,7 @@ lock state and step for the model_agreement row.
 | range_low | at most 7.8 GHz | 7.5615 GHz at fast (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
 | range_high | at least 8.2 GHz | 8.4179 GHz at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
 | band_overlap | at least 20 % | 74.59 % at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| divide_all_bands | at most 0 | 2 at slow (of fast, slow, tt) | pending: in the whole run of 52f7c86, 0 errors at tt and fast and 2 at slow (32 in the run of 5da261a): the first windows of bands 27 and 28 at vctrl 0.9 V, opened 6.0 ns into the deck, counted 0 for 4.4 quadrature cycles, while every other window of the 64 at slow counted its cycles; the window is now opened and closed by marks on one wire through one retiming decision (ripple check: every whole-period window counts right at every phase at tt, slow and fast), and the earlier slow errors were the divide check reading the count while it rippled and opening its first window before ck90 ran steadily; why those two windows stayed closed has not been run down; attempt 4 | transistors, schematic | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| divide_all_bands | at most 0 | 2 at slow (of fast, slow, tt) | pending: in the whole runs of 52f7c86 and 5586bf4 (schematic), 0 errors at tt and fast and 2 at slow (32 in the run of 5da261a): the first windows of bands 27 and 28 at vctrl 0.9 V, opened 6.0 ns into the deck, counted 0 for 4.4 quadrature cycles, while every other window of the 64 at slow counted its cycles; the window is now opened and closed by marks on one wire through one retiming decision (ripple check: every whole-period window counts right at every phase at tt, slow and fast), and the earlier slow errors were the divide check reading the count while it rippled and opening its first window before ck90 ran steadily; why those two windows stayed closed has not been run down; attempt 4 | transistors, schematic | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
 | bandwidth_low | at least 3 MHz | 3.6316 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
 | bandwidth_high | at most 7 MHz | 5.4448 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
 | peaking | at most 1.5 dB | 1.2025 dB at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
