@@ -99,21 +99,35 @@ def band_dynamics(parameters, band, reference_hz):
                 peaking_db=peaking)
 
 
-def _error_system(pump_gain_c_per_s, kvco_hz_per_v, r1_ohm, c1_f, c2_f, divide):
-    """State space of 1 / (1 + G) with time in units of R1 C1, which keeps the coefficients near one."""
+def _error_system(pump_gain_c_per_s, kvco_hz_per_v, r1_ohm, c1_f, c2_f, divide, slow_gain_hz_per_v=0.0,
+                  slow_tau_s=1e-6):
+    """State space of 1 / (1 + G) with time in units of R1 C1, which keeps the coefficients near one.
+
+    With a slow term the oscillator's gain is kvco + slow_gain / (1 + s slow_tau).
+    """
     _check(pump_gain_c_per_s, kvco_hz_per_v, r1_ohm, c1_f, c2_f, divide)
+    if not (math.isfinite(slow_gain_hz_per_v) and math.isfinite(slow_tau_s) and slow_tau_s > 0):
+        raise ValueError("the slow term's gain must be finite and its time constant positive")
     unit = r1_ohm * c1_f
     series = c1_f * c2_f / (c1_f + c2_f)
-    forward = pump_gain_c_per_s * kvco_hz_per_v * unit ** 2 / (divide * (c1_f + c2_f))
-    # 1/(1+G) = s^2 (1 + s a) / (s^2 (1 + s a) + k (1 + s))
+    forward = pump_gain_c_per_s * unit ** 2 / (divide * (c1_f + c2_f))
+    # 1/(1+G) = s^2 (1 + s a)(1 + s t) / (s^2 (1 + s a)(1 + s t) + f (1 + s)(kvco (1 + s t) + slow))
     a = r1_ohm * series / unit
-    system = signal.tf2ss([a, 1.0, 0.0, 0.0], [a, 1.0, forward, forward])
+    t = slow_tau_s / unit
+    numerator = np.polymul([a, 1.0, 0.0, 0.0], [t, 1.0])
+    tuning = [kvco_hz_per_v * t, kvco_hz_per_v + slow_gain_hz_per_v]
+    denominator = np.polyadd(numerator, forward * np.polymul([1.0, 1.0], tuning))
+    if slow_gain_hz_per_v == 0.0:
+        numerator, denominator = [a, 1.0, 0.0, 0.0], [a, 1.0, forward * kvco_hz_per_v, forward * kvco_hz_per_v]
+    system = signal.tf2ss(numerator, denominator)
     return unit, system
 
 
-def error_step(pump_gain_c_per_s, kvco_hz_per_v, r1_ohm, c1_f, c2_f, divide, times_s):
+def error_step(pump_gain_c_per_s, kvco_hz_per_v, r1_ohm, c1_f, c2_f, divide, times_s, slow_gain_hz_per_v=0.0,
+               slow_tau_s=1e-6):
     """Phase error after a unit step of reference phase, 1 / (1 + G) in time, at times_s from the step."""
-    unit, (a, b, c, d) = _error_system(pump_gain_c_per_s, kvco_hz_per_v, r1_ohm, c1_f, c2_f, divide)
+    unit, (a, b, c, d) = _error_system(pump_gain_c_per_s, kvco_hz_per_v, r1_ohm, c1_f, c2_f, divide,
+                                       slow_gain_hz_per_v, slow_tau_s)
     settle = np.linalg.solve(a, b)
     return np.array([float(d[0, 0] + (c @ (expm(a * t / unit) @ settle - settle))[0, 0]) if t >= 0 else 0.0
                      for t in np.asarray(times_s, dtype=float)])

@@ -166,6 +166,7 @@ class Loop:
         self._controls = dict(bias_en=False, vco_en=False, div_en=False, cp_en=False, cp_preset=False, band=31,
                               cnt_mark=False, cnt_clr=False, aac_fast=False)
         self._curve = None
+        self.slow = self._slow_settled(self.vctrl)
 
     # controls
     def control(self, *, bias_en, vco_en, div_en, cp_en, cp_preset, band, cnt_mark, cnt_clr, aac_fast):
@@ -273,7 +274,38 @@ class Loop:
     def frequency(self):
         if not self._oscillating():
             return 0.0
-        return self._curve(self.vctrl) + self.frequency_offset_hz + self._amplitude(self.time)
+        return self._curve(self.vctrl) + self.frequency_offset_hz + self._amplitude(self.time) + self._slow_now()
+
+    # slow part of the tuning response
+    def _slow_settled(self, vctrl):
+        p = self.parameters
+        return p.slow_gain_hz_per_v * (vctrl - p.slow_reference_v)
+
+    def _slow_held(self):
+        # with the bypass closed the amplitude loop settles within tens of ns, taken here as at once
+        return self._controls["aac_fast"] or not self._oscillating()
+
+    def _slow_now(self):
+        return self._slow_settled(self.vctrl) if self._slow_held() else self.slow
+
+    def _slow_at(self, segment, s):
+        """Frequency offset of the slow tuning term s into the segment, from self.slow at its start."""
+        p = self.parameters
+        if p.slow_gain_hz_per_v == 0.0:
+            return 0.0
+        if self._slow_held():
+            return self._slow_settled(segment.vctrl(s))
+        tau, gain = p.slow_tau_s, p.slow_gain_hz_per_v
+        decay = math.exp(-s / tau)
+        value = self.slow * decay + gain * (segment.p - p.slow_reference_v) * (1 - decay)
+        value += gain * segment.q * (s - tau * (1 - decay))
+        for amplitude, rate in zip(segment.a, segment.rates):
+            share = 1 + rate * tau
+            if abs(share) < 1e-9:
+                value += gain * amplitude * s / tau * decay
+            else:
+                value += gain * amplitude * (math.exp(rate * s) - decay) / share
+        return value
 
     def _amplitude(self, time):
         p = self.parameters
@@ -292,6 +324,9 @@ class Loop:
         total = 0.0
         for node, weight in GAUSS:
             total += weight * curve(segment.vctrl(node * s))
+        if self.parameters.slow_gain_hz_per_v != 0.0:
+            for node, weight in GAUSS:
+                total += weight * self._slow_at(segment, node * s)
         total = (total + self.frequency_offset_hz) * s
         tau = self.parameters.amplitude_tau_s
         if tau > 0:
@@ -306,7 +341,8 @@ class Loop:
         return total
 
     def _rate(self, segment, s):
-        return self._curve(segment.vctrl(s)) + self.frequency_offset_hz + self._amplitude(self.time + s)
+        return (self._curve(segment.vctrl(s)) + self.frequency_offset_hz + self._amplitude(self.time + s)
+                + self._slow_at(segment, s))
 
     def _phase_crossing(self, segment, target, span):
         """Offset s in (0, span] at which the phase gain reaches target."""
@@ -408,6 +444,7 @@ class Loop:
                     event = ("feedback",)
 
             self._count(gain)
+            self.slow = self._slow_at(segment, span) if self.parameters.slow_gain_hz_per_v != 0.0 else 0.0
             self.vctrl, self.vc1 = segment.state(span)
             self.phase += gain
             if event is None:

@@ -11,8 +11,9 @@ from scipy.optimize import brentq
 
 BANDS = 32
 GAIN_SPAN_V = 0.025
-# files written before the bypass step was measured hold neither field
-OPTIONAL = {"bypass_step_hz": 0.0, "bypass_tau_s": 1e-9}
+# files written before the bypass step or the slow tuning term was measured hold none of these fields
+OPTIONAL = {"bypass_step_hz": 0.0, "bypass_tau_s": 1e-9, "slow_gain_hz_per_v": 0.0, "slow_tau_s": 1e-6,
+            "slow_reference_v": 0.6}
 
 
 def _array(name, value):
@@ -177,6 +178,12 @@ class Parameters:
     amplitude_shift_hz: float
     bypass_step_hz: float = OPTIONAL["bypass_step_hz"]
     bypass_tau_s: float = OPTIONAL["bypass_tau_s"]
+    # The tables hold the oscillator's fast response to vctrl, from decks whose amplitude loop was
+    # settled at slow_reference_v. With the bypass open the amplitude loop then moves the frequency
+    # by slow_gain_hz_per_v of the change in vctrl over slow_tau_s.
+    slow_gain_hz_per_v: float = OPTIONAL["slow_gain_hz_per_v"]
+    slow_tau_s: float = OPTIONAL["slow_tau_s"]
+    slow_reference_v: float = OPTIONAL["slow_reference_v"]
 
     def __post_init__(self):
         self.vdd = _number("vdd", self.vdd, 0.0, low_open=True)
@@ -190,6 +197,9 @@ class Parameters:
             setattr(self, field, _number(field, getattr(self, field), 0.0))
         self.amplitude_shift_hz = _number("amplitude_shift_hz", self.amplitude_shift_hz)
         self.bypass_step_hz = _number("bypass_step_hz", self.bypass_step_hz)
+        self.slow_gain_hz_per_v = _number("slow_gain_hz_per_v", self.slow_gain_hz_per_v)
+        self.slow_tau_s = _number("slow_tau_s", self.slow_tau_s, 0.0, low_open=True)
+        self.slow_reference_v = _number("slow_reference_v", self.slow_reference_v, 0.0)
         if not isinstance(self.pump, Pump):
             raise ValueError("pump must be a Pump")
         if not isinstance(self.tuning, dict) or not self.tuning:
@@ -268,7 +278,9 @@ class Parameters:
                            for band, (vctrl, frequency) in self.tuning.items()},
                 "bias_delay_s": self.bias_delay_s, "oscillator_delay_s": self.oscillator_delay_s,
                 "amplitude_tau_s": self.amplitude_tau_s, "amplitude_shift_hz": self.amplitude_shift_hz,
-                "bypass_step_hz": self.bypass_step_hz, "bypass_tau_s": self.bypass_tau_s}
+                "bypass_step_hz": self.bypass_step_hz, "bypass_tau_s": self.bypass_tau_s,
+                "slow_gain_hz_per_v": self.slow_gain_hz_per_v, "slow_tau_s": self.slow_tau_s,
+                "slow_reference_v": self.slow_reference_v}
 
     def to_json(self, path):
         with open(path, "w") as handle:

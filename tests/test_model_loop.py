@@ -5,7 +5,7 @@ import time
 import unittest
 
 import numpy as np
-from scipy.integrate import quad
+from scipy.integrate import quad, solve_ivp
 from scipy.linalg import expm
 
 from model import Loop, Parameters, Pump
@@ -168,6 +168,102 @@ class Oscillator(unittest.TestCase):
         # closing the bypass again ends the step
         loop.control(**{**ON, "cp_en": True, "aac_fast": True})
         self.assertAlmostEqual(loop.frequency(), 8e9, delta=1.0)
+
+
+class SlowTuning(unittest.TestCase):
+    GAIN = -30e6
+    TAU = 150e-9
+
+    def slow(self, **changes):
+        changes = {"pump": matched_pump(400e-6), **changes}
+        return dataclasses.replace(plan(), slow_gain_hz_per_v=self.GAIN, slow_tau_s=self.TAU, slow_reference_v=0.35,
+                                   **changes)
+
+    def still(self, p):
+        """Settled at 0.35 V with the pump and detector off, so vctrl stays where it is put."""
+        loop = Loop(p, REFERENCE, vctrl=0.35)
+        loop.start_settled(13)
+        loop.control(**ON)
+        return loop
+
+    def test_vctrl_step_follows_first_order(self):
+        p = self.slow()
+        loop = self.still(p)
+        self.assertAlmostEqual(loop.frequency(), p.frequency(13, 0.35), delta=1.0)
+        # the filter jumps to 0.40 V, as after a step of vctrl, and stays there with no pump
+        loop.vctrl = loop.vc1 = 0.40
+        start, phase = loop.time, loop.phase
+        instant = p.frequency(13, 0.40)
+        settled = self.GAIN * 0.05
+        for when in (20e-9, 150e-9, 600e-9):
+            loop.advance(start + when)
+            decay = math.exp(-when / self.TAU)
+            with self.subTest(when=when):
+                self.assertAlmostEqual(loop.frequency(), instant + settled * (1 - decay), delta=1.0)
+                cycles = instant * when + settled * (when - self.TAU * (1 - decay))
+                self.assertAlmostEqual(loop.phase - phase, cycles, delta=1e-6)
+
+    def test_sign_and_size_follow_the_gain(self):
+        shifts = []
+        for gain in (self.GAIN, 2 * self.GAIN, -self.GAIN):
+            p = dataclasses.replace(self.slow(), slow_gain_hz_per_v=gain)
+            loop = self.still(p)
+            loop.vctrl = loop.vc1 = 0.40
+            loop.advance(self.TAU)
+            shifts.append(loop.frequency() - p.frequency(13, 0.40))
+        self.assertLess(shifts[0], 0)
+        self.assertAlmostEqual(shifts[1] / shifts[0], 2.0, delta=1e-6)
+        self.assertAlmostEqual(shifts[2] / shifts[0], -1.0, delta=1e-6)
+
+    def test_phase_while_vctrl_moves(self):
+        # UP held on: vctrl ramps with the filter's own exponential, and the phase must match a fine
+        # integral of the table plus the slow term solved as its differential equation
+        p = self.slow(pump=matched_pump(20e-6))
+        loop = Loop(p, REFERENCE, vctrl=0.35)
+        loop.start_settled(13)
+        loop.release_latency_cycles = 1e9
+        total = p.c1_f + p.c2_f
+        tau = p.r1_ohm * p.c1_f * p.c2_f / total
+
+        def vctrl(t):
+            if t < PERIOD:
+                return 0.35
+            after = t - PERIOD
+            settle = 1 - math.exp(-after / tau)
+            return 0.35 + 20e-6 * after / total + 20e-6 * p.r1_ohm * (p.c1_f / total) ** 2 * settle
+
+        def slope(t, state):
+            delta, _ = state
+            return [(self.GAIN * (vctrl(t) - 0.35) - delta) / self.TAU, p.frequency(13, vctrl(t)) + delta]
+        solved = solve_ivp(slope, (0, 60e-9), [0.0, 0.0], method="DOP853", rtol=1e-12, atol=[1e-3, 1e-9],
+                           t_eval=[3e-9, 20e-9, 60e-9], max_step=0.2e-9)
+        for index, when in enumerate(solved.t):
+            loop.advance(when)
+            with self.subTest(when=when):
+                self.assertAlmostEqual(loop.phase, solved.y[1][index], delta=1e-5)
+                self.assertAlmostEqual(loop.frequency() - p.frequency(13, loop.vctrl), solved.y[0][index], delta=1.0)
+        self.assertLess(loop.frequency() - p.frequency(13, loop.vctrl), -1e5)
+
+    def test_bypass_closed_holds_the_term_settled(self):
+        p = self.slow()
+        loop = self.still(p)
+        loop.control(**{**ON, "aac_fast": True})
+        loop.vctrl = loop.vc1 = 0.40
+        self.assertAlmostEqual(loop.frequency(), p.frequency(13, 0.40) + self.GAIN * 0.05, delta=1.0)
+        loop.advance(10e-9)
+        loop.control(**ON)
+        loop.vctrl = loop.vc1 = 0.35
+        loop.advance(10e-9 + self.TAU)
+        expected = p.frequency(13, 0.35) + self.GAIN * 0.05 / math.e
+        self.assertAlmostEqual(loop.frequency(), expected, delta=1.0)
+
+    def test_no_term_by_default(self):
+        p = dataclasses.replace(plan(), pump=matched_pump(400e-6))
+        self.assertEqual(p.slow_gain_hz_per_v, 0.0)
+        loop = self.still(p)
+        loop.vctrl = loop.vc1 = 0.40
+        loop.advance(100e-9)
+        self.assertEqual(loop.frequency(), p.frequency(13, 0.40))
 
 
 class Window(unittest.TestCase):

@@ -39,6 +39,21 @@ class Reading(unittest.TestCase):
         with self.assertRaises(ValueError):
             dataclasses.replace(parameters, bypass_tau_s=-1e-9)
 
+    def test_slow_term_defaults_and_round_trip(self):
+        parameters = Parameters.from_json(case("model_two_bands.json"))
+        self.assertEqual((parameters.slow_gain_hz_per_v, parameters.slow_tau_s, parameters.slow_reference_v),
+                         (0.0, 1e-6, 0.6))
+        slow = dataclasses.replace(parameters, slow_gain_hz_per_v=-12e6, slow_tau_s=0.4e-6, slow_reference_v=0.4263)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "parameters.json")
+            slow.to_json(path)
+            again = Parameters.from_json(path)
+        self.assertEqual((again.slow_gain_hz_per_v, again.slow_tau_s, again.slow_reference_v), (-12e6, 0.4e-6, 0.4263))
+        for field, value in (("slow_tau_s", 0.0), ("slow_tau_s", -1e-9), ("slow_gain_hz_per_v", math.inf),
+                             ("slow_gain_hz_per_v", "1e6"), ("slow_reference_v", -0.1)):
+            with self.subTest(field=field, value=value), self.assertRaises(ValueError):
+                dataclasses.replace(parameters, **{field: value})
+
     def test_bad_files_fail(self):
         for name in ("model_missing_key.json", "model_not_finite.json", "model_overflow.json",
                      "model_unsorted.json", "model_repeated_vctrl.json", "model_misspelt_key.json",

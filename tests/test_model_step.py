@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import unittest
 
@@ -37,6 +38,19 @@ class LinearRegime(unittest.TestCase):
                 self.assertLess(np.max(plain), 0.05)
                 # the undershoot of the third-order loop is about 10 % near 160 ns
                 self.assertAlmostEqual(np.min(relative), -0.105, delta=0.01)
+
+    def test_slow_tuning_term_matches_the_linear_loop(self):
+        # the slow term settled at the lock voltage, of either sign and twice the size
+        for gain, tau in ((-60e6, 300e-9), (-120e6, 300e-9), (40e6, 100e-9)):
+            parameters = dataclasses.replace(straight(), slow_gain_hz_per_v=gain, slow_tau_s=tau, slow_reference_v=0.6)
+            response = step_response(parameters, 13, REFERENCE, 100e-12, edges=200)
+            relative = response.errors_s / 100e-12
+            expected = linear.error_step(445e-6, 140e6, parameters.r1_ohm, parameters.c1_f, parameters.c2_f,
+                                         parameters.divide, response.times_s + PERIOD / 2, gain, tau)
+            without = linear_error(parameters, response.times_s + PERIOD / 2)
+            with self.subTest(gain=gain, tau=tau):
+                self.assertLess(np.max(np.abs(relative - expected)), 0.01)
+                self.assertGreater(np.max(np.abs(expected - without)), 0.04)
 
     def test_frequency_step(self):
         # the error ramps from the step, so the pulse lead and the hold of each error cancel

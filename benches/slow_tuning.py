@@ -1,0 +1,92 @@
+"""Slow part of the oscillator's tuning response: a vctrl step against an unstepped run from the same start."""
+
+import math
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+from measure import edges
+
+# frequency and amplitude are averaged over windows of this many tank cycles
+TRACK_CYCLES = 16
+# the instant gain is read this long after the step, once vctrl and the tank have followed it
+INSTANT_FROM = 2e-9
+INSTANT_TO = 5e-9
+# the slow fit starts where the instant window starts
+TAU_RANGE = (2e-9, 1e-3)
+# a time constant this many times the track's span is not resolved by the track
+RESOLVED_SPANS = 3.0
+LEAST_POINTS = 8
+
+
+def tank_track(time, tank, start, stop, cycles=TRACK_CYCLES):
+    """Window centres, frequency and peak amplitude of the tank from start to stop, over windows of
+    cycles rising edges each, the first window opening at the first rising edge after start."""
+    time, tank = edges.check_waveform(time, tank)
+    if not (cycles >= 1 and start < stop):
+        raise ValueError("a track needs whole cycles and a start before its stop")
+    rising = edges.crossings(time, tank, 0.0, "rise")
+    rising = rising[(rising >= start) & (rising <= stop)]
+    marks = rising[::cycles]
+    if len(marks) < LEAST_POINTS + 1:
+        raise ValueError(f"{len(rising)} tank cycles between {start * 1e9:.1f} and {stop * 1e9:.1f} ns, "
+                         f"too few for a track")
+    centres = 0.5 * (marks[1:] + marks[:-1])
+    frequency = cycles / np.diff(marks)
+    amplitude = np.array([0.5 * np.ptp(tank[(time >= early) & (time < late)]) for early, late in
+                          zip(marks[:-1], marks[1:])])
+    return centres, frequency, amplitude
+
+
+def difference(stepped, unstepped):
+    """The stepped track less the unstepped one, interpolated on the stepped track's times, over
+    the span both cover."""
+    time, value = (np.asarray(part, dtype=float) for part in stepped)
+    base_time, base = (np.asarray(part, dtype=float) for part in unstepped)
+    time, value = edges.check_waveform(time, value)
+    base_time, base = edges.check_waveform(base_time, base)
+    inside = (time >= base_time[0]) & (time <= base_time[-1])
+    if np.count_nonzero(inside) < LEAST_POINTS:
+        raise ValueError("the two tracks share too little time")
+    return time[inside], value[inside] - np.interp(time[inside], base_time, base)
+
+
+def slow_fit(time, shift, step_at, span):
+    """Instant gain, slow gain and time constant of shift(t) = span (instant + slow (1 - exp(-t' / tau))),
+    t' the time since step_at, fitted from INSTANT_FROM after the step on.
+
+    The instant gain is also read alone as the mean over INSTANT_FROM to INSTANT_TO.
+    A track that is short, not finite, unordered or that cannot resolve tau fails.
+    """
+    time, shift = edges.check_waveform(time, shift)
+    if not (math.isfinite(span) and span != 0 and math.isfinite(step_at)):
+        raise ValueError("the vctrl step must be finite and not zero")
+    after = time - step_at
+    first = (after >= INSTANT_FROM) & (after <= INSTANT_TO)
+    if np.count_nonzero(first) < 2:
+        raise ValueError("too few track points just after the step to read the instant gain")
+    used = after >= INSTANT_FROM
+    after, shift = after[used], shift[used] / span
+    if len(after) < LEAST_POINTS or after[-1] < 10 * INSTANT_TO:
+        raise ValueError(f"the track ends {after[-1] * 1e9:.1f} ns after the step, too short for the slow fit")
+
+    def solve(tau):
+        basis = np.column_stack([np.ones_like(after), 1 - np.exp(-after / tau)])
+        coefficients, *_ = np.linalg.lstsq(basis, shift, rcond=None)
+        return coefficients, float(np.sum((basis @ coefficients - shift) ** 2))
+
+    grid = np.geomspace(*TAU_RANGE, 200)
+    costs = [solve(tau)[1] for tau in grid]
+    best = int(np.argmin(costs))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    found = minimize_scalar(lambda x: solve(math.exp(x))[1], bounds=(math.log(low), math.log(high)),
+                            method="bounded", options={"xatol": 1e-6})
+    tau = math.exp(found.x)
+    (instant, slow), cost = solve(tau)
+    if tau > RESOLVED_SPANS * after[-1]:
+        raise ValueError(f"the slow time constant ({tau * 1e6:.2f} us) is beyond what a track of "
+                         f"{after[-1] * 1e9:.0f} ns resolves")
+    residual = math.sqrt(cost / len(after))
+    return {"instant_hz_per_v": float(np.mean(shift[(after >= INSTANT_FROM) & (after <= INSTANT_TO)])),
+            "fast_hz_per_v": float(instant), "slow_gain_hz_per_v": float(slow), "slow_tau_s": tau,
+            "residual_hz_per_v": residual}

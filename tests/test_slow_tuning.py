@@ -1,0 +1,89 @@
+import math
+import unittest
+
+import numpy as np
+
+from benches import slow_tuning
+
+STEP_AT = 20e-9
+
+
+def response(span, instant, slow, tau, stop=420e-9, points=400):
+    time = np.linspace(5e-9, stop, points)
+    after = np.clip(time - STEP_AT, 0.0, None)
+    shift = np.where(time > STEP_AT, span * (instant + slow * (1 - np.exp(-after / tau))), 0.0)
+    return time, shift
+
+
+class SlowFit(unittest.TestCase):
+    def test_reads_back_a_first_order_response(self):
+        for span, slow, tau in ((0.05, -12e6, 150e-9), (-0.05, 8e6, 60e-9), (0.05, -12e6, 600e-9)):
+            with self.subTest(span=span, slow=slow, tau=tau):
+                found = slow_tuning.slow_fit(*response(span, 165e6, slow, tau), STEP_AT, span)
+                self.assertAlmostEqual(found["slow_gain_hz_per_v"] / slow, 1.0, delta=0.02)
+                self.assertAlmostEqual(found["slow_tau_s"] / tau, 1.0, delta=0.02)
+                self.assertAlmostEqual(found["fast_hz_per_v"] / 165e6, 1.0, delta=0.02)
+                self.assertAlmostEqual(found["instant_hz_per_v"] / 165e6, 1.0, delta=0.02)
+
+    def test_factor_of_two_and_sign(self):
+        base = slow_tuning.slow_fit(*response(0.05, 165e6, -10e6, 100e-9), STEP_AT, 0.05)
+        double = slow_tuning.slow_fit(*response(0.05, 165e6, -20e6, 100e-9), STEP_AT, 0.05)
+        longer = slow_tuning.slow_fit(*response(0.05, 165e6, -10e6, 200e-9), STEP_AT, 0.05)
+        swapped = slow_tuning.slow_fit(*response(0.05, 165e6, 10e6, 100e-9), STEP_AT, 0.05)
+        self.assertAlmostEqual(double["slow_gain_hz_per_v"] / base["slow_gain_hz_per_v"], 2.0, delta=0.02)
+        self.assertAlmostEqual(longer["slow_tau_s"] / base["slow_tau_s"], 2.0, delta=0.04)
+        self.assertLess(base["slow_gain_hz_per_v"], 0)
+        self.assertGreater(swapped["slow_gain_hz_per_v"], 0)
+        # a step down with the same shift is the opposite gain
+        down = slow_tuning.slow_fit(*response(0.05, 165e6, -10e6, 100e-9), STEP_AT, -0.05)
+        self.assertAlmostEqual(down["slow_gain_hz_per_v"], -base["slow_gain_hz_per_v"], delta=1e3)
+        self.assertAlmostEqual(down["fast_hz_per_v"], -base["fast_hz_per_v"], delta=1e3)
+
+    def test_short_or_garbled_track_fails(self):
+        time, shift = response(0.05, 165e6, -10e6, 100e-9)
+        with self.assertRaises(ValueError):
+            slow_tuning.slow_fit(*response(0.05, 165e6, -10e6, 100e-9, stop=40e-9, points=40), STEP_AT, 0.05)
+        with self.assertRaises(ValueError):
+            slow_tuning.slow_fit(time[:5], shift[:5], STEP_AT, 0.05)
+        garbled = shift.copy()
+        garbled[100] = math.nan
+        with self.assertRaises(ValueError):
+            slow_tuning.slow_fit(time, garbled, STEP_AT, 0.05)
+        with self.assertRaises(ValueError):
+            slow_tuning.slow_fit(time[::-1], shift, STEP_AT, 0.05)
+        with self.assertRaises(ValueError):
+            slow_tuning.slow_fit(time, shift[:-1], STEP_AT, 0.05)
+        with self.assertRaises(ValueError):
+            slow_tuning.slow_fit(time, shift, STEP_AT, 0.0)
+
+    def test_unresolved_time_constant_fails(self):
+        with self.assertRaises(ValueError):
+            slow_tuning.slow_fit(*response(0.05, 165e6, -10e6, 20e-6), STEP_AT, 0.05)
+
+
+class Track(unittest.TestCase):
+    def test_known_tank(self):
+        time = np.arange(0.0, 60e-9, 2e-12)
+        tank = 0.6 * np.sin(2 * np.pi * 8e9 * time + 0.3)
+        centres, frequency, amplitude = slow_tuning.tank_track(time, tank, 1e-9, 59e-9)
+        self.assertTrue(np.all(np.abs(frequency / 8e9 - 1) < 1e-6))
+        self.assertTrue(np.all(np.abs(amplitude - 0.6) < 1e-3))
+        self.assertTrue(np.all(np.diff(centres) > 0))
+
+    def test_difference_keeps_its_sign(self):
+        time = np.linspace(0.0, 100e-9, 101)
+        late, shift = slow_tuning.difference((time, 2.0 + time * 0), (time, 1.0 + time * 0))
+        self.assertTrue(np.all(shift == 1.0))
+        _, shift = slow_tuning.difference((time, 1.0 + time * 0), (time, 2.0 + time * 0))
+        self.assertTrue(np.all(shift == -1.0))
+
+    def test_too_few_cycles_fails(self):
+        time = np.arange(0.0, 2e-9, 2e-12)
+        with self.assertRaises(ValueError):
+            slow_tuning.tank_track(time, np.sin(2 * np.pi * 8e9 * time), 0.0, 2e-9)
+        with self.assertRaises(ValueError):
+            slow_tuning.tank_track(time, np.zeros_like(time), 0.0, 2e-9)
+
+
+if __name__ == "__main__":
+    unittest.main()
