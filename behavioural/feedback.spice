@@ -1,8 +1,14 @@
 .subckt phase_feedback vdd vss vctrl rstn fb
-+ fzero=8e9 vzero=0.6 kvco=140e6 fnominal=8e9 release=1.025e-9 sharpness=25
++ fzero=8e9 vzero=0.6 kvco=140e6 fnominal=8e9 release=1.025e-9 sharpness=25 slowgain=0 slowtau=1e-6
+
+* slow part of the tuning response in MHz, zero at vzero and settled at the first vctrl by the
+* operating point
+bslow vss slow i = slowgain*1e-6*(v(vctrl) - vzero)
+rslow slow vss 1
+cslow slow vss {slowtau}
 
 * phase in VCO cycles beyond fnominal, counted from the release
-bexcess vss excess i = (v(rstn) > v(vdd)/2) * (fzero - fnominal + kvco*(v(vctrl) - vzero))
+bexcess vss excess i = (v(rstn) > v(vdd)/2) * (fzero - fnominal + kvco*(v(vctrl) - vzero) + 1e6*v(slow))
 cexcess excess vss 1
 rexcess excess vss 1e12
 

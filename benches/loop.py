@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from benches import blocks, pool, spice, steps
+from benches import blocks, pool, slow_tuning, spice, steps
 from measure import edges, waveform
 
 SETTLING = 400e-9
@@ -139,8 +139,8 @@ def settling_run(corner, state):
     failures = []
     # first feedback edge of the phase-domain path, with no reference edge
     probes = ["v(ref)", "v(fb)", "v(vctrl)"]
-    spice.run(corner, "settling_align", steps.phase_domain_deck(corner, state, ALIGN_RUN, 1e-6,
-                                                                 False, probes))
+    spice.run(corner, "settling_align", slow_tuning.stand_in(steps.phase_domain_deck(corner, state, ALIGN_RUN, 1e-6,
+                                                                                      False, probes), state["slow"]))
     table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["ref", "fb", "vctrl"])
     feedback = edges.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
     feedback = feedback[feedback > steps.RELEASE]
@@ -151,8 +151,9 @@ def settling_run(corner, state):
                                 "delay": steps.ALIGN_DELAY})
 
     stop = aligned["phase_step_at"] + SETTLING + TAIL
-    spice.run(corner, "settling", steps.phase_domain_deck(corner, state, stop, aligned["reference_delay"], True,
-                                                          probes))
+    spice.run(corner, "settling", slow_tuning.stand_in(steps.phase_domain_deck(corner, state, stop,
+                                                                               aligned["reference_delay"], True, probes),
+                                                       state["slow"]))
     table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["ref", "fb", "vctrl"])
     os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, "settling.txt"))
     reference, feedback, errors = loop_errors(corner, table, steps.RELEASE)
@@ -215,7 +216,8 @@ def model_step(corner, state, transistor_errors, pulsed, currents, pump_vctrl, f
     parameters = model.Parameters(vdd=corner.vdd, divide=steps.DIVIDE, r1_ohm=r1, c1_f=c1, c2_f=c2,
                                   preset_v=corner.vdd / 2, preset_ohm=10e3, pump=pump, tuning=tuning,
                                   bias_delay_s=0.0, oscillator_delay_s=0.0, amplitude_tau_s=0.0,
-                                  amplitude_shift_hz=0.0)
+                                  amplitude_shift_hz=0.0, slow_gain_hz_per_v=state["slow"]["slow_gain_hz_per_v"],
+                                  slow_tau_s=state["slow"]["slow_tau_s"], slow_reference_v=state["vlock"])
 
     # the model's first error is its zero-charge phase plus the step, the transistors' is the placed step
     step = transistor_errors[0] - pulsed["offset"]
@@ -239,6 +241,8 @@ def main():
 
     state, spent["start"] = pool.timed(steps.start, corner)
     print("loop: " + steps.describe(state), file=sys.stderr)
+    state["slow"], spent["slow tuning"] = pool.timed(slow_tuning.measure, pool.folder(corner, "slow_tuning"), state)
+    print("loop: " + slow_tuning.describe(state["slow"]), file=sys.stderr)
 
     # both runs and the zero-charge decks start from the same lock state, each in a folder of its own
     with pool.Workers(pool.size(5)) as workers:

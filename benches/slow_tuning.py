@@ -1,18 +1,26 @@
 """Slow part of the oscillator's tuning response: a vctrl step against an unstepped run from the same start."""
 
 import math
+import os
+import re
 
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from measure import edges
+from benches import spice
+from measure import edges, waveform
+
+DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "slow_tuning.sp")
+STEP_AT = 20e-9
+SPAN = 0.05
+# the steady core's track starts this long after the kick
+TRACK_FROM = 3e-9
 
 # frequency and amplitude are averaged over windows of this many tank cycles
 TRACK_CYCLES = 16
 # the instant gain is read this long after the step, once vctrl and the tank have followed it
 INSTANT_FROM = 2e-9
 INSTANT_TO = 5e-9
-# the slow fit starts where the instant window starts
 TAU_RANGE = (2e-9, 1e-3)
 # a time constant this many times the track's span is not resolved by the track
 RESOLVED_SPANS = 3.0
@@ -90,3 +98,63 @@ def slow_fit(time, shift, step_at, span):
     return {"instant_hz_per_v": float(np.mean(shift[(after >= INSTANT_FROM) & (after <= INSTANT_TO)])),
             "fast_hz_per_v": float(instant), "slow_gain_hz_per_v": float(slow), "slow_tau_s": tau,
             "residual_hz_per_v": residual}
+
+
+def deck(corner, state, span=SPAN):
+    """The plain deck with the corner's includes, the lock state's band, vctrl and amplitude-loop
+    presets, and the step."""
+    with open(DECK) as handle:
+        text = handle.read()
+    title, body = text.split("\n", 1)
+    if body.count(".include corner.spice\n") != 1:
+        raise spice.SimulationError(f"{DECK}: no single include of corner.spice to replace")
+    body = body.replace(".include corner.spice\n", "")
+    values = {"vdd": f"{corner.vdd:.4f}", "vlock": f"{state['vlock']:.6f}", "span": f"{span:.4f}",
+              "step_at": f"{STEP_AT:.4e}", **{f"b{bit}": str(state["code"] >> bit & 1) for bit in range(5)}}
+    for name, value in values.items():
+        body, count = re.subn(rf"(?<=[ .]){name}=\S+", f"{name}={value}", body, count=1)
+        if count != 1:
+            raise spice.SimulationError(f"{DECK}: no parameter {name}")
+    for node, value in state["filt"].items():
+        for prefix in ("xsteady.", "xstepped."):
+            name = prefix + node if node != "vtail" else {"xsteady.": "vtails", "xstepped.": "vtail"}[prefix]
+            body, count = re.subn(rf"v\({re.escape(name)}\)=\S+", f"v({name})={value:.5f}", body)
+            if count != 1:
+                raise spice.SimulationError(f"{DECK}: no preset of {name}")
+    return title, body.replace("\n.end\n", "\n")
+
+
+def measure(corner, state, span=SPAN):
+    """Instant gain, slow gain and time constant of the tuning response at the lock state."""
+    _, body = deck(corner, state, span)
+    spice.run(corner, "slow_tuning", body)
+    path = os.path.join(corner.folder, "slow_tuning.txt")
+    table = waveform.read_table(path, ["steady", "stepped"])
+    os.replace(path, os.path.join(corner.folder, "slow_tuning.table.txt"))
+    end = table["time"][-1]
+    steady = tank_track(table["time"], table["steady"], TRACK_FROM, end)
+    stepped = tank_track(table["time"], table["stepped"], TRACK_FROM, end)
+    time, shift = difference(stepped[:2], steady[:2])
+    _, amplitude = difference((stepped[0], stepped[2]), (steady[0], steady[2]))
+    np.savetxt(os.path.join(corner.folder, "slow_tuning.difference.txt"), np.column_stack([time, shift, amplitude]),
+               header="time_s frequency_difference_hz amplitude_difference_v")
+    found = slow_fit(time, shift, STEP_AT, span)
+    found["amplitude_v"] = float(np.mean(amplitude[time > end - 20e-9]))
+    return found
+
+
+def describe(found, span=SPAN):
+    return (f"a {span * 1e3:+.0f} mV step of vctrl moves the frequency by {found['instant_hz_per_v'] / 1e6:.1f} MHz/V "
+            f"2 to 5 ns after it, then by {found['slow_gain_hz_per_v'] / 1e6:+.2f} MHz/V more with tau "
+            f"{found['slow_tau_s'] * 1e9:.1f} ns (fit from {found['fast_hz_per_v'] / 1e6:.1f} MHz/V, rms residual "
+            f"{found['residual_hz_per_v'] / 1e6:.2f} MHz/V), the amplitude by "
+            f"{found['amplitude_v'] / span * 1e3:+.1f} mV/V at the end")
+
+
+def stand_in(body, found):
+    """A phase-domain deck whose stand-in carries the slow term, from the deck without it."""
+    line = re.search(r"^xfeedback .*\n(\+ .*\n)*", body, re.MULTILINE)
+    if not line:
+        raise spice.SimulationError("no stand-in in the phase-domain deck")
+    term = f"+ slowgain={found['slow_gain_hz_per_v']:.6e} slowtau={found['slow_tau_s']:.6e}\n"
+    return body[:line.end()] + term + body[line.end():]

@@ -85,5 +85,32 @@ class Track(unittest.TestCase):
             slow_tuning.tank_track(time, np.zeros_like(time), 0.0, 2e-9)
 
 
+class Decks(unittest.TestCase):
+    STATE = {"vlock": 0.5123, "code": 19, "filt": {"xaac.filt": 0.47, "xaac.ref": 0.46, "xaac.refgate": 1.01,
+                                                    "xaac.rect": 0.471, "xaac.mid": 0.472, "vtail": 0.55}}
+
+    class Corner:
+        vdd = 1.14
+
+    def test_fills_the_lock_state(self):
+        _, body = slow_tuning.deck(self.Corner, self.STATE, -0.05)
+        self.assertNotIn(".include", body)
+        self.assertIn(".param vdd=1.1400 vlock=0.512300 span=-0.0500", body)
+        self.assertIn(".param b4=1 b3=0 b2=0 b1=1 b0=1", body)
+        self.assertIn("v(vtails)=0.55000", body)
+        self.assertIn("v(vtail)=0.55000", body)
+        self.assertIn("v(xstepped.xaac.refgate)=1.01000", body)
+        self.assertEqual(body.count("=0.47000"), 2)
+
+    def test_stand_in_takes_the_term(self):
+        body = "x\nxfeedback vdd 0 vctrl r fb phase_feedback fzero=8e9\n+ kvco=1e8 release=1n\nxwvctrl vctrl 0 c\n"
+        found = {"slow_gain_hz_per_v": 12e6, "slow_tau_s": 10e-9}
+        lines = slow_tuning.stand_in(body, found).splitlines()
+        self.assertEqual(lines[3], "+ slowgain=1.200000e+07 slowtau=1.000000e-08")
+        self.assertEqual(lines[4], "xwvctrl vctrl 0 c")
+        with self.assertRaises(Exception):
+            slow_tuning.stand_in("x\nxwvctrl vctrl 0 c\n", found)
+
+
 if __name__ == "__main__":
     unittest.main()
