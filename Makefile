@@ -5,7 +5,7 @@ LOOP_RUN := build/signoff/overquadclock.sim.loop/spec/loop/tt
 RTL := rtl/overquadclock_registers.sv rtl/overquadclock_sequencer.sv rtl/overquadclock_lock_detector.sv \
 	rtl/overquadclock_ctrl.sv
 
-.PHONY: setup loop test unit signoff pending pump-check vwin-check ripple-check release-run rtl logic crossings tail-noise cold-start-search clean
+.PHONY: setup loop test unit signoff pending pump-check vwin-check ripple-check release-run rtl logic crossings tail-noise cold-start-search long-loop clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -80,6 +80,18 @@ cold-start-search: setup
 # frequency noise and jitter from the tail path, amplitude loop closed, at tt and slow
 tail-noise:
 	$(PYTHON) -m benches.tail_noise --corner tt slow
+
+# the whole PLL on transistors for 100 reference cycles after a 100 ps step at each corner and a
+# 250 ps step at tt, against the model, outside CI. Four transistor runs of about 100 CPU minutes
+# each share the cores (tt's two side by side), after each corner's lock state; then the plot.
+LONG_LOOP_RUN := build/long_loop/spec/long_loop
+
+long-loop: setup
+	signoff sim checks/long_loop.toml long_loop --corner tt,slow,fast -j 3 --out build/long_loop; \
+	status=$$?; \
+	$(PYTHON) -m plots.long_loop $(addprefix $(LONG_LOOP_RUN)/,tt slow fast) --output doc/long_loop.png \
+		--label "long_loop at tt, slow and fast, schematic (make long-loop, commit $$(git rev-parse --short HEAD))" \
+		&& exit $$status
 
 clean:
 	rm -rf build
