@@ -1,6 +1,7 @@
 import argparse
 import glob
 import os
+import textwrap
 
 import matplotlib
 
@@ -55,7 +56,7 @@ def main():
         axis.tick_params(labelsize=7)
     axes[0, 0].legend(loc="upper right", fontsize=7)
     axes[-1, 0].set_xlabel("time after the phase step (ns); grey: within 20 ps, dashed: lock instants", fontsize=8)
-    axes[0, 0].set_title(arguments.label or "long runs", fontsize=8)
+    axes[0, 0].set_title(textwrap.fill(arguments.label or "long runs", 90), fontsize=8)
     figure.tight_layout()
     figure.savefig(arguments.output)
 
