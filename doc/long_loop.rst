@@ -87,8 +87,10 @@ Results
 
 No 100-cycle run has been made yet. With LONG_LOOP_CYCLES set to a count from
 2 to 100, the bench runs that many cycles for a smoke test of its path, and
-its figures are no record. A smoke test of 4 cycles at tt (commit 7005ad7,
-schematic) went through every step and failed as it must, since neither
+its figures are no record. A smoke test of 4 cycles at tt (``LONG_LOOP_CYCLES=4
+signoff sim checks/long_loop.toml long_loop --corner tt``, schematic, the
+bench of commit 7005ad7 but for the wording of one failure message) went
+through every step and failed as it must, since neither
 response locks in 4 cycles. It took 16.6 CPU minutes on one core. The table takes the figures of the first
 ``make long-loop`` run, schematic, with the commit it ran on.
 
