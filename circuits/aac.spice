@@ -34,9 +34,12 @@ xc2 filt zero cap_cmim w=25.8u l=25.8u $ 1 pf, dominant pole near 1.9 mhz with r
 xrzero zero ref vss rppd w=0.5u l=38u b=0 $ 20 kohm, zero near 8 mhz with c2
 
 * reference, a replica follower on the tank common mode raised by iref rref
-xtapp tankp cm vss rppd w=0.5u l=38u b=0 $ 20 kohm, about 1 % of the tank loss
-xtapn tankn cm vss rppd w=0.5u l=38u b=0 $ 20 kohm, about 1 % of the tank loss
-xrref cm refgate vss rppd w=0.5u l=23u b=0 $ 12 kohm, with the taps sets 0.3 v peak a side
+* rref and the taps are rhigh, whose resistance falls about as fast as the ptat
+* current rises, so the set point stays near flat from -40 to 105 c. on rppd it
+* followed absolute temperature
+xtapp tankp cm vss rhigh w=0.5u l=6.1u b=0 $ 20 kohm, about 1 % of the tank loss
+xtapn tankn cm vss rhigh w=0.5u l=6.1u b=0 $ 20 kohm, about 1 % of the tank loss
+xrref cm refgate vss rhigh w=0.5u l=3.6u b=0 $ 12 kohm, with the taps sets 0.3 v peak a side
 xinj refgate pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ unit
 xcg refgate vss cap_cmim w=8.2u l=8.2u $ 0.1 pf, 3 ns against the common-mode ripple
 xrep vdd refgate ref vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ copy of one rectifier device
