@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from benches import blocks, loop, pool, spice, steps
+from benches import blocks, loop, pool, slow_tuning, spice, steps
 from measure import edges, waveform
 from model.lock import lock_instant
 
@@ -168,20 +168,9 @@ def transistor_run(corner, state, step, count):
 
 def model_response(corner, state, transistors, pulsed, currents, pump_vctrl, filter_values):
     """The loop model as the loop bench runs it, from the same lock state and first error."""
-    import model
     from model.step import step_response
 
-    r1, c1, c2 = filter_values
-    count = len(pump_vctrl)
-    pump = model.Pump(vctrl_v=np.array(pump_vctrl), up_a=np.array(currents["up"]), down_a=np.array(currents["down"]),
-                      offset_s=np.full(count, pulsed["offset"]), gain_c_per_s=np.full(count, pulsed["gain"]),
-                      reset_pulse_s=pulsed["reset"], standby_leak_a=0.0)
-    vctrl = state["vlock"] + np.array([-loop.TUNING_SPAN, 0.0, loop.TUNING_SPAN])
-    tuning = {state["code"]: (vctrl, steps.TARGET_HZ + state["gain"] * (vctrl - state["vlock"]))}
-    parameters = model.Parameters(vdd=corner.vdd, divide=steps.DIVIDE, r1_ohm=r1, c1_f=c1, c2_f=c2,
-                                  preset_v=corner.vdd / 2, preset_ohm=10e3, pump=pump, tuning=tuning,
-                                  bias_delay_s=0.0, oscillator_delay_s=0.0, amplitude_tau_s=0.0,
-                                  amplitude_shift_hz=0.0)
+    parameters = loop.model_parameters(corner, state, pulsed, currents, pump_vctrl, filter_values)
     first = transistors["errors"][0] - pulsed["offset"]
     return step_response(parameters, state["code"], steps.REFERENCE_HZ, first, edges=len(transistors["errors"]),
                          vctrl=state["vlock"])
@@ -212,7 +201,7 @@ def main():
 
     # the transistor runs go first, so that they start first when the workers are fewer than the tasks
     sizes = PHASE_STEPS.get(corner.name, (steps.PHASE_STEP,))
-    with pool.Workers(pool.size(len(sizes) + 3)) as workers:
+    with pool.Workers(pool.size(len(sizes) + 4)) as workers:
         runs = {run_name(step): (step, workers.submit(pool.timed, transistor_run,
                                                       pool.folder(corner, run_name(step)), placed(state, step),
                                                       step, count))
@@ -221,7 +210,10 @@ def main():
                                  state)
         static = workers.submit(pool.timed, pump.currents, pool.folder(corner, "currents"))
         impedance = workers.submit(pool.timed, blocks.filter_values, pool.folder(corner, "filter"))
-        concurrent.futures.wait([future for _, future in runs.values()] + [divider, static, impedance])
+        slow = workers.submit(pool.timed, slow_tuning.measure, pool.folder(corner, "slow_tuning"), state)
+        concurrent.futures.wait([future for _, future in runs.values()] + [divider, static, impedance, slow])
+    state["slow"], slow_seconds = slow.result()
+    print("long_loop: " + slow_tuning.describe(state["slow"]), file=sys.stderr)
     pulsed, divider_seconds = divider.result()
     currents, currents_seconds = static.result()
     (r1, c1, c2, _), filter_seconds = impedance.result()
@@ -229,7 +221,7 @@ def main():
           f"{pulsed['gain'] * 1e3:.4f} fC/ps, zero-charge phase {pulsed['offset'] * 1e12:+.2f} ps, local gain "
           f"{state['gain'] / 1e6:.1f} MHz/V", file=sys.stderr)
 
-    spent = start_seconds + divider_seconds + currents_seconds + filter_seconds
+    spent = start_seconds + divider_seconds + currents_seconds + filter_seconds + slow_seconds
     for name, (step, future) in runs.items():
         try:
             transistors, seconds = future.result()

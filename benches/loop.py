@@ -201,10 +201,9 @@ def zero_charge(state, stand_in_phase, divider):
     return []
 
 
-def model_step(corner, state, transistor_errors, pulsed, currents, pump_vctrl, filter_values):
-    """The loop model from the same lock state and phase step as the ten transistor cycles."""
+def model_parameters(corner, state, pulsed, currents, pump_vctrl, filter_values):
+    """The loop model's parameters at the lock state: the measured pump, filter, local gain and slow tuning."""
     import model
-    from model.step import step_response
 
     r1, c1, c2 = filter_values
     count = len(pump_vctrl)
@@ -213,11 +212,19 @@ def model_step(corner, state, transistor_errors, pulsed, currents, pump_vctrl, f
                       reset_pulse_s=pulsed["reset"], standby_leak_a=0.0)
     vctrl = state["vlock"] + np.array([-TUNING_SPAN, 0.0, TUNING_SPAN])
     tuning = {state["code"]: (vctrl, steps.TARGET_HZ + state["gain"] * (vctrl - state["vlock"]))}
-    parameters = model.Parameters(vdd=corner.vdd, divide=steps.DIVIDE, r1_ohm=r1, c1_f=c1, c2_f=c2,
-                                  preset_v=corner.vdd / 2, preset_ohm=10e3, pump=pump, tuning=tuning,
-                                  bias_delay_s=0.0, oscillator_delay_s=0.0, amplitude_tau_s=0.0,
-                                  amplitude_shift_hz=0.0, slow_gain_hz_per_v=state["slow"]["slow_gain_hz_per_v"],
-                                  slow_tau_s=state["slow"]["slow_tau_s"], slow_reference_v=state["vlock"])
+    return model.Parameters(vdd=corner.vdd, divide=steps.DIVIDE, r1_ohm=r1, c1_f=c1, c2_f=c2,
+                            preset_v=corner.vdd / 2, preset_ohm=10e3, pump=pump, tuning=tuning,
+                            bias_delay_s=0.0, oscillator_delay_s=0.0, amplitude_tau_s=0.0,
+                            amplitude_shift_hz=0.0, slow_gain_hz_per_v=state["slow"]["slow_gain_hz_per_v"],
+                            slow_tau_s=state["slow"]["slow_tau_s"], slow_reference_v=state["vlock"])
+
+
+def model_step(corner, state, transistor_errors, pulsed, currents, pump_vctrl, filter_values):
+    """The loop model from the same lock state and phase step as the ten transistor cycles."""
+    from model.step import step_response
+
+    r1, c1, c2 = filter_values
+    parameters = model_parameters(corner, state, pulsed, currents, pump_vctrl, filter_values)
 
     # the model's first error is its zero-charge phase plus the step, the transistors' is the placed step
     step = transistor_errors[0] - pulsed["offset"]
