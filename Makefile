@@ -77,9 +77,16 @@ cold-start-search: setup
 	test -f $(MODEL_TABLES) || signoff sim $(CONFIG) model --corner tt
 	signoff sim checks/cold_search.toml cold_search --corner tt --out build/cold_search
 
-# frequency noise and jitter from the tail path, amplitude loop closed, at tt and slow
-tail-noise:
-	$(PYTHON) -m benches.tail_noise --corner tt slow
+# frequency noise and jitter from the tail path, amplitude loop closed, at tt and slow, through the
+# loop of the model bench's parameters at each corner, which are made first if missing
+MODEL_RUNS := build/signoff/overquadclock.sim.model/spec/model
+TAIL_CORNERS := tt slow
+
+tail-noise: setup
+	for corner in $(TAIL_CORNERS); do \
+		test -f $(MODEL_RUNS)/$$corner/parameters.json || signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	done
+	$(PYTHON) -m benches.tail_noise --corner $(TAIL_CORNERS) --model $(MODEL_RUNS)
 
 clean:
 	rm -rf build

@@ -2,7 +2,11 @@
 
 The loop is opened at the rectifier output: the oscillator's part comes from
 transient runs with vtail forced, the amplifier's part from .ac and .noise with
-the tank held at its common mode. The default solver stays, because KLU breaks .noise.
+the tank held at its common mode. The tail device's own channel noise comes
+from .noise on the tail and enable devices at their settled bias, referred to
+the tail gate. The PLL's filter, pump gain and oscillator gain are the model
+bench's at the same corner, in the band that the search picks at 250 MHz. The
+default solver stays, because KLU breaks .noise.
 """
 
 import argparse
@@ -14,7 +18,11 @@ import sys
 
 import numpy as np
 
+from benches import model as model_bench
+from benches import steps
 from benches.spice import ROOT, SimulationError, read_log
+from model import linear
+from model.parameters import Parameters
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 
@@ -25,15 +33,9 @@ CORNERS = {
     "fast": ("ff", "bcs", -40, 1.26, 0.42),
 }
 
-# planned loop
-R1, C1, C2 = 13e3, 24e-12, 0.9e-12
-PUMP = 400e-6
-KVCO = 140e6
-DIVIDE = 32
-OSCILLATOR_HZ = 8e9
-
-BAND = 16
-VCTRL = 0.6
+REFERENCE_HZ = 250e6
+OSCILLATOR_HZ = steps.TARGET_HZ
+MODEL_FOLDER = os.path.join(ROOT, "build", "signoff", "overquadclock.sim.model", "spec", "model")
 # vtail step of the forced runs either side of the settled value
 DELTA = 0.01
 OFFSETS = (1e5, 1e6, 1e7)
@@ -41,9 +43,10 @@ BAND_LOW, BAND_HIGH = 1e4, 1e8
 
 
 class Corner:
-    def __init__(self, name, folder, aac):
+    def __init__(self, name, folder, aac, loop):
         self.name = name
         self.process, self.passives, self.temp, self.vdd, self.guess = CORNERS[name]
+        self.loop = loop
         self.folder = os.path.join(os.path.abspath(folder), name)
         self.aac = aac
         os.makedirs(self.folder, exist_ok=True)
@@ -82,13 +85,14 @@ BIAS = ("ptat", "aac")
 
 def forced_once(corner, vtail, preset):
     """Oscillator with vtail forced: frequency, rectified amplitude against the replica, tank common mode."""
-    bands = "\n".join(f"vband{bit} band{bit} 0 {corner.vdd if BAND >> bit & 1 else 0}" for bit in range(5))
+    band = corner.loop["band"]
+    bands = "\n".join(f"vband{bit} band{bit} 0 {corner.vdd if band >> bit & 1 else 0}" for bit in range(5))
     body = f"""
 .options method=trap
 vdd vdd 0 {corner.vdd}
 vpd pd 0 0
 ven en 0 {corner.vdd}
-vvctrl vctrl 0 {VCTRL}
+vvctrl vctrl 0 {corner.loop["vctrl"]:.5f}
 {bands}
 xptat vdd 0 pd ib_vco ib_aac ib_cml0 ib_cml1 ib_cml2 ptat
 xaac vdd 0 ib_aac ib_vco en 0 tankp tankn open aac
@@ -116,20 +120,23 @@ meas tran detected avg detected from=20n to=30n
 meas tran rectified avg v(xaac.rect) from=20n to=30n
 meas tran filtered avg v(xaac.mid) from=20n to=30n
 meas tran supply avg i(vdd) from=20n to=30n
+meas tran drain avg v(xvco.tail) from=20n to=30n
+meas tran foot avg v(xvco.foot) from=20n to=30n
 meas tran first when tank=0 rise=60
 meas tran last when tank=0 rise=140
-print high low common detected rectified filtered supply first last
+print high low common detected rectified filtered supply drain foot first last
 .endc
 """
     name = f"forced_{int(round(vtail * 1e4)):04d}"
     found = corner.run(name, body, ["high", "low", "common", "detected", "rectified", "filtered", "supply",
-                                    "first", "last"], OSCILLATOR)
+                                    "drain", "foot", "first", "last"], OSCILLATOR)
     if not 5e-9 < found["first"] < found["last"] < 30e-9:
         raise SimulationError(f"{name}: the tank is not oscillating in the measured window")
     return {"vtail": vtail, "frequency": 80 / (found["last"] - found["first"]),
             "amplitude": (found["high"] - found["low"]) / 2, "common": found["common"],
             "detected": found["detected"], "supply": -found["supply"],
-            "rectified": found["rectified"], "filtered": found["filtered"]}
+            "rectified": found["rectified"], "filtered": found["filtered"], "drain": found["drain"],
+            "foot": found["foot"]}
 
 
 def forced(corner, vtail, preset):
@@ -156,7 +163,29 @@ def forced(corner, vtail, preset):
     return point
 
 
-def open_loop(common, vtail, analyses):
+TAIL_DEVICES = ("xtail", "xen")
+
+
+def tail_stack(path=os.path.join(ROOT, "circuits", "vco.spice")):
+    """The oscillator's tail and enable devices as its netlist has them (nodes tail, vtail, foot, en, vss)."""
+    found = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                words = line.split("$")[0].split()
+                if words and words[0] in TAIL_DEVICES:
+                    if words[0] in found:
+                        raise SimulationError(f"{path}: {words[0]} appears twice")
+                    found[words[0]] = " ".join(words)
+    except OSError as failure:
+        raise SimulationError(f"{path}: cannot be read ({failure.strerror})") from None
+    missing = [name for name in TAIL_DEVICES if name not in found]
+    if missing:
+        raise SimulationError(f"{path}: no {', '.join(missing)}")
+    return "\n".join(found[name] for name in TAIL_DEVICES)
+
+
+def open_loop(common, vtail, drain, analyses):
     """Bias and amplitude loop with the tank at its common mode and the rectifier output driven.
 
     A slow servo on the drive holds vtail at the given value, so the operating
@@ -173,9 +202,10 @@ vsink1 ib_cml1 0 0.5
 vsink2 ib_cml2 0 0.5
 vtankp tankp 0 {common:.5f}
 vtankn tankn 0 {common:.5f}
-* the oscillator's tail device as the load on vtail
-xtail taildrain vtail 0 0 sg13_lv_nmos w=96u l=0.5u ng=16
-vtaildrain taildrain 0 0.3
+* the oscillator's tail as the load on vtail, its drain at the settled mean
+{tail_stack()}
+vvss vss 0 0
+vtaildrain tail 0 {drain:.5f}
 vtarget target 0 {vtail:.5f}
 eservo servo 0 vtail target 1000
 rservo servo held 1g
@@ -194,9 +224,9 @@ print detected held replica
 """
 
 
-def amplifier_input(corner, common, vtail):
+def amplifier_input(corner, common, vtail, drain):
     """Rectifier output minus replica that the amplifier needs to hold vtail."""
-    body = open_loop(common, vtail, "").replace("{vdd}", str(corner.vdd))
+    body = open_loop(common, vtail, drain, "").replace("{vdd}", str(corner.vdd))
     return corner.run(f"input_{int(round(vtail * 1e4)):04d}", body, ["detected"], BIAS)["detected"]
 
 
@@ -232,7 +262,18 @@ def read_raw(path):
 DEVICE_TOTALS = ("nsg13_lv_pmos", "nsg13_lv_nmos", "nr1", "r1")
 
 
-def open_loop_noise(corner, common, vtail):
+def check_sum(parts, total, where):
+    """The devices' noise against ngspice's total, within 2 % at every frequency."""
+    parts = np.asarray(parts, dtype=float)
+    total = np.asarray(total, dtype=float)
+    if parts.shape != total.shape or not np.all(total > 0) or not np.all(np.isfinite(parts)):
+        raise SimulationError(f"no usable noise total {where}")
+    worst = float(np.max(np.abs(parts / total - 1)))
+    if worst > 0.02:
+        raise SimulationError(f"the device noise {where} misses the total by up to {worst * 100:.1f} %")
+
+
+def open_loop_noise(corner, common, vtail, drain):
     """Amplifier transfer from the rectifier output to vtail, and the open-loop noise on vtail by device."""
     analyses = """
 ac dec 20 1k 1g
@@ -242,7 +283,7 @@ noise v(vtail) vdrive dec 20 1k 1g 1
 setplot noise1
 write noise.raw all
 """
-    body = open_loop(common, vtail, analyses).replace("{vdd}", str(corner.vdd))
+    body = open_loop(common, vtail, drain, analyses).replace("{vdd}", str(corner.vdd))
     point = corner.run("noise", body, ["detected", "held", "replica"], BIAS)
     names, transfer = read_raw(os.path.join(corner.folder, "transfer.raw"))
     frequency = transfer[:, 0].real
@@ -251,24 +292,104 @@ write noise.raw all
     if not np.allclose(noise[:, 0].real, frequency, rtol=1e-6):
         raise SimulationError("the .ac and .noise frequency grids differ")
     devices = {}
+    # the tail as a load: its channel noise goes into the drain source and is taken from its own deck
+    load = np.zeros(len(frequency))
     for index, name in enumerate(names):
         parts = name.split(".")
         if name.startswith("onoise_") and len(parts) == 4 and parts[3] in DEVICE_TOTALS:
             devices[".".join(parts[1:3])] = noise[:, index].real ** 2
+        elif name.startswith("onoise_") and len(parts) == 3 and parts[1] in TAIL_DEVICES and parts[2] in DEVICE_TOTALS:
+            load += noise[:, index].real ** 2
     total = noise[:, names.index("onoise_spectrum")].real ** 2
-    if not np.allclose(sum(devices.values()), total, rtol=0.02):
-        raise SimulationError("the device noise does not add up to the total on vtail")
+    check_sum(sum(devices.values()) + load, total, "on vtail")
     # the rectifier devices are shorted by the drive; they carry the same noise as the replica and its sink
     devices["rectifier, as its replica"] = devices["xaac.xrep"] + devices["xaac.xsrep"]
     return frequency, gain, devices, (point["held"], point["replica"])
 
 
-def planned_loop(frequency):
-    """Closed-loop transfer of the planned PLL from reference phase to output phase."""
-    s = 2j * np.pi * frequency
-    impedance = (1 + s * R1 * C1) / (s * (C1 + C2) * (1 + s * R1 * C1 * C2 / (C1 + C2)))
-    forward = PUMP / (2 * np.pi) * impedance * 2 * np.pi * KVCO / s / DIVIDE
-    return forward / (1 + forward)
+def tail_device_noise(corner, vtail, drain):
+    """Channel noise of the tail and enable devices at the settled bias, referred to the tail gate.
+
+    The drain sits at its mean over the oscillation and the current is read
+    through a 1 ohm transresistance, so inoise is the noise that a source in
+    series with the tail gate would need.
+    """
+    body = f"""
+vvss vss 0 0
+ven en 0 {corner.vdd}
+vgate vtail 0 dc {vtail:.5f} ac 1
+vdrain tail 0 {drain:.5f}
+{tail_stack()}
+hsense sense 0 vdrain 1
+.control
+set num_threads=1
+op
+let current = -i(vdrain)
+let foot = v(foot)
+print current foot
+noise v(sense) vgate dec 20 1k 1g 1
+setplot noise1
+set filetype=ascii
+write tail.raw all
+.endc
+"""
+    point = corner.run("tail", body, ["current", "foot"], ())
+    names, noise = read_raw(os.path.join(corner.folder, "tail.raw"))
+    try:
+        output = noise[:, names.index("onoise_spectrum")].real ** 2
+        referred = noise[:, names.index("inoise_spectrum")].real ** 2
+    except ValueError:
+        raise SimulationError(f"{corner.folder}/tail.raw: no onoise_spectrum or inoise_spectrum") from None
+    if np.any(referred <= 0):
+        raise SimulationError("the tail's gate-referred noise is not positive")
+    # squared transconductance, sense volts per gate volt
+    gain = output / referred
+    devices = {}
+    for index, column in enumerate(names):
+        parts = column.split(".")
+        if column.startswith("onoise_") and len(parts) == 3 and parts[1] in TAIL_DEVICES and parts[2] in DEVICE_TOTALS:
+            devices[parts[1]] = noise[:, index].real ** 2 / gain
+    missing = [name for name in TAIL_DEVICES if name not in devices]
+    if missing:
+        raise SimulationError(f"{corner.folder}/tail.raw: no noise of {', '.join(missing)}")
+    check_sum(sum(devices.values()), referred, "at the tail gate")
+    return noise[:, 0].real, devices, {"current": point["current"], "foot": point["foot"],
+                                       "transconductance": float(np.sqrt(gain[0]))}
+
+
+def read_loop(path, vdd):
+    """Filter, pulsed pump gain, band, lock voltage and oscillator gain at 250 MHz from the model bench's file."""
+    try:
+        parameters = Parameters.from_json(path)
+    except ValueError as failure:
+        raise SimulationError(str(failure)) from None
+    if abs(parameters.vdd - vdd) > 1e-6:
+        raise SimulationError(f"{path}: written at vdd {parameters.vdd:g} V, not the corner's {vdd:g} V")
+    if parameters.divide != steps.DIVIDE:
+        raise SimulationError(f"{path}: divides by {parameters.divide}, not {steps.DIVIDE}")
+    values = (parameters.r1_ohm, parameters.c1_f, parameters.c2_f)
+    # the same search, lock voltage and gains as the model bench's own loop figures
+    used = model_bench.used_bands(parameters.tuning, vdd)
+    row = next(row for row in model_bench.loop_dynamics(parameters.tuning, parameters.pump, values, used)
+               if row["reference"] == REFERENCE_HZ)
+    return {"band": row["band"], "vctrl": row["vctrl"], "kvco": row["kvco"], "pump": row["pump_gain"],
+            "r1": values[0], "c1": values[1], "c2": values[2], "divide": parameters.divide,
+            "bandwidth": row["bandwidth"], "peaking": row["peaking"], "path": path}
+
+
+def error_transfer(frequency, loop):
+    """1 / (1 + G) of the PLL, from the oscillator's phase to the output's."""
+    gain = linear.loop_gain(loop["pump"], loop["kvco"], loop["r1"], loop["c1"], loop["c2"], loop["divide"])
+    return 1 / (1 + gain(frequency))
+
+
+def phase_noise(frequency, gain_frequency, vtail_noise):
+    """One-sided phase noise (rad^2/Hz) of the free oscillator from the noise density on vtail (V^2/Hz)."""
+    return gain_frequency ** 2 * vtail_noise / np.asarray(frequency, dtype=float) ** 2
+
+
+def locked_phase_noise(frequency, phase, loop):
+    return phase * np.abs(error_transfer(frequency, loop)) ** 2
 
 
 def integrate(frequency, density, low, high):
@@ -285,12 +406,12 @@ def integrate(frequency, density, low, high):
     return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))
 
 
-def jitter_seconds(frequency, phase, low=BAND_LOW, high=BAND_HIGH):
+def jitter_seconds(frequency, phase, low=BAND_LOW, high=BAND_HIGH, oscillator_hz=OSCILLATOR_HZ):
     """Rms jitter from the one-sided phase noise density of the oscillator (rad^2/Hz).
 
     The divider keeps the jitter in seconds, so the oscillator's figure is the output's.
     """
-    return np.sqrt(integrate(frequency, phase, low, high)) / (2 * np.pi * OSCILLATOR_HZ)
+    return np.sqrt(integrate(frequency, phase, low, high)) / (2 * np.pi * oscillator_hz)
 
 
 def settled_point(corner):
@@ -301,7 +422,7 @@ def settled_point(corner):
         for vtail in (centre - DELTA, centre + DELTA):
             points.append(forced(corner, vtail, preset))
             preset = points[-1]["preset"]
-        needed = [amplifier_input(corner, point["common"], point["vtail"]) for point in points]
+        needed = [amplifier_input(corner, point["common"], point["vtail"], point["drain"]) for point in points]
         excess = [point["detected"] - want for point, want in zip(points, needed)]
         if excess[1] == excess[0]:
             break
@@ -318,56 +439,66 @@ def estimate(corner):
     low, high = points
     gain_frequency = (high["frequency"] - low["frequency"]) / (high["vtail"] - low["vtail"])
     detector = (high["detected"] - low["detected"]) / (high["vtail"] - low["vtail"])
-    weight = (vtail - low["vtail"]) / (high["vtail"] - low["vtail"])
-    common = low["common"] + weight * (high["common"] - low["common"])
-    frequency, amplifier, devices, held = open_loop_noise(corner, common, vtail)
+    settled = {key: np.interp(vtail, [low["vtail"], high["vtail"]], [low[key], high[key]])
+               for key in ("common", "drain", "foot", "frequency", "amplitude", "supply")}
+    frequency, amplifier, devices, held = open_loop_noise(corner, settled["common"], vtail, settled["drain"])
+    tail_frequency, tail_devices, tail_point = tail_device_noise(corner, vtail, settled["drain"])
+    if not np.allclose(tail_frequency, frequency, rtol=1e-6):
+        raise SimulationError("the tail's .noise grid differs from the amplifier's")
+    devices["tail device"] = tail_devices["xtail"]
+    devices["enable device"] = tail_devices["xen"]
 
     loop = -amplifier * detector
     if loop[0].real <= 0:
         raise SimulationError(f"{corner.name}: the amplitude loop's gain at 1 kHz is not negative feedback")
     closing = np.abs(1 + loop) ** 2
     crossing = frequency[np.argmax(np.abs(loop) < 1)] if np.any(np.abs(loop) < 1) else float("nan")
+    # a source in series with the tail gate is inside the amplitude loop, as the amplifier's noise is
     tail = {name: power / closing for name, power in devices.items()}
     vtail_noise = sum(tail.values())
-    # one-sided phase noise of the free oscillator, then the PLL's high-pass
-    phase = gain_frequency ** 2 * vtail_noise / frequency ** 2
-    high_pass = np.abs(1 - planned_loop(frequency)) ** 2
-    locked = phase * high_pass
-    jitter = jitter_seconds(frequency, locked)
-    above = jitter_seconds(frequency, locked, 5e6)
-    shares = {name: integrate(frequency, gain_frequency ** 2 * power / frequency ** 2 * high_pass,
-                              BAND_LOW, BAND_HIGH) for name, power in tail.items()}
+    phase = phase_noise(frequency, gain_frequency, vtail_noise)
+    locked = locked_phase_noise(frequency, phase, corner.loop)
+    oscillator_hz = corner.loop["divide"] * REFERENCE_HZ
+    jitter = jitter_seconds(frequency, locked, oscillator_hz=oscillator_hz)
+    above = jitter_seconds(frequency, locked, 5e6, oscillator_hz=oscillator_hz)
+    shares = {name: integrate(frequency, locked_phase_noise(frequency, phase_noise(frequency, gain_frequency, power),
+                                                            corner.loop), BAND_LOW, BAND_HIGH)
+              for name, power in tail.items()}
     total = sum(shares.values())
-    result = {
-        "vtail": vtail, "common": common, "held": held, "frequency": np.interp(vtail, [low["vtail"], high["vtail"]],
-                                                                    [low["frequency"], high["frequency"]]),
-        "amplitude": np.interp(vtail, [low["vtail"], high["vtail"]], [low["amplitude"], high["amplitude"]]),
-        "supply": np.interp(vtail, [low["vtail"], high["vtail"]], [low["supply"], high["supply"]]),
-        "gain_frequency": gain_frequency, "detector": detector, "loop_gain": abs(loop[0]),
-        "crossing": crossing, "jitter": jitter, "jitter_above": above,
-        "offsets": {}, "sources": sorted(((100 * share / total, name) for name, share in shares.items()),
-                                         reverse=True)[:6],
-    }
+    result = dict(settled, vtail=vtail, held=held, gain_frequency=gain_frequency, detector=detector,
+                  loop_gain=abs(loop[0]), crossing=crossing, jitter=jitter, jitter_above=above,
+                  tail=tail_point, offsets={},
+                  sources=sorted(((100 * share / total, name) for name, share in shares.items()), reverse=True)[:6])
     for offset in OFFSETS:
         k = int(np.argmin(np.abs(frequency - offset)))
         open_density = np.sqrt(sum(devices.values())[k])
+        tail_density = np.sqrt(tail_devices["xtail"][k])
         closed_density = np.sqrt(vtail_noise[k])
-        result["offsets"][offset] = (open_density, closed_density, abs(gain_frequency) * closed_density,
+        result["offsets"][offset] = (open_density, tail_density, closed_density, abs(gain_frequency) * closed_density,
                                      10 * np.log10(phase[k] / 2), 10 * np.log10(locked[k] / 2))
     return result
 
 
-def report(name, result):
-    lines = [f"{name}: vtail {result['vtail']:.4f} V, tank common mode {result['common']:.4f} V, "
+def report(name, loop, result):
+    tail = result["tail"]
+    lines = [f"{name}: loop from {loop['path']}",
+             f"{name}: at {REFERENCE_HZ / 1e6:.0f} MHz band {loop['band']}, lock at {loop['vctrl']:.4f} V, "
+             f"Kvco {loop['kvco'] / 1e6:.1f} MHz/V, pump {loop['pump'] * 1e3:.4f} fC/ps, R1 {loop['r1'] / 1e3:.3f} kohm, "
+             f"C1 {loop['c1'] * 1e12:.3f} pF, C2 {loop['c2'] * 1e12:.4f} pF, bandwidth {loop['bandwidth'] / 1e6:.3f} MHz, "
+             f"peaking {loop['peaking']:.3f} dB",
+             f"{name}: vtail {result['vtail']:.4f} V, tank common mode {result['common']:.4f} V, "
              f"{result['frequency'] / 1e9:.4f} GHz, amplitude {result['amplitude']:.4f} V, supply {result['supply'] * 1e3:.3f} mA",
              f"{name}: held nodes filt {result['held'][0]:.5f} V and ref {result['held'][1]:.5f} V",
+             f"{name}: tail drain {result['drain']:.4f} V and foot {result['foot']:.4f} V mean in the forced runs; "
+             f"tail alone {tail['current'] * 1e3:.3f} mA, {tail['transconductance'] * 1e3:.2f} mS, foot {tail['foot']:.4f} V",
              f"{name}: frequency against vtail {result['gain_frequency'] / 1e9:.3f} GHz/V, detector {result['detector']:.3f} V/V, "
              f"amplitude loop gain {result['loop_gain']:.2f}, unity at {result['crossing'] / 1e3:.0f} kHz"]
-    lines.append(f"{name}: offset, vtail open and closed (nV/rtHz), frequency (Hz/rtHz), free and locked phase noise (dBc/Hz)")
-    for offset, (opened, closed, hertz, free, locked) in result["offsets"].items():
-        lines.append(f"{name}:   {offset / 1e6:6.1f} MHz {opened * 1e9:8.1f} {closed * 1e9:8.1f} {hertz:9.1f} "
-                     f"{free:7.1f} {locked:7.1f}")
-    lines.append(f"{name}: jitter 10 kHz to 100 MHz through the planned loop {result['jitter'] * 1e12:.3f} ps rms, "
+    lines.append(f"{name}: offset, vtail open, tail device at its gate and vtail closed (nV/rtHz), frequency (Hz/rtHz), "
+                 f"free and locked phase noise (dBc/Hz)")
+    for offset, (opened, tail_density, closed, hertz, free, locked) in result["offsets"].items():
+        lines.append(f"{name}:   {offset / 1e6:6.1f} MHz {opened * 1e9:8.1f} {tail_density * 1e9:8.1f} {closed * 1e9:8.1f} "
+                     f"{hertz:9.1f} {free:7.1f} {locked:7.1f}")
+    lines.append(f"{name}: jitter 10 kHz to 100 MHz through the built loop {result['jitter'] * 1e12:.3f} ps rms, "
                  f"above 5 MHz {result['jitter_above'] * 1e12:.3f} ps")
     lines.append(f"{name}: largest shares " + ", ".join(f"{source} {share:.0f} %" for share, source in result["sources"]))
     return "\n".join(lines)
@@ -377,13 +508,17 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", nargs="+", default=["tt"], choices=sorted(CORNERS))
     parser.add_argument("--aac", default=os.path.join(ROOT, "circuits", "aac.spice"))
+    parser.add_argument("--model", default=MODEL_FOLDER,
+                        help="the model bench's run folder, holding CORNER/parameters.json")
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "tail_noise"))
     options = parser.parse_args(arguments)
     failed = False
     spent = 0.0
     for name in options.corner:
         try:
-            text = report(name, estimate(Corner(name, options.folder, os.path.abspath(options.aac))))
+            loop = read_loop(os.path.join(options.model, name, "parameters.json"), CORNERS[name][3])
+            corner = Corner(name, options.folder, os.path.abspath(options.aac), loop)
+            text = report(name, loop, estimate(corner))
         except SimulationError as failure:
             print(f"{name}: {failure}", file=sys.stderr)
             failed = True
