@@ -78,15 +78,18 @@ cold-start-search: setup
 	signoff sim checks/cold_search.toml cold_search --corner tt --out build/cold_search
 
 # frequency noise and jitter from the tail path, amplitude loop closed, at tt and slow, through the
-# loop of the model bench's parameters at each corner, which are made first if missing
-MODEL_RUNS := build/signoff/overquadclock.sim.model/spec/model
+# loop of the model bench's parameters at each corner, which are made first if missing. Each corner's
+# model run has its own folder, because signoff empties a run's folder before it starts.
 TAIL_CORNERS := tt slow
+TAIL_MODEL := build/tail_model
 
 tail-noise: setup
 	for corner in $(TAIL_CORNERS); do \
-		test -f $(MODEL_RUNS)/$$corner/parameters.json || signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+		test -f $(TAIL_MODEL)/$$corner/spec/model/$$corner/parameters.json || \
+			signoff sim $(CONFIG) model --corner $$corner --out $(TAIL_MODEL)/$$corner || exit 1; \
 	done
-	$(PYTHON) -m benches.tail_noise --corner $(TAIL_CORNERS) --model $(MODEL_RUNS)
+	$(PYTHON) -m benches.tail_noise --corner $(TAIL_CORNERS) \
+		--parameters "$(TAIL_MODEL)/{corner}/spec/model/{corner}/parameters.json"
 
 clean:
 	rm -rf build

@@ -35,7 +35,8 @@ CORNERS = {
 
 REFERENCE_HZ = 250e6
 OSCILLATOR_HZ = steps.TARGET_HZ
-MODEL_FOLDER = os.path.join(ROOT, "build", "signoff", "overquadclock.sim.model", "spec", "model")
+MODEL_PARAMETERS = os.path.join(ROOT, "build", "signoff", "overquadclock.sim.model", "spec", "model", "{corner}",
+                                "parameters.json")
 # vtail step of the forced runs either side of the settled value
 DELTA = 0.01
 OFFSETS = (1e5, 1e6, 1e7)
@@ -508,15 +509,15 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", nargs="+", default=["tt"], choices=sorted(CORNERS))
     parser.add_argument("--aac", default=os.path.join(ROOT, "circuits", "aac.spice"))
-    parser.add_argument("--model", default=MODEL_FOLDER,
-                        help="the model bench's run folder, holding CORNER/parameters.json")
+    parser.add_argument("--parameters", default=MODEL_PARAMETERS,
+                        help="the model bench's parameters at each corner, {corner} standing for its name")
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "tail_noise"))
     options = parser.parse_args(arguments)
     failed = False
     spent = 0.0
     for name in options.corner:
         try:
-            loop = read_loop(os.path.join(options.model, name, "parameters.json"), CORNERS[name][3])
+            loop = read_loop(options.parameters.replace("{corner}", name), CORNERS[name][3])
             corner = Corner(name, options.folder, os.path.abspath(options.aac), loop)
             text = report(name, loop, estimate(corner))
         except SimulationError as failure:
