@@ -77,9 +77,19 @@ cold-start-search: setup
 	test -f $(MODEL_TABLES) || signoff sim $(CONFIG) model --corner tt
 	signoff sim checks/cold_search.toml cold_search --corner tt --out build/cold_search
 
-# frequency noise and jitter from the tail path, amplitude loop closed, at tt and slow
-tail-noise:
-	$(PYTHON) -m benches.tail_noise --corner tt slow
+# frequency noise and jitter from the tail path, amplitude loop closed, at tt and slow, through the
+# loop of the model bench's parameters at each corner, which are made first if missing. Each corner's
+# model run has its own folder, because signoff empties a run's folder before it starts.
+TAIL_CORNERS := tt slow
+TAIL_MODEL := build/tail_model
+
+tail-noise: setup
+	for corner in $(TAIL_CORNERS); do \
+		test -f $(TAIL_MODEL)/$$corner/spec/model/$$corner/parameters.json || \
+			signoff sim $(CONFIG) model --corner $$corner --out $(TAIL_MODEL)/$$corner || exit 1; \
+	done
+	$(PYTHON) -m benches.tail_noise --corner $(TAIL_CORNERS) \
+		--parameters "$(TAIL_MODEL)/{corner}/spec/model/{corner}/parameters.json"
 
 # the whole PLL on transistors for 100 reference cycles after a 100 ps step at each corner and a
 # 250 ps step at tt, against the model, outside CI. Four transistor runs of about 100 CPU minutes
