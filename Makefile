@@ -5,7 +5,7 @@ LOOP_RUN := build/signoff/overquadclock.sim.loop/spec/loop/tt
 RTL := rtl/overquadclock_registers.sv rtl/overquadclock_sequencer.sv rtl/overquadclock_lock_detector.sv \
 	rtl/overquadclock_ctrl.sv
 
-.PHONY: setup loop test unit signoff pending pump-check vwin-check ripple-check release-run rtl logic crossings tail-noise cold-start-search clean
+.PHONY: setup loop test unit signoff pending pump-check vwin-check ripple-check release-run rtl logic crossings tail-noise cold-start-search settle-check clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -76,6 +76,10 @@ MODEL_TABLES := build/signoff/overquadclock.sim.model/spec/model/tt/parameters.j
 cold-start-search: setup
 	test -f $(MODEL_TABLES) || signoff sim $(CONFIG) model --corner tt
 	signoff sim checks/cold_search.toml cold_search --corner tt --out build/cold_search
+
+# the core's frequency drift from the loop bench's start state, vctrl held at the lock voltage, outside CI
+settle-check: setup
+	signoff sim checks/settle.toml settle_check --corner tt,slow,fast --out build/settle_check
 
 # frequency noise and jitter from the tail path, amplitude loop closed, at tt and slow
 tail-noise:
