@@ -364,27 +364,67 @@ xlclk clk 0 cparasitic c=20f
 
 # amplitude-loop nodes whose operating-point value is far from where they settle
 SETTLED_NODES = ("xaac.filt", "xaac.ref", "xaac.refgate", "xaac.rect", "xaac.mid", "vtail")
+# The oscillator's own slow nodes: the varactor gates on the bias taps and the band switches' nodes,
+# each behind tens of kohm. The tank's common mode rises some 50 mV as the kick starts the
+# oscillation, and the coupling capacitors carry that step onto them, so they start up to 65 mV off
+# and relax over about 100 ns, moving the frequency by some 5 MHz at tt. Each is preset by the step
+# it takes at the kick below where it heads at the end of the band's settling run. The taps
+# themselves touch only the kit's resistors, where a .ic stops KLU, so their gates carry the preset.
+KICKED_NODES = (*(f"xvco.gate{segment}{side}" for segment in "ml" for side in "pn"),
+                *(f"xvco.xbank.s{side}{bit}" for bit in range(5) for side in "pn"))
+KICK_WINDOW = (1.5e-9, 3.5e-9)
+TREND_WINDOW = 2e-9
+TREND_SPACING = 10e-9
 BAND_SETTLE = 40e-9
 # the search's decks start from this band, settled from HELD_START
 SEARCH_BAND = 16
 SEARCH_SETTLE = 80e-9
 
 
+def heading(first, second, third):
+    """Where a node relaxing exponentially heads, from three averages equally spaced in time, or the
+    last of them when they do not shrink steadily."""
+    early, late = second - first, third - second
+    if early == 0 or not 0 < late / early < 0.9:
+        return third
+    return third - late * late / (late - early)
+
+
+def kicked_preset(start, kicked, trend):
+    """A preset that the kick's step carries to where the node heads: start, the node at the start of
+    the settling run, kicked, its average just after the kick, and trend, three late averages."""
+    return heading(*trend) - (kicked - start)
+
+
 def settle_band(corner, code, vctrl, held, duration=BAND_SETTLE):
-    """Amplitude-loop nodes of the chosen band, from a short core deck started at the held nodes.
+    """Amplitude-loop nodes of the chosen band, from a short core deck started at the held nodes,
+    and the oscillator's slow nodes, preset for the kick.
 
     The held nodes alone leave the replica's gate and the rectifier at
     their operating-point values, and the whole PLL's frequency then drifts by tens of MHz over
     the first 10 ns.
     """
+    held = {node: value for node, value in held.items() if node not in KICKED_NODES}
     at = f"{(duration - 1e-9) * 1e12:.0f}p"
     names = [f"node{index}" for index in range(len(SETTLED_NODES))]
-    measures = "\n".join(f"meas tran {name} find v({node}) at={at}" for name, node in zip(names, SETTLED_NODES))
+    lines = [f"meas tran {name} find v({node}) at={at}" for name, node in zip(names, SETTLED_NODES)]
+    ends = [duration - number * TREND_SPACING for number in (2, 1, 0)]
+    kicked = {}
+    for index, node in enumerate(KICKED_NODES):
+        kicked[node] = [f"kick{index}_{part}" for part in ("start", "kicked", "trend0", "trend1", "trend2")]
+        lines.append(f"meas tran {kicked[node][0]} find v({node}) at=0")
+        lines.append(f"meas tran {kicked[node][1]} avg v({node}) from={KICK_WINDOW[0]:.4e} to={KICK_WINDOW[1]:.4e}")
+        lines += [f"meas tran {name} avg v({node}) from={end - TREND_WINDOW:.4e} to={end:.4e}"
+                  for name, end in zip(kicked[node][2:], ends)]
+    results = names + [name for parts in kicked.values() for name in parts]
     body = core_deck(corner, code, vctrl, f"{duration * 1e12:.0f}p", "6p", held, divider=DIVIDER_INPUTS,
-                     save=[f"v({node})" for node in SETTLED_NODES], control=f"{measures}\nprint {' '.join(names)}",
-                     fast=True)
-    found = spice.run(corner, f"band_nodes_b{code:02d}", body, names)
-    return {node: found[name] for name, node in zip(names, SETTLED_NODES)}
+                     save=[f"v({node})" for node in SETTLED_NODES + KICKED_NODES],
+                     control="\n".join(lines) + f"\nprint {' '.join(results)}", fast=True)
+    found = spice.run(corner, f"band_nodes_b{code:02d}", body, results)
+    nodes = {node: found[name] for name, node in zip(names, SETTLED_NODES)}
+    for node, parts in kicked.items():
+        nodes[node] = kicked_preset(found[parts[0]], found[parts[1]], [found[name] for name in parts[2:]])
+    return nodes
 
 
 def frequency_run(corner, code, vctrl, filt, name, step_to=None):
@@ -460,11 +500,13 @@ def start(corner):
     mid = corner.vdd / 2
     begin = dict(HELD_START, **{node: HELD_START["xaac.filt"] for node in ("xaac.rect", "xaac.mid")})
     searched_at = settle_band(corner, SEARCH_BAND, mid, begin, SEARCH_SETTLE)
+    searched_at = {node: searched_at[node] for node in SETTLED_NODES}
     code, searched = search_band(corner, searched_at, mid)
-    nodes = settle_band(corner, code, mid, searched_at)
 
-    # a first run from the band's frequency at mid-supply, then gain runs about the lock voltage
+    # the band settles at the first run's vctrl, near the lock voltage, then a first run from there
+    # and gain runs about the lock voltage
     vctrl = min(max(mid + (TARGET_HZ - searched[code]) / GAIN_GUESS, VCTRL_RANGE[0]), VCTRL_RANGE[1])
+    nodes = settle_band(corner, code, vctrl, searched_at, SEARCH_SETTLE)
     runs = [frequency_run(corner, code, vctrl, nodes, "frequency_1")]
     vctrl = next_vctrl(runs[0])
     runs.append(frequency_run(corner, code, vctrl, nodes, "frequency_2", gain_step(vctrl)))
