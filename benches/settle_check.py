@@ -17,7 +17,8 @@ WINDOW = 10e-9
 LIMIT = 0.5e6
 # deck parameter of each preset node
 PARAMETERS = {"xaac.filt": "filt", "xaac.ref": "ref", "xaac.refgate": "refgate", "xaac.rect": "rect",
-              "xaac.mid": "mid", "vtail": "tail", **{f"xvco.gate{segment}{side}": f"gate{segment}{side}" for segment in "ml" for side in "pn"},
+              "xaac.mid": "mid", "vtail": "tail", "xaac.late": "late", "xvco.vmid": "vmid", "xvco.vlow": "vlow",
+              **{f"xvco.gate{segment}{side}": f"gate{segment}{side}" for segment in "ml" for side in "pn"},
               **{f"xvco.xbank.s{side}{bit}": f"s{side}{bit}" for bit in range(5) for side in "pn"}}
 CORNER_BLOCK = re.compile(r"^\* corner\n.*?^\* end of corner\n", re.MULTILINE | re.DOTALL)
 

@@ -20,8 +20,8 @@ settle check: the core from the loop bench's start state, vctrl held at the lock
 * start state, written by benches/settle_check.py from steps.start at the corner
 .param vlock=0.4263
 .param band4=0 band3=1 band2=1 band1=0 band0=0
-.param filt=0.46573 ref=0.45658 refgate=1.00634 rect=0.46593 mid=0.46576 tail=0.48477
-.param gatemp=0.89 gatemn=0.89 gatelp=0.63 gateln=0.63
+.param filt=0.46573 ref=0.45658 refgate=1.00634 rect=0.46593 mid=0.46576 tail=0.48477 late=0
+.param vmid=0.89 vlow=0.63 gatemp=0.89 gatemn=0.89 gatelp=0.63 gateln=0.63
 .param sp0=1.15 sn0=1.15 sp1=1.15 sn1=1.15 sp2=0 sn2=0 sp3=0 sn3=0 sp4=1.15 sn4=1.15
 
 .options method=trap klu
@@ -55,14 +55,20 @@ xwtankp tankp 0 cparasitic c=10f
 xwtankn tankn 0 cparasitic c=10f
 xwvtail vtail 0 cparasitic c=5f
 
+* without a shunt on every node the varactor taps, which touch only the kit's resistors, take no .ic under klu
+.options rshunt=1e10
+
 * a 200 ps current pulse starts the oscillation from a balanced operating point
 ikick tankp tankn pwl(0 0 20p 1m 200p 1m 220p 0)
 
 * held nodes as the loop bench presets them
 .ic v(xaac.filt)={filt} v(xaac.ref)={ref} v(xaac.refgate)={refgate} v(xaac.rect)={rect} v(xaac.mid)={mid}
 + v(vtail)={tail}
+* the hold delay runs from the start, as when en rises
+.ic v(xaac.late)={late}
 * the oscillator's slow nodes, each lower by the step that the kick gives it
-.ic v(xvco.gatemp)={gatemp} v(xvco.gatemn)={gatemn} v(xvco.gatelp)={gatelp} v(xvco.gateln)={gateln}
+.ic v(xvco.vmid)={vmid} v(xvco.vlow)={vlow}
++ v(xvco.gatemp)={gatemp} v(xvco.gatemn)={gatemn} v(xvco.gatelp)={gatelp} v(xvco.gateln)={gateln}
 .ic v(xvco.xbank.sp0)={sp0} v(xvco.xbank.sn0)={sn0} v(xvco.xbank.sp1)={sp1} v(xvco.xbank.sn1)={sn1}
 + v(xvco.xbank.sp2)={sp2} v(xvco.xbank.sn2)={sn2} v(xvco.xbank.sp3)={sp3} v(xvco.xbank.sn3)={sn3}
 + v(xvco.xbank.sp4)={sp4} v(xvco.xbank.sn4)={sn4}

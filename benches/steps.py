@@ -89,8 +89,9 @@ def core_deck(corner, code, vctrl, stop, step, filt=None, netlist="", control=""
     control_source = vctrl if isinstance(vctrl, str) else f"vvctrl vctrl 0 {vctrl}"
     bypass = fast if isinstance(fast, str) else (vdd if fast else 0)
     initial = f".ic {preset(filt)}" if filt else ""
+    shunt = " rshunt=1e10" if filt and any(node in KICKED_NODES for node in filt) else ""
     return f"""
-.options method=trap klu
+.options method=trap klu{shunt}
 vdd vdd 0 {vdd}
 vpd pd 0 0
 ven en 0 {vdd}
@@ -368,13 +369,17 @@ SETTLED_NODES = ("xaac.filt", "xaac.ref", "xaac.refgate", "xaac.rect", "xaac.mid
 # each behind tens of kohm. The tank's common mode rises some 50 mV as the kick starts the
 # oscillation, and the coupling capacitors carry that step onto them, so they start up to 65 mV off
 # and relax over about 100 ns, moving the frequency by some 5 MHz at tt. Each is preset by the step
-# it takes at the kick below where it heads at the end of the band's settling run. The taps
-# themselves touch only the kit's resistors, where a .ic stops KLU, so their gates carry the preset.
-KICKED_NODES = (*(f"xvco.gate{segment}{side}" for segment in "ml" for side in "pn"),
+# it takes at the kick below where it heads at the end of the band's settling run. The taps touch
+# only the kit's resistors, where a .ic finds no diagonal element under KLU, so a deck that presets
+# them carries the whole-PLL decks' 10 Gohm shunt on every node.
+KICKED_NODES = ("xvco.vmid", "xvco.vlow", *(f"xvco.gate{segment}{side}" for segment in "ml" for side in "pn"),
                 *(f"xvco.xbank.s{side}{bit}" for bit in range(5) for side in "pn"))
 KICK_WINDOW = (1.5e-9, 3.5e-9)
 TREND_WINDOW = 2e-9
 TREND_SPACING = 10e-9
+# A deck that starts with en high skips the hold delay, whose switch would then share filt's charge
+# with a rectifier that has no oscillation yet, so late starts at 0 as it does when en rises.
+HOLD_DELAY = {"xaac.late": 0.0}
 BAND_SETTLE = 40e-9
 # the search's decks start from this band, settled from HELD_START
 SEARCH_BAND = 16
@@ -404,7 +409,7 @@ def settle_band(corner, code, vctrl, held, duration=BAND_SETTLE):
     their operating-point values, and the whole PLL's frequency then drifts by tens of MHz over
     the first 10 ns.
     """
-    held = {node: value for node, value in held.items() if node not in KICKED_NODES}
+    held = {node: value for node, value in held.items() if node not in KICKED_NODES and node not in HOLD_DELAY}
     at = f"{(duration - 1e-9) * 1e12:.0f}p"
     names = [f"node{index}" for index in range(len(SETTLED_NODES))]
     lines = [f"meas tran {name} find v({node}) at={at}" for name, node in zip(names, SETTLED_NODES)]
@@ -424,6 +429,7 @@ def settle_band(corner, code, vctrl, held, duration=BAND_SETTLE):
     nodes = {node: found[name] for name, node in zip(names, SETTLED_NODES)}
     for node, parts in kicked.items():
         nodes[node] = kicked_preset(found[parts[0]], found[parts[1]], [found[name] for name in parts[2:]])
+    nodes.update(HOLD_DELAY)
     return nodes
 
 
