@@ -18,11 +18,11 @@ settle check: the core from the loop bench's start state, vctrl held at the lock
 * end of corner
 
 * start state, written by benches/settle_check.py from steps.start at the corner
-.param vlock=0.4263
+.param vlock=0.4180
 .param band4=0 band3=1 band2=1 band1=0 band0=0
-.param filt=0.46573 ref=0.45658 refgate=1.00634 rect=0.46593 mid=0.46576 tail=0.48477 late=0
-.param vmid=0.89 vlow=0.63 gatemp=0.89 gatemn=0.89 gatelp=0.63 gateln=0.63
-.param sp0=1.15 sn0=1.15 sp1=1.15 sn1=1.15 sp2=0 sn2=0 sp3=0 sn3=0 sp4=1.15 sn4=1.15
+.param filt=0.46562 ref=0.45650 refgate=1.00626 rect=0.46581 mid=0.46564 tail=0.48514 late=0
+.param vmid=0.88418 vlow=0.62046 gatemp=0.88418 gatemn=0.88418 gatelp=0.62046 gateln=0.62046
+.param sp0=1.19136 sn0=1.19034 sp1=1.17423 sn1=1.17372 sp2=-0.00102 sn2=-0.00101 sp3=-0.00438 sn3=-0.00438 sp4=1.11691 sn4=1.12007
 
 .options method=trap klu
 vdd vdd 0 {vdd}

@@ -374,7 +374,15 @@ SETTLED_NODES = ("xaac.filt", "xaac.ref", "xaac.refgate", "xaac.rect", "xaac.mid
 # them carries the whole-PLL decks' 10 Gohm shunt on every node.
 KICKED_NODES = ("xvco.vmid", "xvco.vlow", *(f"xvco.gate{segment}{side}" for segment in "ml" for side in "pn"),
                 *(f"xvco.xbank.s{side}{bit}" for bit in range(5) for side in "pn"))
+# Each varactor gate settles on its tap through 5 kohm within about a ns, and its averages carry the
+# tank's whole swing, so it takes its tap's preset and its own settled offset from the tap.
+GATE_TAPS = {f"xvco.gate{segment}{side}": f"xvco.v{tap}" for segment, tap in (("m", "mid"), ("l", "low"))
+             for side in "pn"}
 KICK_WINDOW = (1.5e-9, 3.5e-9)
+# the oscillation has grown by about then
+KICK_AT = 1e-9
+SLOW_NODE = 5e-9
+TREND_NOISE = 0.5e-3
 TREND_WINDOW = 2e-9
 TREND_SPACING = 10e-9
 # A deck that starts with en high skips the hold delay, whose switch would then share filt's charge
@@ -386,19 +394,28 @@ SEARCH_BAND = 16
 SEARCH_SETTLE = 80e-9
 
 
-def heading(first, second, third):
-    """Where a node relaxing exponentially heads, from three averages equally spaced in time, or the
-    last of them when they do not shrink steadily."""
+def relaxation(first, second, third):
+    """Where a node relaxing exponentially heads, and its time constant, from three averages
+    TREND_SPACING apart; the last average and None when they do not shrink steadily."""
     early, late = second - first, third - second
-    if early == 0 or not 0 < late / early < 0.9:
-        return third
-    return third - late * late / (late - early)
+    if abs(early) < TREND_NOISE or not 0 < late / early < 0.9:
+        return third, None
+    return third - late * late / (late - early), -TREND_SPACING / math.log(late / early)
 
 
 def kicked_preset(start, kicked, trend):
     """A preset that the kick's step carries to where the node heads: start, the node at the start of
-    the settling run, kicked, its average just after the kick, and trend, three late averages."""
-    return heading(*trend) - (kicked - start)
+    the settling run, kicked, its average over KICK_WINDOW, and trend, three late averages.
+
+    A node that relaxes within a few ns needs no more than the step. A slow one has relaxed a part
+    of the way back by KICK_WINDOW, and from a preset it relaxes the other way before the step,
+    so the step is scaled up for both.
+    """
+    heading, tau = relaxation(*trend)
+    if tau is None or tau < SLOW_NODE:
+        return heading - (kicked - start)
+    step = (kicked - heading) * math.exp((sum(KICK_WINDOW) / 2 - KICK_AT) / tau) - (start - heading)
+    return heading - step * math.exp(KICK_AT / tau)
 
 
 def settle_band(corner, code, vctrl, held, duration=BAND_SETTLE):
@@ -429,6 +446,8 @@ def settle_band(corner, code, vctrl, held, duration=BAND_SETTLE):
     nodes = {node: found[name] for name, node in zip(names, SETTLED_NODES)}
     for node, parts in kicked.items():
         nodes[node] = kicked_preset(found[parts[0]], found[parts[1]], [found[name] for name in parts[2:]])
+    for gate, tap in GATE_TAPS.items():
+        nodes[gate] = nodes[tap] + found[kicked[gate][-1]] - found[kicked[tap][-1]]
     nodes.update(HOLD_DELAY)
     return nodes
 
