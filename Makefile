@@ -1,11 +1,13 @@
 PYTHON ?= python3
+comma := ,
+space := $(empty) $(empty)
 CONFIG := signoff/overquadclock.toml
 LOOP_RUN := build/signoff/overquadclock.sim.loop/spec/loop/tt
 
 RTL := rtl/overquadclock_registers.sv rtl/overquadclock_sequencer.sv rtl/overquadclock_lock_detector.sv \
 	rtl/overquadclock_ctrl.sv
 
-.PHONY: setup loop test unit signoff pending pump-check vwin-check ripple-check release-run rtl logic crossings tail-noise cold-start-search clean
+.PHONY: setup loop test unit signoff pending pump-check vwin-check ripple-check release-run rtl logic crossings tail-noise cold-start-search drift clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -80,6 +82,15 @@ cold-start-search: setup
 # frequency noise and jitter from the tail path, amplitude loop closed, at tt and slow
 tail-noise:
 	$(PYTHON) -m benches.tail_noise --corner tt slow
+
+# band tables at both temperature ends of each process, then lock against drift in the model, outside CI
+DRIFT_CORNERS := tt_cold tt_hot slow_cold slow_hot fast_cold fast_hot
+DRIFT_JOBS ?= 1
+
+drift: setup
+	signoff sim checks/drift.toml drift --corner $(subst $(space),$(comma),$(DRIFT_CORNERS)) -j $(DRIFT_JOBS) \
+		--out build/drift
+	$(PYTHON) -m model.drift checks/drift.toml doc/drift.rst $(addprefix build/drift/spec/drift/,$(DRIFT_CORNERS))
 
 clean:
 	rm -rf build

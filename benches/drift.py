@@ -11,6 +11,8 @@ from model.parameters import Parameters, Pump
 REFERENCES_HZ = (243.75e6, 250e6, 256.25e6)
 COARSE_BANDS = (0, 31)
 SEARCH_ROUNDS = 4
+# make drift can run all six corners side by side
+CORNERS = 6
 
 
 def log(text):
@@ -31,7 +33,7 @@ def chosen_bands(tables, vdd, references=REFERENCES_HZ):
 def presets(corner):
     """Held nodes of every band, from the settled bands' presets."""
     ends = pool.run([(pool.timed, (steps.settled_preset, pool.folder(corner, f"presets_b{code:02d}"), code))
-                     for code in steps.SETTLED_BANDS])
+                     for code in steps.SETTLED_BANDS], pool.size(len(steps.SETTLED_BANDS), sharing=CORNERS))
     settled = {code: run for code, (run, _) in zip(steps.SETTLED_BANDS, ends)}
     for code, run in sorted(settled.items()):
         log(f"band {code} settled at {run['frequency'] / 1e9:.5f} GHz, amplitude {run['late']:.4f} V; preset "
@@ -97,7 +99,7 @@ def main():
     corner = spice.Corner()
     tree = commit()
     spent = {}
-    with pool.Workers(pool.size(4)) as workers:
+    with pool.Workers(pool.size(4, sharing=CORNERS)) as workers:
         pump_run = workers.submit(pool.timed, pump_bench.measure, pool.folder(corner, "pump"))
         r1, c1, c2, fit_error = blocks.filter_values(corner)
         log(f"filter R1 {r1 / 1e3:.3f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF "

@@ -1,9 +1,13 @@
 import dataclasses
+import json
 import os
+import shutil
+import tempfile
 import unittest
 
 from model import Parameters
-from model.drift import drift_hold
+from model import drift
+from model.drift import drift_hold, survived_reach
 from model.step import lock_voltage
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -46,6 +50,118 @@ class DriftHold(unittest.TestCase):
         result = drift_hold(self.parameters, shifted(self.parameters, -45e6), REFERENCE)
         self.assertFalse(result.holds)
         self.assertGreater(result.highest_v, 0.9)
+
+
+class SurvivedReach(unittest.TestCase):
+    """Every band shifted by one frequency, so band 14's lock voltage at 250 MHz moves by the shift over its
+    local gain, and lock is lost where it passes the end of the fine range."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.parameters = Parameters.from_json(os.path.join(CASES, "model_plan.json"))
+        cls.above = cls.parameters.frequency(14, 0.9) - 32 * REFERENCE
+        cls.below = 32 * REFERENCE - cls.parameters.frequency(14, 0.3)
+
+    def reach(self, hz, searched=None):
+        searched = self.parameters if searched is None else searched
+        return survived_reach(searched, shifted(searched, hz), REFERENCE, drift_s=10e-6, steps=100)
+
+    def test_warming_runs_vctrl_up(self):
+        # 0.9 V is passed 0.6 of the way across
+        found = self.reach(-self.above / 0.6)
+        self.assertLessEqual(found.reach, 0.6)
+        # the bisection's step, and the pump's ripple on vctrl a little before the end
+        self.assertGreater(found.reach, 0.6 - 2 * drift.RESOLUTION)
+        self.assertGreater(found.full.highest_v, 0.9)
+        self.assertLessEqual(found.held.highest_v, 0.9)
+
+    def test_cooling_runs_vctrl_down(self):
+        # 0.3 V is passed 0.3 of the way across
+        found = self.reach(self.below / 0.3)
+        self.assertLessEqual(found.reach, 0.3)
+        self.assertGreater(found.reach, 0.3 - 2 * drift.RESOLUTION)
+        self.assertLess(found.full.lowest_v, 0.3)
+
+    def test_whole_range(self):
+        found = self.reach(-0.5 * self.above)
+        self.assertEqual(found.reach, 1.0)
+        self.assertIs(found.held, found.full)
+
+    def test_reach_outside_the_range(self):
+        for reach in (-0.1, 1.1):
+            with self.subTest(reach=reach), self.assertRaises(ValueError):
+                drift_hold(self.parameters, self.parameters, REFERENCE, reach=reach)
+
+
+class Runs(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+        self.config = os.path.join(self.folder, "drift.toml")
+        with open(self.config, "w") as handle:
+            handle.write('[[corner]]\nname = "tt_cold"\nprocess = "tt"\nvdd = 1.2\ntemp = -40\n\n'
+                         '[[corner]]\nname = "tt_hot"\nprocess = "tt"\nvdd = 1.2\ntemp = 105\n')
+
+    def run_folder(self, corner, parameters="model_plan.json", record=True):
+        folder = os.path.join(self.folder, corner)
+        os.makedirs(folder)
+        shutil.copy(os.path.join(CASES, parameters), os.path.join(folder, "parameters.json"))
+        if record:
+            with open(os.path.join(folder, "run.json"), "w") as handle:
+                json.dump({"corner": corner, "commit": "0000000", "cpu_s": 60.0}, handle)
+        return folder
+
+    def test_pairs_by_process(self):
+        folders = [self.run_folder("tt_hot"), self.run_folder("tt_cold")]
+        paired = drift.pairs(drift.read_corners(self.config), folders)
+        self.assertEqual(list(paired), ["tt"])
+        self.assertEqual(sorted(paired["tt"]), [-40.0, 105.0])
+        self.assertEqual(paired["tt"][105.0][1]["corner"], "tt_hot")
+
+    def test_missing_corner(self):
+        with self.assertRaisesRegex(ValueError, "no run of corner tt_hot"):
+            drift.pairs(drift.read_corners(self.config), [self.run_folder("tt_cold")])
+
+    def test_garbled_or_missing_tables(self):
+        for name, parameters, record in (("truncated", "model_truncated.json", True),
+                                         ("not_json", "model_not_json.json", True),
+                                         ("missing_key", "model_missing_key.json", True),
+                                         ("no_record", "model_plan.json", False)):
+            with self.subTest(name=name), self.assertRaises(ValueError):
+                drift.read_run(self.run_folder(name, parameters, record))
+        with self.assertRaisesRegex(ValueError, "cannot be read"):
+            drift.read_run(os.path.join(self.folder, "absent"))
+
+    def test_garbled_configuration(self):
+        with open(self.config, "w") as handle:
+            handle.write("[[corner]\nname = tt_cold\n")
+        with self.assertRaisesRegex(ValueError, "not valid TOML"):
+            drift.read_corners(self.config)
+
+    def test_unknown_corner(self):
+        folder = self.run_folder("ss_cold")
+        with self.assertRaisesRegex(ValueError, "not in the drift configuration"):
+            drift.pairs(drift.read_corners(self.config), [folder])
+
+
+class Record(unittest.TestCase):
+    def row(self, **changes):
+        row = {"process": "tt", "searched_c": -40.0, "drifted_c": 105.0, "reference_hz": 250e6, "band": 14,
+               "measured_both": True, "before_v": 0.6, "after_v": 0.95, "lowest_v": 0.6, "highest_v": 0.95,
+               "reach": 0.5, "holds": True, "survives_c": 32.5}
+        row.update(changes)
+        return row
+
+    def test_survival_text(self):
+        self.assertEqual(drift.survives_text(self.row()), "32")
+        self.assertEqual(drift.survives_text(self.row(reach=1.0)), "105 (whole range)")
+        self.assertEqual(drift.survives_text(self.row(holds=False, reach=0.0)), "no lock")
+
+    def test_lost_by(self):
+        self.assertEqual(drift.lost_by(self.row()), "vctrl above 0.9 V")
+        self.assertEqual(drift.lost_by(self.row(highest_v=0.6, lowest_v=0.25)), "vctrl below 0.3 V")
+        self.assertEqual(drift.lost_by(self.row(highest_v=0.6)), "phase error")
+        self.assertEqual(drift.lost_by(self.row(reach=1.0)), "")
 
 
 if __name__ == "__main__":
