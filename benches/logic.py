@@ -10,6 +10,7 @@ from model.parameters import Parameters
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = {
     "COSIM_PARAMETERS": "tests/cases/logic_parameters.json",
+    "COSIM_DRIFTED": "tests/cases/logic_drifted.json",
     "COSIM_WIDE_STEPS": "tests/cases/logic_wide_steps.json",
     "COSIM_FLAT_TUNING": "tests/cases/logic_flat_tuning.json",
 }

@@ -5,6 +5,7 @@ import cocotb
 
 from cosim.harness import (BAND, CAL_DONE, CAL_FAIL, CTRL, ENABLE, ID, IDENTIFIER, LOCKCFG, LOCKED, LOSS, MANUAL,
                            RECAL, STANDBY, STATUS, Bench, count_hz, state_name, step_reference)
+from model.drift import blend
 from model.lock import lock_instant
 from model.loop import CountOffsets, Loop
 from model.parameters import Parameters
@@ -374,6 +375,37 @@ async def loss_of_lock(dut):
     step_reference(bench.plant, NOMINAL_HZ)
     taken = await bench.run_until(lambda values: values["locked"], 40 * 18)
     assert taken is not None, "no lock after the reference came back"
+
+
+DRIFT_WINDOWS = 40
+DRIFT_STEPS = 80
+
+
+@cocotb.test()
+async def drift_past_the_fine_range(dut):
+    """A part searched cold and warmed to the hot end, whose tuning then needs vctrl beyond 0.9 V."""
+    bench = await started(dut)
+    await lock(bench)
+    await check_phase(bench)
+    loop = bench.plant
+    band = bench.last("band")
+    drifted = parameters("COSIM_DRIFTED")
+    moved = bench.cycle
+    for step in range(1, DRIFT_STEPS + 1):
+        loop.use_parameters(blend(bench.parameters, drifted, band, step / DRIFT_STEPS))
+        await bench.step(DRIFT_WINDOWS * WINDOW // DRIFT_STEPS)
+    await bench.step(10 * WINDOW)
+    fell = falls(bench, "locked", moved)
+    vwin_fell = falls(bench, "vwin", moved)
+    counts = bench.window_counts(moved)
+    dut._log.info(f"band {band}: vctrl {loop.vctrl:.3f} V at the end, locked fell at {fell}, vwin fell at "
+                  f"{vwin_fell}, window errors {[count - 1024 for count in counts]}")
+    assert fell, "locked held through the drift"
+    assert not rises(bench, "locked", fell[0]), "locked rose again on the drifted tuning"
+    assert vwin_fell or any(abs(sum(count - 1024 for count in counts[max(0, end - 16):end])) > 2
+                            for end in range(1, len(counts) + 1)), "neither vwin nor the 16-window sum saw the drift"
+    status = await bench.status()
+    assert not status & LOCKED and status & LOSS, f"status {status:#06x} after the drift"
 
 
 async def expect_cal_fail(bench):

@@ -27,9 +27,11 @@ def parameters(tuning):
                       amplitude_tau_s=60e-9, amplitude_shift_hz=8e6)
 
 
-# the plan's bands, bands too far apart for the cal-fail tolerance, and bands that barely tune
+# the plan's bands, the same bands 152 MHz slower (the widest drift from -40 to 105 C in the design
+# review), bands too far apart for the cal-fail tolerance, and bands that barely tune
 TABLES = {
     "logic_parameters.json": band_table(8.6e9, 39e6, 140e6, 105e6),
+    "logic_drifted.json": band_table(8.6e9 - 152e6, 39e6, 140e6, 105e6),
     "logic_wide_steps.json": band_table(8.6e9, 80e6, 140e6, 105e6),
     "logic_flat_tuning.json": band_table(8.6e9, 39e6, 2e6, 2e6),
 }
