@@ -275,6 +275,13 @@ def commit():
     return found.stdout.strip()
 
 
+def summary(rows):
+    whole = sum(1 for row in rows if row["reach"] >= 1.0)
+    if whole == len(rows):
+        return f"Lock survives the whole range in every one of the {len(rows)} cases."
+    return f"Lock survives the whole range in {whole} of the {len(rows)} cases."
+
+
 def record(rows, paired, model_cpu_s, model_commit):
     runs = []
     for label, ends in paired.items():
@@ -283,7 +290,10 @@ def record(rows, paired, model_cpu_s, model_commit):
     results = [[row["process"], f"{row['searched_c']:.0f}", f"{row['reference_hz'] / 1e6:.2f}",
                 f"{row['band']}" + ("" if row["measured_both"] else " *"), f"{row['before_v']:.3f}",
                 f"{row['after_v']:.3f}", survives_text(row), lost_by(row)] for row in rows]
-    interpolated = any(not row["measured_both"] for row in rows)
+    note = ""
+    if any(not row["measured_both"] for row in rows):
+        note = (" A band marked * was not on a search path at the other end, so its tuning there is interpolated"
+                " in 1/f^2 from the measured bands on either side.")
     return f""".. written by python3 -m model.drift (make drift) from the drift bench's run folders; do not edit by hand
 
 Drift after the band search
@@ -305,7 +315,7 @@ Method
 
 ``make drift`` runs the drift bench (``benches/drift.py``, configuration
 ``checks/drift.toml``) at six corners: tt at 1.2 V, ss at 1.14 V with wcs
-passives and ff at 1.26 V with bcs passives, each at -40 and 105 C. At each
+passives and ff at 1.26 V with bcs passives, each at -40 and 105 °C. At each
 corner the bench settles the amplitude loop in bands 31 and 0, interpolates
 its held nodes for the other bands, and measures the tuning of every band on
 the search path of a 243.75, 250 and 256.25 MHz reference at nine vctrl
@@ -318,7 +328,7 @@ tables of one end, runs the band search and tracks for 4 us, moves the chosen
 band's tuning linearly in temperature towards the other end over 20 us in
 200 steps, and tracks for 4 us more. Lock holds when vctrl stays within 0.3
 to 0.9 V throughout and the last phase error is within 20 ps. The fraction of
-the way that lock survives is bisected to 1/64 of the range (about 2.3 C).
+the way that lock survives is bisected to 1/64 of the range (about 2.3 °C).
 The window comparator trips at a quarter and three quarters of vdd, which is
 0.285 and 0.855 V at 1.14 V, so a slow part flags loss of lock somewhat
 before it leaves the fine range.
@@ -329,7 +339,9 @@ Results
 Loop model on band tables from the schematic (transistors and the kit's
 passives). vctrl before is the filter's C1 voltage after lock at the search
 temperature, and vctrl after is the same at the end of the whole drift.
-{"A band marked * was not on a search path at the other end, so its tuning there is interpolated in 1/f^2 from the measured bands on either side." + chr(10) + chr(10) if interpolated else ""}{table(["process", "searched at (C)", "reference (MHz)", "band", "vctrl before (V)", "vctrl after (V)", "lock survives to (C)", "lost by"], results)}
+{summary(rows)}{note}
+
+{table(["process", "searched at (°C)", "reference (MHz)", "band", "vctrl before (V)", "vctrl after (V)", "lock survives to (°C)", "lost by"], results)}
 
 Runs
 ----
@@ -338,9 +350,9 @@ The bench ran ``signoff sim checks/drift.toml drift`` at each corner, one
 ngspice process at a time. CPU minutes are the bench's own count of its
 decks.
 
-{table(["corner", "temperature (C)", "commit", "CPU (min)"], runs)}
+{table(["corner", "temperature (°C)", "commit", "CPU (min)"], runs)}
 
-The drift model ran at commit {model_commit} in {model_cpu_s / 60:.1f} CPU minutes.
+The drift model ran at commit {model_commit} in {model_cpu_s:.0f} CPU seconds.
 """
 
 

@@ -157,6 +157,20 @@ class Record(unittest.TestCase):
         self.assertEqual(drift.survives_text(self.row(reach=1.0)), "105 (whole range)")
         self.assertEqual(drift.survives_text(self.row(holds=False, reach=0.0)), "no lock")
 
+    def test_record_rows(self):
+        paired = {"tt": {-40.0: (None, {"corner": "tt_cold", "commit": "1111111", "cpu_s": 600.0}),
+                         105.0: (None, {"corner": "tt_hot", "commit": "2222222", "cpu_s": 90.0})}}
+        text = drift.record([self.row(), self.row(searched_c=105.0, drifted_c=-40.0, reach=1.0, measured_both=False,
+                                                  band=9, before_v=0.8, after_v=0.45)], paired, 12.0, "3333333")
+        lines = text.splitlines()
+        self.assertIn("tt       -40               250.00           14    0.600             0.950            32"
+                      "                     vctrl above 0.9 V", lines)
+        self.assertIn("tt       105               250.00           9 *   0.800             0.450            -40 (whole range)",
+                      lines)
+        self.assertIn("tt_cold  -40               1111111  10.0", lines)
+        self.assertIn("tt_hot   105               2222222  1.5", lines)
+        self.assertIn("Lock survives the whole range in 1 of the 2 cases.", text)
+
     def test_lost_by(self):
         self.assertEqual(drift.lost_by(self.row()), "vctrl above 0.9 V")
         self.assertEqual(drift.lost_by(self.row(highest_v=0.6, lowest_v=0.25)), "vctrl below 0.3 V")
