@@ -221,6 +221,20 @@ def pairs(corners, folders):
     return {group["label"]: group["ends"] for group in grouped.values()}
 
 
+def interpolation_error(parameters):
+    """Worst error, in Hz, of a measured band between the outer two left out and interpolated in 1/f^2 from
+    the others, over its own vctrl points; None when no band lies between the outer two."""
+    measured = sorted(parameters.tuning)
+    worst = None
+    for band in measured[1:-1]:
+        others = dataclasses.replace(parameters, tuning={code: table for code, table in parameters.tuning.items()
+                                                         if code != band})
+        vctrl, frequency = parameters.tuning[band]
+        error = float(np.max(np.abs(others.frequency(band, vctrl) - frequency)))
+        worst = error if worst is None else max(worst, error)
+    return worst
+
+
 def survivals(paired, references=REFERENCES_HZ, resolution=RESOLUTION):
     """Rows of the record: each process, search temperature and reference."""
     rows = []
@@ -285,8 +299,11 @@ def summary(rows):
 def record(rows, paired, model_cpu_s, model_commit):
     runs = []
     for label, ends in paired.items():
-        for temperature, (_, run) in sorted(ends.items()):
-            runs.append([run["corner"], f"{temperature:.0f}", run["commit"], f"{run['cpu_s'] / 60:.1f}"])
+        for temperature, (parameters, run) in sorted(ends.items()):
+            error = interpolation_error(parameters)
+            runs.append([run["corner"], f"{temperature:.0f}", run["commit"], f"{run['cpu_s'] / 60:.1f}",
+                         ", ".join(str(band) for band in sorted(parameters.tuning)),
+                         "" if error is None else f"{error / 1e6:.2f}"])
     results = [[row["process"], f"{row['searched_c']:.0f}", f"{row['reference_hz'] / 1e6:.2f}",
                 f"{row['band']}" + ("" if row["measured_both"] else " *"), f"{row['before_v']:.3f}",
                 f"{row['after_v']:.3f}", survives_text(row), lost_by(row)] for row in rows]
@@ -348,9 +365,12 @@ Runs
 
 The bench ran ``signoff sim checks/drift.toml drift`` at each corner, one
 ngspice process at a time. CPU minutes are the bench's own count of its
-decks.
+decks. Bands 0 and 31 are measured at 0.3 V, vdd/2 and 0.9 V alone. The
+interpolation check leaves out each measured band between the outer two,
+interpolates it in 1/f^2 from the others and gives the worst frequency error
+over its vctrl points, which bounds the error of a band marked * above.
 
-{table(["corner", "temperature (°C)", "commit", "CPU (min)"], runs)}
+{table(["corner", "temperature (°C)", "commit", "CPU (min)", "bands measured", "interpolation check (MHz)"], runs)}
 
 The drift model ran at commit {model_commit} in {model_cpu_s:.0f} CPU seconds.
 """

@@ -158,8 +158,9 @@ class Record(unittest.TestCase):
         self.assertEqual(drift.survives_text(self.row(holds=False, reach=0.0)), "no lock")
 
     def test_record_rows(self):
-        paired = {"tt": {-40.0: (None, {"corner": "tt_cold", "commit": "1111111", "cpu_s": 600.0}),
-                         105.0: (None, {"corner": "tt_hot", "commit": "2222222", "cpu_s": 90.0})}}
+        tables = Parameters.from_json(os.path.join(CASES, "model_two_bands.json"))
+        paired = {"tt": {-40.0: (tables, {"corner": "tt_cold", "commit": "1111111", "cpu_s": 600.0}),
+                         105.0: (tables, {"corner": "tt_hot", "commit": "2222222", "cpu_s": 90.0})}}
         text = drift.record([self.row(), self.row(searched_c=105.0, drifted_c=-40.0, reach=1.0, measured_both=False,
                                                   band=9, before_v=0.8, after_v=0.45)], paired, 12.0, "3333333")
         lines = text.splitlines()
@@ -167,9 +168,22 @@ class Record(unittest.TestCase):
                       "                     vctrl above 0.9 V", lines)
         self.assertIn("tt       105               250.00           9 *   0.800             0.450            -40 (whole range)",
                       lines)
-        self.assertIn("tt_cold  -40               1111111  10.0", lines)
-        self.assertIn("tt_hot   105               2222222  1.5", lines)
+        self.assertIn("tt_cold  -40               1111111  10.0", "\n".join(lines))
+        self.assertIn("tt_hot   105               2222222  1.5", "\n".join(lines))
         self.assertIn("Lock survives the whole range in 1 of the 2 cases.", text)
+
+    def test_interpolation_error(self):
+        # band 1 of three bands spaced evenly in 1/f^2 is interpolated exactly, and 2 MHz off when moved by 2 MHz
+        vctrl = [0.3, 0.6, 0.9]
+        tuning = {band: (vctrl, [1 / (1 / 8e9 ** 2 + band * 1e-21) ** 0.5] * 3) for band in (0, 1, 2)}
+        parameters = dataclasses.replace(Parameters.from_json(os.path.join(CASES, "model_plan.json")), tuning=tuning)
+        self.assertAlmostEqual(drift.interpolation_error(parameters), 0.0, delta=1.0)
+        moved = dict(tuning)
+        moved[1] = (vctrl, [value + 2e6 for value in tuning[1][1]])
+        parameters = dataclasses.replace(parameters, tuning=moved)
+        self.assertAlmostEqual(drift.interpolation_error(parameters), 2e6, delta=1e3)
+        self.assertIsNone(drift.interpolation_error(dataclasses.replace(parameters, tuning={0: tuning[0],
+                                                                                              2: tuning[2]})))
 
     def test_lost_by(self):
         self.assertEqual(drift.lost_by(self.row()), "vctrl above 0.9 V")
