@@ -293,6 +293,8 @@ def summary(rows):
     whole = sum(1 for row in rows if row["reach"] >= 1.0)
     if whole == len(rows):
         return f"Lock survives the whole range in every one of the {len(rows)} cases."
+    if whole == 0:
+        return f"Lock survives the whole range in none of the {len(rows)} cases."
     return f"Lock survives the whole range in {whole} of the {len(rows)} cases."
 
 
@@ -368,7 +370,8 @@ ngspice process at a time. CPU minutes are the bench's own count of its
 decks. Bands 0 and 31 are measured at 0.3 V, vdd/2 and 0.9 V alone. The
 interpolation check leaves out each measured band between the outer two,
 interpolates it in 1/f^2 from the others and gives the worst frequency error
-over its vctrl points, which bounds the error of a band marked * above.
+over its vctrl points. It estimates the error of a band marked * above,
+although such a band can lie in a wider gap between measured bands.
 
 {table(["corner", "temperature (°C)", "commit", "CPU (min)", "bands measured", "interpolation check (MHz)"], runs)}
 
