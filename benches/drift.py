@@ -5,7 +5,10 @@ import os
 import subprocess
 import sys
 
+import numpy as np
+
 from benches import blocks, pool, pump as pump_bench, spice, steps
+from measure import edges, waveform
 from model.parameters import Parameters, Pump
 
 REFERENCES_HZ = (243.75e6, 250e6, 256.25e6)
@@ -28,6 +31,31 @@ def visited_bands(tables, vdd, references=REFERENCES_HZ):
 def chosen_bands(tables, vdd, references=REFERENCES_HZ):
     at_mid = lambda band: float(blocks.band_frequency(tables, band, vdd / 2))
     return {reference: blocks.search(at_mid, reference) for reference in references}
+
+
+def sourcing_side(voltage, current):
+    """The preset's voltage and resistance from the sweep at and below its zero-current voltage, and the
+    first point above it."""
+    voltage, current = edges.check_waveform(voltage, current)
+    above = np.nonzero(current < 0)[0]
+    if len(above) == 0:
+        raise ValueError("the preset current never changes sign over the sweep")
+    keep = slice(0, above[0] + 1)
+    return blocks.thevenin(voltage[keep], current[keep])
+
+
+def preset(corner):
+    """The preset source as the model bench fits it, or its sourcing side alone where that line fails.
+
+    From power-up the preset charges C1 upwards, so the search meets the side that sources current. At
+    slow devices and -40 C the pass switch sinks under 3 uA above its voltage, which bends the line there.
+    """
+    try:
+        return (*blocks.preset_source(corner), "both sides")
+    except ValueError as failure:
+        table = waveform.read_table(os.path.join(corner.folder, "preset.table.txt"), ["current"])
+        log(f"preset: {failure} over both sides, so the sourcing side alone is fitted")
+        return (*sourcing_side(table["time"], table["current"]), "sourcing side")
 
 
 def presets(corner):
@@ -104,7 +132,8 @@ def main():
         r1, c1, c2, fit_error = blocks.filter_values(corner)
         log(f"filter R1 {r1 / 1e3:.3f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF "
             f"(worst impedance error {fit_error * 100:.2f} %)")
-        preset_v, preset_ohm = blocks.preset_source(corner)
+        preset_v, preset_ohm, preset_fit = preset(corner)
+        log(f"preset {preset_v:.4f} V through {preset_ohm / 1e3:.2f} kohm, fitted on {preset_fit}")
         bias, spent["bias"] = pool.timed(blocks.bias_start, corner)
         held, spent["settling runs and presets"] = presets(corner)
         tables, paths, spent["tuning"] = tuning_tables(corner, held, workers)
@@ -127,7 +156,7 @@ def main():
     print(f"cpu_s = {sum(spent.values()):.0f}")
     chosen = chosen_bands(tables, corner.vdd)
     with open(os.path.join(corner.folder, "run.json"), "w") as handle:
-        json.dump({"corner": corner.name, "commit": tree, "cpu_s": sum(spent.values()),
+        json.dump({"corner": corner.name, "commit": tree, "cpu_s": sum(spent.values()), "preset_fit": preset_fit,
                    "paths": {f"{reference:.0f}": path for reference, path in paths.items()},
                    "bands": {f"{reference:.0f}": band for reference, band in chosen.items()}}, handle, indent=1)
         handle.write("\n")
