@@ -340,12 +340,17 @@ its held nodes for the other bands, and measures the tuning of every band on
 the search path of a 243.75, 250 and 256.25 MHz reference at nine vctrl
 points from 0.3 to 0.9 V, with the filter, the preset source, the bias delay
 and the pulsed pump at the same corner. The search's windows are run on a
-settled oscillator, so the tables carry no start-up transient.
+settled oscillator, so the tables carry no start-up transient. The preset
+source is fitted as in the model bench, over 50 mV either side of its
+voltage. At ss and -40 °C its pass switch sinks under 3 uA above that
+voltage and the line fails, so the bench fits the side that sources current,
+which is the side the search meets as the preset charges C1 from power-up.
 
 The drift model (``model/drift.py``) then powers up the loop model on the
 tables of one end, runs the band search and tracks for 4 us, moves the chosen
 band's tuning linearly in temperature towards the other end over 20 us in
-200 steps, and tracks for 4 us more. Lock holds when vctrl stays within 0.3
+200 steps, and tracks for 4 us more. The pump, the filter and the preset
+keep the values of the search end. Lock holds when vctrl stays within 0.3
 to 0.9 V throughout and the last phase error is within 20 ps. The fraction of
 the way that lock survives is bisected to 1/64 of the range (about 2.3 °C).
 The window comparator trips at a quarter and three quarters of vdd, which is
