@@ -195,8 +195,9 @@ def read_run(folder):
     return Parameters.from_json(os.path.join(folder, "parameters.json")), record
 
 
-def pairs(corners, folders):
-    """Process label -> {temperature: (parameters, record)}, two temperatures each."""
+def pairs(corners, folders, missing=()):
+    """Process label -> {temperature: (parameters, record)}, two temperatures each; a process with a corner
+    named in missing is left out."""
     runs = {}
     for folder in folders:
         parameters, record = read_run(folder)
@@ -207,7 +208,13 @@ def pairs(corners, folders):
             raise ValueError(f"corner {name} is given twice")
         runs[name] = (parameters, record)
     grouped = {}
+    for name in missing:
+        if name not in corners:
+            raise ValueError(f"corner {name!r} is not in the drift configuration")
+    left_out = {corners[name][0] for name in missing}
     for name, (key, temperature) in corners.items():
+        if key in left_out:
+            continue
         if name not in runs:
             raise ValueError(f"no run of corner {name}")
         label = name.rsplit("_", 1)[0]
@@ -289,6 +296,13 @@ def commit():
     return found.stdout.strip()
 
 
+def left_out(missing):
+    if not missing:
+        return ""
+    return "".join(f" The process of corner {name} is not in this record, because {reason}." for name, reason in
+                   sorted(missing.items()))
+
+
 def summary(rows):
     whole = sum(1 for row in rows if row["reach"] >= 1.0)
     if whole == len(rows):
@@ -298,7 +312,7 @@ def summary(rows):
     return f"Lock survives the whole range in {whole} of the {len(rows)} cases."
 
 
-def record(rows, paired, model_cpu_s, model_commit):
+def record(rows, paired, model_cpu_s, model_commit, missing=None):
     runs = []
     for label, ends in paired.items():
         for temperature, (parameters, run) in sorted(ends.items()):
@@ -363,7 +377,7 @@ Results
 Loop model on band tables from the schematic (transistors and the kit's
 passives). vctrl before is the filter's C1 voltage after lock at the search
 temperature, and vctrl after is the same at the end of the whole drift.
-{summary(rows)}{note}
+{summary(rows)}{note}{left_out(missing)}
 
 {table(["process", "searched at (°C)", "reference (MHz)", "band", "vctrl before (V)", "vctrl after (V)", "lock survives to (°C)", "lost by"], results)}
 
@@ -390,16 +404,24 @@ def main(arguments=None):
     parser.add_argument("config", help="the drift bench's configuration (checks/drift.toml)")
     parser.add_argument("output", help="the record to write (doc/drift.rst)")
     parser.add_argument("folders", nargs="+", help="the run folder of every corner")
+    parser.add_argument("--missing", action="append", default=[], metavar="CORNER=REASON",
+                        help="a corner without a run, whose process the record leaves out, and why")
     options = parser.parse_args(arguments)
     started = time.process_time()
-    paired = pairs(read_corners(options.config), options.folders)
+    missing = {}
+    for entry in options.missing:
+        name, _, reason = entry.partition("=")
+        if not name or not reason.strip():
+            raise ValueError(f"--missing {entry!r} needs a corner and a reason")
+        missing[name] = reason.strip()
+    paired = pairs(read_corners(options.config), options.folders, missing)
     rows = survivals(paired)
     for row in rows:
         print(f"drift: {row['process']} searched at {row['searched_c']:.0f} C, {row['reference_hz'] / 1e6:.2f} MHz: "
               f"band {row['band']}, vctrl {row['before_v']:.4f} V then {row['after_v']:.4f} V "
               f"({row['lowest_v']:.4f} to {row['highest_v']:.4f} V), survives to {survives_text(row)}",
               file=sys.stderr)
-    text = record(rows, paired, time.process_time() - started, commit())
+    text = record(rows, paired, time.process_time() - started, commit(), missing)
     with open(options.output, "w") as handle:
         handle.write(text)
 

@@ -122,6 +122,11 @@ class Runs(unittest.TestCase):
         with self.assertRaisesRegex(ValueError, "no run of corner tt_hot"):
             drift.pairs(drift.read_corners(self.config), [self.run_folder("tt_cold")])
 
+    def test_process_left_out(self):
+        self.assertEqual(drift.pairs(drift.read_corners(self.config), [], ["tt_hot"]), {})
+        with self.assertRaisesRegex(ValueError, "not in the drift configuration"):
+            drift.pairs(drift.read_corners(self.config), [], ["nokit_hot"])
+
     def test_garbled_or_missing_tables(self):
         for name, parameters, record in (("truncated", "model_truncated.json", True),
                                          ("not_json", "model_not_json.json", True),
