@@ -1,11 +1,13 @@
 PYTHON ?= python3
+comma := ,
+space := $(empty) $(empty)
 CONFIG := signoff/overquadclock.toml
 LOOP_RUN := build/signoff/overquadclock.sim.loop/spec/loop/tt
 
 RTL := rtl/overquadclock_registers.sv rtl/overquadclock_sequencer.sv rtl/overquadclock_lock_detector.sv \
 	rtl/overquadclock_ctrl.sv
 
-.PHONY: setup loop test unit signoff pending pump-check vwin-check ripple-check release-run rtl logic crossings tail-noise cold-start-search long-loop settle-check clean
+.PHONY: setup loop test unit signoff pending pump-check vwin-check ripple-check release-run rtl logic crossings tail-noise cold-start-search long-loop settle-check drift clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -106,6 +108,15 @@ long-loop: setup
 	$(PYTHON) -m plots.long_loop $(addprefix $(LONG_LOOP_RUN)/,tt slow fast) --output doc/long_loop.png \
 		--label "long_loop at tt, slow and fast, schematic (make long-loop, commit $$(git rev-parse --short HEAD))" \
 		&& exit $$status
+
+# band tables at both temperature ends of each process, then lock against drift in the model, outside CI
+DRIFT_CORNERS := tt_cold tt_hot slow_cold slow_hot fast_cold fast_hot
+DRIFT_JOBS ?= 1
+
+drift: setup
+	signoff sim checks/drift.toml drift --corner $(subst $(space),$(comma),$(DRIFT_CORNERS)) -j $(DRIFT_JOBS) \
+		--out build/drift
+	$(PYTHON) -m model.drift checks/drift.toml doc/drift.rst $(addprefix build/drift/spec/drift/,$(DRIFT_CORNERS))
 
 clean:
 	rm -rf build
