@@ -315,6 +315,36 @@ wrdata filter.txt real(impedance) imag(impedance)""")
     return fit_filter(table["time"], table["real"] + 1j * table["imag"])
 
 
+def loaded_filter_values(corner, vctrl):
+    """R1, C1 and C2 at vctrl with what the IP hangs on it besides the oscillator: the pump with its
+    bias on and the detector in reset, the window comparator and the wire.
+
+    The pump's cascodes and followers alone add some 0.4 to 0.5 pF, which shares each pump pulse
+    with C2 and slows the loop's first cycles.
+    """
+    vdd = corner.vdd
+    body = f"""
+vdd vdd 0 {vdd}
+vvctrl vctrl 0 dc {vctrl:.4f} ac 1
+ven en 0 {vdd}
+vreset resetb 0 {vdd}
+vlow low 0 0
+xlf vdd 0 vctrl lf
+xcp vdd 0 en low low resetb low resetb vctrl cp
+xvwin vdd 0 en vctrl vwin vwin
+xlvwin vwin 0 cparasitic c=5f
+xwvctrl vctrl 0 cparasitic c=20f
+""" + CONTROL.format(analyses=f"""save i(vvctrl)
+{FILTER_POINTS}
+let impedance = -1 / i(vvctrl)
+wrdata filter.txt real(impedance) imag(impedance)""")
+    spice.run(corner, "loaded_filter", body)
+    path = os.path.join(corner.folder, "filter.txt")
+    table = waveform.read_table(path, ["real", "imag"])
+    os.replace(path, os.path.join(corner.folder, "loaded_filter.table.txt"))
+    return fit_filter(table["time"], table["real"] + 1j * table["imag"])
+
+
 PRESET_SWEEP = (0.4, 0.8, 0.025)
 PRESET_SPAN_V = 0.05
 

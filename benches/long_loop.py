@@ -209,7 +209,8 @@ def main():
         divider = workers.submit(pool.timed, loop.divider_zero_charge, pool.folder(corner, "zero_charge_divider"),
                                  state)
         static = workers.submit(pool.timed, pump.currents, pool.folder(corner, "currents"))
-        impedance = workers.submit(pool.timed, blocks.filter_values, pool.folder(corner, "filter"))
+        impedance = workers.submit(pool.timed, blocks.loaded_filter_values, pool.folder(corner, "filter"),
+                                   state["vlock"])
         slow = workers.submit(pool.timed, slow_tuning.measure, pool.folder(corner, "slow_tuning"), state)
         concurrent.futures.wait([future for _, future in runs.values()] + [divider, static, impedance, slow])
     state["slow"], slow_seconds = slow.result()

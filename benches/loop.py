@@ -205,7 +205,8 @@ def model_parameters(corner, state, pulsed, currents, pump_vctrl, filter_values)
     """The loop model's parameters at the lock state: the measured pump, filter, local gain and slow tuning."""
     import model
 
-    r1, c1, c2 = filter_values
+    r1, c1, loaded = filter_values
+    c2 = loaded + state["slow"]["load_f"]
     count = len(pump_vctrl)
     pump = model.Pump(vctrl_v=np.array(pump_vctrl), up_a=np.array(currents["up"]), down_a=np.array(currents["down"]),
                       offset_s=np.full(count, pulsed["offset"]), gain_c_per_s=np.full(count, pulsed["gain"]),
@@ -234,7 +235,8 @@ def model_step(corner, state, transistor_errors, pulsed, currents, pump_vctrl, f
     np.savetxt(os.path.join(corner.folder, "model_errors.txt"),
                np.column_stack([np.arange(len(transistor_errors)), response.errors_s, transistor_errors]),
                header="cycle model_error_s transistor_error_s")
-    print(f"loop: model, R1 {r1 / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, phase error "
+    print(f"loop: model, R1 {r1 / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF with the pump, "
+          f"window comparator and wire, and {state['slow']['load_f'] * 1e15:.0f} fF of varactors, phase error "
           f"{' '.join(f'{error * 1e12:.1f}' for error in response.errors_s)} ps", file=sys.stderr)
     return agreement
 
@@ -258,7 +260,7 @@ def main():
         stand_in = workers.submit(pool.timed, stand_in_zero_charge, pool.folder(corner, "zero_charge_stand_in"), state)
         divider = workers.submit(pool.timed, divider_zero_charge, pool.folder(corner, "zero_charge_divider"), state)
         static = workers.submit(pool.timed, pump.currents, pool.folder(corner, "currents"))
-        r1, c1, c2, _ = blocks.filter_values(corner)
+        r1, c1, c2, _ = blocks.loaded_filter_values(pool.folder(corner, "filter"), state["vlock"])
 
         (transistor_errors, found), spent["transistors"] = transistors.result()
         failures += found

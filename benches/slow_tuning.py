@@ -18,6 +18,10 @@ TRACK_FROM = 3e-9
 
 # frequency and amplitude are averaged over windows of this many tank cycles
 TRACK_CYCLES = 16
+# The oscillator's load on vctrl is the charge its varactors take within this window of a step,
+# about the time over which the filter shares a pump pulse between C2 and C1.
+LOAD_WINDOW = 10e-9
+LOAD_BEFORE = 1e-9
 # the instant gain is read this long after the step, once vctrl and the tank have followed it
 INSTANT_FROM = 2e-9
 INSTANT_TO = 5e-9
@@ -100,6 +104,28 @@ def slow_fit(time, shift, step_at, span):
             "residual_hz_per_v": residual}
 
 
+def load_capacitance(time, steady, stepped, step_at, span, window=LOAD_WINDOW):
+    """Capacitance that the oscillator puts on vctrl: the charge that the stepped source delivers
+    beyond the steady one from just before the step to window after it, over the step.
+
+    Currents are ngspice's source currents, which flow into the source's positive node, so the
+    charge into the circuit is their negative integral.
+    """
+    time, steady = edges.check_waveform(time, steady)
+    _, stepped = edges.check_waveform(time, stepped)
+    if not (math.isfinite(span) and span != 0 and window > 0):
+        raise ValueError("the vctrl step must be finite and not zero, and the window positive")
+    start, stop = step_at - LOAD_BEFORE, step_at + window
+    if time[0] > start or time[-1] < stop:
+        raise ValueError(f"the currents do not cover {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    grid = np.linspace(start, stop, 4001)
+    delivered = -(np.interp(grid, time, stepped) - np.interp(grid, time, steady))
+    capacitance = float(np.trapezoid(delivered, grid)) / span
+    if not capacitance > 0:
+        raise ValueError(f"the oscillator's load on vctrl reads {capacitance * 1e15:.1f} fF, not positive")
+    return capacitance
+
+
 def deck(corner, state, span=SPAN):
     """The plain deck with the corner's includes, the lock state's band, vctrl and amplitude-loop
     presets, and the step."""
@@ -129,7 +155,7 @@ def measure(corner, state, span=SPAN):
     _, body = deck(corner, state, span)
     spice.run(corner, "slow_tuning", body)
     path = os.path.join(corner.folder, "slow_tuning.txt")
-    table = waveform.read_table(path, ["steady", "stepped"])
+    table = waveform.read_table(path, ["steady", "stepped", "steady_current", "stepped_current"])
     os.replace(path, os.path.join(corner.folder, "slow_tuning.table.txt"))
     end = table["time"][-1]
     steady = tank_track(table["time"], table["steady"], TRACK_FROM, end)
@@ -140,6 +166,7 @@ def measure(corner, state, span=SPAN):
                header="time_s frequency_difference_hz amplitude_difference_v")
     found = slow_fit(time, shift, STEP_AT, span)
     found["amplitude_v"] = float(np.mean(amplitude[time > end - 20e-9]))
+    found["load_f"] = load_capacitance(table["time"], table["steady_current"], table["stepped_current"], STEP_AT, span)
     return found
 
 
@@ -148,7 +175,8 @@ def describe(found, span=SPAN):
             f"2 to 5 ns after it, then by {found['slow_gain_hz_per_v'] / 1e6:+.2f} MHz/V more with tau "
             f"{found['slow_tau_s'] * 1e9:.1f} ns (fit from {found['fast_hz_per_v'] / 1e6:.1f} MHz/V, rms residual "
             f"{found['residual_hz_per_v'] / 1e6:.2f} MHz/V), the amplitude by "
-            f"{found['amplitude_v'] / span * 1e3:+.1f} mV/V at the end")
+            f"{found['amplitude_v'] / span * 1e3:+.1f} mV/V at the end, and the varactors load vctrl with "
+            f"{found['load_f'] * 1e15:.0f} fF over {LOAD_WINDOW * 1e9:.0f} ns")
 
 
 def stand_in(body, found):
@@ -157,4 +185,6 @@ def stand_in(body, found):
     if not line:
         raise spice.SimulationError("no stand-in in the phase-domain deck")
     term = f"+ slowgain={found['slow_gain_hz_per_v']:.6e} slowtau={found['slow_tau_s']:.6e}\n"
-    return body[:line.end()] + term + body[line.end():]
+    # the stand-in has no varactors, so their load on vctrl is put beside it
+    load = f"xvaractors vctrl 0 cparasitic c={found['load_f']:.4e}\n"
+    return body[:line.end()] + term + load + body[line.end():]

@@ -37,19 +37,29 @@ vstepped stepped 0 pwl(0 {vlock} {step_at} {vlock} {step_at + 50p} {vlock + span
 xsteady vdd steady band4 band3 band2 band1 band0 tanksp tanksn vtails core
 xstepped vdd stepped band4 band3 band2 band1 band0 tankp tankn vtail core
 
-* amplitude-loop nodes of the lock state, the same in both cores
-.ic v(xsteady.xaac.filt)=0.46573 v(xsteady.xaac.ref)=0.45658 v(xsteady.xaac.refgate)=1.00634
-+ v(xsteady.xaac.rect)=0.46593 v(xsteady.xaac.mid)=0.46576 v(vtails)=0.48477
-+ v(xstepped.xaac.filt)=0.46573 v(xstepped.xaac.ref)=0.45658 v(xstepped.xaac.refgate)=1.00634
-+ v(xstepped.xaac.rect)=0.46593 v(xstepped.xaac.mid)=0.46576 v(vtail)=0.48477
+* amplitude-loop and oscillator nodes of the lock state, the same in both cores, the oscillator's
+* below where they head by the step that the kick gives them
+.ic v(xsteady.xaac.filt)=0.4657 v(xsteady.xaac.ref)=0.4565 v(xsteady.xaac.refgate)=1.0062 v(xsteady.xaac.rect)=0.4662
++ v(xsteady.xaac.mid)=0.4657 v(vtails)=0.4851 v(xsteady.xvco.vmid)=0.8834 v(xsteady.xvco.vlow)=0.6177
++ v(xsteady.xvco.gatemp)=0.8835 v(xsteady.xvco.gatemn)=0.8834 v(xsteady.xvco.gatelp)=0.6178 v(xsteady.xvco.gateln)=0.6177
++ v(xsteady.xvco.xbank.sp0)=1.1918 v(xsteady.xvco.xbank.sn0)=1.1904 v(xsteady.xvco.xbank.sp1)=1.1747 v(xsteady.xvco.xbank.sn1)=1.1738
++ v(xsteady.xvco.xbank.sp2)=-0.0010 v(xsteady.xvco.xbank.sn2)=-0.0010 v(xsteady.xvco.xbank.sp3)=-0.0043 v(xsteady.xvco.xbank.sn3)=-0.0043
++ v(xsteady.xvco.xbank.sp4)=1.1173 v(xsteady.xvco.xbank.sn4)=1.1201 v(xsteady.xaac.late)=0.0000
+.ic v(xstepped.xaac.filt)=0.4657 v(xstepped.xaac.ref)=0.4565 v(xstepped.xaac.refgate)=1.0062 v(xstepped.xaac.rect)=0.4662
++ v(xstepped.xaac.mid)=0.4657 v(vtail)=0.4851 v(xstepped.xvco.vmid)=0.8834 v(xstepped.xvco.vlow)=0.6177
++ v(xstepped.xvco.gatemp)=0.8835 v(xstepped.xvco.gatemn)=0.8834 v(xstepped.xvco.gatelp)=0.6178 v(xstepped.xvco.gateln)=0.6177
++ v(xstepped.xvco.xbank.sp0)=1.1918 v(xstepped.xvco.xbank.sn0)=1.1904 v(xstepped.xvco.xbank.sp1)=1.1747 v(xstepped.xvco.xbank.sn1)=1.1738
++ v(xstepped.xvco.xbank.sp2)=-0.0010 v(xstepped.xvco.xbank.sn2)=-0.0010 v(xstepped.xvco.xbank.sp3)=-0.0043 v(xstepped.xvco.xbank.sn3)=-0.0043
++ v(xstepped.xvco.xbank.sp4)=1.1173 v(xstepped.xvco.xbank.sn4)=1.1201 v(xstepped.xaac.late)=0.0000
 
-.options method=trap klu
+* a 10 gohm shunt on every node, since the varactor taps touch only resistors and take no .ic under klu
+.options method=trap klu rshunt=1e10
 .control
 set num_threads=1
 set wr_singlescale
 set numdgt=12
-save v(tanksp) v(tanksn) v(tankp) v(tankn)
+save v(tanksp) v(tanksn) v(tankp) v(tankn) i(vsteady) i(vstepped)
 tran 2.5p 100n
-wrdata slow_tuning.txt v(tanksp,tanksn) v(tankp,tankn)
+wrdata slow_tuning.txt v(tanksp,tanksn) v(tankp,tankn) i(vsteady) i(vstepped)
 .endc
 .end

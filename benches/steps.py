@@ -267,12 +267,13 @@ def core_frequency(corner, code, vctrl, filt):
 
 
 def search_band(corner, filt, vctrl=VCTRL_MID):
-    """The band the logic's search would choose, at vctrl held at mid-supply."""
+    """The band the logic's search would choose, at vctrl held at mid-supply; filt is one preset for
+    every band, or a function of the band that returns its preset."""
     measured = {}
 
     def frequency(code):
         if code not in measured:
-            measured[code] = core_frequency(corner, code, vctrl, filt)
+            measured[code] = core_frequency(corner, code, vctrl, filt(code) if callable(filt) else filt)
         return measured[code]
 
     code = 0
@@ -392,6 +393,8 @@ BAND_SETTLE = 40e-9
 # the search's decks start from this band, settled from HELD_START
 SEARCH_BAND = 16
 SEARCH_SETTLE = 80e-9
+# band 16 and band 15 between them settle every band switch once on and once off
+SEARCH_BANDS = (SEARCH_BAND, SEARCH_BAND - 1)
 
 
 def relaxation(first, second, third):
@@ -449,6 +452,23 @@ def settle_band(corner, code, vctrl, held, duration=BAND_SETTLE):
     for gate, tap in GATE_TAPS.items():
         nodes[gate] = nodes[tap] + found[kicked[gate][-1]] - found[kicked[tap][-1]]
     nodes.update(HOLD_DELAY)
+    return nodes
+
+
+def search_preset(settled, code):
+    """Presets for a search deck of any band, from the settled runs of SEARCH_BANDS: the amplitude
+    loop and the varactor taps from SEARCH_BAND, each band switch's nodes from a run in which that
+    switch was in the same state.
+
+    The search reads its frequencies 2 ns after the kick, so without the oscillator's kicked nodes
+    it would run up to some 30 MHz away from the settled whole PLL at slow and pick another band.
+    """
+    nodes = dict(settled[SEARCH_BAND])
+    for bit in range(5):
+        source = next(band for band in SEARCH_BANDS if band >> bit & 1 == code >> bit & 1)
+        for side in "pn":
+            node = f"xvco.xbank.s{side}{bit}"
+            nodes[node] = settled[source][node]
     return nodes
 
 
@@ -524,9 +544,9 @@ def start(corner):
     """Band, lock voltage, local gain and edge timing for a 250 MHz reference at this corner, on the whole PLL."""
     mid = corner.vdd / 2
     begin = dict(HELD_START, **{node: HELD_START["xaac.filt"] for node in ("xaac.rect", "xaac.mid")})
-    searched_at = settle_band(corner, SEARCH_BAND, mid, begin, SEARCH_SETTLE)
-    searched_at = {node: searched_at[node] for node in SETTLED_NODES}
-    code, searched = search_band(corner, searched_at, mid)
+    settled = {band: settle_band(corner, band, mid, begin, SEARCH_SETTLE) for band in SEARCH_BANDS}
+    searched_at = {node: settled[SEARCH_BAND][node] for node in SETTLED_NODES}
+    code, searched = search_band(corner, lambda band: search_preset(settled, band), mid)
 
     # the band settles at the first run's vctrl, near the lock voltage, then a first run from there
     # and gain runs about the lock voltage
@@ -591,6 +611,8 @@ xrefbuf vdd 0 ref_in ref_en ref clk refbuf
 xpfd vdd 0 ref fb fb_rstn up upb dn dnb pfd
 xcp vdd 0 cp_en cp_preset up upb dn dnb vctrl cp
 xlf vdd 0 vctrl lf
+xvwin vdd 0 vdd vctrl vwin vwin
+xlvwin vwin 0 cparasitic c=5f
 xfeedback vdd 0 vctrl fb_rstn fb phase_feedback fzero={law['fzero']:.9e} vzero={law['vzero']:.6f}
 + kvco={law['kvco']:.6e} fnominal={TARGET_HZ:.9e} release={RELEASE + 25e-12:.4e}
 xwvctrl vctrl 0 cparasitic c=20f

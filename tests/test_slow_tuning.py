@@ -85,9 +85,49 @@ class Track(unittest.TestCase):
             slow_tuning.tank_track(time, np.zeros_like(time), 0.0, 2e-9)
 
 
+class LoadCapacitance(unittest.TestCase):
+    STEP_AT = 20e-9
+
+    def currents(self, charge, sign=1.0):
+        # the stepped source delivers charge in a 1 ns pulse at the step; a source current is negative
+        # when it drives charge into the circuit
+        time = np.linspace(0, 40e-9, 4001)
+        pulse = np.where((time >= self.STEP_AT) & (time < self.STEP_AT + 1e-9), charge / 1e-9, 0.0)
+        steady = np.full_like(time, 3e-9)
+        return time, steady, steady - sign * pulse
+
+    def test_known_charge(self):
+        time, steady, stepped = self.currents(15e-15)
+        self.assertAlmostEqual(slow_tuning.load_capacitance(time, steady, stepped, self.STEP_AT, 0.05) / 300e-15,
+                               1.0, delta=0.01)
+
+    def test_factor_of_two_and_step_sign(self):
+        time, steady, stepped = self.currents(30e-15)
+        self.assertAlmostEqual(slow_tuning.load_capacitance(time, steady, stepped, self.STEP_AT, 0.05) / 600e-15,
+                               1.0, delta=0.01)
+        time, steady, stepped = self.currents(15e-15, sign=-1.0)
+        self.assertAlmostEqual(slow_tuning.load_capacitance(time, steady, stepped, self.STEP_AT, -0.05) / 300e-15,
+                               1.0, delta=0.01)
+
+    def test_swapped_currents_fail(self):
+        time, steady, stepped = self.currents(15e-15)
+        with self.assertRaises(ValueError):
+            slow_tuning.load_capacitance(time, stepped, steady, self.STEP_AT, 0.05)
+
+    def test_short_or_garbled_currents_fail(self):
+        time, steady, stepped = self.currents(15e-15)
+        with self.assertRaises(ValueError):
+            slow_tuning.load_capacitance(time[:2000], steady[:2000], stepped[:2000], self.STEP_AT, 0.05)
+        stepped[100] = np.nan
+        with self.assertRaises(ValueError):
+            slow_tuning.load_capacitance(time, steady, stepped, self.STEP_AT, 0.05)
+
+
 class Decks(unittest.TestCase):
     STATE = {"vlock": 0.5123, "code": 19, "filt": {"xaac.filt": 0.47, "xaac.ref": 0.46, "xaac.refgate": 1.01,
-                                                    "xaac.rect": 0.471, "xaac.mid": 0.472, "vtail": 0.55}}
+                                                    "xaac.rect": 0.471, "xaac.mid": 0.472, "vtail": 0.55,
+                                                    "xvco.vlow": 0.6123, "xvco.xbank.sp4": 1.1111,
+                                                    "xaac.late": 0.0}}
 
     class Corner:
         vdd = 1.14
@@ -101,13 +141,21 @@ class Decks(unittest.TestCase):
         self.assertIn("v(vtail)=0.55000", body)
         self.assertIn("v(xstepped.xaac.refgate)=1.01000", body)
         self.assertEqual(body.count("=0.47000"), 2)
+        self.assertEqual(body.count("xvco.vlow)=0.61230"), 2)
+        self.assertEqual(body.count("xvco.xbank.sp4)=1.11110"), 2)
+
+    def test_unknown_preset_fails(self):
+        state = dict(self.STATE, filt=dict(self.STATE["filt"], **{"xvco.nothing": 0.1}))
+        with self.assertRaises(Exception):
+            slow_tuning.deck(self.Corner, state)
 
     def test_stand_in_takes_the_term(self):
         body = "x\nxfeedback vdd 0 vctrl r fb phase_feedback fzero=8e9\n+ kvco=1e8 release=1n\nxwvctrl vctrl 0 c\n"
-        found = {"slow_gain_hz_per_v": 12e6, "slow_tau_s": 10e-9}
+        found = {"slow_gain_hz_per_v": 12e6, "slow_tau_s": 10e-9, "load_f": 250e-15}
         lines = slow_tuning.stand_in(body, found).splitlines()
         self.assertEqual(lines[3], "+ slowgain=1.200000e+07 slowtau=1.000000e-08")
-        self.assertEqual(lines[4], "xwvctrl vctrl 0 c")
+        self.assertEqual(lines[4], "xvaractors vctrl 0 cparasitic c=2.5000e-13")
+        self.assertEqual(lines[5], "xwvctrl vctrl 0 c")
         with self.assertRaises(Exception):
             slow_tuning.stand_in("x\nxwvctrl vctrl 0 c\n", found)
 
