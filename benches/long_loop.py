@@ -139,8 +139,15 @@ def transistor_run(corner, state, step, count):
     stop = state["phase_step_at"] + (count - 1) * period + 0.5e-9
     spice.run(corner, "transistors", steps.pll_deck(corner, state["code"], state["vlock"], state["filt"], stop,
                                                     state["reference_delay"], True, probes))
-    table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["tank", "ref", "fb", "vctrl"])
     os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, "transistors.txt"))
+    return transistor_errors(corner, state, step, count, failures)
+
+
+def transistor_errors(corner, state, step, count, failures=()):
+    """Phase errors, vctrl and checks of a finished transistor run, from its table in the run folder."""
+    failures = list(failures)
+    period = 1 / steps.REFERENCE_HZ
+    table = waveform.read_table(os.path.join(corner.folder, "transistors.txt"), ["tank", "ref", "fb", "vctrl"])
     slip = loop.first_feedback_slip(table, state, corner.vdd)
     if abs(slip) > loop.FEEDBACK_SLIP:
         failures.append(f"first feedback edge still {slip * 1e12:+.1f} ps from its placement")

@@ -48,23 +48,23 @@ Results
 Loop model on band tables from the schematic (transistors and the kit's
 passives). vctrl before is the filter's C1 voltage after lock at the search
 temperature, and vctrl after is the same at the end of the whole drift.
-Lock survives the whole range in none of the 12 cases. A band marked * was not on a search path at the other end, so its tuning there is interpolated in 1/f^2 from the measured bands on either side. The process of corner slow_cold is not in this record, because the pump bench's pulsed deck at 0.45 V found no operating point at ss, 1.14 V and -40 °C, so its bench run stopped.
+Lock survives the whole range in none of the 12 cases. A band marked * was not on a search path at the other end, so its tuning there is interpolated in 1/f^2 from the measured bands on either side. The process of corner slow_cold is not in this record, because the pump bench's pulsed deck at vctrl 0.45 V found no operating point at slow devices, 1.14 V and -40 C (every stepping method failed), and band 31 settled with xaac.filt at -0.04 V there.
 
 =======  ================  ===============  ====  ================  ===============  =====================  =================
 process  searched at (°C)  reference (MHz)  band  vctrl before (V)  vctrl after (V)  lock survives to (°C)  lost by
 =======  ================  ===============  ====  ================  ===============  =====================  =================
-tt       -40               243.75           19 *  0.640             1.199            14                     vctrl above 0.9 V
-tt       -40               250.00           13 *  0.441             1.198            39                     vctrl above 0.9 V
-tt       -40               256.25           8     0.458             1.198            37                     vctrl above 0.9 V
-tt       105               243.75           16    0.675             0.003            37                     vctrl below 0.3 V
-tt       105               250.00           10    0.550             0.002            64                     vctrl below 0.3 V
-tt       105               256.25           5 *   0.571             0.001            62                     vctrl below 0.3 V
-fast     -40               243.75           24    0.632             1.260            -8                     vctrl above 0.9 V
-fast     -40               250.00           18    0.671             1.260            -13                    vctrl above 0.9 V
-fast     -40               256.25           12    0.598             1.260            -4                     vctrl above 0.9 V
-fast     105               243.75           18    0.575             0.000            80                     vctrl below 0.3 V
-fast     105               250.00           12    0.612             0.000            76                     vctrl below 0.3 V
-fast     105               256.25           6 *   0.548             0.000            82                     vctrl below 0.3 V
+tt       -40               243.75           19 *  0.512             1.197            51                     vctrl above 0.9 V
+tt       -40               250.00           14 *  0.622             1.197            23                     vctrl above 0.9 V
+tt       -40               256.25           9 *   0.644             1.198            19                     vctrl above 0.9 V
+tt       105               243.75           17 *  0.647             0.003            23                     vctrl below 0.3 V
+tt       105               250.00           11 *  0.507             0.001            57                     vctrl below 0.3 V
+tt       105               256.25           6 *   0.530             0.002            53                     vctrl below 0.3 V
+fast     -40               243.75           24    0.592             1.259            23                     vctrl above 0.9 V
+fast     -40               250.00           18 *  0.632             1.259            17                     vctrl above 0.9 V
+fast     -40               256.25           12    0.565             1.259            30                     vctrl above 0.9 V
+fast     105               243.75           21 *  0.629             0.002            44                     vctrl below 0.3 V
+fast     105               250.00           15 *  0.661             0.001            37                     vctrl below 0.3 V
+fast     105               256.25           9 *   0.597             0.001            48                     vctrl below 0.3 V
 =======  ================  ===============  ====  ================  ===============  =====================  =================
 
 Runs
@@ -78,13 +78,13 @@ interpolates it in 1/f^2 from the others and gives the worst frequency error
 over its vctrl points. It estimates the error of a band marked * above,
 although such a band can lie in a wider gap between measured bands.
 
-=========  ================  =======  =========  =====================================================  =========================
-corner     temperature (°C)  commit   CPU (min)  bands measured                                         interpolation check (MHz)
-=========  ================  =======  =========  =====================================================  =========================
-tt_cold    -40               1709abe  13.2       0, 8, 9, 10, 12, 13, 14, 16, 18, 19, 20, 24, 31        5.90
-tt_hot     105               ada85a7  13.3       0, 4, 5, 6, 8, 9, 10, 12, 14, 15, 16, 31               2.41
-fast_cold  -40               3244e97  12.8       0, 8, 10, 11, 12, 16, 17, 18, 20, 22, 23, 24, 31       2.38
-fast_hot   105               3244e97  13.7       0, 4, 6, 7, 8, 10, 11, 12, 16, 17, 18, 19, 20, 24, 31  2.24
-=========  ================  =======  =========  =====================================================  =========================
+=========  ================  =======  =========  ========================================================  =========================
+corner     temperature (°C)  commit   CPU (min)  bands measured                                            interpolation check (MHz)
+=========  ================  =======  =========  ========================================================  =========================
+tt_cold    -40               e22c6c9  14.3       0, 8, 9, 10, 12, 13, 14, 16, 18, 19, 20, 24, 31           3.07
+tt_hot     105               e22c6c9  14.4       0, 4, 5, 6, 7, 8, 10, 11, 12, 16, 17, 18, 20, 24, 31      1.70
+fast_cold  -40               e22c6c9  15.0       0, 8, 10, 11, 12, 13, 14, 16, 17, 18, 20, 22, 23, 24, 31  2.33
+fast_hot   105               e22c6c9  11.9       0, 8, 9, 10, 12, 14, 15, 16, 20, 21, 22, 24, 31           2.37
+=========  ================  =======  =========  ========================================================  =========================
 
-The drift model ran at commit 95e06e2 in 51 CPU seconds.
+The drift model ran at commit e22c6c9 in 46 CPU seconds.
