@@ -609,9 +609,13 @@ Amplitude loop with the tail-gate filter
    and a deck enabled from its operating point starts that way, so vtail holds
    its preset and is a held node like filt and ref. The settling runs clear the
    timer and settle through the short. With the loop closed, the tail path
-   puts 0.217 ps rms on the oscillator at tt from 10 kHz to 100 MHz through
-   the planned loop, 0.013 ps of it above 5 MHz (benches/tail_noise.py, unity
-   loop gain at 224 kHz).
+   puts 0.309 ps rms on the oscillator at tt and 0.186 ps at slow from
+   10 kHz to 100 MHz through the built loop, 0.029 and 0.021 ps of it above
+   5 MHz (make tail-noise on commit 828d0e2, schematic, before the set point
+   moved to rhigh; unity amplitude-loop gain at 224 and 89 kHz, frequency
+   against vtail -1.733 and -0.911 GHz/V). The first figure of this entry,
+   0.217 ps, was made through the first cut's planned loop and without the
+   tail device (see "Tail-path estimate on the planned loop").
 
 Band 31 at the end of the loop's range at slow
    With eight base units the amplifier was cut off at slow in band 31 (filt
@@ -1005,8 +1009,7 @@ Ringing through the bypass at slow and cold
    300 ns, and at tt, slow and fast the settling runs take 23 to 95 ns
    against 80 to 141. In the model bench the cold start settles within
    4 MHz at 125, 211 and 95 ns (tt, slow, fast), against 207, 199 and 172.
-   The tracking loop keeps its 224 kHz crossing at tt, and the tail path's
-   estimate is 0.213 ps against 0.217 (make tail-noise).
+   The tracking loop keeps its 224 kHz crossing at tt.
 
 Band 31 preset at slow and cold (open)
    With the loop settled, the band 31 preset at slow devices, 1.14 V and

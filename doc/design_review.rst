@@ -278,8 +278,9 @@ README's results.
      - The pairs' share is cut (-0.39 MHz/mV at tt, from -1.11). The
        tail-gate filter (1.3 MOhm and 4 pF, shorted by a one-shot for about
        0.45 us after enable) is in the product; the tail-path estimate
-       (make tail-noise, at tt) is 0.217 ps from 10 kHz to 100 MHz and 0.013
-       ps above 5 MHz, against the 0.5 ps target. The model bench checks the
+       (make tail-noise through the built loop, S16) is 0.309 ps at tt and
+       0.186 ps at slow from 10 kHz to 100 MHz, 0.029 and 0.021 ps above
+       5 MHz, against the 0.5 ps target. The model bench checks the
        frequency step when the filter's switch opens against the search's
        half count and the lock's 20 ps. The jitter bench is not built yet.
    * - S8
