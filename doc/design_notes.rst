@@ -7,7 +7,8 @@ passives), except where an entry says it comes from the loop model; none is
 from an extracted layout. The sections up to "Bringing up the loop" describe
 the first cut; the next section covers the second cut (corners, logic and
 model), whose blocks replace some of the first cut's, as it says, and the
-last covers the repairs of the count window and the controller. Figures in the
+next covers the repairs of the count window and the controller, and the last
+the loop's response over 100 cycles and the drift after the search. Figures in the
 block sections come from each block's own testbench decks, run at the corner
 named while the block was designed, outside CI; those decks are not kept in
 the repository, except the tuning bench (benches/vco_tuning.sh) and the pump
@@ -1252,3 +1253,241 @@ Whole-PLL operating point with the two-flop window
    vctrl over the ten transistor cycles), and all five failing decks converge
    with it (hand runs of the decks from the three whole runs).
 
+Loop response and drift after the search
+----------------------------------------
+
+These entries come from hand decks and single-bench runs (signoff sim)
+made while the loop bench's start, the model's tuning and loading of vctrl,
+the amplitude set point and the drift and long-loop benches were built
+(schematic). Each entry names its decks and commits. The long-loop figures
+are recorded in doc/long_loop.rst and the drift figures in doc/drift.rst.
+
+Amplitude set point on rppd followed absolute temperature
+   The set point is the injector's PTAT current through rref and the taps.
+   The PTAT core's own resistor is rppd, so with rref and the taps on rppd the
+   set point was a thermal voltage times a resistor ratio and rose with
+   absolute temperature. Hand core decks (bias, amplitude loop, oscillator,
+   div2q's inputs as load, band 16, vctrl 0.6 V, loop settled through the
+   closed bypass, the corner libraries as signoff writes them with .temp
+   changed) on commit dc62f3a gave a differential peak of 0.5251, 0.6342 and
+   0.7348 V at -40, 27 and 105 °C at tt (-17.2/+15.9 %), 0.4536, 0.5674 and
+   0.6842 V at ss, 1.14 V and wcs (-20.1/+20.6 %), and 0.5773, 0.6688 and
+   0.7460 V at ff, 1.26 V and bcs (-13.7/+11.5 %). The frequency at that band
+   and vctrl moved -168.6, -96.8 and -210.1 MHz from -40 to 105 °C at tt, ss
+   and ff. Rref and the two taps are now rhigh, whose -2300 ppm/K roughly
+   cancels the rise of the PTAT current. On commit 1772101 the same decks give
+   0.5988, 0.6435 and 0.6634 V at tt (-6.9/+3.1 %), 0.5737, 0.6306 and
+   0.6635 V at ss (-9.0/+5.2 %) and 0.5796, 0.6099 and 0.6148 V at ff
+   (-5.0/+0.8 %), and the drift is -121.7, -93.2 and -128.0 MHz. Opening the
+   bypass 80 ns into a preset deck steps the amplitude by -0.3 % at ss and
+   105 °C and +0.3 % at ff and -40 °C, and it returns without ringing. Because
+   rhigh spreads ±25 % over the resistor corners against ±10 % for rppd, the
+   27 °C amplitude now moves with process (0.6306 V at ss against 0.5674 V
+   before, 0.6099 V at ff against 0.6688 V). The amplitude is still 3 to 10 %
+   higher at 105 °C than at -40 °C at every process, so a further CTAT share
+   could centre it. The vco bench at tt on commit 1772101 (signoff sim) gave
+   7.3643 to 8.5923 GHz, 107.58 % overlap and no divider errors.
+
+Oscillator's own slow nodes left off by the kick
+   The loop bench's start presets only the amplitude loop's held nodes, and
+   every deck kicks the oscillator from an operating point with no
+   oscillation. The tank's common mode then rises about 50 mV (0.826 to
+   0.872 V at tt), and the coupling capacitors carry that step onto the
+   varactor gates and their bias taps (vmid and vlow, behind 42 to 116 kohm)
+   and onto the off band switches' nodes. At tt in band 12 with vctrl held at
+   0.4263 V, vlow went from 0.697 V to 0.761 V within 2 ns and relaxed with
+   about 18 ns, and the frequency rose from 7.9982 GHz (6 to 16 ns) to
+   8.0028 GHz at 90 ns before the amplitude loop pulled it down by 0.35 MHz
+   over the next 110 ns, 4.62 MHz in all over 200 ns (core deck with div2q,
+   presets from the cheap part of steps.start at tt, 10 ns windows). The
+   whole PLL's gain runs measure between 6 and 12 ns, so the lock voltage
+   and the ten transistor cycles carried that drift. The fix presets the
+   taps, the varactor gates and the band switches' nodes below where they
+   head at the end of the band's settling run by the step that each takes at
+   the kick in that run; the taps touch only the kit's resistors, so a deck
+   that presets them carries a 10 Gohm shunt on every node, as the whole-PLL
+   decks do. The chosen band now settles for 80 ns at the first run's vctrl
+   instead of 40 ns at vdd/2. With the gates and switch nodes alone the same
+   deck drifted 0.95 MHz, and with the taps, the step scaled for the
+   relaxation and the hold delay 0.35 MHz. The settle check (make
+   settle-check, commit b325067) gives 0.491 MHz at tt and 0.679 MHz at fast
+   against the 0.5 MHz limit, and stops at slow (next entry).
+
+Hold switch closed at the kick
+   A deck that starts with en high has late at vdd from its operating point,
+   so the hold switch is closed while the rectifier has no oscillation, and
+   filt shares charge with it: filt less ref fell from 9.2 mV to 8.3 mV
+   over the first 13 ns at tt, and the amplitude loop, whose dominant pole
+   is the tail gate's 30 kHz once the bypass is open, then moved vtail over
+   microseconds. The start now presets late to 0, so the hold delay keeps
+   the switch open for its 15 to 20 ns as it does when en rises, and filt
+   less ref stays at 9.1 mV; the slow decline after 40 ns fell from
+   0.35 MHz to 0.23 MHz over 170 ns in the same deck.
+
+Band search still started from the kick (open)
+   With the start presets of commit b325067 the whole PLL at slow runs
+   about 27 MHz faster than the band search's 6 ns core decks show for the
+   same band (band 7: 8.019 GHz at 0.57 V in the search deck, measured from
+   2 to 6 ns; 8.0248 GHz at 0.434 V and 8.0038 GHz at 0.300 V in the
+   whole-PLL runs), because the search decks still start the oscillator's
+   slow nodes at their operating point and measure while the kick's step
+   relaxes. The search therefore picks a band too fast for the settled
+   oscillator, and steps.start fails at slow with a whole-PLL lock voltage
+   of 0.273 V (make settle-check, slow, commit b325067). Not fixed: the
+   search decks need the oscillator's slow nodes preset as well, for every
+   band they probe.
+
+Search decks biased by the kick
+   With the oscillator's kicked nodes preset in the lock state, the whole
+   PLL at slow ran 28 MHz away from the band search's 6 ns decks, which
+   still started those nodes at their operating point (band 8 read
+   7.9908 GHz at 0.57 V in the search and 8.0284 GHz at 0.636 V on the
+   whole PLL, long-loop bench at slow on commit cafea0b). In the settle check
+   at slow on commit b325067 the search picked band 7 and the whole PLL's
+   lock voltage fell to 0.273 V, outside the fine range, so the start
+   stopped. The IP's own search counts a settled oscillator,
+   so the search decks now take the kicked presets too, from settling runs
+   of bands 16 and 15, which between them hold every band switch once on
+   and once off. The vco bench's band decks and the model bench's tuning
+   decks still preset the amplitude loop's nodes alone and read 1 to 2 ns
+   after the kick, so their tables carry up to about 30 MHz of that bias at
+   slow; the range rows keep over 200 MHz of margin, but the model's search
+   and the drift record rest on those tables.
+
+Loaded C2 and the varactors' charge on vctrl
+   With the settled start the loop bench at tt missed model_agreement
+   (20.54 %, signoff sim loop at tt on commit b325067): the ten transistor
+   cycles fell from 99.3 to 82.9 ps and the model to 62.4 ps, while the
+   oscillator followed its fitted law within 1 MHz throughout. The
+   phase-domain settling run, with the same detector, pump and filter on
+   transistors, gave 77.5 ps, so the difference sits at vctrl. The model's
+   C2 (0.904 pF) was fitted on the filter alone, while the pump's cascodes
+   and followers, the window comparator and the wire add 0.44 pF at the lock
+   voltage (impedance fit with them attached, 1.346 pF at tt), and the
+   varactors take a further 137 fF within 10 ns of a vctrl step (charge of
+   the slow-tuning deck's stepped source). A larger C2 spreads each pulse's
+   proportional kick over a longer R1·C2, which slows the first cycles. The
+   loop bench and the long-loop bench now give the model the loaded C2 plus
+   the varactors' charge, and the phase-domain deck carries the window
+   comparator and a capacitor for the varactors beside its stand-in. With
+   it the loop bench gives model_agreement 13.45, 6.88 and 9.83 % and lock
+   5.275, 5.439 and 8.552 ps at tt, slow and fast (signoff sim loop on
+   commit f24be95). The model bench's bandwidth and peaking rows still take
+   the filter alone.
+
+First pump pulse after a long reset
+   In the settling run at tt vctrl fell 5 mV at the first comparison after
+   the detector's release, although the reference led by 100 ps, and rose
+   8 to 13 mV at every later one (phase-domain deck of the loop bench at
+   commit b325067, hand-run with the pump's nodes saved). Before the first
+   pulse the up cascode's source sat at 0.49 V and the down cascode's at
+   vctrl (0.415 V), where a long reset lets them relax, against 0.82 V and
+   0.36 V four ns after a pulse in lock. The first pulse charges those nodes
+   before it charges vctrl, so its net charge is negative. Two reference
+   cycles in lock before the step removed the dip and left the phase-domain
+   response within about 1 ps of the linear loop with C2 of 1.5 pF, but the
+   benches keep the step at the first comparison, as in a relock, and the
+   model does not carry the dip, which remains the largest part of the
+   difference over the ten cycles (about 4 ps at tt). It also moves vctrl
+   at every release from standby.
+
+Long-loop bench stopped at its slow-tuning deck
+   The first make long-loop run (commit cafea0b) finished its four
+   transistor runs, 53 to 56 CPU minutes each, and then stopped, because the
+   slow-tuning deck had no preset line for the oscillator's kicked nodes
+   that the start now carries. The deck now presets every node of the lock
+   state and carries the 10 Gohm shunt. The comparison in doc/long_loop.rst
+   was made from the saved transistor tables: the same commit's start found
+   the same lock state again, and the parameter decks and the model of
+   commit 91a65f0 ran from it.
+
+Tuning response lagged the loop bench's gain run by about 10 ns
+   The loop bench's oscillator gain comes from a whole-PLL run that reads
+   the frequency 0.3 to 3.3 ns after a vctrl step, and the model and the
+   phase-domain stand-in took that gain as the whole response. Two core
+   decks from the loop bench's lock state at tt (band 12, vctrl 0.4263 V,
+   amplitude-loop nodes from the start's band settling, bypass open, div2q
+   on transistors), one with vctrl stepped by 50 mV at 20 ns and one
+   unstepped, were compared over 420 ns (schematic, signoff sim at tt on
+   commit dc62f3a, 10.4 to 11.3 CPU minutes a deck). Their difference moved
+   by 143.5 MHz/V for a step up and 147.5 MHz/V for a step down 2 to 5 ns
+   after the step, then by a further 11.7 and 18.6 MHz/V with a time
+   constant of 9.8 and 10.1 ns (0.58 and 0.93 MHz, 8 and 13 % of the
+   instant gain), and by less than 0.25 MHz more up to 400 ns. The tank
+   amplitude moved by +0.2 to +0.6 mV for the step up and -0.8 to -1.3 mV
+   for the step down, and vtail by less than 0.15 mV, so the amplitude
+   loop's own slow path stays under 0.25 MHz for a 50 mV step within
+   400 ns. The 10 ns part has the opposite sign to the amplitude-to-phase
+   conversion, and is taken to be the varactor gates' bias chain settling
+   (not probed). The tuning tables of the model bench come from decks whose
+   operating point is at each vctrl, so they hold the settled gain and take
+   no term. The fix is a first-order term in the loop model, the linear
+   loop and the stand-in (a frequency that follows slow_gain_hz_per_v of
+   the change of vctrl over slow_tau_s), measured by the loop bench at its
+   corner with a 100 ns deck of two cores (benches/slow_tuning.sp, div2q's
+   inputs as capacitance, 2.9 CPU minutes at tt), which at tt gives
+   139.0 MHz/V, then +10.6 MHz/V with 9.1 ns for a step up and +16.3 MHz/V
+   with 11.8 ns for a step down. The same deck, from a band and lock
+   voltage found on core decks alone (signoff sim on commit f74fdce, step
+   up only, about 3 CPU minutes a corner), gives 139.0 MHz/V, then
+   +13.9 MHz/V with 11.0 ns at slow (band 7, 0.3373 V), and 168.9 MHz/V,
+   then +4.1 MHz/V with 3.5 ns at fast (band 18, 0.7160 V). In the linear
+   loop with the bench's parameters the term moves the response to a
+   100 ps step by 3.3 ps at most (undershoot -11.8 against -11.4 ps), so
+   it explains none of the undershoot of the whole PLL on transistors.
+
+Lock lost part of the way across the temperature range
+   The band search runs at one temperature, and the loop then follows every
+   later change with vctrl alone. With the set point on rhigh the frequency
+   at a fixed band and vctrl still falls by about 93 to 128 MHz from -40 to
+   105 °C (hand core decks, band 16), while the fine range leaves about 45
+   to 80 MHz on the side that the drift uses. In the drift model on band
+   tables from the schematic (make drift on commit e22c6c9, doc/drift.rst), a
+   part searched at -40 °C keeps lock only up to 19 to 51 °C at tt and 17 to
+   30 °C at fast before vctrl passes 0.9 V, and a part searched at 105 °C
+   only down to 23 to 57 °C at tt and 37 to 48 °C at fast before it falls
+   below 0.3 V, depending on the reference. No
+   case holds the whole range. The logic bench's case
+   drift_past_the_fine_range shows that such a drift drops locked and sets
+   the sticky loss bit, so a drifted part never reports lock, and the
+   software must write recal when the temperature has moved (README).
+
+Preset line bent at slow devices and -40 °C
+   At ss, 1.14 V and -40 °C the preset's pass switch sinks only 1.3 to
+   2.6 uA when vctrl is above its 0.571 V, against 2 to 7 uA at tt and
+   -40 °C, so the model bench's straight-line fit over 50 mV either side of
+   that voltage failed ("the current is not a straight line in the voltage")
+   in the drift bench's first run at slow_cold (circuits of commit dc62f3a).
+   The model bench never meets this corner, since its slow corner is at
+   105 °C. The drift bench now fits the side that sources current (0.571 V
+   through 13.3 kohm at slow_cold), which is the side the search meets while
+   the preset charges C1 from power-up, and falls back to it only where the
+   two-sided line fails.
+
+Pump bench without an operating point at slow devices and -40 °C
+   The drift bench's second run at slow_cold (commit 9252ebc) stopped in the
+   pump bench: its pulsed deck at vctrl 0.45 V found no operating point by
+   any stepping method at ss, 1.14 V and -40 °C. The pump bench has never run
+   at this corner before. Not yet run down, so the ss pair is missing from the
+   drift record. The same run settled band 31 with the amplitude loop's filter
+   node at -0.056 V (0.235 V in band 0), against 0.40 to 0.42 V at tt and ss
+   at 105 °C, so the amplitude loop is near the end of its range there.
+
+Tail-path estimate on the planned loop
+   The tail-noise estimate closed the PLL with the first cut's filter and pump
+   (13 kOhm, 24 pF, 400 uA, 140 MHz/V) and left out the tail device's own
+   channel noise, because the tail appeared only as a load whose drain noise
+   went into an ideal source. Its check that the devices add up to the total on
+   vtail used a default absolute tolerance of 1e-8, larger than any noise
+   density in V^2/Hz, so it could not fail. The estimate now takes R1, C1, C2,
+   the pulsed pump gain and the oscillator gain from the model bench's
+   parameters at the same corner, in the band the search picks at 250 MHz and
+   at its lock voltage (band 12 at 0.504 V at tt, band 8 at 0.622 V at slow).
+   The tail and enable devices are taken from the oscillator's netlist and run
+   through .noise at the settled vtail with their drain at its mean in the
+   forced runs, and their noise referred to the tail gate is closed by the
+   amplitude loop like the amplifier's. The sums are checked on relative
+   error alone. The jitter went from 0.217 to 0.309 ps at tt, and the tail
+   device's own noise stays outside the six largest shares at both corners,
+   though near 10 MHz it is most of the noise on vtail (1.3 of 1.5 nV/rtHz at
+   tt).

@@ -322,8 +322,7 @@ Review of the second cut
 The second cut was read again with its netlists, RTL, model and benches, with
 short checks where a number decided a fault (S12 to S18), and the fixes
 proposed were read once more (F1 to F7). Figures in the failing cases are
-from those checks. S13, S16, S18 and F7 (the loop's long response, the
-drift after the search, the tail-noise estimate) are not taken up yet.
+from those checks.
 
 .. list-table::
    :header-rows: 1
@@ -361,9 +360,16 @@ drift after the search, the tail-noise estimate) are not taken up yet.
      - serious
      - A set point flat in temperature, band tables at both temperature
        ends and a measured drift that lock survives.
-     - Not built yet (drift_hold and aac_bench in the pending list). The
-       window comparator of F3 now sets loss of lock when a drift takes
-       vctrl past 0.3 or 0.9 V.
+     - The set point's resistors are rhigh, whose fall with temperature
+       cancels most of the PTAT current's rise: hand core decks give
+       -6.9/+3.1 % at tt, -9.0/+5.2 % at ss and -5.0/+0.8 % at ff over -40
+       to 105 °C, against -17.2/+15.9, -20.1/+20.6 and -13.7/+11.5 %
+       (design notes). make drift (doc drift) measures the bands the search
+       visits at both ends of tt and ff and runs the model from one end to
+       the other: lock survives 17 to 57 °C of drift and no case the whole
+       range, and the ss pair is missing (drift_hold, open). The logic
+       bench's case drift_past_the_fine_range shows loss of lock flagged and
+       locked low after such a drift. The aac bench is not built yet.
    * - S14
      - After standby release the lock detector needed three windows after
        the 8-cycle release, so locked rose 0.999 to 1.050 us after the write,
@@ -400,7 +406,11 @@ drift after the search, the tail-noise estimate) are not taken up yet.
      - minor
      - The estimate takes the loop's values from the model bench, or the
        jitter bench carries the tail path.
-     - Not built yet (jitter in the pending list).
+     - make tail-noise takes R1, C1, C2, the pulsed pump gain and the local
+       gain from the model bench's parameters at the corner and adds the
+       tail and enable devices: 0.309 ps at tt and 0.186 ps at slow, 0.029
+       and 0.021 ps above 5 MHz (commit 828d0e2, before the set point moved
+       to rhigh). The jitter bench is not built yet.
    * - S17
      - cp_en enabled the pump's bias on the same edge as the detector's
        release, while the pump needs 44 to 95 ns to start.
@@ -420,7 +430,17 @@ drift after the search, the tail-noise estimate) are not taken up yet.
      - serious
      - A settled start for the loop bench, a long run at each corner
        outside CI, and the mechanism carried by the model.
-     - Not built yet (long_loop in the pending list).
+     - The start presets the oscillator's varactor taps, gates and band
+       switch nodes for the kick and opens the hold switch for its delay;
+       make settle-check (doc settle check) moves 0.491 MHz over 200 ns at
+       tt and 0.679 MHz at fast against 0.5 MHz. The model and the stand-in
+       carry the loaded C2, the varactors' charge on vctrl and a 10 ns slow
+       part of the tuning (design notes). make long-loop (doc long loop
+       run) agrees within 6.9 to 15.4 % of the step over 100 cycles at tt,
+       slow and fast, with undershoots of -24 to -25 ps on transistors and
+       -17 to -19 ps in the model, so the model's lock instant after a
+       100 ps step is 60 to 69 % early (long_loop, open). The loop bench's
+       ten cycles give model_agreement 6.9 to 13.5 %.
    * - F1
      - Separate start and stop lines would reach the counter with the
        controller's skew and bias the count at a fraction skew/period of the
@@ -476,4 +496,14 @@ drift after the search, the tail-noise estimate) are not taken up yet.
      - The divider's bottom switch follows bias_en as well, and the release
        run drives the pins in the controller's order.
      - As S17.
+   * - F7
+     - Fifty reference cycles end before the transistors return inside
+       ±20 ps, so a model that undershoots less passes cycle by cycle and
+       declares lock about 200 ns early.
+     - minor
+     - The long run covers at least 100 cycles, compares the lock instant
+       as well, and adds a 250 ps step.
+     - make long-loop: 100 cycles at tt, slow and fast and a 250 ps step at
+       tt, compared on the lock instant (doc long loop run). The 250 ps step
+       agrees within 7.7 % on it, the 100 ps steps do not (as S18).
 

@@ -36,9 +36,12 @@ that edge, or when a feedback period holds other than 32 VCO cycles.
 
 The model takes the parameters that the loop bench gives it: the pump's
 static currents at five vctrl points, the zero-charge phase, pulsed gain and
-reset pulse from the pulsed deck with div16 on transistors, the filter's R1,
-C1 and C2 from its impedance, and a tuning line through the lock voltage with
-the whole PLL's local gain. It starts settled at the lock voltage with the
+reset pulse from the pulsed deck with div16 on transistors, R1, C1 and C2 from
+the impedance at vctrl with the pump, the window comparator and the wire
+attached, the varactors' charge on vctrl, a tuning line through the lock
+voltage with the whole PLL's local gain, and the slow part of the tuning
+response (about 10 ns), the last two from the slow-tuning deck at the lock
+state. It starts settled at the lock voltage with the
 first error of the transistor run, less the zero-charge phase, and runs for
 the same number of cycles.
 
@@ -85,14 +88,15 @@ time, with the lock window and the lock instants, into doc/long_loop.png.
 Results
 -------
 
-No 100-cycle run has been made yet. With LONG_LOOP_CYCLES set to a count from
-2 to 100, the bench runs that many cycles for a smoke test of its path, and
-its figures are no record. A smoke test of 4 cycles at tt (``LONG_LOOP_CYCLES=4
-signoff sim checks/long_loop.toml long_loop --corner tt``, schematic, the
-bench of commit 7005ad7 but for the wording of one failure message) went
-through every step and failed as it must, since neither
-response locks in 4 cycles. It took 16.6 CPU minutes on one core. The table takes the figures of the first
-``make long-loop`` run, schematic, with the commit it ran on.
+The first ``make long-loop`` run (commit cafea0b, schematic, 2026-12-22) made
+the four transistor runs, 53 to 56 CPU minutes each on a core of its own,
+and then stopped at the slow-tuning deck, which at that commit had no preset
+line for the oscillator's kicked nodes (design notes). The figures below were
+made from its saved transistor tables: the same commit's start was run again
+at each corner and found the same lock state (band 12 at 0.4034 V at tt,
+band 8 at 0.4552 V at slow, band 18 at 0.6769 V at fast), and the parameter
+decks, the comparison and the model of commit 91a65f0 ran from it, with this
+bench's own functions. doc/long_loop.png shows both responses.
 
 .. list-table::
    :header-rows: 1
@@ -105,40 +109,52 @@ response locks in 4 cycles. It took 16.6 CPU minutes on one core. The table take
      - lock difference (%)
      - undershoot, transistors (ps)
      - undershoot, model (ps)
-     - CPU (min)
+     - CPU of the transistor run (min)
    * - tt
      - 100
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 14.41
+     - 216.0
+     - 76.0
+     - -64.8
+     - -24.76
+     - -18.26
+     - 56
    * - tt
      - 250
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 15.41
+     - 312.0
+     - 288.0
+     - -7.7
+     - -51.41
+     - -46.63
+     - 55
    * - slow
      - 100
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 6.94
+     - 220.0
+     - 88.0
+     - -60.0
+     - -23.71
+     - -17.37
+     - 53
    * - fast
      - 100
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 9.71
+     - 220.0
+     - 68.0
+     - -69.1
+     - -25.25
+     - -19.10
+     - 53
+
+The model follows the transistors within 20 % of the step over the whole run
+at every corner and for both steps, and within 10 % on the lock instant for
+the 250 ps step. After a 100 ps step the transistors undershoot to -24 to
+-25 ps and stay outside the 20 ps window until 216 to 220 ns, while the
+model undershoots to -17 to -19 ps and declares lock 140 to 150 ns early, so
+the lock instant misses the 10 % agreement at every corner. The largest
+known part of the remaining difference is the pump's first pulse after the
+detector's release, which the model does not carry (design notes). The item
+stays open as long_loop in the pending list. Before the settled start and the
+loaded C2, the same deck at tt undershot to -50 ps against the model's
+-11 ps.

@@ -27,7 +27,7 @@ and standby. The C bring-up code is still to come.
 ## Results
 
 The table is written by `doc/results.py` from the last whole `signoff run
-signoff/overquadclock.toml` (the clean-clone CI run of commit 5586bf4 on 2026-12-22). Each figure says where it comes from: the
+signoff/overquadclock.toml` (the clean-clone CI run of commit ae3b007 on 2026-12-22). Each figure says where it comes from: the
 schematic (transistors and the kit's passives, with estimated wire loads), or the loop
 model, whose block parameters the model bench simulates at the same corner. Nothing is
 drawn or extracted yet. Rows that are not met at every corner stand in `signoff/pending`
@@ -37,7 +37,11 @@ The lock rows come from two runs at each corner, because the whole PLL on transi
 takes about two hours a corner for a 600 ns settling run here (see doc/bench_times.rst).
 Both start from one lock state found on the whole PLL at that corner: the band that the
 search picks for 250 MHz with vctrl at vdd/2, and that band's lock voltage and local gain
-from two short whole-PLL runs, with a 100 ps phase step. The settling run (400 ns) has a
+from two short whole-PLL runs, with a 100 ps phase step. Every deck starts the oscillator
+with a current kick from an operating point, so the nodes that settle slowly once it runs
+(the amplitude loop's held nodes, the varactor taps and gates and the band switches' nodes)
+are preset where a settling run of the band leaves them, less the step that the kick gives
+them, and the amplitude loop's hold switch waits for its delay as it does when en rises. The settling run (400 ns) has a
 phase-domain oscillator and divider fitted to that frequency and gain, whose feedback edge
 leaves through div16's last TSPC stage on transistors, and every other block of the loop
 on transistors. The ten reference cycles of the whole PLL on transistors must show 32 VCO
@@ -46,37 +50,44 @@ settling run's largest phase error over its last 16 reference cycles. The bench 
 fails if vctrl is more than 5 mV from the preset at the first reference edge, or if the
 detector and pump settle at zero-charge phases more than 2 ps apart when fed by the
 stand-in's feedback edge and by the transistor divider's. The model is run from the same
-lock state and step for the model_agreement row.
+lock state and step for the model_agreement row. The model and the stand-in carry what
+vctrl holds besides the filter: the pump, the window comparator and the wire (an impedance
+fit at the lock voltage) and the varactors' charge, with the slow part of the tuning
+response, all measured at the lock state (design notes). Over 100 reference cycles on
+transistors (make long-loop, doc/long_loop.rst and doc/long_loop.png) the model agrees
+within 6.9 to 15.4 % of the step, but it undershoots a 100 ps step less than the
+transistors (-17 to -19 against -24 to -25 ps) and so declares lock 60 to 69 % early; that
+item stays open as long_loop.
 
 <!-- results: written by doc/results.py from the last signoff run; do not edit by hand -->
 | row | limit | figure | status | source | run |
 |---|---|---|---|---|---|
-| cold_start | at most 4 us | 3.3361 us at slow (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| relock | at most 1 us | 0.7549 us at tt (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| range_low | at most 7.8 GHz | 7.5615 GHz at fast (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| range_high | at least 8.2 GHz | 8.4179 GHz at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| band_overlap | at least 20 % | 74.59 % at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| divide_all_bands | at most 0 | 2 at slow (of fast, slow, tt) | pending: in the whole runs of 52f7c86 and 5586bf4 (schematic), 0 errors at tt and fast and 2 at slow (32 in the run of 5da261a): the first windows of bands 27 and 28 at vctrl 0.9 V, opened 6.0 ns into the deck, counted 0 for 4.4 quadrature cycles, while every other window of the 64 at slow counted its cycles; the window is now opened and closed by marks on one wire through one retiming decision (ripple check: every whole-period window counts right at every phase at tt, slow and fast), and the earlier slow errors were the divide check reading the count while it rippled and opening its first window before ck90 ran steadily; why those two windows stayed closed has not been run down; attempt 4 | transistors, schematic | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| bandwidth_low | at least 3 MHz | 3.6316 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| bandwidth_high | at most 7 MHz | 5.4448 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| peaking | at most 1.5 dB | 1.2025 dB at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| jitter | at most 1.5 ps | not measured | pending: the jitter bench (impulse sensitivity and .noise) is not built yet | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| jitter_stretch | at most 1 ps | not measured | not run (stretch) | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| ref_spur | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| ref_spur_mismatch | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| quadrature | at most 3 deg | not measured | pending: div2q is not drawn or extracted yet, and the quad bench is not built | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| quadrature_corners | at most 3 deg | not measured | pending: the quad bench on div2q is not built yet | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| power_analog | at most 34 mW | 14.628 mW at tt (of tt) | pass | transistors, schematic | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| power_logic | at most 1 mW | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| amplitude_spread | at most 10 % | not measured | not run (stretch) | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| lock_tt | at most 20 ps | 5.283 ps at tt (of tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| lock | at most 20 ps | 8.942 ps at fast (of fast, slow, tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| model_agreement | at most 20 % | 15.95 % at fast (of fast, slow, tt) | pass | model against ten cycles of the whole PLL on transistors (schematic) | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| logic_bench | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus with the loop model on band tables written for the bench | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| logic_reset | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| logic_setup_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| logic_hold_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
-| logic_route | at most 0 | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 5586bf4, clean clone, 2026-12-22 |
+| cold_start | at most 4 us | 3.3185 us at slow (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| relock | at most 1 us | 0.7549 us at tt (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| range_low | at most 7.8 GHz | 7.5663 GHz at fast (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| range_high | at least 8.2 GHz | 8.4355 GHz at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| band_overlap | at least 20 % | 70.79 % at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| divide_all_bands | at most 0 | 2 at slow (of fast, slow, tt) | pending: in the whole runs of 52f7c86, 5586bf4 and ae3b007 (schematic), 0 errors at tt and fast and 2 at slow (32 in the run of 5da261a): the first windows of bands 27 and 28 at vctrl 0.9 V, opened 6.0 ns into the deck, counted 0 for 4.4 quadrature cycles, while every other window of the 64 at slow counted its cycles; the window is now opened and closed by marks on one wire through one retiming decision (ripple check: every whole-period window counts right at every phase at tt, slow and fast), and the earlier slow errors were the divide check reading the count while it rippled and opening its first window before ck90 ran steadily; why those two windows stayed closed has not been run down; attempt 4 | transistors, schematic | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| bandwidth_low | at least 3 MHz | 3.8524 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| bandwidth_high | at most 7 MHz | 5.2717 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| peaking | at most 1.5 dB | 1.1559 dB at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| jitter | at most 1.5 ps | not measured | pending: the jitter bench (impulse sensitivity and .noise) is not built yet | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| jitter_stretch | at most 1 ps | not measured | not run (stretch) | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| ref_spur | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| ref_spur_mismatch | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| quadrature | at most 3 deg | not measured | pending: div2q is not drawn or extracted yet, and the quad bench is not built | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| quadrature_corners | at most 3 deg | not measured | pending: the quad bench on div2q is not built yet | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| power_analog | at most 34 mW | 14.662 mW at tt (of tt) | pass | transistors, schematic | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| power_logic | at most 1 mW | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| amplitude_spread | at most 10 % | not measured | not run (stretch) | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| lock_tt | at most 20 ps | 5.275 ps at tt (of tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| lock | at most 20 ps | 8.552 ps at fast (of fast, slow, tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| model_agreement | at most 20 % | 13.45 % at tt (of fast, slow, tt) | pass | model against ten cycles of the whole PLL on transistors (schematic) | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| logic_bench | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus with the loop model on band tables written for the bench | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| logic_reset | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| logic_setup_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| logic_hold_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| logic_route | at most 0 | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
 <!-- end of results -->
 
 ## Controller
@@ -145,7 +156,8 @@ The loop model (model/) runs the loop edge by edge: reference and feedback edges
 detector, whose reset pulse ends both outputs; the pump charges the filter with its
 measured currents and zero-charge offset against vctrl, and with its standby leakage
 when off; the filter advances in closed form between events; the oscillator's phase
-integrates the measured tuning of the band. Bias start-up and the oscillator's start are a
+integrates the measured tuning of the band, plus a slow part that follows vctrl with a time
+constant of about 10 ns (the varactors' bias settling), zero unless a bench measures it. Bias start-up and the oscillator's start are a
 delay and a first-order response fitted to their decks, and the opening of the amplitude
 loop's bypass is a frequency step with its decay, fitted to the bypass-opening decks. The
 counter counts ck90 periods between the two marks of a window and adds the count offset
@@ -155,7 +167,25 @@ bench (benches/model.py) measures these at the corner, computes bandwidth and pe
 the pulsed pump gain and the local oscillator gain at each lock voltage, and runs the RTL
 in Icarus through cocotb with the model as its analog half for cold start and relock over
 the reference range. The relock time is the later of the instant after which the phase
-error stays within 20 ps and the rise of locked.
+error stays within 20 ps and the rise of locked. Its bandwidth and peaking rows still take
+C2 from the filter alone, while the pump, the window comparator and the varactors add
+about 0.5 pF at vctrl.
+
+## Temperature drift and recalibration
+
+The band search runs at enable and on a recal write, and the loop then follows
+temperature with vctrl alone. The amplitude set point is flat within -9.0 to +5.2 % over
+-40 to 105 °C (the set-point resistors are rhigh), but the oscillator still moves about
+-93 to -128 MHz at a fixed band and vctrl from cold to hot, more than the fine range holds.
+In the drift model on band tables of the schematic (make drift, doc/drift.rst), a part
+searched at one end keeps lock over 17 to 57 °C of change, depending on process, end and
+reference. The software must therefore write recal (CTRL bit 2, enable held) once the die
+temperature has moved that far since the last search, while the serializer is idle,
+because the clock is not valid from the write until locked rises again. It must also poll
+STATUS: when the sticky loss-of-lock bit is set, the clock is invalid, and the software
+clears the bit by writing 1 and writes recal. While locked is low the clock must not be
+used. A drift past the fine range drops locked and sets the loss bit (logic bench case
+drift_past_the_fine_range), so a drifted part never reports lock.
 
 ## Set-up and use
 
@@ -164,9 +194,9 @@ Two commands do all the set-up on a fresh machine of this kind:
     make loop    # the main job: the loop bench at tt, and the lock-transient and phase-error plots
     make test    # the unit tests and the whole sign-off, then the pending list
 
-The loop bench that `make loop` runs took 31.7 minutes of wall and 20.3 CPU minutes at tt
-in the whole run of 5586bf4, with every other bench running beside it. `make test` took
-35 minutes on eight cores in the whole run of 5586bf4 (doc/bench_times.rst gives
+The loop bench that `make loop` runs took 36.9 minutes of wall and 24.6 CPU minutes at tt
+in the whole run of ae3b007, with every other bench running beside it. `make test` took
+40 minutes on eight cores in the whole run of ae3b007 (doc/bench_times.rst gives
 each bench's share). Both commands install the Python packages in `requirements.txt` first
 (numpy, scipy, matplotlib and cocotb). `.ci/run` also installs the Debian packages it uses
 and then calls `make test`.
@@ -186,18 +216,24 @@ Yosys with read_slang for `make rtl`.
 Plots from the whole run: doc/tuning.png (band ranges at tt, slow and fast, from the vco
 bench, by plots/tuning.py), doc/lock_transient.png and doc/lock_transient_slow.png (the
 settling runs at tt and slow, by plots/lock.py) and doc/phase_error.png (the phase error
-of both loop runs at tt against reference cycles, by plots/phase_error.py). `make loop`
+of both loop runs at tt against reference cycles, by plots/phase_error.py), and
+doc/long_loop.png (make long-loop's transistor runs against the model, by plots/long_loop.py). `make loop`
 rewrites the last two from its own run. The design review, the design notes, the bench
 times and the records of the runs outside CI (pump check, window comparator check, ripple
-check, release run, search cold start) are in doc/. Outside CI, `make crossings` runs the
+check, release run, search cold start, settle check, long loop run, drift) are in doc/. Outside CI, `make crossings` runs the
 vco bench at the corner crossings, `make pump-check` the pump at its corners and crossing,
 `make vwin-check` the window comparator at its corners, `make ripple-check` the ripple
 counter against whole-period windows at every phase of ck90 in 5 ps steps, `make
 release-run` a standby release of the detector, pump and filter on transistors, `make
 cold-start-search` a transistor cold start from band 31 through the whole search, `make
-tail-noise` the tail path's frequency noise and jitter, and `make rtl` lints and
+tail-noise` the tail path's frequency noise and jitter through the model bench's loop,
+`make settle-check` the core's frequency drift from the loop bench's start state (doc
+settle check), `make long-loop` the whole PLL on transistors over 100 reference cycles
+against the model (about 55 CPU minutes a run, four runs), `make drift` the band tables at
+both temperature ends and the model's drift (doc drift), and `make rtl` lints and
 synthesises the controller. The pump has six units a side (184 µA at tt) with Icp·R1 of
-3.7 V, and the filter is R1 20.2 kΩ, C1 20.4 pF and C2 0.9 pF.
+3.7 V, and the filter is R1 20.2 kΩ, C1 20.4 pF and C2 0.9 pF, to which the pump, the
+window comparator and the wire add about 0.44 pF at vctrl.
 
 ## Layout of the repository
 
