@@ -297,22 +297,26 @@ set numdgt=12
 FILTER_POINTS = "ac dec 10 1k 1g"
 
 
-def filter_values(corner):
-    """R1, C1 and C2 of the loop filter at this corner, from its impedance at vctrl."""
-    vdd = corner.vdd
+def impedance_fit(corner, name, vctrl, netlist):
+    """R1, C1 and C2 from the impedance at vctrl of netlist, driven at vctrl by an AC source."""
     body = f"""
-vdd vdd 0 {vdd}
-vvctrl vctrl 0 dc {vdd / 2:.4f} ac 1
-xlf vdd 0 vctrl lf
+vdd vdd 0 {corner.vdd}
+vvctrl vctrl 0 dc {vctrl:.4f} ac 1
+{netlist}
 """ + CONTROL.format(analyses=f"""save i(vvctrl)
 {FILTER_POINTS}
 let impedance = -1 / i(vvctrl)
 wrdata filter.txt real(impedance) imag(impedance)""")
-    spice.run(corner, "filter", body)
+    spice.run(corner, name, body)
     path = os.path.join(corner.folder, "filter.txt")
     table = waveform.read_table(path, ["real", "imag"])
-    os.replace(path, os.path.join(corner.folder, "filter.table.txt"))
+    os.replace(path, os.path.join(corner.folder, f"{name}.table.txt"))
     return fit_filter(table["time"], table["real"] + 1j * table["imag"])
+
+
+def filter_values(corner):
+    """R1, C1 and C2 of the loop filter at this corner, from its impedance at vctrl."""
+    return impedance_fit(corner, "filter", corner.vdd / 2, "xlf vdd 0 vctrl lf")
 
 
 def loaded_filter_values(corner, vctrl):
@@ -322,27 +326,14 @@ def loaded_filter_values(corner, vctrl):
     The pump's cascodes and followers alone add some 0.4 to 0.5 pF, which shares each pump pulse
     with C2 and slows the loop's first cycles.
     """
-    vdd = corner.vdd
-    body = f"""
-vdd vdd 0 {vdd}
-vvctrl vctrl 0 dc {vctrl:.4f} ac 1
-ven en 0 {vdd}
-vreset resetb 0 {vdd}
+    return impedance_fit(corner, "loaded_filter", vctrl, f"""ven en 0 {corner.vdd}
+vreset resetb 0 {corner.vdd}
 vlow low 0 0
 xlf vdd 0 vctrl lf
 xcp vdd 0 en low low resetb low resetb vctrl cp
 xvwin vdd 0 en vctrl vwin vwin
 xlvwin vwin 0 cparasitic c=5f
-xwvctrl vctrl 0 cparasitic c=20f
-""" + CONTROL.format(analyses=f"""save i(vvctrl)
-{FILTER_POINTS}
-let impedance = -1 / i(vvctrl)
-wrdata filter.txt real(impedance) imag(impedance)""")
-    spice.run(corner, "loaded_filter", body)
-    path = os.path.join(corner.folder, "filter.txt")
-    table = waveform.read_table(path, ["real", "imag"])
-    os.replace(path, os.path.join(corner.folder, "loaded_filter.table.txt"))
-    return fit_filter(table["time"], table["real"] + 1j * table["imag"])
+xwvctrl vctrl 0 cparasitic c=20f""")
 
 
 PRESET_SWEEP = (0.4, 0.8, 0.025)
