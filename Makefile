@@ -25,8 +25,9 @@ test: setup unit signoff pending
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-# Every bench and corner starts at once, since each bench shares the cores out to its own decks;
-# with one run a core, signoff would hold two loop corners back until other benches end.
+# Every bench and corner starts at once, and the decks of all of them share one core slot a core
+# (benches/cores.py), so the machine is never oversubscribed; with one bench a core, signoff would
+# hold two loop corners back until other benches end.
 JOBS ?= 24
 
 signoff:

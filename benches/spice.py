@@ -3,6 +3,9 @@
 import os
 import re
 import subprocess
+import sys
+
+from benches import cores
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
@@ -146,29 +149,78 @@ def watched(command, folder, environment):
     return "".join(lines), process.wait()
 
 
-def run(corner, name, body, results=(), models=None):
-    """Run one deck and return the named results it printed.
+KLU_OPTIONS = re.compile(r"^(\.options\b.*?)\s+klu\b(.*)$", re.IGNORECASE | re.MULTILINE)
+SHUNT = re.compile(r"\brshunt\s*=", re.IGNORECASE)
+FALLBACK_SHUNT = "rshunt=1e10"
+NO_OPERATING_POINT = re.compile(r"stepping failed|singular matrix|iteration limit|did not converge", re.IGNORECASE)
+TRANSIENT_STARTED = "Initial Transient Solution"
 
-    Any ngspice error, a failed measure or a missing result raises, so that a
-    bench never reports a figure from a run that went wrong.
+
+def without_klu(body):
+    """The deck with KLU taken out of its options and a 10 gohm shunt on every node, or None for a
+    deck that does not use KLU.
+
+    KLU stops at a singular matrix on some operating points that the default solver with the
+    shunt solves.
     """
+    if not KLU_OPTIONS.search(body):
+        return None
+    body = KLU_OPTIONS.sub(lambda line: (line.group(1) + line.group(2)).rstrip(), body)
+    if not any(SHUNT.search(line) for line in body.splitlines() if line.lower().startswith(".options")):
+        body = ".options " + FALLBACK_SHUNT + "\n" + body
+    return body
+
+
+def operating_point_failed(failure, output):
+    """Whether a failed run lacked an operating point: no stepping method completed it, or the run
+    stopped with a solver failure before its transient began."""
+    if isinstance(failure, OperatingPointError):
+        return True
+    return TRANSIENT_STARTED not in output and bool(NO_OPERATING_POINT.search(output))
+
+
+def attempt(corner, name, body, models):
+    """One ngspice run of the deck in a core slot: its output, or the failure and the output."""
     deck = os.path.join(corner.folder, name + ".sp")
     log = os.path.join(corner.folder, name + ".log")
     with open(deck, "w") as handle:
         handle.write(f"{name}\n{corner.includes(models or {})}\n{body}\n.end\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.path.dirname(KIT))
-    output, code = watched(["ngspice", "-b", deck], corner.folder, environment)
+    with cores.Slot():
+        output, code = watched(["ngspice", "-b", deck], corner.folder, environment)
     with open(log, "w") as handle:
         handle.write(output)
     if code is None:
-        raise OperatingPointError(f"{deck}: no stepping method found the operating point, so the run was stopped "
-                                  f"there, see {log}")
+        return None, OperatingPointError(f"{deck}: no stepping method found the operating point, so the run was "
+                                         f"stopped there, see {log}"), output
     if code != 0:
-        raise SimulationError(f"{deck}: ngspice exited with {code}, see {log}")
+        return None, SimulationError(f"{deck}: ngspice exited with {code}, see {log}"), output
     try:
-        found = read_log(output)
+        return read_log(output), None, output
     except SimulationError as failure:
-        raise type(failure)(f"{deck}: {failure}") from None
+        return None, type(failure)(f"{deck}: {failure}"), output
+
+
+def run(corner, name, body, results=(), models=None, fallback=True):
+    """Run one deck and return the named results it printed.
+
+    Any ngspice error, a failed measure or a missing result raises, so that a
+    bench never reports a figure from a run that went wrong. A deck on KLU that
+    finds no operating point runs once more on the default solver (without_klu),
+    unless fallback is False, and says so on stderr.
+    """
+    found, failure, output = attempt(corner, name, body, models)
+    if failure and fallback and operating_point_failed(failure, output):
+        retry = without_klu(body)
+        if retry is not None:
+            print(f"{name}: no operating point with KLU ({failure}); run again on the default solver with "
+                  f"{FALLBACK_SHUNT} unless the deck sets its own shunt", file=sys.stderr)
+            os.replace(os.path.join(corner.folder, name + ".log"), os.path.join(corner.folder, name + ".klu.log"))
+            found, failure, output = attempt(corner, name, retry, models)
+    if failure:
+        raise failure
+    deck = os.path.join(corner.folder, name + ".sp")
+    log = os.path.join(corner.folder, name + ".log")
     missing = [key for key in results if key.lower() not in found]
     if missing:
         raise SimulationError(f"{deck}: no result for {', '.join(missing)}, see {log}")

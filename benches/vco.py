@@ -253,7 +253,7 @@ def run_settings(corner, name, body):
     """Runs a deck with each solver setting in turn until one finds its operating point."""
     for number, (label, options) in enumerate(SETTINGS):
         try:
-            found = spice.run(corner, name, solver_setting(body, options))
+            found = spice.run(corner, name, solver_setting(body, options), fallback=False)
         except spice.SimulationError as failure:
             with open(os.path.join(corner.folder, name + ".log")) as handle:
                 if not operating_point_failed(failure, handle.read()):

@@ -154,7 +154,9 @@ class RunSettings(unittest.TestCase):
         """Runs a deck through run_settings with a stand-in for ngspice that writes logs in turn."""
         bodies = []
 
-        def run(corner, name, body):
+        def run(corner, name, body, fallback=True):
+            # the bench's own settings end on the default solver, so the generic fallback stays off
+            self.assertFalse(fallback)
             bodies.append(body)
             log = logs[len(bodies) - 1]
             with open(os.path.join(corner.folder, name + ".log"), "w") as handle:
