@@ -22,6 +22,8 @@ CPU target a corner, and the last two columns are the same bench in the whole
 run of 5586bf4. The pump and window comparator benches have no row, so the
 whole run does not run them (make pump-check, make vwin-check).
 
+.. bench times: written by doc/bench_times.py from the run folders; do not edit by hand
+
 .. list-table::
    :header-rows: 1
 
@@ -121,6 +123,8 @@ whole run does not run them (make pump-check, make vwin-check).
      - none
      - 0.9
      - not counted
+
+.. end of bench times
 
 The rows took 36.9 minutes, and the planted faults and the rest of .ci/run
 (packages and the unit tests) 3.3 more.

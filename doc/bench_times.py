@@ -1,0 +1,92 @@
+"""Writes doc/bench_times.rst from the run folders of a whole signoff run."""
+
+import argparse
+import os
+import re
+import tomllib
+
+CPU_LINE = re.compile(r"CPU (?:seconds )?of the decks .*?total (\d+)")
+TABLE_ROW = re.compile(r"   \* - (\w+)\n     - (\w+)\n     - ([^\n]+)\n     - ([^\n]+)\n")
+BENCHES = ("vco", "loop", "model", "power", "logic")
+BEGIN = ".. bench times: written by doc/bench_times.py from the run folders; do not edit by hand"
+END = ".. end of bench times"
+
+
+def bench_time(folder):
+    """Wall minutes from the first file of a bench's run folder to its command log, and the CPU
+    minutes of the decks that the bench counted, or None where it prints no count."""
+    log = os.path.join(folder, "command.log")
+    if not os.path.isfile(log):
+        raise ValueError(f"{log} is missing, so the bench did not run")
+    started = min(os.path.getmtime(os.path.join(folder, name)) for name in os.listdir(folder))
+    wall = (os.path.getmtime(log) - started) / 60
+    with open(log) as handle:
+        counts = CPU_LINE.findall(handle.read())
+    cpu = int(counts[-1]) / 60 if counts else None
+    return wall, cpu
+
+
+def benches(config):
+    with open(config, "rb") as handle:
+        return {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
+
+
+def run_folders(spec):
+    found = []
+    for bench in BENCHES:
+        folder = os.path.join(spec, bench)
+        if not os.path.isdir(folder):
+            raise ValueError(f"{folder} is missing, so the bench did not run")
+        for corner in sorted(os.listdir(folder), key=lambda name: ("tt", "slow", "fast").index(name)
+                             if name in ("tt", "slow", "fast") else 3):
+            if os.path.isdir(os.path.join(folder, corner)):
+                found.append((bench, corner, os.path.join(folder, corner)))
+    return found
+
+
+def earlier(text):
+    """Wall and CPU of each bench and corner in the table that the file held before."""
+    return {(bench, corner): (wall.strip(), cpu.strip()) for bench, corner, wall, cpu in TABLE_ROW.findall(text)}
+
+
+def table(rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {value}".rstrip() for value in row[1:]]
+    return "\n".join(lines)
+
+
+def section(spec, config, run, before_run, before):
+    settings = benches(config)
+    rows = [("bench", "corner", "wall", "CPU", "minutes", f"{before_run} wall", f"{before_run} CPU")]
+    for bench, corner, folder in run_folders(spec):
+        wall, cpu = bench_time(folder)
+        once = "no_corners" in settings[bench]
+        old = before.get((bench, "once" if once else corner), ("", ""))
+        rows.append((bench, "once" if once else corner, f"{wall:.1f}", "not counted" if cpu is None else f"{cpu:.1f}",
+                     settings[bench].get("minutes", "none"), *old))
+    return "\n".join([BEGIN, "", f"Wall and CPU minutes of each bench in {run}.", "", table(rows), "", END])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spec", required=True, help="the run's spec folder (build/signoff/overquadclock/spec)")
+    parser.add_argument("--run", required=True, help="which run, for the text")
+    parser.add_argument("--before", required=True, help="the earlier run's name, for the last two columns")
+    parser.add_argument("--config", default="signoff/overquadclock.toml")
+    parser.add_argument("--output", default="doc/bench_times.rst")
+    arguments = parser.parse_args()
+    with open(arguments.output) as handle:
+        text = handle.read()
+    if text.count(BEGIN) != 1 or text.count(END) != 1:
+        raise SystemExit(f"{arguments.output} has no bench times markers")
+    head, rest = text.split(BEGIN)
+    old, tail = rest.split(END)
+    new = section(arguments.spec, arguments.config, arguments.run, arguments.before, earlier(old))
+    with open(arguments.output, "w") as handle:
+        handle.write(head + new + tail)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,55 @@
+import importlib.util
+import os
+import tempfile
+import unittest
+
+PATH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "doc", "bench_times.py")
+spec = importlib.util.spec_from_file_location("bench_times", PATH)
+bench_times = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench_times)
+
+
+def folder_with(log, started, ended):
+    folder = tempfile.mkdtemp()
+    first = os.path.join(folder, ".spiceinit")
+    open(first, "w").close()
+    os.utime(first, (started, started))
+    path = os.path.join(folder, "command.log")
+    with open(path, "w") as handle:
+        handle.write(log)
+    os.utime(path, (ended, ended))
+    return folder
+
+
+class BenchTime(unittest.TestCase):
+    def test_wall_from_first_file_to_log_and_cpu_from_the_bench_count(self):
+        folder = folder_with("vco: CPU of the decks band decks 1800 s, total 2400 s, in 3 workers\n", 1000, 1000 + 1800)
+        self.assertEqual(bench_times.bench_time(folder), (30.0, 40.0))
+
+    def test_the_loop_bench_wording(self):
+        folder = folder_with("loop: CPU seconds of the decks start 564, total 1476\n", 0, 600)
+        self.assertEqual(bench_times.bench_time(folder), (10.0, 1476 / 60))
+
+    def test_the_last_count_stands(self):
+        folder = folder_with("m: CPU of the decks total 60 s\nm: CPU of the decks total 120 s\n", 0, 60)
+        self.assertEqual(bench_times.bench_time(folder)[1], 2.0)
+
+    def test_no_count_is_none(self):
+        self.assertIsNone(bench_times.bench_time(folder_with("power: analog_mw = 14.6\n", 0, 60))[1])
+
+    def test_a_missing_log_fails(self):
+        with self.assertRaises(ValueError):
+            bench_times.bench_time(tempfile.mkdtemp())
+
+
+class Earlier(unittest.TestCase):
+    def test_rows_read_back(self):
+        text = bench_times.table([("bench", "corner", "wall", "CPU"), ("vco", "tt", "31.4", "41.3"),
+                                  ("loop", "slow", "36.0", "not counted")])
+        found = bench_times.earlier(text + "\n")
+        self.assertEqual(found[("vco", "tt")], ("31.4", "41.3"))
+        self.assertEqual(found[("loop", "slow")], ("36.0", "not counted"))
+
+
+if __name__ == "__main__":
+    unittest.main()
