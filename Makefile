@@ -4,8 +4,8 @@ space := $(empty) $(empty)
 CONFIG := signoff/overquadclock.toml
 LOOP_RUN := build/signoff/overquadclock.sim.loop/spec/loop/tt
 
-RTL := rtl/overquadclock_registers.sv rtl/overquadclock_sequencer.sv rtl/overquadclock_lock_detector.sv \
-	rtl/overquadclock_ctrl.sv
+RTL := rtl/overquadclock_registers.sv rtl/overquadclock_window.sv rtl/overquadclock_sequencer.sv \
+	rtl/overquadclock_lock_detector.sv rtl/overquadclock_ctrl.sv
 
 .PHONY: setup loop test unit signoff pending pump-check vwin-check ripple-check release-run rtl logic crossings tail-noise cold-start-search long-loop settle-check drift clean
 

@@ -13,6 +13,8 @@ STATES = ("off", "bias", "oscillator", "search", "release", "track", "standby", 
 IDENTIFIER = 0x4F51
 TARGET_COUNT = 1024
 WINDOW_CYCLES = 16
+COUNT_MODULUS = 4096
+WINDOW_SIGNALS = ("cnt_clr", "cnt_mark", "count_a", "count_b")
 
 
 def state_name(status):
@@ -25,30 +27,68 @@ class IdealCounter:
     def __init__(self, reference_hz=250e6, count_per_window=TARGET_COUNT):
         self.reference_hz = reference_hz
         self.time = 0.0
-        self.count = 0
+        self.count_a = 0
+        self.count_b = 0
         self.per_cycle = count_per_window / WINDOW_CYCLES
         self.mark = False
-        self.counting = False
+        self.gate_a = False
         self.clear = False
-        self.total = 0.0
+        self.totals = [0.0, 0.0]
         self.vwin = True
 
     def control(self, *, cnt_mark, cnt_clr, **_):
         self.clear = bool(cnt_clr)
         if self.clear:
-            self.counting = False
+            self.gate_a = False
         elif cnt_mark and not self.mark:
-            self.counting = not self.counting
+            self.gate_a = not self.gate_a
         self.mark = bool(cnt_mark)
 
     def advance(self, until_s):
         cycles = (until_s - self.time) * self.reference_hz / 4
         if self.clear:
-            self.total = 0.0
-        elif self.counting:
-            self.total += cycles * self.per_cycle
-        self.count = min(int(round(self.total)), 4095)
+            self.totals = [0.0, 0.0]
+        else:
+            self.totals[0 if self.gate_a else 1] += cycles * self.per_cycle
+        self.count_a, self.count_b = (int(round(total)) % COUNT_MODULUS for total in self.totals)
         self.time = until_s
+
+
+def window_counts(trace, since=0):
+    """Counts of the windows closed from cycle since on, as the logic forms them from the two counters.
+
+    Each entry of trace is (cycle, time, values), where values holds cnt_clr and cnt_mark during the
+    cycle and count_a and count_b as sampled at its end. A clear sets the toggle low and both
+    previous readings to zero. Every mark reads the counter that it closes, and every mark after the
+    first since a clear ends a window, whose count is that reading less the same counter's previous
+    reading, modulo 4096.
+    """
+    counts = []
+    gate_a = False
+    opened = False
+    previous = {"count_a": 0, "count_b": 0}
+    mark = False
+    for cycle, _, values in trace:
+        missing = [name for name in WINDOW_SIGNALS if name not in values]
+        if missing:
+            raise ValueError(f"cycle {cycle} lacks {', '.join(missing)}")
+        for name in ("count_a", "count_b"):
+            if not (isinstance(values[name], int) and 0 <= values[name] < COUNT_MODULUS):
+                raise ValueError(f"{name} reads {values[name]!r} at cycle {cycle}")
+        if values["cnt_clr"]:
+            gate_a = False
+            opened = False
+            previous = {"count_a": 0, "count_b": 0}
+        elif values["cnt_mark"] and not mark:
+            closed = "count_a" if gate_a else "count_b"
+            reading = values[closed]
+            if opened and cycle >= since:
+                counts.append((reading - previous[closed]) % COUNT_MODULUS)
+            previous[closed] = reading
+            gate_a = not gate_a
+            opened = True
+        mark = bool(values["cnt_mark"])
+    return counts
 
 
 class Bench:
@@ -88,7 +128,8 @@ class Bench:
         dut.reg_wdata.value = 0
         dut.reg_we.value = 0
         dut.reg_re.value = 0
-        dut.count.value = 0
+        dut.count_a.value = 0
+        dut.count_b.value = 0
         dut.vwin.value = int(self.plant.vwin)
         await Timer(self.quarter_ps(), "ps")
         await self.step(cycles)
@@ -105,9 +146,11 @@ class Bench:
             values = self.outputs()
             self.plant.control(**{name: values[name] for name in CONTROLS})
             self.plant.advance(self.plant.time + self.period)
-            dut.count.value = int(self.plant.count)
+            dut.count_a.value = int(self.plant.count_a)
+            dut.count_b.value = int(self.plant.count_b)
             dut.vwin.value = int(self.plant.vwin)
-            values["count"] = int(self.plant.count)
+            values["count_a"] = int(self.plant.count_a)
+            values["count_b"] = int(self.plant.count_b)
             values["vwin"] = int(self.plant.vwin)
             self.trace.append((self.cycle, self.plant.time - self.period, values))
             self.cycle += 1
@@ -153,19 +196,7 @@ class Bench:
         return found
 
     def window_counts(self, since=0):
-        """Counts at the close of every window from cycle since on, as the logic samples them."""
-        counts = []
-        marks = 0
-        previous = None
-        for cycle, _, values in self.trace:
-            if values["cnt_clr"]:
-                marks = 0
-            elif values["cnt_mark"] and not (previous and previous["cnt_mark"]):
-                marks += 1
-                if marks == 2 and cycle >= since:
-                    counts.append(values["count"])
-            previous = values
-        return counts
+        return window_counts(self.trace, since)
 
     def time_of(self, cycle):
         for entry_cycle, time, _ in self.trace:

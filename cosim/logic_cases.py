@@ -12,12 +12,14 @@ from model.parameters import Parameters
 
 NOMINAL_HZ = 250e6
 FIRST_TRIAL = 0b10000
-SEARCH_CYCLES = 6 * 18
+# a search window is a clear, a mark and 16 cycles; in tracking each mark closes one window and opens the next
+SEARCH_WINDOW = 18
+WINDOW = 16
+SEARCH_CYCLES = 6 * SEARCH_WINDOW
 COLD_LIMIT = 12 + 20 + SEARCH_CYCLES + 300
-LOCK_WINDOWS_CYCLES = 4 * 18 + 20
+LOCK_WINDOWS_CYCLES = 4 * WINDOW + 20
 SETTLE_AFTER_LOCK = 120
 STANDBY_CYCLES = 40
-WINDOW = 18
 RELEASE_CYCLES = 8
 CK90_PERIOD_S = 1 / 4e9
 
@@ -225,7 +227,7 @@ async def standby_in_oscillator(dut):
 
 async def standby_in_window(dut, window):
     bench = await started(dut)
-    await standby_then_search(bench, 12 + 20 + 18 * window + 9)
+    await standby_then_search(bench, 12 + 20 + SEARCH_WINDOW * window + 9)
 
 
 @cocotb.test()
@@ -340,8 +342,8 @@ async def relock(dut):
     assert taken is not None, "no lock after standby release"
     pump_on = rises(bench, "cp_en", released)[0]
     dut._log.info(f"window counts after release: {bench.window_counts(released)}")
-    windows = (bench.cycle - pump_on) // WINDOW
-    assert windows == 2, f"locked {bench.cycle - pump_on} cycles after the pump came on, not after two windows"
+    windows = len(bench.window_counts(pump_on))
+    assert windows == 2, f"locked {bench.cycle - pump_on} cycles after the pump came on, after {windows} windows"
     locked_s = bench.time_of(bench.cycle - 1) - bench.time_of(released)
     assert locked_s <= 1e-6, f"locked {locked_s * 1e6:.3f} us after the release write"
     dut._log.info(f"locked {bench.cycle - released} cycles, {locked_s * 1e6:.3f} us after the release write")
@@ -362,18 +364,18 @@ async def loss_of_lock(dut):
     await check_phase(bench)
     # the oscillator cannot follow 5 % more than the highest reference
     step_reference(bench.plant, 1.05 * 256.25e6)
-    taken = await bench.run_until(lambda values: not values["locked"], 4 * 18)
+    taken = await bench.run_until(lambda values: not values["locked"], 4 * WINDOW)
     assert taken is not None, "locked held with the reference out of range"
     status = await bench.status()
     assert status & LOSS, f"loss of lock not set ({status:#06x})"
-    await bench.step(5 * 18)
+    await bench.step(5 * WINDOW)
     status = await bench.status()
     assert status & LOSS and not status & LOCKED, f"status {status:#06x} out of range"
     await bench.write(STATUS, LOSS)
     status = await bench.status()
     assert not status & LOSS, "loss of lock not cleared by writing 1"
     step_reference(bench.plant, NOMINAL_HZ)
-    taken = await bench.run_until(lambda values: values["locked"], 40 * 18)
+    taken = await bench.run_until(lambda values: values["locked"], 40 * WINDOW)
     assert taken is not None, "no lock after the reference came back"
 
 
@@ -652,8 +654,9 @@ async def relock_standby_before_lock(dut):
     taken = await bench.run_until(lambda values: values["locked"], COLD_LIMIT)
     assert taken is not None, "no lock after the release"
     pump_on = rises(bench, "cp_en", released)[0]
-    assert (bench.cycle - pump_on) // WINDOW >= 3, (f"locked {bench.cycle - pump_on} cycles after the pump came "
-                                                    "on, so the relock count was used")
+    windows = len(bench.window_counts(pump_on))
+    assert windows >= 3, (f"locked {bench.cycle - pump_on} cycles after the pump came on, after {windows} windows, "
+                          "so the relock count was used")
 
 
 @cocotb.test()
@@ -668,8 +671,9 @@ async def relock_recal_in_standby(dut):
     taken = await bench.run_until(lambda values: values["locked"], COLD_LIMIT)
     assert taken is not None, "no lock after recal in standby"
     pump_on = rises(bench, "cp_en", released)[0]
-    assert (bench.cycle - pump_on) // WINDOW >= 3, (f"locked {bench.cycle - pump_on} cycles after the pump came "
-                                                    "on, so the relock count was used")
+    windows = len(bench.window_counts(pump_on))
+    assert windows >= 3, (f"locked {bench.cycle - pump_on} cycles after the pump came on, after {windows} windows, "
+                          "so the relock count was used")
 
 
 async def steady_error(dut, forced):

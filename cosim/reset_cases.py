@@ -26,7 +26,8 @@ async def reset_and_count(dut, record, label):
         await Timer(2 * QUARTER_PS, "ps")
     dut.reg_we.value = 0
     dut.reg_re.value = 0
-    dut.count.value = 0
+    dut.count_a.value = 0
+    dut.count_b.value = 0
     dut.vwin.value = 0
     dut.rst_n.value = 1
     after = 0
@@ -58,7 +59,8 @@ async def reset_from_every_state(dut):
     dut.reg_wdata.value = 0
     dut.reg_we.value = 0
     dut.reg_re.value = 0
-    dut.count.value = 0
+    dut.count_a.value = 0
+    dut.count_b.value = 0
     dut.vwin.value = 0
     await Timer(QUARTER_PS, "ps")
     await reset_and_count(dut, record, "power-up")

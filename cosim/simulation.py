@@ -9,8 +9,8 @@ from cocotb_tools.runner import get_runner
 SEED = 1
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["overquadclock_registers.sv", "overquadclock_sequencer.sv", "overquadclock_lock_detector.sv",
-           "overquadclock_ctrl.sv"]
+SOURCES = ["overquadclock_registers.sv", "overquadclock_window.sv", "overquadclock_sequencer.sv",
+           "overquadclock_lock_detector.sv", "overquadclock_ctrl.sv"]
 TOP = "overquadclock_ctrl"
 
 

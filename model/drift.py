@@ -59,7 +59,7 @@ class Sequencer:
         self.run(WINDOW_CYCLES - 1, cnt_mark=False)
         self.run(1, cnt_mark=True)
         self.controls["cnt_mark"] = False
-        return self.loop.count
+        return self.loop.count_a
 
     def search(self):
         """Top bit first, a bit kept when the count is above target; the nearer of c and c + 1 wins."""

@@ -104,6 +104,9 @@ class Loop:
     With vctrl=None the filter starts discharged, as at power-up. Reference
     edges fall at reference_phase_s + k / reference_hz. Each mark reaches the
     counter gate_delay_s after the logic sets it, which places the gate phase.
+    The counter holds two 12-bit counters on one window toggle: A counts ck90
+    periods while the toggle is high and B while it is low, so every period
+    between two marks goes to exactly one of them.
     """
 
     def __init__(self, parameters, reference_hz, *, frequency_offset_hz=0.0, counter_limit_hz=math.inf,
@@ -137,14 +140,16 @@ class Loop:
         self._oscillator_start = math.inf
         self._bias_since = math.inf
         self._vco_since = math.inf
-        self._count_edges = 0.0
-        self.count = 0
+        self._edges = [0.0, 0.0]
+        self.count_a = 0
+        self.count_b = 0
         self.gate_delay_s = float(gate_delay_s)
         self.count_offsets = CountOffsets.zero() if count_offsets is None else count_offsets
         self.gate_phase = None
         self._start_frequency = 0.0
         self.windows = 0
-        self._counting = False
+        self._gate_a = False
+        self._window_open = False
         self._marks = []
         self._bypass_since = math.inf
         self.vwin_force = None
@@ -218,9 +223,10 @@ class Loop:
 
         # counter
         if new["cnt_clr"]:
-            self._count_edges = 0.0
-            self.count = 0
-            self._counting = False
+            self._edges = [0.0, 0.0]
+            self._read()
+            self._gate_a = False
+            self._window_open = False
             self._marks = []
         elif new["cnt_mark"] and not old["cnt_mark"]:
             self._marks.append(now + self.gate_delay_s)
@@ -476,34 +482,49 @@ class Loop:
             if not handled and self.time >= until:
                 return
 
+    def _read(self):
+        self.count_a = math.floor(self._edges[0]) % COUNT_MODULUS
+        self.count_b = math.floor(self._edges[1]) % COUNT_MODULUS
+
     def _count(self, gain):
         c = self._controls
-        if gain <= 0 or not (self._counting and c["div_en"] and c["bias_en"]) or c["cnt_clr"]:
+        if gain <= 0 or not (c["div_en"] and c["bias_en"]) or c["cnt_clr"]:
             return
         edges = math.floor((self.phase + gain) / 2) - math.floor(self.phase / 2)
         # past its limit the first counter stage misses every other edge
-        if self.frequency() / 2 > self.counter_limit_hz:
+        if self.counter_limit_hz < math.inf and self.frequency() / 2 > self.counter_limit_hz:
             edges /= 2
-        self._count_edges += edges
-        self.count = int(self._count_edges) % COUNT_MODULUS
+        self._edges[0 if self._gate_a else 1] += edges
+        self._read()
 
     def _on_mark(self):
-        """A mark's rise reaching the counter toggles the window; the count of ck90 periods gets its offset."""
+        """A mark's rise reaching the counter closes the open window, if any, and opens the other counter's.
+
+        The window that closes gets the count offset of its gate phase. A mark decided early hands
+        the periods it skips from the closing counter to the opening one.
+        """
         if self._controls["cnt_clr"]:
             return
-        if not self._counting:
-            self._counting = True
-            self.gate_phase = (self.phase / 2) % 1.0
-            self._start_frequency = self.frequency() / 2
-            return
-        self._counting = False
-        self._count_edges += self.window_offset(self._start_frequency, self.gate_phase)
-        self.count = int(self._count_edges) % COUNT_MODULUS
-        self.windows += 1
+        closing, opening = (0, 1) if self._gate_a else (1, 0)
+        lead = self.mark_lead()
+        self._edges[closing] -= lead
+        self._edges[opening] += lead
+        if self._window_open:
+            self._edges[closing] += self.window_offset(self._start_frequency, self.gate_phase)
+            self.windows += 1
+        self._gate_a = not self._gate_a
+        self._window_open = True
+        self.gate_phase = (self.phase / 2) % 1.0
+        self._start_frequency = self.frequency() / 2
+        self._read()
 
     def window_offset(self, frequency_hz, phase):
         """Count offset of the window that closes now, from its ck90 frequency and gate phase."""
         return self.count_offsets(frequency_hz, phase)
+
+    def mark_lead(self):
+        """ck90 periods by which the mark now reaching the counter is decided early."""
+        return 0
 
     def _on_reference(self):
         edge = self._reference_edge(self._edge)

@@ -8,7 +8,8 @@ module overquadclock_ctrl (
     input  logic        reg_re,
     output logic [15:0] reg_rdata,
 
-    input  logic [11:0] count,
+    input  logic [11:0] count_a,
+    input  logic [11:0] count_b,
     input  logic        vwin,
 
     output logic        bias_en,
@@ -42,6 +43,7 @@ module overquadclock_ctrl (
     logic        cal_fail;
     logic        loss_event;
     logic        relock;
+    logic [11:0] window_count;
 
     overquadclock_registers registers (
         .clk, .rst_n,
@@ -51,9 +53,16 @@ module overquadclock_ctrl (
         .band, .locked, .loss_event, .cal_done, .cal_fail, .state, .last_count
     );
 
+    overquadclock_window window (
+        .clk, .rst_n,
+        .cnt_mark, .cnt_clr, .count_a, .count_b,
+        .count(window_count)
+    );
+
     overquadclock_sequencer sequencer (
         .clk, .rst_n,
-        .enable, .standby, .recal, .manual, .band_write, .band_wdata, .cal_tolerance, .count, .locked,
+        .enable, .standby, .recal, .manual, .band_write, .band_wdata, .cal_tolerance,
+        .count(window_count), .locked,
         .bias_en, .vco_en, .div_en, .cp_en, .cp_preset, .band, .cnt_mark, .cnt_clr, .aac_fast,
         .state, .tracking, .window_done, .last_count, .cal_done, .cal_fail, .relock
     );

@@ -46,6 +46,7 @@ module overquadclock_sequencer (
     localparam logic [4:0] RELEASE_FAST      = 5'd6;
     localparam logic [4:0] WINDOW_FIRST_STEP = 5'd1;
     localparam logic [4:0] WINDOW_LAST_STEP  = 5'd17;
+    localparam logic [4:0] TRACK_NEXT_STEP   = 5'd2;
     localparam logic [4:0] SLOWEST_BAND      = 5'b11111;
     localparam logic [4:0] FIRST_TRIAL       = 5'b10000;
     localparam logic [2:0] LAST_TRIAL        = 3'd5;
@@ -108,8 +109,10 @@ module overquadclock_sequencer (
         cal_fail_d    = cal_fail;
         window_done_d = 1'b0;
 
+        // in tracking the mark that closes a window opens the next, so a mark taken one ck90 edge
+        // early shortens one window and lengthens the next and their errors cancel
         if (state_q == SEARCH || state_q == TRACK) begin
-            step_d = window_end ? 5'd0 : step_q + 5'd1;
+            step_d = !window_end ? step_q + 5'd1 : state_q == TRACK ? TRACK_NEXT_STEP : 5'd0;
             if (window_end)
                 last_count_d = count;
         end

@@ -2,6 +2,7 @@ import os
 import unittest
 
 from cosim import model, results
+from cosim.harness import window_counts
 from cosim.unknowns import unknown_bits, unknown_outputs
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -32,6 +33,49 @@ class UnknownBits(unittest.TestCase):
     def test_no_outputs_fails(self):
         with self.assertRaises(ValueError):
             unknown_outputs({})
+
+
+def trace(*rows):
+    """(cycle, clear, mark, count_a, count_b) rows as a bench trace, the cycles between them quiet."""
+    entries = []
+    for (cycle, clear, mark, a, b), following in zip(rows, rows[1:] + ((rows[-1][0] + 2,),)):
+        entries.append((cycle, cycle * 16e-9, {"cnt_clr": clear, "cnt_mark": mark, "count_a": a, "count_b": b}))
+        for quiet in range(cycle + 1, following[0]):
+            entries.append((quiet, quiet * 16e-9, {"cnt_clr": 0, "cnt_mark": 0, "count_a": a, "count_b": b}))
+    return entries
+
+
+class WindowCounts(unittest.TestCase):
+    # B reads 4000 when the first mark closes its stub, so its first window wraps; the open counter
+    # has counted one cycle (about 64) at every mark, so a read of the wrong counter gives about 64
+    TRACKING = trace((0, 1, 0, 0, 0), (1, 0, 1, 64, 4000), (2, 0, 0, 128, 4000), (17, 0, 1, 1025, 4064),
+                     (33, 0, 1, 1089, 927), (34, 0, 0, 1153, 927), (49, 0, 1, 2055, 991))
+
+    def test_windows_from_the_closed_counter_across_a_wrap(self):
+        self.assertEqual(window_counts(self.TRACKING), [1025, 1023, 1030])
+
+    def test_since_drops_earlier_windows_but_keeps_their_readings(self):
+        self.assertEqual(window_counts(self.TRACKING, since=18), [1023, 1030])
+
+    def test_clear_restarts_and_first_mark_is_no_window(self):
+        search = trace((0, 1, 0, 0, 0), (1, 0, 1, 64, 2), (17, 0, 1, 1023, 66), (18, 1, 0, 1023, 130),
+                       (19, 0, 1, 64, 1), (35, 0, 1, 1026, 65))
+        self.assertEqual(window_counts(search), [1023, 1026])
+
+    def test_held_mark_is_one_mark(self):
+        held = trace((0, 1, 0, 0, 0), (1, 0, 1, 64, 0), (2, 0, 1, 128, 0), (17, 0, 1, 1024, 64))
+        self.assertEqual(window_counts(held), [1024])
+
+    def test_missing_or_garbled_reading_fails(self):
+        for change in ({"count_b": None}, {"count_a": 4096}, {"count_b": -1}, {"cnt_mark": None}):
+            broken = [(cycle, time, dict(values)) for cycle, time, values in self.TRACKING]
+            for name, value in change.items():
+                if value is None:
+                    del broken[17][2][name]
+                else:
+                    broken[17][2][name] = value
+            with self.subTest(change=change), self.assertRaises(ValueError):
+                window_counts(broken)
 
 
 class Outcomes(unittest.TestCase):

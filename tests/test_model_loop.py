@@ -286,7 +286,7 @@ class Window(unittest.TestCase):
 
 
 def count_window(loop, windows, controls):
-    """Clear, then a mark at the start and one 16 logic cycles per window later, as the logic does."""
+    """Clear, then a mark at the start and one 16 logic cycles per window later, as the search does."""
     loop.control(**{**controls, "cnt_clr": True})
     loop.advance(loop.time + CLOCK)
     loop.control(**{**controls, "cnt_mark": True})
@@ -297,7 +297,40 @@ def count_window(loop, windows, controls):
     loop.advance(loop.time + CLOCK)
     loop.control(**controls)
     loop.advance(loop.time + CLOCK)
-    return loop.count
+    return loop.count_a
+
+
+def tracking_windows(loop, windows, controls):
+    """Clear, then a mark every 16 logic cycles, as in tracking; each window's count from the counter it closed."""
+    loop.control(**{**controls, "cnt_clr": True})
+    loop.advance(loop.time + CLOCK)
+    previous = {True: 0, False: 0}
+    gate_a = False
+    counts = []
+    for window in range(windows + 1):
+        loop.control(**{**controls, "cnt_mark": True})
+        loop.advance(loop.time + CLOCK)
+        reading = loop.count_a if gate_a else loop.count_b
+        if window:
+            counts.append((reading - previous[gate_a]) % 4096)
+        previous[gate_a] = reading
+        gate_a = not gate_a
+        loop.control(**controls)
+        loop.advance(loop.time + 15 * CLOCK)
+    return counts
+
+
+class EarlyMarks(Loop):
+    """Marks decided one ck90 period early at the listed mark numbers, counted from 0 after a clear."""
+
+    def __init__(self, *arguments, early=(), **options):
+        super().__init__(*arguments, **options)
+        self.early = set(early)
+        self.marks = 0
+
+    def mark_lead(self):
+        self.marks += 1
+        return 1 if self.marks - 1 in self.early else 0
 
 
 class Counter(unittest.TestCase):
@@ -330,17 +363,41 @@ class Counter(unittest.TestCase):
         loop.control(**ON)
         loop.advance(0.37e-9)
         self.assertEqual(count_window(loop, 1, ON), 1024)
+        # B counts from the mark that closed A
+        self.assertEqual(loop.count_b, 128)
         loop.advance(loop.time + 10 * CLOCK)
-        self.assertEqual(loop.count, 1024)
+        self.assertEqual((loop.count_a, loop.count_b), (1024, 128 + 640))
         loop.control(**{**ON, "cnt_clr": True})
-        self.assertEqual(loop.count, 0)
+        self.assertEqual((loop.count_a, loop.count_b), (0, 0))
         loop.control(**{**ON, "cnt_clr": True, "cnt_mark": True})
         loop.advance(loop.time + 4 * CLOCK)
-        self.assertEqual(loop.count, 0)
+        self.assertEqual((loop.count_a, loop.count_b), (0, 0))
         loop.control(**{**ON, "div_en": False})
         loop.control(**{**ON, "div_en": False, "cnt_mark": True})
         loop.advance(loop.time + 4 * CLOCK)
-        self.assertEqual(loop.count, 0)
+        self.assertEqual((loop.count_a, loop.count_b), (0, 0))
+
+    def test_tracking_windows_alternate_counters(self):
+        # a quarter of a count fast, so eight windows hold exactly 8194 periods at any start phase
+        loop = Loop(flat(2 * 1024.25 / (16 * CLOCK)), REFERENCE, vctrl=0.6, reference_phase_s=0.37e-9)
+        loop.start_settled(13)
+        controls = {**ON, "cp_preset": True}
+        loop.control(**controls)
+        loop.advance(0.37e-9)
+        counts = tracking_windows(loop, 8, controls)
+        self.assertEqual(sorted(counts), [1024] * 6 + [1025] * 2)
+        self.assertEqual(loop.windows, 8)
+
+    def test_early_mark_moves_one_period_to_the_next_window(self):
+        for early, expected in (({2}, [1024, 1023, 1025, 1024]), ({1, 2}, [1023, 1024, 1025, 1024]),
+                                ({0}, [1025, 1024, 1024, 1024])):
+            loop = EarlyMarks(flat(8e9), REFERENCE, vctrl=0.6, reference_phase_s=0.37e-9, early=early)
+            loop.start_settled(13)
+            controls = {**ON, "cp_preset": True}
+            loop.control(**controls)
+            loop.advance(0.37e-9)
+            with self.subTest(early=sorted(early)):
+                self.assertEqual(tracking_windows(loop, 4, controls), expected)
 
 
 def offsets(name):
@@ -388,14 +445,25 @@ class GatePhase(unittest.TestCase):
         self.assertEqual(counts.count(1025), 1)
         self.assertEqual(counts.count(1024), 49)
 
-    def test_a_third_mark_restarts_without_clearing(self):
+    def test_a_third_mark_closes_b_and_reopens_a_without_clearing(self):
         loop = Loop(flat(8e9), REFERENCE, vctrl=0.6, gate_delay_s=0.1e-9)
         loop.start_settled(13)
         self.assertEqual(count_window(loop, 1, ON), 1024)
         for mark in (True, False):
             loop.control(**{**ON, "cnt_mark": mark})
             loop.advance(loop.time + CLOCK)
-        self.assertEqual(loop.count, 1024 + 2 * 64)
+        self.assertEqual((loop.count_a, loop.count_b), (1024 + 2 * 64, 2 * 64))
+
+    def test_offset_applies_to_every_tracking_window(self):
+        table = offsets("third")
+        for delay, expected in ((0.3, 1025), (0.7, 1024)):
+            loop = Loop(flat(8e9), REFERENCE, vctrl=0.6, gate_delay_s=delay * 2 / 8e9, count_offsets=table)
+            loop.start_settled(13)
+            controls = {**ON, "cp_preset": True}
+            loop.control(**controls)
+            counts = tracking_windows(loop, 4, controls)
+            with self.subTest(phase=loop.gate_phase):
+                self.assertEqual(counts, [expected] * 4)
 
 
 class Offsets(unittest.TestCase):
@@ -537,6 +605,6 @@ class RandomControls(unittest.TestCase):
                 loop.advance(loop.time + CLOCK * float(rng.choice([1.0, 1.0, 0.37, 2.5])))
                 with self.subTest(trial=trial, time=loop.time):
                     self.assertTrue(0.0 <= loop.vctrl <= p.vdd)
-                    self.assertTrue(0 <= loop.count < 4096)
+                    self.assertTrue(0 <= loop.count_a < 4096 and 0 <= loop.count_b < 4096)
                     times = [edge for edge, _ in loop.errors]
                     self.assertTrue(all(later > earlier for earlier, later in zip(times, times[1:])))
