@@ -1,10 +1,12 @@
 import dataclasses
 import os
+import random
 
 import cocotb
 
-from cosim.harness import (BAND, CAL_DONE, CAL_FAIL, CTRL, ENABLE, ID, IDENTIFIER, LOCKCFG, LOCKED, LOSS, MANUAL,
-                           RECAL, STANDBY, STATUS, Bench, count_hz, state_name, step_reference)
+from cosim.harness import (BAND, CAL_DONE, CAL_FAIL, COUNT, CTRL, ENABLE, ID, IDENTIFIER, LOCKCFG, LOCKED, LOSS,
+                           MANUAL, RECAL, STANDBY, STATUS, Bench, IdealCounter, count_hz, state_name,
+                           step_reference)
 from model.drift import blend
 from model.lock import lock_instant
 from model.loop import CountOffsets, Loop
@@ -22,6 +24,8 @@ SETTLE_AFTER_LOCK = 120
 STANDBY_CYCLES = 40
 RELEASE_CYCLES = 8
 CK90_PERIOD_S = 1 / 4e9
+DITHER_SEED = 20
+DITHER_WINDOWS = 2000
 
 
 def parameters(name="COSIM_PARAMETERS"):
@@ -37,6 +41,24 @@ class Metastable(Loop):
 
     def window_offset(self, frequency_hz, phase):
         return super().window_offset(frequency_hz, phase) + (1 if self.windows % 8 == 7 else 0)
+
+
+class Dithered(Loop):
+    """Every mark decided one ck90 edge early with probability early, as near the retiming flop's decision point."""
+
+    def __init__(self, *arguments, early, seed=DITHER_SEED, **options):
+        super().__init__(*arguments, **options)
+        self.early = early
+        self.random = random.Random(seed)
+        self.marks = 0
+        self.early_marks = 0
+
+    def mark_lead(self):
+        self.marks += 1
+        if self.random.random() < self.early:
+            self.early_marks += 1
+            return 1
+        return 0
 
 
 async def started(dut, reference_hz=NOMINAL_HZ, parameter_file="COSIM_PARAMETERS", plant=Loop, **options):
@@ -776,3 +798,99 @@ async def aac_fast_recal(dut):
     searched = [cycle for cycle in clears if cycle > closed[0]]
     assert len(searched) >= 6 and falls(bench, "aac_fast", requested) == [searched[5]], \
         f"bypass opened at {falls(bench, 'aac_fast', requested)}, search windows cleared at {searched}"
+
+
+async def dithered_marks(dut, early):
+    bench = await started(dut, plant=Dithered, early=early)
+    await lock(bench)
+    await check_locked_band(bench)
+    held = bench.cycle
+    loop = bench.plant
+    marks, early_marks = loop.marks, loop.early_marks
+    await bench.step(DITHER_WINDOWS * WINDOW)
+    errors = [count - 1024 for count in bench.window_counts(held)]
+    marks, early_marks = loop.marks - marks, loop.early_marks - early_marks
+    pairs = [errors[index] + errors[index - 1] for index in range(1, len(errors))]
+    sums = [sum(errors[index - 16:index]) for index in range(16, len(errors) + 1)]
+    dut._log.info(f"{early:.2f} of marks early: {early_marks} of {marks} marks early, {len(errors)} windows, errors "
+                  f"-1/0/+1 {errors.count(-1)}/{errors.count(0)}/{errors.count(1)}, pairs {min(pairs)} to "
+                  f"{max(pairs)}, 16-window sums {min(sums)} to {max(sums)}, locked fell at "
+                  f"{falls(bench, 'locked', held)}")
+    assert not falls(bench, "locked", held), f"locked fell at cycles {falls(bench, 'locked', held)}"
+    status = await bench.status()
+    assert status & LOCKED and not status & LOSS, f"status {status:#06x} after {len(errors)} dithered windows"
+    assert len(errors) >= DITHER_WINDOWS, f"{len(errors)} windows in {DITHER_WINDOWS * WINDOW} cycles"
+    expected = early * marks
+    assert abs(early_marks - expected) < 5 * (expected * (1 - early)) ** 0.5, \
+        f"{early_marks} of {marks} marks early, {expected:.0f} expected"
+    assert errors.count(-1) and errors.count(1), "no window read one short and one long"
+
+
+@cocotb.test()
+async def dithered_marks_0p02(dut):
+    await dithered_marks(dut, 0.02)
+
+
+@cocotb.test()
+async def dithered_marks_0p1(dut):
+    await dithered_marks(dut, 0.1)
+
+
+@cocotb.test()
+async def dithered_marks_0p5(dut):
+    await dithered_marks(dut, 0.5)
+
+
+class ScriptedCounter(IdealCounter):
+    """Counts that the bench chooses for each window, and a clear that leaves counter B at a chosen reading.
+
+    Each counter counts steadily over its own window, so the open counter reads a part of a window
+    at every mark.
+    """
+
+    def __init__(self, counts, after_clear_b):
+        super().__init__()
+        self.counts = list(counts)
+        self.after_clear_b = after_clear_b
+        self.window = -1
+
+    def control(self, *, cnt_mark, cnt_clr, **controls):
+        if cnt_mark and not self.mark and not cnt_clr:
+            self.window += 1
+        super().control(cnt_mark=cnt_mark, cnt_clr=cnt_clr, **controls)
+
+    def advance(self, until_s):
+        if self.clear:
+            self.window = -1
+            self.totals = [0.0, float(self.after_clear_b)]
+            self.time = until_s
+            self.count_a, self.count_b = 0, self.after_clear_b
+            return
+        if 0 <= self.window < len(self.counts):
+            self.per_cycle = self.counts[self.window] / WINDOW
+        super().advance(until_s)
+
+
+@cocotb.test()
+async def window_arithmetic(dut):
+    # windows 1, 3, 5, 7 and 9 close counter A, which wraps in window 7, and B reads 4090 after the
+    # clear, so it wraps in window 2
+    counts = [1025, 1023, 1030, 1018, 1024, 1040, 1031, 1001, 1024]
+    bench = Bench(dut, ScriptedCounter(counts, after_clear_b=4090))
+    await bench.reset()
+    await bench.write(CTRL, MANUAL)
+    await bench.write(BAND, 12)
+    await bench.write(CTRL, MANUAL | ENABLE)
+    taken = await bench.run_until(lambda values: values["cp_en"], 100)
+    assert taken is not None, "tracking not entered on a manual band"
+    tracking = bench.cycle
+    read = []
+    while len(bench.window_counts(tracking)) < len(counts):
+        await bench.step()
+        if bench.last("cnt_mark") and bench.window_counts(tracking):
+            await bench.step(4)
+            read.append(await bench.read(COUNT))
+    formed = bench.window_counts(tracking)
+    dut._log.info(f"window counts {formed}, COUNT read {read}")
+    assert formed == counts, f"the bench formed {formed} from the counters, {counts} counted"
+    assert read == counts, f"COUNT read {read}, {counts} counted"
