@@ -20,7 +20,7 @@ and standby. The C bring-up code is still to come.
    ▼
  div2q (CML ÷2 + 4 CML-to-CMOS) ═ I,Q CML ═► cmldrv ×2 ═► serializer clock pins
    │ ck0 ─► div16 (TSPC ÷2 ×4) ─ fb ─► pfd
-   │ ck90 ─► ripple (gated 12-bit TSPC counter) ─ count[11:0] ─► logic
+   │ ck90 ─► ripple (two gated 12-bit TSPC counters) ─ count_a, count_b ─► logic
    └ ck180, ck270 ─► matched dummy loads
 ```
 
@@ -103,10 +103,29 @@ opening comes before the release. A count more than the cal-fail tolerance from 
 cal fail and stops. Otherwise div16, the detector and the pump are released together on
 cp_en.
 
-Each count window is opened and closed by a one-cycle pulse on cnt_mark, 16 clk cycles
-apart, after cnt_clr has cleared the counter. Both edges pass the same retiming flop at the
-quadrature clock, so a window of exactly 1024 periods reads 1024 at any phase of the
-reference to the oscillator.
+The ripple counter holds two 12-bit counters, A (count_a) and B (count_b), on one window
+toggle. Each rising edge of cnt_mark passes one retiming flop at the quadrature clock and
+flips the toggle. A counts while the toggle is high and B while it is low, so every
+quadrature period between two marks goes to exactly one counter, and cnt_clr sets the
+toggle low and both counters to zero. The controller keeps a copy of the toggle and, at the
+end of each clk cycle in which cnt_mark is high, reads only the counter that the mark has
+just closed, because the other one is still rippling. A window's count is that reading less
+the same counter's reading at its previous close, modulo 4096. A clear sets both previous
+readings to zero. The first mark after a clear closes only the few periods that B counted
+since the clear, so it sets B's previous reading and ends no window. A window of exactly
+1024 periods reads 1024 at any phase of the reference to the oscillator.
+
+| phase | clear | marks | window |
+|---|---|---|---|
+| search | at the start of each window | 1 and 17 clk cycles after the clear | 16 clk cycles on A, read at the second mark |
+| tracking | once, as tracking begins | 1 clk cycle after the clear, then every 16 clk cycles | 16 clk cycles, A and B in turn, each mark closing one window and opening the next |
+
+Near the retiming flop's decision point a mark can be taken one quadrature edge early at
+random. In tracking that decision is shared by the window it closes and the one it opens,
+so in a locked loop one window reads a count short and the next a count long, and the
+errors of any run of consecutive windows sum to within ±1 count. Windows with marks of their own would err independently,
+which the pair rule and the 16-window sum below see as a random walk (design review,
+"Review of the repairs", C2).
 
 Lock is declared after the set number of good windows. A window is good when its error
 and the sum of its error and the previous one are both within the lock tolerance, and
@@ -130,7 +149,7 @@ judged as a pair with it. Otherwise the full rule applies.
 | clk, rst_n | 1 | in | reference / 4, asynchronous reset |
 | reg_addr, reg_wdata, reg_we, reg_re | 4, 16, 1, 1 | in | register bus |
 | reg_rdata | 16 | out | register bus, registered on reg_re |
-| count | 12 | in | ripple counter, read at the end of each window |
+| count_a, count_b | 12 each | in | ripple counters A and B, each read only at the end of a clk cycle whose mark has just closed it |
 | vwin | 1 | in | vctrl window comparator, high while vctrl lies between vdd/4 and 3·vdd/4; synchronised inside |
 | bias_en, vco_en, div_en, cp_en, cp_preset | 1 each | out | block enables; the pump's bias follows vco_en at the top level |
 | band | 5 | out | oscillator band |
@@ -143,7 +162,7 @@ judged as a pair with it. Otherwise the full rule applies.
 | 0 | CTRL | bit 0 enable, 1 standby, 2 recal (self-clearing), 3 manual band |
 | 1 | BAND | bits 4:0 band code, written only with manual band set |
 | 2 | STATUS | bit 0 locked, 1 loss of lock (sticky, write 1 to clear), 2 cal done, 3 cal fail, 6:4 state |
-| 3 | COUNT | last window count |
+| 3 | COUNT | count of the last window, the closed counter's reading less its previous reading modulo 4096 |
 | 4 | LOCKCFG | bits 2:0 lock tolerance (1), 5:3 windows to lock (3), 8:6 windows to loss (2), 12:9 cal-fail tolerance (3), 15:13 windows to relock (2); reset 0x4699 |
 | 5 | ID | 0x4F51 |
 
@@ -159,15 +178,20 @@ when off; the filter advances in closed form between events; the oscillator's ph
 integrates the measured tuning of the band, plus a slow part that follows vctrl with a time
 constant of about 10 ns (the varactors' bias settling), zero unless a bench measures it. Bias start-up and the oscillator's start are a
 delay and a first-order response fitted to their decks, and the opening of the amplitude
-loop's bypass is a frequency step with its decay, fitted to the bypass-opening decks. The
-counter counts ck90 periods between the two marks of a window and adds the count offset
-that the ripple check measured at that gate phase (model/count_offsets.json, written by
-make ripple-check). vwin is high while vctrl lies between vdd/4 and 3·vdd/4. The model
-bench (benches/model.py) measures these at the corner, computes bandwidth and peaking from
-the pulsed pump gain and the local oscillator gain at each lock voltage, and runs the RTL
-in Icarus through cocotb with the model as its analog half for cold start and relock over
-the reference range. The relock time is the later of the instant after which the phase
-error stays within 20 ps and the rise of locked. Its bandwidth and peaking rows still take
+loop's bypass is a frequency step with its decay, fitted to the bypass-opening decks. Like
+the ripple counter, the model holds two counters on one toggle. Every ck90 period of
+the oscillator's accumulated phase goes to the counter that is open, and each mark flips the
+toggle, so a window holds the ck90 periods between its two marks and consecutive windows in
+tracking telescope. The window that a mark closes gets the count offset that the ripple
+check measured at its gate phase (model/count_offsets.json, written by make ripple-check).
+A mark that a plant decides one ck90 period early (the logic bench's dithered cases) moves
+that period from the closing counter to the opening one. vwin is high while vctrl lies
+between vdd/4 and 3·vdd/4. The model bench (benches/model.py) measures these at the
+corner, computes bandwidth and peaking from the pulsed pump gain and the local oscillator
+gain at each lock voltage, and runs the RTL in Icarus through cocotb with the model as
+its analog half for cold start and relock over the reference range. The relock time is
+the later of the instant after which the phase error stays within 20 ps and the rise of
+locked. Its bandwidth and peaking rows still take
 C2 from the filter alone, while the pump, the window comparator and the varactors add
 about 0.5 pF at vctrl.
 
