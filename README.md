@@ -227,9 +227,15 @@ and then calls `make test`.
 
 Each bench runs its independent decks (the vco bench's bands, the pump's vctrl points, the
 model bench's tuning and start-up decks, the loop bench's two runs) in worker processes,
-each deck in a run folder of its own with one ngspice thread. A bench takes a third of the
-machine's cores, rounded up, since signoff runs its three corners side by side, and
-`make signoff` has signoff start every bench and corner at once.
+each deck in a run folder of its own with one ngspice thread. A bench's pool holds a third
+of the machine's cores, rounded up, since signoff runs its three corners side by side, and
+`make signoff` has signoff start every bench and corner at once. Every ngspice run of every
+bench then takes one of the machine's core slots (benches/cores.py, a lock file a core under
+build/cores) and waits while all are held, so the decks never outnumber the cores. A
+bench's own process asks for a slot more often than its pool's workers, since its decks are
+the ones that the next step waits for. A deck on KLU that finds no operating point is run
+once more on the default solver with a 10 GΩ shunt on every node, and the bench's log says
+so.
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges
 every row against the specification's limits. Only a run whose last line is SIGNOFF PASS is
