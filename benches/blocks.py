@@ -319,14 +319,14 @@ def filter_values(corner):
     return impedance_fit(corner, "filter", corner.vdd / 2, "xlf vdd 0 vctrl lf")
 
 
-def loaded_filter_values(corner, vctrl):
+def loaded_filter_values(corner, vctrl, name="loaded_filter"):
     """R1, C1 and C2 at vctrl with what the IP hangs on it besides the oscillator: the pump with its
     bias on and the detector in reset, the window comparator and the wire.
 
     The pump's cascodes and followers alone add some 0.4 to 0.5 pF, which shares each pump pulse
     with C2 and slows the loop's first cycles.
     """
-    return impedance_fit(corner, "loaded_filter", vctrl, f"""ven en 0 {corner.vdd}
+    return impedance_fit(corner, name, vctrl, f"""ven en 0 {corner.vdd}
 vreset resetb 0 {corner.vdd}
 vlow low 0 0
 xlf vdd 0 vctrl lf

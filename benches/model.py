@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from benches import blocks, pool, pump as pump_bench, spice, steps
+from benches import blocks, pool, pump as pump_bench, slow_tuning, spice, steps
 from cosim import model as cosim_model
 from model import linear
 from model.parameters import Parameters, Pump
@@ -87,11 +87,9 @@ def tuning_tables(corner, held, workers):
     return tables, used, sorted(full), check, sum(spent)
 
 
-def loop_dynamics(tables, pump, filter_values, used):
-    """Bandwidth and peaking of the linear loop for each reference, in the band the search
-    chooses and at that band's lock voltage."""
-    r1, c1, c2 = filter_values
-    rows = []
+def lock_points(tables, used):
+    """The band that the search chooses for each reference, and its lock voltage and local gain there."""
+    points = []
     for reference in REFERENCES_HZ:
         band = used[reference]
         shape = blocks.curve(*tables[band]) if band in tables else (
@@ -100,11 +98,80 @@ def loop_dynamics(tables, pump, filter_values, used):
         if vctrl is None:
             raise spice.SimulationError(f"band {band} does not reach {steps.DIVIDE * reference / 1e9:.4f} GHz "
                                         f"over vctrl {blocks.COARSE_VCTRL[0]} to {blocks.COARSE_VCTRL[-1]} V")
-        gain = blocks.local_gain(shape, vctrl)
-        pump_gain = float(np.interp(vctrl, pump.vctrl_v, pump.gain_c_per_s))
-        bandwidth, peaking = linear.closed_loop(pump_gain, gain, r1, c1, c2, steps.DIVIDE)
-        rows.append({"reference": reference, "band": band, "vctrl": vctrl, "kvco": gain, "pump_gain": pump_gain,
-                     "bandwidth": bandwidth, "peaking": peaking})
+        points.append({"reference": reference, "band": band, "vctrl": vctrl, "kvco": blocks.local_gain(shape, vctrl)})
+    return points
+
+
+def varactor_points(points):
+    """The lock points whose varactors' load is measured: the lowest and highest lock voltage and the
+    one nearest midway, each in its own band.
+
+    The load follows vctrl and hardly the band (at tt and 0.6 V, 138.0 fF in band 16 against 140.9
+    and 140.8 fF in bands 0 and 31), so the other lock points take it interpolated in vctrl.
+    """
+    ordered = sorted(points, key=lambda point: point["vctrl"])
+    middle = 0.5 * (ordered[0]["vctrl"] + ordered[-1]["vctrl"])
+    between = min(ordered, key=lambda point: abs(point["vctrl"] - middle))
+    chosen = {round(point["vctrl"], 3): point for point in (ordered[0], between, ordered[-1])}
+    return [chosen[key] for key in sorted(chosen)]
+
+
+def loaded_filters(corner, voltages):
+    return [blocks.loaded_filter_values(corner, vctrl, f"loaded_filter_{index:02d}")
+            for index, vctrl in enumerate(voltages)]
+
+
+def submit_loads(workers, corner, points, held):
+    """Decks of what vctrl holds at the lock points: the filter with the pump, the window comparator
+    and the wire at every lock voltage, and the varactors at the varactor points."""
+    filters = workers.submit(pool.timed, loaded_filters, pool.folder(corner, "loaded_filter"),
+                             [point["vctrl"] for point in points])
+    varactors = {point["vctrl"]: workers.submit(pool.timed, slow_tuning.varactor_load,
+                                                pool.folder(corner, f"varactors_{index}"), point["band"],
+                                                point["vctrl"], held)
+                 for index, point in enumerate(varactor_points(points))}
+    return filters, varactors
+
+
+def collect_loads(filters, varactors):
+    found, seconds = filters.result()
+    loads = {}
+    for vctrl, future in varactors.items():
+        loads[vctrl], spent = future.result()
+        seconds += spent
+    return found, loads, seconds
+
+
+def with_loads(points, filters, varactors):
+    """Each lock point with R1, C1 and C2 of the loaded impedance fit at its lock voltage, C2 with
+    the varactors' load added, interpolated in vctrl between the points where it was measured."""
+    if len(filters) != len(points) or not varactors:
+        raise spice.SimulationError("the loads on vctrl were not measured at every lock point")
+    voltages = sorted(varactors)
+    for point, (r1, c1, c2, error) in zip(points, filters):
+        share = float(np.interp(point["vctrl"], voltages, [varactors[vctrl] for vctrl in voltages]))
+        point.update(r1=r1, c1=c1, c2=c2 + share, varactors=share, fit_error=error)
+    return points
+
+
+def log_loads(points, varactors):
+    log("varactors' load on vctrl over 10 ns of a 50 mV step: " + ", ".join(
+        f"{vctrl:.4f} V {load * 1e15:.1f} fF" for vctrl, load in sorted(varactors.items())))
+    worst = max(point["fit_error"] for point in points)
+    low, high = (min(point["c2"] for point in points), max(point["c2"] for point in points))
+    log(f"C2 with the pump, the window comparator, the wire and the varactors {low * 1e12:.4f} to "
+        f"{high * 1e12:.4f} pF over the lock voltages (worst impedance error {worst * 100:.2f} %)")
+
+
+def loop_dynamics(points, pump):
+    """Bandwidth and peaking of the linear loop for each reference, in the band the search chooses,
+    at that band's lock voltage and with C2 loaded there."""
+    rows = []
+    for point in points:
+        pump_gain = float(np.interp(point["vctrl"], pump.vctrl_v, pump.gain_c_per_s))
+        bandwidth, peaking = linear.closed_loop(pump_gain, point["kvco"], point["r1"], point["c1"], point["c2"],
+                                                steps.DIVIDE)
+        rows.append(dict(point, pump_gain=pump_gain, bandwidth=bandwidth, peaking=peaking))
     return rows
 
 
@@ -250,7 +317,8 @@ def log_dynamics(rows, parameters=None):
         model = f" (model {parameters.local_gain(row['band'], row['vctrl']) / 1e6:.1f})" if parameters else ""
         log(f"{row['reference'] / 1e6:.2f} MHz: band {row['band']}, lock at {row['vctrl']:.4f} V, "
             f"Kvco {row['kvco'] / 1e6:.1f} MHz/V{model}, "
-            f"pump {row['pump_gain'] * 1e3:.4f} fC/ps, bandwidth {row['bandwidth'] / 1e6:.3f} MHz, "
+            f"pump {row['pump_gain'] * 1e3:.4f} fC/ps, C2 {row['c2'] * 1e12:.4f} pF "
+            f"({row['varactors'] * 1e15:.1f} fF of varactors), bandwidth {row['bandwidth'] / 1e6:.3f} MHz, "
             f"peaking {row['peaking']:.3f} dB")
 
 
@@ -272,16 +340,20 @@ def dynamics(corner):
     # signoff runs a fault's command on its own, after the rows, so this part takes half the cores
     with pool.Workers(pool.size(4, sharing=2)) as workers:
         pump_run = workers.submit(pool.timed, pump_bench.measure, pool.folder(corner, "pump"))
-        filter_values, _, _ = filter_and_preset(corner)
+        filter_and_preset(corner)
         held, spent["held nodes"] = pool.timed(short_held, pool.folder(corner, "held"))
         log("held nodes after a short core run with the tail-gate resistor shorted: "
             + ", ".join(f"{node} {value:.4f} V" for node, value in held.items()))
         tables, used, _, check, spent["tuning"] = tuning_tables(corner, held, workers)
         log_tuning(tables, check)
+        points = lock_points(tables, used)
+        loads = submit_loads(workers, corner, points, held)
         fields, spent["pump"] = pump_run.result()
+        filters, varactors, spent["loads on vctrl"] = collect_loads(*loads)
     pump = Pump(**fields)
     log_pump(pump)
-    rows = loop_dynamics(tables, pump, filter_values, used)
+    log_loads(with_loads(points, filters, varactors), varactors)
+    rows = loop_dynamics(points, pump)
     log_dynamics(rows)
     log_cpu(spent)
     print_dynamics(rows)
@@ -308,9 +380,12 @@ def main():
         cold_start_checks(cold, bias)
         restart_run = workers.submit(pool.timed, restart_from_standby, pool.folder(corner, "restart"), held)
         tables, used, full, check, spent["tuning"] = tuning_tables(corner, held, workers)
+        points = lock_points(tables, used)
         before, after, opening_runs = bypass_opening(corner, workers, tables, held)
+        loads = submit_loads(workers, corner, points, held)
         (standby, restart), spent["standby and restart"] = restart_run.result()
         fields, spent["pump"] = pump_run.result()
+        filters, varactors, spent["loads on vctrl"] = collect_loads(*loads)
         (opened, spent["bypass opening"]), (closed, held_seconds) = (opening_runs[True].result(),
                                                                      opening_runs[False].result())
         spent["bypass opening"] += held_seconds
@@ -321,8 +396,16 @@ def main():
     log_tuning(tables, check)
     pump = Pump(**fields)
     log_pump(pump)
+    # standby drift on the filter alone, since the pump's bias is off in standby
     pump_checks(pump, c1 + c2)
+    log_loads(with_loads(points, filters, varactors), varactors)
 
+    # The model takes one filter for every reference, so it takes the lock point with the most C2 on
+    # vctrl, where the loop has the least phase margin and its first cycles are slowest.
+    loaded = max(points, key=lambda point: point["c2"])
+    r1, c1, c2 = loaded["r1"], loaded["c1"], loaded["c2"]
+    log(f"the model's filter is that at {loaded['reference'] / 1e6:.2f} MHz (band {loaded['band']} at "
+        f"{loaded['vctrl']:.4f} V): R1 {r1 / 1e3:.3f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF")
     parameters = Parameters(vdd=vdd, divide=steps.DIVIDE, r1_ohm=r1, c1_f=c1, c2_f=c2, preset_v=preset_v,
                             preset_ohm=preset_ohm, pump=pump, tuning=tables,
                             bias_delay_s=bias["bias_delay_s"],
@@ -334,12 +417,13 @@ def main():
     parameters.to_json(path)
 
     # linear loop over the reference range
-    rows = loop_dynamics(tables, pump, (r1, c1, c2), used)
+    rows = loop_dynamics(points, pump)
     log_dynamics(rows, parameters)
     # the bypass opening's step taken by a locked loop
     switch_step = opening["step_hz"]
-    switch_error = max(np.max(np.abs(linear.error_frequency_step(row["pump_gain"], row["kvco"], r1, c1, c2,
-                                                                  steps.DIVIDE, SWITCH_RESPONSE_S)))
+    switch_error = max(np.max(np.abs(linear.error_frequency_step(row["pump_gain"], row["kvco"], row["r1"],
+                                                                  row["c1"], row["c2"], steps.DIVIDE,
+                                                                  SWITCH_RESPONSE_S)))
                        * abs(switch_step) / (steps.DIVIDE * row["reference"]) for row in rows)
     log(f"a {switch_step / 1e6:+.2f} MHz step of the oscillator in lock peaks at {switch_error * 1e12:.2f} ps "
         f"of phase error, against the lock's {LOCK_TOLERANCE_S * 1e12:.0f} ps")

@@ -12,6 +12,11 @@ from measure import edges, waveform
 
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "slow_tuning.sp")
 STEP_AT = 20e-9
+VARACTOR_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "varactor_load.sp")
+# The varactors' own deck starts at the operating point with the amplitude loop preset, as the model
+# bench's tuning decks do, so its oscillator runs within about 1 ns. At tt a step at 3 ns read
+# 171 fF and one at 20 ns 169 fF (band 12 at 0.4263 V).
+VARACTOR_STEP_AT = 3e-9
 SPAN = 0.05
 # the steady core's track starts this long after the kick
 TRACK_FROM = 3e-9
@@ -22,6 +27,10 @@ TRACK_CYCLES = 16
 # about the time over which the filter shares a pump pulse between C2 and C1.
 LOAD_WINDOW = 10e-9
 LOAD_BEFORE = 1e-9
+# Once the step parts their frequencies, the two cores drift apart in phase, and the charge between
+# them ripples at the tank's frequency, by about 4 fF more of the result each ns (40 fF at 10 ns at
+# tt). The model bench takes its mean over the window's last ns, about eight tank periods.
+LOAD_AVERAGE = 1e-9
 # the instant gain is read this long after the step, once vctrl and the tank have followed it
 INSTANT_FROM = 2e-9
 INSTANT_TO = 5e-9
@@ -104,50 +113,94 @@ def slow_fit(time, shift, step_at, span):
             "residual_hz_per_v": residual}
 
 
-def load_capacitance(time, steady, stepped, step_at, span, window=LOAD_WINDOW):
+def load_capacitance(time, steady, stepped, step_at, span, window=LOAD_WINDOW, average=0.0):
     """Capacitance that the oscillator puts on vctrl: the charge that the stepped source delivers
-    beyond the steady one from just before the step to window after it, over the step.
+    beyond the steady one from just before the step to window after it, over the step. With
+    average, the charge is its mean over the last average of the window.
 
     Currents are ngspice's source currents, which flow into the source's positive node, so the
     charge into the circuit is their negative integral.
     """
     time, steady = edges.check_waveform(time, steady)
     _, stepped = edges.check_waveform(time, stepped)
-    if not (math.isfinite(span) and span != 0 and window > 0):
-        raise ValueError("the vctrl step must be finite and not zero, and the window positive")
+    if not (math.isfinite(span) and span != 0 and window > 0 and 0 <= average < window):
+        raise ValueError("the vctrl step must be finite and not zero, the window positive and the "
+                         "average shorter than the window")
     start, stop = step_at - LOAD_BEFORE, step_at + window
     if time[0] > start or time[-1] < stop:
         raise ValueError(f"the currents do not cover {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
     grid = np.linspace(start, stop, 4001)
     delivered = -(np.interp(grid, time, stepped) - np.interp(grid, time, steady))
-    capacitance = float(np.trapezoid(delivered, grid)) / span
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (delivered[1:] + delivered[:-1]) * np.diff(grid))])
+    capacitance = float(np.mean(charge[grid >= stop - average]) if average else charge[-1]) / span
     if not capacitance > 0:
         raise ValueError(f"the oscillator's load on vctrl reads {capacitance * 1e15:.1f} fF, not positive")
     return capacitance
 
 
-def deck(corner, state, span=SPAN):
-    """The plain deck with the corner's includes, the lock state's band, vctrl and amplitude-loop
-    presets, and the step."""
-    with open(DECK) as handle:
+def _filled(path, corner, values, presets):
+    """A plain deck with the corner's includes left to spice.run, its parameters set to values and
+    both cores' presets of the nodes in presets."""
+    with open(path) as handle:
         text = handle.read()
     title, body = text.split("\n", 1)
     if body.count(".include corner.spice\n") != 1:
-        raise spice.SimulationError(f"{DECK}: no single include of corner.spice to replace")
+        raise spice.SimulationError(f"{path}: no single include of corner.spice to replace")
     body = body.replace(".include corner.spice\n", "")
-    values = {"vdd": f"{corner.vdd:.4f}", "vlock": f"{state['vlock']:.6f}", "span": f"{span:.4f}",
-              "step_at": f"{STEP_AT:.4e}", **{f"b{bit}": str(state["code"] >> bit & 1) for bit in range(5)}}
     for name, value in values.items():
         body, count = re.subn(rf"(?<=[ .]){name}=\S+", f"{name}={value}", body, count=1)
         if count != 1:
-            raise spice.SimulationError(f"{DECK}: no parameter {name}")
-    for node, value in state["filt"].items():
+            raise spice.SimulationError(f"{path}: no parameter {name}")
+    for node, value in presets.items():
         for prefix in ("xsteady.", "xstepped."):
             name = prefix + node if node != "vtail" else {"xsteady.": "vtails", "xstepped.": "vtail"}[prefix]
             body, count = re.subn(rf"v\({re.escape(name)}\)=\S+", f"v({name})={value:.5f}", body)
             if count != 1:
-                raise spice.SimulationError(f"{DECK}: no preset of {name}")
+                raise spice.SimulationError(f"{path}: no preset of {name}")
     return title, body.replace("\n.end\n", "\n")
+
+
+def _band_bits(code):
+    return {f"b{bit}": str(code >> bit & 1) for bit in range(5)}
+
+
+def deck(corner, state, span=SPAN):
+    """The plain deck with the corner's includes, the lock state's band, vctrl and amplitude-loop
+    presets, and the step."""
+    values = {"vdd": f"{corner.vdd:.4f}", "vlock": f"{state['vlock']:.6f}", "span": f"{span:.4f}",
+              "step_at": f"{STEP_AT:.4e}", **_band_bits(state["code"])}
+    return _filled(DECK, corner, values, state["filt"])
+
+
+def varactor_deck(corner, band, vctrl, held, span=SPAN):
+    """The varactors' own deck at a band and vctrl, the amplitude loop preset to held."""
+    values = {"vdd": f"{corner.vdd:.4f}", "vlock": f"{vctrl:.6f}", "span": f"{span:.4f}",
+              "step_at": f"{VARACTOR_STEP_AT:.4e}", **_band_bits(band)}
+    return _filled(VARACTOR_DECK, corner, values, held)
+
+
+def running(time, tank, start, stop, gap=0.25e-9):
+    """Whether the tank oscillates throughout start to stop: rising edges no more than gap apart,
+    from gap or less after start to gap or less before stop."""
+    rising = edges.crossings(*edges.check_waveform(time, tank), 0.0, "rise")
+    rising = rising[(rising >= start) & (rising <= stop)]
+    return bool(len(rising) >= 2 and rising[0] - start <= gap and stop - rising[-1] <= gap
+                and np.max(np.diff(rising)) <= gap)
+
+
+def varactor_load(corner, band, vctrl, held, span=SPAN):
+    """The varactors' load on vctrl at a band and vctrl, from a short deck of their own that starts
+    at the operating point with the amplitude loop preset to held."""
+    name = f"varactors_b{band:02d}_{int(round(vctrl * 1000)):03d}"
+    _, body = varactor_deck(corner, band, vctrl, held, span)
+    spice.run(corner, name, body)
+    path = os.path.join(corner.folder, "varactor_load.txt")
+    table = waveform.read_table(path, ["tank", "steady", "stepped"])
+    os.replace(path, os.path.join(corner.folder, name + ".table.txt"))
+    if not running(table["time"], table["tank"], VARACTOR_STEP_AT - LOAD_BEFORE, VARACTOR_STEP_AT + LOAD_WINDOW):
+        raise spice.SimulationError(f"{name}: the oscillator does not run through the step's window")
+    return load_capacitance(table["time"], table["steady"], table["stepped"], VARACTOR_STEP_AT, span,
+                            average=LOAD_AVERAGE)
 
 
 def measure(corner, state, span=SPAN):

@@ -371,8 +371,9 @@ def read_loop(path, vdd):
     values = (parameters.r1_ohm, parameters.c1_f, parameters.c2_f)
     # the same search, lock voltage and gains as the model bench's own loop figures
     used = model_bench.used_bands(parameters.tuning, vdd)
-    row = next(row for row in model_bench.loop_dynamics(parameters.tuning, parameters.pump, values, used)
-               if row["reference"] == REFERENCE_HZ)
+    points = [dict(point, r1=values[0], c1=values[1], c2=values[2])
+              for point in model_bench.lock_points(parameters.tuning, used)]
+    row = next(row for row in model_bench.loop_dynamics(points, parameters.pump) if row["reference"] == REFERENCE_HZ)
     return {"band": row["band"], "vctrl": row["vctrl"], "kvco": row["kvco"], "pump": row["pump_gain"],
             "r1": values[0], "c1": values[1], "c2": values[2], "divide": parameters.divide,
             "bandwidth": row["bandwidth"], "peaking": row["peaking"], "path": path}

@@ -109,6 +109,30 @@ class LoadCapacitance(unittest.TestCase):
         self.assertAlmostEqual(slow_tuning.load_capacitance(time, steady, stepped, self.STEP_AT, -0.05) / 300e-15,
                                1.0, delta=0.01)
 
+    def test_mean_over_the_end_takes_out_the_ripple(self):
+        # the cores' ripple drifts apart in phase after the step, so the point value at the window's
+        # end is off by the growing ripple
+        time, steady, stepped = self.currents(15e-15)
+        frequency = 8e9
+        after = np.clip(time - self.STEP_AT, 0.0, None)
+        ripple = 2e-3 * np.sin(2 * np.pi * frequency * time)
+        steady = steady + ripple
+        stepped = stepped + 2e-3 * np.sin(2 * np.pi * frequency * time + 2 * np.pi * 8e6 * after)
+        point = slow_tuning.load_capacitance(time, steady, stepped, self.STEP_AT, 0.05)
+        mean = slow_tuning.load_capacitance(time, steady, stepped, self.STEP_AT, 0.05, average=1e-9)
+        self.assertAlmostEqual(mean / 300e-15, 1.0, delta=0.02)
+        self.assertGreater(abs(point / 300e-15 - 1.0), 0.1)
+        _, _, doubled = self.currents(30e-15)
+        doubled = doubled + stepped - self.currents(15e-15)[2]
+        mean = slow_tuning.load_capacitance(time, steady, doubled, self.STEP_AT, 0.05, average=1e-9)
+        self.assertAlmostEqual(mean / 600e-15, 1.0, delta=0.02)
+
+    def test_average_as_long_as_the_window_fails(self):
+        time, steady, stepped = self.currents(15e-15)
+        for average in (10e-9, 12e-9, -1e-9):
+            with self.assertRaises(ValueError):
+                slow_tuning.load_capacitance(time, steady, stepped, self.STEP_AT, 0.05, average=average)
+
     def test_swapped_currents_fail(self):
         time, steady, stepped = self.currents(15e-15)
         with self.assertRaises(ValueError):
@@ -121,6 +145,25 @@ class LoadCapacitance(unittest.TestCase):
         stepped[100] = np.nan
         with self.assertRaises(ValueError):
             slow_tuning.load_capacitance(time, steady, stepped, self.STEP_AT, 0.05)
+
+
+class Running(unittest.TestCase):
+    def test_running_and_stopped_tanks(self):
+        time = np.arange(0.0, 14e-9, 2e-12)
+        tank = np.sin(2 * np.pi * 8e9 * time)
+        self.assertTrue(slow_tuning.running(time, tank, 2e-9, 13e-9))
+        stopped = np.where(time < 8e-9, tank, 0.0)
+        self.assertFalse(slow_tuning.running(time, stopped, 2e-9, 13e-9))
+        late = np.where(time > 3e-9, tank, 0.0)
+        self.assertFalse(slow_tuning.running(time, late, 2e-9, 13e-9))
+        self.assertFalse(slow_tuning.running(time, np.zeros_like(time), 2e-9, 13e-9))
+
+    def test_garbled_tank_fails(self):
+        time = np.arange(0.0, 14e-9, 2e-12)
+        tank = np.sin(2 * np.pi * 8e9 * time)
+        tank[10] = np.nan
+        with self.assertRaises(ValueError):
+            slow_tuning.running(time, tank, 2e-9, 13e-9)
 
 
 class Decks(unittest.TestCase):
@@ -148,6 +191,20 @@ class Decks(unittest.TestCase):
         state = dict(self.STATE, filt=dict(self.STATE["filt"], **{"xvco.nothing": 0.1}))
         with self.assertRaises(Exception):
             slow_tuning.deck(self.Corner, state)
+
+    def test_varactor_deck_fills_band_voltage_and_held_nodes(self):
+        held = {"xaac.filt": 0.4641, "vtail": 0.4935, "xaac.ref": 0.4564}
+        _, body = slow_tuning.varactor_deck(self.Corner, 18, 0.5378, held)
+        self.assertNotIn(".include", body)
+        self.assertIn(".param vdd=1.1400 vlock=0.537800 span=0.0500 step_at=3.0000e-09", body)
+        self.assertIn(".param b4=1 b3=0 b2=0 b1=1 b0=0", body)
+        self.assertIn("v(xsteady.xaac.filt)=0.46410", body)
+        self.assertIn("v(xstepped.xaac.ref)=0.45640", body)
+        self.assertIn("v(vtails)=0.49350", body)
+        self.assertIn("v(vtail)=0.49350", body)
+        self.assertIn("tran 2.5p 13.5n", body)
+        with self.assertRaises(Exception):
+            slow_tuning.varactor_deck(self.Corner, 18, 0.5378, dict(held, **{"xvco.vlow": 0.6}))
 
     def test_stand_in_takes_the_term(self):
         body = "x\nxfeedback vdd 0 vctrl r fb phase_feedback fzero=8e9\n+ kvco=1e8 release=1n\nxwvctrl vctrl 0 c\n"
