@@ -616,8 +616,9 @@ def switch_step(time, frequency, opened, before=SWITCH_BEFORE):
 # window's clear, and the window's marks follow 1 and 17 clk later, at the fastest reference.
 OPENING_AT = 40e-9
 OPENING_CLOCK_S = 4 / 256.25e6
-WINDOW_STEPS = 18
 WINDOW_MARKS = (1, 17)
+# the opening run ends a few tank periods after the window's last mark, where its count stops
+MARK_MARGIN = 0.5e-9
 # the step's decay is fitted from this long after the switch opens, once the amplitude has followed vtail
 OPENING_FIT_FROM = 10e-9
 # The run with the bypass held closed settles within tens of ns of the band switch, so it ends this
@@ -643,7 +644,7 @@ def opening_run(corner, before, after, held, opens, name):
     Returns the tank's rising edges and its frequency track.
     """
     vdd = corner.vdd
-    stop = OPENING_AT + (WINDOW_STEPS * OPENING_CLOCK_S if opens else HELD_SPAN)
+    stop = OPENING_AT + (WINDOW_MARKS[-1] * OPENING_CLOCK_S + MARK_MARGIN if opens else HELD_SPAN)
     fast = f"pwl(0 {vdd} {OPENING_AT:.6e} {vdd} {OPENING_AT + 20e-12:.6e} 0)" if opens else True
     body = steps.core_deck(corner, before, vdd / 2, "1n", START_STEP, held, divider=steps.DIVIDER_INPUTS, fast=fast)
     body = _replace_once(_control_free(body), steps.band_sources(before, vdd), _band_switch(vdd, before, after,

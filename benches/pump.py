@@ -423,11 +423,14 @@ def zero_charge_phase(corner, name, vctrl, feedback_netlist):
 
 
 def characterise(corner, recover_at=0.6):
+    """Every pulsed point, the long DN pulse's recovery at recover_at (None for none), the static
+    currents and the standby leakage."""
     aligned = align(corner, "align", FEEDBACK)
     tasks = []
     for vctrl in VCTRL:
         name = f"pulsed_{int(round(vctrl * 1000)):03d}"
-        tasks.append((pulsed, (pool.folder(corner, name), name, vctrl, FEEDBACK, aligned, abs(vctrl - recover_at) < 1e-6)))
+        recover = recover_at is not None and abs(vctrl - recover_at) < 1e-6
+        tasks.append((pulsed, (pool.folder(corner, name), name, vctrl, FEEDBACK, aligned, recover)))
     tasks += [(currents, (pool.folder(corner, "currents"),)), (standby, (pool.folder(corner, "standby"),))]
     *points, static, held = pool.run(tasks)
     return {"points": points, "currents": static, "standby": held}
@@ -453,8 +456,9 @@ def drift(leak, capacitance):
 
 
 def measure(corner):
-    """The loop model's Pump fields at this corner, from the transistor detector and pump."""
-    return pump_fields(characterise(corner))
+    """The loop model's Pump fields at this corner, from the transistor detector and pump. The model
+    takes nothing from the long DN pulse, so its cycles are not run."""
+    return pump_fields(characterise(corner, recover_at=None))
 
 
 def main():
