@@ -167,9 +167,25 @@ bench (benches/model.py) measures these at the corner, computes bandwidth and pe
 the pulsed pump gain and the local oscillator gain at each lock voltage, and runs the RTL
 in Icarus through cocotb with the model as its analog half for cold start and relock over
 the reference range. The relock time is the later of the instant after which the phase
-error stays within 20 ps and the rise of locked. Its bandwidth and peaking rows still take
-C2 from the filter alone, while the pump, the window comparator and the varactors add
-about 0.5 pF at vctrl.
+error stays within 20 ps and the rise of locked.
+
+The bandwidth and peaking of each reference use C2 with every block on vctrl at that
+reference's lock voltage. An impedance fit of the filter with the pump (bias on, detector
+in reset), the window comparator and the wire attached gives R1, C1 and C2, and the
+varactors' load is added to C2. That load is the charge that a 50 mV vctrl step delivers
+to the oscillator over 10 ns, against an unstepped core from the same start
+(benches/varactor_load.sp), averaged over the last ns because the two cores drift apart
+in phase after the step. It follows vctrl and hardly the band, so it is measured at the
+lowest and highest lock voltage and the one nearest midway, each in its own band, and
+interpolated in vctrl for the other references. At tt the loads raise C2 from the filter's
+0.904 pF to 1.472 to 1.504 pF over lock voltages of 0.474 to 0.668 V, of which the
+varactors take 128 to 163 fF, and at slow and fast C2 is 1.557 to 1.600 pF and 1.399 to
+1.418 pF (model bench at each corner, commit 90fd08f, parameters from schematic decks).
+The RTL runs take one filter for every reference, that of the lock point with the most
+C2, because there the loop has the least phase margin and its first cycles are slowest,
+so the cold start and relock figures are not flattered. With it the relock at 253 MHz
+at slow waits for the full lock rule (pending list). The standby drift is checked on the
+filter alone, since the pump's bias is off in standby.
 
 ## Temperature drift and recalibration
 
@@ -233,7 +249,8 @@ against the model (about 55 CPU minutes a run, four runs), `make drift` the band
 both temperature ends and the model's drift (doc drift), and `make rtl` lints and
 synthesises the controller. The pump has six units a side (184 µA at tt) with Icp·R1 of
 3.7 V, and the filter is R1 20.2 kΩ, C1 20.4 pF and C2 0.9 pF, to which the pump, the
-window comparator and the wire add about 0.44 pF at vctrl.
+window comparator and the wire add about 0.44 pF at vctrl and the varactors about 0.13 to
+0.16 pF.
 
 ## Layout of the repository
 
