@@ -206,8 +206,7 @@ varactors take 128 to 163 fF, and at slow and fast C2 is 1.557 to 1.600 pF and 1
 1.418 pF (model bench at each corner, commit 90fd08f, parameters from schematic decks).
 The RTL runs take one filter for every reference, that of the lock point with the most
 C2, because there the loop has the least phase margin and its first cycles are slowest,
-so the cold start and relock figures are not flattered. With it the relock at 253 MHz
-at slow waits for the full lock rule (pending list). The standby drift is checked on the
+so the cold start and relock figures are not flattered. The standby drift is checked on the
 filter alone, since the pump's bias is off in standby.
 
 ## Temperature drift and recalibration
