@@ -87,28 +87,44 @@ def early_slip(corner, state):
     return first_feedback_slip(table, state, corner.vdd)
 
 
+def placed_run(state, run, early, vdd):
+    """The table of run(state), with the reference placed ahead of the first feedback edge.
+
+    div16's release can fall within ps of a div2q edge and then count one div2q period more or less
+    than the gain run did. The run goes first with the reference where the gain run puts it. Only
+    when its first feedback edge has slipped does early(state), a short run of the same deck with no
+    reference edge, find the edge, and the run is repeated with the reference moved there.
+    """
+    table = run(state)
+    if abs(first_feedback_slip(table, state, vdd)) <= FEEDBACK_SLIP:
+        return table
+    slip = early(state)
+    if abs(slip) <= FEEDBACK_SLIP:
+        return table
+    print(f"loop: transistors, first feedback edge {slip * 1e12:+.1f} ps from the gain run's prediction, "
+          f"reference moved", file=sys.stderr)
+    state["reference_delay"] += slip
+    state["phase_step_at"] += slip
+    return run(state)
+
+
 def transistor_run(corner, state):
     failures = []
     period = 1 / steps.REFERENCE_HZ
     probes = ["v(xpll.tankp,xpll.tankn)", "v(xpll.ref)", "v(xpll.fb)", "v(vctrl)"]
 
-    # div16's release can fall within ps of a div2q edge and then counts one div2q period more or
-    # less than the gain run did, so a short run of the same deck, with no reference edge, finds the
-    # first feedback edge before the reference is placed
-    slip = early_slip(corner, state)
-    if abs(slip) > FEEDBACK_SLIP:
-        print(f"loop: transistors, first feedback edge {slip * 1e12:+.1f} ps from the gain run's prediction, "
-              f"reference moved", file=sys.stderr)
-        state["reference_delay"] += slip
-        state["phase_step_at"] += slip
-    stop = state["phase_step_at"] + (TRANSISTOR_CYCLES - 1) * period + 0.5e-9
-    spice.run(corner, "transistors", steps.pll_deck(corner, state["code"], state["vlock"], state["filt"], stop,
-                                                    state["reference_delay"], True, probes))
-    table = waveform.read_table(os.path.join(corner.folder, "pll.txt"), ["tank", "ref", "fb", "vctrl"])
+    def run(placed):
+        stop = placed["phase_step_at"] + (TRANSISTOR_CYCLES - 1) * period + 0.5e-9
+        spice.run(corner, "transistors", steps.pll_deck(corner, placed["code"], placed["vlock"], placed["filt"], stop,
+                                                        placed["reference_delay"], True, probes))
+        path = os.path.join(corner.folder, "transistors.txt")
+        os.replace(os.path.join(corner.folder, "pll.txt"), path)
+        return waveform.read_table(path, ["tank", "ref", "fb", "vctrl"])
+
+    table = placed_run(state, run, lambda placed: early_slip(corner, placed), corner.vdd)
     slip = first_feedback_slip(table, state, corner.vdd)
     if abs(slip) > FEEDBACK_SLIP:
         failures.append(f"transistor run: first feedback edge still {slip * 1e12:+.1f} ps from its placement")
-    os.replace(os.path.join(corner.folder, "pll.txt"), os.path.join(corner.folder, "transistors.txt"))
     time = table["time"]
     tank = edges.crossings(time, table["tank"], 0.0, "rise")
     reference, feedback, errors = loop_errors(corner, table, steps.PLL_RELEASE)
