@@ -26,8 +26,10 @@ whole-PLL transistor deck from that state with a 100 ps phase step, and at tt
 a second run with a 250 ps step, the size of the error at a relock. Each run
 first finds the first feedback edge after the release in a short run of the
 same deck, and moves the reference where that edge slipped by more than 20 ps
-from the gain run's prediction, as the loop bench does. The reference edge
-that carries the step is placed the step ahead of that feedback edge.
+from the gain run's prediction. The loop bench runs that short deck only when
+its ten cycles show a slip, because a repeat of ten cycles costs little against
+a repeat of a long run. The reference edge that carries the step is placed the
+step ahead of that feedback edge.
 
 Each transistor run fails when the first feedback edge ends more than 20 ps
 from its placement, when the first reference edge after the release is not
