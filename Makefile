@@ -52,12 +52,16 @@ crossings: setup
 	signoff sim crossings/overquadclock.toml vco --corner slow_cold,fast_hot,slow_bcs,fast_wcs -j 2 --out build/crossings
 
 # the ripple counter alone against mark pulses at every phase of ck90, outside CI, and the
-# count offsets the model reads
+# count offsets the model reads, at the sign-off corners and both temperature crossings
+RIPPLE_CORNERS := tt slow fast slow_cold fast_hot
+RIPPLE_JOBS ?= 3
+
 ripple-check: setup
-	signoff sim checks/ripple.toml ripple_check --corner tt,slow,fast --out build/ripple_check; \
+	signoff sim checks/ripple.toml ripple_check --corner $(subst $(space),$(comma),$(RIPPLE_CORNERS)) \
+		-j $(RIPPLE_JOBS) --out build/ripple_check; \
 	status=$$?; \
 	$(PYTHON) -m benches.ripple_check model/count_offsets.json \
-		$(addprefix build/ripple_check/spec/ripple_check/,tt slow fast) && exit $$status
+		$(addprefix build/ripple_check/spec/ripple_check/,$(RIPPLE_CORNERS)) && exit $$status
 
 # a standby release of detector, pump and filter on transistors, and the pump's start, outside CI
 release-run: setup

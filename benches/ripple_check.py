@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import sys
 
@@ -8,55 +9,79 @@ import numpy as np
 from benches import pool, spice, steps
 from measure import edges, waveform
 
-# ck90 at 4.0 GHz and at both ends of the corner's range (range_low and range_high over two).
+# ck90 at both ends of each corner's range (range_low and range_high over two). The crossings
+# take the wider of their device corner's ends and of the crossing run's range (doc crossings).
 # At slow, div2q driven from the sine below gives no steady ck90 at 4.75 GHz in this deck.
-FREQUENCIES = {"tt": (3.68e9, 4.0e9, 4.30e9),
-               "slow": (3.58e9, 4.0e9, 4.21e9),
-               "fast": (3.78e9, 4.0e9, 4.37e9)}
+FREQUENCIES = {"tt": (3.68e9, 4.30e9),
+               "slow": (3.58e9, 4.21e9),
+               "fast": (3.78e9, 4.37e9),
+               "slow_cold": (3.58e9, 4.21e9),
+               "fast_hot": (3.60e9, 4.37e9)}
 BITS = 12
+TOP = 1 << BITS
 
 # div2q runs from a sine across its inputs and the 10 uA the ptat gives it, and its other
 # outputs carry the loads of the IP
 TANK_SWING = 0.3
 BIAS_CURRENT = 10e-6
-# ck90 runs steadily from about 2 ns at tt and fast and 7 ns at slow, and the clear lasts until
-# the toggle and the counter have settled in their reset state
-START = {"tt": 5.0e-9, "slow": 9.0e-9, "fast": 5.0e-9}
-CLEAR_TO_START = 0.5e-9
+# ck90 runs steadily from about 2 ns at tt and fast and 7 ns at slow
+START = {"tt": 5.0e-9, "slow": 9.0e-9, "fast": 5.0e-9, "slow_cold": 9.0e-9, "fast_hot": 5.0e-9}
 
-# Every window is exactly PERIODS ck90 periods from one mark rise to the next, and each window
-# starts one phase step later in the period than the last, so the windows walk over a whole
-# period. The count is never cleared between windows. A window's count is the difference of
-# the readings as it opens and as the next one opens, when the carries have settled.
-PERIODS = 6
-PHASE_STEP = 5e-12
-WINDOWS_PER_DECK = 25
-# A mark must span a sampling edge, and stay low for a few periods between the start and stop
-# of a window so that the toggle's master settles, as it does between the controller's marks.
+# Every mark closes one counter's window and opens the other's, so the windows follow one
+# another with no gap, A and B in turn. A counter is read at the mark that ends the other
+# counter's next window, so each window lasts at least the window's close after its stop mark
+# (up to 1 ns at slow) and a carry through all twelve stages (up to 3 ns at slow devices).
+WINDOW_TIME = {"tt": 3.5e-9, "slow": 4.5e-9, "fast": 3.0e-9, "slow_cold": 4.5e-9, "fast_hot": 3.5e-9}
+# The windows come in units of three: two whole windows side by side, one for each counter,
+# and a spacer a phase step longer than whole, which moves the next unit's marks one step on
+# in the period. The units of a frequency sweep a whole period.
+PHASE_STEP = 20e-12
+DECKS = 4
 MARK_WIDTH = 0.4e-9
 MARK_EDGE = 50e-12
-# from the stop mark to the next start mark: the window closes up to 1.0 ns after its stop
-# mark at slow, and a carry through eight stages takes up to 1.5 ns more there
-CLOSED = 1.8e-9
-SETTLE = 0.6e-9
+# a reading must hold this long before it is taken
+STEADY = 0.3e-9
+READ_BEFORE = 20e-12
+
+# Presets put one counter just below a carry through every bit, so that its first window
+# carries through all twelve stages. The other counter counts ck90 as div2q starts, so its
+# preset is arbitrary. Deck kinds, in turn: the counter closed at the start, its preset, and
+# whether the toggle starts high (A counting).
+CARRY_BELOW = 5
+OTHER_PRESET = 0x400
+KINDS = (("A", 0x7FF, False), ("B", 0x7FF, True), ("A", 0xFFF, False), ("B", 0xFFF, True))
 
 # a retimed window must last a whole number of periods to within this. open rises and falls
 # with different delays after clock_late, about an eighth of a period apart at slow.
 WHOLE_TOLERANCE = 0.4
 GENERATOR = "make ripple-check (benches/ripple_check.py) from the schematic counter"
+NAMES = ["ck90", "mark", "open"] + [f"count{bit}" for bit in range(BITS)] + [f"countb{bit}" for bit in range(BITS)]
 
 
 def phase_count(frequency):
     return int(np.ceil(1 / frequency / PHASE_STEP))
 
 
-def mark_rises(start, frequency, first, number):
-    """Start and stop mark rises of windows first to first + number - 1."""
+def window_periods(corner_name, frequency):
+    return int(math.ceil(WINDOW_TIME[corner_name] * frequency))
+
+
+def plan(corner_name, frequency, kind, first, units):
+    """Mark rises, whether each window between them is whole, and the presets of one deck."""
+    closed, below, start_high = KINDS[kind]
     period = 1 / frequency
-    slot = (PERIODS + np.ceil(CLOSED / period)) * period
-    starts = start + np.arange(first, first + number) * PHASE_STEP
-    starts = starts + np.arange(number) * slot
-    return starts, starts + PERIODS * period
+    whole = window_periods(corner_name, frequency) * period
+    unit = 3 * whole + PHASE_STEP
+    base = START[corner_name] + first * PHASE_STEP
+    rises, kinds = [], []
+    for index in range(units):
+        start = base + index * unit
+        rises += [start, start + whole, start + 2 * whole]
+        kinds += [True, True, False]
+    presets = {"A": OTHER_PRESET, "B": OTHER_PRESET}
+    presets[closed] = below - CARRY_BELOW
+    return {"rises": rises, "whole": kinds[:-1], "start_high": start_high, "presets": presets,
+            "stop": rises[-1] + WINDOW_TIME[corner_name]}
 
 
 def pulses(rises, vdd):
@@ -69,12 +94,24 @@ def pulses(rises, vdd):
     return f"pwl({' '.join(points)})"
 
 
-def deck(vdd, start, frequency, first, number):
-    starts, stops = mark_rises(start, frequency, first, number)
-    clear_end = start - CLEAR_TO_START
-    stop = stops[-1] + CLOSED + SETTLE
+def initial(presets, start_high, vdd):
+    """The .ic values: each stage's state node is the inverse of its count bit."""
+    values = []
+    for counter, prefix in (("A", "x"), ("B", "xb")):
+        for bit in range(BITS):
+            level = 0 if presets[counter] >> bit & 1 else vdd
+            values.append(f"v(xripple.{prefix}{bit}.state)={level}")
+    high, low = (vdd, 0) if start_high else (0, vdd)
+    values += [f"v(xripple.toggle_q)={high}", f"v(xripple.toggle_qb)={low}", f"v(xripple.open)={high}"]
+    return " ".join(values)
+
+
+def deck(vdd, frequency, marks):
     counts = " ".join(f"count{bit}" for bit in range(BITS - 1, -1, -1))
-    saved = " ".join(f"v(count{bit})" for bit in range(BITS))
+    counts_b = " ".join(f"countb{bit}" for bit in range(BITS - 1, -1, -1))
+    loads = "\n".join(f"xlc{bit} count{bit} 0 cparasitic c=5f\nxlcb{bit} countb{bit} 0 cparasitic c=5f"
+                      for bit in range(BITS))
+    saved = " ".join(f"v({name})" for name in ["ck90", "mark", "xripple.open"] + NAMES[3:])
     # div2q with the IP's loads, driven from the sources in place of the tank
     divider = steps.DIVIDER.replace("ib_cml0 en tankp tankn", "ib en ckp ckn", 1)
     return f"""
@@ -88,21 +125,21 @@ vckn ckn 0 sin(0.6 {TANK_SWING} {2 * frequency:.6e} 0 0 180)
 xdummy0 vdd 0 ck0 vdd d0 d0b tspc
 xdummy180 vdd 0 ck180 vdd d180 d180b tspc
 xdummy270 vdd 0 ck270 vdd d270 d270b tspc
-vclr clr 0 pwl(0 {vdd} {clear_end:.4e} {vdd} {clear_end + MARK_EDGE:.4e} 0)
-vmark mark 0 {pulses(np.concatenate([starts, stops]), vdd)}
-xripple vdd 0 ck90 mark clr {counts} ripple
+vclr clr 0 0
+vmark mark 0 {pulses(marks['rises'], vdd)}
+xripple vdd 0 ck90 mark clr {counts}
++ {counts_b} ripple
+{loads}
+.ic {initial(marks['presets'], marks['start_high'], vdd)}
 .control
 set num_threads=1
 set wr_singlescale
 set numdgt=12
-save v(ck90) v(mark) v(xripple.open) {saved}
-tran {steps.STEP} {stop:.6e}
-wrdata counter.txt v(ck90) v(mark) v(xripple.open) {saved}
+save {saved}
+tran {steps.STEP} {marks['stop']:.6e}
+wrdata counter.txt {saved}
 .endc
 """
-
-
-NAMES = ["ck90", "mark", "open"] + [f"count{bit}" for bit in range(BITS)]
 
 
 def clock_cycles(rises, times):
@@ -138,49 +175,112 @@ def window_check(clock_rises, marks, retimed, count):
     return {"marks": mark_length, "expected": expected, "error": count - expected, "errors": errors}
 
 
-def read_count(table, at, vdd):
+def spacer_check(clock_rises, marks, count):
+    """A spacer lasts a whole number of periods and a part; its count must be one of the two
+    whole numbers either side."""
+    if marks[1] <= marks[0]:
+        raise ValueError(f"a spacer closes before it opens: marks {marks}")
+    mark_length = np.diff(clock_cycles(clock_rises, marks))[0]
+    errors = [] if abs(count - mark_length) < 1 else [f"count {count} for {mark_length:.2f} periods"]
+    return {"marks": mark_length, "expected": None, "error": 0 if not errors else count - int(round(mark_length)),
+            "errors": errors}
+
+
+def read_count(table, at, vdd, counter="A"):
+    prefix = "count" if counter == "A" else "countb"
     index = min(np.searchsorted(table["time"], at), len(table["time"]) - 1)
-    return sum(1 << bit for bit in range(BITS) if table[f"count{bit}"][index] > vdd / 2)
+    return sum(1 << bit for bit in range(BITS) if table[f"{prefix}{bit}"][index] > vdd / 2)
 
 
-def windows(table, vdd):
-    """Each window's check. Mark rises pair into start and stop in turn; the retimed window
-    must open between them and close before the next start, once each (a dip is a failed
-    window), and the count is read as it opens and as the next window opens (or at the end of
-    the run)."""
+def steady_count(table, at, vdd, counter):
+    """The counter's reading at a time, and whether it held over the STEADY before it."""
+    value = read_count(table, at, vdd, counter)
+    return value, read_count(table, at - STEADY, vdd, counter) == value
+
+
+def carry(before, after):
+    """The carry through every bit that a window's readings span, if any."""
+    if (before ^ after) & (TOP >> 1) == 0:
+        return None
+    return "0xfff" if after < before else "0x7ff"
+
+
+def windows(table, vdd, whole, start_high):
+    """Each window's check, from the mark rises, the latched window and both counters.
+
+    whole says, for each window between two mark rises, whether it is whole or a spacer, and
+    start_high whether A counts before the first mark, so that B counts the first window. The
+    latched window (open, high while A counts) must switch once between each two marks and once
+    after the last. A counter is read just before the mark that opens its window and just
+    before the mark after the one that closes it (or at the end of the run), and both readings
+    must have held for STEADY."""
     time = table["time"]
     half = vdd / 2
     clock_rises = edges.crossings(time, table["ck90"], half, "rise")
     rises = edges.crossings(time, table["mark"], half, "rise")
-    if len(rises) == 0 or len(rises) % 2:
-        raise ValueError(f"{len(rises)} mark rises, not pairs of start and stop")
-    starts, stops = rises[0::2], rises[1::2]
-    ends = np.append(starts[1:], time[-1])
-    open_rises = edges.crossings(time, table["open"], half, "rise")
-    open_falls = edges.crossings(time, table["open"], half, "fall")
+    if len(rises) != len(whole) + 1:
+        raise ValueError(f"{len(rises)} mark rises for {len(whole)} windows")
+    switches = np.sort(np.concatenate([edges.crossings(time, table["open"], half, "rise"),
+                                       edges.crossings(time, table["open"], half, "fall")]))
+    if np.any(switches < rises[0]):
+        raise ValueError("the latched window switched before the first mark")
+    bounds = np.append(rises, time[-1])
+    retimed, extra = [], []
+    for start, end in zip(bounds[:-1], bounds[1:]):
+        inside = switches[(switches > start) & (switches < end)]
+        if len(inside) == 0:
+            raise ValueError(f"the latched window did not switch after the mark at {start * 1e9:.3f} ns")
+        retimed.append(inside[0])
+        extra.append(len(inside) - 1)
     period = np.median(np.diff(clock_rises))
-    retimed = []
-    for start, stop, end in zip(starts, stops, ends):
-        opened = open_rises[(open_rises > start) & (open_rises < end)]
-        closed = open_falls[(open_falls > start) & (open_falls < end)]
-        if len(opened) == 0 or len(closed) == 0 or not start < opened[0] < stop < closed[-1]:
-            raise ValueError(f"window from {start * 1e9:.3f} ns opened {len(opened)} and closed "
-                             f"{len(closed)} times, or out of turn")
-        retimed.append((opened[0], closed[-1], len(opened) + len(closed) - 2))
-    readings = [read_count(table, opened, vdd) for opened, _, _ in retimed] + [read_count(table, time[-1], vdd)]
+    reads = np.append(rises - READ_BEFORE, time[-1])
     results = []
-    for index, (start, stop) in enumerate(zip(starts, stops)):
-        count = (readings[index + 1] - readings[index]) % (1 << BITS)
-        result = window_check(clock_rises, (start, stop), retimed[index][:2], count)
-        if retimed[index][2]:
-            result["errors"].append(f"open crossed half supply {retimed[index][2]} more times inside the window")
-        earlier = clock_rises[clock_rises <= start]
+    for index, is_whole in enumerate(whole):
+        counter = ("B" if start_high else "A") if index % 2 == 0 else ("A" if start_high else "B")
+        before, held_before = steady_count(table, reads[index], vdd, counter)
+        after, held_after = steady_count(table, reads[min(index + 2, len(reads) - 1)], vdd, counter)
+        count = (after - before) % TOP
+        marks = (rises[index], rises[index + 1])
+        if is_whole:
+            result = window_check(clock_rises, marks, (retimed[index], retimed[index + 1]), count)
+        else:
+            result = spacer_check(clock_rises, marks, count)
+        if not (held_before and held_after):
+            result["errors"].append("count still moving at a reading")
+        if extra[index]:
+            result["errors"].append(f"open crossed half supply {extra[index]} more times inside the window")
+        earlier = clock_rises[clock_rises <= marks[0]]
         if len(earlier) == 0:
-            raise ValueError(f"no clock edge before the window from {start * 1e9:.3f} ns")
-        result["phase"] = (start - earlier[-1]) / period
-        result["count"] = count
+            raise ValueError(f"no clock edge before the window from {marks[0] * 1e9:.3f} ns")
+        result.update(phase=(marks[0] - earlier[-1]) / period, count=count, counter=counter, whole=is_whole,
+                      readings=(before, after), carry=carry(before, after))
         results.append(result)
     return results
+
+
+def pairs(results):
+    """Each two whole windows side by side, one for each counter: their counts must add up to
+    the periods between the first mark and the third."""
+    found = []
+    for first, second in zip(results[:-1], results[1:]):
+        if not (first["whole"] and second["whole"]):
+            continue
+        if first["counter"] == second["counter"]:
+            raise ValueError("two windows side by side on one counter")
+        expected = int(round(first["marks"] + second["marks"]))
+        total = first["count"] + second["count"]
+        found.append({"phase": first["phase"], "counters": first["counter"] + second["counter"],
+                      "counts": (first["count"], second["count"]), "expected": expected,
+                      "error": total - expected,
+                      "errors": [] if total == expected else [f"pair counts {total} for {expected}"]})
+    return found
+
+
+def missing_carries(results):
+    """The carries through every bit that no whole window of a counter showed."""
+    seen = {(result["counter"], result["carry"]) for result in results if result["whole"]}
+    return [f"counter {counter} through {kind}" for counter in ("A", "B") for kind in ("0x7ff", "0xfff")
+            if (counter, kind) not in seen]
 
 
 def worst_error(results):
@@ -191,28 +291,32 @@ def worst_error(results):
     return errors[int(np.argmax(np.abs(errors)))]
 
 
-def offsets(frequency, results):
-    """A frequency's entry of the offsets file, phases in order."""
-    ordered = sorted(results, key=lambda result: result["phase"])
-    return {"frequency_hz": frequency, "periods": PERIODS,
+def offsets(frequency, periods, results):
+    """A frequency's entry of the offsets file from its whole windows, phases in order."""
+    ordered = sorted((result for result in results if result["whole"]), key=lambda result: result["phase"])
+    if not ordered:
+        raise ValueError("no whole windows")
+    return {"frequency_hz": frequency, "periods": periods,
             "phase": [round(float(result["phase"]), 4) for result in ordered],
             "offset": [int(result["error"]) for result in ordered]}
 
 
-def run_deck(corner, frequency, first, number):
+def run_deck(corner, frequency, kind, first, units):
     name = f"ripple_{frequency / 1e9:.2f}_{first:02d}".replace(".", "p")
     moved = pool.folder(corner, name)
-    spice.run(moved, name, deck(moved.vdd, START[corner.name], frequency, first, number))
+    marks = plan(corner.name, frequency, kind, first, units)
+    spice.run(moved, name, deck(moved.vdd, frequency, marks))
     path = os.path.join(moved.folder, name + ".txt")
     os.replace(os.path.join(moved.folder, "counter.txt"), path)
-    return windows(waveform.read_table(path, NAMES), moved.vdd)
+    return windows(waveform.read_table(path, NAMES), moved.vdd, marks["whole"], marks["start_high"])
 
 
 def tasks(corner, frequencies):
     for frequency in frequencies:
         total = phase_count(frequency)
-        for first in range(0, total, WINDOWS_PER_DECK):
-            yield frequency, (run_deck, (corner, frequency, first, min(WINDOWS_PER_DECK, total - first)))
+        size = -(-total // DECKS)
+        for kind, first in enumerate(range(0, total, size)):
+            yield frequency, (run_deck, (corner, frequency, kind % len(KINDS), first, min(size, total - first)))
 
 
 def collect(folders, path):
@@ -244,21 +348,36 @@ def main():
     worst = 0
     entries = []
     for frequency in frequencies:
-        results = [result for (which, _), part in zip(jobs, found) if which == frequency for result in part]
+        results, paired = [], []
+        for (which, _), part in zip(jobs, found):
+            if which == frequency:
+                results += part
+                paired += pairs(part)
         for result in sorted(results, key=lambda result: result["phase"]):
-            print(f"ripple_check: {frequency / 1e9:.2f} GHz phase {result['phase']:.3f}, "
-                  f"{result['marks']:.2f} periods, count {result['count']}"
+            print(f"ripple_check: {frequency / 1e9:.2f} GHz phase {result['phase']:.3f}, counter {result['counter']}, "
+                  f"{'whole' if result['whole'] else 'spacer'} {result['marks']:.2f} periods, count {result['count']}"
+                  + (f", carry through {result['carry']}" if result["carry"] else "")
                   + "".join(f", {error}" for error in result["errors"]))
             failures += bool(result["errors"])
+        for pair in paired:
+            print(f"ripple_check: {frequency / 1e9:.2f} GHz pair {pair['counters']} phase {pair['phase']:.3f}, "
+                  f"counts {pair['counts'][0]} and {pair['counts'][1]} for {pair['expected']}"
+                  + "".join(f", {error}" for error in pair["errors"]))
+            failures += bool(pair["errors"])
+        for missing in missing_carries(results):
+            print(f"ripple_check: {frequency / 1e9:.2f} GHz no whole window of {missing}")
+            failures += 1
         error = worst_error(results)
         worst = error if abs(error) > abs(worst) else worst
-        wrong = sum(1 for result in results if result["error"])
-        print(f"ripple_check: {frequency / 1e9:.2f} GHz {len(results)} phases, {wrong} off, worst count error {error}")
-        entries.append(offsets(frequency, results))
+        whole = [result for result in results if result["whole"]]
+        wrong = sum(1 for result in whole if result["errors"])
+        print(f"ripple_check: {frequency / 1e9:.2f} GHz {len(whole)} whole windows, {wrong} wrong, "
+              f"{len(results) - len(whole)} spacers, {len(paired)} pairs, "
+              f"{sum(1 for pair in paired if pair['errors'])} pairs wrong, worst count error {error}")
+        entries.append(offsets(frequency, window_periods(corner.name, frequency), results))
     with open(os.path.join(corner.folder, "count_offsets.json"), "w") as handle:
         json.dump({"corner": corner.name, "entries": entries}, handle, indent=1)
-    print(f"ripple_check: corner {corner.name} failed windows {failures}, worst count error {worst}, "
-          f"cpu {seconds:.0f} s")
+    print(f"ripple_check: corner {corner.name} failures {failures}, worst count error {worst}, cpu {seconds:.0f} s")
     print(f"failed_windows = {failures}")
     print(f"worst_count_error = {worst}")
     return 1 if failures else 0

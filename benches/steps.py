@@ -325,8 +325,10 @@ def pll_deck(corner, code, vlock, filt, stop, reference_delay, pump, probes, ste
     enable = f"vcpen cp_en 0 {vdd if pump else 0}"
     # serializer pins; cmldrv carries the 200 um route itself
     loads = "\n".join(f"xpin{pin} {pin} 0 cparasitic c=40f" for pin in ("iop", "ion", "qop", "qon"))
-    counts = " ".join(f"count{bit}" for bit in range(11, -1, -1))
-    count_loads = "\n".join(f"xlc{bit} count{bit} 0 cparasitic c=5f" for bit in range(12))
+    counts = " ".join(f"count{bit}" for bit in range(11, -1, -1)) + "\n+ " + " ".join(
+        f"countb{bit}" for bit in range(11, -1, -1))
+    count_loads = "\n".join(f"xlc{bit} count{bit} 0 cparasitic c=5f\nxlcb{bit} countb{bit} 0 cparasitic c=5f"
+                             for bit in range(12))
     if held:
         control = f"vhold vctrl 0 {vlock:.6f}"
         precharge = ""

@@ -1,6 +1,7 @@
 .subckt overquadclock vdd vss ref_in ref_en pd vco_en div_en cp_en cp_preset aac_fast
 + band4 band3 band2 band1 band0 fb_rstn cnt_mark cnt_clr
 + clk count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
++ countb11 countb10 countb9 countb8 countb7 countb6 countb5 countb4 countb3 countb2 countb1 countb0
 + vctrl vwin iout_p iout_n qout_p qout_n
 
 * bias
@@ -18,7 +19,8 @@ xdrvq vdd vss ib_cml2 div_en q qb qout_p qout_n cmldrv
 * feedback divider, band counter and dummies on the unused phases
 xdiv16 vdd vss ck0 fb_rstn fb div16
 xripple vdd vss ck90 cnt_mark cnt_clr count11 count10 count9 count8 count7 count6
-+ count5 count4 count3 count2 count1 count0 ripple
++ count5 count4 count3 count2 count1 count0
++ countb11 countb10 countb9 countb8 countb7 countb6 countb5 countb4 countb3 countb2 countb1 countb0 ripple
 xdummy180 vdd vss ck180 fb_rstn dummy180 dummy180b tspc
 xdummy270 vdd vss ck270 fb_rstn dummy270 dummy270b tspc
 

@@ -1,7 +1,8 @@
 .subckt ripple vdd vss clk mark clr count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
++ countb11 countb10 countb9 countb8 countb7 countb6 countb5 countb4 countb3 countb2 countb1 countb0
 * clear
-xmpc clearn clr vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twelve reset pins, not timed
-xmnc clearn clr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ twelve reset pins, not timed
+xmpc clearn clr vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ 24 reset pins, not timed
+xmnc clearn clr vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 24 reset pins, not timed
 
 * clock buffers
 * The clk pin sees one inverter, sized so that ck90 carries the same load as
@@ -65,7 +66,8 @@ xmnm marked markedb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ drives the toggle
 * slave's pull-up is clocked by marked_late, one inverter after marked, so
 * that it never conducts together with the master's pull-up. The closing edge
 * would otherwise run round the loop into the master as marked rises. The
-* clear sets q low (window closed) and is applied while mark is low.
+* clear sets q low (window A closed, window B open) and is applied while mark
+* is low. Every mark closes one window and opens the other.
 xmpd marked_late marked vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 $ drives the slave's pull-up
 xmnd marked_late marked vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ drives the slave's pull-up
 
@@ -111,6 +113,26 @@ xmn7b nand_stack open vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ series pair
 xmpo gclk gated_clockb vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 $ edges like the converter into the first stage
 xmno gclk gated_clockb vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 $ edges like the converter into the first stage
 
+* gated clock, counter B
+* B counts while the latched window is low, from open itself, so that each
+* clock_late edge goes to exactly one counter. Its nand takes the inverse of
+* open one inverter late and clock_late two inverters late, so open has more
+* time to settle there than at A's nand. A second latch on toggle_qb got the
+* closing edge up to 6 ps before clock_late rose at fast devices, because
+* toggle_qb leads toggle_q by an inverter.
+xmpv openb open vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ light load on open
+xmnv openb open vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ light load on open
+xmpd1 clock_late_n clock_late vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ full swing at slow and 4.75 GHz
+xmnd1 clock_late_n clock_late vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ full swing at slow and 4.75 GHz
+xmpd2 clock_late_b clock_late_n vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2 $ drives the nand
+xmnd2 clock_late_b clock_late_n vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 $ drives the nand
+xmp8a gated_clockb_b clock_late_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ as A's nand
+xmp8b gated_clockb_b openb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ as A's nand
+xmn8a gated_clockb_b clock_late_b nand_stack_b vss sg13_lv_nmos w=2u l=0.13u ng=2 $ as A's nand
+xmn8b nand_stack_b openb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ as A's nand
+xmpo_b gclk_b gated_clockb_b vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 $ as gclk
+xmno_b gclk_b gated_clockb_b vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 $ as gclk
+
 * counter
 * gclk rises with clock_late, a delayed falling clk, so the count is of falling
 * clk edges in the window.
@@ -130,12 +152,27 @@ x9 vdd vss carry8 clearn count9 carry9 tspc_hold
 x10 vdd vss carry9 clearn count10 carry10 tspc_hold
 x11 vdd vss carry10 clearn count11 carry11 tspc_hold
 
+xb0 vdd vss gclk_b clearn countb0 carry0_b tspc
+xb1 vdd vss carry0_b clearn countb1 carry1_b tspc_hold
+xb2 vdd vss carry1_b clearn countb2 carry2_b tspc_hold
+xb3 vdd vss carry2_b clearn countb3 carry3_b tspc_hold
+xb4 vdd vss carry3_b clearn countb4 carry4_b tspc_hold
+xb5 vdd vss carry4_b clearn countb5 carry5_b tspc_hold
+xb6 vdd vss carry5_b clearn countb6 carry6_b tspc_hold
+xb7 vdd vss carry6_b clearn countb7 carry7_b tspc_hold
+xb8 vdd vss carry7_b clearn countb8 carry8_b tspc_hold
+xb9 vdd vss carry8_b clearn countb9 carry9_b tspc_hold
+xb10 vdd vss carry9_b clearn countb10 carry10_b tspc_hold
+xb11 vdd vss carry10_b clearn countb11 carry11_b tspc_hold
+
 * wire estimates
 xwb clkb vss cparasitic c=2f $ about 20 um, two flops
 xwl clock_late vss cparasitic c=1f $ about 10 um
 xwm marked vss cparasitic c=1f $ about 10 um
 xwn markedb vss cparasitic c=1f $ about 10 um
 xwg gclk vss cparasitic c=1f $ about 10 um
+xwgb gclk_b vss cparasitic c=1f $ about 10 um
+xwlb clock_late_b vss cparasitic c=1f $ about 10 um
 xwc0 carry0 vss cparasitic c=1f $ about 10 um
 xwc1 carry1 vss cparasitic c=1f $ about 10 um
 xwc2 carry2 vss cparasitic c=1f $ about 10 um
@@ -147,4 +184,15 @@ xwc7 carry7 vss cparasitic c=1f $ about 10 um
 xwc8 carry8 vss cparasitic c=1f $ about 10 um
 xwc9 carry9 vss cparasitic c=1f $ about 10 um
 xwc10 carry10 vss cparasitic c=1f $ about 10 um
+xwcb0 carry0_b vss cparasitic c=1f $ about 10 um
+xwcb1 carry1_b vss cparasitic c=1f $ about 10 um
+xwcb2 carry2_b vss cparasitic c=1f $ about 10 um
+xwcb3 carry3_b vss cparasitic c=1f $ about 10 um
+xwcb4 carry4_b vss cparasitic c=1f $ about 10 um
+xwcb5 carry5_b vss cparasitic c=1f $ about 10 um
+xwcb6 carry6_b vss cparasitic c=1f $ about 10 um
+xwcb7 carry7_b vss cparasitic c=1f $ about 10 um
+xwcb8 carry8_b vss cparasitic c=1f $ about 10 um
+xwcb9 carry9_b vss cparasitic c=1f $ about 10 um
+xwcb10 carry10_b vss cparasitic c=1f $ about 10 um
 .ends

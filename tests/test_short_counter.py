@@ -23,12 +23,15 @@ class ShortCounter(unittest.TestCase):
         text = known()
         short, keep = vco.short_counter(text)
         before, after = instances(text.split(".subckt ripple")[1]), instances(short)
-        self.assertEqual(set(before) - set(after), {"x6", "x7", "x8", "x9", "x10", "x11",
-                                                    "xwc5", "xwc6", "xwc7", "xwc8", "xwc9", "xwc10"})
+        cut = {"x6", "x7", "x8", "x9", "x10", "x11", "xwc5", "xwc6", "xwc7", "xwc8", "xwc9", "xwc10"}
+        cut |= {name.replace("x", "xb", 1) if not name.startswith("xwc") else name.replace("xwc", "xwcb")
+                for name in cut}
+        self.assertEqual(set(before) - set(after), cut)
         self.assertEqual(set(after) - set(before), set())
         self.assertEqual(short.splitlines()[0], ".subckt ripple_short vdd vss clk mark clr "
-                         + " ".join(f"count{bit}" for bit in range(5, -1, -1)))
-        self.assertEqual(keep, [0, 1, 2, 3, 4] + list(range(11, 17)))
+                         + " ".join(f"count{bit}" for bit in range(5, -1, -1)) + " "
+                         + " ".join(f"countb{bit}" for bit in range(5, -1, -1)))
+        self.assertEqual(keep, [0, 1, 2, 3, 4] + list(range(11, 17)) + list(range(23, 29)))
         self.assertIn("xmnb clkb clk vss vss sg13_lv_nmos\n+ w=1.3u l=0.13u ng=1\n", short)
         self.assertTrue(short.rstrip().endswith(".ends"))
         self.assertNotIn("r1 a b 1k", short)
@@ -38,6 +41,9 @@ class ShortCounter(unittest.TestCase):
         with self.assertRaises(ValueError):
             vco.short_counter(text)
         text = known().replace("xwc3 carry3 vss cparasitic c=1f $ about 10 um\n", "")
+        with self.assertRaises(ValueError):
+            vco.short_counter(text)
+        text = known().replace("xb9 vdd vss carry8_b clearn countb9 carry9_b tspc_hold\n", "")
         with self.assertRaises(ValueError):
             vco.short_counter(text)
 
@@ -57,8 +63,8 @@ class ShortCounter(unittest.TestCase):
         with open(os.path.join(spice.ROOT, "circuits", "ripple.spice")) as handle:
             text = handle.read()
         short, keep = vco.short_counter(text)
-        self.assertEqual(keep, [0, 1, 2, 3, 4] + list(range(11, 17)))
-        self.assertEqual(len(instances(short)) + 12, len(instances(text)))
+        self.assertEqual(keep, [0, 1, 2, 3, 4] + list(range(11, 17)) + list(range(23, 29)))
+        self.assertEqual(len(instances(short)) + 24, len(instances(text)))
 
 
 class ReadCount(unittest.TestCase):
