@@ -14,20 +14,21 @@ VCTRL_ENDS = (0.9, 0.3)
 # feedback period, and the run stops 200 steps after the third fall or STOP_AFTER, whichever
 # is later, so that the second window has been read.
 RELEASE = 0.5e-9
-STOP_AFTER = 12.9e-9
+STOP_AFTER = 13.75e-9
 LIMIT = 16e-9
 # the varactor bias nodes follow a vctrl step within 1 ns, so the slow end is measured 3 ns on
 SETTLE = 1.0e-9
 SETTLE_AFTER_STEP = 3.0e-9
 # ck90 runs from about 4.6 ns at slow, but its duty cycle settles only by about 6 ns, so the
 # first window opens then. Each window runs from one mark rise to the next. It closes up to a
-# period and the retiming's delay after its stop mark, and the count ripples for up to 0.6 ns
-# more at slow, so each is read 1.2 ns or more after its stop mark. The clear between the
-# windows lasts 1.3 ns, since stopped stages are reset through weak devices.
-WINDOWS = ((6.0e-9, 7.2e-9), (10.0e-9, 11.6e-9))
+# period and the retiming's delay after its stop mark, about 0.95 ns at slow, and a carry into
+# bit 2 ripples for up to 0.6 ns more there (about 0.26 ns a stage), so each is read 1.7 ns after
+# its stop mark. The clear between the windows lasts 1.3 ns, since stopped stages are reset
+# through weak devices.
+WINDOWS = ((6.0e-9, 7.2e-9), (10.45e-9, 12.05e-9))
 MARK_WIDTH = 0.3e-9
-CLEAR = ((0.0, 3.2e-9), (8.5e-9, 9.8e-9))
-READ = (8.4e-9, STOP_AFTER)
+CLEAR = ((0.0, 3.2e-9), (8.95e-9, 10.25e-9))
+READ = (8.9e-9, STOP_AFTER)
 
 # local gain, from short decks at fixed vctrl in the fastest and slowest bands; the range at
 # the crossings comes from decks of the same length
