@@ -24,8 +24,10 @@ TOP = 1 << BITS
 # outputs carry the loads of the IP
 TANK_SWING = 0.3
 BIAS_CURRENT = 10e-6
-# ck90 runs steadily from about 2 ns at tt and fast and 7 ns at slow
-START = {"tt": 5.0e-9, "slow": 9.0e-9, "fast": 5.0e-9, "slow_cold": 9.0e-9, "fast_hot": 5.0e-9}
+# ck90 runs steadily from about 4 ns at tt and fast, 6 ns at slow_cold and 7 ns at slow and
+# fast_hot. Before that its periods still move by a few ps, and a window's two marks can then fall
+# either side of the flop's decision point.
+START = {"tt": 5.0e-9, "slow": 9.0e-9, "fast": 5.0e-9, "slow_cold": 9.0e-9, "fast_hot": 8.0e-9}
 
 # Every mark closes one counter's window and opens the other's, so the windows follow one
 # another with no gap, A and B in turn. A counter is read at the mark that ends the other
@@ -54,6 +56,8 @@ KINDS = (("A", 0x7FF, False), ("B", 0x7FF, True), ("A", 0xFFF, False), ("B", 0xF
 # a retimed window must last a whole number of periods to within this. open rises and falls
 # with different delays after clock_late, about an eighth of a period apart at slow.
 WHOLE_TOLERANCE = 0.4
+# the marks of a whole window lie this close to whole periods of ck90 once ck90 runs steadily
+MARKS_TOLERANCE = 0.01
 GENERATOR = "make ripple-check (benches/ripple_check.py) from the schematic counter"
 NAMES = ["ck90", "mark", "open"] + [f"count{bit}" for bit in range(BITS)] + [f"countb{bit}" for bit in range(BITS)]
 
@@ -166,8 +170,8 @@ def window_check(clock_rises, marks, retimed, count):
     retimed_length = np.diff(clock_cycles(clock_rises, retimed))[0]
     expected = int(round(mark_length))
     errors = []
-    if abs(mark_length - expected) > WHOLE_TOLERANCE:
-        raise ValueError(f"marks {mark_length:.2f} periods apart, not a whole number")
+    if abs(mark_length - expected) > MARKS_TOLERANCE:
+        raise ValueError(f"marks {mark_length:.3f} periods apart, not a whole number, or ck90 not yet steady")
     if abs(retimed_length - expected) > WHOLE_TOLERANCE:
         errors.append(f"retimed window of {retimed_length:.2f} periods")
     if count != expected:

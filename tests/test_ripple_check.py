@@ -42,6 +42,9 @@ class WindowCheck(unittest.TestCase):
     def test_marks_not_whole_periods_fail(self):
         with self.assertRaises(ValueError):
             ripple_check.window_check(clock_rises(), (1.05e-9, 2.75e-9), RETIMED, 8)
+        # marks 15.96 periods apart, as from a clock that has not yet settled
+        with self.assertRaises(ValueError):
+            ripple_check.window_check(clock_rises(), (1.05e-9, 1.05e-9 + 7.96 * PERIOD), RETIMED, 8)
 
     def test_factor_of_two_in_frequency(self):
         result = ripple_check.window_check(clock_rises(PERIOD / 2), MARKS, RETIMED, 8)
