@@ -13,16 +13,19 @@ xmn2b stack2 clk vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2 $ as in tspc, for the 
 
 * output stage
 xmp3 state second vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ as in tspc
-xmn3a state clk stack3 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 $ as in tspc
-xmn3b stack3 second vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 $ as in tspc
+xmn3a state clk stack3 vss sg13_lv_nmos w=2.0u l=0.13u ng=2 $ state falls within the carry's short high time at slow and -40 C
+xmn3b stack3 second vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2 $ state falls within the carry's short high time at slow and -40 C
 xmp3r state rstn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ beats the state keeper in reset
 
 * buffers
 * The carry is buffered, so that the next stage's clock swings rail to rail.
 * A carry taken from the state node itself reached only 0.97 V at slow
 * devices and -40 C, because the state node rises only while clk is high.
-xmpq q state vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ twice tspc, drives the count pin and the carry buffer
-xmnq q state vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ twice tspc, drives the count pin and the carry buffer
+* The state node falls only while clk is high too, and the carry before x1
+* is high for about 150 ps at 4.21 GHz, so stage 3's pull-down is twice
+* tspc's.
+xmpq q state vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ as in tspc
+xmnq q state vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ as in tspc
 xmpqb qb q vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2 $ as in tspc, drives the next clk pin
 xmnqb qb q vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ as in tspc, drives the next clk pin
 

@@ -267,7 +267,8 @@ times and the records of the runs outside CI (pump check, window comparator chec
 check, release run, search cold start, settle check, long loop run, drift) are in doc/. Outside CI, `make crossings` runs the
 vco bench at the corner crossings, `make pump-check` the pump at its corners and crossing,
 `make vwin-check` the window comparator at its corners, `make ripple-check` the ripple
-counter against whole-period windows at every phase of ck90 in 5 ps steps, `make
+counter at five corners against adjacent whole-period windows of both counters at every phase
+of ck90 in 20 ps steps, with counts that carry through every bit, `make
 release-run` a standby release of the detector, pump and filter on transistors, `make
 cold-start-search` a transistor cold start from band 31 through the whole search, `make
 tail-noise` the tail path's frequency noise and jitter through the model bench's loop,
