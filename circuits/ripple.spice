@@ -138,7 +138,7 @@ xmno_b gclk_b gated_clockb_b vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 $ as gclk
 * clk edges in the window.
 * The first stage has no keepers to stay fast. gclk stops low when the window
 * closes, which leaves only its state node floating, and that holds for about
-* 400 ns at fast devices and 105 C.
+* 600 ns at fast devices and 105 C, against 256 ns of a tracking window.
 x0 vdd vss gclk clearn count0 carry0 tspc
 x1 vdd vss carry0 clearn count1 carry1 tspc_hold
 x2 vdd vss carry1 clearn count2 carry2 tspc_hold
