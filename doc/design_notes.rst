@@ -849,6 +849,20 @@ First feedback edge placed by a short run
    at tt (6.987 ps) and step_agreement_pct moved from 11.13 to 11.15 %,
    because the reference now follows the slip of the short run.
 
+First feedback edge found only when it slips
+   The loop bench ran a short deck of the transistor run without a reference
+   edge before every transistor run, to find the first feedback edge. The
+   transistor run now goes first with the reference where the gain run puts
+   it, and only when its first feedback edge lies more than 20 ps from there
+   does the short deck run, as before, and the transistor run again with the
+   reference moved. At tt the edge did not slip, every figure and the phase
+   errors were the same to the last digit (lock_error 5.275 ps,
+   step_agreement 13.45 %), and the transistor step took 352 against 432 CPU
+   seconds (signoff sim loop at tt, commits b07f2a6 and 988e480). A slip now
+   costs one transistor run more, about 350 CPU seconds. The long-loop runs
+   keep the short deck first, because a repeat of 100 cycles would cost far
+   more.
+
 Cold start past the switch opening
    The model bench's cold start ran 650 ns at every corner, although the
    tail-gate switch opens 407, 516 and 321 ns after enable (tt, slow, fast)
@@ -915,6 +929,65 @@ CPU time follows the machine's load
    bench times are of the load they name. The whole run keeps the machine
    full, and its figures are the ones to budget with.
 
+Where a band deck's time goes
+   A band deck at tt (band 0, 13.36 ns) took 6304 accepted and 432
+   rejected time points and 21492 transient iterations on 2184 equations,
+   with 43.4 of its 47.6 analysis seconds in loading the devices, 1.9 in
+   factoring and 0.6 in solving. At slow (band 5, 14.1 ns) it took 6310
+   and 341 points, 21832 iterations and 52.2 of 57.0 s in loading. The
+   operating point's gmin stepping took 587 and 975 iterations, 2.7 and
+   4.3 % of the deck. Over the first 5 ns at tt the whole deck took 19.0 s,
+   10.5 s without the counter, 7.0 s without div16, the dummy loads and the
+   counter, and 4.2 s with div2q's inputs as capacitance, at about the same
+   iterations each. So the counter is about 45 % of a band deck, div16 and
+   the dummies 18 %, div2q 15 % and the oscillator with its bias and
+   amplitude loop 22 %. Each device costs about the same, in every step,
+   whether it switches or not (hand runs of commit b07f2a6, ngspice rusage).
+
+Time step held by the varactor model
+   The oscillator alone with a 10 ps largest step still took 2479 points in
+   5 ns, and 530 with its varactors on the kit's quasi-static model (rfmode=0
+   in a scratch copy of the oscillator). The non-quasi-static varactor model
+   therefore holds every deck with the oscillator near 2.1 ps, under the
+   2.5 ps cap. A whole band deck with the quasi-static varactors ran at the
+   cap with no rejected point and 17470 iterations against 21492. The
+   varactor model is the oscillator's own choice and moves its frequencies,
+   so it was not changed here.
+
+What the band deck reads
+   Nothing in a band deck runs unread. The fast end's frequency is averaged
+   from 1 ns to the vctrl step, the slow end's from 3 ns after the step to
+   the end, and the counter's sequence (the first window at 6.0 ns, 1.2 ns
+   of window, 1.2 ns to the read, 1.3 ns of clear, 1.6 ns of window and
+   1.3 ns to the read) sets the end at 12.9 ns at tt, while the third
+   feedback fall sets it at slow. Shortening either average moves the range.
+   At band 0 and tt, starting the fast end's average at 1.5 ns in place of
+   1 ns moved it by -0.53 MHz, because the average takes in the start
+   transient. Ending the run at the read or at the third fall, without the
+   200 steps after it, would save 0.42 ns (3 %) but moves every slow end by
+   +0.03 to +0.07 MHz, range_low from 7.3643 to 7.3644 GHz and the least
+   overlap from 107.58 to 107.41 % (computed from the tables of the tt run of
+   b07f2a6), so it was not taken. The settling runs end at 200 ns by their
+   own check and their end sets the presets that the band frequencies follow
+   (entry "Settling runs that end once settled"), and the gain decks are
+   1.5 CPU minutes, so neither was changed.
+
+Counter cut to four stages (not committed)
+   The band decks' window counts stay at 7 or less (about 6.9 quadrature
+   cycles in the 1.6 ns window at fast's top band, from its range), so no
+   stage above x2 toggles and x3 can stay as its load, with a read of 8 or
+   more refused. With the cut at four stages (COUNTED_BITS = 4 and the
+   refusal at 1 << (COUNTED_BITS - 1), on a scratch copy of b07f2a6) every
+   window count and divider error was as before at tt and slow, and every
+   band frequency within 0.019 MHz. range_low, range_high and the gain rows
+   printed the same, and the least overlap moved across a rounding step
+   (107.582 to 107.594 % at tt, 70.791 to 70.796 % at slow). The band decks
+   took 1454 against 1532 CPU seconds at tt and 1564 against 1812 at slow
+   (signoff sim vco, one worker each). The cut lies in the short counter's
+   code and tests, which the second counter changes, so it is left for the
+   merge. Counter B will add its latch, gate and stages to every band deck,
+   and since the divide check reads counter A alone, B's stages past its
+   first and the load of that one are not needed there.
 
 Pump, varactor bias and amplitude loop at the corners
 -----------------------------------------------------
@@ -1491,3 +1564,188 @@ Tail-path estimate on the planned loop
    device's own noise stays outside the six largest shares at both corners,
    though near 10 MHz it is most of the noise on vtail (1.3 of 1.5 nV/rtHz at
    tt).
+
+Counter at the crossings, shared marks and the loaded C2
+--------------------------------------------------------
+
+Counter stage missed its toggle at slow devices and -40 C
+   The carry of each tspc_hold stage was its state node, which rises only
+   while the stage's clock is high and drives the next stage's clock pin. At
+   slow devices, 1.14 V and -40 C carry1 reached 0.97 V, and while x2
+   evaluated, its keeper on first (gate q, through the clocked foot) pulled
+   first down, so the evaluation stalled (design review, "Review of the
+   repairs", C1). A hand deck of the counter alone (ck90 from a driven clock
+   at 4.21 GHz, two windows of 6 periods, not cleared between them) on the
+   stage of commit b07f2a6 read 0, 6 and 8. Each tspc_hold stage now buffers
+   its state node through two inverters into the carry, as the first stage
+   does, and first has a half keeper fed from first itself, which is off
+   whenever first is high and never reaches through the evaluating foot. The
+   same deck on the stages of commit 22a9168 reads 0, 6 and 12, and from a
+   preset of 0x7FD it ends at 0x809 after two windows of 6 periods, the first
+   carrying through all twelve stages.
+
+Counter B on a second latch at toggle_qb
+   A second window latch on toggle_qb, with the first latch's sizes and on a
+   second last inverter beside clock_late's, read 22 for a 24-period window
+   at slow devices and -40 C, 4.21 GHz, because toggle_qb leads toggle_q by
+   an inverter: its closing edge reached that latch 6 ps before clock_late
+   rose at fast devices and 4.37 GHz and 5 ps after it at slow devices and
+   4.21 GHz, and the first gclk_b pulse of a window came 79 ps wide, which
+   stage 1 missed. On a clock two inverters after clkb (82 ps ahead of
+   clock_late at slow devices and -40 C) the same latch passed the opening a
+   period late at slow devices and -40 C (23 for 24). Counter B is now gated
+   by the inverse of open, the first latch's output, on clock_late delayed by
+   two inverters, so both counters switch on the same clock_late edge. These
+   were hand decks of the counter alone on uncommitted states between commits
+   b07f2a6 and e28900d (schematic, driven clock).
+
+Counter B's nor too weak at 4.75 GHz
+   A nor of open and clock_late inverted by a 0.8/0.4 um inverter left that
+   inverter swinging 0.10 to 1.06 V at slow devices and 4.75 GHz, so gclk_b
+   stayed high and counter B counted 0 for 24 periods (hand deck, uncommitted
+   state). B's gate is now a nand like A's, on openb and on clock_late_b from
+   two inverters of 2.4/1.2 and 4.8/2.4 um.
+
+Wider window latch lost a period at 4.75 GHz
+   Widening the latch's closing path (pull-up pair 10 um, pull-down 4 um, the
+   toggle's pull-down 3.5 um) to gain margin at slow and 4.75 GHz loaded
+   latch_first, so its fall through the 1 um pull-down on the opening edge
+   came late, open rose a period late, and counter A read 23 for 24 at slow
+   devices and 4.75 GHz and 22 at slow devices and -40 C (hand decks,
+   uncommitted state). The latch keeps the sizes of the single counter.
+
+Hold stage missed a falling toggle after the carry buffer
+   With the carry buffered, the state node of each tspc_hold stage still
+   rises and falls only while its clock is high, and the carry from x0 into
+   x1 is high for about 150 ps at 4.21 GHz. With tspc's 1 um output pull-
+   down, x1's state fell only to 0.35 V (0.23 V with the count buffer at
+   tspc's sizes) before its clock fell, the keepers held it there, and the
+   next toggle was lost: a hand deck at slow devices and -40 C (driven clock,
+   counter A preset to 0x7FD, two windows of 6 periods) on the stages of
+   commit e28900d read 0x807 for 0x809. The ripple check of that commit had
+   passed at slow_cold, and why its windows escaped was not run down. The
+   pull-down is now 2 um a device, and the state node then falls to 0.02 V in
+   the same deck.
+
+First window of a ripple-check deck before ck90 settled
+   At fast devices and 105 C, ck90 from the sine-driven div2q still moved by
+   up to 3 ps a period 5 ns into the deck. The first window of a deck at 4.37
+   GHz had its marks 15.96 periods apart, the start mark fell on the other
+   side of the flop's decision point from the stop mark, and the window
+   counted 17 for 16 (make ripple-check on commit e28900d). The deck starts
+   its windows at 8 ns at that corner, and the check refuses a whole window
+   whose marks lie more than 0.01 period from whole.
+
+Tracking windows with marks of their own lost lock on a dithered mark
+   In tracking every window was cleared, opened and closed by its own two
+   marks, so a mark decided one ck90 edge early near the retiming flop's
+   decision point entered one window only and the windows read -1, 0 or +1
+   independently (design review, "Review of the repairs", C2). The logic
+   bench's dithered cases (RTL in Icarus with the loop model on the bench's
+   band tables, 250 MHz, every mark decided one ck90 edge early with
+   probability 0.02, 0.1 and 0.5 from seed 20) were run on commit 30e44ba
+   with the sequencer changed back to a clear before every tracking window
+   (TRACK_NEXT_STEP 0, not committed). Locked fell 4, 45 and 46 times in
+   1777 windows of 18 clk cycles, the first fall about 770 windows after
+   lock at 0.02, and the pair sums reached ±2 and the 16-window sums -3 to
+   +2, -4 to +8 and -8 to +8. The ripple counter now holds two counters on
+   one toggle, and in tracking each mark closes one window and opens the
+   next, 16 clk cycles apart, after one clear as tracking begins. The
+   controller reads the counter that the mark has just closed and takes its
+   reading less its previous one, modulo 4096. On commit 30e44ba (signoff
+   sim logic --corner tt) the same cases kept locked over 2000 windows each,
+   with as many windows a count short as a count long, give or take one (53
+   and 53, 195 and 194, 483 and 484), every pair sum and every 16-window sum
+   within ±1, and the loss bit never set.
+
+The first mark after a clear closes counter B
+   Counter B counts while the toggle is low, so it counts the few ck90
+   periods between the clear's release and the first mark's decision. The
+   controller reads B at the first mark after every clear and takes that
+   reading as B's previous one, and that mark ends no window. The logic
+   bench's window_arithmetic case gives B a reading of 4090 at that mark and
+   checks the COUNT register over nine windows, in which B wraps in the second
+   window and A in the seventh. Two changes to the controller's read were
+   run against the case alone on commit 30e44ba and not committed. With B's
+   previous reading left at zero after the clear, the first B window read
+   1017 for 1023. With the two counters swapped, every window read 63 to 65.
+
+Bandwidth and peaking on the filter's own C2
+   The model bench fitted C2 on the filter alone (0.904 pF at tt) and gave
+   the bandwidth and peaking rows 4.1106 to 5.1411 MHz and 0.9616 dB at tt
+   (signoff sim model at tt on commit b07f2a6), while the pump's cascodes
+   and followers, the window comparator and the wire add about 0.44 pF at
+   vctrl and the varactors 128 to 163 fF more over the lock voltages. The
+   bench now fits the filter with the pump, the window comparator and the
+   wire attached at each reference's lock voltage, and adds the varactors'
+   load from a short two-core deck of their own (benches/varactor_load.sp)
+   at the lowest and highest lock voltage and the one nearest midway,
+   interpolated in vctrl for the rest. At tt C2 is 1.472 to 1.504 pF over
+   0.474 to 0.668 V, and the rows give 4.0889 to 4.9444 MHz and 1.2007 dB;
+   the RTL runs take the filter of the point with the most C2 (1.5035 pF at
+   251 MHz), and cold start moves from 2.984 to 3.028 us with relock
+   unchanged at 0.7549 us (signoff sim model at tt on commits 08fea61 and
+   90fd08f, model with parameters from schematic decks). At slow and fast
+   C2 is 1.557 to 1.600 pF and 1.399 to 1.418 pF, and the rows give 3.8071
+   to 4.4962 MHz and 1.2315 dB at slow and 3.9466 to 5.2001 MHz and 1.3851
+   dB at fast, against 3.8524 to 5.2717 MHz and 1.1559 dB at fast with the
+   filter alone in the whole run of ae3b007 (signoff sim model at slow and
+   fast on commit 90fd08f). With the planted pump fault the dynamics part
+   still misses bandwidth_high at tt (7.3887 MHz, peaking 2.0718 dB), and
+   the clean copy gives 4.0576 to 5.0834 MHz and 1.2115 dB (signoff sim
+   tests/faults/dynamics.toml model at tt on commit 90fd08f, patched and
+   clean). The dynamics part's configuration now carries the window
+   comparator's cell, which the loaded fit needs.
+
+Varactors' load read at one instant
+   The slow-tuning deck's load on vctrl is the charge between a stepped and
+   an unstepped core at exactly 10 ns after the step. Once the step parts
+   their frequencies (about 8 MHz for 50 mV) the two cores drift apart in
+   phase, and the charge between them ripples at the tank's frequency by
+   about 4 fF more of the result each ns, some 40 fF at 10 ns. Hand-run
+   decks at tt (band 16, the model bench's presets, step at 3 ns) read
+   182.9, 154.4, 170.3, 83.7 and 119.1 fF at that instant for vctrl 0.3,
+   0.45, 0.6, 0.75 and 0.9 V, against means over the window's last ns of
+   189.7, 167.9, 138.0, 118.5 and 103.5 fF, and band 0 read 68.6 fF at the
+   instant against 140.9 fF as the mean at 0.6 V. The model bench takes the
+   mean (load_capacitance with average). The loop bench and the long-loop
+   bench still take the instant (137 fF at tt, band 12 at 0.4263 V); a hand
+   deck at that band and voltage with the model bench's presets read 175 fF
+   at the instant and 169 fF as the mean, so their C2 may be some 30 fF low.
+   Those benches were not rerun.
+
+Varactors' load against the band and the step's start
+   Hand-run decks at tt gave 138.0, 140.9 and 140.8 fF in bands 16, 0 and
+   31 at 0.6 V, so the load follows vctrl and hardly the band, and the model
+   bench measures it at three lock voltages alone. Stepped at 3 ns from the
+   operating point (as the bench's tuning decks start) the deck read 171.1
+   fF, and stepped at 20 ns 168.9 fF (band 12 at 0.4263 V), so the short
+   deck starts the step at 3 ns and costs about 23 CPU seconds.
+
+Model bench's unneeded simulation
+   The model bench's pump decks ran the pump bench's long DN pulse and its
+   recovery at 0.6 V, which the model does not use, and the bypass opening
+   run went on for a clk cycle past the sixth window's last mark. Both are
+   gone. Every row figure of the bench at tt is unchanged, and the fitted
+   bypass step moved from -0.17 to -0.18 MHz because its fit now ends 15 ns
+   earlier (commit 90fd08f against 08fea61). Run alone on two cores, the
+   bench's decks took 943 CPU s at tt before the loads on vctrl (commit
+   b07f2a6) and 1015 s after both changes (commit 90fd08f): the pump decks
+   58 s against 65 s, the loads on vctrl 87 s more, and the opening decks
+   402 s against 389 s, which is within the spread between runs on this
+   machine. The bench's time is in the long core transients (bypass
+   opening 321 and 100 ns, cold start 249 ns, restart 150 ns and standby
+   40 ns, all at about 2 ps a step), whose spans the figures use.
+
+Relock at slow with the loaded C2 on windows of their own
+   With C2 taken with its loads on vctrl (1.600 pF at slow, the lock point
+   with the most C2), the model bench at slow on commit 90fd08f gave a relock
+   of 1.581 us at 253 MHz against 1 us: the phase error settled within 20 ps
+   in 0.439 us, but one of the two relock windows was judged bad, so lock
+   waited for the full rule. Hand runs with C2 alone changed gave 0.727 us
+   at 1.42 to 1.54 pF and 1.581 us at 1.40 pF and at 1.56 to 1.62 pF. Each
+   window then had marks of its own, and why one was judged bad was not run
+   down. With tracking windows on shared marks the same
+   parameters (python3 -m cosim.model on the slow parameters of 90fd08f,
+   RTL of commit 30e44ba) relock in 0.687 to 0.722 us at every reference, at
+   tt and fast as well.
