@@ -10,6 +10,8 @@ TABLE_ROW = re.compile(r"   \* - (\w+)\n     - (\w+)\n     - ([^\n]+)\n     - ([
 BENCHES = ("vco", "loop", "model", "power", "logic")
 BEGIN = ".. bench times: written by doc/bench_times.py from the run folders; do not edit by hand"
 END = ".. end of bench times"
+README_BEGIN = "<!-- bench times: written by doc/bench_times.py from the run folders; do not edit by hand -->"
+README_END = "<!-- end of bench times -->"
 
 
 def bench_time(folder):
@@ -57,11 +59,33 @@ def table(rows):
     return "\n".join(lines)
 
 
+def times(spec):
+    return [(bench, corner, *bench_time(folder)) for bench, corner, folder in run_folders(spec)]
+
+
+def span(values, digits=1):
+    low, high = min(values), max(values)
+    return f"{low:.{digits}f}" if f"{low:.{digits}f}" == f"{high:.{digits}f}" else f"{low:.{digits}f} to {high:.{digits}f}"
+
+
+def readme_table(measured, config):
+    """One line a bench: its corners' wall and CPU minutes as spans, and its limit in minutes."""
+    settings = benches(config)
+    lines = ["| bench | corners | wall, minutes | CPU of its decks, minutes | limit, minutes |",
+             "|---|---|---|---|---|"]
+    for bench in BENCHES:
+        rows = [row for row in measured if row[0] == bench]
+        corners = "once" if "no_corners" in settings[bench] else ", ".join(row[1] for row in rows)
+        cpu = [row[3] for row in rows if row[3] is not None]
+        lines.append(f"| {bench} | {corners} | {span([row[2] for row in rows])} | "
+                     f"{span(cpu) if cpu else 'not counted'} | {settings[bench].get('minutes', 'none')} |")
+    return "\n".join(lines)
+
+
 def section(spec, config, run, before_run, before):
     settings = benches(config)
     rows = [("bench", "corner", "wall", "CPU", "minutes", f"{before_run} wall", f"{before_run} CPU")]
-    for bench, corner, folder in run_folders(spec):
-        wall, cpu = bench_time(folder)
+    for bench, corner, wall, cpu in times(spec):
         once = "no_corners" in settings[bench]
         old = before.get((bench, "once" if once else corner), ("", ""))
         rows.append((bench, "once" if once else corner, f"{wall:.1f}", "not counted" if cpu is None else f"{cpu:.1f}",
@@ -76,6 +100,7 @@ def main():
     parser.add_argument("--before", required=True, help="the earlier run's name, for the last two columns")
     parser.add_argument("--config", default="signoff/overquadclock.toml")
     parser.add_argument("--output", default="doc/bench_times.rst")
+    parser.add_argument("--readme", default="README.md")
     arguments = parser.parse_args()
     with open(arguments.output) as handle:
         text = handle.read()
@@ -86,6 +111,16 @@ def main():
     new = section(arguments.spec, arguments.config, arguments.run, arguments.before, earlier(old))
     with open(arguments.output, "w") as handle:
         handle.write(head + new + tail)
+
+    with open(arguments.readme) as handle:
+        text = handle.read()
+    if text.count(README_BEGIN) != 1 or text.count(README_END) != 1:
+        raise SystemExit(f"{arguments.readme} has no bench times markers")
+    head, rest = text.split(README_BEGIN)
+    _, tail = rest.split(README_END)
+    with open(arguments.readme, "w") as handle:
+        handle.write(head + README_BEGIN + "\n" + readme_table(times(arguments.spec), arguments.config) + "\n"
+                     + README_END + tail)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,8 @@ are schematic block runs, given in the design notes. The last column names
 the test or run that covers each finding, and says plainly where that test is
 not built yet. A review of the first loop on transistors added S1 to S11
 (second table), and a review of the second cut with a reading of its fixes
-added S12 to S18 and F1 to F7 (third table).
+added S12 to S18 and F1 to F7 (third table). A review of the count window
+and controller repairs added C1 to C3 (fourth table).
 
 .. list-table::
    :header-rows: 1
@@ -506,4 +507,63 @@ from those checks.
      - make long-loop: 100 cycles at tt, slow and fast and a 250 ps step at
        tt, compared on the lock instant (doc long loop run). The 250 ps step
        agrees within 7.7 % on it, the 100 ps steps do not (as S18).
+
+Review of the repairs
+---------------------
+
+The count window and controller repairs were read again with short runs of
+the counter at the temperature ends of its corners and a check of the RTL's
+lock rules against a counter whose marks are decided one edge early at
+random. Figures in the failing cases are from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - At slow devices, 1.14 V and -40 °C two windows of 6 periods at
+       4.21 GHz, not cleared between them, read 6 and then 8. The carry of
+       each hold stage was its state node, which reached only 0.97 V, and
+       the keeper on the first node of x2 pulled it down through the
+       evaluating foot, so count2 fell 554 ps late. The ripple check ran only
+       tt, slow and fast. Through div2q at that crossing the deck stopped at
+       its operating point with KLU, and with the default solver 27 of 56
+       windows at 3.60 GHz read wrong.
+     - serious
+     - Every hold stage buffers its state node into a full-swing carry, the
+       keeper on the first node is fed from that node and stays off the
+       evaluating stack, and the output pull-down is doubled. The ripple
+       check runs slow_cold and fast_hot too, with counts that carry through
+       every bit, and a deck on KLU with no operating point runs again on
+       the default solver.
+     - make ripple-check at five corners (doc ripple check): @RIPPLE@
+   * - C2
+     - Each tracking window had its own marks and a clear, so a mark taken
+       one ck90 edge early entered one window only and the windows read -1,
+       0 or +1 independently. With the RTL's rules a locked loop lost lock
+       within a median of 13 windows at p = 0.5 and 886 at p = 0.02.
+     - serious
+     - Two counters on the window toggle and its complement. In tracking
+       every mark closes one window and opens the next, and each window's
+       count is the closed counter's reading less its previous one.
+     - Logic bench cases dithered_marks_0p02, 0p1 and 0p5 (2000 tracking
+       windows each, seed 20) keep locked and never set loss, and the stuck
+       and steady-error cases still lose lock: @LOGIC@. The ripple check's
+       adjacent pairs on transistors sum to the marks' distance at every
+       phase (as C1).
+   * - C3
+     - The model bench fitted C2 on the filter alone (0.904 pF at tt), while
+       the pump, the window comparator, the wire and the varactors add about
+       0.6 pF at vctrl, enough to take the peaking at fast from 1.20 dB to
+       about 1.4 dB.
+     - minor
+     - The model bench fits the filter with the pump, the window comparator
+       and the wire at each reference's lock voltage and adds the varactors'
+       load from a short deck of their own.
+     - Model bench rows bandwidth_low, bandwidth_high and peaking: @MODEL@
 

@@ -51,5 +51,14 @@ class Earlier(unittest.TestCase):
         self.assertEqual(found[("loop", "slow")], ("36.0", "not counted"))
 
 
+class Span(unittest.TestCase):
+    def test_span_in_either_order(self):
+        self.assertEqual(bench_times.span([31.44, 24.02]), "24.0 to 31.4")
+        self.assertEqual(bench_times.span([24.02, 31.44]), "24.0 to 31.4")
+
+    def test_equal_at_the_digits_shown_is_one_figure(self):
+        self.assertEqual(bench_times.span([1.51, 1.49]), "1.5")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -251,6 +251,18 @@ the ones that the next step waits for. A deck on KLU that finds no operating poi
 once more on the default solver with a 10 GΩ shunt on every node, and the bench's log says
 so.
 
+`.ci/run` installs make, git and, where the machine has none, Icarus Verilog, checks that
+ngspice, signoff, python3 and iverilog are there, runs `make test` and prints the CPU time of
+everything it ran. The whole run must stay under 60 minutes of wall on eight cores and 180
+CPU minutes. Under signoff's -j every bench shares the cores with every other, so a
+bench's wall in the whole run is far longer than alone, and each bench's limit in
+signoff/overquadclock.toml holds at least twice its wall in the whole run. @CIRUN@ The
+table gives each bench's wall and the CPU of its decks as the bench counts them, leaving
+out its Python; doc/bench_times.rst gives each corner beside the run before.
+
+<!-- bench times: written by doc/bench_times.py from the run folders; do not edit by hand -->
+<!-- end of bench times -->
+
 The project needs `signoff`, the sign-off command installed on this machine, which judges
 every row against the specification's limits. Only a run whose last line is SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
