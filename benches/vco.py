@@ -90,17 +90,19 @@ def divider_control(vdd):
     return "\n".join(lines)
 
 
-# the band decks carry the first six stages of each counter, and the check reads counter A.
-# Window counts stay under 32, and B counts under 32 between the clears, so no stage above x4 or
-# xb4 ever toggles, and x5 and xb5 stay as the loads of x4 and xb4. The cut is taken from the IP's
-# netlist at run time and renamed, because every deck includes the whole counter as well.
+# the band decks carry counter A's first six stages, and the check reads A alone. Window counts
+# stay under 32, so no stage above x4 toggles, and x5 stays as the load of x4. Counter B counts
+# between the windows but is never read, so it keeps its first stage and xb1 as that stage's
+# load. The cut is taken from the IP's netlist at run time and renamed, because every deck
+# includes the whole counter as well.
 COUNTED_BITS = 6
+LOADED_BITS_B = 2
 STAGES = [f"x{stage}" for stage in range(12)]
 WIRES = [f"xwc{wire}" for wire in range(11)]
 STAGES_B = [f"xb{stage}" for stage in range(12)]
 WIRES_B = [f"xwcb{wire}" for wire in range(11)]
-CUT = (set(STAGES[COUNTED_BITS:]) | set(WIRES[COUNTED_BITS - 1:]) | set(STAGES_B[COUNTED_BITS:])
-       | set(WIRES_B[COUNTED_BITS - 1:]))
+CUT = (set(STAGES[COUNTED_BITS:]) | set(WIRES[COUNTED_BITS - 1:]) | set(STAGES_B[LOADED_BITS_B:])
+       | set(WIRES_B[LOADED_BITS_B - 1:]))
 SHORT_COUNTER = "ripple_short"
 
 
@@ -130,7 +132,7 @@ def _instance(group):
 
 
 def short_counter(text, name=SHORT_COUNTER):
-    """The ripple subcircuit of text without the stages above x5 and xb5 and their wires, renamed.
+    """The ripple subcircuit of text without the stages above x5 and xb1 and their wires, renamed.
 
     Returns the subcircuit and the indices of the ports it keeps. A port that
     only the cut stages use is left off.
@@ -154,8 +156,9 @@ def short_counter(text, name=SHORT_COUNTER):
     removed = [group for group in groups[1:] if _instance(group) in CUT]
     used = {node for group in kept for node in _nodes(group)}
     dropped = {node for group in removed for node in _nodes(group)} & set(ports) - used
-    if len(dropped) != 2 * (len(STAGES) - COUNTED_BITS):
-        raise ValueError(f"the cut stages leave {len(dropped)} ports unused, expected {2 * (len(STAGES) - COUNTED_BITS)}")
+    expected = 2 * len(STAGES) - COUNTED_BITS - LOADED_BITS_B
+    if len(dropped) != expected:
+        raise ValueError(f"the cut stages leave {len(dropped)} ports unused, expected {expected}")
     keep = [index for index, port in enumerate(ports) if port not in dropped]
     first = f".subckt {name} " + " ".join(ports[index] for index in keep)
     subcircuit = [first] + [line for group in kept for line in group] + [".ends"]
@@ -169,7 +172,7 @@ def write_short_counter(corner):
     nodes = ["vdd", "0", "ck90", "mark", "clr"] + [f"count{bit}" for bit in range(11, -1, -1)] + [
         f"countb{bit}" for bit in range(11, -1, -1)]
     pins = [nodes[index] for index in keep]
-    if pins != nodes[:5] + nodes[17 - COUNTED_BITS:17] + nodes[-COUNTED_BITS:]:
+    if pins != nodes[:5] + nodes[17 - COUNTED_BITS:17] + nodes[-LOADED_BITS_B:]:
         raise spice.SimulationError(f"the short counter would connect {' '.join(pins)}")
     path = os.path.join(corner.folder, SHORT_COUNTER + ".spice")
     with open(path, "w") as handle:

@@ -24,14 +24,13 @@ class ShortCounter(unittest.TestCase):
         short, keep = vco.short_counter(text)
         before, after = instances(text.split(".subckt ripple")[1]), instances(short)
         cut = {"x6", "x7", "x8", "x9", "x10", "x11", "xwc5", "xwc6", "xwc7", "xwc8", "xwc9", "xwc10"}
-        cut |= {name.replace("x", "xb", 1) if not name.startswith("xwc") else name.replace("xwc", "xwcb")
-                for name in cut}
+        cut |= {f"xb{stage}" for stage in range(2, 12)} | {f"xwcb{wire}" for wire in range(1, 11)}
         self.assertEqual(set(before) - set(after), cut)
         self.assertEqual(set(after) - set(before), set())
         self.assertEqual(short.splitlines()[0], ".subckt ripple_short vdd vss clk mark clr "
                          + " ".join(f"count{bit}" for bit in range(5, -1, -1)) + " "
-                         + " ".join(f"countb{bit}" for bit in range(5, -1, -1)))
-        self.assertEqual(keep, [0, 1, 2, 3, 4] + list(range(11, 17)) + list(range(23, 29)))
+                         + "countb1 countb0")
+        self.assertEqual(keep, [0, 1, 2, 3, 4] + list(range(11, 17)) + [27, 28])
         self.assertIn("xmnb clkb clk vss vss sg13_lv_nmos\n+ w=1.3u l=0.13u ng=1\n", short)
         self.assertTrue(short.rstrip().endswith(".ends"))
         self.assertNotIn("r1 a b 1k", short)
@@ -63,8 +62,8 @@ class ShortCounter(unittest.TestCase):
         with open(os.path.join(spice.ROOT, "circuits", "ripple.spice")) as handle:
             text = handle.read()
         short, keep = vco.short_counter(text)
-        self.assertEqual(keep, [0, 1, 2, 3, 4] + list(range(11, 17)) + list(range(23, 29)))
-        self.assertEqual(len(instances(short)) + 24, len(instances(text)))
+        self.assertEqual(keep, [0, 1, 2, 3, 4] + list(range(11, 17)) + [27, 28])
+        self.assertEqual(len(instances(short)) + 32, len(instances(text)))
 
 
 class ReadCount(unittest.TestCase):
