@@ -541,7 +541,7 @@ random. Figures in the failing cases are from those runs.
        check runs slow_cold and fast_hot too, with counts that carry through
        every bit, and a deck on KLU with no operating point runs again on
        the default solver.
-     - make ripple-check at five corners (doc ripple check): @RIPPLE@
+     - make ripple-check at five corners (doc ripple check): every whole window, every adjacent pair of A and B and every carry through 0x7FF and 0xFFF right at tt, slow, fast, slow_cold and fast_hot on the stages of commit 22a9168 (schematic). The vco bench's divide check counts right in every band at every corner in the whole sign-off run of commit 0324da7 (.ci/run on a clean clone with an empty HOME, 2026-12-23), where it had missed two windows at slow before.
    * - C2
      - Each tracking window had its own marks and a clear, so a mark taken
        one ck90 edge early entered one window only and the windows read -1,
@@ -553,7 +553,7 @@ random. Figures in the failing cases are from those runs.
        count is the closed counter's reading less its previous one.
      - Logic bench cases dithered_marks_0p02, 0p1 and 0p5 (2000 tracking
        windows each, seed 20) keep locked and never set loss, and the stuck
-       and steady-error cases still lose lock: @LOGIC@. The ripple check's
+       and steady-error cases still lose lock: all pass in the whole sign-off run of commit 0324da7 (.ci/run on a clean clone with an empty HOME, 2026-12-23). The ripple check's
        adjacent pairs on transistors sum to the marks' distance at every
        phase (as C1).
    * - C3
@@ -565,5 +565,5 @@ random. Figures in the failing cases are from those runs.
      - The model bench fits the filter with the pump, the window comparator
        and the wire at each reference's lock voltage and adds the varactors'
        load from a short deck of their own.
-     - Model bench rows bandwidth_low, bandwidth_high and peaking: @MODEL@
+     - Model bench rows bandwidth_low, bandwidth_high and peaking: 3.81 to 5.20 MHz and at most 1.385 dB of peaking (fast) over the three corners in the whole sign-off run of commit 0324da7 (.ci/run on a clean clone with an empty HOME, 2026-12-23), model on schematic parameters, against 1.5 dB. Relock is 0.7221 us at every corner.
 

@@ -163,7 +163,7 @@ more than 0.01 period from whole periods of ck90.
 Results
 -------
 
-Three runs of the check are recorded here, all of the schematic. The first,
+Four runs of the check are recorded here, all of the schematic. The first,
 ``make ripple-check`` on commit e28900d (three corners at a time), ran every
 corner, but its stages had the output pull-down of tspc (1 um) with a carry
 buffer twice as wide, which a hand deck later showed to miss a falling toggle
@@ -270,12 +270,48 @@ first deck at 4.37 GHz, when the stages were changed.
 
 The third run's slow corner was stopped after its first two decks at
 3.58 GHz, which were right (16 whole windows, 8 pairs and 6 spacers), to free
-a core for the hold decks, and tt and fast were not run on commit 22a9168.
-Every deck of slow_cold found its operating point with KLU, since the presets
-fix the counters' and the toggle's state.
+a core for the hold decks. Every deck of slow_cold found its operating point
+with KLU, since the presets fix the counters' and the toggle's state.
+
+.. list-table:: Fourth run, commit 4e2e4c5 (the stages of 22a9168), ``signoff sim checks/ripple.toml ripple_check --corner tt,slow,fast -j 3`` on two cores
+   :header-rows: 1
+
+   * - corner
+     - ck90, GHz
+     - whole windows right
+     - pairs right
+     - spacers right
+     - carries
+     - CPU minutes
+   * - tt
+     - 3.68, 4.30
+     - 28 of 28, 24 of 24
+     - 14 of 14, 12 of 12
+     - 10 of 10, 8 of 8
+     - all four at each
+     - 28.4
+   * - slow
+     - 3.58, 4.21
+     - 28 of 28, 24 of 24
+     - 14 of 14, 12 of 12
+     - 10 of 10, 8 of 8
+     - all four at each
+     - 38.5
+   * - fast
+     - 3.78, 4.37
+     - 28 of 28, 24 of 24
+     - 14 of 14, 12 of 12
+     - 10 of 10, 8 of 8
+     - all four at each
+     - 27.2
+
+With the third and fourth runs, the counter as it now stands counts every
+whole window, every adjacent pair and every carry right at all five corners.
+The fourth run shared the machine with the whole sign-off run of 0324da7, so
+its CPU minutes are of that load.
 
 model/count_offsets.json was collected with the bench's own collect from
-tt, slow and fast of the first run and slow_cold and fast_hot of the third,
+tt, slow and fast of the fourth run and slow_cold and fast_hot of the third,
 and holds an offset of 0 at every phase of every corner. The model reads the
 corners it knows (tt, slow and fast).
 

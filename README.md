@@ -27,7 +27,7 @@ and standby. The C bring-up code is still to come.
 ## Results
 
 The table is written by `doc/results.py` from the last whole `signoff run
-signoff/overquadclock.toml` (the clean-clone CI run of commit ae3b007 on 2026-12-22). Each figure says where it comes from: the
+signoff/overquadclock.toml` (the clean-clone CI run of commit 0324da7 on 2026-12-23). Each figure says where it comes from: the
 schematic (transistors and the kit's passives, with estimated wire loads), or the loop
 model, whose block parameters the model bench simulates at the same corner. Nothing is
 drawn or extracted yet. Rows that are not met at every corner stand in `signoff/pending`
@@ -62,32 +62,32 @@ item stays open as long_loop.
 <!-- results: written by doc/results.py from the last signoff run; do not edit by hand -->
 | row | limit | figure | status | source | run |
 |---|---|---|---|---|---|
-| cold_start | at most 4 us | 3.3185 us at slow (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| relock | at most 1 us | 0.7549 us at tt (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| range_low | at most 7.8 GHz | 7.5663 GHz at fast (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| range_high | at least 8.2 GHz | 8.4355 GHz at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| band_overlap | at least 20 % | 70.79 % at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| divide_all_bands | at most 0 | 2 at slow (of fast, slow, tt) | pending: in the whole runs of 52f7c86, 5586bf4 and ae3b007 (schematic), 0 errors at tt and fast and 2 at slow (32 in the run of 5da261a): the first windows of bands 27 and 28 at vctrl 0.9 V, opened 6.0 ns into the deck, counted 0 for 4.4 quadrature cycles, while every other window of the 64 at slow counted its cycles; the window is now opened and closed by marks on one wire through one retiming decision (ripple check: every whole-period window counts right at every phase at tt, slow and fast), and the earlier slow errors were the divide check reading the count while it rippled and opening its first window before ck90 ran steadily; why those two windows stayed closed has not been run down; attempt 4 | transistors, schematic | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| bandwidth_low | at least 3 MHz | 3.8524 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| bandwidth_high | at most 7 MHz | 5.2717 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| peaking | at most 1.5 dB | 1.1559 dB at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| jitter | at most 1.5 ps | not measured | pending: the jitter bench (impulse sensitivity and .noise) is not built yet | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| jitter_stretch | at most 1 ps | not measured | not run (stretch) | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| ref_spur | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| ref_spur_mismatch | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| quadrature | at most 3 deg | not measured | pending: div2q is not drawn or extracted yet, and the quad bench is not built | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| quadrature_corners | at most 3 deg | not measured | pending: the quad bench on div2q is not built yet | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| power_analog | at most 34 mW | 14.662 mW at tt (of tt) | pass | transistors, schematic | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| power_logic | at most 1 mW | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| amplitude_spread | at most 10 % | not measured | not run (stretch) | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| lock_tt | at most 20 ps | 5.275 ps at tt (of tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| lock | at most 20 ps | 8.552 ps at fast (of fast, slow, tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| model_agreement | at most 20 % | 13.45 % at tt (of fast, slow, tt) | pass | model against ten cycles of the whole PLL on transistors (schematic) | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| logic_bench | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus with the loop model on band tables written for the bench | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| logic_reset | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| logic_setup_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| logic_hold_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
-| logic_route | at most 0 | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit ae3b007, clean clone, 2026-12-22 |
+| cold_start | at most 4 us | 3.3105 us at slow (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| relock | at most 1 us | 0.7221 us at tt (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| range_low | at most 7.8 GHz | 7.5662 GHz at fast (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| range_high | at least 8.2 GHz | 8.4355 GHz at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| band_overlap | at least 20 % | 70.76 % at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| divide_all_bands | at most 0 | 0 at tt (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| bandwidth_low | at least 3 MHz | 3.8071 MHz at slow (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| bandwidth_high | at most 7 MHz | 5.2001 MHz at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| peaking | at most 1.5 dB | 1.3851 dB at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| jitter | at most 1.5 ps | not measured | pending: the jitter bench (impulse sensitivity and .noise) is not built yet | none | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| jitter_stretch | at most 1 ps | not measured | not run (stretch) | none | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| ref_spur | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| ref_spur_mismatch | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| quadrature | at most 3 deg | not measured | pending: div2q is not drawn or extracted yet, and the quad bench is not built | none | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| quadrature_corners | at most 3 deg | not measured | pending: the quad bench on div2q is not built yet | none | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| power_analog | at most 34 mW | 15.367 mW at tt (of tt) | pass | transistors, schematic | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| power_logic | at most 1 mW | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| amplitude_spread | at most 10 % | not measured | not run (stretch) | none | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| lock_tt | at most 20 ps | 5.259 ps at tt (of tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| lock | at most 20 ps | 8.522 ps at fast (of fast, slow, tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| model_agreement | at most 20 % | 13.54 % at tt (of fast, slow, tt) | pass | model against ten cycles of the whole PLL on transistors (schematic) | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| logic_bench | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus with the loop model on band tables written for the bench | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| logic_reset | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| logic_setup_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| logic_hold_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
+| logic_route | at most 0 | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
 <!-- end of results -->
 
 ## Controller
@@ -232,9 +232,9 @@ Two commands do all the set-up on a fresh machine of this kind:
     make loop    # the main job: the loop bench at tt, and the lock-transient and phase-error plots
     make test    # the unit tests and the whole sign-off, then the pending list
 
-The loop bench that `make loop` runs took 36.9 minutes of wall and 24.6 CPU minutes at tt
-in the whole run of ae3b007, with every other bench running beside it. `make test` took
-40 minutes on eight cores in the whole run of ae3b007 (doc/bench_times.rst gives
+The loop bench that `make loop` runs took 41.2 minutes of wall and 29.1 CPU minutes at tt
+in the whole run of 0324da7, with every other bench running beside it. `make test` took
+47 minutes on eight cores in the whole run of 0324da7 (doc/bench_times.rst gives
 each bench's share). Both commands install the Python packages in `requirements.txt` first
 (numpy, scipy, matplotlib and cocotb). `.ci/run` also installs the Debian packages it uses
 and then calls `make test`.
@@ -256,11 +256,18 @@ ngspice, signoff, python3 and iverilog are there, runs `make test` and prints th
 everything it ran. The whole run must stay under 60 minutes of wall on eight cores and 180
 CPU minutes. Under signoff's -j every bench shares the cores with every other, so a
 bench's wall in the whole run is far longer than alone, and each bench's limit in
-signoff/overquadclock.toml holds at least twice its wall in the whole run. @CIRUN@ The
+signoff/overquadclock.toml holds at least twice its wall in the whole run. In the whole sign-off run of commit 0324da7 (.ci/run on a clean clone with an empty HOME, 2026-12-23) it took 47.2 minutes of wall and 309.4 CPU minutes on eight cores, SIGNOFF OPEN with every failing row pending; the CPU time misses the budget and stands in the pending list as cpu_budget. The
 table gives each bench's wall and the CPU of its decks as the bench counts them, leaving
 out its Python; doc/bench_times.rst gives each corner beside the run before.
 
 <!-- bench times: written by doc/bench_times.py from the run folders; do not edit by hand -->
+| bench | corners | wall, minutes | CPU of its decks, minutes | limit, minutes |
+|---|---|---|---|---|
+| vco | tt, slow, fast | 39.1 to 43.5 | 47.1 to 53.4 | 110 |
+| loop | tt, slow, fast | 35.1 to 41.2 | 27.9 to 29.1 | 100 |
+| model | tt, slow, fast | 35.8 to 36.2 | 17.4 to 19.2 | 90 |
+| power | tt | 8.9 | not counted | 90 |
+| logic | once | 1.3 | not counted | none |
 <!-- end of bench times -->
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges
