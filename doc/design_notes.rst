@@ -1749,3 +1749,11 @@ Relock at slow with the loaded C2 on windows of their own
    parameters (python3 -m cosim.model on the slow parameters of 90fd08f,
    RTL of commit 30e44ba) relock in 0.687 to 0.722 us at every reference, at
    tt and fast as well.
+
+Divide check at slow after the counter repairs
+   The first windows of bands 27 and 28 at vctrl 0.9 V had counted 0 at slow
+   in every whole run since 52f7c86. In the whole runs of 4e2e4c5 and 0324da7,
+   with the buffered carries, counter B and the divide check's second window
+   read 1.7 ns after its stop mark, every window at tt, slow and fast counted
+   its quadrature cycles and every feedback period was 32 VCO cycles. Which of
+   these changes mended the two windows was not run down.
