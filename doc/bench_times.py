@@ -82,15 +82,27 @@ def readme_table(measured, config):
     return "\n".join(lines)
 
 
-def section(spec, config, run, before_run, before):
+def section(measured, config, run, before_run, before):
     settings = benches(config)
     rows = [("bench", "corner", "wall", "CPU", "minutes", f"{before_run} wall", f"{before_run} CPU")]
-    for bench, corner, wall, cpu in times(spec):
+    for bench, corner, wall, cpu in measured:
         once = "no_corners" in settings[bench]
         old = before.get((bench, "once" if once else corner), ("", ""))
         rows.append((bench, "once" if once else corner, f"{wall:.1f}", "not counted" if cpu is None else f"{cpu:.1f}",
                      settings[bench].get("minutes", "none"), *old))
     return "\n".join([BEGIN, "", f"Wall and CPU minutes of each bench in {run}.", "", table(rows), "", END])
+
+
+def rewrite(path, begin, end, write):
+    """Replaces the part of path from begin to end, markers included, with write(the old part)."""
+    with open(path) as handle:
+        text = handle.read()
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise SystemExit(f"{path} has no bench times markers")
+    head, rest = text.split(begin)
+    old, tail = rest.split(end)
+    with open(path, "w") as handle:
+        handle.write(head + write(old) + tail)
 
 
 def main():
@@ -102,25 +114,11 @@ def main():
     parser.add_argument("--output", default="doc/bench_times.rst")
     parser.add_argument("--readme", default="README.md")
     arguments = parser.parse_args()
-    with open(arguments.output) as handle:
-        text = handle.read()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise SystemExit(f"{arguments.output} has no bench times markers")
-    head, rest = text.split(BEGIN)
-    old, tail = rest.split(END)
-    new = section(arguments.spec, arguments.config, arguments.run, arguments.before, earlier(old))
-    with open(arguments.output, "w") as handle:
-        handle.write(head + new + tail)
-
-    with open(arguments.readme) as handle:
-        text = handle.read()
-    if text.count(README_BEGIN) != 1 or text.count(README_END) != 1:
-        raise SystemExit(f"{arguments.readme} has no bench times markers")
-    head, rest = text.split(README_BEGIN)
-    _, tail = rest.split(README_END)
-    with open(arguments.readme, "w") as handle:
-        handle.write(head + README_BEGIN + "\n" + readme_table(times(arguments.spec), arguments.config) + "\n"
-                     + README_END + tail)
+    measured = times(arguments.spec)
+    rewrite(arguments.output, BEGIN, END,
+            lambda old: section(measured, arguments.config, arguments.run, arguments.before, earlier(old)))
+    rewrite(arguments.readme, README_BEGIN, README_END,
+            lambda old: README_BEGIN + "\n" + readme_table(measured, arguments.config) + "\n" + README_END)
 
 
 if __name__ == "__main__":
