@@ -119,7 +119,7 @@ the whole PLL carry counter B too, which together add about 40 CPU minutes;
 the loop bench's transistor step runs its short first-edge deck only on a slip,
 and the model bench adds about 1.5 CPU minutes a corner for the loads on vctrl
 (design notes, "Sign-off time" and "Counter at the crossings, shared marks and
-the loaded C2"). The band decks now keep counter B's first two stages alone;
-that change was made after the run of 4e2e4c5, and its deck gave the same
-counts and frequencies as the whole run's at band 27 and slow. Where a band
+the loaded C2"). The band decks keep counter B's first two stages alone in this run; the
+run of 4e2e4c5 before that cut gave the vco bench 48.3 to 51.4 CPU minutes a
+corner, so the cut saved nothing that the spread between runs shows. Where a band
 deck's time goes is in the design notes.
