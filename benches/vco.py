@@ -241,21 +241,12 @@ SETTINGS = (("KLU with the shunt and gmin", OPTIONS + " rshunt=1e12 gmin=1e-11")
             ("KLU with the shunt", OPTIONS + " rshunt=1e12"),
             ("KLU alone", OPTIONS),
             ("the default solver", ".options method=trap"))
-NO_OPERATING_POINT = re.compile(r"stepping failed|singular matrix|iteration limit|did not converge", re.IGNORECASE)
 
 
 def solver_setting(body, options):
     if body.count(OPTIONS + "\n") != 1:
         raise spice.SimulationError("the deck does not hold exactly one options line to replace")
     return body.replace(OPTIONS + "\n", options + "\n")
-
-
-def operating_point_failed(failure, log):
-    """Whether a failed run lacked an operating point: no stepping method completed it (ngspice's
-    transient op may still have started the run), or the run stopped before its transient began."""
-    if isinstance(failure, spice.OperatingPointError):
-        return True
-    return "Initial Transient Solution" not in log and bool(NO_OPERATING_POINT.search(log))
 
 
 def run_settings(corner, name, body):
@@ -265,7 +256,7 @@ def run_settings(corner, name, body):
             found = spice.run(corner, name, solver_setting(body, options), fallback=False)
         except spice.SimulationError as failure:
             with open(os.path.join(corner.folder, name + ".log")) as handle:
-                if not operating_point_failed(failure, handle.read()):
+                if not spice.operating_point_failed(failure, handle.read()):
                     raise
             print(f"vco: {name}: no operating point with {label} ({failure})", file=sys.stderr)
             continue

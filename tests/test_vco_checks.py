@@ -4,7 +4,7 @@ import unittest
 
 import numpy as np
 
-from benches import vco
+from benches import spice, vco
 
 PERIOD = 125e-12
 
@@ -129,19 +129,19 @@ class OperatingPointFailed(unittest.TestCase):
         return vco.spice.SimulationError("ngspice exited with 1")
 
     def test_failure_before_the_transient(self):
-        self.assertTrue(vco.operating_point_failed(self.failure(OPERATING_POINT_LOST), OPERATING_POINT_LOST))
+        self.assertTrue(spice.operating_point_failed(self.failure(OPERATING_POINT_LOST), OPERATING_POINT_LOST))
 
     def test_stepping_failed_and_transient_op_used(self):
         failure = self.failure(TRANSIENT_OP)
         self.assertIsInstance(failure, vco.spice.OperatingPointError)
-        self.assertTrue(vco.operating_point_failed(failure, TRANSIENT_OP))
+        self.assertTrue(spice.operating_point_failed(failure, TRANSIENT_OP))
 
     def test_failure_after_the_transient_began(self):
-        self.assertFalse(vco.operating_point_failed(self.failure(RAN), RAN))
+        self.assertFalse(spice.operating_point_failed(self.failure(RAN), RAN))
 
     def test_other_failure_before_the_transient(self):
         for log in ("Error: unknown subckt: xdiv16 div16\n", ""):
-            self.assertFalse(vco.operating_point_failed(self.failure(log), log))
+            self.assertFalse(spice.operating_point_failed(self.failure(log), log))
 
 
 class Corner:
