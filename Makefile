@@ -7,7 +7,7 @@ LOOP_RUN := build/signoff/overquadclock.sim.loop/spec/loop/tt
 RTL := rtl/overquadclock_registers.sv rtl/overquadclock_window.sv rtl/overquadclock_sequencer.sv \
 	rtl/overquadclock_lock_detector.sv rtl/overquadclock_ctrl.sv
 
-.PHONY: setup loop test unit signoff pending pump-check vwin-check ripple-check release-run rtl logic crossings tail-noise cold-start-search long-loop settle-check drift clean
+.PHONY: setup layout loop test unit signoff pending pump-check vwin-check ripple-check release-run rtl logic crossings tail-noise cold-start-search long-loop settle-check drift clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -122,6 +122,18 @@ drift: setup
 	signoff sim checks/drift.toml drift --corner $(subst $(space),$(comma),$(DRIFT_CORNERS)) -j $(DRIFT_JOBS) \
 		--out build/drift
 	$(PYTHON) -m model.drift checks/drift.toml doc/drift.rst $(addprefix build/drift/spec/drift/,$(DRIFT_CORNERS))
+
+# div2q drawn by layout/div2q.tcl from the kit's generators in batch Magic; Magic leaves the rppd's
+# EXTBlock out, which extblock.py adds, and the picture is drawn from the finished GDS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/div2q.tcl > magic.log 2>&1; \
+		status=$$?; grep -i "error" magic.log; test $$status -eq 0 && ! grep -qi "error" magic.log && test -f div2q.gds
+	$(PYTHON_EXE) layout/extblock.py build/layout/div2q.gds
+	$(PYTHON_EXE) -m plots.layout build/layout/div2q.gds doc/div2q_layout.png
 
 clean:
 	rm -rf build

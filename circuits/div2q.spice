@@ -72,12 +72,4 @@ xconv0 vdd vss bias en i ib_ ck0 div2q_converter
 xconv90 vdd vss bias en q qb ck90 div2q_converter
 xconv180 vdd vss bias en ib_ i ck180 div2q_converter
 xconv270 vdd vss bias en qb q ck270 div2q_converter
-
-* wire estimates
-xwireclockp clockp vss cparasitic c=2f
-xwireclockn clockn vss cparasitic c=2f
-xwirei i vss cparasitic c=3f
-xwireib ib_ vss cparasitic c=3f
-xwireq q vss cparasitic c=3f
-xwireqb qb vss cparasitic c=3f
 .ends div2q

@@ -1,0 +1,439 @@
+drc off
+locking disable
+
+# geometry helpers, um
+proc q {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [q $x0]um [q $y0]um [q $x1]um [q $y1]um
+    paint $layer
+}
+
+proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
+
+proc vwire {layer x y0 y1} {
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    rect $layer [expr {$x - 0.1}] [expr {$y0 - 0.15}] [expr {$x + 0.1}] [expr {$y1 + 0.15}]
+}
+
+# a cut with both metals around it
+proc cut {via x y} {
+    array set below {via1 m1 via2 m2 via3 m3 via4 m4}
+    array set above {via1 m2 via2 m3 via3 m4 via4 m5}
+    square $below($via) $x $y 0.15
+    square $above($via) $x $y 0.15
+    square $via $x $y 0.1
+}
+
+# every device of a cell sits on y = 0 in one row, its tracks run in a channel above it on
+# metal3, and each net that leaves the cell drops on metal4 in a field left of the row
+proc start {cell} {
+    global row track current landings
+    set current $cell
+    load $cell
+    set row {}
+    set landings {}
+    array unset track
+}
+
+# a via onto a track; tracks run only between their outermost vias, and are drawn with them last
+proc land {via x net} {
+    global landings
+    lappend landings [list $via $x $net]
+}
+
+proc mos {name type w nf d g s b} {
+    global row
+    lappend row [list mos $name $type $w $nf $d $g $s $b]
+}
+
+proc res {name w l top bottom} {
+    global row
+    lappend row [list res $name $w $l $top $bottom]
+}
+
+# a kit device with its centre at x and its bounding box's bottom at y; gives its half sizes
+proc place {name gen params x y} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$gen $name {*}$params
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    set width [expr {$x1 - $x0}]
+    set height [expr {$y1 - $y0}]
+    move to [q [expr {$x - $width / 2.0}]]um [q $y]um
+    select clear
+    return [list [expr {$width / 2.0}] [expr {$height / 2.0}]]
+}
+
+# The gate contact sits 0.36 um from the channel, not 0.22, so that a narrow device's gate and
+# drain vias keep their spacing, and the ring stands 0.25 um off the poly, so that its implant
+# clears the gate by 0.3 um.
+set gate_contact 0.36
+set ring_space 0.25
+
+proc mos_params {w nf} {
+    global gate_contact ring_space
+    return [list w $w l 0.13 nf $nf guard 1 topc 0 botc 1 conn_gates 1 doports 0 \
+        gate_to_polycont $gate_contact diff_gate_space $ring_space]
+}
+
+# the generator's own growth of the gate contact distance under 0.3 um
+proc gate_offset {w} {
+    global gate_contact
+    return [expr {$gate_contact + ($w < 0.3 ? (0.3 - $w) / 2.0 : 0)}]
+}
+
+proc ring {w nf} {
+    return [expr {$nf * ($w < 0.3 ? 0.285 : 0.255) + 0.59}]
+}
+
+proc half_width {entry} {
+    if {[lindex $entry 0] eq "res"} { return [expr {[lindex $entry 2] / 2.0 + 0.7}] }
+    return [expr {[ring [lindex $entry 3] [lindex $entry 4]] + 0.38}]
+}
+
+proc draw_row {nets ports gap} {
+    global row track right top current pin
+    set x [expr {0.8 * [llength $ports] + 0.8}]
+    set top 0
+    set placed {}
+    foreach entry $row {
+        set half [half_width $entry]
+        set cx [expr {$x + $half}]
+        if {[lindex $entry 0] eq "res"} {
+            lassign $entry kind name w l
+            lassign [place $name rppd [list w $w l $l bar 0 guard 0 doports 0] $cx 0] rx cy
+            set height [expr {2 * $cy}]
+        } else {
+            lassign $entry kind name type w nf
+            lassign [place $name sg13_lv_$type [mos_params $w $nf] $cx 0] rx cy
+            set height [expr {2 * $cy}]
+        }
+        lappend placed [list $cx $cy $rx $entry]
+        set top [expr {max($top, $height)}]
+        set x [expr {$cx + $half + $gap}]
+    }
+    set right [expr {$x - $gap}]
+    set y [expr {$top + 1.2}]
+    foreach net $nets {
+        set track($net) $y
+        set y [expr {$y + 0.7}]
+    }
+    set top [expr {$y + 0.6}]
+    foreach spot $placed { hook {*}$spot }
+    set x 0
+    foreach net $ports {
+        set x [expr {$x + 0.8}]
+        land via3 $x $net
+        set pin($current,$net) [list $x $track($net)]
+    }
+}
+
+# down to a track on metal2
+proc drop2 {x y net} {
+    global track
+    vwire m2 $x $y $track($net)
+    land via2 $x $net
+}
+
+# a narrow device's contacts move out 0.03 um each side, as the generator's dogbone rule does
+proc hook {cx cy rx entry} {
+    if {[lindex $entry 0] eq "res"} {
+        lassign $entry kind name w l top bottom
+        set end [expr {$l / 2.0 + 0.24}]
+        drop2 $cx [expr {$cy + $end}] $top
+        set side [expr {$cx + $w / 2.0 + 0.45}]
+        rect m2 $cx [expr {$cy - $end - 0.15}] [expr {$side + 0.1}] [expr {$cy - $end + 0.15}]
+        drop2 $side [expr {$cy - $end}] $bottom
+        return
+    }
+    lassign $entry kind name type w nf d g s b
+    set rx [expr {$rx - 0.38}]
+    set ry [expr {$cy - 0.38}]
+    set pitch [expr {$w < 0.3 ? 0.57 : 0.51}]
+    set base [expr {$cy + ([gate_offset $w] - 0.03) / 2.0}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+        if {$w < 0.8} { rect m1 [expr {$x - 0.13}] [expr {$base - 0.1}] [expr {$x + 0.13}] [expr {$base + 0.3}] }
+        drop2 $x $base [expr {$k % 2 ? $s : $d}]
+    }
+    set gate [expr {$base - $w / 2.0 - [gate_offset $w]}]
+    set gx [expr {$cx - $rx + 0.08}]
+    rect m2 [expr {$gx - 0.1}] [expr {$gate - 0.145}] [expr {$cx + $nf * $pitch / 2.0}] [expr {$gate + 0.145}]
+    drop2 $gx $gate $g
+    set bx [expr {$cx + $rx - 0.08}]
+    set by [expr {$cy + $ry - 0.08}]
+    cut via1 $bx $by
+    drop2 $bx $by $b
+}
+
+# a MIM capacitor above the channel: bottom plate out to the left, top plate to the right, both
+# down on metal4 to their tracks
+proc mim {name size cx cy top bottom} {
+    global track
+    set edge [expr {$size / 2.0}]
+    place $name cap_cmim [list w $size l $size] $cx [expr {$cy - $edge - 0.6}]
+    set bx [expr {$cx - $edge - 1.2}]
+    rect m5 [expr {$bx - 0.5}] [expr {$cy - 0.5}] [expr {$cx - $edge}] [expr {$cy + 0.5}]
+    square via4 $bx $cy 0.1
+    vwire m4 $bx $cy $track($bottom)
+    land via3 $bx $bottom
+    set tx [expr {$cx + $edge + 1.4}]
+    rect m6 [expr {$cx + $edge - 1.0}] [expr {$cy - 0.82}] [expr {$tx + 0.8}] [expr {$cy + 0.82}]
+    rect m5 [expr {$tx - 0.45}] [expr {$cy - 0.45}] [expr {$tx + 1.25}] [expr {$cy + 0.45}]
+    square via5 $tx $cy 0.31
+    set tx [expr {$tx + 0.9}]
+    square via4 $tx $cy 0.1
+    vwire m4 $tx $cy $track($top)
+    land via3 $tx $top
+}
+
+# a long resistor above the channel, each end down on metal4, since the channel's metal2 belongs
+# to the row below
+proc upper_res {name w l cx y0 top bottom} {
+    global track
+    lassign [place $name rppd [list w $w l $l bar 0 guard 0 doports 0] $cx $y0] half cy
+    set cy [expr {$y0 + $cy}]
+    set end [expr {$l / 2.0 + 0.24}]
+    foreach {y net dx} [list [expr {$cy - $end}] $bottom -0.5 [expr {$cy + $end}] $top 0.6] {
+        set x [expr {$cx + $dx}]
+        square m2 $cx $y 0.2
+        rect m3 [expr {min($cx, $x) - 0.15}] [expr {$y - 0.15}] [expr {max($cx, $x) + 0.15}] [expr {$y + 0.15}]
+        square via2 $cx $y 0.1
+        vwire m4 $x $y $track($net)
+        square via3 $x $y 0.1
+        land via3 $x $net
+    }
+}
+
+proc finish {cell} {
+    global bbox track landings
+    foreach landing $landings {
+        lassign $landing via x net
+        lappend span($net) $x
+    }
+    foreach net [array names span] {
+        set y $track($net)
+        rect m3 [expr {[tcl::mathfunc::min {*}$span($net)] - 0.15}] [expr {$y - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$span($net)] + 0.15}] [expr {$y + 0.15}]
+    }
+    foreach landing $landings {
+        lassign $landing via x net
+        square $via $x $track($net) 0.1
+    }
+    select top cell
+    set bbox($cell) [box values]
+    select clear
+}
+
+# one latch with its clock coupling capacitor and bias resistor; the input pair and the cross pair
+# are each split in four and interleaved ABBA between dummies
+proc half {} {
+    global top right
+    start div2q_half
+    mos dummy0 nmos 2 2 vss vss vss vss
+    mos xtrack nmos 2 6 track clock vss vss
+    mos xdatap0 nmos 2 3 qb d track vss
+    mos xdatan0 nmos 2 3 q db track vss
+    mos xdatan1 nmos 2 3 q db track vss
+    mos xdatap1 nmos 2 3 qb d track vss
+    mos xholdp0 nmos 2 3 qb q hold vss
+    mos xholdn0 nmos 2 3 q qb hold vss
+    mos xholdn1 nmos 2 3 q qb hold vss
+    mos xholdp1 nmos 2 3 qb q hold vss
+    mos xhold nmos 2 6 hold bias vss vss
+    mos dummy1 nmos 2 2 vss vss vss vss
+    res xloadp 2 3 vdd q
+    res xloadn 2 3 vdd qb
+    draw_row {vss track hold d db q qb clock bias vdd ck} {vss vdd bias ck d db q qb} 0.8
+    set y [expr {$top + 1.0}]
+    mim xcouple 10 [expr {$right - 10}] [expr {$y + 6.5}] ck clock
+    upper_res xbias 0.5 20 [expr {$right - 21}] $y clock bias
+    finish div2q_half
+}
+
+proc converter {} {
+    global top right
+    start div2q_converter
+    mos dummy0 nmos 2 1 vss vss vss vss
+    mos xinp0 nmos 2 1 mirror inp tail vss
+    mos xinn0 nmos 2 1 amp inn tail vss
+    mos xinn1 nmos 2 1 amp inn tail vss
+    mos xinp1 nmos 2 1 mirror inp tail vss
+    mos dummy1 nmos 2 1 vss vss vss vss
+    mos xtail nmos 2.5 2 tail bias vss vss
+    mos xmirror pmos 4 2 mirror mirror vdd vdd
+    mos xsource pmos 4 2 amp mirror vdd vdd
+    mos xfoot nmos 6 1 foot en vss vss
+    mos xinv1an nmos 2.5 1 mida1 gate1 foot vss
+    mos xinv1ap pmos 5 1 mida1 gate1 vdd vdd
+    mos xpark1 pmos 0.3 1 mida1 en vdd vdd
+    mos xinv1bn nmos 2.5 1 midb1 mida1 vss vss
+    mos xinv1bp pmos 5 1 midb1 mida1 vdd vdd
+    mos xinv2an nmos 2.5 1 mida2 gate2 foot vss
+    mos xinv2ap pmos 5 1 mida2 gate2 vdd vdd
+    mos xpark2 pmos 0.3 1 mida2 en vdd vdd
+    mos xinv2bn nmos 1.5 2 out mida2 vss vss
+    mos xinv2bp pmos 3 2 out mida2 vdd vdd
+    draw_row {vss inp inn tail mirror amp foot gate1 mida1 midb1 gate2 mida2 out bias en vdd} \
+        {vss vdd bias en inp inn out} 0.8
+    set y [expr {$top + 1.0}]
+    mim xcouple1 6 [expr {$right - 28}] [expr {$y + 4}] amp gate1
+    mim xcouple2 6 [expr {$right - 17}] [expr {$y + 4}] midb1 gate2
+    upper_res xfeedback1 0.5 39 [expr {$right - 8}] $y mida1 gate1
+    upper_res xfeedback2 0.5 39 [expr {$right - 5}] $y mida2 gate2
+    finish div2q_converter
+}
+
+proc bias {} {
+    global top right
+    start div2q_bias
+    mos xenbn nmos 0.3 1 enb en vss vss
+    mos xenbp pmos 0.6 1 enb en vdd vdd
+    mos xref nmos 0.2 1 ib ib vss vss
+    mos xpassn nmos 1 1 bias en ib vss
+    mos xpassp pmos 1 1 bias enb ib vdd
+    mos xoff nmos 0.5 1 bias enb vss vss
+    draw_row {vss en enb ib bias vdd} {vss vdd bias en ib} 0.8
+    mim xdecouple 10 [expr {$right - 8}] [expr {$top + 7.5}] bias vss
+    finish div2q_bias
+}
+
+half
+converter
+bias
+
+# top: the master and the slave mirrored about x = 0 with the bias between them, four identical
+# converters below, and between them the buses on metal5, each signal with vss on both sides
+load div2q
+
+# Each copy arrives alone far below, since Magic refuses one on top of another, and is renamed
+# at once, so the next one is ${cell}_0 again.
+set arrivals 0
+
+proc put {cell name x y flip} {
+    global bbox arrivals
+    lassign $bbox($cell) x0 y0 x1 y1
+    incr arrivals
+    box values 0 [expr {-1000 * $arrivals}]um 0 0
+    getcell $cell
+    select cell ${cell}_0
+    identify $name
+    if {$flip} {
+        sideways
+        move to [q [expr {$x - $x1}]]um [q [expr {$y + $y0}]]um
+    } else {
+        move to [q [expr {$x + $x0}]]um [q [expr {$y + $y0}]]um
+    }
+    select clear
+}
+
+proc pin_at {cell net x y flip} {
+    global pin
+    lassign $pin($cell,$net) px py
+    return [list [expr {$flip ? $x - $px : $x + $px}] [expr {$y + $py}]]
+}
+
+proc tag {net layer x y} {
+    box values [q [expr {$x - 0.05}]]um [q [expr {$y - 0.05}]]um [q [expr {$x + 0.05}]]um [q [expr {$y + 0.05}]]um
+    label $net c $layer
+}
+
+lassign $bbox(div2q_half) hx0 hy0 hx1 hy1
+lassign $bbox(div2q_bias) bx0 by0 bx1 by1
+lassign $bbox(div2q_converter) cx0 cy0 cx1 cy1
+set converter_pitch [expr {$cx1 - $cx0 + 2.0}]
+set converter_left [expr {10.0 - 2 * $converter_pitch}]
+
+set buses {vss qb vss q vss ib_ vss i vss en bias vdd}
+set y [expr {$cy1 + 3.0}]
+foreach net $buses {
+    lappend bus_y $y
+    set y [expr {$y + 1.6}]
+}
+set upper [expr {$y + 3.0}]
+
+set bias_x [expr {-($bx1 + $bx0) / 2.0}]
+set master_x [expr {-($bx1 - $bx0) / 2.0 - 2.0 - $hx1}]
+put div2q_half xmaster $master_x $upper 0
+put div2q_half xslave [expr {-$master_x}] $upper 1
+put div2q_bias xbias $bias_x $upper 0
+
+set drops {}
+foreach {name net_map} {
+    xmaster {vss vss vdd vdd bias bias ck ckp d qb db q q i qb ib_}
+    xslave {vss vss vdd vdd bias bias ck ckn d i db ib_ q q qb qb}
+} {
+    set flip [expr {$name eq "xslave"}]
+    foreach {port net} $net_map {
+        lappend drops [list {*}[pin_at div2q_half $port [expr {$flip ? -$master_x : $master_x}] $upper $flip] $net up]
+    }
+}
+foreach {port net} {vss vss vdd vdd bias bias en en ib ib} {
+    lappend drops [list {*}[pin_at div2q_bias $port $bias_x $upper 0] $net up]
+}
+set index 0
+foreach {name input_p input_n output} {
+    xconv0 i ib_ ck0
+    xconv90 q qb ck90
+    xconv180 ib_ i ck180
+    xconv270 qb q ck270
+} {
+    set x [expr {$converter_left + $index * $converter_pitch - $cx0}]
+    put div2q_converter $name $x 0 0
+    foreach {port net} [list vss vss vdd vdd bias bias en en inp $input_p inn $input_n out $output] {
+        lappend drops [list {*}[pin_at div2q_converter $port $x 0 0] $net down]
+    }
+    incr index
+}
+
+# each drop on metal4 from its cell's track to its bus, or out of the cell to its label
+set taken {}
+foreach drop $drops {
+    lassign $drop x y net side
+    foreach other $taken {
+        if {abs($other - $x) < 0.45} { error "two drops at x = $x and $other" }
+    }
+    lappend taken $x
+}
+foreach drop $drops {
+    lassign $drop x y net side
+    set reached {}
+    foreach bus $buses level $bus_y {
+        if {$bus eq $net} { lappend reached $level }
+    }
+    if {$reached eq {}} {
+        set end [expr {$side eq "up" ? $upper + $hy1 + 1.0 : -2.0}]
+        vwire m4 $x $y $end
+        tag $net m4 $x $end
+        continue
+    }
+    lappend span($net) $x
+    set far [expr {$side eq "up" ? [tcl::mathfunc::min {*}$reached] : [tcl::mathfunc::max {*}$reached]}]
+    vwire m4 $x $y $far
+    foreach level $reached { square via4 $x $level 0.1 }
+}
+
+# the four outputs and their shields share one length; the shields join at both ends
+set signals [concat $span(i) $span(ib_) $span(q) $span(qb) $span(vss)]
+set left [expr {[tcl::mathfunc::min {*}$signals] - 0.7}]
+set right [expr {[tcl::mathfunc::max {*}$signals] + 0.7}]
+foreach x [list $left $right] {
+    vwire m4 $x [lindex $bus_y 0] [lindex $bus_y 8]
+    foreach net $buses level $bus_y {
+        if {$net eq "vss"} { square via4 $x $level 0.1 }
+    }
+}
+foreach net $buses level $bus_y {
+    set ends [expr {$net in {i ib_ q qb vss} ? [list $left $right] : $span($net)}]
+    rect m5 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$level - 0.2}] \
+        [expr {[tcl::mathfunc::max {*}$ends] + 0.2}] [expr {$level + 0.2}]
+}
+foreach net {vss qb q ib_ i en bias vdd} {
+    set level [lindex $bus_y [lsearch $buses $net]]
+    tag $net m5 [expr {[tcl::mathfunc::min {*}$span($net)]}] $level
+}
+
+writeall force
+gds write div2q.gds
+quit -noprompt
