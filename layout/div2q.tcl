@@ -245,7 +245,7 @@ proc half {} {
     mos dummy1 nmos 2 2 vss vss vss vss
     res xloadp 2 3 vdd q
     res xloadn 2 3 vdd qb
-    draw_row {vss track hold d db q qb clock bias vdd ck} {vss vdd bias ck d db q qb} 0.8
+    draw_row {vss q vdd qb hold d bias db track clock ck} {vss vdd bias ck d db q qb} 0.8
     set y [expr {$top + 1.0}]
     mim xcouple 10 [expr {$right - 10}] [expr {$y + 6.5}] ck clock
     upper_res xbias 0.5 20 [expr {$right - 21}] $y clock bias
@@ -275,7 +275,7 @@ proc converter {} {
     mos xpark2 pmos 0.3 1 mida2 en vdd vdd
     mos xinv2bn nmos 1.5 2 out mida2 vss vss
     mos xinv2bp pmos 3 2 out mida2 vdd vdd
-    draw_row {vss inp inn tail mirror amp foot gate1 mida1 midb1 gate2 mida2 out bias en vdd} \
+    draw_row {vss inp vdd inn bias tail mirror amp foot gate1 mida1 midb1 gate2 mida2 out en} \
         {vss vdd bias en inp inn out} 0.8
     set y [expr {$top + 1.0}]
     mim xcouple1 6 [expr {$right - 28}] [expr {$y + 4}] amp gate1
