@@ -5,7 +5,7 @@ locking disable
 proc q {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [q $x0]um [q $y0]um [q $x1]um [q $y1]um
+    box values [q [expr {min($x0, $x1)}]]um [q [expr {min($y0, $y1)}]]um [q [expr {max($x0, $x1)}]]um [q [expr {max($y0, $y1)}]]um
     paint $layer
 }
 
@@ -25,35 +25,54 @@ proc cut {via x y} {
     square $via $x $y 0.1
 }
 
-# every device of a cell sits on y = 0 in one row, its tracks run in a channel above it on
-# metal3, and each net that leaves the cell drops on metal4 in a field left of the row
+# A cell has two rows of devices with a channel of metal3 tracks between them. The lower row
+# sits on y = 0 with its gates below, the upper row is turned upside down, and each device comes
+# to its tracks on metal2. Every track that the lower row uses lies below every track that the
+# upper row uses, so the two rows' metal2 never meet; a net that both rows use has a track on
+# each side, joined on metal4. Each net that leaves the cell drops on metal4 in a field left of
+# the rows.
 proc start {cell} {
-    global row track current landings
+    global rows track current landings verticals side reach
     set current $cell
     load $cell
-    set row {}
+    array set rows {lower {} upper {}}
     set landings {}
+    set verticals {}
+    set side lower
+    array set reach {lower -1e9 upper 1e9}
     array unset track
 }
 
 # a via onto a track; tracks run only between their outermost vias, and are drawn with them last
-proc land {via x net} {
+proc land {via x y} {
     global landings
-    lappend landings [list $via $x $net]
+    lappend landings [list $via $x $y]
+}
+
+proc row {which} {
+    global side
+    set side $which
 }
 
 proc mos {name type w nf d g s b} {
-    global row
-    lappend row [list mos $name $type $w $nf $d $g $s $b]
+    global rows side
+    lappend rows($side) [list mos $name $type $w $nf $d $g $s $b]
 }
 
 proc res {name w l top bottom} {
-    global row
-    lappend row [list res $name $w $l $top $bottom]
+    global rows side
+    lappend rows($side) [list res $name $w $l $top $bottom]
+}
+
+# the track of a net that a row reaches
+proc level {net which} {
+    global track
+    if {![info exists track($net)]} { error "no track for $net" }
+    return [expr {$which eq "lower" ? [lindex $track($net) 0] : [lindex $track($net) end]}]
 }
 
 # a kit device with its centre at x and its bounding box's bottom at y; gives its half sizes
-proc place {name gen params x y} {
+proc place {name gen params x y {flip 0}} {
     box values 0 0 0 0
     magic::gencell sg13g2::$gen $name {*}$params
     select cell $name
@@ -61,6 +80,7 @@ proc place {name gen params x y} {
     set width [expr {$x1 - $x0}]
     set height [expr {$y1 - $y0}]
     move to [q [expr {$x - $width / 2.0}]]um [q $y]um
+    if {$flip} { upsidedown }
     select clear
     return [list [expr {$width / 2.0}] [expr {$height / 2.0}]]
 }
@@ -92,106 +112,123 @@ proc half_width {entry} {
     return [expr {[ring [lindex $entry 3] [lindex $entry 4]] + 0.38}]
 }
 
-proc draw_row {nets ports gap} {
-    global row track right top current pin
-    set x [expr {0.8 * [llength $ports] + 0.8}]
-    set top 0
+# one row from x, its bounding boxes' bottoms at y; gives the places and the row's height
+proc place_row {which x y gap} {
+    global rows
     set placed {}
-    foreach entry $row {
+    set height 0
+    foreach entry $rows($which) {
         set half [half_width $entry]
         set cx [expr {$x + $half}]
         if {[lindex $entry 0] eq "res"} {
             lassign $entry kind name w l
-            lassign [place $name rppd [list w $w l $l bar 0 guard 0 doports 0] $cx 0] rx cy
-            set height [expr {2 * $cy}]
+            lassign [place $name rppd [list w $w l $l bar 0 guard 0 doports 0] $cx $y] rx cy
         } else {
             lassign $entry kind name type w nf
-            lassign [place $name sg13_lv_$type [mos_params $w $nf] $cx 0] rx cy
-            set height [expr {2 * $cy}]
+            lassign [place $name sg13_lv_$type [mos_params $w $nf] $cx $y [expr {$which eq "upper"}]] rx cy
         }
-        lappend placed [list $cx $cy $rx $entry]
-        set top [expr {max($top, $height)}]
+        lappend placed [list $which $cx [expr {$y + $cy}] $rx $cy $entry]
+        set height [expr {max($height, 2 * $cy)}]
         set x [expr {$cx + $half + $gap}]
     }
-    set right [expr {$x - $gap}]
-    set y [expr {$top + 1.2}]
+    return [list $placed $height [expr {$x - $gap}]]
+}
+
+proc draw_rows {nets ports gap} {
+    global track right top current pin verticals
+    set x [expr {1.2 * [llength $ports] + 0.8}]
+    lassign [place_row lower $x 0 $gap] lower height right
+    set y [expr {$height + 1.2}]
     foreach net $nets {
-        set track($net) $y
+        lappend track($net) $y
         set y [expr {$y + 0.7}]
     }
-    set top [expr {$y + 0.6}]
-    foreach spot $placed { hook {*}$spot }
+    lassign [place_row upper $x [expr {$y + 0.5}] $gap] upper height upper_right
+    set right [expr {max($right, $upper_right)}]
+    set top [expr {$y + 0.5 + $height}]
+    foreach spot [concat $lower $upper] { hook {*}$spot }
     set x 0
     foreach net $ports {
-        set x [expr {$x + 0.8}]
-        land via3 $x $net
-        set pin($current,$net) [list $x $track($net)]
+        set x [expr {$x + 1.2}]
+        land via3 $x [level $net lower]
+        lappend verticals $x
+        set pin($current,$net) [list $x [level $net lower]]
     }
 }
 
-# down to a track on metal2
-proc drop2 {x y net} {
-    global track
-    vwire m2 $x $y $track($net)
-    land via2 $x $net
+# to a track on metal2; the lower row's highest track and the upper row's lowest are kept
+proc drop2 {x y net which} {
+    global reach
+    set level [level $net $which]
+    if {$which eq "lower"} {
+        set reach(lower) [expr {max($reach(lower), $level)}]
+    } else {
+        set reach(upper) [expr {min($reach(upper), $level)}]
+    }
+    vwire m2 $x $y $level
+    land via2 $x $level
 }
 
-# a narrow device's contacts move out 0.03 um each side, as the generator's dogbone rule does
-proc hook {cx cy rx entry} {
+# Each device is drawn as if in the lower row and turned by a sign. A narrow device's contacts
+# move out 0.03 um each side, as the generator's dogbone rule does.
+proc hook {which cx cy rx ry entry} {
+    set sign [expr {$which eq "lower" ? 1 : -1}]
     if {[lindex $entry 0] eq "res"} {
         lassign $entry kind name w l top bottom
         set end [expr {$l / 2.0 + 0.24}]
-        drop2 $cx [expr {$cy + $end}] $top
+        if {$which eq "upper"} { lassign [list $bottom $top] top bottom }
+        drop2 $cx [expr {$cy + $sign * $end}] $top $which
         set side [expr {$cx + $w / 2.0 + 0.45}]
-        rect m2 $cx [expr {$cy - $end - 0.15}] [expr {$side + 0.1}] [expr {$cy - $end + 0.15}]
-        drop2 $side [expr {$cy - $end}] $bottom
+        rect m2 $cx [expr {$cy - $sign * $end - 0.15}] [expr {$side + 0.1}] [expr {$cy - $sign * $end + 0.15}]
+        drop2 $side [expr {$cy - $sign * $end}] $bottom $which
         return
     }
     lassign $entry kind name type w nf d g s b
     set rx [expr {$rx - 0.38}]
-    set ry [expr {$cy - 0.38}]
+    set ry [expr {$ry - 0.38}]
     set pitch [expr {$w < 0.3 ? 0.57 : 0.51}]
-    set base [expr {$cy + ([gate_offset $w] - 0.03) / 2.0}]
+    set base [expr {$cy + $sign * ([gate_offset $w] - 0.03) / 2.0}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
-        if {$w < 0.8} { rect m1 [expr {$x - 0.13}] [expr {$base - 0.1}] [expr {$x + 0.13}] [expr {$base + 0.3}] }
-        drop2 $x $base [expr {$k % 2 ? $s : $d}]
+        if {$w < 0.8} { rect m1 [expr {$x - 0.13}] [expr {$base - $sign * 0.1}] [expr {$x + 0.13}] [expr {$base + $sign * 0.3}] }
+        drop2 $x $base [expr {$k % 2 ? $s : $d}] $which
     }
-    set gate [expr {$base - $w / 2.0 - [gate_offset $w]}]
+    set gate [expr {$base - $sign * ($w / 2.0 + [gate_offset $w])}]
     set gx [expr {$cx - $rx + 0.08}]
     rect m2 [expr {$gx - 0.1}] [expr {$gate - 0.145}] [expr {$cx + $nf * $pitch / 2.0}] [expr {$gate + 0.145}]
-    drop2 $gx $gate $g
+    drop2 $gx $gate $g $which
     set bx [expr {$cx + $rx - 0.08}]
-    set by [expr {$cy + $ry - 0.08}]
+    set by [expr {$cy + $sign * ($ry - 0.08)}]
     cut via1 $bx $by
-    drop2 $bx $by $b
+    drop2 $bx $by $b $which
 }
 
-# a MIM capacitor above the channel: bottom plate out to the left, top plate to the right, both
+# a MIM capacitor above the rows: bottom plate out to the left, top plate to the right, both
 # down on metal4 to their tracks
 proc mim {name size cx cy top bottom} {
-    global track
+    global verticals
     set edge [expr {$size / 2.0}]
     place $name cap_cmim [list w $size l $size] $cx [expr {$cy - $edge - 0.6}]
     set bx [expr {$cx - $edge - 1.2}]
     rect m5 [expr {$bx - 0.5}] [expr {$cy - 0.5}] [expr {$cx - $edge}] [expr {$cy + 0.5}]
     square via4 $bx $cy 0.1
-    vwire m4 $bx $cy $track($bottom)
-    land via3 $bx $bottom
     set tx [expr {$cx + $edge + 1.4}]
     rect m6 [expr {$cx + $edge - 1.0}] [expr {$cy - 0.82}] [expr {$tx + 0.8}] [expr {$cy + 0.82}]
     rect m5 [expr {$tx - 0.45}] [expr {$cy - 0.45}] [expr {$tx + 1.25}] [expr {$cy + 0.45}]
     square via5 $tx $cy 0.31
     set tx [expr {$tx + 0.9}]
     square via4 $tx $cy 0.1
-    vwire m4 $tx $cy $track($top)
-    land via3 $tx $top
+    foreach {x net} [list $bx $bottom $tx $top] {
+        vwire m4 $x $cy [level $net upper]
+        land via3 $x [level $net upper]
+        lappend verticals $x
+    }
 }
 
-# a long resistor above the channel, each end down on metal4, since the channel's metal2 belongs
-# to the row below
+# a long resistor above the rows, each end down on metal4, since the channel's metal2 belongs
+# to the rows
 proc upper_res {name w l cx y0 top bottom} {
-    global track
+    global verticals
     lassign [place $name rppd [list w $w l $l bar 0 guard 0 doports 0] $cx $y0] half cy
     set cy [expr {$y0 + $cy}]
     set end [expr {$l / 2.0 + 0.24}]
@@ -200,26 +237,60 @@ proc upper_res {name w l cx y0 top bottom} {
         square m2 $cx $y 0.2
         rect m3 [expr {min($cx, $x) - 0.15}] [expr {$y - 0.15}] [expr {max($cx, $x) + 0.15}] [expr {$y + 0.15}]
         square via2 $cx $y 0.1
-        vwire m4 $x $y $track($net)
+        vwire m4 $x $y [level $net upper]
         square via3 $x $y 0.1
-        land via3 $x $net
+        land via3 $x [level $net upper]
+        lappend verticals $x
     }
 }
 
+# A net with a track on each side of the channel is joined on metal4 near the middle of its
+# vias, clear of every other metal4 and of the vias on both tracks.
+proc join_tracks {net} {
+    global track landings verticals
+    set low [lindex $track($net) 0]
+    set high [lindex $track($net) end]
+    set near {}
+    set xs {}
+    foreach landing $landings {
+        lassign $landing via x y
+        if {$y == $low || $y == $high} { lappend near $x }
+        if {$y == $low} { lappend xs $x }
+    }
+    set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    for {set step 0} {$step < 2000} {incr step} {
+        set x [expr {$middle + ($step % 2 ? 1 : -1) * ($step / 2) * 0.05}]
+        set clear 1
+        foreach other $verticals { if {abs($other - $x) < 0.45} { set clear 0 } }
+        foreach other $near { if {abs($other - $x) < 0.3} { set clear 0 } }
+        if {$clear} {
+            vwire m4 $x $low $high
+            land via3 $x $low
+            land via3 $x $high
+            lappend verticals $x
+            return
+        }
+    }
+    error "no room to join the tracks of $net"
+}
+
 proc finish {cell} {
-    global bbox track landings
-    foreach landing $landings {
-        lassign $landing via x net
-        lappend span($net) $x
-    }
-    foreach net [array names span] {
-        set y $track($net)
-        rect m3 [expr {[tcl::mathfunc::min {*}$span($net)] - 0.15}] [expr {$y - 0.15}] \
-            [expr {[tcl::mathfunc::max {*}$span($net)] + 0.15}] [expr {$y + 0.15}]
+    global bbox track landings reach
+    if {$reach(lower) > $reach(upper)} { error "$cell: the lower row reaches a track above one that the upper row reaches" }
+    foreach net [array names track] {
+        if {[llength $track($net)] > 1} { join_tracks $net }
     }
     foreach landing $landings {
-        lassign $landing via x net
-        square $via $x $track($net) 0.1
+        lassign $landing via x y
+        lappend span($y) $x
+    }
+    foreach y [array names span] {
+        rect m3 [expr {[tcl::mathfunc::min {*}$span($y)] - 0.15}] [expr {$y - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$span($y)] + 0.15}] [expr {$y + 0.15}]
+    }
+    foreach landing $landings {
+        lassign $landing via x y
+        square $via $x $y 0.1
     }
     select top cell
     set bbox($cell) [box values]
@@ -232,7 +303,6 @@ proc half {} {
     global top right
     start div2q_half
     mos dummy0 nmos 2 2 vss vss vss vss
-    mos xtrack nmos 2 6 track clock vss vss
     mos xdatap0 nmos 2 3 qb d track vss
     mos xdatan0 nmos 2 3 q db track vss
     mos xdatan1 nmos 2 3 q db track vss
@@ -241,14 +311,16 @@ proc half {} {
     mos xholdn0 nmos 2 3 q qb hold vss
     mos xholdn1 nmos 2 3 q qb hold vss
     mos xholdp1 nmos 2 3 qb q hold vss
-    mos xhold nmos 2 6 hold bias vss vss
     mos dummy1 nmos 2 2 vss vss vss vss
+    row upper
     res xloadp 2 3 vdd q
+    mos xtrack nmos 2 6 track clock vss vss
+    mos xhold nmos 2 6 hold bias vss vss
     res xloadn 2 3 vdd qb
-    draw_row {vss q vdd qb hold d bias db track clock ck} {vss vdd bias ck d db q qb} 0.8
+    draw_rows {d q vss qb db hold track hold q bias qb vss clock vdd ck} {ck vss q vdd qb bias d db} 0.8
     set y [expr {$top + 1.0}]
-    mim xcouple 10 [expr {$right - 10}] [expr {$y + 6.5}] ck clock
-    upper_res xbias 0.5 20 [expr {$right - 21}] $y clock bias
+    mim xcouple 10 [expr {$right - 7}] [expr {$y + 6.5}] ck clock
+    upper_res xbias 0.5 20 [expr {$right - 18}] $y clock bias
     finish div2q_half
 }
 
@@ -262,21 +334,22 @@ proc converter {} {
     mos xinp1 nmos 2 1 mirror inp tail vss
     mos dummy1 nmos 2 1 vss vss vss vss
     mos xtail nmos 2.5 2 tail bias vss vss
-    mos xmirror pmos 4 2 mirror mirror vdd vdd
-    mos xsource pmos 4 2 amp mirror vdd vdd
     mos xfoot nmos 6 1 foot en vss vss
     mos xinv1an nmos 2.5 1 mida1 gate1 foot vss
-    mos xinv1ap pmos 5 1 mida1 gate1 vdd vdd
-    mos xpark1 pmos 0.3 1 mida1 en vdd vdd
     mos xinv1bn nmos 2.5 1 midb1 mida1 vss vss
-    mos xinv1bp pmos 5 1 midb1 mida1 vdd vdd
     mos xinv2an nmos 2.5 1 mida2 gate2 foot vss
-    mos xinv2ap pmos 5 1 mida2 gate2 vdd vdd
-    mos xpark2 pmos 0.3 1 mida2 en vdd vdd
     mos xinv2bn nmos 1.5 2 out mida2 vss vss
+    row upper
+    mos xmirror pmos 4 2 mirror mirror vdd vdd
+    mos xsource pmos 4 2 amp mirror vdd vdd
+    mos xpark1 pmos 0.3 1 mida1 en vdd vdd
+    mos xinv1ap pmos 5 1 mida1 gate1 vdd vdd
+    mos xinv1bp pmos 5 1 midb1 mida1 vdd vdd
+    mos xpark2 pmos 0.3 1 mida2 en vdd vdd
+    mos xinv2ap pmos 5 1 mida2 gate2 vdd vdd
     mos xinv2bp pmos 3 2 out mida2 vdd vdd
-    draw_row {vss inp vdd inn bias tail mirror amp foot gate1 mida1 midb1 gate2 mida2 out en} \
-        {vss vdd bias en inp inn out} 0.8
+    draw_rows {inp vss inn bias tail foot mirror amp en gate1 mida1 midb1 gate2 mida2 out
+        mida2 gate2 midb1 mida1 gate1 en amp mirror vdd} {vss inp vdd inn bias en out} 0.8
     set y [expr {$top + 1.0}]
     mim xcouple1 6 [expr {$right - 28}] [expr {$y + 4}] amp gate1
     mim xcouple2 6 [expr {$right - 17}] [expr {$y + 4}] midb1 gate2
@@ -289,13 +362,14 @@ proc bias {} {
     global top right
     start div2q_bias
     mos xenbn nmos 0.3 1 enb en vss vss
-    mos xenbp pmos 0.6 1 enb en vdd vdd
     mos xref nmos 0.2 1 ib ib vss vss
     mos xpassn nmos 1 1 bias en ib vss
-    mos xpassp pmos 1 1 bias enb ib vdd
     mos xoff nmos 0.5 1 bias enb vss vss
-    draw_row {vss en enb ib bias vdd} {vss vdd bias en ib} 0.8
-    mim xdecouple 10 [expr {$right - 8}] [expr {$top + 7.5}] bias vss
+    row upper
+    mos xenbp pmos 0.6 1 enb en vdd vdd
+    mos xpassp pmos 1 1 bias enb ib vdd
+    draw_rows {vss en ib bias enb bias ib en vdd} {vss vdd bias en ib} 0.8
+    mim xdecouple 10 [expr {$right - 2}] [expr {$top + 7.5}] bias vss
     finish div2q_bias
 }
 
@@ -343,7 +417,6 @@ lassign $bbox(div2q_half) hx0 hy0 hx1 hy1
 lassign $bbox(div2q_bias) bx0 by0 bx1 by1
 lassign $bbox(div2q_converter) cx0 cy0 cx1 cy1
 set converter_pitch [expr {$cx1 - $cx0 + 2.0}]
-set converter_left [expr {10.0 - 2 * $converter_pitch}]
 
 set buses {vss qb vss q vss ib_ vss i vss en bias vdd}
 set y [expr {$cy1 + 3.0}]
@@ -372,14 +445,30 @@ foreach {name net_map} {
 foreach {port net} {vss vss vdd vdd bias bias en en ib ib} {
     lappend drops [list {*}[pin_at div2q_bias $port $bias_x $upper 0] $net up]
 }
-set index 0
-foreach {name input_p input_n output} {
+# the converter row is centred, then moved by the least that keeps its drops clear of the others
+set taken {}
+foreach drop $drops { lappend taken [lindex $drop 0] }
+set converters {
     xconv0 i ib_ ck0
     xconv90 q qb ck90
     xconv180 ib_ i ck180
     xconv270 qb q ck270
-} {
-    set x [expr {$converter_left + $index * $converter_pitch - $cx0}]
+}
+set centred [expr {-2 * $converter_pitch - $cx0 + 1.0}]
+for {set step 0} {$step < 400} {incr step} {
+    set converter_left [expr {$centred + ($step % 2 ? 1 : -1) * ($step / 2) * 0.25}]
+    set clear 1
+    for {set index 0} {$index < 4} {incr index} {
+        foreach port {vss vdd bias en inp inn out} {
+            set x [lindex [pin_at div2q_converter $port [expr {$converter_left + $index * $converter_pitch}] 0 0] 0]
+            foreach other $taken { if {abs($other - $x) < 0.6} { set clear 0 } }
+        }
+    }
+    if {$clear} { break }
+}
+set index 0
+foreach {name input_p input_n output} $converters {
+    set x [expr {$converter_left + $index * $converter_pitch}]
     put div2q_converter $name $x 0 0
     foreach {port net} [list vss vss vdd vdd bias bias en en inp $input_p inn $input_n out $output] {
         lappend drops [list {*}[pin_at div2q_converter $port $x 0 0] $net down]
