@@ -203,8 +203,8 @@ proc hook {which cx cy rx ry entry} {
     drop2 $bx $by $b $which
 }
 
-# a MIM capacitor above the rows: bottom plate out to the left, top plate to the right, both
-# down on metal4 to their tracks
+# a MIM capacitor beside the rows: bottom plate out to the left, top plate to the right, both
+# to their tracks on metal4
 proc mim {name size cx cy top bottom} {
     global verticals
     set edge [expr {$size / 2.0}]
@@ -225,9 +225,9 @@ proc mim {name size cx cy top bottom} {
     }
 }
 
-# a long resistor above the rows, each end down on metal4, since the channel's metal2 belongs
-# to the rows
-proc upper_res {name w l cx y0 top bottom} {
+# a long resistor beside the rows, each end to its track on metal4, since the channel's metal2
+# belongs to the rows
+proc long_res {name w l cx y0 top bottom} {
     global verticals
     lassign [place $name rppd [list w $w l $l bar 0 guard 0 doports 0] $cx $y0] half cy
     set cy [expr {$y0 + $cy}]
@@ -320,7 +320,7 @@ proc half {} {
     draw_rows {d q vss qb db hold track hold q bias qb vss clock vdd ck} {ck vss q vdd qb bias d db} 0.8
     set y [expr {$top + 1.0}]
     mim xcouple 10 [expr {$right - 7}] [expr {$y + 6.5}] ck clock
-    upper_res xbias 0.5 20 [expr {$right - 18}] $y clock bias
+    long_res xbias 0.5 20 [expr {$right - 18}] $y clock bias
     finish div2q_half
 }
 
@@ -350,11 +350,12 @@ proc converter {} {
     mos xinv2bp pmos 3 2 out mida2 vdd vdd
     draw_rows {inp vss inn bias tail foot mirror amp en gate1 mida1 midb1 gate2 mida2 out
         mida2 gate2 midb1 mida1 gate1 en amp mirror vdd} {vss inp vdd inn bias en out} 0.8
-    set y [expr {$top + 1.0}]
-    mim xcouple1 6 [expr {$right - 28}] [expr {$y + 4}] amp gate1
-    mim xcouple2 6 [expr {$right - 17}] [expr {$y + 4}] midb1 gate2
-    upper_res xfeedback1 0.5 39 [expr {$right - 8}] $y mida1 gate1
-    upper_res xfeedback2 0.5 39 [expr {$right - 5}] $y mida2 gate2
+
+    # the passives hang below the rows, so that the channel and its ports lie near the buses
+    mim xcouple1 6 [expr {$right - 28}] -5.0 amp gate1
+    mim xcouple2 6 [expr {$right - 17}] -5.0 midb1 gate2
+    long_res xfeedback1 0.5 39 [expr {$right - 8}] -41.5 mida1 gate1
+    long_res xfeedback2 0.5 39 [expr {$right - 5}] -41.5 mida2 gate2
     finish div2q_converter
 }
 
@@ -492,7 +493,7 @@ foreach drop $drops {
         if {$bus eq $net} { lappend reached $level }
     }
     if {$reached eq {}} {
-        set end [expr {$side eq "up" ? $upper + $hy1 + 1.0 : -2.0}]
+        set end [expr {$side eq "up" ? $upper + $hy1 + 1.0 : $cy0 - 2.0}]
         vwire m4 $x $y $end
         tag $net m4 $x $end
         continue
