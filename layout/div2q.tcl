@@ -54,9 +54,9 @@ proc row {which} {
     set side $which
 }
 
-proc mos {name type w nf d g s b} {
+proc mos {name type w nf d g s b {l 0.13}} {
     global rows side
-    lappend rows($side) [list mos $name $type $w $nf $d $g $s $b]
+    lappend rows($side) [list mos $name $type $w $nf $d $g $s $b $l]
 }
 
 proc res {name w l top bottom} {
@@ -91,9 +91,9 @@ proc place {name gen params x y {flip 0}} {
 set gate_contact 0.36
 set ring_space 0.25
 
-proc mos_params {w nf} {
+proc mos_params {w nf l} {
     global gate_contact ring_space
-    return [list w $w l 0.13 nf $nf guard 1 topc 0 botc 1 conn_gates 1 doports 0 \
+    return [list w $w l $l nf $nf guard 1 topc 0 botc 1 conn_gates 1 doports 0 \
         gate_to_polycont $gate_contact diff_gate_space $ring_space]
 }
 
@@ -103,13 +103,17 @@ proc gate_offset {w} {
     return [expr {$gate_contact + ($w < 0.3 ? (0.3 - $w) / 2.0 : 0)}]
 }
 
-proc ring {w nf} {
-    return [expr {$nf * ($w < 0.3 ? 0.285 : 0.255) + 0.59}]
+# finger pitch, with a narrow device's contacts 0.03 um further out, as the generator's dogbone
+# rule puts them
+proc pitch {w l} { return [expr {$l + 0.38 + ($w < 0.3 ? 0.06 : 0)}] }
+
+proc ring {w nf l} {
+    return [expr {$nf * [pitch $w $l] / 2.0 + 0.59}]
 }
 
 proc half_width {entry} {
     if {[lindex $entry 0] eq "res"} { return [expr {[lindex $entry 2] / 2.0 + 0.7}] }
-    return [expr {[ring [lindex $entry 3] [lindex $entry 4]] + 0.38}]
+    return [expr {[ring [lindex $entry 3] [lindex $entry 4] [lindex $entry 9]] + 0.38}]
 }
 
 # one row from x, its bounding boxes' bottoms at y; gives the places and the row's height
@@ -124,8 +128,8 @@ proc place_row {which x y gap} {
             lassign $entry kind name w l
             lassign [place $name rppd [list w $w l $l bar 0 guard 0 doports 0] $cx $y] rx cy
         } else {
-            lassign $entry kind name type w nf
-            lassign [place $name sg13_lv_$type [mos_params $w $nf] $cx $y [expr {$which eq "upper"}]] rx cy
+            lassign $entry kind name type w nf d g s b l
+            lassign [place $name sg13_lv_$type [mos_params $w $nf $l] $cx $y [expr {$which eq "upper"}]] rx cy
         }
         lappend placed [list $which $cx [expr {$y + $cy}] $rx $cy $entry]
         set height [expr {max($height, 2 * $cy)}]
@@ -150,6 +154,7 @@ proc draw_rows {nets ports gap} {
     set x 0
     foreach net $ports {
         set x [expr {$x + 1.2}]
+        if {$net eq "-"} { continue }
         land via3 $x [level $net lower]
         lappend verticals $x
         set pin($current,$net) [list $x [level $net lower]]
@@ -169,8 +174,7 @@ proc drop2 {x y net which} {
     land via2 $x $level
 }
 
-# Each device is drawn as if in the lower row and turned by a sign. A narrow device's contacts
-# move out 0.03 um each side, as the generator's dogbone rule does.
+# Each device is drawn as if in the lower row and turned by a sign.
 proc hook {which cx cy rx ry entry} {
     set sign [expr {$which eq "lower" ? 1 : -1}]
     if {[lindex $entry 0] eq "res"} {
@@ -183,10 +187,10 @@ proc hook {which cx cy rx ry entry} {
         drop2 $side [expr {$cy - $sign * $end}] $bottom $which
         return
     }
-    lassign $entry kind name type w nf d g s b
+    lassign $entry kind name type w nf d g s b l
     set rx [expr {$rx - 0.38}]
     set ry [expr {$ry - 0.38}]
-    set pitch [expr {$w < 0.3 ? 0.57 : 0.51}]
+    set pitch [pitch $w $l]
     set base [expr {$cy + $sign * ([gate_offset $w] - 0.03) / 2.0}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
@@ -227,9 +231,9 @@ proc mim {name size cx cy top bottom} {
 
 # a long resistor beside the rows, each end to its track on metal4, since the channel's metal2
 # belongs to the rows
-proc long_res {name w l cx y0 top bottom} {
+proc long_res {name kind w l cx y0 top bottom} {
     global verticals
-    lassign [place $name rppd [list w $w l $l bar 0 guard 0 doports 0] $cx $y0] half cy
+    lassign [place $name $kind [list w $w l $l bar 0 guard 0 doports 0] $cx $y0] half cy
     set cy [expr {$y0 + $cy}]
     set end [expr {$l / 2.0 + 0.24}]
     foreach {y net dx} [list [expr {$cy - $end}] $bottom -0.5 [expr {$cy + $end}] $top 0.6] {
@@ -320,42 +324,39 @@ proc half {} {
     draw_rows {d q vss qb db hold track hold q bias qb vss clock vdd ck} {ck vss q vdd qb bias d db} 0.8
     set y [expr {$top + 1.0}]
     mim xcouple 10 [expr {$right - 7}] [expr {$y + 6.5}] ck clock
-    long_res xbias 0.5 20 [expr {$right - 18}] $y clock bias
+    long_res xbias rppd 0.5 20 [expr {$right - 18}] $y clock bias
     finish div2q_half
 }
 
 proc converter {} {
     global top right
     start div2q_converter
-    mos dummy0 nmos 2 1 vss vss vss vss
-    mos xinp0 nmos 2 1 mirror inp tail vss
-    mos xinn0 nmos 2 1 amp inn tail vss
-    mos xinn1 nmos 2 1 amp inn tail vss
-    mos xinp1 nmos 2 1 mirror inp tail vss
-    mos dummy1 nmos 2 1 vss vss vss vss
-    mos xtail nmos 2.5 2 tail bias vss vss
-    mos xfoot nmos 6 1 foot en vss vss
-    mos xinv1an nmos 2.5 1 mida1 gate1 foot vss
-    mos xinv1bn nmos 2.5 1 midb1 mida1 vss vss
-    mos xinv2an nmos 2.5 1 mida2 gate2 foot vss
-    mos xinv2bn nmos 1.5 2 out mida2 vss vss
+    mos dummy0 nmos 1 2 vss vss vss vss
+    mos xinp0 nmos 1 2 mirror inp tail vss
+    mos xinn0 nmos 1 2 amp inn tail vss
+    mos xinn1 nmos 1 2 amp inn tail vss
+    mos xinp1 nmos 1 2 mirror inp tail vss
+    mos dummy1 nmos 1 2 vss vss vss vss
+    mos xtail nmos 2 3 tail bias vss vss 0.26
+    mos xfoot nmos 2 2 foot en vss vss
+    mos xinvn nmos 1 2 mid gate foot vss
+    mos xoutn nmos 1 2 out mid vss vss
+    mos xkeepn nmos 0.7 1 out opposite vss vss
     row upper
-    mos xmirror pmos 4 2 mirror mirror vdd vdd
-    mos xsource pmos 4 2 amp mirror vdd vdd
-    mos xpark1 pmos 0.3 1 mida1 en vdd vdd
-    mos xinv1ap pmos 5 1 mida1 gate1 vdd vdd
-    mos xinv1bp pmos 5 1 midb1 mida1 vdd vdd
-    mos xpark2 pmos 0.3 1 mida2 en vdd vdd
-    mos xinv2ap pmos 5 1 mida2 gate2 vdd vdd
-    mos xinv2bp pmos 3 2 out mida2 vdd vdd
-    draw_rows {inp vss inn bias tail foot mirror amp en gate1 mida1 midb1 gate2 mida2 out
-        mida2 gate2 midb1 mida1 gate1 en amp mirror vdd} {vss inp vdd inn bias en out} 0.8
+    mos xmirror0 pmos 1 2 mirror mirror vdd vdd
+    mos xsource0 pmos 1 2 amp mirror vdd vdd
+    mos xsource1 pmos 1 2 amp mirror vdd vdd
+    mos xmirror1 pmos 1 2 mirror mirror vdd vdd
+    mos xinvp pmos 1 4 mid gate vdd vdd
+    mos xoutp pmos 1 4 out mid vdd vdd
+    mos xkeepon pmos 1.5 2 keep enb vdd vdd
+    mos xkeepp pmos 1.4 1 out opposite keep vdd
+    draw_rows {inp vss inn bias tail foot en mirror amp gate mid opposite out
+        opposite mid gate amp mirror keep enb vdd} {inp vss inn vdd bias en enb out - opposite} 0.8
 
     # the passives hang below the rows, so that the channel and its ports lie near the buses
-    mim xcouple1 6 [expr {$right - 28}] -5.0 amp gate1
-    mim xcouple2 6 [expr {$right - 17}] -5.0 midb1 gate2
-    long_res xfeedback1 0.5 39 [expr {$right - 8}] -41.5 mida1 gate1
-    long_res xfeedback2 0.5 39 [expr {$right - 5}] -41.5 mida2 gate2
+    mim xcouple 6 [expr {$right - 14}] -5.0 amp gate
+    long_res xfeedback rhigh 0.5 6.1 [expr {$right - 5}] -9.0 mid gate
     finish div2q_converter
 }
 
@@ -363,13 +364,17 @@ proc bias {} {
     global top right
     start div2q_bias
     mos xenbn nmos 0.3 1 enb en vss vss
-    mos xref nmos 0.2 1 ib ib vss vss
-    mos xpassn nmos 1 1 bias en ib vss
+    mos xref nmos 0.3 1 ib ib vss vss
+    mos xcopy nmos 0.3 10 copy ib vss vss
+    mos xcopyon nmos 1 2 pgate en copy vss
+    mos xbiasdiode nmos 0.5 4 bias bias vss vss
     mos xoff nmos 0.5 1 bias enb vss vss
     row upper
     mos xenbp pmos 0.6 1 enb en vdd vdd
-    mos xpassp pmos 1 1 bias enb ib vdd
-    draw_rows {vss en ib bias enb bias ib en vdd} {vss vdd bias en ib} 0.8
+    mos xpoff pmos 0.3 1 pgate en vdd vdd
+    mos xpdiode pmos 1 4 pgate pgate vdd vdd
+    mos xpsource pmos 1 4 bias pgate vdd vdd
+    draw_rows {vss ib copy en enb pgate bias pgate en enb vdd} {vss vdd bias en enb ib} 0.8
     mim xdecouple 10 [expr {$right - 2}] [expr {$top + 7.5}] bias vss
     finish div2q_bias
 }
@@ -419,7 +424,7 @@ lassign $bbox(div2q_bias) bx0 by0 bx1 by1
 lassign $bbox(div2q_converter) cx0 cy0 cx1 cy1
 set converter_pitch [expr {$cx1 - $cx0 + 2.0}]
 
-set buses {vss qb vss q vss ib_ vss i vss en bias vdd}
+set buses {vss qb vss q vss ib_ vss i vss en enb bias vdd}
 set y [expr {$cy1 + 3.0}]
 foreach net $buses {
     lappend bus_y $y
@@ -443,24 +448,27 @@ foreach {name net_map} {
         lappend drops [list {*}[pin_at div2q_half $port [expr {$flip ? -$master_x : $master_x}] $upper $flip] $net up]
     }
 }
-foreach {port net} {vss vss vdd vdd bias bias en en ib ib} {
+foreach {port net} {vss vss vdd vdd bias bias en en enb enb ib ib} {
     lappend drops [list {*}[pin_at div2q_bias $port $bias_x $upper 0] $net up]
 }
 # the converter row is centred, then moved by the least that keeps its drops clear of the others
 set taken {}
 foreach drop $drops { lappend taken [lindex $drop 0] }
+# each complementary pair of converters sits side by side, since each one's output holds the
+# other's keeper
 set converters {
-    xconv0 i ib_ ck0
-    xconv90 q qb ck90
-    xconv180 ib_ i ck180
-    xconv270 qb q ck270
+    xconv0 i ib_ ck180 ck0
+    xconv180 ib_ i ck0 ck180
+    xconv90 q qb ck270 ck90
+    xconv270 qb q ck90 ck270
 }
+set ports {vss vdd bias en enb inp inn out opposite}
 set centred [expr {-2 * $converter_pitch - $cx0 + 1.0}]
 for {set step 0} {$step < 400} {incr step} {
     set converter_left [expr {$centred + ($step % 2 ? 1 : -1) * ($step / 2) * 0.25}]
     set clear 1
     for {set index 0} {$index < 4} {incr index} {
-        foreach port {vss vdd bias en inp inn out} {
+        foreach port $ports {
             set x [lindex [pin_at div2q_converter $port [expr {$converter_left + $index * $converter_pitch}] 0 0] 0]
             foreach other $taken { if {abs($other - $x) < 0.6} { set clear 0 } }
         }
@@ -468,15 +476,21 @@ for {set step 0} {$step < 400} {incr step} {
     if {$clear} { break }
 }
 set index 0
-foreach {name input_p input_n output} $converters {
+foreach {name input_p input_n opposite output} $converters {
     set x [expr {$converter_left + $index * $converter_pitch}]
     put div2q_converter $name $x 0 0
-    foreach {port net} [list vss vss vdd vdd bias bias en en inp $input_p inn $input_n out $output] {
+    foreach port $ports net [list vss vdd bias en enb $input_p $input_n $output $opposite] {
         lappend drops [list {*}[pin_at div2q_converter $port $x 0 0] $net down]
     }
     incr index
 }
 
+# below the converters, each output runs to its partner's keeper; the two lines of a pair span
+# the same four drops, so that they are equally long
+set lines {ck0 ck180 ck90 ck270}
+foreach net $lines level [list [expr {$cy0 - 2.0}] [expr {$cy0 - 3.6}] [expr {$cy0 - 2.0}] [expr {$cy0 - 3.6}]] {
+    set line($net) $level
+}
 # each drop on metal4 from its cell's track to its bus, or out of the cell to its label
 set taken {}
 foreach drop $drops {
@@ -492,8 +506,14 @@ foreach drop $drops {
     foreach bus $buses level $bus_y {
         if {$bus eq $net} { lappend reached $level }
     }
+    if {[info exists line($net)]} {
+        vwire m4 $x $y $line($net)
+        square via4 $x $line($net) 0.1
+        lappend span($net) $x
+        continue
+    }
     if {$reached eq {}} {
-        set end [expr {$side eq "up" ? $upper + $hy1 + 1.0 : $cy0 - 2.0}]
+        set end [expr {$upper + $hy1 + 1.0}]
         vwire m4 $x $y $end
         tag $net m4 $x $end
         continue
@@ -522,6 +542,14 @@ foreach net $buses level $bus_y {
 foreach net {vss qb q ib_ i en bias vdd} {
     set level [lindex $bus_y [lsearch $buses $net]]
     tag $net m5 [expr {[tcl::mathfunc::min {*}$span($net)]}] $level
+}
+foreach {first second} $lines {
+    set ends [concat $span($first) $span($second)]
+    foreach net [list $first $second] {
+        rect m5 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$line($net) - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$ends] + 0.2}] [expr {$line($net) + 0.2}]
+        tag $net m5 [tcl::mathfunc::min {*}$span($net)] $line($net)
+    }
 }
 
 writeall force
