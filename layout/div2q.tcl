@@ -138,9 +138,9 @@ proc place_row {which x y gap} {
     return [list $placed $height [expr {$x - $gap}]]
 }
 
-proc draw_rows {nets ports gap} {
+proc draw_rows {nets ports gap {field 1.2}} {
     global track right top current pin verticals
-    set x [expr {1.2 * [llength $ports] + 0.8}]
+    set x [expr {$field * [llength $ports] + 0.8}]
     lassign [place_row lower $x 0 $gap] lower height right
     set y [expr {$height + 1.2}]
     foreach net $nets {
@@ -153,7 +153,7 @@ proc draw_rows {nets ports gap} {
     foreach spot [concat $lower $upper] { hook {*}$spot }
     set x 0
     foreach net $ports {
-        set x [expr {$x + 1.2}]
+        set x [expr {$x + $field}]
         if {$net eq "-"} { continue }
         land via3 $x [level $net lower]
         lappend verticals $x
@@ -352,7 +352,7 @@ proc converter {} {
     mos xkeepon pmos 1.5 2 keep enb vdd vdd
     mos xkeepp pmos 1.4 1 out opposite keep vdd
     draw_rows {inp vss inn bias tail foot en mirror amp gate mid opposite out
-        opposite mid gate amp mirror keep enb vdd} {inp vss inn vdd bias en enb out - opposite} 0.8
+        opposite mid gate amp mirror keep enb vdd} {inp vss inn vdd bias en enb out - opposite} 0.8 0.8
 
     # the passives hang below the rows, so that the channel and its ports lie near the buses
     mim xcouple 6 [expr {$right - 14}] -5.0 amp gate
