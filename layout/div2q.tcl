@@ -1,0 +1,557 @@
+drc off
+locking disable
+
+# geometry helpers, um
+proc q {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [q [expr {min($x0, $x1)}]]um [q [expr {min($y0, $y1)}]]um [q [expr {max($x0, $x1)}]]um [q [expr {max($y0, $y1)}]]um
+    paint $layer
+}
+
+proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
+
+proc vwire {layer x y0 y1} {
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    rect $layer [expr {$x - 0.1}] [expr {$y0 - 0.15}] [expr {$x + 0.1}] [expr {$y1 + 0.15}]
+}
+
+# a cut with both metals around it
+proc cut {via x y} {
+    array set below {via1 m1 via2 m2 via3 m3 via4 m4}
+    array set above {via1 m2 via2 m3 via3 m4 via4 m5}
+    square $below($via) $x $y 0.15
+    square $above($via) $x $y 0.15
+    square $via $x $y 0.1
+}
+
+# A cell has two rows of devices with a channel of metal3 tracks between them. The lower row
+# sits on y = 0 with its gates below, the upper row is turned upside down, and each device comes
+# to its tracks on metal2. Every track that the lower row uses lies below every track that the
+# upper row uses, so the two rows' metal2 never meet; a net that both rows use has a track on
+# each side, joined on metal4. Each net that leaves the cell drops on metal4 in a field left of
+# the rows.
+proc start {cell} {
+    global rows track current landings verticals side reach
+    set current $cell
+    load $cell
+    array set rows {lower {} upper {}}
+    set landings {}
+    set verticals {}
+    set side lower
+    array set reach {lower -1e9 upper 1e9}
+    array unset track
+}
+
+# a via onto a track; tracks run only between their outermost vias, and are drawn with them last
+proc land {via x y} {
+    global landings
+    lappend landings [list $via $x $y]
+}
+
+proc row {which} {
+    global side
+    set side $which
+}
+
+proc mos {name type w nf d g s b {l 0.13}} {
+    global rows side
+    lappend rows($side) [list mos $name $type $w $nf $d $g $s $b $l]
+}
+
+proc res {name w l top bottom} {
+    global rows side
+    lappend rows($side) [list res $name $w $l $top $bottom]
+}
+
+# the track of a net that a row reaches
+proc level {net which} {
+    global track
+    if {![info exists track($net)]} { error "no track for $net" }
+    return [expr {$which eq "lower" ? [lindex $track($net) 0] : [lindex $track($net) end]}]
+}
+
+# a kit device with its centre at x and its bounding box's bottom at y; gives its half sizes
+proc place {name gen params x y {flip 0}} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$gen $name {*}$params
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    set width [expr {$x1 - $x0}]
+    set height [expr {$y1 - $y0}]
+    move to [q [expr {$x - $width / 2.0}]]um [q $y]um
+    if {$flip} { upsidedown }
+    select clear
+    return [list [expr {$width / 2.0}] [expr {$height / 2.0}]]
+}
+
+# The gate contact sits 0.36 um from the channel, not 0.22, so that a narrow device's gate and
+# drain vias keep their spacing, and the ring stands 0.25 um off the poly, so that its implant
+# clears the gate by 0.3 um.
+set gate_contact 0.36
+set ring_space 0.25
+
+proc mos_params {w nf l} {
+    global gate_contact ring_space
+    return [list w $w l $l nf $nf guard 1 topc 0 botc 1 conn_gates 1 doports 0 \
+        gate_to_polycont $gate_contact diff_gate_space $ring_space]
+}
+
+# the generator's own growth of the gate contact distance under 0.3 um
+proc gate_offset {w} {
+    global gate_contact
+    return [expr {$gate_contact + ($w < 0.3 ? (0.3 - $w) / 2.0 : 0)}]
+}
+
+# finger pitch, with a narrow device's contacts 0.03 um further out, as the generator's dogbone
+# rule puts them
+proc pitch {w l} { return [expr {$l + 0.38 + ($w < 0.3 ? 0.06 : 0)}] }
+
+proc ring {w nf l} {
+    return [expr {$nf * [pitch $w $l] / 2.0 + 0.59}]
+}
+
+proc half_width {entry} {
+    if {[lindex $entry 0] eq "res"} { return [expr {[lindex $entry 2] / 2.0 + 0.7}] }
+    return [expr {[ring [lindex $entry 3] [lindex $entry 4] [lindex $entry 9]] + 0.38}]
+}
+
+# one row from x, its bounding boxes' bottoms at y; gives the places and the row's height
+proc place_row {which x y gap} {
+    global rows
+    set placed {}
+    set height 0
+    foreach entry $rows($which) {
+        set half [half_width $entry]
+        set cx [expr {$x + $half}]
+        if {[lindex $entry 0] eq "res"} {
+            lassign $entry kind name w l
+            lassign [place $name rppd [list w $w l $l bar 0 guard 0 doports 0] $cx $y] rx cy
+        } else {
+            lassign $entry kind name type w nf d g s b l
+            lassign [place $name sg13_lv_$type [mos_params $w $nf $l] $cx $y [expr {$which eq "upper"}]] rx cy
+        }
+        lappend placed [list $which $cx [expr {$y + $cy}] $rx $cy $entry]
+        set height [expr {max($height, 2 * $cy)}]
+        set x [expr {$cx + $half + $gap}]
+    }
+    return [list $placed $height [expr {$x - $gap}]]
+}
+
+proc draw_rows {nets ports gap {field 1.2}} {
+    global track right top current pin verticals
+    set x [expr {$field * [llength $ports] + 0.8}]
+    lassign [place_row lower $x 0 $gap] lower height right
+    set y [expr {$height + 1.2}]
+    foreach net $nets {
+        lappend track($net) $y
+        set y [expr {$y + 0.7}]
+    }
+    lassign [place_row upper $x [expr {$y + 0.5}] $gap] upper height upper_right
+    set right [expr {max($right, $upper_right)}]
+    set top [expr {$y + 0.5 + $height}]
+    foreach spot [concat $lower $upper] { hook {*}$spot }
+    set x 0
+    foreach net $ports {
+        set x [expr {$x + $field}]
+        if {$net eq "-"} { continue }
+        land via3 $x [level $net lower]
+        lappend verticals $x
+        set pin($current,$net) [list $x [level $net lower]]
+    }
+}
+
+# to a track on metal2; the lower row's highest track and the upper row's lowest are kept
+proc drop2 {x y net which} {
+    global reach
+    set level [level $net $which]
+    if {$which eq "lower"} {
+        set reach(lower) [expr {max($reach(lower), $level)}]
+    } else {
+        set reach(upper) [expr {min($reach(upper), $level)}]
+    }
+    vwire m2 $x $y $level
+    land via2 $x $level
+}
+
+# Each device is drawn as if in the lower row and turned by a sign.
+proc hook {which cx cy rx ry entry} {
+    set sign [expr {$which eq "lower" ? 1 : -1}]
+    if {[lindex $entry 0] eq "res"} {
+        lassign $entry kind name w l top bottom
+        set end [expr {$l / 2.0 + 0.24}]
+        if {$which eq "upper"} { lassign [list $bottom $top] top bottom }
+        drop2 $cx [expr {$cy + $sign * $end}] $top $which
+        set side [expr {$cx + $w / 2.0 + 0.45}]
+        rect m2 $cx [expr {$cy - $sign * $end - 0.15}] [expr {$side + 0.1}] [expr {$cy - $sign * $end + 0.15}]
+        drop2 $side [expr {$cy - $sign * $end}] $bottom $which
+        return
+    }
+    lassign $entry kind name type w nf d g s b l
+    set rx [expr {$rx - 0.38}]
+    set ry [expr {$ry - 0.38}]
+    set pitch [pitch $w $l]
+    set base [expr {$cy + $sign * ([gate_offset $w] - 0.03) / 2.0}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+        if {$w < 0.8} { rect m1 [expr {$x - 0.13}] [expr {$base - $sign * 0.1}] [expr {$x + 0.13}] [expr {$base + $sign * 0.3}] }
+        drop2 $x $base [expr {$k % 2 ? $s : $d}] $which
+    }
+    set gate [expr {$base - $sign * ($w / 2.0 + [gate_offset $w])}]
+    set gx [expr {$cx - $rx + 0.08}]
+    rect m2 [expr {$gx - 0.1}] [expr {$gate - 0.145}] [expr {$cx + $nf * $pitch / 2.0}] [expr {$gate + 0.145}]
+    drop2 $gx $gate $g $which
+    set bx [expr {$cx + $rx - 0.08}]
+    set by [expr {$cy + $sign * ($ry - 0.08)}]
+    cut via1 $bx $by
+    drop2 $bx $by $b $which
+}
+
+# a MIM capacitor beside the rows: bottom plate out to the left, top plate to the right, both
+# to their tracks on metal4
+proc mim {name size cx cy top bottom} {
+    global verticals
+    set edge [expr {$size / 2.0}]
+    place $name cap_cmim [list w $size l $size] $cx [expr {$cy - $edge - 0.6}]
+    set bx [expr {$cx - $edge - 1.2}]
+    rect m5 [expr {$bx - 0.5}] [expr {$cy - 0.5}] [expr {$cx - $edge}] [expr {$cy + 0.5}]
+    square via4 $bx $cy 0.1
+    set tx [expr {$cx + $edge + 1.4}]
+    rect m6 [expr {$cx + $edge - 1.0}] [expr {$cy - 0.82}] [expr {$tx + 0.8}] [expr {$cy + 0.82}]
+    rect m5 [expr {$tx - 0.45}] [expr {$cy - 0.45}] [expr {$tx + 1.25}] [expr {$cy + 0.45}]
+    square via5 $tx $cy 0.31
+    set tx [expr {$tx + 0.9}]
+    square via4 $tx $cy 0.1
+    foreach {x net} [list $bx $bottom $tx $top] {
+        vwire m4 $x $cy [level $net upper]
+        land via3 $x [level $net upper]
+        lappend verticals $x
+    }
+}
+
+# a long resistor beside the rows, each end to its track on metal4, since the channel's metal2
+# belongs to the rows
+proc long_res {name kind w l cx y0 top bottom} {
+    global verticals
+    lassign [place $name $kind [list w $w l $l bar 0 guard 0 doports 0] $cx $y0] half cy
+    set cy [expr {$y0 + $cy}]
+    set end [expr {$l / 2.0 + 0.24}]
+    foreach {y net dx} [list [expr {$cy - $end}] $bottom -0.5 [expr {$cy + $end}] $top 0.6] {
+        set x [expr {$cx + $dx}]
+        square m2 $cx $y 0.2
+        rect m3 [expr {min($cx, $x) - 0.15}] [expr {$y - 0.15}] [expr {max($cx, $x) + 0.15}] [expr {$y + 0.15}]
+        square via2 $cx $y 0.1
+        vwire m4 $x $y [level $net upper]
+        square via3 $x $y 0.1
+        land via3 $x [level $net upper]
+        lappend verticals $x
+    }
+}
+
+# A net with a track on each side of the channel is joined on metal4 near the middle of its
+# vias, clear of every other metal4 and of the vias on both tracks.
+proc join_tracks {net} {
+    global track landings verticals
+    set low [lindex $track($net) 0]
+    set high [lindex $track($net) end]
+    set near {}
+    set xs {}
+    foreach landing $landings {
+        lassign $landing via x y
+        if {$y == $low || $y == $high} { lappend near $x }
+        if {$y == $low} { lappend xs $x }
+    }
+    set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    for {set step 0} {$step < 2000} {incr step} {
+        set x [expr {$middle + ($step % 2 ? 1 : -1) * ($step / 2) * 0.05}]
+        set clear 1
+        foreach other $verticals { if {abs($other - $x) < 0.45} { set clear 0 } }
+        foreach other $near { if {abs($other - $x) < 0.3} { set clear 0 } }
+        if {$clear} {
+            vwire m4 $x $low $high
+            land via3 $x $low
+            land via3 $x $high
+            lappend verticals $x
+            return
+        }
+    }
+    error "no room to join the tracks of $net"
+}
+
+proc finish {cell} {
+    global bbox track landings reach
+    if {$reach(lower) > $reach(upper)} { error "$cell: the lower row reaches a track above one that the upper row reaches" }
+    foreach net [array names track] {
+        if {[llength $track($net)] > 1} { join_tracks $net }
+    }
+    foreach landing $landings {
+        lassign $landing via x y
+        lappend span($y) $x
+    }
+    foreach y [array names span] {
+        rect m3 [expr {[tcl::mathfunc::min {*}$span($y)] - 0.15}] [expr {$y - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$span($y)] + 0.15}] [expr {$y + 0.15}]
+    }
+    foreach landing $landings {
+        lassign $landing via x y
+        square $via $x $y 0.1
+    }
+    select top cell
+    set bbox($cell) [box values]
+    select clear
+}
+
+# one latch with its clock coupling capacitor and bias resistor; the input pair and the cross pair
+# are each split in four and interleaved ABBA between dummies
+proc half {} {
+    global top right
+    start div2q_half
+    mos dummy0 nmos 2 2 vss vss vss vss
+    mos xdatap0 nmos 2 3 qb d track vss
+    mos xdatan0 nmos 2 3 q db track vss
+    mos xdatan1 nmos 2 3 q db track vss
+    mos xdatap1 nmos 2 3 qb d track vss
+    mos xholdp0 nmos 2 3 qb q hold vss
+    mos xholdn0 nmos 2 3 q qb hold vss
+    mos xholdn1 nmos 2 3 q qb hold vss
+    mos xholdp1 nmos 2 3 qb q hold vss
+    mos dummy1 nmos 2 2 vss vss vss vss
+    row upper
+    res xloadp 2 3 vdd q
+    mos xtrack nmos 2 6 track clock vss vss
+    mos xhold nmos 2 6 hold bias vss vss
+    res xloadn 2 3 vdd qb
+    draw_rows {d q vss qb db hold track hold q bias qb vss clock vdd ck} {ck vss q vdd qb bias d db} 0.8
+    set y [expr {$top + 1.0}]
+    mim xcouple 10 [expr {$right - 7}] [expr {$y + 6.5}] ck clock
+    long_res xbias rppd 0.5 20 [expr {$right - 18}] $y clock bias
+    finish div2q_half
+}
+
+proc converter {} {
+    global top right
+    start div2q_converter
+    mos dummy0 nmos 1 2 vss vss vss vss
+    mos xinp0 nmos 1 2 mirror inp tail vss
+    mos xinn0 nmos 1 2 amp inn tail vss
+    mos xinn1 nmos 1 2 amp inn tail vss
+    mos xinp1 nmos 1 2 mirror inp tail vss
+    mos dummy1 nmos 1 2 vss vss vss vss
+    mos xtail nmos 2 3 tail bias vss vss 0.26
+    mos xfoot nmos 2 2 foot en vss vss
+    mos xinvn nmos 1 2 mid gate foot vss
+    mos xoutn nmos 1 2 out mid vss vss
+    mos xkeepn nmos 0.7 1 out opposite vss vss
+    row upper
+    mos xmirror0 pmos 1 2 mirror mirror vdd vdd
+    mos xsource0 pmos 1 2 amp mirror vdd vdd
+    mos xsource1 pmos 1 2 amp mirror vdd vdd
+    mos xmirror1 pmos 1 2 mirror mirror vdd vdd
+    mos xinvp pmos 1 4 mid gate vdd vdd
+    mos xoutp pmos 1 4 out mid vdd vdd
+    mos xkeepon pmos 1.5 2 keep enb vdd vdd
+    mos xkeepp pmos 1.4 1 out opposite keep vdd
+    draw_rows {inp vss inn bias tail foot en mirror amp gate mid opposite out
+        opposite mid gate amp mirror keep enb vdd} {inp vss inn vdd bias en enb out - opposite} 0.8 0.8
+
+    # the passives hang below the rows, so that the channel and its ports lie near the buses
+    mim xcouple 6 [expr {$right - 14}] -5.0 amp gate
+    long_res xfeedback rhigh 0.5 6.1 [expr {$right - 5}] -9.0 mid gate
+    finish div2q_converter
+}
+
+proc bias {} {
+    global top right
+    start div2q_bias
+    mos xenbn nmos 0.3 1 enb en vss vss
+    mos xref nmos 0.3 1 ib ib vss vss
+    mos xcopy nmos 0.3 10 copy ib vss vss
+    mos xcopyon nmos 1 2 pgate en copy vss
+    mos xbiasdiode nmos 0.5 4 bias bias vss vss
+    mos xoff nmos 0.5 1 bias enb vss vss
+    row upper
+    mos xenbp pmos 0.6 1 enb en vdd vdd
+    mos xpoff pmos 0.3 1 pgate en vdd vdd
+    mos xpdiode pmos 1 4 pgate pgate vdd vdd
+    mos xpsource pmos 1 4 bias pgate vdd vdd
+    draw_rows {vss ib copy en enb pgate bias pgate en enb vdd} {vss vdd bias en enb ib} 0.8
+    mim xdecouple 10 [expr {$right - 2}] [expr {$top + 7.5}] bias vss
+    finish div2q_bias
+}
+
+half
+converter
+bias
+
+# top: the master and the slave mirrored about x = 0 with the bias between them, four identical
+# converters below, and between them the buses on metal5, each signal with vss on both sides
+load div2q
+
+# Each copy arrives alone far below, since Magic refuses one on top of another, and is renamed
+# at once, so the next one is ${cell}_0 again.
+set arrivals 0
+
+proc put {cell name x y flip} {
+    global bbox arrivals
+    lassign $bbox($cell) x0 y0 x1 y1
+    incr arrivals
+    box values 0 [expr {-1000 * $arrivals}]um 0 0
+    getcell $cell
+    select cell ${cell}_0
+    identify $name
+    if {$flip} {
+        sideways
+        move to [q [expr {$x - $x1}]]um [q [expr {$y + $y0}]]um
+    } else {
+        move to [q [expr {$x + $x0}]]um [q [expr {$y + $y0}]]um
+    }
+    select clear
+}
+
+proc pin_at {cell net x y flip} {
+    global pin
+    lassign $pin($cell,$net) px py
+    return [list [expr {$flip ? $x - $px : $x + $px}] [expr {$y + $py}]]
+}
+
+proc tag {net layer x y} {
+    box values [q [expr {$x - 0.05}]]um [q [expr {$y - 0.05}]]um [q [expr {$x + 0.05}]]um [q [expr {$y + 0.05}]]um
+    label $net c $layer
+}
+
+lassign $bbox(div2q_half) hx0 hy0 hx1 hy1
+lassign $bbox(div2q_bias) bx0 by0 bx1 by1
+lassign $bbox(div2q_converter) cx0 cy0 cx1 cy1
+set converter_pitch [expr {$cx1 - $cx0 + 2.0}]
+
+set buses {vss qb vss q vss ib_ vss i vss en enb bias vdd}
+set y [expr {$cy1 + 3.0}]
+foreach net $buses {
+    lappend bus_y $y
+    set y [expr {$y + 1.6}]
+}
+set upper [expr {$y + 3.0}]
+
+set bias_x [expr {-($bx1 + $bx0) / 2.0}]
+set master_x [expr {-($bx1 - $bx0) / 2.0 - 2.0 - $hx1}]
+put div2q_half xmaster $master_x $upper 0
+put div2q_half xslave [expr {-$master_x}] $upper 1
+put div2q_bias xbias $bias_x $upper 0
+
+set drops {}
+foreach {name net_map} {
+    xmaster {vss vss vdd vdd bias bias ck ckp d qb db q q i qb ib_}
+    xslave {vss vss vdd vdd bias bias ck ckn d i db ib_ q q qb qb}
+} {
+    set flip [expr {$name eq "xslave"}]
+    foreach {port net} $net_map {
+        lappend drops [list {*}[pin_at div2q_half $port [expr {$flip ? -$master_x : $master_x}] $upper $flip] $net up]
+    }
+}
+foreach {port net} {vss vss vdd vdd bias bias en en enb enb ib ib} {
+    lappend drops [list {*}[pin_at div2q_bias $port $bias_x $upper 0] $net up]
+}
+# the converter row is centred, then moved by the least that keeps its drops clear of the others
+set taken {}
+foreach drop $drops { lappend taken [lindex $drop 0] }
+# each complementary pair of converters sits side by side, since each one's output holds the
+# other's keeper
+set converters {
+    xconv0 i ib_ ck180 ck0
+    xconv180 ib_ i ck0 ck180
+    xconv90 q qb ck270 ck90
+    xconv270 qb q ck90 ck270
+}
+set ports {vss vdd bias en enb inp inn out opposite}
+set centred [expr {-2 * $converter_pitch - $cx0 + 1.0}]
+for {set step 0} {$step < 400} {incr step} {
+    set converter_left [expr {$centred + ($step % 2 ? 1 : -1) * ($step / 2) * 0.25}]
+    set clear 1
+    for {set index 0} {$index < 4} {incr index} {
+        foreach port $ports {
+            set x [lindex [pin_at div2q_converter $port [expr {$converter_left + $index * $converter_pitch}] 0 0] 0]
+            foreach other $taken { if {abs($other - $x) < 0.6} { set clear 0 } }
+        }
+    }
+    if {$clear} { break }
+}
+set index 0
+foreach {name input_p input_n opposite output} $converters {
+    set x [expr {$converter_left + $index * $converter_pitch}]
+    put div2q_converter $name $x 0 0
+    foreach port $ports net [list vss vdd bias en enb $input_p $input_n $output $opposite] {
+        lappend drops [list {*}[pin_at div2q_converter $port $x 0 0] $net down]
+    }
+    incr index
+}
+
+# below the converters, each output runs to its partner's keeper; the two lines of a pair span
+# the same four drops, so that they are equally long
+set lines {ck0 ck180 ck90 ck270}
+foreach net $lines level [list [expr {$cy0 - 2.0}] [expr {$cy0 - 3.6}] [expr {$cy0 - 2.0}] [expr {$cy0 - 3.6}]] {
+    set line($net) $level
+}
+# each drop on metal4 from its cell's track to its bus, or out of the cell to its label
+set taken {}
+foreach drop $drops {
+    lassign $drop x y net side
+    foreach other $taken {
+        if {abs($other - $x) < 0.45} { error "two drops at x = $x and $other" }
+    }
+    lappend taken $x
+}
+foreach drop $drops {
+    lassign $drop x y net side
+    set reached {}
+    foreach bus $buses level $bus_y {
+        if {$bus eq $net} { lappend reached $level }
+    }
+    if {[info exists line($net)]} {
+        vwire m4 $x $y $line($net)
+        square via4 $x $line($net) 0.1
+        lappend span($net) $x
+        continue
+    }
+    if {$reached eq {}} {
+        set end [expr {$upper + $hy1 + 1.0}]
+        vwire m4 $x $y $end
+        tag $net m4 $x $end
+        continue
+    }
+    lappend span($net) $x
+    set far [expr {$side eq "up" ? [tcl::mathfunc::min {*}$reached] : [tcl::mathfunc::max {*}$reached]}]
+    vwire m4 $x $y $far
+    foreach level $reached { square via4 $x $level 0.1 }
+}
+
+# the four outputs and their shields share one length; the shields join at both ends
+set signals [concat $span(i) $span(ib_) $span(q) $span(qb) $span(vss)]
+set left [expr {[tcl::mathfunc::min {*}$signals] - 0.7}]
+set right [expr {[tcl::mathfunc::max {*}$signals] + 0.7}]
+foreach x [list $left $right] {
+    vwire m4 $x [lindex $bus_y 0] [lindex $bus_y 8]
+    foreach net $buses level $bus_y {
+        if {$net eq "vss"} { square via4 $x $level 0.1 }
+    }
+}
+foreach net $buses level $bus_y {
+    set ends [expr {$net in {i ib_ q qb vss} ? [list $left $right] : $span($net)}]
+    rect m5 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$level - 0.2}] \
+        [expr {[tcl::mathfunc::max {*}$ends] + 0.2}] [expr {$level + 0.2}]
+}
+foreach net {vss qb q ib_ i en bias vdd} {
+    set level [lindex $bus_y [lsearch $buses $net]]
+    tag $net m5 [expr {[tcl::mathfunc::min {*}$span($net)]}] $level
+}
+foreach {first second} $lines {
+    set ends [concat $span($first) $span($second)]
+    foreach net [list $first $second] {
+        rect m5 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$line($net) - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$ends] + 0.2}] [expr {$line($net) + 0.2}]
+        tag $net m5 [tcl::mathfunc::min {*}$span($net)] $line($net)
+    }
+}
+
+writeall force
+gds write div2q.gds
+quit -noprompt
