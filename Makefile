@@ -7,7 +7,7 @@ LOOP_RUN := build/signoff/overquadclock.sim.loop/spec/loop/tt
 RTL := rtl/overquadclock_registers.sv rtl/overquadclock_window.sv rtl/overquadclock_sequencer.sv \
 	rtl/overquadclock_lock_detector.sv rtl/overquadclock_ctrl.sv
 
-.PHONY: setup layout loop test unit signoff pending pump-check vwin-check ripple-check release-run rtl logic crossings tail-noise cold-start-search long-loop settle-check drift clean
+.PHONY: setup layout layout-picture loop test unit signoff pending pump-check vwin-check ripple-check release-run rtl logic crossings tail-noise cold-start-search long-loop settle-check drift clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -30,8 +30,12 @@ unit:
 # hold two loop corners back until other benches end.
 JOBS ?= 24
 
-signoff:
-	signoff run $(CONFIG) -j $(JOBS)
+# div2q's own configuration (its layout checks and the divide_range row) runs beside the whole IP's
+signoff: layout
+	mkdir -p build
+	signoff run signoff/div2q.toml -j 3 > build/signoff_div2q.log 2>&1 & drawn=$$!; \
+		signoff run $(CONFIG) -j $(JOBS); whole=$$?; \
+		wait $$drawn; block=$$?; cat build/signoff_div2q.log; test $$whole -eq 0 && test $$block -eq 0
 
 pending:
 	@echo "pending (signoff/pending):"
@@ -133,6 +137,8 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/div2q.tcl > magic.log 2>&1; \
 		status=$$?; grep -i "error" magic.log; test $$status -eq 0 && ! grep -qi "error" magic.log && test -f div2q.gds
 	$(PYTHON_EXE) layout/extblock.py build/layout/div2q.gds
+
+layout-picture: layout
 	$(PYTHON_EXE) -m plots.layout build/layout/div2q.gds doc/div2q_layout.png
 
 clean:
