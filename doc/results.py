@@ -38,12 +38,12 @@ def read_values(path):
     return measured
 
 
-MODEL = "model, its block parameters from schematic decks at the corner"
+MODEL = "model, its block parameters from {netlist} decks at the corner"
 SOURCES = {
-    "loop.lock_error_ps": "schematic: settling run with a phase-domain oscillator and divider fitted to the whole "
+    "loop.lock_error_ps": "{netlist}: settling run with a phase-domain oscillator and divider fitted to the whole "
                           "PLL's frequency and local gain at the corner, feedback through div16's last stage and "
                           "the rest of the loop on transistors; ten cycles of the whole PLL on transistors",
-    "loop.step_agreement_pct": "model against ten cycles of the whole PLL on transistors (schematic)",
+    "loop.step_agreement_pct": "model against ten cycles of the whole PLL on transistors ({netlist})",
     "model.cold_start_us": MODEL + ", with the RTL in Icarus",
     "model.relock_us": MODEL + ", with the RTL in Icarus",
     "model.bandwidth_min_mhz": MODEL,
@@ -52,6 +52,29 @@ SOURCES = {
     "logic.failures": "RTL in Icarus with the loop model on band tables written for the bench",
     "logic.reset_unknowns": "RTL in Icarus",
 }
+
+
+def netlists(config_path):
+    """What each bench simulates: 'schematic', or the drawn blocks it holds named as extracted."""
+    with open(config_path, "rb") as handle:
+        config = tomllib.load(handle)
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    library = config.get("library", {})
+    if library.get("layout"):
+        drawn |= set(library.get("cells", []))
+        return {bench["name"]: f"extracted {', '.join(sorted(drawn))}" for bench in config.get("bench", [])}
+    words = {}
+    for bench in config.get("bench", []):
+        cells = bench.get("cell", [])
+        cells = [cells] if isinstance(cells, str) else cells
+        held = sorted(drawn & set(cells))
+        if not held:
+            words[bench["name"]] = "schematic"
+        elif set(cells) <= drawn:
+            words[bench["name"]] = f"extracted {', '.join(held)}"
+        else:
+            words[bench["name"]] = f"extracted {', '.join(held)}, the other blocks schematic"
+    return words
 
 
 def printed_values(spec_folder, figure, corners=None):
@@ -75,7 +98,7 @@ def printed_values(spec_folder, figure, corners=None):
     return found
 
 
-def table(limits_path, report_path, values_path, run_name, later=()):
+def table(limits_path, report_path, values_path, run_name, later=(), config_path=None):
     with open(limits_path, "rb") as handle:
         rows = tomllib.load(handle)["spec"]
     with open(report_path) as handle:
@@ -85,7 +108,7 @@ def table(limits_path, report_path, values_path, run_name, later=()):
     with open("signoff/pending") as handle:
         for line in handle:
             key, _, text = line.strip().partition(" ")
-            if key.startswith("overquadclock:spec:"):
+            if key.startswith(f"{report['name'].split('-')[0]}:spec:"):
                 pending[key.split(":")[2]] = text.strip()
     measured = read_values(values_path)
     for row in rows:
@@ -102,6 +125,7 @@ def table(limits_path, report_path, values_path, run_name, later=()):
             measured[row] = kept + values
             runs[row] = name if not kept else f"{name} ({', '.join(sorted(corners))}); {run_name} (others)"
 
+    benches = netlists(config_path) if config_path else {}
     lines = ["| row | limit | figure | status | source | run |", "|---|---|---|---|---|---|"]
     for row in rows:
         name = row["name"]
@@ -113,7 +137,8 @@ def table(limits_path, report_path, values_path, run_name, later=()):
             value, where, netlist = worst(measured[name], row)
             corners = ", ".join(sorted({entry[1] for entry in measured[name]}))
             figure = f"{value:g} {row.get('unit', '')} at {where} (of {corners})".replace("  ", " ")
-            source = SOURCES.get(row["figure"], "transistors, " + netlist)
+            netlist = benches.get(row["figure"].split(".", 1)[0], netlist)
+            source = SOURCES.get(row["figure"], "transistors, {netlist}").format(netlist=netlist)
         else:
             figure = "not measured"
             source = "none"
@@ -128,10 +153,35 @@ def table(limits_path, report_path, values_path, run_name, later=()):
     return "\n".join(lines)
 
 
+def layout_lines(report_path, run_name):
+    """The drawn block's own checks and figures, as rows of the same table."""
+    with open(report_path) as handle:
+        report = json.load(handle)
+    cell = report["name"]
+    figures = report.get("figures", {})
+    lines = []
+    for check, limit in (("drc", "zero errors in the kit's deck"), ("lvs", "match with the schematic")):
+        found = report["checks"].get(check)
+        if found is None:
+            raise SystemExit(f"{report_path} has no {check} check")
+        text = "; ".join(item.get("text", "") for item in found["items"])
+        lines.append(f"| {cell} {check} | {limit} | {text} | {found['status']} | layout | {run_name} |")
+    for figure, unit in (("area_um2", "um2"), ("wiring_fF", "fF")):
+        value = figures.get(f"{cell}.{figure}")
+        if value is None:
+            raise SystemExit(f"{report_path} has no figure {cell}.{figure}")
+        lines.append(f"| {cell} {figure.split('_')[0]} | none | {value:.0f} {unit} | recorded | extraction | {run_name} |")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default="build/signoff/overquadclock")
     parser.add_argument("--limits", default="signoff/overquadclock.limits.toml")
+    parser.add_argument("--config", default="signoff/overquadclock.toml")
+    parser.add_argument("--drawn", default="build/signoff/div2q", help="signoff folder of the drawn block's run")
+    parser.add_argument("--drawn-config", default="signoff/div2q.toml")
+    parser.add_argument("--drawn-limits", default="signoff/div2q.limits.toml")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--run", required=True, help="names the run that made the figures")
     parser.add_argument("--later", nargs=2, action="append", default=[], metavar=("VALUES_CSV", "RUN"),
@@ -139,7 +189,12 @@ def main():
     arguments = parser.parse_args()
 
     text = table(arguments.limits, os.path.join(arguments.build, "report.json"),
-                 os.path.join(arguments.build, "spec", "values.csv"), arguments.run, arguments.later)
+                 os.path.join(arguments.build, "spec", "values.csv"), arguments.run, arguments.later,
+                 arguments.config)
+    drawn = table(arguments.drawn_limits, os.path.join(arguments.drawn, "report.json"),
+                  os.path.join(arguments.drawn, "spec", "values.csv"), arguments.run, (), arguments.drawn_config)
+    text += "\n" + "\n".join(drawn.splitlines()[2:] + layout_lines(os.path.join(arguments.drawn, "report.json"),
+                                                                    arguments.run))
     with open(arguments.readme) as handle:
         readme = handle.read()
     if BEGIN not in readme or END not in readme:
