@@ -10,9 +10,9 @@ from measure import quad
 FREQUENCIES = ("7g8", "8g2")
 COLUMNS = ("ck0", "ck90", "ck180", "ck270", "i", "ib_", "q", "qb", "supply")
 
-# the divider is settled 4 ns after the start at every corner, so 16 whole
-# output cycles from 5 ns to the end of the 9 ns run are measured
-START = 5e-9
+# at slow and 8.2 GHz the converters take about 10 ns from the operating point to
+# settle, so the 16 whole output cycles from 12 ns to the end of the 16 ns run are measured
+START = 12e-9
 
 
 def read(path):

@@ -71,11 +71,11 @@ set num_threads=1
 set wr_singlescale
 set numdgt=12
 save v(ck0) v(ck90) v(ck180) v(ck270) v(i) v(ib_) v(q) v(qb) i(vdiv)
-tran 1p 9n
+tran 1p 16n
 wrdata quad_7g8.txt v(ck0) v(ck90) v(ck180) v(ck270) v(i) v(ib_) v(q) v(qb) i(vdiv)
 alterparam freq=8.2e9
 reset
-tran 1p 9n
+tran 1p 16n
 wrdata quad_8g2.txt v(ck0) v(ck90) v(ck180) v(ck270) v(i) v(ib_) v(q) v(qb) i(vdiv)
 .endc
 .end
