@@ -13,7 +13,7 @@ xloadp vdd q vss rppd w=2u l=3u b=0 $ about 420 ohm, 0.4 v pp a side at 8 ghz
 xloadn vdd qb vss rppd w=2u l=3u b=0 $ about 420 ohm, 0.4 v pp a side at 8 ghz
 .ends div2q_latch
 
-.subckt div2q_converter vdd vss bias en enb inp inn opposite out
+.subckt div2q_converter vdd vss bias en inp inn out
 * mirror amplifier
 * the tail sets the slew of amp and so the delay, hence its length
 xtail tail bias vss vss sg13_lv_nmos w=6u l=0.26u ng=3 $ about 0.26 ma, twice the area of a 0.13 um tail
@@ -29,13 +29,9 @@ xfoot foot en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ wide so it hardly degener
 xinvn mid gate foot vss sg13_lv_nmos w=2u l=0.13u ng=2 $ offset moves the edge 0.07 ps/mv, so no smaller
 xinvp mid gate vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ 2 to 1 puts the trip point near vdd/2
 
-* output and keeper
-* the keeper's pull-up is cut in standby, where both outputs of the pair sit low
+* output
 xoutn out mid vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ drives about 15 ff with 20 ps edges
 xoutp out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ drives about 15 ff with 20 ps edges
-xkeepon keep enb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ twice the keeper, so the keeper sets the strength
-xkeepn out opposite vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 $ a third of the output, pulls the pair's edges together
-xkeepp out opposite keep vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 $ a third of the output, pulls the pair's edges together
 .ends div2q_converter
 
 .subckt div2q vdd vss ib en ckp ckn i ib_ q qb ck0 ck90 ck180 ck270
@@ -52,7 +48,7 @@ xcopyon pgate en copy vss sg13_lv_nmos w=2u l=0.13u ng=2 $ a few mv drop at 0.1 
 xpoff pgate en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ holds the pmos pair off in standby
 xpdiode pgate pgate vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ mirror, 25 ua/um
 xpsource bias pgate vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ matches the diode
-xbiasdiode bias bias vss vss sg13_lv_nmos w=2u l=0.13u ng=4 $ 50 ua/um puts the clocked tails in class ab
+xbiasdiode bias bias vss vss sg13_lv_nmos w=1.5u l=0.13u ng=5 $ 0.3 um fingers hold the old diode's vgs at slow, 9.5 ghz needs it
 xoff bias enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pulls every tail gate low in standby
 xdecouple bias vss cap_cmim w=10u l=10u $ 150 ff soaks the clock kickback through the bias resistors
 
@@ -68,8 +64,8 @@ xmaster vdd vss clockp bias qb q i ib_ div2q_latch
 xslave vdd vss clockn bias i ib_ q qb div2q_latch
 
 * converters
-xconv0 vdd vss bias en enb i ib_ ck180 ck0 div2q_converter
-xconv90 vdd vss bias en enb q qb ck270 ck90 div2q_converter
-xconv180 vdd vss bias en enb ib_ i ck0 ck180 div2q_converter
-xconv270 vdd vss bias en enb qb q ck90 ck270 div2q_converter
+xconv0 vdd vss bias en i ib_ ck0 div2q_converter
+xconv90 vdd vss bias en q qb ck90 div2q_converter
+xconv180 vdd vss bias en ib_ i ck180 div2q_converter
+xconv270 vdd vss bias en qb q ck270 div2q_converter
 .ends div2q

@@ -341,7 +341,6 @@ proc converter {} {
     mos xfoot nmos 2 2 foot en vss vss
     mos xinvn nmos 1 2 mid gate foot vss
     mos xoutn nmos 1 2 out mid vss vss
-    mos xkeepn nmos 0.7 1 out opposite vss vss
     row upper
     mos xmirror0 pmos 1 2 mirror mirror vdd vdd
     mos xsource0 pmos 1 2 amp mirror vdd vdd
@@ -349,10 +348,8 @@ proc converter {} {
     mos xmirror1 pmos 1 2 mirror mirror vdd vdd
     mos xinvp pmos 1 4 mid gate vdd vdd
     mos xoutp pmos 1 4 out mid vdd vdd
-    mos xkeepon pmos 1.5 2 keep enb vdd vdd
-    mos xkeepp pmos 1.4 1 out opposite keep vdd
-    draw_rows {inp vss inn bias tail foot en mirror amp gate mid opposite out
-        opposite mid gate amp mirror keep enb vdd} {inp vss inn vdd bias en enb out - opposite} 0.8 0.8
+    draw_rows {inp vss inn bias tail foot en mirror amp gate out mid out gate amp mirror vdd} \
+        {inp vss inn vdd bias en out} 0.8 0.8
 
     # the passives hang below the rows, so that the channel and its ports lie near the buses
     mim xcouple 6 [expr {$right - 14}] -5.0 amp gate
@@ -367,14 +364,14 @@ proc bias {} {
     mos xref nmos 0.3 1 ib ib vss vss
     mos xcopy nmos 0.3 10 copy ib vss vss
     mos xcopyon nmos 1 2 pgate en copy vss
-    mos xbiasdiode nmos 0.5 4 bias bias vss vss
+    mos xbiasdiode nmos 0.3 5 bias bias vss vss
     mos xoff nmos 0.5 1 bias enb vss vss
     row upper
     mos xenbp pmos 0.6 1 enb en vdd vdd
     mos xpoff pmos 0.3 1 pgate en vdd vdd
     mos xpdiode pmos 1 4 pgate pgate vdd vdd
     mos xpsource pmos 1 4 bias pgate vdd vdd
-    draw_rows {vss ib copy en enb pgate bias pgate en enb vdd} {vss vdd bias en enb ib} 0.8
+    draw_rows {vss ib copy en enb pgate bias pgate en enb vdd} {vss vdd bias en ib} 0.8
     mim xdecouple 10 [expr {$right - 2}] [expr {$top + 7.5}] bias vss
     finish div2q_bias
 }
@@ -424,7 +421,7 @@ lassign $bbox(div2q_bias) bx0 by0 bx1 by1
 lassign $bbox(div2q_converter) cx0 cy0 cx1 cy1
 set converter_pitch [expr {$cx1 - $cx0 + 2.0}]
 
-set buses {vss qb vss q vss ib_ vss i vss en enb bias vdd}
+set buses {vss qb vss q vss ib_ vss i vss en bias vdd}
 set y [expr {$cy1 + 3.0}]
 foreach net $buses {
     lappend bus_y $y
@@ -448,21 +445,19 @@ foreach {name net_map} {
         lappend drops [list {*}[pin_at div2q_half $port [expr {$flip ? -$master_x : $master_x}] $upper $flip] $net up]
     }
 }
-foreach {port net} {vss vss vdd vdd bias bias en en enb enb ib ib} {
+foreach {port net} {vss vss vdd vdd bias bias en en ib ib} {
     lappend drops [list {*}[pin_at div2q_bias $port $bias_x $upper 0] $net up]
 }
 # the converter row is centred, then moved by the least that keeps its drops clear of the others
 set taken {}
 foreach drop $drops { lappend taken [lindex $drop 0] }
-# each complementary pair of converters sits side by side, since each one's output holds the
-# other's keeper
 set converters {
-    xconv0 i ib_ ck180 ck0
-    xconv180 ib_ i ck0 ck180
-    xconv90 q qb ck270 ck90
-    xconv270 qb q ck90 ck270
+    xconv0 i ib_ ck0
+    xconv90 q qb ck90
+    xconv180 ib_ i ck180
+    xconv270 qb q ck270
 }
-set ports {vss vdd bias en enb inp inn out opposite}
+set ports {vss vdd bias en inp inn out}
 set centred [expr {-2 * $converter_pitch - $cx0 + 1.0}]
 for {set step 0} {$step < 400} {incr step} {
     set converter_left [expr {$centred + ($step % 2 ? 1 : -1) * ($step / 2) * 0.25}]
@@ -476,21 +471,15 @@ for {set step 0} {$step < 400} {incr step} {
     if {$clear} { break }
 }
 set index 0
-foreach {name input_p input_n opposite output} $converters {
+foreach {name input_p input_n output} $converters {
     set x [expr {$converter_left + $index * $converter_pitch}]
     put div2q_converter $name $x 0 0
-    foreach port $ports net [list vss vdd bias en enb $input_p $input_n $output $opposite] {
+    foreach port $ports net [list vss vdd bias en $input_p $input_n $output] {
         lappend drops [list {*}[pin_at div2q_converter $port $x 0 0] $net down]
     }
     incr index
 }
 
-# below the converters, each output runs to its partner's keeper; the two lines of a pair span
-# the same four drops, so that they are equally long
-set lines {ck0 ck180 ck90 ck270}
-foreach net $lines level [list [expr {$cy0 - 2.0}] [expr {$cy0 - 3.6}] [expr {$cy0 - 2.0}] [expr {$cy0 - 3.6}]] {
-    set line($net) $level
-}
 # each drop on metal4 from its cell's track to its bus, or out of the cell to its label
 set taken {}
 foreach drop $drops {
@@ -506,14 +495,8 @@ foreach drop $drops {
     foreach bus $buses level $bus_y {
         if {$bus eq $net} { lappend reached $level }
     }
-    if {[info exists line($net)]} {
-        vwire m4 $x $y $line($net)
-        square via4 $x $line($net) 0.1
-        lappend span($net) $x
-        continue
-    }
     if {$reached eq {}} {
-        set end [expr {$upper + $hy1 + 1.0}]
+        set end [expr {$side eq "up" ? $upper + $hy1 + 1.0 : $cy0 - 2.0}]
         vwire m4 $x $y $end
         tag $net m4 $x $end
         continue
@@ -542,14 +525,6 @@ foreach net $buses level $bus_y {
 foreach net {vss qb q ib_ i en bias vdd} {
     set level [lindex $bus_y [lsearch $buses $net]]
     tag $net m5 [expr {[tcl::mathfunc::min {*}$span($net)]}] $level
-}
-foreach {first second} $lines {
-    set ends [concat $span($first) $span($second)]
-    foreach net [list $first $second] {
-        rect m5 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$line($net) - 0.2}] \
-            [expr {[tcl::mathfunc::max {*}$ends] + 0.2}] [expr {$line($net) + 0.2}]
-        tag $net m5 [tcl::mathfunc::min {*}$span($net)] $line($net)
-    }
 }
 
 writeall force
