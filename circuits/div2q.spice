@@ -68,5 +68,4 @@ xconv0 vdd vss bias en i ib_ ck0 div2q_converter
 xconv90 vdd vss bias en q qb ck90 div2q_converter
 xconv180 vdd vss bias en ib_ i ck180 div2q_converter
 xconv270 vdd vss bias en qb q ck270 div2q_converter
-
 .ends div2q
