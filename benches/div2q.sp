@@ -72,6 +72,14 @@ xwtankn tankn 0 cparasitic c=10f
 xwibcml0 ib_cml0 0 cparasitic c=20f
 xwibcml1 ib_cml1 0 cparasitic c=30f
 xwibcml2 ib_cml2 0 cparasitic c=30f
+xwi i 0 cparasitic c=8f
+xwib ib_ 0 cparasitic c=8f
+xwq q 0 cparasitic c=8f
+xwqb qb 0 cparasitic c=8f
+xwck0 ck0 0 cparasitic c=4f
+xwck90 ck90 0 cparasitic c=4f
+xwck180 ck180 0 cparasitic c=4f
+xwck270 ck270 0 cparasitic c=4f
 xwfb fb 0 cparasitic c=10f
 
 .options method=trap

@@ -5,6 +5,7 @@ quad: div2q with its loads in the IP, driven at the bottom and top of the lock r
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
 .include ../circuits/div2q.spice
+.include ../circuits/ptat.spice
 .include ../circuits/cmldrv.spice
 .include ../circuits/tspc.spice
 .include ../circuits/tspc_hold.spice
@@ -27,10 +28,11 @@ vdd vdd 0 {vdd}
 vdiv vdiv 0 {vdd}
 ven en 0 {vdd}
 vrstn rstn 0 {vdd}
-* the bias currents the ptat block gives each cml cell
-iib0 vdiv ib0 10u
-iib1 vdd ib1 10u
-iib2 vdd ib2 10u
+* the bias block as in the ip, its oscillator and amplitude loop outputs parked
+vpd pd 0 0
+xptat vdd 0 pd ib_vco ib_aac ib0 ib1 ib2 ptat
+vsinkvco ib_vco 0 0.5
+vsinkaac ib_aac 0 0.5
 
 * device and loads as in the ip
 xdiv2q vdiv 0 ib0 en tankp tankn i ib_ q qb ck0 ck90 ck180 ck270 div2q
@@ -52,10 +54,10 @@ xdummy270 vdd 0 ck270 rstn dummy270 dummy270b tspc
 xwtankp tankp 0 cparasitic c=10f
 xwtankn tankn 0 cparasitic c=10f
 xwibcml0 ib0 0 cparasitic c=20f
-xwi i 0 cparasitic c=5f
-xwib ib_ 0 cparasitic c=5f
-xwq q 0 cparasitic c=5f
-xwqb qb 0 cparasitic c=5f
+xwi i 0 cparasitic c=8f
+xwib ib_ 0 cparasitic c=8f
+xwq q 0 cparasitic c=8f
+xwqb qb 0 cparasitic c=8f
 xwck0 ck0 0 cparasitic c=4f
 xwck90 ck90 0 cparasitic c=4f
 xwck180 ck180 0 cparasitic c=4f

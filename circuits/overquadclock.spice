@@ -36,8 +36,8 @@ xlf vdd vss vctrl lf
 xvwin vdd vss vco_en vctrl vwin vwin
 
 * estimated wire loads
-* div2q is drawn with its ports at its edge, where its loads sit, so its outputs carry the
-* extracted wiring alone
+* i, ib_, q and qb carry div2q's own 3 ff as well, since its schematic has no wire estimates
+* once drawn and the sign-off benches still simulate the schematic
 xwtankp tankp vss cparasitic c=10f
 xwtankn tankn vss cparasitic c=10f
 xwvtail vtail vss cparasitic c=5f
@@ -47,6 +47,14 @@ xwibaac ib_aac vss cparasitic c=20f
 xwibcml0 ib_cml0 vss cparasitic c=20f
 xwibcml1 ib_cml1 vss cparasitic c=30f
 xwibcml2 ib_cml2 vss cparasitic c=30f
+xwi i vss cparasitic c=8f
+xwib ib_ vss cparasitic c=8f
+xwq q vss cparasitic c=8f
+xwqb qb vss cparasitic c=8f
+xwck0 ck0 vss cparasitic c=4f
+xwck90 ck90 vss cparasitic c=4f
+xwck180 ck180 vss cparasitic c=4f
+xwck270 ck270 vss cparasitic c=4f
 xwref ref vss cparasitic c=10f
 xwfb fb vss cparasitic c=10f
 xwup up vss cparasitic c=5f
