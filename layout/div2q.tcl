@@ -349,7 +349,7 @@ proc converter {} {
     mos xinvp pmos 1 4 mid gate vdd vdd
     mos xoutp pmos 1 4 out mid vdd vdd
     draw_rows {inp vss inn bias tail foot en mirror amp gate out mid out gate amp mirror vdd} \
-        {inp vss inn vdd bias en out} 0.8 0.8
+        {inp vss inn vdd bias en out} 0.8 1.2
 
     # the passives hang below the rows, so that the channel and its ports lie near the buses
     mim xcouple 6 [expr {$right - 14}] -5.0 amp gate
@@ -380,8 +380,9 @@ half
 converter
 bias
 
-# top: the master and the slave mirrored about x = 0 with the bias between them, four identical
-# converters below, and between them the buses on metal5, each signal with vss on both sides
+# top: the master and the slave mirrored about x = 0 with their ports facing each other, a short
+# channel of buses on metal5 below them, and the converters below that in two columns of two,
+# the i converters left of the centre and the q converters right of it
 load div2q
 
 # Each copy arrives alone far below, since Magic refuses one on top of another, and is renamed
@@ -419,68 +420,74 @@ proc tag {net layer x y} {
 lassign $bbox(div2q_half) hx0 hy0 hx1 hy1
 lassign $bbox(div2q_bias) bx0 by0 bx1 by1
 lassign $bbox(div2q_converter) cx0 cy0 cx1 cy1
-set converter_pitch [expr {$cx1 - $cx0 + 2.0}]
 
-set buses {vss qb vss q vss ib_ vss i vss en bias vdd}
-set y [expr {$cy1 + 3.0}]
+# no output line runs beside another output line or beside its complement
+set buses {vdd i en ib_ vss q bias qb vdd}
+set y [expr {$cy1 + 2.0}]
 foreach net $buses {
     lappend bus_y $y
     set y [expr {$y + 1.6}]
 }
-set upper [expr {$y + 3.0}]
+set upper [expr {$y + 1.0}]
+set top_edge [expr {$upper + $hy1 + 1.0}]
 
-set bias_x [expr {-($bx1 + $bx0) / 2.0}]
-set master_x [expr {-($bx1 - $bx0) / 2.0 - 2.0 - $hx1}]
-put div2q_half xmaster $master_x $upper 0
-put div2q_half xslave [expr {-$master_x}] $upper 1
-put div2q_bias xbias $bias_x $upper 0
+# The lower converter of each column sits 1.8 um left of the upper one, so that its drops pass
+# between the upper one's ports, each input beside a quiet port or the same net.
+set tier [expr {$cy1 - $cy0 + 1.5}]
+set bottom_edge [expr {$cy0 - $tier - 2.0}]
+set offset 1.8
+set column_width [expr {$cx1 - $cx0 + $offset + 2.0}]
+set gap 0.6
 
+# the i lines run from the left column's inputs to the slave's, the q lines from the master's to
+# the right column's, and the columns stand where both pairs of lines have one length
+set inputs [expr {[lindex $pin(div2q_converter,inp) 0] + [lindex $pin(div2q_converter,inn) 0]}]
+set left_x [expr {-($column_width + $offset + $inputs) / 2.0}]
+set right_x [expr {$left_x + $column_width}]
+set bias_x [expr {$left_x + $cx0 - 2.0 - $bx1}]
+
+put div2q_half xmaster [expr {-$gap}] $upper 1
+put div2q_half xslave $gap $upper 0
+put div2q_bias xbias $bias_x [expr {-$tier}] 0
+
+# each drop: x, y, net, the direction of its label or bus, and whether it also runs to a label
 set drops {}
-foreach {name net_map} {
-    xmaster {vss vss vdd vdd bias bias ck ckp d qb db q q i qb ib_}
-    xslave {vss vss vdd vdd bias bias ck ckn d i db ib_ q q qb qb}
+foreach {name flip net_map} {
+    xmaster 1 {vss vss vdd vdd bias bias ck ckp d qb db q q i qb ib_}
+    xslave 0 {vss vss vdd vdd bias bias ck ckn d i db ib_ q q qb qb}
 } {
-    set flip [expr {$name eq "xslave"}]
+    set x [expr {$flip ? -$gap : $gap}]
     foreach {port net} $net_map {
-        lappend drops [list {*}[pin_at div2q_half $port [expr {$flip ? -$master_x : $master_x}] $upper $flip] $net up]
+        set out [expr {$port in {q qb}}]
+        lappend drops [list {*}[pin_at div2q_half $port $x $upper $flip] $net down $out]
     }
 }
 foreach {port net} {vss vss vdd vdd bias bias en en ib ib} {
-    lappend drops [list {*}[pin_at div2q_bias $port $bias_x $upper 0] $net up]
+    lappend drops [list {*}[pin_at div2q_bias $port $bias_x [expr {-$tier}] 0] $net up 0]
 }
-# the converter row is centred, then moved by the least that keeps its drops clear of the others
-set taken {}
-foreach drop $drops { lappend taken [lindex $drop 0] }
 set converters {
-    xconv0 i ib_ ck0
-    xconv90 q qb ck90
-    xconv180 ib_ i ck180
-    xconv270 qb q ck270
+    xconv0 i ib_ ck0 0 0
+    xconv180 ib_ i ck180 0 1
+    xconv90 q qb ck90 1 0
+    xconv270 qb q ck270 1 1
 }
 set ports {vss vdd bias en inp inn out}
-set centred [expr {-2 * $converter_pitch - $cx0 + 1.0}]
-for {set step 0} {$step < 400} {incr step} {
-    set converter_left [expr {$centred + ($step % 2 ? 1 : -1) * ($step / 2) * 0.25}]
-    set clear 1
-    for {set index 0} {$index < 4} {incr index} {
-        foreach port $ports {
-            set x [lindex [pin_at div2q_converter $port [expr {$converter_left + $index * $converter_pitch}] 0 0] 0]
-            foreach other $taken { if {abs($other - $x) < 0.6} { set clear 0 } }
-        }
-    }
-    if {$clear} { break }
-}
-set index 0
-foreach {name input_p input_n output} $converters {
-    set x [expr {$converter_left + $index * $converter_pitch}]
-    put div2q_converter $name $x 0 0
+foreach {name input_p input_n output column level} $converters {
+    set x [expr {($column ? $right_x : $left_x) + ($level ? 0 : $offset)}]
+    set y [expr {-$level * $tier}]
+    put div2q_converter $name $x $y 0
     foreach port $ports net [list vss vdd bias en $input_p $input_n $output] {
-        lappend drops [list {*}[pin_at div2q_converter $port $x 0 0] $net down]
+        lappend drops [list {*}[pin_at div2q_converter $port $x $y 0] $net up 0]
     }
-    incr index
+
+    # the lower converter's output runs up as far as the upper one's, so that both carry one
+    # length of wire
+    if {$level} {
+        lassign [pin_at div2q_converter out $x $y 0] ox oy
+        vwire m4 $ox $oy [expr {$oy + $tier}]
+    }
 }
 
-# each drop on metal4 from its cell's track to its bus, or out of the cell to its label
 set taken {}
 foreach drop $drops {
     lassign $drop x y net side
@@ -489,42 +496,41 @@ foreach drop $drops {
     }
     lappend taken $x
 }
+
+# each drop on metal4 from its cell's track to its bus, or out of the block to its label
 foreach drop $drops {
-    lassign $drop x y net side
+    lassign $drop x y net side out
     set reached {}
     foreach bus $buses level $bus_y {
         if {$bus eq $net} { lappend reached $level }
     }
-    if {$reached eq {}} {
-        set end [expr {$side eq "up" ? $upper + $hy1 + 1.0 : $cy0 - 2.0}]
+    if {$reached eq {} || $out} {
+        set end [expr {$side eq "down" ? $top_edge : $bottom_edge}]
         vwire m4 $x $y $end
         tag $net m4 $x $end
-        continue
     }
+    if {$reached eq {}} { continue }
     lappend span($net) $x
-    set far [expr {$side eq "up" ? [tcl::mathfunc::min {*}$reached] : [tcl::mathfunc::max {*}$reached]}]
+    set far [expr {$side eq "down" ? [tcl::mathfunc::min {*}$reached] : [tcl::mathfunc::max {*}$reached]}]
     vwire m4 $x $y $far
     foreach level $reached { square via4 $x $level 0.1 }
 }
 
-# the four outputs and their shields share one length; the shields join at both ends
-set signals [concat $span(i) $span(ib_) $span(q) $span(qb) $span(vss)]
-set left [expr {[tcl::mathfunc::min {*}$signals] - 0.7}]
-set right [expr {[tcl::mathfunc::max {*}$signals] + 0.7}]
-foreach x [list $left $right] {
-    vwire m4 $x [lindex $bus_y 0] [lindex $bus_y 8]
-    foreach net $buses level $bus_y {
-        if {$net eq "vss"} { square via4 $x $level 0.1 }
-    }
-}
+# the quiet buses run out to the block's left edge, where they are labelled
+set left_edge [expr {$bias_x + $bx0}]
+set span(i) [concat $span(i) $span(ib_)]
+set span(ib_) $span(i)
+set span(q) [concat $span(q) $span(qb)]
+set span(qb) $span(q)
 foreach net $buses level $bus_y {
-    set ends [expr {$net in {i ib_ q qb vss} ? [list $left $right] : $span($net)}]
+    set ends $span($net)
+    if {$net ni {i ib_ q qb}} { lappend ends [expr {$left_edge + 0.2}] }
     rect m5 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$level - 0.2}] \
         [expr {[tcl::mathfunc::max {*}$ends] + 0.2}] [expr {$level + 0.2}]
 }
-foreach net {vss qb q ib_ i en bias vdd} {
+foreach net {vss en bias vdd} {
     set level [lindex $bus_y [lsearch $buses $net]]
-    tag $net m5 [expr {[tcl::mathfunc::min {*}$span($net)]}] $level
+    tag $net m5 [expr {$left_edge + 0.2}] $level
 }
 
 writeall force
