@@ -306,22 +306,22 @@ proc finish {cell} {
 proc half {} {
     global top right
     start div2q_half
-    mos dummy0 nmos 2 2 vss vss vss vss
-    mos xdatap0 nmos 2 3 qb d track vss
-    mos xdatan0 nmos 2 3 q db track vss
-    mos xdatan1 nmos 2 3 q db track vss
-    mos xdatap1 nmos 2 3 qb d track vss
-    mos xholdp0 nmos 2 3 qb q hold vss
-    mos xholdn0 nmos 2 3 q qb hold vss
-    mos xholdn1 nmos 2 3 q qb hold vss
-    mos xholdp1 nmos 2 3 qb q hold vss
-    mos dummy1 nmos 2 2 vss vss vss vss
+    mos dummy0 nmos 3 2 vss vss vss vss
+    mos xdatap0 nmos 3 2 track d qb vss
+    mos xdatan0 nmos 3 2 track db q vss
+    mos xdatan1 nmos 3 2 track db q vss
+    mos xdatap1 nmos 3 2 track d qb vss
+    mos xholdp0 nmos 3 2 hold q qb vss
+    mos xholdn0 nmos 3 2 hold qb q vss
+    mos xholdn1 nmos 3 2 hold qb q vss
+    mos xholdp1 nmos 3 2 hold q qb vss
+    mos dummy1 nmos 3 2 vss vss vss vss
     row upper
     res xloadp 2 3 vdd q
     mos xtrack nmos 2 6 track clock vss vss
     mos xhold nmos 2 6 hold bias vss vss
     res xloadn 2 3 vdd qb
-    draw_rows {d q vss qb db hold track hold q bias qb vss clock vdd ck} {ck vss q vdd qb bias d db} 0.8
+    draw_rows {d q vss qb db hold track hold q bias qb vss clock vdd ck} {ck vss q vdd qb bias d db} 0.6
     set y [expr {$top + 1.0}]
     mim xcouple 10 [expr {$right - 7}] [expr {$y + 6.5}] ck clock
     long_res xbias rppd 0.5 20 [expr {$right - 18}] $y clock bias
