@@ -28,6 +28,26 @@ def bench_time(folder):
     return wall, cpu
 
 
+def run_wall(folder):
+    """Wall minutes of one run of a deck bench, from the first file of its folder to its post log."""
+    log = os.path.join(folder, "post.log")
+    if not os.path.isfile(log):
+        raise ValueError(f"{log} is missing, so the run did not finish")
+    started = min(os.path.getmtime(os.path.join(folder, name)) for name in os.listdir(folder))
+    return (os.path.getmtime(log) - started) / 60
+
+
+def deck_times(spec, bench):
+    """Wall minutes of every run of a deck bench, one a corner, sample or temperature."""
+    folder = os.path.join(spec, bench)
+    if not os.path.isdir(folder):
+        raise ValueError(f"{folder} is missing, so the bench did not run")
+    runs = sorted(name for name in os.listdir(folder) if os.path.isdir(os.path.join(folder, name)))
+    if not runs:
+        raise ValueError(f"{folder} holds no run")
+    return [run_wall(os.path.join(folder, name)) for name in runs]
+
+
 def benches(config):
     with open(config, "rb") as handle:
         return {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
@@ -68,8 +88,14 @@ def span(values, digits=1):
     return f"{low:.{digits}f}" if f"{low:.{digits}f}" == f"{high:.{digits}f}" else f"{low:.{digits}f} to {high:.{digits}f}"
 
 
-def readme_table(measured, config):
-    """One line a bench: its corners' wall and CPU minutes as spans, and its limit in minutes."""
+def deck_line(bench, walls, limit):
+    """The table line of a deck bench, whose runs print no CPU count: the span of its runs' walls."""
+    return f"| {bench} | {len(walls)} runs | {span(walls)} a run | not counted | {limit} |"
+
+
+def readme_table(measured, config, decks=()):
+    """One line a bench: its corners' wall and CPU minutes as spans, and its limit in minutes,
+    then one a deck bench (name, walls, limit)."""
     settings = benches(config)
     lines = ["| bench | corners | wall, minutes | CPU of its decks, minutes | limit, minutes |",
              "|---|---|---|---|---|"]
@@ -79,10 +105,11 @@ def readme_table(measured, config):
         cpu = [row[3] for row in rows if row[3] is not None]
         lines.append(f"| {bench} | {corners} | {span([row[2] for row in rows])} | "
                      f"{span(cpu) if cpu else 'not counted'} | {settings[bench].get('minutes', 'none')} |")
+    lines += [deck_line(*deck) for deck in decks]
     return "\n".join(lines)
 
 
-def section(measured, config, run, before_run, before):
+def section(measured, config, run, before_run, before, decks=()):
     settings = benches(config)
     rows = [("bench", "corner", "wall", "CPU", "minutes", f"{before_run} wall", f"{before_run} CPU")]
     for bench, corner, wall, cpu in measured:
@@ -90,6 +117,9 @@ def section(measured, config, run, before_run, before):
         old = before.get((bench, "once" if once else corner), ("", ""))
         rows.append((bench, "once" if once else corner, f"{wall:.1f}", "not counted" if cpu is None else f"{cpu:.1f}",
                      settings[bench].get("minutes", "none"), *old))
+    for bench, walls, limit in decks:
+        rows.append((bench, f"{len(walls)} runs", f"{span(walls)} a run", "not counted", limit,
+                     *before.get((bench, "runs"), ("", ""))))
     return "\n".join([BEGIN, "", f"Wall and CPU minutes of each bench in {run}.", "", table(rows), "", END])
 
 
@@ -113,12 +143,18 @@ def main():
     parser.add_argument("--config", default="signoff/overquadclock.toml")
     parser.add_argument("--output", default="doc/bench_times.rst")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--drawn-spec", default=None, help="the drawn block's spec folder (build/signoff/div2q/spec)")
+    parser.add_argument("--drawn-config", default="signoff/div2q.toml")
     arguments = parser.parse_args()
     measured = times(arguments.spec)
+    decks = [("quad", deck_times(arguments.spec, "quad"), benches(arguments.config)["quad"].get("minutes", "none"))]
+    if arguments.drawn_spec:
+        decks.append(("div2q", deck_times(arguments.drawn_spec, "div2q"),
+                      benches(arguments.drawn_config)["div2q"].get("minutes", "none")))
     rewrite(arguments.output, BEGIN, END,
-            lambda old: section(measured, arguments.config, arguments.run, arguments.before, earlier(old)))
+            lambda old: section(measured, arguments.config, arguments.run, arguments.before, earlier(old), decks))
     rewrite(arguments.readme, README_BEGIN, README_END,
-            lambda old: README_BEGIN + "\n" + readme_table(measured, arguments.config) + "\n" + README_END)
+            lambda old: README_BEGIN + "\n" + readme_table(measured, arguments.config, decks) + "\n" + README_END)
 
 
 if __name__ == "__main__":

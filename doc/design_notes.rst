@@ -3,8 +3,8 @@ Design notes
 
 Each entry is a failure met while the loop was built, with its cause and
 the fix. Every figure is from the schematic (transistors and the kit's
-passives), except where an entry says it comes from the loop model; none is
-from an extracted layout. The sections up to "Bringing up the loop" describe
+passives), except where an entry says it comes from the loop model or, in the
+last section, from the extracted div2q. The sections up to "Bringing up the loop" describe
 the first cut; the next section covers the second cut (corners, logic and
 model), whose blocks replace some of the first cut's, as it says, and the
 next covers the repairs of the count window and the controller, and the last
@@ -1757,3 +1757,125 @@ Divide check at slow after the counter repairs
    read 1.7 ns after its stop mark, every window at tt, slow and fast counted
    its quadrature cycles and every feedback period was 32 VCO cycles. Which of
    these changes mended the two windows was not run down.
+
+
+The drawn quadrature divider
+----------------------------
+
+These entries come from the work that drew div2q. Figures name their run;
+"schematic" means circuits/div2q.spice with its loads, and "extracted" the
+netlist that signoff extracts from layout/div2q.tcl's GDS.
+
+Converters too long to match
+   The first cut's converters (a mirror amplifier and two AC-coupled
+   self-biased inverter pairs, about 175 ps from the latch crossing to ck0
+   at tt) gave up to 11.5 degrees of quadrature error on six mismatch
+   samples (design review, first review, S11). Each converter now has three
+   stages: the mirror amplifier, one inverter AC coupled through a 6 by 6 um
+   MIM and biased at its own trip point by a 20 kOhm rhigh, and the output
+   inverter (103 ps from the crossing to ck0 at tt). Inverters AC coupled
+   straight to the latch outputs ran at 36 to 40 % duty, because a CML
+   output is high for about 60 % of the period about its own mean, so the
+   amplifier stays. The quad bench's 20 fixed-seed samples at tt (schematic,
+   signoff sim quad --corner tt, commit a377889) still give 1.48 to 7.58
+   degrees, 12 of them above 3; the latch outputs alone are 0.82 to 2.36
+   degrees off, and duty is 47.9 to 50.0 %. Switching mismatch off block by
+   block on the worst sample of the first cut left 2.1 degrees with none in
+   the converters and 4.5 with none in the mirror amplifiers. The kit draws
+   each device's length with a fixed 2 nm sigma whatever its area (1.5 % of a
+   0.13 um channel), so wider short devices do not match better, and a 0.26 um
+   pair and mirror were too slow at 8.2 GHz. The amplifier's output crosses
+   the inverter's trip point at a time set by its tail current's slew, so the
+   tail's current mismatch becomes delay. Not fixed; the row stays pending.
+   A converter whose crossing does not depend on a current, such as a
+   resistor-loaded differential stage ahead of the self-biased inverter, is
+   the next step.
+
+Keepers across each complementary pair
+   Weak inverters from ck180 to ck0 (and the like) a third of the output's
+   size held each pair still at slow devices and 9.5 GHz while the latch
+   divided, and at a fifth of it still gave 6.6 degrees there. Over the 20
+   samples they moved the worst by less than a degree (8.26 against 7.58
+   degrees), so they were removed. Cross-coupled inverters on the
+   self-biased nodes latched them, since the bias resistor then pulled each
+   input to a rail.
+
+Bias charged from the reference alone
+   The 10 uA reference charged about 450 fF (the bias decoupling and the
+   clock coupling capacitors behind their resistors), so the latch tails
+   reached their current about 30 ns after en, and the div2q bench on the
+   first cut found no division in its window from 20 ns at any corner (commit
+   a227935). A tenfold copy of ib through a pmos mirror now drives the bias
+   diode, which reaches 0.65 V about 4 ns after en, for 0.24 mW. A 2 um bias
+   diode in 0.5 um fingers gave 0.707 V at slow against 0.742 V and stopped
+   the divider at 9.0 to 9.5 GHz there, so it is five 0.3 um fingers.
+
+Latches stay balanced without noise
+   A noiseless transient holds i equal to ib_ and q equal to qb while the
+   bias rises. The div2q bench puts on each latch output a seeded current,
+   the thermal noise of its 420 Ohm load over 50 GHz (1.4 uA rms), and the
+   quad bench starts with one latch pushed off balance.
+
+The latch at slow and 9.5 GHz
+   At slow devices, 1.14 V and 105 C the static divider of commit a377889
+   does not divide at 9.0 and 9.5 GHz, and at -40 C it fails from 8 GHz
+   (div2q bench, schematic). The balanced latch has too little gain there:
+   a half latch at that corner gives gm/Id of 5.4 and gm R near 1.0, since
+   the pairs' gates sit 0.2 V below vdd and the pairs run in strong
+   inversion. Fully clocked tails did not divide at any bias tried, and a
+   latch with its own tail bias, wider pairs and 320 Ohm loads divided at
+   every frequency at -40 C but lost 105 C, because the PTAT-fed bias rises
+   with temperature while the latch wants less tail drive when hot. Not
+   fixed; the row divide_range stays pending.
+
+Layout traps
+   The Magic generator's default 0.22 um from gate to poly contact put a
+   0.3 um device's gate via 0.08 um from its drain via (M1.b, M2.b, V1.b),
+   so every transistor is made with gate_to_polycont 0.36; its guard ring
+   stood 0.07 um off a one-sided gate (pSD.i, pSD.j), so diff_gate_space is
+   0.25. A strap drawn beside the generator's 0.2 um Metal2 gate strap left
+   notches, so it covers the whole strap. Magic writes rppd and rhigh without
+   EXTBlock and rhigh without nSD, which layout/extblock.py adds to the GDS.
+   getcell refuses to place a cell on an exact copy of itself, so each
+   converter is placed apart and then moved.
+
+Wire load of the latch outputs
+   The first floorplans put the four converters in a row under a bus: 1920
+   fF of wiring at first and 928 fF in the drawing of commit 3dd9de1, with 81
+   to 83 fF on each of i, ib_, q and qb (a 180 um Metal5 bus between vss
+   shields), 16.9 fF on each of ck0 to ck270 and 12.7 fF on each clock input.
+   With that extraction the divider did not divide at tt, slow or fast (quad
+   bench, --samples 0): the latches stayed balanced and the converters sat at
+   their trip points. On the schematic, 85 fF added on each latch output also
+   stopped it at tt, while 20 and 40 fF did not (0.84 and 0.87 degrees); at
+   slow 40 fF stopped it and 20 fF left 3.38 degrees at 8.2 GHz with 42 %
+   duty. The channel was not most of the load. Cells extracted alone showed
+   33 to 34 fF on each latch output inside the latch cell and about 7 fF at
+   each converter input. The drawing of commit 76a7d03 has the latches facing
+   each other at the centre, the converters in two columns of two below a 35
+   um channel with no shields, and the latch pairs in 3 um fingers with the
+   output on the shared middle contact: 17305 um2, 893 fF, 66 to 69 fF on each
+   latch output and 35 to 36 fF on each latch tail. It still does not divide
+   at tt or slow, and at fast it divides with 2.89 degrees but 36 to 40 %
+   duty. Hand copies of the quad deck with some extracted capacitors deleted
+   divide at tt and slow without the latch outputs' wiring, and convert rail
+   to rail only without the converters' own wiring too (about 24 fF on each
+   of amp and mirror). Not fixed. Every transistor is drawn by the generator
+   with its own guard ring and unshared diffusion, so the cells need a denser
+   drawing (shared diffusion, one ring a pair, local Metal1), or the latch
+   lower load resistance and more current, before the extraction can stand in
+   the loop. Until then the benches of signoff/overquadclock.toml simulate
+   div2q's schematic, and div2q's own configuration judges its extraction.
+
+Converters stacked two high
+   Offset by 0.6 um, each lower converter's input drop ran 0.4 um from the
+   upper converter's opposite input over 30 um, which put 10.6 to 11.8 fF
+   between i and ib_ and between q and qb. At a 1.8 um offset each lower
+   input runs beside a quiet drop or its own net, and the coupling fell to
+   about 6 fF. The converter's port field went from a 0.8 to a 1.2 um pitch.
+
+Upper row's bulk vias off their ring
+   The first two-row drawing placed the upper row's ring vias from the
+   device's height above the cell's origin rather than its own half height,
+   so they missed the rings: every nwell floated (NW.b1) and the rings' vias
+   shorted vdd to the substrate. Each device now carries its own half height.

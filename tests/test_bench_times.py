@@ -42,6 +42,40 @@ class BenchTime(unittest.TestCase):
             bench_times.bench_time(tempfile.mkdtemp())
 
 
+def run_folder(parent, name, started, ended):
+    folder = os.path.join(parent, name)
+    os.makedirs(folder)
+    first = os.path.join(folder, "run.sp")
+    open(first, "w").close()
+    os.utime(first, (started, started))
+    log = os.path.join(folder, "post.log")
+    open(log, "w").close()
+    os.utime(log, (ended, ended))
+
+
+class DeckTimes(unittest.TestCase):
+    def test_each_run_from_its_deck_to_its_post_log(self):
+        spec = tempfile.mkdtemp()
+        run_folder(os.path.join(spec, "quad"), "tt", 0, 120)
+        run_folder(os.path.join(spec, "quad"), "slow", 0, 300)
+        self.assertEqual(sorted(bench_times.deck_times(spec, "quad")), [2.0, 5.0])
+
+    def test_a_run_without_its_post_log_fails(self):
+        spec = tempfile.mkdtemp()
+        run_folder(os.path.join(spec, "quad"), "tt", 0, 120)
+        os.makedirs(os.path.join(spec, "quad", "fast"))
+        open(os.path.join(spec, "quad", "fast", "run.sp"), "w").close()
+        with self.assertRaises(ValueError):
+            bench_times.deck_times(spec, "quad")
+
+    def test_a_missing_bench_fails(self):
+        with self.assertRaises(ValueError):
+            bench_times.deck_times(tempfile.mkdtemp(), "quad")
+
+    def test_the_line_gives_the_span_of_runs(self):
+        self.assertEqual(bench_times.deck_line("quad", [2.0, 5.0], 12), "| quad | 2 runs | 2.0 to 5.0 a run | not counted | 12 |")
+
+
 class Earlier(unittest.TestCase):
     def test_rows_read_back(self):
         text = bench_times.table([("bench", "corner", "wall", "CPU"), ("vco", "tt", "31.4", "41.3"),

@@ -29,8 +29,14 @@ and standby. The C bring-up code is still to come.
 The table is written by `doc/results.py` from the last whole `signoff run
 signoff/overquadclock.toml` (the clean-clone CI run of commit 0324da7 on 2026-12-23). Each figure says where it comes from: the
 schematic (transistors and the kit's passives, with estimated wire loads), or the loop
-model, whose block parameters the model bench simulates at the same corner. Nothing is
-drawn or extracted yet. Rows that are not met at every corner stand in `signoff/pending`
+model, whose block parameters the model bench simulates at the same corner. div2q is the
+one drawn block (layout/div2q.tcl, `make layout`). Its own configuration, signoff/div2q.toml,
+checks the drawing (DRC in the kit's deck, LVS against circuits/div2q.spice, extraction) and
+runs the divide_range row on the extraction; the table ends with those rows. Its extraction
+does not divide yet, because the wiring and junctions of the drawing load the latch outputs
+far beyond what the latch drives (design notes, the drawn quadrature divider), so the benches
+of signoff/overquadclock.toml still simulate div2q's schematic, and no row of that table is
+from an extraction. Rows that are not met at every corner stand in `signoff/pending`
 with their reasons, and the pending list also names the parts still to be built.
 
 The lock rows come from two runs at each corner, because the whole PLL on transistors
@@ -252,8 +258,11 @@ once more on the default solver with a 10 GΩ shunt on every node, and the bench
 so.
 
 `.ci/run` installs make, git and, where the machine has none, Icarus Verilog, checks that
-ngspice, signoff, python3 and iverilog are there, runs `make test` and prints the CPU time of
-everything it ran. The whole run must stay under 60 minutes of wall on eight cores and 180
+ngspice, signoff, python3, iverilog, magic and klayout are there, runs `make test` and prints
+the CPU time of everything it ran. `make signoff` first draws div2q (`make layout`: Magic in
+batch with the kit's device generators, then layout/extblock.py adds the resistor layers that
+Magic leaves out), and then runs signoff/div2q.toml beside signoff/overquadclock.toml; each
+prints its own verdict, div2q's last. The whole run must stay under 60 minutes of wall on eight cores and 180
 CPU minutes. Under signoff's -j every bench shares the cores with every other, so a
 bench's wall in the whole run is far longer than alone, and each bench's limit in
 signoff/overquadclock.toml holds at least twice its wall in the whole run. In the whole sign-off run of commit 0324da7 (.ci/run on a clean clone with an empty HOME, 2026-12-23) it took 47.2 minutes of wall and 309.4 CPU minutes on eight cores, SIGNOFF OPEN with every failing row pending; the CPU time misses the budget and stands in the pending list as cpu_budget. The
@@ -280,7 +289,9 @@ Plots from the whole run: doc/tuning.png (band ranges at tt, slow and fast, from
 bench, by plots/tuning.py), doc/lock_transient.png and doc/lock_transient_slow.png (the
 settling runs at tt and slow, by plots/lock.py) and doc/phase_error.png (the phase error
 of both loop runs at tt against reference cycles, by plots/phase_error.py), and
-doc/long_loop.png (make long-loop's transistor runs against the model, by plots/long_loop.py). `make loop`
+doc/long_loop.png (make long-loop's transistor runs against the model, by plots/long_loop.py), and
+doc/div2q_layout.png (the drawn div2q, by plots/layout.py from the GDS of `make layout`, through
+`make layout-picture`). `make loop`
 rewrites the last two from its own run. The design review, the design notes, the bench
 times and the records of the runs outside CI (pump check, window comparator check, ripple
 check, release run, search cold start, settle check, long loop run, drift) are in doc/. Outside CI, `make crossings` runs the
@@ -306,13 +317,14 @@ window comparator and the wire add about 0.44 pF at vctrl and the varactors abou
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the top level overquadclock.spice |
 | behavioural/ | the phase-domain oscillator and divider of the loop bench's settling run |
-| benches/ | the benches that signoff runs (loop, power, vco, model, logic, pump, vwin) and their decks, and the scripts of the runs outside CI |
+| benches/ | the benches that signoff runs (loop, power, vco, model, logic, pump, vwin, quad, and div2q of the drawn block) and their decks, and the scripts of the runs outside CI |
 | rtl/ | the controller in SystemVerilog, one module a file |
 | cosim/ | the cocotb harness that closes the controller's loops around the model, its cases and the reset test |
 | model/ | the edge-by-edge loop model, the linear loop, the lock instant and the counter's measured count offsets |
 | crossings/ | the configuration of the corner crossings, run outside CI by `make crossings` |
 | checks/ | the configurations of the ripple check, the release run and the search cold start, run outside CI |
-| measure/ | edge, frequency, phase-error and power measurements used by the benches |
+| measure/ | edge, frequency, phase-error, power, quadrature-phase and divide-count measurements used by the benches |
 | tests/ | unit tests of the measurements and the model; tests/cases holds the inputs the project wrote (the logic bench's tables are written by cosim/tables.py), tests/faults the planted faults and the configuration that the pump fault's command runs |
-| signoff/ | the configuration, the locked limits (a copy, never edited here) and the pending list |
+| layout/ | div2q's layout, drawn by a Magic Tcl script from the kit's device generators, and the script that adds the resistor layers Magic leaves out |
+| signoff/ | the two configurations, the locked limits (a copy, never edited here) and the pending list |
 | doc/ | design review, design notes, records of runs, plots |
