@@ -14,24 +14,34 @@ xloadn vdd qb vss rppd w=2u l=3u b=0 $ about 420 ohm, 0.4 v pp a side at 8 ghz
 .ends div2q_latch
 
 .subckt div2q_converter vdd vss bias en inp inn out
-* mirror amplifier
-* the tail sets the slew of amp and so the delay, hence its length
-xtail tail bias vss vss sg13_lv_nmos w=6u l=0.26u ng=3 $ about 0.26 ma, twice the area of a 0.13 um tail
-xinp mirror inp tail vss sg13_lv_nmos w=4u l=0.13u ng=4 $ input offset is a few fs of delay, so kept small for the latch
-xinn amp inn tail vss sg13_lv_nmos w=4u l=0.13u ng=4 $ input offset is a few fs of delay, so kept small for the latch
-xmirror mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ headroom for the pair at slow
-xsource amp mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ matches the mirror diode
+* differential to single ended
+xtail tail bias vss vss sg13_lv_nmos w=5u l=0.13u ng=2 $ 0.21 ma at typical, slews the mirror output 0.6 v at slow
+xinp mirror inp tail vss sg13_lv_nmos w=4u l=0.13u ng=2 $ small to spare the latch load
+xinn amp inn tail vss sg13_lv_nmos w=4u l=0.13u ng=2 $ small to spare the latch load
+xmirror mirror mirror vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ headroom for the input pair at slow
+xsource amp mirror vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ matches the mirror diode
 
-* inverter biased at its own trip point
-xcouple amp gate cap_cmim w=6u l=6u $ 55 ff against about 15 ff of gate
-xfeedback gate mid vss rhigh w=0.5u l=6.1u b=0 $ 20 kohm, carries no dc current
-xfoot foot en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ wide so it hardly degenerates the inverter
-xinvn mid gate foot vss sg13_lv_nmos w=2u l=0.13u ng=2 $ offset moves the edge 0.07 ps/mv, so no smaller
-xinvp mid gate vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ 2 to 1 puts the trip point near vdd/2
+* each stage pair is ac coupled and centered on its own trip point by a feedback resistor, so duty and
+* phase do not follow the mirror output level, which moves about 0.2 v over the corners.
+xfoot foot en vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ cuts the self biased stages in standby
 
-* output
-xoutn out mid vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ drives about 15 ff with 20 ps edges
-xoutp out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ drives about 15 ff with 20 ps edges
+* first stage pair
+xcouple1 amp gate1 cap_cmim w=6u l=6u $ 55 ff against a 9 ff gate
+xfeedback1 gate1 mida1 vss rppd w=0.5u l=39u b=0 $ 20 kohm, corner well below 3.5 ghz
+xpark1 mida1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum, holds the stage in standby
+xinv1an mida1 gate1 foot vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ fan out one chain
+xinv1ap mida1 gate1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ 2 to 1 gains more at slow than 3 to 1
+xinv1bn midb1 mida1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ fan out one chain
+xinv1bp midb1 mida1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ same ratio as the first inverter
+
+* second stage pair
+xcouple2 midb1 gate2 cap_cmim w=6u l=6u $ 55 ff against a 9 ff gate
+xfeedback2 gate2 mida2 vss rppd w=0.5u l=39u b=0 $ 20 kohm, corner well below 3.5 ghz
+xpark2 mida2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum, holds the stage in standby
+xinv2an mida2 gate2 foot vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ fan out one chain
+xinv2ap mida2 gate2 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ same ratio as the first inverter
+xinv2bn out mida2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ drives the 10 ff load with 20 ps edges at typical
+xinv2bp out mida2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ drives the 10 ff load with 20 ps edges at typical
 .ends div2q_converter
 
 .subckt div2q vdd vss ib en ckp ckn i ib_ q qb ck0 ck90 ck180 ck270
@@ -40,15 +50,9 @@ xenbn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic load only
 xenbp enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic load only
 
 * bias
-* ib charges the bias and coupling caps only through a 10x copy, so the latch tails reach their
-* current within about 4 ns of en instead of 30 ns.
-xref ib ib vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 0.3 um is the narrowest finger drawn
-xcopy copy ib vss vss sg13_lv_nmos w=3u l=0.13u ng=10 $ ten times the reference, 0.1 ma
-xcopyon pgate en copy vss sg13_lv_nmos w=2u l=0.13u ng=2 $ a few mv drop at 0.1 ma
-xpoff pgate en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ holds the pmos pair off in standby
-xpdiode pgate pgate vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ mirror, 25 ua/um
-xpsource bias pgate vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ matches the diode
-xbiasdiode bias bias vss vss sg13_lv_nmos w=1.5u l=0.13u ng=5 $ 0.3 um fingers hold the old diode's vgs at slow, 9.5 ghz needs it
+xref ib ib vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 $ narrow on purpose, 50 ua/um puts the clocked tails in class ab
+xpassn bias en ib vss sg13_lv_nmos w=1u l=0.13u ng=1 $ carries no dc current
+xpassp bias enb ib vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ passes the bias at slow where the nmos alone does not
 xoff bias enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pulls every tail gate low in standby
 xdecouple bias vss cap_cmim w=10u l=10u $ 150 ff soaks the clock kickback through the bias resistors
 
@@ -68,4 +72,5 @@ xconv0 vdd vss bias en i ib_ ck0 div2q_converter
 xconv90 vdd vss bias en q qb ck90 div2q_converter
 xconv180 vdd vss bias en ib_ i ck180 div2q_converter
 xconv270 vdd vss bias en qb q ck270 div2q_converter
+
 .ends div2q

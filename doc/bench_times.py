@@ -48,6 +48,16 @@ def deck_times(spec, bench):
     return [run_wall(os.path.join(folder, name)) for name in runs]
 
 
+def finished_deck_times(spec, bench):
+    """deck_times over the runs that wrote a post log, and the number of runs that did not."""
+    folder = os.path.join(spec, bench)
+    finished = [name for name in os.listdir(folder) if os.path.isfile(os.path.join(folder, name, "post.log"))]
+    failed = sum(1 for name in os.listdir(folder) if os.path.isdir(os.path.join(folder, name))) - len(finished)
+    if not finished:
+        raise ValueError(f"{folder} holds no finished run")
+    return [run_wall(os.path.join(folder, name)) for name in sorted(finished)], failed
+
+
 def benches(config):
     with open(config, "rb") as handle:
         return {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
@@ -88,9 +98,10 @@ def span(values, digits=1):
     return f"{low:.{digits}f}" if f"{low:.{digits}f}" == f"{high:.{digits}f}" else f"{low:.{digits}f} to {high:.{digits}f}"
 
 
-def deck_line(bench, walls, limit):
+def deck_line(bench, walls, limit, failed=0):
     """The table line of a deck bench, whose runs print no CPU count: the span of its runs' walls."""
-    return f"| {bench} | {len(walls)} runs | {span(walls)} a run | not counted | {limit} |"
+    runs = f"{len(walls)} runs" + (f" and {failed} failed" if failed else "")
+    return f"| {bench} | {runs} | {span(walls)} a run | not counted | {limit} |"
 
 
 def readme_table(measured, config, decks=()):
@@ -117,8 +128,9 @@ def section(measured, config, run, before_run, before, decks=()):
         old = before.get((bench, "once" if once else corner), ("", ""))
         rows.append((bench, "once" if once else corner, f"{wall:.1f}", "not counted" if cpu is None else f"{cpu:.1f}",
                      settings[bench].get("minutes", "none"), *old))
-    for bench, walls, limit in decks:
-        rows.append((bench, f"{len(walls)} runs", f"{span(walls)} a run", "not counted", limit,
+    for bench, walls, limit, failed in decks:
+        runs = f"{len(walls)} runs" + (f" and {failed} failed" if failed else "")
+        rows.append((bench, runs, f"{span(walls)} a run", "not counted", limit,
                      *before.get((bench, "runs"), ("", ""))))
     return "\n".join([BEGIN, "", f"Wall and CPU minutes of each bench in {run}.", "", table(rows), "", END])
 
@@ -147,10 +159,11 @@ def main():
     parser.add_argument("--drawn-config", default="signoff/div2q.toml")
     arguments = parser.parse_args()
     measured = times(arguments.spec)
-    decks = [("quad", deck_times(arguments.spec, "quad"), benches(arguments.config)["quad"].get("minutes", "none"))]
+    decks = [("quad", *finished_deck_times(arguments.spec, "quad"), benches(arguments.config)["quad"].get("minutes", "none"))]
     if arguments.drawn_spec:
-        decks.append(("div2q", deck_times(arguments.drawn_spec, "div2q"),
+        decks.append(("div2q", *finished_deck_times(arguments.drawn_spec, "div2q"),
                       benches(arguments.drawn_config)["div2q"].get("minutes", "none")))
+    decks = [(bench, walls, limit, failed) for bench, walls, failed, limit in decks]
     rewrite(arguments.output, BEGIN, END,
             lambda old: section(measured, arguments.config, arguments.run, arguments.before, earlier(old), decks))
     rewrite(arguments.readme, README_BEGIN, README_END,

@@ -1,12 +1,18 @@
 Bench times
 ===========
 
-The whole sign-off run of commit 0324da7 (.ci/run on a clean clone with an
-empty HOME, 2026-12-23, on an eight-core machine that also ran a ripple check
-of two ngspice processes for its first 35 minutes) took 47.2 minutes of wall,
-and .ci/run printed 309.4 CPU minutes for everything it ran, against the 60
-minutes and 180 CPU minutes that the run must stay under. The wall time is
-met; the CPU time is not, and stands in the pending list as cpu_budget.
+The last whole sign-off run, of commit 356a297 (.ci/run on a clean clone with
+an empty HOME, 2026-12-23, on an idle eight-core machine), took 59.8 minutes of
+wall, and .ci/run printed 429.3 CPU minutes for everything it ran, against the
+60 minutes and 180 CPU minutes that the run must stay under. It ran the quad
+bench (23 runs) and div2q's own configuration beside the whole IP for the
+first time, with the redesigned div2q converters that the IP did not keep.
+The run before, of 0324da7, took 47.2 minutes and 309.4 CPU minutes. The CPU
+time stands in the pending list as cpu_budget. The quad and div2q benches are
+decks that print no CPU count; the table gives the wall of each of their
+runs, and alone a quad run takes 1.3 to 1.8 CPU minutes and a div2q run about
+6 on the schematic. After this run the model bench's limit went to 120
+minutes, the quad bench's to 15 and div2q's to 50, twice their longest wall.
 
 signoff starts every bench and corner at once (make signoff passes -j 24).
 Each bench runs its independent decks in worker processes, a third of the
@@ -17,11 +23,11 @@ signoff/overquadclock.toml hold at least twice its wall here. The wall time of
 a bench runs from the first file of its run folder to its command log, and its
 CPU time is the bench's own count of its decks, which leaves out the benches'
 Python; the power and logic benches print no such count. The last two columns
-are the same bench in the whole run of ae3b007.
+are the same bench in the whole run of 0324da7.
 
 .. bench times: written by doc/bench_times.py from the run folders; do not edit by hand
 
-Wall and CPU minutes of each bench in the whole sign-off run of commit 0324da7 (.ci/run on a clean clone with an empty HOME, 2026-12-23).
+Wall and CPU minutes of each bench in the whole run of 356a297 (clean clone, 2026-12-23, with the redesigned converters that the IP did not keep).
 
 .. list-table::
    :header-rows: 1
@@ -31,85 +37,99 @@ Wall and CPU minutes of each bench in the whole sign-off run of commit 0324da7 (
      - wall
      - CPU
      - minutes
-     - ae3b007 wall
-     - ae3b007 CPU
+     - 0324da7 wall
+     - 0324da7 CPU
    * - vco
      - tt
+     - 53.0
+     - 50.4
+     - 110
      - 43.5
      - 47.1
-     - 110
-     - 31.4
-     - 41.3
    * - vco
      - slow
+     - 48.4
+     - 47.0
+     - 110
      - 39.1
      - 53.4
-     - 110
-     - 32.1
-     - 43.0
    * - vco
      - fast
+     - 51.0
+     - 51.1
+     - 110
      - 41.7
      - 50.3
-     - 110
-     - 31.3
-     - 41.6
    * - loop
      - tt
      - 38.4
-     - 29.1
+     - 29.6
      - 100
-     - 36.9
-     - 24.6
+     - 38.4
+     - 29.1
    * - loop
      - slow
+     - 40.9
+     - 28.9
+     - 100
      - 35.1
      - 27.9
-     - 100
-     - 36.0
-     - 24.0
    * - loop
      - fast
+     - 41.8
+     - 29.7
+     - 100
      - 41.2
      - 28.3
-     - 100
-     - 36.7
-     - 24.2
    * - model
      - tt
+     - 36.8
+     - 20.5
+     - 90
      - 35.8
      - 19.2
-     - 90
-     - 23.8
-     - 18.6
    * - model
      - slow
+     - 55.0
+     - 21.1
+     - 90
      - 36.2
      - 18.3
-     - 90
-     - 24.4
-     - 18.4
    * - model
      - fast
+     - 33.8
+     - 19.3
+     - 90
      - 36.1
      - 17.4
-     - 90
-     - 21.8
-     - 16.9
    * - power
      - tt
-     - 8.9
+     - 11.1
      - not counted
      - 90
-     - 9.1
+     - 8.9
      - not counted
    * - logic
      - once
-     - 1.3
+     - 2.2
      - not counted
      - none
-     - 1.5
+     - 1.3
      - not counted
+   * - quad
+     - 23 runs
+     - 3.9 to 7.2 a run
+     - not counted
+     - 12
+     -
+     -
+   * - div2q
+     - 5 runs and 1 failed
+     - 17.7 to 24.6 a run
+     - not counted
+     - 30
+     -
+     -
 
 .. end of bench times
 

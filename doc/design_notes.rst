@@ -1770,8 +1770,8 @@ Converters too long to match
    The first cut's converters (a mirror amplifier and two AC-coupled
    self-biased inverter pairs, about 175 ps from the latch crossing to ck0
    at tt) gave up to 11.5 degrees of quadrature error on six mismatch
-   samples (design review, first review, S11). Each converter now has three
-   stages: the mirror amplifier, one inverter AC coupled through a 6 by 6 um
+   samples (design review, first review, S11). The redesign of commit
+   a377889 has three stages: the mirror amplifier, one inverter AC coupled through a 6 by 6 um
    MIM and biased at its own trip point by a 20 kOhm rhigh, and the output
    inverter (103 ps from the crossing to ck0 at tt). Inverters AC coupled
    straight to the latch outputs ran at 36 to 40 % duty, because a CML
@@ -1786,7 +1786,8 @@ Converters too long to match
    0.13 um channel), so wider short devices do not match better, and a 0.26 um
    pair and mirror were too slow at 8.2 GHz. The amplifier's output crosses
    the inverter's trip point at a time set by its tail current's slew, so the
-   tail's current mismatch becomes delay. Not fixed; the row stays pending.
+   tail's current mismatch becomes delay. Not taken into the IP (the last
+   entry); the row stays pending.
    A converter whose crossing does not depend on a current, such as a
    resistor-loaded differential stage ahead of the self-biased inverter, is
    the next step.
@@ -1805,10 +1806,11 @@ Bias charged from the reference alone
    clock coupling capacitors behind their resistors), so the latch tails
    reached their current about 30 ns after en, and the div2q bench on the
    first cut found no division in its window from 20 ns at any corner (commit
-   a227935). A tenfold copy of ib through a pmos mirror now drives the bias
-   diode, which reaches 0.65 V about 4 ns after en, for 0.24 mW. A 2 um bias
-   diode in 0.5 um fingers gave 0.707 V at slow against 0.742 V and stopped
-   the divider at 9.0 to 9.5 GHz there, so it is five 0.3 um fingers.
+   a227935). In the redesign of commit a377889 a tenfold copy of ib through a
+   pmos mirror drives the bias diode, which reaches 0.65 V about 4 ns after
+   en, for 0.24 mW. A 2 um bias diode in 0.5 um fingers gave 0.707 V at slow
+   against 0.742 V and stopped the divider at 9.0 to 9.5 GHz there, so it is
+   five 0.3 um fingers. The IP keeps the first cut's bias (the last entry).
 
 Latches stay balanced without noise
    A noiseless transient holds i equal to ib_ and q equal to qb while the
@@ -1879,3 +1881,19 @@ Upper row's bulk vias off their ring
    device's height above the cell's origin rather than its own half height,
    so they missed the rings: every nwell floated (NW.b1) and the rings' vias
    shorted vdd to the substrate. Each device now carries its own half height.
+
+Redesigned converters in the whole run
+   With the converters and bias of commit a377889 in the IP, the whole run of
+   356a297 (clean clone) missed two rows that the first cut meets. At slow
+   the divide check of the vco bench counted 1 to 5 in windows of 5.0 to
+   6.7 quadrature cycles in bands 0 to 2 (8.26 to 8.44 GHz), 6 errors,
+   because ck90 from the new converters is not yet clean 4 to 8 ns after the
+   band deck's start there, and the model bench's relock at slow took 1.510
+   us at 243.75 MHz and 1.472 us at 250 MHz, where the phase error had
+   settled in 0.51 us but a relock window was judged bad. The same run gave
+   1.60 to 4.23 degrees over the 20 quad samples at tt, against up to 11.5 on
+   six samples of the first cut. The IP therefore keeps the first cut's
+   converters and bias, and the drawing is the one of commit 8357b3f, which
+   matches them (28848 um2, 1194 fF, 84 to 85 fF on each latch output). The
+   redesign stays in the history (a377889 with the compact drawing of
+   76a7d03) until it settles within the band decks' windows at slow.

@@ -315,7 +315,15 @@ README's results.
      - serious
      - Converters redesigned for matching before the layout: 1° sigma, duty
        45 to 55 %, settled within 20 ns at both temperature ends.
-     - Not built yet: the quad bench and the drawn div2q.
+     - Converters of three stages (mirror amplifier, one self-biased
+       inverter, output inverter) and a bias charged through a tenfold copy
+       (commit a377889) gave 1.60 to 4.23° over the 20 quad samples at tt
+       in the whole run of 356a297, 8 above 3°, but missed divide_all_bands
+       and relock at slow there, so the IP keeps the first cut's converters
+       (design notes, the drawn quadrature divider). The quadrature row
+       stays pending (attempt 3). The drawn div2q passes DRC and LVS in
+       signoff/div2q.toml, but its extraction does not divide (divide_range
+       and div2q_layout, pending), so the quad bench runs on the schematic.
 
 Review of the second cut
 ------------------------

@@ -54,9 +54,9 @@ proc row {which} {
     set side $which
 }
 
-proc mos {name type w nf d g s b {l 0.13}} {
+proc mos {name type w nf d g s b} {
     global rows side
-    lappend rows($side) [list mos $name $type $w $nf $d $g $s $b $l]
+    lappend rows($side) [list mos $name $type $w $nf $d $g $s $b]
 }
 
 proc res {name w l top bottom} {
@@ -91,9 +91,9 @@ proc place {name gen params x y {flip 0}} {
 set gate_contact 0.36
 set ring_space 0.25
 
-proc mos_params {w nf l} {
+proc mos_params {w nf} {
     global gate_contact ring_space
-    return [list w $w l $l nf $nf guard 1 topc 0 botc 1 conn_gates 1 doports 0 \
+    return [list w $w l 0.13 nf $nf guard 1 topc 0 botc 1 conn_gates 1 doports 0 \
         gate_to_polycont $gate_contact diff_gate_space $ring_space]
 }
 
@@ -103,17 +103,13 @@ proc gate_offset {w} {
     return [expr {$gate_contact + ($w < 0.3 ? (0.3 - $w) / 2.0 : 0)}]
 }
 
-# finger pitch, with a narrow device's contacts 0.03 um further out, as the generator's dogbone
-# rule puts them
-proc pitch {w l} { return [expr {$l + 0.38 + ($w < 0.3 ? 0.06 : 0)}] }
-
-proc ring {w nf l} {
-    return [expr {$nf * [pitch $w $l] / 2.0 + 0.59}]
+proc ring {w nf} {
+    return [expr {$nf * ($w < 0.3 ? 0.285 : 0.255) + 0.59}]
 }
 
 proc half_width {entry} {
     if {[lindex $entry 0] eq "res"} { return [expr {[lindex $entry 2] / 2.0 + 0.7}] }
-    return [expr {[ring [lindex $entry 3] [lindex $entry 4] [lindex $entry 9]] + 0.38}]
+    return [expr {[ring [lindex $entry 3] [lindex $entry 4]] + 0.38}]
 }
 
 # one row from x, its bounding boxes' bottoms at y; gives the places and the row's height
@@ -128,8 +124,8 @@ proc place_row {which x y gap} {
             lassign $entry kind name w l
             lassign [place $name rppd [list w $w l $l bar 0 guard 0 doports 0] $cx $y] rx cy
         } else {
-            lassign $entry kind name type w nf d g s b l
-            lassign [place $name sg13_lv_$type [mos_params $w $nf $l] $cx $y [expr {$which eq "upper"}]] rx cy
+            lassign $entry kind name type w nf
+            lassign [place $name sg13_lv_$type [mos_params $w $nf] $cx $y [expr {$which eq "upper"}]] rx cy
         }
         lappend placed [list $which $cx [expr {$y + $cy}] $rx $cy $entry]
         set height [expr {max($height, 2 * $cy)}]
@@ -138,9 +134,9 @@ proc place_row {which x y gap} {
     return [list $placed $height [expr {$x - $gap}]]
 }
 
-proc draw_rows {nets ports gap {field 1.2}} {
+proc draw_rows {nets ports gap} {
     global track right top current pin verticals
-    set x [expr {$field * [llength $ports] + 0.8}]
+    set x [expr {1.2 * [llength $ports] + 0.8}]
     lassign [place_row lower $x 0 $gap] lower height right
     set y [expr {$height + 1.2}]
     foreach net $nets {
@@ -153,8 +149,7 @@ proc draw_rows {nets ports gap {field 1.2}} {
     foreach spot [concat $lower $upper] { hook {*}$spot }
     set x 0
     foreach net $ports {
-        set x [expr {$x + $field}]
-        if {$net eq "-"} { continue }
+        set x [expr {$x + 1.2}]
         land via3 $x [level $net lower]
         lappend verticals $x
         set pin($current,$net) [list $x [level $net lower]]
@@ -174,7 +169,8 @@ proc drop2 {x y net which} {
     land via2 $x $level
 }
 
-# Each device is drawn as if in the lower row and turned by a sign.
+# Each device is drawn as if in the lower row and turned by a sign. A narrow device's contacts
+# move out 0.03 um each side, as the generator's dogbone rule does.
 proc hook {which cx cy rx ry entry} {
     set sign [expr {$which eq "lower" ? 1 : -1}]
     if {[lindex $entry 0] eq "res"} {
@@ -187,10 +183,10 @@ proc hook {which cx cy rx ry entry} {
         drop2 $side [expr {$cy - $sign * $end}] $bottom $which
         return
     }
-    lassign $entry kind name type w nf d g s b l
+    lassign $entry kind name type w nf d g s b
     set rx [expr {$rx - 0.38}]
     set ry [expr {$ry - 0.38}]
-    set pitch [pitch $w $l]
+    set pitch [expr {$w < 0.3 ? 0.57 : 0.51}]
     set base [expr {$cy + $sign * ([gate_offset $w] - 0.03) / 2.0}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
@@ -231,9 +227,9 @@ proc mim {name size cx cy top bottom} {
 
 # a long resistor beside the rows, each end to its track on metal4, since the channel's metal2
 # belongs to the rows
-proc long_res {name kind w l cx y0 top bottom} {
+proc long_res {name w l cx y0 top bottom} {
     global verticals
-    lassign [place $name $kind [list w $w l $l bar 0 guard 0 doports 0] $cx $y0] half cy
+    lassign [place $name rppd [list w $w l $l bar 0 guard 0 doports 0] $cx $y0] half cy
     set cy [expr {$y0 + $cy}]
     set end [expr {$l / 2.0 + 0.24}]
     foreach {y net dx} [list [expr {$cy - $end}] $bottom -0.5 [expr {$cy + $end}] $top 0.6] {
@@ -306,54 +302,60 @@ proc finish {cell} {
 proc half {} {
     global top right
     start div2q_half
-    mos dummy0 nmos 3 2 vss vss vss vss
-    mos xdatap0 nmos 3 2 track d qb vss
-    mos xdatan0 nmos 3 2 track db q vss
-    mos xdatan1 nmos 3 2 track db q vss
-    mos xdatap1 nmos 3 2 track d qb vss
-    mos xholdp0 nmos 3 2 hold q qb vss
-    mos xholdn0 nmos 3 2 hold qb q vss
-    mos xholdn1 nmos 3 2 hold qb q vss
-    mos xholdp1 nmos 3 2 hold q qb vss
-    mos dummy1 nmos 3 2 vss vss vss vss
+    mos dummy0 nmos 2 2 vss vss vss vss
+    mos xdatap0 nmos 2 3 qb d track vss
+    mos xdatan0 nmos 2 3 q db track vss
+    mos xdatan1 nmos 2 3 q db track vss
+    mos xdatap1 nmos 2 3 qb d track vss
+    mos xholdp0 nmos 2 3 qb q hold vss
+    mos xholdn0 nmos 2 3 q qb hold vss
+    mos xholdn1 nmos 2 3 q qb hold vss
+    mos xholdp1 nmos 2 3 qb q hold vss
+    mos dummy1 nmos 2 2 vss vss vss vss
     row upper
     res xloadp 2 3 vdd q
     mos xtrack nmos 2 6 track clock vss vss
     mos xhold nmos 2 6 hold bias vss vss
     res xloadn 2 3 vdd qb
-    draw_rows {d q vss qb db hold track hold q bias qb vss clock vdd ck} {ck vss q vdd qb bias d db} 0.6
+    draw_rows {d q vss qb db hold track hold q bias qb vss clock vdd ck} {ck vss q vdd qb bias d db} 0.8
     set y [expr {$top + 1.0}]
     mim xcouple 10 [expr {$right - 7}] [expr {$y + 6.5}] ck clock
-    long_res xbias rppd 0.5 20 [expr {$right - 18}] $y clock bias
+    long_res xbias 0.5 20 [expr {$right - 18}] $y clock bias
     finish div2q_half
 }
 
 proc converter {} {
     global top right
     start div2q_converter
-    mos dummy0 nmos 1 2 vss vss vss vss
-    mos xinp0 nmos 1 2 mirror inp tail vss
-    mos xinn0 nmos 1 2 amp inn tail vss
-    mos xinn1 nmos 1 2 amp inn tail vss
-    mos xinp1 nmos 1 2 mirror inp tail vss
-    mos dummy1 nmos 1 2 vss vss vss vss
-    mos xtail nmos 2 3 tail bias vss vss 0.26
-    mos xfoot nmos 2 2 foot en vss vss
-    mos xinvn nmos 1 2 mid gate foot vss
-    mos xoutn nmos 1 2 out mid vss vss
+    mos dummy0 nmos 2 1 vss vss vss vss
+    mos xinp0 nmos 2 1 mirror inp tail vss
+    mos xinn0 nmos 2 1 amp inn tail vss
+    mos xinn1 nmos 2 1 amp inn tail vss
+    mos xinp1 nmos 2 1 mirror inp tail vss
+    mos dummy1 nmos 2 1 vss vss vss vss
+    mos xtail nmos 2.5 2 tail bias vss vss
+    mos xfoot nmos 6 1 foot en vss vss
+    mos xinv1an nmos 2.5 1 mida1 gate1 foot vss
+    mos xinv1bn nmos 2.5 1 midb1 mida1 vss vss
+    mos xinv2an nmos 2.5 1 mida2 gate2 foot vss
+    mos xinv2bn nmos 1.5 2 out mida2 vss vss
     row upper
-    mos xmirror0 pmos 1 2 mirror mirror vdd vdd
-    mos xsource0 pmos 1 2 amp mirror vdd vdd
-    mos xsource1 pmos 1 2 amp mirror vdd vdd
-    mos xmirror1 pmos 1 2 mirror mirror vdd vdd
-    mos xinvp pmos 1 4 mid gate vdd vdd
-    mos xoutp pmos 1 4 out mid vdd vdd
-    draw_rows {inp vss inn bias tail foot en mirror amp gate out mid out gate amp mirror vdd} \
-        {inp vss inn vdd bias en out} 0.8 1.2
+    mos xmirror pmos 4 2 mirror mirror vdd vdd
+    mos xsource pmos 4 2 amp mirror vdd vdd
+    mos xpark1 pmos 0.3 1 mida1 en vdd vdd
+    mos xinv1ap pmos 5 1 mida1 gate1 vdd vdd
+    mos xinv1bp pmos 5 1 midb1 mida1 vdd vdd
+    mos xpark2 pmos 0.3 1 mida2 en vdd vdd
+    mos xinv2ap pmos 5 1 mida2 gate2 vdd vdd
+    mos xinv2bp pmos 3 2 out mida2 vdd vdd
+    draw_rows {inp vss inn bias tail foot mirror amp en gate1 mida1 midb1 gate2 mida2 out
+        mida2 gate2 midb1 mida1 gate1 en amp mirror vdd} {vss inp vdd inn bias en out} 0.8
 
     # the passives hang below the rows, so that the channel and its ports lie near the buses
-    mim xcouple 6 [expr {$right - 14}] -5.0 amp gate
-    long_res xfeedback rhigh 0.5 6.1 [expr {$right - 5}] -9.0 mid gate
+    mim xcouple1 6 [expr {$right - 28}] -5.0 amp gate1
+    mim xcouple2 6 [expr {$right - 17}] -5.0 midb1 gate2
+    long_res xfeedback1 0.5 39 [expr {$right - 8}] -41.5 mida1 gate1
+    long_res xfeedback2 0.5 39 [expr {$right - 5}] -41.5 mida2 gate2
     finish div2q_converter
 }
 
@@ -361,17 +363,13 @@ proc bias {} {
     global top right
     start div2q_bias
     mos xenbn nmos 0.3 1 enb en vss vss
-    mos xref nmos 0.3 1 ib ib vss vss
-    mos xcopy nmos 0.3 10 copy ib vss vss
-    mos xcopyon nmos 1 2 pgate en copy vss
-    mos xbiasdiode nmos 0.3 5 bias bias vss vss
+    mos xref nmos 0.2 1 ib ib vss vss
+    mos xpassn nmos 1 1 bias en ib vss
     mos xoff nmos 0.5 1 bias enb vss vss
     row upper
     mos xenbp pmos 0.6 1 enb en vdd vdd
-    mos xpoff pmos 0.3 1 pgate en vdd vdd
-    mos xpdiode pmos 1 4 pgate pgate vdd vdd
-    mos xpsource pmos 1 4 bias pgate vdd vdd
-    draw_rows {vss ib copy en enb pgate bias pgate en enb vdd} {vss vdd bias en ib} 0.8
+    mos xpassp pmos 1 1 bias enb ib vdd
+    draw_rows {vss en ib bias enb bias ib en vdd} {vss vdd bias en ib} 0.8
     mim xdecouple 10 [expr {$right - 2}] [expr {$top + 7.5}] bias vss
     finish div2q_bias
 }
@@ -380,9 +378,8 @@ half
 converter
 bias
 
-# top: the master and the slave mirrored about x = 0 with their ports facing each other, a short
-# channel of buses on metal5 below them, and the converters below that in two columns of two,
-# the i converters left of the centre and the q converters right of it
+# top: the master and the slave mirrored about x = 0 with the bias between them, four identical
+# converters below, and between them the buses on metal5, each signal with vss on both sides
 load div2q
 
 # Each copy arrives alone far below, since Magic refuses one on top of another, and is renamed
@@ -420,74 +417,67 @@ proc tag {net layer x y} {
 lassign $bbox(div2q_half) hx0 hy0 hx1 hy1
 lassign $bbox(div2q_bias) bx0 by0 bx1 by1
 lassign $bbox(div2q_converter) cx0 cy0 cx1 cy1
+set converter_pitch [expr {$cx1 - $cx0 + 2.0}]
 
-# no output line runs beside another output line or beside its complement
-set buses {vdd i en ib_ vss q bias qb vdd}
-set y [expr {$cy1 + 2.0}]
+set buses {vss qb vss q vss ib_ vss i vss en bias vdd}
+set y [expr {$cy1 + 3.0}]
 foreach net $buses {
     lappend bus_y $y
     set y [expr {$y + 1.6}]
 }
-set upper [expr {$y + 1.0}]
-set top_edge [expr {$upper + $hy1 + 1.0}]
+set upper [expr {$y + 3.0}]
 
-# The lower converter of each column sits 1.8 um left of the upper one, so that its drops pass
-# between the upper one's ports, each input beside a quiet port or the same net.
-set tier [expr {$cy1 - $cy0 + 1.5}]
-set bottom_edge [expr {$cy0 - $tier - 2.0}]
-set offset 1.8
-set column_width [expr {$cx1 - $cx0 + $offset + 2.0}]
-set gap 0.6
+set bias_x [expr {-($bx1 + $bx0) / 2.0}]
+set master_x [expr {-($bx1 - $bx0) / 2.0 - 2.0 - $hx1}]
+put div2q_half xmaster $master_x $upper 0
+put div2q_half xslave [expr {-$master_x}] $upper 1
+put div2q_bias xbias $bias_x $upper 0
 
-# the i lines run from the left column's inputs to the slave's, the q lines from the master's to
-# the right column's, and the columns stand where both pairs of lines have one length
-set inputs [expr {[lindex $pin(div2q_converter,inp) 0] + [lindex $pin(div2q_converter,inn) 0]}]
-set left_x [expr {-($column_width + $offset + $inputs) / 2.0}]
-set right_x [expr {$left_x + $column_width}]
-set bias_x [expr {$left_x + $cx0 - 2.0 - $bx1}]
-
-put div2q_half xmaster [expr {-$gap}] $upper 1
-put div2q_half xslave $gap $upper 0
-put div2q_bias xbias $bias_x [expr {-$tier}] 0
-
-# each drop: x, y, net, the direction of its label or bus, and whether it also runs to a label
 set drops {}
-foreach {name flip net_map} {
-    xmaster 1 {vss vss vdd vdd bias bias ck ckp d qb db q q i qb ib_}
-    xslave 0 {vss vss vdd vdd bias bias ck ckn d i db ib_ q q qb qb}
+foreach {name net_map} {
+    xmaster {vss vss vdd vdd bias bias ck ckp d qb db q q i qb ib_}
+    xslave {vss vss vdd vdd bias bias ck ckn d i db ib_ q q qb qb}
 } {
-    set x [expr {$flip ? -$gap : $gap}]
+    set flip [expr {$name eq "xslave"}]
     foreach {port net} $net_map {
-        set out [expr {$port in {q qb}}]
-        lappend drops [list {*}[pin_at div2q_half $port $x $upper $flip] $net down $out]
+        lappend drops [list {*}[pin_at div2q_half $port [expr {$flip ? -$master_x : $master_x}] $upper $flip] $net up]
     }
 }
 foreach {port net} {vss vss vdd vdd bias bias en en ib ib} {
-    lappend drops [list {*}[pin_at div2q_bias $port $bias_x [expr {-$tier}] 0] $net up 0]
+    lappend drops [list {*}[pin_at div2q_bias $port $bias_x $upper 0] $net up]
 }
+# the converter row is centred, then moved by the least that keeps its drops clear of the others
+set taken {}
+foreach drop $drops { lappend taken [lindex $drop 0] }
 set converters {
-    xconv0 i ib_ ck0 0 0
-    xconv180 ib_ i ck180 0 1
-    xconv90 q qb ck90 1 0
-    xconv270 qb q ck270 1 1
+    xconv0 i ib_ ck0
+    xconv90 q qb ck90
+    xconv180 ib_ i ck180
+    xconv270 qb q ck270
 }
-set ports {vss vdd bias en inp inn out}
-foreach {name input_p input_n output column level} $converters {
-    set x [expr {($column ? $right_x : $left_x) + ($level ? 0 : $offset)}]
-    set y [expr {-$level * $tier}]
-    put div2q_converter $name $x $y 0
-    foreach port $ports net [list vss vdd bias en $input_p $input_n $output] {
-        lappend drops [list {*}[pin_at div2q_converter $port $x $y 0] $net up 0]
+set centred [expr {-2 * $converter_pitch - $cx0 + 1.0}]
+for {set step 0} {$step < 400} {incr step} {
+    set converter_left [expr {$centred + ($step % 2 ? 1 : -1) * ($step / 2) * 0.25}]
+    set clear 1
+    for {set index 0} {$index < 4} {incr index} {
+        foreach port {vss vdd bias en inp inn out} {
+            set x [lindex [pin_at div2q_converter $port [expr {$converter_left + $index * $converter_pitch}] 0 0] 0]
+            foreach other $taken { if {abs($other - $x) < 0.6} { set clear 0 } }
+        }
     }
-
-    # the lower converter's output runs up as far as the upper one's, so that both carry one
-    # length of wire
-    if {$level} {
-        lassign [pin_at div2q_converter out $x $y 0] ox oy
-        vwire m4 $ox $oy [expr {$oy + $tier}]
+    if {$clear} { break }
+}
+set index 0
+foreach {name input_p input_n output} $converters {
+    set x [expr {$converter_left + $index * $converter_pitch}]
+    put div2q_converter $name $x 0 0
+    foreach {port net} [list vss vss vdd vdd bias bias en en inp $input_p inn $input_n out $output] {
+        lappend drops [list {*}[pin_at div2q_converter $port $x 0 0] $net down]
     }
+    incr index
 }
 
+# each drop on metal4 from its cell's track to its bus, or out of the cell to its label
 set taken {}
 foreach drop $drops {
     lassign $drop x y net side
@@ -496,41 +486,42 @@ foreach drop $drops {
     }
     lappend taken $x
 }
-
-# each drop on metal4 from its cell's track to its bus, or out of the block to its label
 foreach drop $drops {
-    lassign $drop x y net side out
+    lassign $drop x y net side
     set reached {}
     foreach bus $buses level $bus_y {
         if {$bus eq $net} { lappend reached $level }
     }
-    if {$reached eq {} || $out} {
-        set end [expr {$side eq "down" ? $top_edge : $bottom_edge}]
+    if {$reached eq {}} {
+        set end [expr {$side eq "up" ? $upper + $hy1 + 1.0 : $cy0 - 2.0}]
         vwire m4 $x $y $end
         tag $net m4 $x $end
+        continue
     }
-    if {$reached eq {}} { continue }
     lappend span($net) $x
-    set far [expr {$side eq "down" ? [tcl::mathfunc::min {*}$reached] : [tcl::mathfunc::max {*}$reached]}]
+    set far [expr {$side eq "up" ? [tcl::mathfunc::min {*}$reached] : [tcl::mathfunc::max {*}$reached]}]
     vwire m4 $x $y $far
     foreach level $reached { square via4 $x $level 0.1 }
 }
 
-# the quiet buses run out to the block's left edge, where they are labelled
-set left_edge [expr {$bias_x + $bx0}]
-set span(i) [concat $span(i) $span(ib_)]
-set span(ib_) $span(i)
-set span(q) [concat $span(q) $span(qb)]
-set span(qb) $span(q)
+# the four outputs and their shields share one length; the shields join at both ends
+set signals [concat $span(i) $span(ib_) $span(q) $span(qb) $span(vss)]
+set left [expr {[tcl::mathfunc::min {*}$signals] - 0.7}]
+set right [expr {[tcl::mathfunc::max {*}$signals] + 0.7}]
+foreach x [list $left $right] {
+    vwire m4 $x [lindex $bus_y 0] [lindex $bus_y 8]
+    foreach net $buses level $bus_y {
+        if {$net eq "vss"} { square via4 $x $level 0.1 }
+    }
+}
 foreach net $buses level $bus_y {
-    set ends $span($net)
-    if {$net ni {i ib_ q qb}} { lappend ends [expr {$left_edge + 0.2}] }
+    set ends [expr {$net in {i ib_ q qb vss} ? [list $left $right] : $span($net)}]
     rect m5 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$level - 0.2}] \
         [expr {[tcl::mathfunc::max {*}$ends] + 0.2}] [expr {$level + 0.2}]
 }
-foreach net {vss en bias vdd} {
+foreach net {vss qb q ib_ i en bias vdd} {
     set level [lindex $bus_y [lsearch $buses $net]]
-    tag $net m5 [expr {$left_edge + 0.2}] $level
+    tag $net m5 [expr {[tcl::mathfunc::min {*}$span($net)]}] $level
 }
 
 writeall force

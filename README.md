@@ -36,7 +36,9 @@ runs the divide_range row on the extraction; the table ends with those rows. Its
 does not divide yet, because the wiring and junctions of the drawing load the latch outputs
 far beyond what the latch drives (design notes, the drawn quadrature divider), so the benches
 of signoff/overquadclock.toml still simulate div2q's schematic, and no row of that table is
-from an extraction. Rows that are not met at every corner stand in `signoff/pending`
+from an extraction. A redesign of div2q's converters for matching (commit a377889) cut the
+quadrature error of the 20 samples to 4.23° but missed the divide check and the relock at
+slow in the whole run of 356a297, so the IP keeps the first cut's converters for now. Rows that are not met at every corner stand in `signoff/pending`
 with their reasons, and the pending list also names the parts still to be built.
 
 The lock rows come from two runs at each corner, because the whole PLL on transistors
@@ -95,6 +97,21 @@ item stays open as long_loop.
 | logic_hold_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
 | logic_route | at most 0 | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 0324da7, clean clone, 2026-12-23 |
 <!-- end of results -->
+
+The quadrature rows and the drawn block's rows come from later runs of the final netlists,
+after the whole runs, and replace the quadrature lines above, which predate the quad bench.
+The whole run of 356a297 ran the redesigned converters, which the IP did not keep.
+
+| row | limit | figure | status | source | run |
+|---|---|---|---|---|---|
+| quadrature | at most 3 deg | 11.36 deg at tt sample 12 (20 samples, 15 above 3) | pending | schematic div2q, first cut's converters | signoff sim quad --corner tt, 2026-12-23 |
+| quadrature_corners | at most 3 deg | 0.68 deg at tt (of tt, slow and fast) | met on the schematic only | schematic div2q | signoff sim quad --corner tt,slow,fast --samples 0, 2026-12-23 |
+| divide_range | 0 errors | 48 at tt and -40 C; no output edge at slow and -40 C | pending | extracted div2q | signoff sim signoff/div2q.toml div2q (tt, slow at -40 C; fast not finished), 2026-12-23 |
+| div2q drc | zero errors in the kit's deck | no violation | pass | layout | signoff run signoff/div2q.toml --only drc,lvs,pex,faults, 2026-12-23 |
+| div2q lvs | match with the schematic | 107 devices and 14 ports match | pass | layout | the same run |
+| div2q area | none | 28848 um2 | recorded | layout | the same run |
+| div2q wiring | none | 1194 fF | recorded | extraction | the same run |
+| fault div2q_converter_inputs_swapped | caught | caught by LVS | pass | layout | the same run |
 
 ## Controller
 
@@ -265,18 +282,20 @@ Magic leaves out), and then runs signoff/div2q.toml beside signoff/overquadclock
 prints its own verdict, div2q's last. The whole run must stay under 60 minutes of wall on eight cores and 180
 CPU minutes. Under signoff's -j every bench shares the cores with every other, so a
 bench's wall in the whole run is far longer than alone, and each bench's limit in
-signoff/overquadclock.toml holds at least twice its wall in the whole run. In the whole sign-off run of commit 0324da7 (.ci/run on a clean clone with an empty HOME, 2026-12-23) it took 47.2 minutes of wall and 309.4 CPU minutes on eight cores, SIGNOFF OPEN with every failing row pending; the CPU time misses the budget and stands in the pending list as cpu_budget. The
+signoff/overquadclock.toml holds at least twice its wall in the whole run. In the whole sign-off run of commit 0324da7 (.ci/run on a clean clone with an empty HOME, 2026-12-23) it took 47.2 minutes of wall and 309.4 CPU minutes on eight cores, SIGNOFF OPEN with every failing row pending; the CPU time misses the budget and stands in the pending list as cpu_budget. The whole run of 356a297, with the quad bench, div2q's configuration and the redesigned converters, took 59.8 minutes of wall and 429.3 CPU minutes and failed on divide_all_bands and relock at slow, so the converters were not kept; the final netlists were not run whole. The
 table gives each bench's wall and the CPU of its decks as the bench counts them, leaving
 out its Python; doc/bench_times.rst gives each corner beside the run before.
 
 <!-- bench times: written by doc/bench_times.py from the run folders; do not edit by hand -->
 | bench | corners | wall, minutes | CPU of its decks, minutes | limit, minutes |
 |---|---|---|---|---|
-| vco | tt, slow, fast | 39.1 to 43.5 | 47.1 to 53.4 | 110 |
-| loop | tt, slow, fast | 35.1 to 41.2 | 27.9 to 29.1 | 100 |
-| model | tt, slow, fast | 35.8 to 36.2 | 17.4 to 19.2 | 90 |
-| power | tt | 8.9 | not counted | 90 |
-| logic | once | 1.3 | not counted | none |
+| vco | tt, slow, fast | 48.4 to 53.0 | 47.0 to 51.1 | 110 |
+| loop | tt, slow, fast | 38.4 to 41.8 | 28.9 to 29.7 | 100 |
+| model | tt, slow, fast | 33.8 to 55.0 | 19.3 to 21.1 | 90 |
+| power | tt | 11.1 | not counted | 90 |
+| logic | once | 2.2 | not counted | none |
+| quad | 23 runs | 3.9 to 7.2 a run | not counted | 12 |
+| div2q | 5 runs and 1 failed | 17.7 to 24.6 a run | not counted | 30 |
 <!-- end of bench times -->
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges
