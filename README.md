@@ -255,9 +255,9 @@ Two commands do all the set-up on a fresh machine of this kind:
     make loop    # the main job: the loop bench at tt, and the lock-transient and phase-error plots
     make test    # the unit tests and the whole sign-off, then the pending list
 
-The loop bench that `make loop` runs took 41.2 minutes of wall and 29.1 CPU minutes at tt
-in the whole run of 0324da7, with every other bench running beside it. `make test` took
-47 minutes on eight cores in the whole run of 0324da7 (doc/bench_times.rst gives
+The loop bench that `make loop` runs took 38.4 minutes of wall and 29.6 CPU minutes at tt
+in the whole run of 356a297, with every other bench running beside it. `make test` took
+60 minutes on eight cores in the whole run of 356a297 (doc/bench_times.rst gives
 each bench's share). Both commands install the Python packages in `requirements.txt` first
 (numpy, scipy, matplotlib and cocotb). `.ci/run` also installs the Debian packages it uses
 and then calls `make test`.
