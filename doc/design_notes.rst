@@ -1897,3 +1897,16 @@ Redesigned converters in the whole run
    matches them (28848 um2, 1194 fF, 84 to 85 fF on each latch output). The
    redesign stays in the history (a377889 with the compact drawing of
    76a7d03) until it settles within the band decks' windows at slow.
+
+Relock at slow moves with small changes
+   The model bench's relock at slow met its 1 us at every reference in the
+   whole run of 0324da7 (0.7221 us). With the redesigned converters (whole
+   run of 356a297) it took 1.510 us at 243.75 MHz and 1.472 us at 250 MHz,
+   and with the first cut's converters back and only div2q's 2 fF clock-input
+   estimates gone (signoff sim model --corner slow on commit 0501445) it took
+   1.460 us at 252 MHz, while the phase error settled within 20 ps in 0.43 to
+   0.51 us at every reference in all three runs. Each time one relock window
+   is judged bad, so locked waits for the full lock rule. Which window and
+   why was not run down. The relock rule, not the loop, is what fails, and
+   it must hold for small changes of the block parameters before any change
+   to div2q can be taken.

@@ -282,7 +282,7 @@ Magic leaves out), and then runs signoff/div2q.toml beside signoff/overquadclock
 prints its own verdict, div2q's last. The whole run must stay under 60 minutes of wall on eight cores and 180
 CPU minutes. Under signoff's -j every bench shares the cores with every other, so a
 bench's wall in the whole run is far longer than alone, and each bench's limit in
-signoff/overquadclock.toml holds at least twice its wall in the whole run. In the whole sign-off run of commit 0324da7 (.ci/run on a clean clone with an empty HOME, 2026-12-23) it took 47.2 minutes of wall and 309.4 CPU minutes on eight cores, SIGNOFF OPEN with every failing row pending; the CPU time misses the budget and stands in the pending list as cpu_budget. The whole run of 356a297, with the quad bench, div2q's configuration and the redesigned converters, took 59.8 minutes of wall and 429.3 CPU minutes and failed on divide_all_bands and relock at slow, so the converters were not kept; the final netlists were not run whole. The
+signoff/overquadclock.toml holds at least twice its wall in the whole run. In the whole sign-off run of commit 0324da7 (.ci/run on a clean clone with an empty HOME, 2026-12-23) it took 47.2 minutes of wall and 309.4 CPU minutes on eight cores, SIGNOFF OPEN with every failing row pending; the CPU time misses the budget and stands in the pending list as cpu_budget. The whole run of 356a297, with the quad bench, div2q's configuration and the redesigned converters, took 59.8 minutes of wall and 429.3 CPU minutes and failed on divide_all_bands and relock at slow, so the converters were not kept. The final netlists were not run whole; the model bench alone at slow on them (commit 0501445) met every row but relock, which took 1.460 us at 252 MHz (design notes, relock at slow moves with small changes), and the vco bench alone at slow met every row (divide_all_bands 0, range 7.1773 to 8.443 GHz, overlap 70.8 %). The
 table gives each bench's wall and the CPU of its decks as the bench counts them, leaving
 out its Python; doc/bench_times.rst gives each corner beside the run before.
 
