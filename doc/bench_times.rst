@@ -11,8 +11,9 @@ The run before, of 0324da7, took 47.2 minutes and 309.4 CPU minutes. The CPU
 time stands in the pending list as cpu_budget. The quad and div2q benches are
 decks that print no CPU count; the table gives the wall of each of their
 runs, and alone a quad run takes 1.3 to 1.8 CPU minutes and a div2q run about
-6 on the schematic. After this run the model bench's limit went to 120
-minutes, the quad bench's to 15 and div2q's to 50, twice their longest wall.
+6 on the schematic. After this run the vco, loop, model and power benches' limits went to 120
+minutes, twice the whole run's wall, and the quad bench's to 15 and div2q's to
+50 minutes a run, twice their longest run.
 
 signoff starts every bench and corner at once (make signoff passes -j 24).
 Each bench runs its independent decks in worker processes, a third of the
