@@ -662,6 +662,30 @@ async def relock_into_stuck(dut):
 
 
 @cocotb.test()
+async def relock_release_steps(dut):
+    late = []
+    for latency in (2, 3, 4):
+        for step in range(4):
+            bench = await started(dut, 252e6, gate_delay_s=step / 4 * CK90_PERIOD_S)
+            await lock(bench)
+            await enter_standby(bench)
+            await bench.step(STANDBY_CYCLES)
+            bench.plant.release_latency_cycles = latency
+            released = bench.cycle
+            await bench.write(CTRL, ENABLE)
+            taken = await bench.run_until(lambda values: values["locked"], LOCK_WINDOWS_CYCLES + 20)
+            counts = bench.window_counts(released)
+            dut._log.info(f"release {latency} VCO cycles late, gate delay {step}/4: counts {counts}")
+            if taken is None or len(bench.window_counts(rises(bench, "cp_en", released)[0])) != 2:
+                late.append(f"{latency} cycles at gate delay {step}/4 ({counts})")
+                continue
+            locked_s = bench.time_of(bench.cycle - 1) - bench.time_of(released)
+            if locked_s > 1e-6:
+                late.append(f"{latency} cycles at gate delay {step}/4 ({locked_s * 1e6:.3f} us)")
+    assert not late, f"relock took more than two windows: {'; '.join(late)}"
+
+
+@cocotb.test()
 async def relock_standby_before_lock(dut):
     bench = await started(dut)
     await bench.write(CTRL, ENABLE)

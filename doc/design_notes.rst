@@ -1910,3 +1910,22 @@ Relock at slow moves with small changes
    why was not run down. The relock rule, not the loop, is what fails, and
    it must hold for small changes of the block parameters before any change
    to div2q can be taken.
+
+Relock windows held the restart's phase step
+   On the slow parameters of commit 0501445 at 252 MHz (the model bench's
+   cocotb run alone, 2 s) the first window after the release read 1026 and
+   the second 1024. After a standby release div16's first edge comes about
+   one quadrature cycle late and the oscillator restarts on a slightly
+   different frequency, so the phase error at the detector's release was
+   about 250 ps, and the first window held its whole pull-in. Judged through
+   its pair with the second window, it passed when the step and the gate
+   phase summed under one and a half counts and failed otherwise, so a small
+   change of any block parameter could move relock from 0.7 to 1.5 us. The
+   pump now runs alone for 8 clk cycles before the first relock window opens,
+   and both relock windows are judged by the usual rules. With the same
+   parameters, and the tt and fast parameters of the whole run of 356a297,
+   every window read 1023 or 1024 at every reference and locked rose 0.812
+   to 0.853 us after the write, 128 ns later than before. Logic bench case
+   relock_release_steps releases div16 2, 3 and 4 VCO cycles late at four
+   gate phases and expects lock in two windows. The previous rule took more
+   than two windows in 6 of its 12 runs.

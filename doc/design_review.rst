@@ -388,9 +388,10 @@ from those checks.
        recal intervened, lock is declared after the relock count (LOCKCFG,
        two by default) with the pair rule intact. The relock figure is the
        later of the phase-error instant and the rise of locked.
-     - Logic bench cases relock (locked 0.755 us after the write at
-       243.75 MHz), relock_standby_before_lock and relock_recal_in_standby
-       (full rule).
+     - Logic bench cases relock (locked 0.853 us after the write at
+       243.75 MHz), relock_release_steps (div16 released 2 to 4 VCO cycles
+       late), relock_standby_before_lock and relock_recal_in_standby (full
+       rule).
        The model bench's relock row is timed on both instants at every
        corner.
    * - S15

@@ -47,8 +47,6 @@ module overquadclock_lock_detector (
     logic               sum_in_bounds;
     logic               sum_ok;
     logic               relock_pending;
-    logic               judged;
-    logic               presumed;
     logic               guard;
 
     logic               window_loss;
@@ -75,11 +73,8 @@ module overquadclock_lock_detector (
     // a steady offset of one or two counts reads within tolerance in most single windows,
     // so two consecutive windows must also sum within it
     assign in_tolerance = error_clipped <= bound && error_clipped >= -bound && pair <= bound && pair >= -bound;
-    // the first window after a relock release carries the release's phase step of about one count,
-    // so it is judged only through its pair with the next window
-    assign presumed    = relock_pending && !judged;
     // vctrl swings past the comparator's ends while a loop settles, so only its level at the decision counts
-    assign good_window = (in_tolerance || presumed) && vwin_sync;
+    assign good_window = in_tolerance && vwin_sync;
 
     assign good_next = good == 4'hf ? good : good + 4'd1;
     assign bad_next  = bad == 4'hf ? bad : bad + 4'd1;
@@ -92,7 +87,7 @@ module overquadclock_lock_detector (
     assign sum_ok        = sum_in_bounds && (!guard || filled_next == FULL);
 
     assign window_loss = window_done && (!sum_in_bounds || (!good_window && bad_next >= {1'b0, loss_windows}));
-    assign lock_now    = window_done && good_window && !presumed && good_next >= needed && sum_ok;
+    assign lock_now    = window_done && good_window && good_next >= needed && sum_ok;
 
     // set on the edge that clears locked, so the sticky bit never lags it
     assign loss_event = tracking && locked && (!vwin_sync || window_loss);
@@ -105,14 +100,12 @@ module overquadclock_lock_detector (
             bad            <= 4'd0;
             previous       <= 6'sd0;
             relock_pending <= 1'b0;
-            judged         <= 1'b0;
         end else if (!tracking) begin
             locked         <= 1'b0;
             good           <= 4'd0;
             bad            <= 4'd0;
             previous       <= 6'sd0;
             relock_pending <= relock;
-            judged         <= 1'b0;
         end else if (loss_event) begin
             locked         <= 1'b0;
             good           <= 4'd0;
@@ -120,12 +113,10 @@ module overquadclock_lock_detector (
             relock_pending <= 1'b0;
             if (window_done) begin
                 previous <= error_clipped;
-                judged   <= 1'b1;
             end
         end else begin
             if (window_done) begin
                 previous <= error_clipped;
-                judged   <= 1'b1;
                 if (good_window) begin
                     bad  <= 4'd0;
                     good <= good_next;

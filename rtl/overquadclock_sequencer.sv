@@ -44,6 +44,7 @@ module overquadclock_sequencer (
     localparam logic [4:0] OSCILLATOR_CYCLES = 5'd20;
     localparam logic [4:0] RELEASE_CYCLES    = 5'd8;
     localparam logic [4:0] RELEASE_FAST      = 5'd6;
+    localparam logic [4:0] RELEASE_SETTLE    = 5'd8;
     localparam logic [4:0] WINDOW_FIRST_STEP = 5'd1;
     localparam logic [4:0] WINDOW_LAST_STEP  = 5'd17;
     localparam logic [4:0] TRACK_NEXT_STEP   = 5'd2;
@@ -243,7 +244,7 @@ module overquadclock_sequencer (
                         state_d    = OSCILLATOR;
                         timer_d    = 5'd0;
                         cal_done_d = 1'b0;
-                    end else if (timer_q == RELEASE_CYCLES - 5'd1) begin
+                    end else if (timer_q == RELEASE_CYCLES + RELEASE_SETTLE - 5'd1) begin
                         state_d = TRACK;
                         step_d  = 5'd0;
                     end
@@ -332,7 +333,9 @@ module overquadclock_sequencer (
             bias_en   <= state_d != OFF;
             vco_en    <= running_d;
             div_en    <= running_d;
-            cp_en     <= state_d == TRACK;
+            // after a release the pump runs alone for RELEASE_SETTLE cycles, so the first window opens
+            // after the restart's phase step has been pulled in and both relock windows read clean counts
+            cp_en     <= state_d == TRACK || (state_d == RELEASE && timer_d >= RELEASE_CYCLES);
             cp_preset <= state_d == BIAS || state_d == OSCILLATOR || state_d == SEARCH || state_d == FAIL
                          || (state_d == STANDBY && resume_d);
             cnt_clr   <= counting_d && step_d == 5'd0;

@@ -164,8 +164,9 @@ again on release. Standby clears locked and its window counters. On release the 
 and the pump's bias restart at once with the bypass closed for 6 clk cycles, and div16, the
 detector and the pump follow 8 clk cycles after the write. When locked was high at standby
 entry and neither the band nor a recal intervened, lock is declared after the relock count
-of windows: the first window after the release sets the previous error and the second is
-judged as a pair with it. Otherwise the full rule applies.
+of windows, judged by the usual rules. The pump runs alone for 8 clk cycles before the
+first of them opens, so the restart's phase step of one or two ck90 periods is pulled in
+before any window counts. Otherwise the full rule applies.
 
 | port | width | direction | use |
 |---|---|---|---|
