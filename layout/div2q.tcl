@@ -203,10 +203,9 @@ proc hook {which cx cy rx ry entry} {
     drop2 $bx $by $b $which
 }
 
-# a MIM capacitor beside the rows: bottom plate out to the left, top plate to the right, both
-# to their tracks on metal4
-proc mim {name size cx cy top bottom} {
-    global verticals
+# a MIM capacitor with its bottom plate out to the left and its top plate to the right, each
+# ending on a via4; gives the two via4 places
+proc mim_plates {name size cx cy} {
     set edge [expr {$size / 2.0}]
     place $name cap_cmim [list w $size l $size] $cx [expr {$cy - $edge - 0.6}]
     set bx [expr {$cx - $edge - 1.2}]
@@ -218,6 +217,13 @@ proc mim {name size cx cy top bottom} {
     square via5 $tx $cy 0.31
     set tx [expr {$tx + 0.9}]
     square via4 $tx $cy 0.1
+    return [list $bx $tx]
+}
+
+# a MIM capacitor beside the rows, both plates to their tracks on metal4
+proc mim {name size cx cy top bottom} {
+    global verticals
+    lassign [mim_plates $name $size $cx $cy] bx tx
     foreach {x net} [list $bx $bottom $tx $top] {
         vwire m4 $x $cy [level $net upper]
         land via3 $x [level $net upper]
@@ -297,31 +303,200 @@ proc finish {cell} {
     select clear
 }
 
-# one latch with its clock coupling capacitor and bias resistor; the input pair and the cross pair
-# are each split in four and interleaved ABBA between dummies
+# Dense cells. A transistor comes from the generator without its own ring, its diffusion centred
+# on (x, y) and its gates joined below the channel, or above it when turned over. Devices whose
+# centres lie nf times 0.51 um apart share the contact between them. Each source and drain
+# contact carries a metal2 strip that stops 0.135 um short of the diffusion's ends, and the gate
+# strap lies 0.36 um beyond the diffusion.
+proc fet {name type w nf x y {over 0}} {
+    global gate_contact
+    box values 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l 0.13 nf $nf guard 0 topc 0 botc 1 \
+        conn_gates 1 doports 0 gate_to_polycont $gate_contact
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    set shift [expr {($y1 - $y0) / 2.0 - $w / 2.0 - 0.18}]
+    set origin [expr {$over ? $y + $shift : $y - $shift}]
+    move to [q [expr {$x - ($x1 - $x0) / 2.0}]]um [q [expr {$origin - ($y1 - $y0) / 2.0}]]um
+    if {$over} { upsidedown }
+    select clear
+}
+
+proc strap_y {w y over} {
+    global gate_contact
+    return [expr {$over ? $y + $w / 2.0 + $gate_contact : $y - $w / 2.0 - $gate_contact}]
+}
+
+proc hwire {layer y x0 x1} {
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    rect $layer [expr {$x0 - 0.1}] [expr {$y - 0.1}] [expr {$x1 + 0.1}] [expr {$y + 0.1}]
+}
+
+# a stack of cuts; its inner metals are 0.4 um squares, which meet the minimum area
+proc stack {x y from to} {
+    for {set n $from} {$n < $to} {incr n} {
+        cut via$n $x $y
+        if {$n > $from} { square m$n $x $y 0.2 }
+    }
+}
+
+# a metal3 track over a row, with a via2 on each strip it takes
+proc track3 {y xs} {
+    hwire m3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    foreach x $xs { cut via2 $x $y }
+}
+
+# a dummy's strips and gate strap in one metal2 block, out to the ring at x
+proc dummy_tie {w nf cx y ring} {
+    set half [expr {$nf * 0.255 + 0.1}]
+    set strap [strap_y $w $y 0]
+    rect m2 [expr {$cx - $half}] [expr {$strap - 0.145}] [expr {$cx + $half}] $y
+    if {$ring != $cx} {
+        rect m2 $cx [expr {$strap - 0.15}] $ring [expr {$strap + 0.15}]
+        cut via1 $ring $strap
+    }
+}
+
+# a tap ring on its centreline: 0.3 um of diffusion, a contact strip and metal1 all round
+proc tap_ring {kind x0 y0 x1 y1} {
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    foreach {a0 b0 a1 b1} [list $x0 $y0 $x1 $y0 $x0 $y1 $x1 $y1 $x0 $y0 $x0 $y1 $x1 $y0 $x1 $y1] {
+        rect m1 [expr {$a0 - 0.13}] [expr {$b0 - 0.13}] [expr {$a1 + 0.13}] [expr {$b1 + 0.13}]
+        if {$b0 == $b1} {
+            rect $contact [expr {$a0 + 0.3}] [expr {$b0 - 0.08}] [expr {$a1 - 0.3}] [expr {$b0 + 0.08}]
+        } else {
+            rect $contact [expr {$a0 - 0.08}] [expr {$b0 + 0.3}] [expr {$a0 + 0.08}] [expr {$b1 - 0.3}]
+        }
+        rect $diff [expr {$a0 - 0.15}] [expr {$b0 - 0.15}] [expr {$a1 + 0.15}] [expr {$b1 + 0.15}]
+    }
+}
+
+# One latch. The input pair (y = 8.4), the cross pair (y = 4) and the two tails (y = 0) stand in
+# three rows inside one ring. Each pair is split in two and placed ABBA between dummies, with the
+# outputs on the middle contacts and the tail on the shared outer ones. The loads stand above
+# the ring, the bias resistor and the clock capacitor to the right, and every port leaves at
+# the bottom on metal4.
 proc half {} {
-    global top right
-    start div2q_half
-    mos dummy0 nmos 2 2 vss vss vss vss
-    mos xdatap0 nmos 2 3 qb d track vss
-    mos xdatan0 nmos 2 3 q db track vss
-    mos xdatan1 nmos 2 3 q db track vss
-    mos xdatap1 nmos 2 3 qb d track vss
-    mos xholdp0 nmos 2 3 qb q hold vss
-    mos xholdn0 nmos 2 3 q qb hold vss
-    mos xholdn1 nmos 2 3 q qb hold vss
-    mos xholdp1 nmos 2 3 qb q hold vss
-    mos dummy1 nmos 2 2 vss vss vss vss
-    row upper
-    res xloadp 2 3 vdd q
-    mos xtrack nmos 2 6 track clock vss vss
-    mos xhold nmos 2 6 hold bias vss vss
-    res xloadn 2 3 vdd qb
-    draw_rows {d q vss qb db hold track hold q bias qb vss clock vdd ck} {ck vss q vdd qb bias d db} 0.8
-    set y [expr {$top + 1.0}]
-    mim xcouple 10 [expr {$right - 7}] [expr {$y + 6.5}] ck clock
-    long_res xbias 0.5 20 [expr {$right - 18}] $y clock bias
-    finish div2q_half
+    global pin bbox
+    load div2q_half
+    set input 8.4
+    set cross 4.0
+    set bottom -2.8
+    set ring 5.4
+
+    foreach {y p n gate_p gate_n tail tail_x} [list $input xdatap xdatan d db track 1.02 \
+            $cross xholdp xholdn q qb hold -1.02] {
+        fet ${p}0 nmos 3 2 -1.53 $y 1
+        fet ${n}0 nmos 3 2 -0.51 $y
+        fet ${n}1 nmos 3 2 0.51 $y
+        fet ${p}1 nmos 3 2 1.53 $y 1
+        fet ${p}_dummy0 nmos 3 2 -3.06 $y
+        fet ${p}_dummy1 nmos 3 2 3.06 $y
+        dummy_tie 3 2 -3.06 $y -$ring
+        dummy_tie 3 2 3.06 $y $ring
+        track3 [expr {$y - 0.8}] {-2.04 -1.02 0 1.02 2.04}
+        track3 $y {-0.51 0.51}
+        track3 [expr {$y + 0.8}] {-1.53 1.53}
+        cut via3 $tail_x [expr {$y - 0.8}]
+        vwire m4 $tail_x [expr {$y - 0.8}] 0.45
+        cut via3 $tail_x 0.45
+        cut via3 -0.3 $y
+        cut via3 0.3 [expr {$y + 0.8}]
+    }
+
+    # gates: d above the input pair, db below it; q above the cross pair, qb below it
+    set strap [strap_y 3 $input 1]
+    foreach x {-1.275 1.275} { cut via2 $x $strap }
+    hwire m3 $strap -1.275 1.275
+    hwire m3 $strap -1.53 -1.275
+    cut via3 -1.53 $strap
+    vwire m4 -1.53 $strap $bottom
+    set pin(div2q_half,d) [list -1.53 $bottom]
+
+    set strap [strap_y 3 $input 0]
+    cut via2 0.765 $strap
+    hwire m3 $strap 0.765 1.53
+    cut via3 1.53 $strap
+    vwire m4 1.53 $strap $bottom
+    set pin(div2q_half,db) [list 1.53 $bottom]
+
+    set strap [strap_y 3 $cross 1]
+    foreach x {-1.275 1.275} { cut via2 $x $strap }
+    hwire m3 $strap -1.275 1.275
+    cut via3 -0.3 $strap
+
+    set strap [strap_y 3 $cross 0]
+    cut via2 0.255 $strap
+    cut via3 0.3 $strap
+    rect m3 0.08 [expr {$strap - 0.2}] 0.48 [expr {$strap + 0.2}]
+
+    # tails, the hold tail turned over so that the two gate straps do not meet
+    fet xhold nmos 2 6 -1.53 0 1
+    fet xtrack nmos 2 6 1.53 0
+    fet tail_dummy0 nmos 2 2 -4.08 0
+    fet tail_dummy1 nmos 2 2 4.08 0
+    dummy_tie 2 2 -4.08 0 -4.08
+    dummy_tie 2 2 4.08 0 4.08
+    track3 0.45 {-2.55 -1.53 -0.51}
+    track3 0.45 {0.51 1.53 2.55}
+    track3 -0.45 {-4.59 -4.08 -3.57 -3.06 -2.04 -1.02 0 1.02 2.04 3.06 3.57 4.08 4.59}
+    hwire m3 -0.45 -$ring $ring
+    foreach x [list -$ring $ring] { stack $x -0.45 1 3 }
+    tap_ring p -$ring -2.2 $ring 11.1
+    stack -2.55 -2.2 1 4
+    set pin(div2q_half,vss) [list -2.55 -2.2]
+
+    # loads
+    foreach {name x net} {xloadp -1.6 q xloadn 1.6 qb} {
+        place $name rppd {w 2 l 3 bar 0 guard 0 doports 0} $x 12.11
+        cut via2 $x 12.3
+        cut via2 $x 15.78
+    }
+    hwire m3 12.3 -1.6 -0.3
+    hwire m3 12.3 0.3 1.6
+    cut via3 -0.3 12.3
+    cut via3 0.3 12.3
+    vwire m4 -0.3 12.3 $bottom
+    vwire m4 0.3 12.3 $bottom
+    set pin(div2q_half,q) [list -0.3 $bottom]
+    set pin(div2q_half,qb) [list 0.3 $bottom]
+    hwire m3 15.78 -1.6 2.55
+    cut via3 2.55 15.78
+    vwire m4 2.55 15.78 $bottom
+    set pin(div2q_half,vdd) [list 2.55 $bottom]
+
+    # clock: track gate, bias resistor and capacitor bottom plate on metal3 below the tails
+    set clock [strap_y 2 0 0]
+    set resistor 7.0
+    set bias_x 7.6
+    cut via2 2.805 $clock
+    place xbias rppd {w 0.5 l 20 bar 0 guard 0 doports 0} $resistor [expr {$clock - 0.19}]
+    square m2 $resistor $clock 0.2
+    cut via2 $resistor $clock
+    lassign [mim_plates xcouple 10 15.0 5.0] plate_x top_x
+    hwire m3 $clock 2.805 $plate_x
+    cut via3 $plate_x $clock
+    vwire m4 $plate_x 5.0 $clock
+    vwire m4 $top_x 5.0 $bottom
+    set pin(div2q_half,ck) [list $top_x $bottom]
+
+    # bias: the hold gate and the resistor's far end
+    set strap [strap_y 2 0 1]
+    cut via2 -0.255 $strap
+    hwire m3 $strap -0.255 $bias_x
+    cut via3 $bias_x $strap
+    set far [expr {$clock + 20.48}]
+    square m2 $resistor $far 0.2
+    cut via2 $resistor $far
+    hwire m3 $far $resistor $bias_x
+    cut via3 $bias_x $far
+    vwire m4 $bias_x $far $bottom
+    set pin(div2q_half,bias) [list $bias_x $bottom]
+
+    select top cell
+    set bbox(div2q_half) [box values]
+    select clear
 }
 
 proc converter {} {
