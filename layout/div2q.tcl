@@ -315,9 +315,11 @@ proc fet {name type w nf x y {over 0}} {
         conn_gates 1 doports 0 gate_to_polycont $gate_contact
     select cell $name
     lassign [box values] x0 y0 x1 y1
-    set shift [expr {($y1 - $y0) / 2.0 - $w / 2.0 - 0.18}]
-    set origin [expr {$over ? $y + $shift : $y - $shift}]
-    move to [q [expr {$x - ($x1 - $x0) / 2.0}]]um [q [expr {$origin - ($y1 - $y0) / 2.0}]]um
+
+    # the gate contact lies 0.51 um below the diffusion and bounds the cell there; a pmos
+    # cell's well reaches higher than its poly, so the cell is placed by its bottom
+    set bottom [expr {$over ? $y + $w / 2.0 + 0.51 - ($y1 - $y0) : $y - $w / 2.0 - 0.51}]
+    move to [q [expr {$x - ($x1 - $x0) / 2.0}]]um [q $bottom]um
     if {$over} { upsidedown }
     select clear
 }
@@ -327,9 +329,10 @@ proc strap_y {w y over} {
     return [expr {$over ? $y + $w / 2.0 + $gate_contact : $y - $w / 2.0 - $gate_contact}]
 }
 
+# a horizontal track as wide as the via pads on it, so that no notch opens between two pads
 proc hwire {layer y x0 x1} {
     if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
-    rect $layer [expr {$x0 - 0.1}] [expr {$y - 0.1}] [expr {$x1 + 0.1}] [expr {$y + 0.1}]
+    rect $layer [expr {$x0 - 0.15}] [expr {$y - 0.15}] [expr {$x1 + 0.15}] [expr {$y + 0.15}]
 }
 
 # a stack of cuts; its inner metals are 0.4 um squares, which meet the minimum area
@@ -359,6 +362,7 @@ proc dummy_tie {w nf cx y ring} {
 
 # a tap ring on its centreline: 0.3 um of diffusion, a contact strip and metal1 all round
 proc tap_ring {kind x0 y0 x1 y1} {
+    lassign [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]] x0 y0 x1 y1
     set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
     set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
     foreach {a0 b0 a1 b1} [list $x0 $y0 $x1 $y0 $x0 $y1 $x1 $y1 $x0 $y0 $x0 $y1 $x1 $y0 $x1 $y1] {
@@ -383,6 +387,7 @@ proc half {} {
     set input 8.4
     set cross 4.0
     set bottom -2.8
+    set ceiling 19.5
     set ring 5.4
 
     foreach {y p n gate_p gate_n tail tail_x} [list $input xdatap xdatan d db track 1.02 \
@@ -457,10 +462,12 @@ proc half {} {
     hwire m3 12.3 0.3 1.6
     cut via3 -0.3 12.3
     cut via3 0.3 12.3
-    vwire m4 -0.3 12.3 $bottom
-    vwire m4 0.3 12.3 $bottom
+    vwire m4 -0.3 $ceiling $bottom
+    vwire m4 0.3 $ceiling $bottom
     set pin(div2q_half,q) [list -0.3 $bottom]
     set pin(div2q_half,qb) [list 0.3 $bottom]
+    set pin(div2q_half,q_out) [list -0.3 $ceiling]
+    set pin(div2q_half,qb_out) [list 0.3 $ceiling]
     hwire m3 15.78 -1.6 2.55
     cut via3 2.55 15.78
     vwire m4 2.55 15.78 $bottom
@@ -478,8 +485,8 @@ proc half {} {
     hwire m3 $clock 2.805 $plate_x
     cut via3 $plate_x $clock
     vwire m4 $plate_x 5.0 $clock
-    vwire m4 $top_x 5.0 $bottom
-    set pin(div2q_half,ck) [list $top_x $bottom]
+    vwire m4 $top_x 5.0 $ceiling
+    set pin(div2q_half,ck) [list $top_x $ceiling]
 
     # bias: the hold gate and the resistor's far end
     set strap [strap_y 2 0 1]
@@ -499,39 +506,233 @@ proc half {} {
     select clear
 }
 
-proc converter {} {
-    global top right
-    start div2q_converter
-    mos dummy0 nmos 2 1 vss vss vss vss
-    mos xinp0 nmos 2 1 mirror inp tail vss
-    mos xinn0 nmos 2 1 amp inn tail vss
-    mos xinn1 nmos 2 1 amp inn tail vss
-    mos xinp1 nmos 2 1 mirror inp tail vss
-    mos dummy1 nmos 2 1 vss vss vss vss
-    mos xtail nmos 2.5 2 tail bias vss vss
-    mos xfoot nmos 6 1 foot en vss vss
-    mos xinv1an nmos 2.5 1 mida1 gate1 foot vss
-    mos xinv1bn nmos 2.5 1 midb1 mida1 vss vss
-    mos xinv2an nmos 2.5 1 mida2 gate2 foot vss
-    mos xinv2bn nmos 1.5 2 out mida2 vss vss
-    row upper
-    mos xmirror pmos 4 2 mirror mirror vdd vdd
-    mos xsource pmos 4 2 amp mirror vdd vdd
-    mos xpark1 pmos 0.3 1 mida1 en vdd vdd
-    mos xinv1ap pmos 5 1 mida1 gate1 vdd vdd
-    mos xinv1bp pmos 5 1 midb1 mida1 vdd vdd
-    mos xpark2 pmos 0.3 1 mida2 en vdd vdd
-    mos xinv2ap pmos 5 1 mida2 gate2 vdd vdd
-    mos xinv2bp pmos 3 2 out mida2 vdd vdd
-    draw_rows {inp vss inn bias tail foot mirror amp en gate1 mida1 midb1 gate2 mida2 out
-        mida2 gate2 midb1 mida1 gate1 en amp mirror vdd} {vss inp vdd inn bias en out} 0.8
+# a MIM capacitor with both plates out to the side given, the bottom plate on metal5 and the
+# top plate through via5; gives the two via4 places, bottom plate first
+proc mim_side {name size cx cy side} {
+    if {$side eq "right"} { return [mim_plates $name $size $cx $cy] }
+    set edge [expr {$size / 2.0}]
+    place $name cap_cmim [list w $size l $size] $cx [expr {$cy - $edge - 0.6}]
+    set bx [expr {$cx + $edge + 1.2}]
+    rect m5 [expr {$cx + $edge}] [expr {$cy - 0.5}] [expr {$bx + 0.5}] [expr {$cy + 0.5}]
+    square via4 $bx $cy 0.1
+    set tx [expr {$cx - $edge - 1.4}]
+    rect m6 [expr {$tx - 0.8}] [expr {$cy - 0.82}] [expr {$cx - $edge + 1.0}] [expr {$cy + 0.82}]
+    rect m5 [expr {$tx - 1.25}] [expr {$cy - 0.45}] [expr {$tx + 0.45}] [expr {$cy + 0.45}]
+    square via5 $tx $cy 0.31
+    set tx [expr {$tx - 0.9}]
+    square via4 $tx $cy 0.1
+    return [list $bx $tx]
+}
 
-    # the passives hang below the rows, so that the channel and its ports lie near the buses
-    mim xcouple1 6 [expr {$right - 28}] -5.0 amp gate1
-    mim xcouple2 6 [expr {$right - 17}] -5.0 midb1 gate2
-    long_res xfeedback1 0.5 39 [expr {$right - 8}] -41.5 mida1 gate1
-    long_res xfeedback2 0.5 39 [expr {$right - 5}] -41.5 mida2 gate2
-    finish div2q_converter
+# a vertical rppd with its top contact at (x, y); gives the bottom contact's y
+proc hanging_res {name w l x y} {
+    set end [expr {$l / 2.0 + 0.24}]
+    place $name rppd [list w $w l $l bar 0 guard 0 doports 0] $x [expr {$y - 2 * $end - 0.19}]
+    set bottom [expr {$y - 2 * $end}]
+    foreach level [list $y $bottom] { square m2 $x $level 0.2 }
+    return $bottom
+}
+
+# a jog on metal3 between two metal4 risers
+proc jog {y x0 x1} {
+    hwire m3 $y $x0 $x1
+    cut via3 $x0 $y
+    cut via3 $x1 $y
+}
+
+# metal3 from a via2 at x0 to a metal4 riser at x1
+proc link {y x0 x1} {
+    cut via2 $x0 $y
+    hwire m3 $y $x0 $x1
+    cut via3 $x1 $y
+}
+
+# One converter. The pmos row (y = 0) holds the mirror pair on the left and the inverters'
+# pmos on the right, inside one well and tap ring; below it, inside one substrate ring, the
+# input pair (split ABBA between dummies) and its tail on the left and the inverters' nmos
+# under their pmos, each inverter's gates joined by a metal2 riser. Metal3 tracks between
+# the rings take the inverter nets to their risers, and the coupling capacitors and the
+# feedback resistors hang below. Inputs and supplies leave at the top, the output at the
+# bottom.
+proc converter {} {
+    global pin bbox
+    load div2q_converter
+    set input -6.7
+    set tail -9.9
+    set top 3.9
+
+    # pmos row
+    fet xmirror pmos 4 2 -0.51 0
+    fet xsource pmos 4 2 0.51 0
+    fet xpark1 pmos 0.3 1 2.725 0
+    fet xinv1ap pmos 2.5 2 4.0 0
+    fet xinv1bp pmos 2.5 2 5.53 0
+    fet xinv2ap pmos 2.5 2 7.06 0
+    fet xinv2bp pmos 3 2 8.59 0
+    fet xpark2 pmos 0.3 1 9.865 0
+    foreach x {2.47 10.12} { rect m2 [expr {$x - 0.1}] -0.145 [expr {$x + 0.1}] 0.75 }
+    foreach x {2.47 2.98 9.61 10.12} { rect m1 [expr {$x - 0.13}] -0.2 [expr {$x + 0.13}] 0.2 }
+    foreach x {2.98 9.61} { rect m2 [expr {$x - 0.15}] -0.1 [expr {$x + 0.15}] 0.4 }
+    track3 0.6 {-1.02 0 1.02 2.47 3.49 4.51 5.02 6.04 6.55 7.57 8.08 9.10 10.12}
+    hwire m3 0.6 -1.9 11.0
+    foreach x {-1.9 11.0} { stack $x 0.6 1 3 }
+    link 0 -0.51 -0.9
+    cut via2 0.51 0
+    hwire m3 0 0.51 0.9
+    cut via3 0.9 0
+    track3 0 {2.98 4.0}
+    cut via3 3.745 0
+    cut via2 5.53 0
+    hwire m3 0 5.275 5.53
+    cut via3 5.275 0
+    track3 0 {7.06 9.61}
+    hwire m3 0 6.805 7.06
+    cut via3 6.805 0
+    stack 8.59 -0.6 2 4
+    set mirror_strap [strap_y 4 0 0]
+    link $mirror_strap -0.765 -0.9
+    square m3 -0.9 $mirror_strap 0.2
+    foreach x {2.725 9.865} {
+        rect m2 [expr {$x - 0.1}] -1.15 [expr {$x + 0.1}] -0.41
+        stack $x -1.0 2 4
+        vwire m4 $x -1.0 3.4
+    }
+    tap_ring n -1.9 -3.1 11.0 2.8
+    rect nwell -2.35 -3.55 11.45 3.25
+
+    # input pair, tail and inverter nmos
+    fet xinp0 nmos 2 1 -0.765 $input 1
+    fet xinn0 nmos 2 1 -0.255 $input
+    fet xinn1 nmos 2 1 0.255 $input
+    fet xinp1 nmos 2 1 0.765 $input 1
+    fet input_dummy0 nmos 2 1 -1.785 $input
+    fet input_dummy1 nmos 2 1 1.785 $input
+    dummy_tie 2 1 -1.785 $input -2.9
+    dummy_tie 2 1 1.785 $input 1.785
+    track3 [expr {$input + 0.55}] {-1.02 1.02}
+    track3 $input {0}
+    hwire m3 $input 0 0.9
+    cut via3 0.9 $input
+    track3 [expr {$input - 0.55}] {-0.51 0.51}
+    cut via3 -0.9 [expr {$input + 0.55}]
+    cut via3 0.3 [expr {$input - 0.55}]
+    set strap [strap_y 2 $input 1]
+    hwire m3 $strap -0.765 0.765
+    foreach x {-0.765 0.765} {
+        cut via2 $x $strap
+        square m2 $x $strap 0.2
+    }
+    cut via3 0.3 $strap
+    set strap [strap_y 2 $input 0]
+    stack -0.3 $strap 2 4
+    vwire m4 -0.3 $strap $top
+    vwire m4 0.3 [strap_y 2 $input 1] $top
+    set pin(div2q_converter,inn) [list -0.3 $top]
+    set pin(div2q_converter,inp) [list 0.3 $top]
+
+    fet xtail nmos 2.5 2 0 $tail
+    link $tail 0 0.3
+    vwire m4 0.3 [expr {$input - 0.55}] $tail
+    track3 [expr {$tail - 0.6}] {-0.51 0.51}
+    hwire m3 [expr {$tail - 0.6}] -2.9 0.51
+    stack -2.9 [expr {$tail - 0.6}] 1 3
+    set strap [strap_y 2.5 $tail 0]
+    link $strap -0.255 -1.5
+    vwire m4 -1.5 $strap $top
+    set pin(div2q_converter,bias) [list -1.5 $top]
+
+    fet xinv1an nmos 2.5 1 4.255 $input 1
+    fet xinv1bn nmos 2.5 1 5.785 $input 1
+    fet xinv2an nmos 2.5 1 7.315 $input 1
+    fet xinv2bn nmos 1.5 2 8.59 $input 1
+    fet xfoot nmos 3 2 10.63 $input
+    track3 [expr {$input + 0.55}] {2.04 6.04 8.08 9.10 10.12 11.14}
+    hwire m3 [expr {$input + 0.55}] 2.04 11.9
+    stack 11.9 [expr {$input + 0.55}] 1 3
+    track3 [expr {$input - 0.55}] {4.51 7.57 10.63}
+    foreach {x riser} {4.0 3.745 5.53 5.275 7.06 6.805} { link $input $x $riser }
+    cut via2 8.59 $input
+    cut via3 8.59 $input
+    rect m3 8.34 [expr {$input - 0.15}] 8.84 [expr {$input + 0.15}]
+    set strap [strap_y 3 $input 0]
+    stack 10.375 $strap 2 4
+    vwire m4 10.375 $strap 3.4
+    hwire m3 3.4 2.725 10.375
+    foreach x {2.725 9.865 10.375} { cut via3 $x 3.4 }
+    vwire m4 2.725 3.4 $top
+    set pin(div2q_converter,en) [list 2.725 $top]
+    tap_ring p -2.9 -4.25 11.9 -12.3
+
+    # gate risers from the pmos straps to the nmos straps
+    foreach {x w_p w_n} {4.255 2.5 2.5 5.785 2.5 2.5 7.315 2.5 2.5 8.845 3 1.5} {
+        vwire m2 $x [strap_y $w_p 0 0] [strap_y $w_n $input 1]
+    }
+
+    # supplies
+    stack 4.5 2.8 1 4
+    vwire m4 4.5 2.8 $top
+    set pin(div2q_converter,vdd) [list 4.5 $top]
+    stack -2.9 -5.0 1 4
+    vwire m4 -2.9 -5.0 $top
+    set pin(div2q_converter,vss) [list -2.9 $top]
+
+    # risers inside the block
+    vwire m4 -0.9 0 [expr {$input + 0.55}]
+    vwire m4 3.745 0 $input
+    vwire m4 5.275 0 $input
+    vwire m4 6.805 0 $input
+
+    # tracks between the rings: mida1, gate1, midb1, gate2 and mida2
+    hwire m3 -2.2 3.745 9.6
+    cut via3 3.745 -2.2
+    cut via2 5.785 -2.2
+    cut via3 9.6 -2.2
+    link -2.8 4.255 4.5
+    jog -3.4 5.275 6.04
+    link -4.0 7.315 7.7
+    hwire m3 -4.6 6.805 11.0
+    cut via3 6.805 -4.6
+    cut via2 8.845 -4.6
+    cut via3 11.0 -4.6
+
+    # coupling capacitors below the block, each with its bottom plate to the left
+    set first -18.2
+    set second -27.0
+    lassign [mim_side xcouple1 6 1.8 $first right] gate1_x amp_x
+    lassign [mim_side xcouple2 6 1.8 $second right] gate2_x midb1_x
+    vwire m4 0.9 0 -12.9
+    jog -12.9 0.9 $amp_x
+    vwire m4 $amp_x -12.9 $first
+    vwire m4 4.5 -2.8 -13.5
+    jog -13.5 4.5 $gate1_x
+    vwire m4 $gate1_x -13.5 $first
+    vwire m4 6.04 -3.4 -22.9
+    jog -22.9 6.04 $midb1_x
+    vwire m4 $midb1_x -22.9 $second
+    vwire m4 7.7 -4.0 -22.3
+    jog -22.3 7.7 $gate2_x
+    vwire m4 $gate2_x -22.3 $second
+
+    # feedback resistors beside them, gate at the top and the inverter output at the bottom
+    set low1 [hanging_res xfeedback1 0.5 39 9.6 -13.5]
+    hwire m3 -13.5 4.5 9.6
+    cut via2 9.6 -13.5
+    stack 9.6 $low1 2 4
+    vwire m4 9.6 $low1 -2.2
+    set low2 [hanging_res xfeedback2 0.5 39 11.0 -14.1]
+    hwire m3 -14.1 7.7 11.0
+    cut via3 7.7 -14.1
+    cut via2 11.0 -14.1
+    stack 11.0 $low2 2 4
+    vwire m4 11.0 $low2 -4.6
+
+    set bottom [expr {$low2 - 1.0}]
+    vwire m4 8.59 -0.6 $bottom
+    set pin(div2q_converter,out) [list 8.59 $bottom]
+
+    select top cell
+    set bbox(div2q_converter) [box values]
+    select clear
 }
 
 proc bias {} {
@@ -553,35 +754,44 @@ half
 converter
 bias
 
-# top: the master and the slave mirrored about x = 0 with the bias between them, four identical
-# converters below, and between them the buses on metal5, each signal with vss on both sides
+# Top: the master and the slave mirrored about x = 0 with their rows at the centre, a channel
+# of metal5 buses below them and the four converters below that in one row, the i converters
+# left of the centre and the q converters right of it; the bias cell, turned upside down, ends
+# the converter row on the left. The outputs leave at the top through the latches, the
+# converter outputs at the bottom.
 load div2q
 
 # Each copy arrives alone far below, since Magic refuses one on top of another, and is renamed
 # at once, so the next one is ${cell}_0 again.
 set arrivals 0
 
-proc put {cell name x y flip} {
-    global bbox arrivals
+# turn: 0 as drawn, 1 mirrored in x, 2 upside down; (x, y) is where the cell's origin lands
+proc put {cell name x y turn} {
+    global bbox arrivals place_of
     lassign $bbox($cell) x0 y0 x1 y1
     incr arrivals
     box values 0 [expr {-1000 * $arrivals}]um 0 0
     getcell $cell
     select cell ${cell}_0
     identify $name
-    if {$flip} {
-        sideways
-        move to [q [expr {$x - $x1}]]um [q [expr {$y + $y0}]]um
-    } else {
-        move to [q [expr {$x + $x0}]]um [q [expr {$y + $y0}]]um
+    switch $turn {
+        0 { move to [q [expr {$x + $x0}]]um [q [expr {$y + $y0}]]um }
+        1 { sideways; move to [q [expr {$x - $x1}]]um [q [expr {$y + $y0}]]um }
+        2 { upsidedown; move to [q [expr {$x + $x0}]]um [q [expr {$y - $y1}]]um }
     }
     select clear
+    set place_of($name) [list $cell $x $y $turn]
 }
 
-proc pin_at {cell net x y flip} {
-    global pin
+proc pin_at {name net} {
+    global pin place_of
+    lassign $place_of($name) cell x y turn
     lassign $pin($cell,$net) px py
-    return [list [expr {$flip ? $x - $px : $x + $px}] [expr {$y + $py}]]
+    switch $turn {
+        0 { return [list [expr {$x + $px}] [expr {$y + $py}]] }
+        1 { return [list [expr {$x - $px}] [expr {$y + $py}]] }
+        2 { return [list [expr {$x + $px}] [expr {$y - $py}]] }
+    }
 }
 
 proc tag {net layer x y} {
@@ -592,112 +802,145 @@ proc tag {net layer x y} {
 lassign $bbox(div2q_half) hx0 hy0 hx1 hy1
 lassign $bbox(div2q_bias) bx0 by0 bx1 by1
 lassign $bbox(div2q_converter) cx0 cy0 cx1 cy1
-set converter_pitch [expr {$cx1 - $cx0 + 2.0}]
 
-set buses {vss qb vss q vss ib_ vss i vss en bias vdd}
-set y [expr {$cy1 + 3.0}]
+# converters, each one's input pins centred on its place
+set pitch [expr {$cx1 - $cx0 + 1.0}]
+set converters {
+    xconv0 i ib_ ck0
+    xconv180 ib_ i ck180
+    xconv90 q qb ck90
+    xconv270 qb q ck270
+}
+
+# Buses: the supplies and the bias run twice, once below the outputs for the converters and
+# once above them for the latches, and the two copies are joined at both ends.
+set buses {en vss vdd bias i q ib_ qb bias vdd vss}
+set y [expr {[lindex $pin(div2q_converter,inp) 1] + 1.5}]
+set bus_y {}
 foreach net $buses {
     lappend bus_y $y
     set y [expr {$y + 1.6}]
 }
-set upper [expr {$y + 3.0}]
+proc bus_level {net side} {
+    global buses bus_y
+    set reached {}
+    foreach bus $buses level $bus_y { if {$bus eq $net} { lappend reached $level } }
+    return [expr {$side eq "down" ? [tcl::mathfunc::max {*}$reached] : [tcl::mathfunc::min {*}$reached]}]
+}
 
-set bias_x [expr {-($bx1 + $bx0) / 2.0}]
-set master_x [expr {-($bx1 - $bx0) / 2.0 - 2.0 - $hx1}]
-put div2q_half xmaster $master_x $upper 0
-put div2q_half xslave [expr {-$master_x}] $upper 1
-put div2q_bias xbias $bias_x $upper 0
-
-set drops {}
-foreach {name net_map} {
-    xmaster {vss vss vdd vdd bias bias ck ckp d qb db q q i qb ib_}
-    xslave {vss vss vdd vdd bias bias ck ckn d i db ib_ q q qb qb}
-} {
-    set flip [expr {$name eq "xslave"}]
-    foreach {port net} $net_map {
-        lappend drops [list {*}[pin_at div2q_half $port [expr {$flip ? -$master_x : $master_x}] $upper $flip] $net up]
+# A latch's drop runs down to its bus and a converter's up to its own, so two of them meet only
+# where the latch's bus lies below the converter's. The converter row is moved by the least that
+# keeps every such pair 0.6 um apart.
+set gap 0.6
+array set latch_net {vss vss vdd vdd bias bias d i db ib_ q q qb qb}
+set taken {}
+foreach flip {-1 1} {
+    foreach port {vss vdd bias d db q qb} {
+        lappend taken [expr {$flip * ($gap - $hx0 + [lindex $pin(div2q_half,$port) 0])}] \
+            [bus_level $latch_net($port) down]
     }
 }
-foreach {port net} {vss vss vdd vdd bias bias en en ib ib} {
-    lappend drops [list {*}[pin_at div2q_bias $port $bias_x $upper 0] $net up]
-}
-# the converter row is centred, then moved by the least that keeps its drops clear of the others
-set taken {}
-foreach drop $drops { lappend taken [lindex $drop 0] }
-set converters {
-    xconv0 i ib_ ck0
-    xconv90 q qb ck90
-    xconv180 ib_ i ck180
-    xconv270 qb q ck270
-}
-set centred [expr {-2 * $converter_pitch - $cx0 + 1.0}]
+array set converter_net {vss vss vdd vdd bias bias en en inp i inn ib_}
 for {set step 0} {$step < 400} {incr step} {
-    set converter_left [expr {$centred + ($step % 2 ? 1 : -1) * ($step / 2) * 0.25}]
+    set shift [expr {($step % 2 ? 1 : -1) * ($step / 2) * 0.05}]
     set clear 1
     for {set index 0} {$index < 4} {incr index} {
-        foreach port {vss vdd bias en inp inn out} {
-            set x [lindex [pin_at div2q_converter $port [expr {$converter_left + $index * $converter_pitch}] 0 0] 0]
-            foreach other $taken { if {abs($other - $x) < 0.6} { set clear 0 } }
+        foreach port {vss vdd bias en inp inn} {
+            set x [expr {($index - 1.5) * $pitch + $shift + [lindex $pin(div2q_converter,$port) 0]}]
+            set converter_reach [bus_level $converter_net($port) up]
+            if {$port in {inp inn}} { set converter_reach [bus_level qb up] }
+            foreach {other level} $taken {
+                if {abs($other - $x) < 0.6 && $level <= $converter_reach + 0.5} { set clear 0 }
+            }
         }
     }
     if {$clear} { break }
 }
+if {!$clear} { error "no place for the converter row" }
 set index 0
 foreach {name input_p input_n output} $converters {
-    set x [expr {$converter_left + $index * $converter_pitch}]
-    put div2q_converter $name $x 0 0
-    foreach {port net} [list vss vss vdd vdd bias bias en en inp $input_p inn $input_n out $output] {
-        lappend drops [list {*}[pin_at div2q_converter $port $x 0 0] $net down]
-    }
+    put div2q_converter $name [expr {($index - 1.5) * $pitch + $shift}] 0 0
     incr index
 }
+set bias_right [expr {-1.5 * $pitch + $shift + $cx0 - 1.0}]
+put div2q_bias xbias [expr {$bias_right - $bx1}] [expr {$cy1 - 1.0 + $by0}] 2
 
-# each drop on metal4 from its cell's track to its bus, or out of the cell to its label
-set taken {}
+set upper [expr {$y - 1.6 + 1.5 - [lindex $pin(div2q_half,q) 1]}]
+put div2q_half xmaster [expr {-$gap + $hx0}] $upper 1
+put div2q_half xslave [expr {$gap - $hx0}] $upper 0
+set top_edge [expr {$upper + $hy1}]
+set bottom_edge $cy0
+set left_edge [expr {$bias_right - ($bx1 - $bx0)}]
+
+# each drop: x, y, net and whether it runs down to its bus or up
+set drops {}
+foreach {name net_map} {
+    xmaster {vss vss vdd vdd bias bias d qb db q q i qb ib_}
+    xslave {vss vss vdd vdd bias bias d i db ib_ q q qb qb}
+} {
+    foreach {port net} $net_map { lappend drops [list {*}[pin_at $name $port] $net down] }
+}
+foreach {name input_p input_n output} $converters {
+    foreach port {vss vdd bias en inp inn} net [list vss vdd bias en $input_p $input_n] {
+        lappend drops [list {*}[pin_at $name $port] $net up]
+    }
+}
+foreach port {vss vdd bias en} { lappend drops [list {*}[pin_at xbias $port] $port up] }
+set runs {}
 foreach drop $drops {
     lassign $drop x y net side
-    foreach other $taken {
-        if {abs($other - $x) < 0.45} { error "two drops at x = $x and $other" }
+    set far [bus_level $net $side]
+    foreach run $runs {
+        lassign $run other low high other_net
+        if {$other_net ne $net && abs($other - $x) < 0.5 && min($y, $far) < $high + 0.4 && max($y, $far) > $low - 0.4} {
+            error "the drops of $net and $other_net meet at x = $x"
+        }
     }
-    lappend taken $x
+    lappend runs [list $x [expr {min($y, $far)}] [expr {max($y, $far)}] $net]
 }
 foreach drop $drops {
     lassign $drop x y net side
-    set reached {}
-    foreach bus $buses level $bus_y {
-        if {$bus eq $net} { lappend reached $level }
-    }
-    if {$reached eq {}} {
-        set end [expr {$side eq "up" ? $upper + $hy1 + 1.0 : $cy0 - 2.0}]
-        vwire m4 $x $y $end
-        tag $net m4 $x $end
-        continue
-    }
     lappend span($net) $x
-    set far [expr {$side eq "up" ? [tcl::mathfunc::min {*}$reached] : [tcl::mathfunc::max {*}$reached]}]
-    vwire m4 $x $y $far
-    foreach level $reached { square via4 $x $level 0.1 }
+    vwire m4 $x $y [bus_level $net $side]
+    square via4 $x [bus_level $net $side] 0.1
 }
 
-# the four outputs and their shields share one length; the shields join at both ends
-set signals [concat $span(i) $span(ib_) $span(q) $span(qb) $span(vss)]
-set left [expr {[tcl::mathfunc::min {*}$signals] - 0.7}]
-set right [expr {[tcl::mathfunc::max {*}$signals] + 0.7}]
-foreach x [list $left $right] {
-    vwire m4 $x [lindex $bus_y 0] [lindex $bus_y 8]
-    foreach net $buses level $bus_y {
-        if {$net eq "vss"} { square via4 $x $level 0.1 }
+# the four outputs share one length; vdd, vss and en run on to the left edge for their labels
+set outputs [concat $span(i) $span(ib_) $span(q) $span(qb)]
+foreach net {i ib_ q qb} { set span($net) [list [tcl::mathfunc::min {*}$outputs] [tcl::mathfunc::max {*}$outputs]] }
+foreach net {vdd vss en} { lappend span($net) [expr {$left_edge + 0.3}] }
+set ends [concat $span(vss) $span(vdd) $span(bias) $outputs]
+set ends [list [expr {[tcl::mathfunc::min {*}$ends] - 0.7}] [expr {[tcl::mathfunc::max {*}$ends] + 0.7}]]
+foreach net {vss vdd bias} offset {0 0.6 1.2} {
+    set level_low [bus_level $net up]
+    set level_high [bus_level $net down]
+    foreach x [list [expr {[lindex $ends 0] - $offset}] [expr {[lindex $ends 1] + $offset}]] {
+        vwire m4 $x $level_low $level_high
+        square via4 $x $level_low 0.1
+        square via4 $x $level_high 0.1
+        lappend span($net) $x
     }
 }
 foreach net $buses level $bus_y {
-    set ends [expr {$net in {i ib_ q qb vss} ? [list $left $right] : $span($net)}]
-    rect m5 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$level - 0.2}] \
-        [expr {[tcl::mathfunc::max {*}$ends] + 0.2}] [expr {$level + 0.2}]
+    rect m5 [expr {[tcl::mathfunc::min {*}$span($net)] - 0.2}] [expr {$level - 0.2}] \
+        [expr {[tcl::mathfunc::max {*}$span($net)] + 0.2}] [expr {$level + 0.2}]
 }
-foreach net {vss qb q ib_ i en bias vdd} {
-    set level [lindex $bus_y [lsearch $buses $net]]
-    tag $net m5 [expr {[tcl::mathfunc::min {*}$span($net)]}] $level
+foreach net {vdd vss en} {
+    tag $net m5 [expr {$left_edge + 0.3}] [lindex $bus_y [lsearch $buses $net]]
 }
+
+# labels at the edges
+foreach {name port net} {xmaster q_out i xmaster qb_out ib_ xslave q_out q xslave qb_out qb xmaster ck ckp xslave ck ckn} {
+    lassign [pin_at $name $port] x y
+    tag $net m4 $x $y
+}
+foreach {name input_p input_n output} $converters {
+    lassign [pin_at $name out] x y
+    tag $output m4 $x [expr {$y + 0.1}]
+}
+lassign [pin_at xbias ib] x y
+vwire m4 $x $y $top_edge
+tag ib m4 $x $top_edge
 
 writeall force
 gds write div2q.gds
