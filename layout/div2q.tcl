@@ -308,11 +308,20 @@ proc finish {cell} {
 # centres lie nf times 0.51 um apart share the contact between them. Each source and drain
 # contact carries a metal2 strip that stops 0.135 um short of the diffusion's ends, and the gate
 # strap lies 0.36 um beyond the diffusion.
-proc fet {name type w nf x y {over 0}} {
+#
+# A split device has its drain vias only in the upper half of each contact and its source vias
+# only in the lower half, so that the metal2 of a drain never runs beside that of a source.
+proc fet {name type w nf x y {over 0} {split 0}} {
     global gate_contact
+    set vias {}
+    if {$split} {
+        set sign [expr {$over ? "-" : "+"}]
+        set other [expr {$over ? "+" : "-"}]
+        set vias [list viadrn ${sign}45 viasrc ${other}45]
+    }
     box values 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$type $name w $w l 0.13 nf $nf guard 0 topc 0 botc 1 \
-        conn_gates 1 doports 0 gate_to_polycont $gate_contact
+        conn_gates 1 doports 0 gate_to_polycont $gate_contact {*}$vias
     select cell $name
     lassign [box values] x0 y0 x1 y1
 
@@ -390,61 +399,61 @@ proc half {} {
     set ceiling 19.5
     set ring 5.4
 
-    foreach {y p n gate_p gate_n tail tail_x} [list $input xdatap xdatan d db track 1.02 \
-            $cross xholdp xholdn q qb hold -1.02] {
-        fet ${p}0 nmos 3 2 -1.53 $y 1
-        fet ${n}0 nmos 3 2 -0.51 $y
-        fet ${n}1 nmos 3 2 0.51 $y
-        fet ${p}1 nmos 3 2 1.53 $y 1
+    foreach {y p n gate_p gate_n tail tail_x} [list $input xdatap xdatan d db track 0.3 \
+            $cross xholdp xholdn q qb hold -0.3] {
+        fet ${p}0 nmos 3 2 -1.53 $y 1 1
+        fet ${n}0 nmos 3 2 -0.51 $y 0 1
+        fet ${n}1 nmos 3 2 0.51 $y 0 1
+        fet ${p}1 nmos 3 2 1.53 $y 1 1
         fet ${p}_dummy0 nmos 3 2 -3.06 $y
         fet ${p}_dummy1 nmos 3 2 3.06 $y
         dummy_tie 3 2 -3.06 $y -$ring
         dummy_tie 3 2 3.06 $y $ring
-        track3 [expr {$y - 0.8}] {-2.04 -1.02 0 1.02 2.04}
-        track3 $y {-0.51 0.51}
-        track3 [expr {$y + 0.8}] {-1.53 1.53}
-        cut via3 $tail_x [expr {$y - 0.8}]
-        vwire m4 $tail_x [expr {$y - 0.8}] 0.45
+        track3 [expr {$y - 0.7}] {-2.04 -1.02 0 1.02 2.04}
+        track3 [expr {$y + 0.35}] {-0.51 0.51}
+        hwire m3 [expr {$y + 0.35}] -1.02 0.51
+        track3 [expr {$y + 0.95}] {-1.53 1.53}
+        cut via3 $tail_x [expr {$y - 0.7}]
+        vwire m4 $tail_x [expr {$y - 0.7}] 0.45
         cut via3 $tail_x 0.45
-        cut via3 -0.3 $y
-        cut via3 0.3 [expr {$y + 0.8}]
+        cut via3 -1.02 [expr {$y + 0.35}]
+        cut via3 1.02 [expr {$y + 0.95}]
     }
 
     # gates: d above the input pair, db below it; q above the cross pair, qb below it
     set strap [strap_y 3 $input 1]
     foreach x {-1.275 1.275} { cut via2 $x $strap }
-    hwire m3 $strap -1.275 1.275
-    hwire m3 $strap -1.53 -1.275
-    cut via3 -1.53 $strap
-    vwire m4 -1.53 $strap $bottom
-    set pin(div2q_half,d) [list -1.53 $bottom]
+    hwire m3 $strap -2.04 1.275
+    cut via3 -2.04 $strap
+    vwire m4 -2.04 $strap $bottom
+    set pin(div2q_half,d) [list -2.04 $bottom]
 
     set strap [strap_y 3 $input 0]
     cut via2 0.765 $strap
-    hwire m3 $strap 0.765 1.53
-    cut via3 1.53 $strap
-    vwire m4 1.53 $strap $bottom
-    set pin(div2q_half,db) [list 1.53 $bottom]
+    hwire m3 $strap 0.765 2.04
+    cut via3 2.04 $strap
+    vwire m4 2.04 $strap $bottom
+    set pin(div2q_half,db) [list 2.04 $bottom]
 
     set strap [strap_y 3 $cross 1]
     foreach x {-1.275 1.275} { cut via2 $x $strap }
     hwire m3 $strap -1.275 1.275
-    cut via3 -0.3 $strap
+    cut via3 -1.02 $strap
 
     set strap [strap_y 3 $cross 0]
-    cut via2 0.255 $strap
-    cut via3 0.3 $strap
-    rect m3 0.08 [expr {$strap - 0.2}] 0.48 [expr {$strap + 0.2}]
+    link $strap 0.765 1.02
 
     # tails, the hold tail turned over so that the two gate straps do not meet
-    fet xhold nmos 2 6 -1.53 0 1
-    fet xtrack nmos 2 6 1.53 0
+    fet xhold nmos 2 6 -1.53 0 1 1
+    fet xtrack nmos 2 6 1.53 0 0 1
     fet tail_dummy0 nmos 2 2 -4.08 0
     fet tail_dummy1 nmos 2 2 4.08 0
     dummy_tie 2 2 -4.08 0 -4.08
     dummy_tie 2 2 4.08 0 4.08
     track3 0.45 {-2.55 -1.53 -0.51}
+    hwire m3 0.45 -2.55 -0.3
     track3 0.45 {0.51 1.53 2.55}
+    hwire m3 0.45 0.3 2.55
     track3 -0.45 {-4.59 -4.08 -3.57 -3.06 -2.04 -1.02 0 1.02 2.04 3.06 3.57 4.08 4.59}
     hwire m3 -0.45 -$ring $ring
     foreach x [list -$ring $ring] { stack $x -0.45 1 3 }
@@ -458,16 +467,16 @@ proc half {} {
         cut via2 $x 12.3
         cut via2 $x 15.78
     }
-    hwire m3 12.3 -1.6 -0.3
-    hwire m3 12.3 0.3 1.6
-    cut via3 -0.3 12.3
-    cut via3 0.3 12.3
-    vwire m4 -0.3 $ceiling $bottom
-    vwire m4 0.3 $ceiling $bottom
-    set pin(div2q_half,q) [list -0.3 $bottom]
-    set pin(div2q_half,qb) [list 0.3 $bottom]
-    set pin(div2q_half,q_out) [list -0.3 $ceiling]
-    set pin(div2q_half,qb_out) [list 0.3 $ceiling]
+    hwire m3 12.3 -1.6 -1.02
+    hwire m3 12.3 1.02 1.6
+    cut via3 -1.02 12.3
+    cut via3 1.02 12.3
+    vwire m4 -1.02 $ceiling $bottom
+    vwire m4 1.02 $ceiling $bottom
+    set pin(div2q_half,q) [list -1.02 $bottom]
+    set pin(div2q_half,qb) [list 1.02 $bottom]
+    set pin(div2q_half,q_out) [list -1.02 $ceiling]
+    set pin(div2q_half,qb_out) [list 1.02 $ceiling]
     hwire m3 15.78 -1.6 2.55
     cut via3 2.55 15.78
     vwire m4 2.55 15.78 $bottom
@@ -617,18 +626,18 @@ proc converter {} {
     cut via3 -0.9 [expr {$input + 0.55}]
     cut via3 0.3 [expr {$input - 0.55}]
     set strap [strap_y 2 $input 1]
-    hwire m3 $strap -0.765 0.765
+    hwire m3 $strap -0.765 1.5
     foreach x {-0.765 0.765} {
         cut via2 $x $strap
         square m2 $x $strap 0.2
     }
-    cut via3 0.3 $strap
+    cut via3 1.5 $strap
     set strap [strap_y 2 $input 0]
     stack -0.3 $strap 2 4
     vwire m4 -0.3 $strap $top
-    vwire m4 0.3 [strap_y 2 $input 1] $top
+    vwire m4 1.5 [strap_y 2 $input 1] $top
     set pin(div2q_converter,inn) [list -0.3 $top]
-    set pin(div2q_converter,inp) [list 0.3 $top]
+    set pin(div2q_converter,inp) [list 1.5 $top]
 
     fet xtail nmos 2.5 2 0 $tail
     link $tail 0 0.3
@@ -907,7 +916,16 @@ foreach drop $drops {
 
 # the four outputs share one length; vdd, vss and en run on to the left edge for their labels
 set outputs [concat $span(i) $span(ib_) $span(q) $span(qb)]
-foreach net {i ib_ q qb} { set span($net) [list [tcl::mathfunc::min {*}$outputs] [tcl::mathfunc::max {*}$outputs]] }
+set longest 0
+foreach net {i ib_ q qb} {
+    set span($net) [list [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]]
+    set longest [expr {max($longest, [lindex $span($net) 1] - [lindex $span($net) 0])}]
+}
+
+# every output bus is lengthened at its converter end to the longest one's length
+foreach net {i ib_} { lset span($net) 0 [expr {[lindex $span($net) 1] - $longest}] }
+foreach net {q qb} { lset span($net) 1 [expr {[lindex $span($net) 0] + $longest}] }
+set outputs [concat $span(i) $span(ib_) $span(q) $span(qb)]
 foreach net {vdd vss en} { lappend span($net) [expr {$left_edge + 0.3}] }
 set ends [concat $span(vss) $span(vdd) $span(bias) $outputs]
 set ends [list [expr {[tcl::mathfunc::min {*}$ends] - 0.7}] [expr {[tcl::mathfunc::max {*}$ends] + 0.7}]]
