@@ -824,11 +824,12 @@ set converters {
 # Buses: the supplies and the bias run twice, once below the outputs for the converters and
 # once above them for the latches, and the two copies are joined at both ends.
 set buses {en vss vdd bias i q ib_ qb bias vdd vss}
+set bus_pitch 2.0
 set y [expr {[lindex $pin(div2q_converter,inp) 1] + 1.5}]
 set bus_y {}
 foreach net $buses {
     lappend bus_y $y
-    set y [expr {$y + 1.6}]
+    set y [expr {$y + $bus_pitch}]
 }
 proc bus_level {net side} {
     global buses bus_y
@@ -874,7 +875,7 @@ foreach {name input_p input_n output} $converters {
 set bias_right [expr {-1.5 * $pitch + $shift + $cx0 - 1.0}]
 put div2q_bias xbias [expr {$bias_right - $bx1}] [expr {$cy1 - 1.0 + $by0}] 2
 
-set upper [expr {$y - 1.6 + 1.5 - [lindex $pin(div2q_half,q) 1]}]
+set upper [expr {$y - $bus_pitch + 1.5 - [lindex $pin(div2q_half,q) 1]}]
 put div2q_half xmaster [expr {-$gap + $hx0}] $upper 1
 put div2q_half xslave [expr {$gap - $hx0}] $upper 0
 set top_edge [expr {$upper + $hy1}]
@@ -940,8 +941,9 @@ foreach net {vss vdd bias} offset {0 0.6 1.2} {
     }
 }
 foreach net $buses level $bus_y {
-    rect m5 [expr {[tcl::mathfunc::min {*}$span($net)] - 0.2}] [expr {$level - 0.2}] \
-        [expr {[tcl::mathfunc::max {*}$span($net)] + 0.2}] [expr {$level + 0.2}]
+    set half [expr {$net in {i ib_ q qb} ? 0.15 : 0.2}]
+    rect m5 [expr {[tcl::mathfunc::min {*}$span($net)] - $half}] [expr {$level - $half}] \
+        [expr {[tcl::mathfunc::max {*}$span($net)] + $half}] [expr {$level + $half}]
 }
 foreach net {vdd vss en} {
     tag $net m5 [expr {$left_edge + 0.3}] [lindex $bus_y [lsearch $buses $net]]
