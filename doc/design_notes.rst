@@ -1898,6 +1898,51 @@ Redesigned converters in the whole run
    redesign stays in the history (a377889 with the compact drawing of
    76a7d03) until it settles within the band decks' windows at slow.
 
+Dense cells
+   The third drawing (commits 7f701e7 to d20d376) places each latch as three
+   rows of generator devices without their own rings inside one tap ring,
+   each pair ABBA with shared tail contacts and local Metal3 tracks with
+   Metal4 risers. Each converter has its mirror pair and inverter pmos in one
+   well and its input pair (ABBA), tail and inverter nmos in one substrate
+   ring. The latches face each other at the centre over a short bus channel,
+   with the four converters in one row below. The block shrank from 28848 to
+   9423 um2 and its wiring from 1194 to 515 fF, with 25.8 to 26.8 fF on each
+   of i, ib_, q and qb (84 to 85 before), 9.4 fF on each of ck0 to ck270 and
+   9.5 to 10.4 fF on each latch tail (signoff run signoff/div2q.toml --only
+   drc,lvs,pex on commit 72a0186, DRC no violation, LVS 107 devices and 14
+   ports). The extraction still does not divide with the first cut's latch.
+   The div2q bench on it (commit d20d376) counted 32 and 30 errors at tt
+   (-40 and 105 C), 16 and 16 at slow and 114 and 34 at fast. The schematic
+   latch tolerates under 20 fF of wiring at slow, so the drawing alone
+   cannot reach it.
+
+Replica-biased latch
+   Commit 7e18742 biases the latch tails from a quarter-scale replica of the
+   hold half latch and a five-transistor amplifier that holds the replica's
+   load drop at 0.29 of vdd, so the tail current follows the rppd load and
+   not the PTAT current. The data pairs grow to 24 um and the hold pairs to
+   16 um (gm/Id near 9 and gm R near 2 at slow and 105 C), the hold tail
+   drops to 8 um, the loads are 2.2 by 3 um (about 380 Ohm) and the
+   converter tails take the same bias. On the schematic with 20 fF added on
+   each latch output it divided at 7.0 to 9.5 GHz at tt, slow and fast at
+   -40 and 105 C (div2q bench on a scratch configuration without the layout
+   key, 0 errors in 24 runs), but not with 40 fF at slow and 9.5 GHz. The
+   quad bench gave 0.37 to 0.67 degrees at the three corners and 1.21 to
+   7.48 degrees over the 20 samples at tt, with the latch outputs alone at
+   0.31 to 2.69 degrees. div2q then draws 9.1 mW at tt, against the
+   architecture's 5 mW. The dense drawing brought to this circuit (commit
+   e408edd in the drawing's own line of work, 11219 um2, 29.8 to 30.7 fF on
+   each latch output) divided on its extraction at tt. The vco bench at slow
+   on the schematic (signoff sim vco --corner slow on the merge of 18e87ba
+   and 7e18742) stopped with an error, because the divider's first edges
+   came 7.7 to 8.4 ns after each band deck's start, so the first windows
+   held no whole feedback period and a window of band 23 counted 3 for 4.5
+   quadrature cycles. The amplifier takes about 8 ns to lift the tail gates,
+   where the decks expect division from about 4 ns. The IP keeps the first
+   cut's latch and bias (commit ca19f32) until the replica settles within the
+   band decks' windows, for example with more amplifier current or less
+   capacitance on tailbias.
+
 Relock at slow moves with small changes
    The model bench's relock at slow met its 1 us at every reference in the
    whole run of 0324da7 (0.7221 us). With the redesigned converters (whole

@@ -323,7 +323,8 @@ README's results.
        (design notes, the drawn quadrature divider). The quadrature row
        stays pending (attempt 3). The drawn div2q passes DRC and LVS in
        signoff/div2q.toml, but its extraction does not divide (divide_range
-       and div2q_layout, pending), so the quad bench runs on the schematic.
+       and div2q_layout, pending, attempt 3 each), so the quad bench runs on
+       the schematic.
 
 Review of the second cut
 ------------------------

@@ -33,12 +33,12 @@ model, whose block parameters the model bench simulates at the same corner. div2
 one drawn block (layout/div2q.tcl, `make layout`). Its own configuration, signoff/div2q.toml,
 checks the drawing (DRC in the kit's deck, LVS against circuits/div2q.spice, extraction) and
 runs the divide_range row on the extraction; the table ends with those rows. Its extraction
-does not divide yet, because the wiring and junctions of the drawing load the latch outputs
-far beyond what the latch drives (design notes, the drawn quadrature divider), so the benches
+does not divide yet. The dense drawing leaves about 26 fF of wiring on each latch output,
+and the first cut's latch drives under 20 fF at slow (design notes, dense cells), so the benches
 of signoff/overquadclock.toml still simulate div2q's schematic, and no row of that table is
-from an extraction. A redesign of div2q's converters for matching (commit a377889) cut the
-quadrature error of the 20 samples to 4.23° but missed the divide check and the relock at
-slow in the whole run of 356a297, so the IP keeps the first cut's converters for now. Rows that are not met at every corner stand in `signoff/pending`
+from an extraction. A replica-biased latch (commit 7e18742) divides over the whole range on
+the schematic, but its bias settles too late for the vco bench's band decks at slow, so the IP
+keeps the first cut's latch and converters for now. Rows that are not met at every corner stand in `signoff/pending`
 with their reasons, and the pending list also names the parts still to be built.
 
 The lock rows come from two runs at each corner, because the whole PLL on transistors
