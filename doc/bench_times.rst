@@ -1,19 +1,17 @@
 Bench times
 ===========
 
-The last whole sign-off run, of commit 356a297 (.ci/run on a clean clone with
-an empty HOME, 2026-12-23, on an idle eight-core machine), took 59.8 minutes of
-wall, and .ci/run printed 429.3 CPU minutes for everything it ran, against the
-60 minutes and 180 CPU minutes that the run must stay under. It ran the quad
-bench (23 runs) and div2q's own configuration beside the whole IP for the
-first time, with the redesigned div2q converters that the IP did not keep.
-The run before, of 0324da7, took 47.2 minutes and 309.4 CPU minutes. The CPU
-time stands in the pending list as cpu_budget. The quad and div2q benches are
-decks that print no CPU count; the table gives the wall of each of their
-runs, and alone a quad run takes 1.3 to 1.8 CPU minutes and a div2q run about
-6 on the schematic. After this run the vco, loop, model and power benches' limits went to 120
-minutes, twice the whole run's wall, and the quad bench's to 15 and div2q's to
-50 minutes a run, twice their longest run.
+The last whole sign-off run, of commit b84a601 (.ci/run on a clean clone with
+an empty HOME, 2026-12-23, on an idle eight-core machine), took 47.7 minutes of
+wall, and .ci/run printed 335.0 CPU minutes for everything it ran, against the
+60 minutes and 180 CPU minutes that the run must stay under. The CPU time
+stands in the pending list as cpu_budget. The run before, of 356a297, took
+59.8 minutes and 429.3 CPU minutes with converters that the IP did not keep.
+The quad and div2q benches are decks that print no CPU count. The table gives
+the wall of each of their runs. Alone, a quad run takes 1.3 to 1.8 CPU minutes
+and a div2q run about 6 on the schematic. The vco, loop, model and power
+benches' limits of 120 minutes, the quad bench's 15 and div2q's 50 minutes a
+run hold at least twice their longest wall in this run.
 
 signoff starts every bench and corner at once (make signoff passes -j 24).
 Each bench runs its independent decks in worker processes, a third of the
@@ -28,7 +26,7 @@ are the same bench in the whole run of 0324da7.
 
 .. bench times: written by doc/bench_times.py from the run folders; do not edit by hand
 
-Wall and CPU minutes of each bench in the whole run of 356a297 (clean clone, 2026-12-23, with the redesigned converters that the IP did not keep).
+Wall and CPU minutes of each bench in b84a601.
 
 .. list-table::
    :header-rows: 1
@@ -38,97 +36,97 @@ Wall and CPU minutes of each bench in the whole run of 356a297 (clean clone, 202
      - wall
      - CPU
      - minutes
-     - 0324da7 wall
-     - 0324da7 CPU
+     - 356a297 wall
+     - 356a297 CPU
    * - vco
      - tt
+     - 36.7
+     - 37.8
+     - 120
      - 53.0
      - 50.4
-     - 110
-     - 43.5
-     - 47.1
    * - vco
      - slow
+     - 44.2
+     - 38.9
+     - 120
      - 48.4
      - 47.0
-     - 110
-     - 39.1
-     - 53.4
    * - vco
      - fast
+     - 39.0
+     - 37.2
+     - 120
      - 51.0
      - 51.1
-     - 110
-     - 41.7
-     - 50.3
    * - loop
      - tt
+     - 30.6
+     - 22.0
+     - 120
      - 38.4
      - 29.6
-     - 100
-     - 38.4
-     - 29.1
    * - loop
      - slow
+     - 27.3
+     - 20.8
+     - 120
      - 40.9
      - 28.9
-     - 100
-     - 35.1
-     - 27.9
    * - loop
      - fast
+     - 32.9
+     - 21.6
+     - 120
      - 41.8
      - 29.7
-     - 100
-     - 41.2
-     - 28.3
    * - model
      - tt
+     - 24.7
+     - 16.0
+     - 120
      - 36.8
      - 20.5
-     - 90
-     - 35.8
-     - 19.2
    * - model
      - slow
+     - 35.2
+     - 15.6
+     - 120
      - 55.0
      - 21.1
-     - 90
-     - 36.2
-     - 18.3
    * - model
      - fast
+     - 30.5
+     - 14.4
+     - 120
      - 33.8
      - 19.3
-     - 90
-     - 36.1
-     - 17.4
    * - power
      - tt
-     - 11.1
+     - 8.4
      - not counted
-     - 90
-     - 8.9
+     - 120
+     - 11.1
      - not counted
    * - logic
      - once
-     - 2.2
+     - 1.9
      - not counted
      - none
-     - 1.3
+     - 2.2
      - not counted
    * - quad
      - 23 runs
-     - 3.9 to 7.2 a run
+     - 3.3 to 6.5 a run
      - not counted
-     - 12
+     - 15
      -
      -
    * - div2q
-     - 5 runs and 1 failed
-     - 17.7 to 24.6 a run
+     - 6 runs
+     - 12.9 to 19.0 a run
      - not counted
-     - 30
+     - 50
      -
      -
 

@@ -1932,9 +1932,9 @@ Replica-biased latch
    0.31 to 2.69 degrees. div2q then draws 9.1 mW at tt, against the
    architecture's 5 mW. The dense drawing brought to this circuit (commit
    e408edd in the drawing's own line of work, 11219 um2, 29.8 to 30.7 fF on
-   each latch output) divided on its extraction at tt with no error at
-   either temperature, while slow counted 12 and 44 errors (-40 and 105 C,
-   none at 7.0 GHz). The vco bench at slow
+   each latch output) divided on its extraction at tt and fast with no
+   error at either temperature, while slow counted 12 and 44 errors (-40
+   and 105 C, none at 7.0 GHz), with ck0 short of full swing. The vco bench at slow
    on the schematic (signoff sim vco --corner slow on the merge of 18e87ba
    and 7e18742) stopped with an error, because the divider's first edges
    came 7.7 to 8.4 ns after each band deck's start, so the first windows
