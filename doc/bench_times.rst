@@ -1,12 +1,12 @@
 Bench times
 ===========
 
-The last whole sign-off run, of commit b84a601 (.ci/run on a clean clone with
-an empty HOME, 2026-12-23, on an idle eight-core machine), took 47.7 minutes of
-wall, and .ci/run printed 335.0 CPU minutes for everything it ran, against the
+The last whole sign-off run, of commit 4c7b9d8 (.ci/run on a clean clone with
+an empty HOME, 2026-12-23, on an idle eight-core machine), took 53.7 minutes of
+wall, and .ci/run printed 381.0 CPU minutes for everything it ran, against the
 60 minutes and 180 CPU minutes that the run must stay under. The CPU time
-stands in the pending list as cpu_budget. The run before, of 356a297, took
-59.8 minutes and 429.3 CPU minutes with converters that the IP did not keep.
+stands in the pending list as cpu_budget. The run before, of b84a601, took
+47.7 minutes and 335.0 CPU minutes, and that of 356a297 59.8 and 429.3.
 The quad and div2q benches are decks that print no CPU count. The table gives
 the wall of each of their runs. Alone, a quad run takes 1.3 to 1.8 CPU minutes
 and a div2q run about 6 on the schematic. The vco, loop, model and power
@@ -26,7 +26,7 @@ are the same bench in the whole run of 0324da7.
 
 .. bench times: written by doc/bench_times.py from the run folders; do not edit by hand
 
-Wall and CPU minutes of each bench in b84a601.
+Wall and CPU minutes of each bench in 4c7b9d8.
 
 .. list-table::
    :header-rows: 1
@@ -36,95 +36,95 @@ Wall and CPU minutes of each bench in b84a601.
      - wall
      - CPU
      - minutes
-     - 356a297 wall
-     - 356a297 CPU
+     - b84a601 wall
+     - b84a601 CPU
    * - vco
      - tt
+     - 45.5
+     - 43.1
+     - 120
      - 36.7
      - 37.8
-     - 120
-     - 53.0
-     - 50.4
    * - vco
      - slow
+     - 45.4
+     - 46.4
+     - 120
      - 44.2
      - 38.9
-     - 120
-     - 48.4
-     - 47.0
    * - vco
      - fast
+     - 46.3
+     - 43.3
+     - 120
      - 39.0
      - 37.2
-     - 120
-     - 51.0
-     - 51.1
    * - loop
      - tt
+     - 42.9
+     - 25.7
+     - 120
      - 30.6
      - 22.0
-     - 120
-     - 38.4
-     - 29.6
    * - loop
      - slow
+     - 32.5
+     - 23.9
+     - 120
      - 27.3
      - 20.8
-     - 120
-     - 40.9
-     - 28.9
    * - loop
      - fast
+     - 33.8
+     - 24.9
+     - 120
      - 32.9
      - 21.6
-     - 120
-     - 41.8
-     - 29.7
    * - model
      - tt
+     - 42.2
+     - 17.4
+     - 120
      - 24.7
      - 16.0
-     - 120
-     - 36.8
-     - 20.5
    * - model
      - slow
+     - 29.3
+     - 17.2
+     - 120
      - 35.2
      - 15.6
-     - 120
-     - 55.0
-     - 21.1
    * - model
      - fast
+     - 32.3
+     - 16.2
+     - 120
      - 30.5
      - 14.4
-     - 120
-     - 33.8
-     - 19.3
    * - power
      - tt
-     - 8.4
+     - 8.3
      - not counted
      - 120
-     - 11.1
+     - 8.4
      - not counted
    * - logic
      - once
      - 1.9
      - not counted
      - none
-     - 2.2
+     - 1.9
      - not counted
    * - quad
      - 23 runs
-     - 3.3 to 6.5 a run
+     - 3.5 to 6.9 a run
      - not counted
      - 15
      -
      -
    * - div2q
      - 6 runs
-     - 12.9 to 19.0 a run
+     - 14.9 to 21.1 a run
      - not counted
      - 50
      -

@@ -27,7 +27,7 @@ and standby. The C bring-up code is still to come.
 ## Results
 
 The table is written by `doc/results.py` from the last whole `signoff run
-signoff/overquadclock.toml` (the clean-clone CI run of commit b84a601 on 2026-12-23). Each figure says where it comes from: the
+signoff/overquadclock.toml` (the clean-clone CI run of commit 4c7b9d8 on 2026-12-23). Each figure says where it comes from: the
 schematic (transistors and the kit's passives, with estimated wire loads), or the loop
 model, whose block parameters the model bench simulates at the same corner. div2q is the
 one drawn block (layout/div2q.tcl, `make layout`). Its own configuration, signoff/div2q.toml,
@@ -70,37 +70,37 @@ item stays open as long_loop.
 <!-- results: written by doc/results.py from the last signoff run; do not edit by hand -->
 | row | limit | figure | status | source | run |
 |---|---|---|---|---|---|
-| cold_start | at most 4 us | 3.2389 us at slow (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| relock | at most 1 us | 0.8533 us at tt (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| range_low | at most 7.8 GHz | 7.5703 GHz at fast (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| range_high | at least 8.2 GHz | 8.443 GHz at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| band_overlap | at least 20 % | 70.8 % at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| divide_all_bands | at most 0 | 0 at tt (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| bandwidth_low | at least 3 MHz | 3.6463 MHz at slow (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| bandwidth_high | at most 7 MHz | 4.8626 MHz at tt (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| peaking | at most 1.5 dB | 1.427 dB at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| jitter | at most 1.5 ps | not measured | pending: the jitter bench (impulse sensitivity and .noise) is not built yet | none | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| jitter_stretch | at most 1 ps | not measured | not run (stretch) | none | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| ref_spur | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| ref_spur_mismatch | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| quadrature | at most 3 deg | 11.3634 deg at tt sample 12 (of tt sample 1, tt sample 10, tt sample 11, tt sample 12, tt sample 13, tt sample 14, tt sample 15, tt sample 16, tt sample 17, tt sample 18, tt sample 19, tt sample 2, tt sample 20, tt sample 3, tt sample 4, tt sample 5, tt sample 6, tt sample 7, tt sample 8, tt sample 9) | pending: the quad bench runs on div2q's schematic, since its extraction does not divide yet (div2q_layout); with the first cut's converters, which the IP keeps, the 20 fixed-seed mismatch samples at tt gave 2.12 to 11.36 degrees, 15 above 3 (signoff sim quad --corner tt, 2026-12-23); the redesign of commit a377889 (three-stage converters) gave 1.60 to 4.23 degrees, 8 above 3, in the whole run of 356a297 but missed divide_all_bands and relock at slow there, and the replica-biased latch of 7e18742 with the first cut's converters gave 1.21 to 7.48 degrees, 12 above 3; the converters' mirror amplifiers turn their tail currents' mismatch into delay, and the kit's length mismatch does not shrink with width (design notes, the drawn quadrature divider); attempt 3 (the first cut, the keeper converter and a377889, 20 samples each) | transistors, schematic | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| quadrature_corners | at most 3 deg | 0.6786 deg at tt (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| power_analog | at most 34 mW | 15.376 mW at tt (of tt) | pass | transistors, schematic | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| power_logic | at most 1 mW | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| amplitude_spread | at most 10 % | not measured | not run (stretch) | none | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| lock_tt | at most 20 ps | 5.304 ps at tt (of tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| lock | at most 20 ps | 9.038 ps at fast (of fast, slow, tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| model_agreement | at most 20 % | 10.25 % at fast (of fast, slow, tt) | pass | model against ten cycles of the whole PLL on transistors (schematic) | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| logic_bench | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus with the loop model on band tables written for the bench | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| logic_reset | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| logic_setup_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| logic_hold_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| logic_route | at most 0 | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| divide_range | at most 0 | 114 at fast temp=-40 (of fast temp=-40, fast temp=105, slow temp=-40, slow temp=105, tt temp=-40, tt temp=105) | pending: the extraction does not divide: on the dense drawing (div2q bench, commit d20d376) 32 and 30 errors at tt, 16 and 16 at slow and 114 and 34 at fast (-40 and 105 C); on the schematic the first cut's latch has a gain near one at slow and 9.0 to 9.5 GHz; the replica-biased latch of commit 7e18742 divided at every corner, frequency and temperature end on the schematic with 20 fF on each output, but its bias takes about 8 ns to settle and the vco bench at slow stopped on windows without a whole feedback period, so the IP keeps the first cut (design notes, replica-biased latch); attempt 3 (the first cut, a separate tail bias, the replica bias) | transistors, extracted div2q | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| div2q drc | zero errors in the kit's deck | no violation | pass | layout | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| div2q lvs | match with the schematic | 107 devices and 14 ports match | pass | layout | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| div2q area | none | 9423 um2 | recorded | extraction | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
-| div2q wiring | none | 515 fF | recorded | extraction | whole signoff run of commit b84a601, clean clone, 2026-12-23 |
+| cold_start | at most 4 us | 3.2389 us at slow (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| relock | at most 1 us | 0.8533 us at tt (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner, with the RTL in Icarus | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| range_low | at most 7.8 GHz | 7.5703 GHz at fast (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| range_high | at least 8.2 GHz | 8.443 GHz at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| band_overlap | at least 20 % | 70.8 % at slow (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| divide_all_bands | at most 0 | 0 at tt (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| bandwidth_low | at least 3 MHz | 3.6463 MHz at slow (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| bandwidth_high | at most 7 MHz | 4.8626 MHz at tt (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| peaking | at most 1.5 dB | 1.427 dB at fast (of fast, slow, tt) | pass | model, its block parameters from schematic decks at the corner | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| jitter | at most 1.5 ps | not measured | pending: the jitter bench (impulse sensitivity and .noise) is not built yet | none | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| jitter_stretch | at most 1 ps | not measured | not run (stretch) | none | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| ref_spur | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| ref_spur_mismatch | at most -42 dBc | not measured | pending: the spur bench on the detector, pump and filter is not built yet | none | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| quadrature | at most 3 deg | 11.3634 deg at tt sample 12 (of tt sample 1, tt sample 10, tt sample 11, tt sample 12, tt sample 13, tt sample 14, tt sample 15, tt sample 16, tt sample 17, tt sample 18, tt sample 19, tt sample 2, tt sample 20, tt sample 3, tt sample 4, tt sample 5, tt sample 6, tt sample 7, tt sample 8, tt sample 9) | pending: the quad bench runs on div2q's schematic, since its extraction does not divide yet (div2q_layout); with the first cut's converters, which the IP keeps, the 20 fixed-seed mismatch samples at tt gave 2.12 to 11.36 degrees, 15 above 3 (signoff sim quad --corner tt, 2026-12-23); the redesign of commit a377889 (three-stage converters) gave 1.60 to 4.23 degrees, 8 above 3, in the whole run of 356a297 but missed divide_all_bands and relock at slow there, and the replica-biased latch of 7e18742 with the first cut's converters gave 1.21 to 7.48 degrees, 12 above 3; the converters' mirror amplifiers turn their tail currents' mismatch into delay, and the kit's length mismatch does not shrink with width (design notes, the drawn quadrature divider); attempt 3 (the first cut, the keeper converter and a377889, 20 samples each) | transistors, schematic | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| quadrature_corners | at most 3 deg | 0.6786 deg at tt (of fast, slow, tt) | pass | transistors, schematic | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| power_analog | at most 34 mW | 15.376 mW at tt (of tt) | pass | transistors, schematic | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| power_logic | at most 1 mW | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| amplitude_spread | at most 10 % | not measured | not run (stretch) | none | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| lock_tt | at most 20 ps | 5.304 ps at tt (of tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| lock | at most 20 ps | 9.038 ps at fast (of fast, slow, tt) | pass | schematic: settling run with a phase-domain oscillator and divider fitted to the whole PLL's frequency and local gain at the corner, feedback through div16's last stage and the rest of the loop on transistors; ten cycles of the whole PLL on transistors | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| model_agreement | at most 20 % | 10.25 % at fast (of fast, slow, tt) | pass | model against ten cycles of the whole PLL on transistors (schematic) | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| logic_bench | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus with the loop model on band tables written for the bench | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| logic_reset | at most 0 | 0 at tt (of tt) | pass | RTL in Icarus | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| logic_setup_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| logic_hold_slack | at least 0 ns | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| logic_route | at most 0 | not measured | pending: the OpenROAD flow of the logic is not built yet | none | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| divide_range | at most 0 | 114 at fast temp=-40 (of fast temp=-40, fast temp=105, slow temp=-40, slow temp=105, tt temp=-40, tt temp=105) | pending: the extraction does not divide: on the dense drawing (div2q bench, commit d20d376) 32 and 30 errors at tt, 16 and 16 at slow and 114 and 34 at fast (-40 and 105 C); on the schematic the first cut's latch has a gain near one at slow and 9.0 to 9.5 GHz; the replica-biased latch of commit 7e18742 divided at every corner, frequency and temperature end on the schematic with 20 fF on each output, but its bias takes about 8 ns to settle and the vco bench at slow stopped on windows without a whole feedback period, so the IP keeps the first cut (design notes, replica-biased latch); attempt 3 (the first cut, a separate tail bias, the replica bias) | transistors, extracted div2q | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| div2q drc | zero errors in the kit's deck | no violation | pass | layout | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| div2q lvs | match with the schematic | 107 devices and 14 ports match | pass | layout | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| div2q area | none | 9423 um2 | recorded | extraction | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
+| div2q wiring | none | 515 fF | recorded | extraction | whole signoff run of commit 4c7b9d8, clean clone, 2026-12-23 |
 <!-- end of results -->
 
 The drawn block's layout fault (tests/faults/div2q_converter_inputs_swapped.patch, q and qb
@@ -249,9 +249,9 @@ Two commands do all the set-up on a fresh machine of this kind:
     make loop    # the main job: the loop bench at tt, and the lock-transient and phase-error plots
     make test    # the unit tests and the whole sign-off, then the pending list
 
-The loop bench that `make loop` runs took 30.6 minutes of wall and 22.0 CPU minutes at tt
-in the whole run of b84a601, with every other bench running beside it. `make test` took
-48 minutes on eight cores in the whole run of b84a601 (doc/bench_times.rst gives
+The loop bench that `make loop` runs took 42.9 minutes of wall and 25.7 CPU minutes at tt
+in the whole run of 4c7b9d8, with every other bench running beside it. `make test` took
+54 minutes on eight cores in the whole run of 4c7b9d8 (doc/bench_times.rst gives
 each bench's share). Both commands install the Python packages in `requirements.txt` first
 (numpy, scipy, matplotlib and cocotb). `.ci/run` also installs the Debian packages it uses
 and then calls `make test`.
@@ -276,20 +276,20 @@ Magic leaves out), and then runs signoff/div2q.toml beside signoff/overquadclock
 prints its own verdict, div2q's last. The whole run must stay under 60 minutes of wall on eight cores and 180
 CPU minutes. Under signoff's -j every bench shares the cores with every other, so a
 bench's wall in the whole run is far longer than alone, and each bench's limit in
-signoff/overquadclock.toml holds at least twice its wall in the whole run. In the whole sign-off run of commit b84a601 (.ci/run on a clean clone with an empty HOME, 2026-12-23) it took 47.7 minutes of wall and 335.0 CPU minutes on eight cores, SIGNOFF OPEN for both configurations with every failing row pending; the CPU time misses the budget and stands in the pending list as cpu_budget. The
+signoff/overquadclock.toml holds at least twice its wall in the whole run. In the whole sign-off run of commit 4c7b9d8 (.ci/run on a clean clone with an empty HOME, 2026-12-23) it took 53.7 minutes of wall and 381.0 CPU minutes on eight cores, SIGNOFF OPEN for both configurations with every failing row pending; the CPU time misses the budget and stands in the pending list as cpu_budget. The
 table gives each bench's wall and the CPU of its decks as the bench counts them, leaving
 out its Python; doc/bench_times.rst gives each corner beside the run before.
 
 <!-- bench times: written by doc/bench_times.py from the run folders; do not edit by hand -->
 | bench | corners | wall, minutes | CPU of its decks, minutes | limit, minutes |
 |---|---|---|---|---|
-| vco | tt, slow, fast | 36.7 to 44.2 | 37.2 to 38.9 | 120 |
-| loop | tt, slow, fast | 27.3 to 32.9 | 20.8 to 22.0 | 120 |
-| model | tt, slow, fast | 24.7 to 35.2 | 14.4 to 16.0 | 120 |
-| power | tt | 8.4 | not counted | 120 |
+| vco | tt, slow, fast | 45.4 to 46.3 | 43.1 to 46.4 | 120 |
+| loop | tt, slow, fast | 32.5 to 42.9 | 23.9 to 25.7 | 120 |
+| model | tt, slow, fast | 29.3 to 42.2 | 16.2 to 17.4 | 120 |
+| power | tt | 8.3 | not counted | 120 |
 | logic | once | 1.9 | not counted | none |
-| quad | 23 runs | 3.3 to 6.5 a run | not counted | 15 |
-| div2q | 6 runs | 12.9 to 19.0 a run | not counted | 50 |
+| quad | 23 runs | 3.5 to 6.9 a run | not counted | 15 |
+| div2q | 6 runs | 14.9 to 21.1 a run | not counted | 50 |
 <!-- end of bench times -->
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges
